@@ -1,0 +1,102 @@
+# pulse-margin package
+
+package require Tcl 8.6
+package provide pulsemargin 0.1
+
+namespace eval pulsemargin {
+    variable library_dir [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $library_dir]]
+}
+
+# Project root and build folder
+proc pulsemargin::root {} {
+    variable root
+    return $root
+}
+
+proc pulsemargin::build_dir {args} {
+    variable root
+    if {[info exists ::env(PULSE_MARGIN_BUILD)]} {
+        set base [file normalize $::env(PULSE_MARGIN_BUILD)]
+    } else {
+        set base [file join $root build]
+    }
+    return [file join $base {*}$args]
+}
+
+# Kit root
+proc pulsemargin::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
+# Progress lines
+proc pulsemargin::say {message} {
+    puts stdout $message
+    flush stdout
+}
+
+proc pulsemargin::warn {message} {
+    puts stderr "warning: $message"
+    flush stderr
+}
+
+# Plain text files
+proc pulsemargin::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc pulsemargin::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    fconfigure $channel -encoding utf-8
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+# Dict files
+proc pulsemargin::read_dict {path} {
+    set text [read_file $path]
+    if {[catch {dict size $text}]} {
+        error "$path does not hold a dict"
+    }
+    return $text
+}
+
+proc pulsemargin::write_dict {path value} {
+    write_file $path $value\n
+}
+
+# Numbers
+proc pulsemargin::is_number {value} {
+    return [expr {[string is double -strict $value] && $value == $value}]
+}
+
+proc pulsemargin::format_number {value} {
+    return [format %.6g $value]
+}
+
+# Stage files, in order
+namespace eval pulsemargin {
+    foreach stage_file {
+        ngspice.tcl kit.tcl device.tcl extract.tcl switch.tcl stack.tcl
+        arcs.tcl fit.tcl predict.tcl heldout.tcl liberty.tcl report.tcl run.tcl
+    } {
+        set stage_path [file join $library_dir $stage_file]
+        if {[file exists $stage_path]} {
+            source $stage_path
+        }
+    }
+    unset stage_file stage_path
+}
