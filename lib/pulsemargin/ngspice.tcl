@@ -1,0 +1,471 @@
+# ngspice run pool and cache
+
+package require sha256
+
+namespace eval ::pulsemargin::ngspice {
+    variable sections
+    array set sections {}
+    variable core_count ""
+    variable start_count 0
+    variable pool
+    array set pool {}
+    variable pool_event 0
+}
+
+################################################################
+
+# Model library
+proc ::pulsemargin::ngspice::combined_lib {} {
+    set path [file join [pulsemargin::pdk_root] sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "combined model library not found: $path"
+    }
+    return $path
+}
+
+proc ::pulsemargin::ngspice::section_lines {section} {
+    variable sections
+    if {[info exists sections($section)]} {
+        return $sections($section)
+    }
+
+    set library [combined_lib]
+    set base [file dirname $library]
+    set inside 0
+    set found 0
+    set lines {}
+    set number 0
+    foreach line [split [pulsemargin::read_file $library] \n] {
+        incr number
+        set trimmed [string trim $line]
+
+        # Find the section bounds
+        if {!$inside} {
+            if {[regexp -nocase {^\.lib\s+(\S+)$} $trimmed -> name] && $name eq $section} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.endl(\s+\S+)?$} $trimmed]} {
+            set inside 0
+            break
+        }
+
+        # Keep parameters and includes
+        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.param\s} $trimmed]} {
+            lappend lines $trimmed
+        } elseif {[regexp -nocase {^\.include\s+(.+)$} $trimmed -> target]} {
+            set target [string trim $target "\"' "]
+            set path [file normalize [file join $base $target]]
+            if {![file readable $path]} {
+                error "section $section of $library line $number: include $path not found"
+            }
+            lappend lines ".include \"$path\""
+        } else {
+            error "section $section of $library line $number: cannot use \"$trimmed\""
+        }
+    }
+
+    if {!$found} {
+        error "section $section not found in $library"
+    }
+    if {$inside} {
+        error "section $section of $library has no .endl"
+    }
+    set sections($section) [join $lines \n]
+    return $sections($section)
+}
+
+################################################################
+
+# Deck templates
+proc ::pulsemargin::ngspice::render {template mapping} {
+    set path [file join [pulsemargin::root] decks $template]
+    set text [pulsemargin::read_file $path]
+
+    # Check the title line
+    set first [lindex [split $text \n] 0]
+    if {![string match {\**} $first]} {
+        error "deck template $template: first line is not a title line starting with *"
+    }
+
+    # Fill the placeholders
+    set text [string map $mapping $text]
+    set left [lsort -unique [regexp -all -inline {\{\{[^{}\n]*\}\}} $text]]
+    if {[llength $left] > 0} {
+        error "deck template $template: placeholder [join $left {, }] left unfilled"
+    }
+    return $text
+}
+
+proc ::pulsemargin::ngspice::spiceinit_text {} {
+    return [join {
+        "set num_threads=1"
+        "set ng_nomodcheck"
+        "set ngbehavior=hsa"
+        "set numdgt=10"
+        "set norefvalue"
+    } \n]\n
+}
+
+################################################################
+
+# Cache key
+proc ::pulsemargin::ngspice::loaded_paths {deck} {
+    set paths {}
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\s*\.(?:include|inc|lib)\s+("[^"]*"|'[^']*'|\S+)} $line -> target]} {
+            set target [string trim $target "\"'"]
+            if {$target ni $paths} {
+                lappend paths $target
+            }
+        }
+    }
+    return $paths
+}
+
+proc ::pulsemargin::ngspice::cache_key {deck} {
+    set text $deck\n[spiceinit_text]
+    foreach path [loaded_paths $deck] {
+        if {[file isfile $path]} {
+            append text "$path [file size $path] [file mtime $path]\n"
+        } else {
+            append text "$path missing\n"
+        }
+    }
+    return [::sha2::sha256 -hex -- [encoding convertto utf-8 $text]]
+}
+
+# Parallel limit
+proc ::pulsemargin::ngspice::job_limit {} {
+    variable core_count
+    if {[info exists ::env(PULSE_MARGIN_JOBS)]} {
+        set limit $::env(PULSE_MARGIN_JOBS)
+        if {![string is integer -strict $limit] || $limit < 1} {
+            error "PULSE_MARGIN_JOBS = \"$limit\" is not a positive whole number"
+        }
+        return $limit
+    }
+    if {$core_count eq ""} {
+        set core_count [string trim [exec nproc]]
+    }
+    return $core_count
+}
+
+# Log parsing
+proc ::pulsemargin::ngspice::parse_measures {log} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set pattern "^\\s*(-?\[A-Za-z_\]\[A-Za-z0-9_().#\\\[\\\]-\]*)\\s*=\\s*($number)(.*)\$"
+    set measures {}
+    foreach line [split $log \n] {
+        if {![regexp $pattern $line -> name value rest]} {
+            continue
+        }
+
+        # Skip the memory report, whose lines look like measures
+        if {$rest ne "" && ![regexp {^\s+\S+\s*=} $rest]} {
+            continue
+        }
+        dict set measures [string tolower $name] [expr {double($value)}]
+    }
+    return $measures
+}
+
+################################################################
+
+# Run pool
+proc ::pulsemargin::ngspice::start_run {key} {
+    variable pool
+    variable start_count
+
+    set directory $pool($key,temporary)
+    set here [pwd]
+    cd $directory
+    try {
+        set channel [open [list | ngspice -b deck.sp < /dev/null 2>@1] r]
+    } finally {
+        cd $here
+    }
+    incr start_count
+
+    set log [open [file join $directory ngspice.log] w]
+    fconfigure $channel -blocking 0 -translation binary
+    fconfigure $log -translation binary
+    set pool($key,channel) $channel
+    set pool($key,log) $log
+    fileevent $channel readable [list [namespace current]::collect $key]
+}
+
+proc ::pulsemargin::ngspice::collect {key} {
+    variable pool
+    variable pool_event
+
+    set channel $pool($key,channel)
+    puts -nonewline $pool($key,log) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+
+    # Take the exit status
+    fileevent $channel readable {}
+    fconfigure $channel -blocking 1
+    set status ok
+    if {[catch {close $channel} message options]} {
+        set status failed
+        set pool($key,reason) $message
+    }
+    close $pool($key,log)
+    set pool($key,status) $status
+    incr pool_event
+}
+
+proc ::pulsemargin::ngspice::finish_run {key} {
+    variable pool
+    set temporary $pool($key,temporary)
+    set final [pulsemargin::build_dir runs $key]
+
+    if {$pool($key,status) eq "ok"} {
+        # Keep an entry that a parallel process wrote first
+        if {[file exists $final]} {
+            file delete -force $temporary
+        } else {
+            file rename $temporary $final
+        }
+        return $final
+    }
+
+    set failed $final.failed
+    file delete -force $failed
+    file rename $temporary $failed
+    return $failed
+}
+
+proc ::pulsemargin::ngspice::run_decks {jobs} {
+    variable pool
+    variable pool_event
+    set started_at [clock milliseconds]
+    set runs_dir [pulsemargin::build_dir runs]
+    file mkdir $runs_dir
+
+    # Key every job
+    set keys {}
+    set waiting {}
+    set cached_count 0
+    array unset pool
+    foreach job $jobs {
+        foreach field {name deck} {
+            if {![dict exists $job $field]} {
+                error "ngspice job \"[string range $job 0 60]\" has no $field"
+            }
+        }
+        set key [cache_key [dict get $job deck]]
+        lappend keys $key
+        if {[info exists pool($key,state)]} {
+            continue
+        }
+        if {[file isdirectory [file join $runs_dir $key]]} {
+            set pool($key,state) cached
+            incr cached_count
+            continue
+        }
+
+        # Prepare the run folder
+        set temporary [file join $runs_dir $key.tmp.[pid]]
+        file delete -force $temporary
+        file mkdir $temporary
+        pulsemargin::write_file [file join $temporary deck.sp] [dict get $job deck]
+        pulsemargin::write_file [file join $temporary .spiceinit] [spiceinit_text]
+        set pool($key,state) waiting
+        set pool($key,temporary) $temporary
+        lappend waiting $key
+    }
+    set run_count [llength $waiting]
+    pulsemargin::say "ngspice: [llength $jobs] runs, $cached_count cached, $run_count started"
+
+    # Run at most the limit at once
+    set limit [job_limit]
+    set running {}
+    set failed_count 0
+    while {[llength $waiting] > 0 || [llength $running] > 0} {
+        while {[llength $running] < $limit && [llength $waiting] > 0} {
+            set key [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            start_run $key
+            lappend running $key
+        }
+        vwait [namespace current]::pool_event
+
+        set still {}
+        foreach key $running {
+            if {[info exists pool($key,status)]} {
+                set pool($key,state) done
+                set pool($key,dir) [finish_run $key]
+                if {$pool($key,status) ne "ok"} {
+                    incr failed_count
+                }
+            } else {
+                lappend still $key
+            }
+        }
+        set running $still
+    }
+    if {$run_count > 0} {
+        set seconds [expr {([clock milliseconds] - $started_at) / 1000.0}]
+        pulsemargin::say [format "ngspice: %d runs done in %.1f s, %d failed" \
+            $run_count $seconds $failed_count]
+    }
+
+    # Collect results in job order
+    set results {}
+    foreach job $jobs key $keys {
+        if {$pool($key,state) eq "cached"} {
+            set directory [file join $runs_dir $key]
+            set status ok
+            set cached 1
+        } else {
+            set directory $pool($key,dir)
+            set status $pool($key,status)
+            set cached 0
+        }
+        set log_path [file join $directory ngspice.log]
+        if {![file readable $log_path]} {
+            error "[dict get $job name]: no ngspice.log in $directory"
+        }
+        set log [pulsemargin::read_file $log_path]
+        lappend results [dict create name [dict get $job name] key $key \
+            dir $directory status $status cached $cached \
+            measures [parse_measures $log] log $log]
+    }
+    array unset pool
+    return $results
+}
+
+proc ::pulsemargin::ngspice::run_deck {name deck} {
+    return [lindex [run_decks [list [dict create name $name deck $deck]]] 0]
+}
+
+################################################################
+
+# Retries with a longer window
+proc ::pulsemargin::ngspice::missing_measures {result required} {
+    set missing {}
+    foreach measure $required {
+        if {![dict exists [dict get $result measures] [string tolower $measure]]} {
+            lappend missing $measure
+        }
+    }
+    return $missing
+}
+
+proc ::pulsemargin::ngspice::failure_text {result} {
+    set detail ""
+    foreach line [split [dict get $result log] \n] {
+        if {[regexp -nocase {error} $line]} {
+            set detail ": [string trim $line]"
+            break
+        }
+    }
+    return "ngspice failed in [dict get $result dir]$detail"
+}
+
+proc ::pulsemargin::ngspice::run_batch_with_retry {jobs} {
+    set factors {1 4 16}
+    set results [lrepeat [llength $jobs] {}]
+    set pending {}
+    for {set index 0} {$index < [llength $jobs]} {incr index} {
+        set job [lindex $jobs $index]
+        foreach field {name make_deck required} {
+            if {![dict exists $job $field]} {
+                error "ngspice retry job \"[string range $job 0 60]\" has no $field"
+            }
+        }
+        lappend pending $index
+    }
+
+    set problems {}
+    foreach factor $factors {
+        if {[llength $pending] == 0} {
+            break
+        }
+
+        # Build and run this round
+        set batch {}
+        foreach index $pending {
+            set job [lindex $jobs $index]
+            set deck [{*}[dict get $job make_deck] $factor]
+            lappend batch [dict create name [dict get $job name] deck $deck]
+        }
+        set round [run_decks $batch]
+
+        # Sort out what still misses
+        set next {}
+        foreach index $pending result $round {
+            set job [lindex $jobs $index]
+            if {[dict get $result status] ne "ok"} {
+                lappend problems "[dict get $job name]: [failure_text $result]"
+                continue
+            }
+            set missing [missing_measures $result [dict get $job required]]
+            if {[llength $missing] == 0} {
+                lset results $index $result
+                continue
+            }
+            if {$factor == [lindex $factors end]} {
+                lappend problems "[dict get $job name]: no [join $missing {, }] after\
+                    [expr {[llength $factors] - 1}] retries with a $factor times longer window"
+            } else {
+                lappend next $index
+            }
+        }
+        set pending $next
+    }
+
+    if {[llength $problems] > 0} {
+        error [join $problems \n]
+    }
+    return $results
+}
+
+proc ::pulsemargin::ngspice::run_with_retry {name make_deck required} {
+    set job [dict create name $name make_deck $make_deck required $required]
+    return [lindex [run_batch_with_retry [list $job]] 0]
+}
+
+################################################################
+
+# Waveform files
+proc ::pulsemargin::ngspice::read_wrdata {path} {
+    set rows {}
+    set width 0
+    set number 0
+    foreach line [split [pulsemargin::read_file $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set row {}
+        foreach field [regexp -all -inline {\S+} $line] {
+            if {![string is double -strict $field] || !($field == $field && abs($field) != Inf)} {
+                error "$path line $number: \"$field\" is not a finite number"
+            }
+            lappend row [expr {double($field)}]
+        }
+        if {$width == 0} {
+            set width [llength $row]
+            if {$width < 2} {
+                error "$path line $number: one column, expected a scale and a value"
+            }
+        } elseif {[llength $row] != $width} {
+            error "$path line $number: [llength $row] columns, expected $width"
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no data rows"
+    }
+    return $rows
+}
