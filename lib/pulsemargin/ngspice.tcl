@@ -94,6 +94,14 @@ proc ::pulsemargin::ngspice::render {template mapping} {
     }
 
     # Fill the placeholders
+    if {[llength $mapping] % 2 != 0} {
+        error "deck template $template: mapping has an odd number of words"
+    }
+    foreach {placeholder value} $mapping {
+        if {![regexp {^\{\{[A-Za-z0-9_]+\}\}$} $placeholder]} {
+            error "deck template $template: \"$placeholder\" is not a {{name}} placeholder"
+        }
+    }
     set text [string map $mapping $text]
     set left [lsort -unique [regexp -all -inline {\{\{[^{}\n]*\}\}} $text]]
     if {[llength $left] > 0} {
@@ -183,10 +191,14 @@ proc ::pulsemargin::ngspice::start_run {key} {
     variable start_count
 
     set directory $pool($key,temporary)
+
+    # Start ngspice from inside the run folder, because it reads .spiceinit from there
     set here [pwd]
     cd $directory
     try {
         set channel [open [list | ngspice -b deck.sp < /dev/null 2>@1] r]
+    } on error message {
+        error "$pool($key,name): cannot start ngspice: $message"
     } finally {
         cd $here
     }
@@ -280,6 +292,7 @@ proc ::pulsemargin::ngspice::run_decks {jobs} {
         pulsemargin::write_file [file join $temporary deck.sp] [dict get $job deck]
         pulsemargin::write_file [file join $temporary .spiceinit] [spiceinit_text]
         set pool($key,state) waiting
+        set pool($key,name) [dict get $job name]
         set pool($key,temporary) $temporary
         lappend waiting $key
     }
