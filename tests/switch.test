@@ -103,6 +103,11 @@ test inv4-hdll-fall-is-one-device-with-m4 {hdll inv_4 fall: one nfet with m 4} -
     list [network_summary $network] [dict get [lindex $network 0 0] model] [dict get [lindex $network 0 0] w]
 } -result {MMIN1/A/1/m4 sky130_fd_pr__nfet_01v8 0.65}
 
+test a21oi2-split-fingers-join-into-one-chain {hd a21oi_2 A1 fall joins its two finger stacks level by level} -body {
+    set arc [find_arc [pulsemargin::switch::analyse [fixture hd_a21oi_2]] A1 A2&!B1]
+    network_summary [dict get $arc edges fall]
+} -result {{X0/A2/0/m1 X9/A2/0/m1} {X10/A1/1/m1 X11/A1/1/m1}}
+
 # Two-stage cells
 test xor2-arcs-both-senses {hd xor2_1 has a positive and a negative arc per input} -body {
     set result [pulsemargin::switch::analyse [fixture hd_xor2_1]]

@@ -460,7 +460,35 @@ proc ::pulsemargin::switch::branches {structure net rail indices label} {
         }
         lappend result $levels
     }
-    return $result
+    return [merge_fingers $structure $result]
+}
+
+# Merge branches that repeat the same gates level by level
+#   Fingers of a stack drawn with separate internal nets (hd a21oi_2) act as
+#   one wider stack, so they are joined into one chain.
+proc ::pulsemargin::switch::merge_fingers {structure found} {
+    set devices [dict get $structure devices]
+    set merged {}
+    foreach branch $found {
+        set signature {}
+        foreach level $branch {
+            set gates {}
+            foreach index $level {
+                lappend gates [dict get [lindex $devices $index] gate]
+            }
+            lappend signature [lsort -unique $gates]
+        }
+        if {![dict exists $merged $signature]} {
+            dict set merged $signature $branch
+            continue
+        }
+        set joined {}
+        foreach existing [dict get $merged $signature] level $branch {
+            lappend joined [concat $existing $level]
+        }
+        dict set merged $signature $joined
+    }
+    return [dict values $merged]
 }
 
 # Network of levels with a flag on each device
