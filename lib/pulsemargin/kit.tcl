@@ -31,7 +31,7 @@ proc ::pulsemargin::kit::flavours {} {
 
 proc ::pulsemargin::kit::short_name {flavour} {
     variable kit_names
-    if {![dict exists $kit_names $flavour]} {
+    if {$flavour ni $kit_names} {
         error "unknown kit $flavour: expected sky130_fd_sc_hd or sky130_fd_sc_hdll"
     }
     return [string map {sky130_fd_sc_ {}} $flavour]
@@ -232,11 +232,11 @@ proc ::pulsemargin::kit::convert_cdl {text {source cdl} {first_line 1}} {
 proc ::pulsemargin::kit::subckt_text {flavour cell} {
     variable cache
     set flavour [short_name $flavour]
-    if {[dict exists $cache subckt $flavour $cell]} {
-        return [dict get $cache subckt $flavour $cell]
-    }
     set paths [paths $flavour]
     set path [dict get $paths netlist]
+    if {[dict exists $cache subckt $path $cell]} {
+        return [dict get $cache subckt $path $cell]
+    }
     set full_cell [cell_name $flavour $cell]
     lassign [find_block [kit_file $path] $full_cell $path] block first_line
     if {[dict get $paths netlist_kind] eq "cdl"} {
@@ -244,7 +244,7 @@ proc ::pulsemargin::kit::subckt_text {flavour cell} {
     } else {
         set block [string trimright $block]\n
     }
-    dict set cache subckt $flavour $cell $block
+    dict set cache subckt $path $cell $block
     return $block
 }
 
@@ -275,8 +275,11 @@ proc ::pulsemargin::kit::parse_spice_devices {text {source netlist}} {
         if {$keyword eq ".ends"} {
             continue
         }
-        if {![string match x* $keyword] || [llength $fields] < 6} {
-            error "$where: cannot parse device: $line"
+        set positional [lsearch -all -inline -not $fields *=*]
+        set parameters [lsearch -all -inline $fields *=*]
+        if {![string match x* $keyword] || [llength $positional] != 6
+                || [lrange $fields 0 5] ne $positional} {
+            error "$where: device needs name, four nodes and a model: $line"
         }
         set model [lindex $fields 5]
         if {![regexp {^sky130_fd_pr__[np]fet_} $model]} {
@@ -285,7 +288,7 @@ proc ::pulsemargin::kit::parse_spice_devices {text {source netlist}} {
 
         # Read w and l in um and fold mult into m
         set values [dict create m 1 mult 1]
-        foreach parameter [lrange $fields 6 end] {
+        foreach parameter $parameters {
             if {![regexp {^([^=]+)=(.+)$} $parameter -> key value]} {
                 error "$where: parameter '$parameter' has no value: $line"
             }
@@ -425,12 +428,11 @@ proc ::pulsemargin::kit::parse_header {text source} {
 
 proc ::pulsemargin::kit::header {flavour} {
     variable cache
-    set flavour [short_name $flavour]
-    if {![dict exists $cache header $flavour]} {
-        set path [dict get [paths $flavour] liberty]
-        dict set cache header $flavour [parse_header [read_header_text $path] $path]
+    set path [dict get [paths $flavour] liberty]
+    if {![dict exists $cache header $path]} {
+        dict set cache header $path [parse_header [read_header_text $path] $path]
     }
-    return [dict get $cache header $flavour]
+    return [dict get $cache header $path]
 }
 
 # Liberty cells
@@ -469,15 +471,22 @@ proc ::pulsemargin::kit::parse_liberty_cells {text source} {
             dict set entry area [number $area "$source: cell $name area"]
         }
 
-        # Take the first delay table, preferring cell_rise
+        # Take the first delay table, preferring cell_rise. A bad table is kept
+        # as its message and raised only when that cell's grid is asked for.
         foreach kind {cell_rise cell_fall} {
             set pattern [format {\m%s\s*\([^)]*\)\s*\{} $kind]
             if {[regexp -indices $pattern $body match]} {
                 set group [string range $body [lindex $match 1] end]
                 set group [string range $group 0 [string first \} $group]]
-                dict set entry grid [dict create \
-                    index_1 [index_values $group index_1 $name $source] \
-                    index_2 [index_values $group index_2 $name $source]]
+                if {[catch {
+                    dict create \
+                        index_1 [index_values $group index_1 $name $source] \
+                        index_2 [index_values $group index_2 $name $source]
+                } grid]} {
+                    dict set entry grid_error $grid
+                } else {
+                    dict set entry grid $grid
+                }
                 break
             }
         }
@@ -490,18 +499,21 @@ proc ::pulsemargin::kit::liberty_cell {flavour cell} {
     variable cache
     set flavour [short_name $flavour]
     set path [dict get [paths $flavour] liberty]
-    if {![dict exists $cache cells $flavour]} {
-        dict set cache cells $flavour [parse_liberty_cells [liberty_text $path] $path]
+    if {![dict exists $cache cells $path]} {
+        dict set cache cells $path [parse_liberty_cells [liberty_text $path] $path]
     }
     set full_cell [cell_name $flavour $cell]
-    if {![dict exists $cache cells $flavour $full_cell]} {
+    if {![dict exists $cache cells $path $full_cell]} {
         error "unknown cell $cell: no $full_cell in $path"
     }
-    return [dict get $cache cells $flavour $full_cell]
+    return [dict get $cache cells $path $full_cell]
 }
 
 proc ::pulsemargin::kit::grid {flavour cell} {
     set entry [liberty_cell $flavour $cell]
+    if {[dict exists $entry grid_error]} {
+        error [dict get $entry grid_error]
+    }
     if {![dict exists $entry grid]} {
         error "cell [cell_name $flavour $cell] has no cell_rise or cell_fall table in the kit Liberty"
     }
