@@ -2,8 +2,6 @@ package require tcltest
 namespace import tcltest::*
 package require pulsemargin
 
-# Kit stage tests
-
 set fixtures [file join [pulsemargin::root] tests fixtures kit]
 set cases [file join [pulsemargin::root] tests cases kit]
 
@@ -15,7 +13,7 @@ proc case_text {name} {
     return [pulsemargin::read_file [file join $::cases $name]]
 }
 
-# Scratch folders under the build folder
+# Make scratch folders under build
 proc scratch_directory {name} {
     set path [pulsemargin::build_dir tests kit $name]
     file delete -force $path
@@ -45,7 +43,7 @@ proc with_pdk_root {root script} {
     }
 }
 
-# Read CDL device lines into dicts, joining continuations
+# Read CDL device lines into dicts
 proc cdl_devices {text} {
     set devices {}
     foreach entry [pulsemargin::kit::logical_lines $text] {
@@ -241,7 +239,7 @@ test kit-write-netlist-holds-converted-subckt {} -setup {
     set lines [split [pulsemargin::read_file $path] \n]
     list [file tail $path] [string match {\* *pulse-margin*} [lindex $lines 0]] \
         [expr {[join [lrange $lines 1 end] \n] eq [pulsemargin::kit::subckt_text hdll inv_4]}] \
-        [regexp {/opt/|/work/} [lindex $lines 0]]
+        [expr {[string first [pulsemargin::pdk_root] [lindex $lines 0]] >= 0}]
 } -cleanup {
     remove_scratch kit_netlist
 } -result {sky130_fd_sc_hdll__inv_4.spice 1 1 0}
@@ -410,5 +408,20 @@ test kit-lef-pin-without-direction-fails {} -body {
 test kit-pin-directions-exclude-supplies {} -body {
     list [pulsemargin::kit::pin_directions hd nand3_1] [pulsemargin::kit::pin_directions hdll xor2_1]
 } -result {{A input B input C input Y output} {A input B input X output}}
+
+puts "kit: stage output"
+
+test kit-write-stage-writes-header-netlist-and-cell-dict {} -setup {
+    set directory [scratch_directory kit_stage]
+} -body {
+    pulsemargin::kit::write_stage hd {inv_4} $directory
+    set cell [pulsemargin::read_dict [file join $directory inv_4.dict]]
+    list [lsort [glob -tails -directory $directory *]] \
+        [dict get [pulsemargin::read_dict [file join $directory header.dict]] time_unit] \
+        [lsort [dict keys $cell]] [dict get $cell area] [dict get $cell pins]
+} -cleanup {
+    remove_scratch kit_stage
+} -output "kit hd: header\nkit hd: inv_4\n" \
+  -result {{header.dict inv_4.dict sky130_fd_sc_hd__inv_4.spice} 1ns {area grid netlist pins} 6.256 {A input Y output}}
 
 cleanupTests

@@ -24,7 +24,7 @@ namespace eval ::pulsemargin::kit {
     }
 }
 
-# Flavours and names
+# Name flavours and cells
 proc ::pulsemargin::kit::flavours {} {
     return {hd hdll}
 }
@@ -67,7 +67,7 @@ proc ::pulsemargin::kit::paths {flavour} {
     }
 }
 
-# Cached file reads
+# Read kit files once
 proc ::pulsemargin::kit::kit_file {path} {
     variable cache
     if {![dict exists $cache file $path]} {
@@ -94,7 +94,7 @@ proc ::pulsemargin::kit::liberty_text {path} {
     return [encoding convertfrom utf-8 $data]
 }
 
-# Numbers
+# Turn text into numbers
 proc ::pulsemargin::kit::number {value context} {
     if {![pulsemargin::is_number $value]} {
         error "$context: '$value' is not a number"
@@ -106,7 +106,7 @@ proc ::pulsemargin::kit::number {value context} {
     return $value
 }
 
-# SPICE values with scale suffixes, as ngspice reads them
+# Read SPICE values with scale suffixes
 proc ::pulsemargin::kit::spice_value {text context} {
     if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} \
             $text -> mantissa suffix]} {
@@ -129,7 +129,7 @@ proc ::pulsemargin::kit::spice_value {text context} {
     error "$context: '$text' has an unknown scale suffix"
 }
 
-# Continuation lines
+# Join continuation lines
 proc ::pulsemargin::kit::logical_lines {text {first_line 1}} {
     set result {}
     set number [expr {$first_line - 1}]
@@ -148,7 +148,7 @@ proc ::pulsemargin::kit::logical_lines {text {first_line 1}} {
     return $result
 }
 
-# Subcircuit block of one cell
+# Find one cell subcircuit
 proc ::pulsemargin::kit::find_block {text full_cell source} {
     set pattern "(?ni)^\\.subckt\[ \t\]+[regsub -all {\W} $full_cell {\\&}](\[ \t\]|$)"
     if {![regexp -indices $pattern $text match]} {
@@ -162,7 +162,7 @@ proc ::pulsemargin::kit::find_block {text full_cell source} {
     return [list [string range $text $start [lindex $ends 1]] $first_line]
 }
 
-# CDL to ngspice
+# Convert CDL to ngspice form
 proc ::pulsemargin::kit::convert_cdl {text {source cdl} {first_line 1}} {
     variable cdl_keys
     set output {}
@@ -205,7 +205,7 @@ proc ::pulsemargin::kit::convert_cdl {text {source cdl} {first_line 1}} {
             error "$where: device needs name, four nodes and a model: $line"
         }
 
-        # Check the model, then keep the known parameters in their own order
+        # Keep the known parameters in their own order
         set model [lindex $fields 5]
         if {![regexp {^[np]fet_} $model]} {
             error "$where: unknown model $model: $line"
@@ -228,7 +228,7 @@ proc ::pulsemargin::kit::convert_cdl {text {source cdl} {first_line 1}} {
     return [join $output \n]\n
 }
 
-# Subcircuit text for ngspice
+# Give the subcircuit ngspice runs
 proc ::pulsemargin::kit::subckt_text {flavour cell} {
     variable cache
     set flavour [short_name $flavour]
@@ -248,7 +248,7 @@ proc ::pulsemargin::kit::subckt_text {flavour cell} {
     return $block
 }
 
-# Device lines of an ngspice subcircuit
+# Parse ngspice device lines
 proc ::pulsemargin::kit::parse_spice_devices {text {source netlist}} {
     set name ""
     set ports {}
@@ -353,7 +353,7 @@ proc ::pulsemargin::kit::write_netlist {flavour cell directory} {
     return $path
 }
 
-# Liberty header
+# Read the Liberty header
 proc ::pulsemargin::kit::read_header_text {path} {
     if {![file readable $path]} {
         error "kit Liberty $path is missing or unreadable"
@@ -435,7 +435,7 @@ proc ::pulsemargin::kit::header {flavour} {
     return [dict get $cache header $path]
 }
 
-# Liberty cells
+# Read Liberty cell grids and areas
 proc ::pulsemargin::kit::index_values {group kind cell source} {
     if {![regexp "${kind}\\s*\\(\\s*\"(\[^\"\]*)\"\\s*\\)" $group -> values]} {
         error "$source: cell $cell: timing table has no $kind"
@@ -528,7 +528,7 @@ proc ::pulsemargin::kit::liberty_area {flavour cell} {
     return [dict get $entry area]
 }
 
-# LEF macros
+# Read LEF macros
 proc ::pulsemargin::kit::macro_text {flavour cell} {
     set path [dict get [paths $flavour] lef]
     set full_cell [cell_name $flavour $cell]
@@ -610,7 +610,7 @@ proc ::pulsemargin::kit::pin_directions {flavour cell} {
     return [parse_macro_pins [macro_text $flavour $cell] [cell_name $flavour $cell]]
 }
 
-# Stage output under build/kit
+# Write the stage under build/kit
 proc ::pulsemargin::kit::write_stage {flavour cells {directory ""}} {
     set flavour [short_name $flavour]
     if {$directory eq ""} {
