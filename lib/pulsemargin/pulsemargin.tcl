@@ -88,15 +88,13 @@ proc pulsemargin::format_number {value} {
 }
 
 # Stage files, in order
-namespace eval pulsemargin {
-    foreach stage_file {
-        ngspice.tcl kit.tcl device.tcl extract.tcl switch.tcl stack.tcl
-        arcs.tcl fit.tcl predict.tcl heldout.tcl liberty.tcl report.tcl run.tcl
-    } {
-        set stage_path [file join $library_dir $stage_file]
-        if {[file exists $stage_path]} {
-            source $stage_path
-        }
+foreach pulsemargin_stage {
+    ngspice.tcl kit.tcl device.tcl extract.tcl switch.tcl stack.tcl
+    arcs.tcl fit.tcl predict.tcl heldout.tcl liberty.tcl report.tcl run.tcl
+} {
+    set pulsemargin_stage [file join $pulsemargin::library_dir $pulsemargin_stage]
+    if {[file exists $pulsemargin_stage]} {
+        uplevel #0 [list source $pulsemargin_stage]
     }
-    unset stage_file stage_path
 }
+unset pulsemargin_stage
