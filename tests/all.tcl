@@ -8,23 +8,29 @@ lappend auto_path [file join [file dirname $test_dir] lib]
 
 configure -testdir $test_dir -singleproc 1 -verbose {start pass error} {*}$argv
 
-set passed 0
-set failed 0
-set skipped 0
+namespace eval test_runner {
+    variable passed 0
+    variable failed 0
+    variable skipped 0
+}
 proc tcltest::cleanupTestsHook {} {
     variable numTests
-    incr ::passed $numTests(Passed)
-    incr ::failed $numTests(Failed)
-    incr ::skipped $numTests(Skipped)
+    incr ::test_runner::passed $numTests(Passed)
+    incr ::test_runner::failed $numTests(Failed)
+    incr ::test_runner::skipped $numTests(Skipped)
 }
 
 foreach test_file [lsort [glob -directory $test_dir *.test]] {
     puts "== [file tail $test_file]"
     if {[catch {source $test_file} message]} {
         puts "error in [file tail $test_file]: $message"
-        incr failed
+        incr ::test_runner::failed
     }
 }
+
+set passed $::test_runner::passed
+set failed $::test_runner::failed
+set skipped $::test_runner::skipped
 
 if {$skipped > 0} {
     puts "$skipped skipped, counted as failed"
