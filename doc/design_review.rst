@@ -1,0 +1,137 @@
+Design review
+=============
+
+Before design work started, the plan went to reviewers who had no part in it and who received only the requirements and the plan. Each finding below gives the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR15 and DR16 came later, from a trial fit of the device model and from timing parallel ngspice runs. A cover marked pending is not built yet and stands as a row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With the drain tied to the gate, gm/ID tends to 1/V_G near 0 V. For nfet_01v8 it is 200 /V at 5 mV, which gives n = 0.19, so every card would fail the 1.0 to 2.0 range check.
+     - high
+     - The plateau is searched only above 5 U_T and where the current is at least 100 times the gmin floor. The 0 V point is never used. This gives n = 1.35 for nfet_01v8 and 1.30 for pfet_01v8_hvt.
+     - ``tests/extract.test`` (``plateau_of_committed_sweep_gives_n``, ``plateau_skips_first_steps``)
+   * - DR2
+     - At -40 C the default gmin of 1e-12 S carries more current than an off device (0.41 pA at 0.4 V in all five corners). The floor of hd o22ai_1 reads 0.617 V instead of 0.510 V.
+     - high
+     - Every extraction and floor deck sets gmin to 1e-15 in its own text, so the value is part of the cache key.
+     - ``.option gmin=1e-15`` in ``decks/extract.sp``. The brute-force floor of hd o22ai_1 at -40 C is pending (``spec:floors``).
+   * - DR3
+     - The kit's sf and fs letters are reversed for these devices. At 0.6 V and 25 C, sf gives nfet_01v8 976 nA (tt 184 nA) and pfet_01v8_hvt 2.2 nA (tt 16.3 nA). A bisection that tests only the easy level gave o22ai_1 0.373 V against a brute force of 0.617 V, nand3_1 0.315 V against 0.543 V and a21oi_2 0.370 V against 0.608 V.
+     - high
+     - Both output levels are tested at both sf and fs, and the skew of each corner is taken from the measured currents.
+     - pending (``spec:floors``)
+   * - DR4
+     - Three stacked nfet_01v8 carry 0.143 of the current of one device at 0.6 V and -40 C, and 0.439 at 1.8 V. The best constant factor leaves about 51% error on the training points and misses the nand3_1 fall at 0.8 V and 25 C by 26%.
+     - high
+     - The stack of each arc is solved with the model at every supply and temperature.
+     - The stack solver test against a hand calculation, and the ``heldout`` gate on nand3_1 at tt_n40C_0v80 and tt_085C_0v70
+   * - DR5
+     - The select arc of mux2i_1 first charges an internal node through one hvt PMOS. At 0.6 V, 5 fF and 50 ps its delay is 8.11 us, 155 ns and 12.5 ns at -40, 25 and 125 C, and delay times I_on over V_DD spreads over a factor of 30. xor2_1 has the same structure.
+     - high
+     - Such arcs are split into stages at channel-connected components, and each stage has its own network and tau.
+     - ``tests/switch.test`` finds the two stages of xor2_1 (``xor2-positive-arc-has-two-stages``). The gate on mux2i_1 and xor2_1 is pending (``spec:cells``).
+   * - DR6
+     - With the current of ngspice itself (hd inv_4, 100 fF, step input), t50 I_on / (C_L V_DD) moves from 0.590 at 1.8 V to 0.670 at 0.6 V and -40 C. One constant therefore misses tt_n40C_0v80 by 5.7% on the fall and 8.1% on the rise. With an input slew of two step delays the delay is 1.758 step delays at 1.8 V and 2.259 at 1.0 V.
+     - high
+     - I_on is the mean of the network current at V_DS = V_DD and V_DD/2 with DIBL, which spreads only from 0.53 to 0.57 in the same runs. F and G take v = V_T / V_DD as a second argument. A correction per supply band is kept ready in case the gate still fails.
+     - The ``heldout`` gate at tt_n40C_0v80 in every CI run
+   * - DR7
+     - Each cell copy takes about 0.15 s to set up. A standard error of 0.005 on a sigma/mean of 0.27 needs about 1,700 samples, which for all 124 arc edges is about 9 CPU hours per corner. One transient of 300 inv_4 copies took 157 s and 2.2 GB.
+     - high
+     - One arc per class is measured, with at most 100 copies in a transient. CI measures four classes at one corner and the full plan measures every class.
+     - pending (``spec:monte_carlo``), and the stage times that ``make check`` prints
+   * - DR8
+     - With one device per geometry in each deck, sigma of V_T rests on 100 draws (7.1% relative standard error). For hd nand3_1 rising at 0.6 V that is 0.019 of sigma/mean at 25 C and 0.035 at -40 C, so a correct model would miss the 0.02 bound about one time in three.
+     - high
+     - Each of the 100 decks holds 20 devices of each geometry.
+     - pending (``spec:monte_carlo``)
+   * - DR9
+     - ``signoff`` holds every table to 5% or 2 ps also at the centre of a table cell. A model error of 4% plus 2% from interpolation reaches 6% there, and a missed delay of a characteriser cannot be listed as pending.
+     - medium
+     - The model aims at 4%. An index point is added wherever bilinear interpolation at a cell centre, in both axes at once, is more than 1% from the model.
+     - The interpolation test (off the grid in both axes and in the last interval), and ``signoff`` ``arcs`` at every CI corner
+   * - DR10
+     - At 0.6 V and -40 C, hd inv_4 rises in 1.71 us at 0.5 fF and in 233 us at 0.563 pF. A window that ends 0.9 us after the edge misses it, and a tighter step does not help (a 1 ms window with a 1 ns step had not finished after 60 s).
+     - medium
+     - The window and step are sized from the predicted delay. A missing edge is retried at most twice, each time with a window four times longer, and every run is bounded by its step count.
+     - ``tests/ngspice.test`` (``retry-short-window-passes-on-second-try``, ``retry-never-switching-fails-by-name``)
+   * - DR11
+     - Doubling U_T halves n to about 0.65, below the range check. No card is written, so the scipy refit has nothing to compare, and ``signoff`` does not count a build that stops as a catch.
+     - medium
+     - The fault is a command fault whose ``says`` is the message of the range check.
+     - The ``ut_doubled`` fault (``tests/faults/ut_doubled.patch``)
+   * - DR12
+     - With the weak-inversion model as the default, the product leaves every arc that misses out of the library, so ``arcs`` has nothing left to fail.
+     - medium
+     - The ``heldout`` gate also fails on every miss that is not in ``signoff/pending``, and the fault is a command fault on that gate.
+     - The ``wi_default`` fault, and the ``heldout`` gate run with ``--model wi``
+   * - DR13
+     - At 25 C, n is 1.350 for nfet_01v8 and 1.295 for pfet_01v8_hvt. After refitting, swapping them moves I_on by -0.4% to +3.6% at 0.7 and 0.8 V (an estimate), which is inside the 5% of ``arcs``.
+     - medium
+     - The scipy refit compares n with the written card within 1%.
+     - The ``n_swapped`` fault (``tests/faults/n_swapped.patch``) with ``check/refit.py`` as its command
+   * - DR14
+     - Loading the combined models with ``.lib`` took 5.2 to 7.0 s per session. The section's own ``.param`` and ``.include`` lines took 0.25 s and gave the same current (4.68587e-7 A). Over 100 Monte Carlo decks the difference is 10 minutes of CI.
+     - medium
+     - Each deck writes the lines of its section, read from the combined file at run time.
+     - ``tests/ngspice.test`` (``dr14-section-lines-match-lib-load``)
+   * - DR15
+     - One channel of the paper's expression with theta, fitted from 0.45 V to 1.8 V with the drain tied to the gate, leaves pfet_01v8_hvt up to 114% off at -40 C and 22% at 25 C, and nfet_01v8 20% off at -40 C. The hvt PMOS has an edge channel with a lower threshold than its main one. With such cards the on-current alone misses supplies outside the training set by up to 10%.
+     - high
+     - The card is the sum of two channels of the paper's expression, fitted over the bias range that the delay uses. The worst error is then 4% to 5% for nfet_01v8 and 2% to 11% for pfet_01v8_hvt. The single channel remains as ``--model ekv``.
+     - The extraction fit-error table in ``doc/results/ci.md``
+   * - DR16
+     - ngspice starts two threads per run unless ``num_threads`` is set, and it ignores ``OMP_NUM_THREADS``. Eight parallel runs of a 500 ns inv_4 transient took 13.8 s and 107 s of CPU, against 1.0 s for one run alone.
+     - high
+     - Every run folder holds a ``.spiceinit`` with ``set num_threads=1``. The same eight runs then took 1.5 s.
+     - ``tests/ngspice.test`` (``dr16-run-folder-has-one-thread-spiceinit``), and the stage times that ``make check`` prints
+
+Second review
+-------------
+
+The cases of the second review are listed here. Their severity, fix and cover will be entered when each case is settled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - F and G saturate for slow inputs.
+     - pending
+     - pending
+     - pending
+   * - R2-2
+     - The ``heldout`` gate never tests -40 C or 125 C.
+     - pending
+     - pending
+     - pending
+   * - R2-3
+     - One measured arc per class can pass the sigma check while other arcs of the class miss.
+     - pending
+     - pending
+     - pending
+   * - R2-4
+     - The transient windows come from the model under test.
+     - pending
+     - pending
+     - pending
+   * - R2-5
+     - The slew tables end at the slowest output of the cell itself.
+     - pending
+     - pending
+     - pending

@@ -1,0 +1,54 @@
+# pulse-margin
+
+pulse-margin writes NLDM Liberty for sky130_fd_sc_hd and sky130_fd_sc_hdll cells at reduced supply, from -40 C to 125 C, without simulating every table at every corner. It fits the all-region EKV current model of "Variability-Speed-Consumption Trade-off in Near Threshold Operation" (M. Slimani, F. Silveira, P. Matherat, PATMOS 2011, section 3.1) to a few ngspice 45 runs per sky130_fd_pr device, and then fits a small correction per timing arc on sparse transients. Delay, transition and leakage tables for any supply and temperature above the cell's supply floor follow from the model. The first cells are inv_4 and nand3_1.
+
+## Running it
+
+You run the main job with
+
+    bin/pulse-margin run
+
+It runs extraction, the arc fit, the `heldout` gate against direct transients, the Liberty writer and the report on the `ci` plan, which is the default. Add `--plan full` for every corner of the product, and `--model wi`, `--model ekv` or `--model ekv2` to choose the current model (weak inversion only, one EKV channel, or the default two-channel card). ngspice runs in parallel, one thread per run, up to the number of cores or `PULSE_MARGIN_JOBS` if you set it. The kit is found under `$PDK_ROOT`.
+
+You run everything that CI runs with
+
+    make check
+
+It runs the tcltest suite and the Python checks, the CI plan, the independent scipy refit of the model cards and both sign-off runs, in that order, and prints the time each stage took. On a fresh machine it first creates `build/pyenv` and installs numpy and scipy into it. `.ci/run` does the same after it has printed `signoff/pending` and installed any missing Debian packages. Separate targets exist for each stage (`make test`, `make run`, `make refit`, `make signoff`). `make clean` removes the build outputs but keeps the ngspice cache in `build/runs` and the venv, and `make distclean` removes all of `build/`.
+
+## Requirements
+
+| Tool | Used for | Source |
+|---|---|---|
+| Tcl 8.6 and tcllib 2.0 | the product and its tcltest suite | Debian packages tcl and tcllib |
+| ngspice 45 | every simulation | installed on the machine |
+| Python 3 with numpy and scipy | the independent checks in `check/` | PyPI, installed into `build/pyenv` by `make pyenv` |
+| OpenSTA and Yosys | reading the written Liberty inside `signoff` | installed on the machine |
+| `signoff` | the project's sign-off, run whole by `make check` | installed on the machine |
+
+Every package is the one asked for. None had to be replaced by the nearest version a registry served.
+
+`signoff` runs once with `signoff/hd.toml` and once with `signoff/hdll.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, and no release is cut while that file holds a row.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `bin/` | the `pulse-margin` command |
+| `lib/pulsemargin/` | the Tcl package, one file per stage |
+| `decks/` | SPICE deck templates |
+| `plans/` | corner plans (`ci`, `full`, `kit`) |
+| `check/` | independent Python checks |
+| `signoff/` | sign-off configurations and `pending` |
+| `tests/` | tcltest files, with `cases/` for inputs written here, `fixtures/` for kit excerpts and `faults/` for fault patches |
+| `doc/` | `design_review.rst` and committed results |
+| `samples/` | a few written Liberty files |
+
+## Outputs
+
+| Path | Contents |
+|---|---|
+| `build/lib/FLAVOUR/CORNER/CELL.lib` | one Liberty file per cell and corner (for example `build/lib/hd/tt_n40C_0v80/sky130_fd_sc_hd__inv_4.lib`) |
+| `build/report/` | the report of the last run, with fit errors and the results of the `heldout` gate |
+| `doc/results/ci.md` | the committed summary of the CI plan |
+| `build/runs/` | the ngspice cache, keyed by deck and kit files |
