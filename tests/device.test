@@ -61,6 +61,21 @@ namespace eval device_test {
         list [expr {$forward > 0}] [near $backward [expr {-$forward}] 1e-12]
     } -result {1 1}
 
+    # lambda 0.2 at vds 0.6 scales the hand value by 1.12, giving 1.058055e-6 A.
+    test lambda_scales_current_with_vds {channel-length modulation} -body {
+        set lambda_card [card ekv [list $main]]
+        dict set lambda_card lambda 0.2
+        near [::pulsemargin::device::current $lambda_card 0.6 0.0 0.6] 1.058055e-6
+    } -result 1
+
+    test lambda_uses_vds_of_reversed_drain {vd below vs} -body {
+        set lambda_card [card ekv [list $main]]
+        dict set lambda_card lambda 0.2
+        set forward [::pulsemargin::device::current $lambda_card 1.0 0.2 0.8]
+        set backward [::pulsemargin::device::current $lambda_card 1.0 0.8 0.2]
+        list [near $forward [expr {3.253921e-6 * 1.12}]] [near $backward [expr {-$forward}] 1e-12]
+    } -result {1 1}
+
     test zero_vds_gives_zero_current {no drive without drain voltage} -body {
         ::pulsemargin::device::current [card ekv2 {{n 1.3 vt 0.45 beta 1e-4 theta 1.0} {n 1.5 vt 0.3 beta 1e-6 theta 0.0}}] 0.9 0.3 0.3
     } -result 0.0
@@ -110,6 +125,17 @@ namespace eval device_test {
         set cold [::pulsemargin::device::card_at $cards -5]
         near [dict get [lindex [dict get $cold channels] 1] n] 1.44
     } -result 1
+
+    # lambda 0.1 at 25 C and none (zero) at 85 C give 0.05 at 55 C
+    test card_at_blends_lambda_with_missing_as_zero {one card without lambda} -body {
+        set mixed $cards
+        dict set mixed 25 lambda 0.1
+        near [dict get [::pulsemargin::device::card_at $mixed 55] lambda] 0.05
+    } -result 1
+
+    test card_at_without_lambda_adds_none {older cards} -body {
+        dict exists [::pulsemargin::device::card_at $cards 55] lambda
+    } -result 0
 
     test card_at_rejects_garbled_temperature {not a number} -body {
         ::pulsemargin::device::card_at $cards warm

@@ -78,10 +78,150 @@ namespace eval extract_test {
         ::pulsemargin::extract::check_n nfet_01v8 tt 25 0.67
     } -returnCodes error -result {nfet_01v8 tt 25C: n = 0.67 outside 1.0 to 2.0}
 
-    test ekv2_error_at_limit_passes_and_past_fails {0.149 and 0.151} -body {
-        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {ekv2 0.149}
-        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {ekv2 0.151}
-    } -returnCodes error -result {nfet_01v8 tt 25C: ekv2 fit error 15.1% above 15%}
+    test ekv2_rms_just_inside_limit_passes {14.9%} -body {
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.149 worst_ekv2 0.5}
+    } -result {}
+
+    test ekv2_rms_just_past_limit_fails {15.1%} -body {
+        ::pulsemargin::extract::check_fit pfet_01v8_hvt ss -40 {rms_ekv2 0.151 worst_ekv2 0.5}
+    } -returnCodes error -result {pfet_01v8_hvt ss -40C: ekv2 rms error 15.1% above 15%}
+
+    test ekv2_worst_just_inside_limit_passes {99.9%} -body {
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.1 worst_ekv2 0.999}
+    } -result {}
+
+    test ekv2_worst_just_past_limit_fails {100.1%} -body {
+        ::pulsemargin::extract::check_fit nfet_01v8 ff 125 {rms_ekv2 0.1 worst_ekv2 1.001}
+    } -returnCodes error -result {nfet_01v8 ff 125C: ekv2 worst error 100.1% above 100%}
+
+    test ekv2_non_finite_error_fails {nan rms} -body {
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 nan worst_ekv2 0.5}
+    } -returnCodes error -result {nfet_01v8 tt 25C: ekv2 rms error "nan" is not a number}
+
+    test ekv2_missing_figure_fails {no worst error} -body {
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.1}
+    } -returnCodes error -result {nfet_01v8 tt 25C: no ekv2 worst error}
+
+    # Card and grid where the model misses two on-region points by known amounts
+    set card [dict create device nfet_01v8 polarity n w 0.65 l 0.15 temp 25 ut $ut form ekv \
+        sigma_dibl 0.0 channels {{n 1.3 vt 0.45 beta 1e-4 theta 0.0}}]
+    proc missed_grid {card misses} {
+        set grid {}
+        foreach {vd vg} {0.6 0.9 1.2 1.2 1.8 0.3} miss [concat $misses 0.7] {
+            set model [::pulsemargin::device::current $card $vg 0.0 $vd]
+            lappend grid [list $vd $vg [expr {$model / (1.0 + $miss)}]]
+        }
+        return $grid
+    }
+
+    test worst_error_picks_greater_miss_first {20% before 10%} -body {
+        lassign [::pulsemargin::extract::form_errors $card [missed_grid $card {0.2 0.1}] 1e-12] worst rms
+        list [format %.4f $worst] [format %.4f $rms]
+    } -result {0.2000 0.1581}
+
+    test worst_error_picks_greater_miss_second {10% before 20%} -body {
+        lassign [::pulsemargin::extract::form_errors $card [missed_grid $card {0.1 0.2}] 1e-12] worst rms
+        list [format %.4f $worst] [format %.4f $rms]
+    } -result {0.2000 0.1581}
+
+    test off_region_point_is_not_counted {vg 0.3 at vd 1.8 missed by 70%} -body {
+        lassign [::pulsemargin::extract::form_errors $card [missed_grid $card {0.0 0.0}] 1e-12] worst
+        expr {$worst < 1e-12}
+    } -result 1
+
+    test inline_ekv2_current_matches_device_model {fit residuals against device::current} -body {
+        set base [::pulsemargin::extract::base_card nfet_01v8 25 ekv2]
+        set params [list 0.3 0.7 -7.0 -0.8 -0.2 0.55 -10.0 0.05 0.2]
+        set points {{0.9 0.6 1e-5 1.0} {0.3 1.8 1e-10 0.3} {1.8 0.05 1e-5 3.0} {0.1 1.2 1e-13 0.3}}
+        set inline [::pulsemargin::extract::ekv2_residuals $base $points $params]
+        set general [::pulsemargin::extract::log_residuals [::pulsemargin::extract::ekv2_card $base $params] $points]
+        set largest 0.0
+        foreach a $inline b $general {
+            set largest [expr {max($largest, abs($a - $b))}]
+        }
+        expr {$largest < 1e-9}
+    } -result 1
+
+    test ekv2_n_stays_in_range {raw values far out} -body {
+        set base [::pulsemargin::extract::base_card nfet_01v8 25 ekv2]
+        set values {}
+        foreach raw {-1e6 -7.0 0.0 7.0 1e6} {
+            set card [::pulsemargin::extract::ekv2_card $base [list $raw 0.7 -7.0 $raw $raw 0.55 -10.0 0.05]]
+            foreach channel [dict get $card channels] {
+                lappend values [expr {[dict get $channel n] >= 1.0 && [dict get $channel n] <= 2.5
+                    && [dict get $channel theta] >= 0.0}]
+            }
+        }
+        lsort -unique $values
+    } -result 1
+
+    test ekv2_card_without_lambda_has_zero_lambda {eight parameters} -body {
+        set base [::pulsemargin::extract::base_card nfet_01v8 25 ekv2]
+        dict get [::pulsemargin::extract::ekv2_card $base {0.0 0.7 -7.0 0.0 0.0 0.55 -10.0 0.05}] lambda
+    } -result 0.0
+
+    # Leakage points need a high drain, a current above the floor and no GIDL
+    test grid_points_weight_on_region_and_leakage {weights 5, 1 and 0.3} -body {
+        set grid {
+            {0.05 0.0 1e-12} {0.05 0.1 2e-12} {0.05 0.6 1e-6}
+            {1.2 0.0 1e-11} {1.2 0.005 2e-11} {1.2 0.1 5e-11} {1.2 0.105 4e-11} {1.2 0.2 1e-10} {1.2 0.5 1e-7} {1.2 0.6 1e-6}
+            {1.8 0.0 1e-14} {1.8 0.005 2e-14}
+        }
+        set sweep [dict create vg {0.0 0.4 0.7} id_diode {1e-40 1e-9 1e-5} id_sat {1e-11 1e-9 1e-5}]
+        lmap point [::pulsemargin::extract::grid_fit_points $grid $sweep] {
+            lassign $point vg vd id weight
+            list $vg $vd $weight
+        }
+    } -result {{0.6 0.05 5.0} {0.0 1.2 0.3} {0.2 1.2 0.3} {0.5 1.2 1.0} {0.6 1.2 5.0} {0.4 0.4 1.0} {0.7 0.7 5.0}}
+
+    # Fit of the committed nfet_01v8 sweep and grid
+    set case_grid [::pulsemargin::extract::read_grid [file join $case_dir nfet_01v8_025C_grid.csv] nfet_01v8 tt 25]
+
+    test committed_grid_fits_inside_limits {nfet_01v8 tt 25C} -body {
+        set entry [::pulsemargin::extract::fit_device $case_sweep $case_grid nfet_01v8 tt 25]
+        set errors [dict get $entry errors]
+        puts [format "ekv2 worst %.1f%% rms %.1f%%, ekv worst %.1f%% rms %.1f%%" \
+            [expr {100 * [dict get $errors worst_ekv2]}] [expr {100 * [dict get $errors rms_ekv2]}] \
+            [expr {100 * [dict get $errors worst_ekv]}] [expr {100 * [dict get $errors rms_ekv]}]]
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 $errors
+        set ranges {}
+        foreach channel [dict get $entry ekv2 channels] {
+            lappend ranges [expr {[dict get $channel n] >= 1.0 && [dict get $channel n] <= 2.5}]
+        }
+        list {*}$ranges [expr {[dict get $errors rms_ekv2] < [dict get $errors rms_ekv]}]
+    } -result {1 1 1}
+
+    test paper_card_ignores_grid {paper card from the tied sweep alone} -body {
+        lassign [::pulsemargin::extract::fit_paper $case_sweep nfet_01v8 tt 25] paper
+        set entry [::pulsemargin::extract::fit_device $case_sweep [lrange $case_grid 0 400] nfet_01v8 tt 25]
+        expr {[dict get $entry paper] eq $paper}
+    } -result 1
+
+    test garbled_grid_header_fails {wrong first line} -body {
+        set path [makeFile "vg,vd,id\n0.05,0.5,1e-9\n" garbled_grid.csv]
+        catch {::pulsemargin::extract::read_grid $path nfet_01v8 tt 25} message
+        string match {nfet_01v8 tt 25C: * does not start with vd,vg,id} $message
+    } -result 1
+
+    test non_finite_grid_point_fails {inf in a grid file} -body {
+        set path [makeFile "vd,vg,id\n0.05,0.5,1e-9\n0.05,0.505,inf\n0.05,0.51,1e-9\n" bad_grid.csv]
+        ::pulsemargin::extract::read_grid $path pfet_01v8_hvt sf 0
+    } -returnCodes error -result {pfet_01v8_hvt sf 0C: non-finite grid point "inf" at vd 0.05 vg 0.505}
+
+    test short_grid_line_fails {two fields} -body {
+        set path [makeFile "vd,vg,id\n0.05,0.5,1e-9\n0.05,0.505\n0.05,0.51,1e-9\n" short_grid.csv]
+        catch {::pulsemargin::extract::read_grid $path nfet_01v8 tt 25} message
+        string match {nfet_01v8 tt 25C: * line 3 has 2 fields} $message
+    } -result 1
+
+    test missing_grid_file_fails {no file} -body {
+        catch {::pulsemargin::extract::read_grid [file join $case_dir none_grid.csv] nfet_01v8 tt 25} message
+        string match {nfet_01v8 tt 25C: no grid file *} $message
+    } -result 1
+
+    test short_grid_sweep_fails {ngspice rows missing at one drain} -body {
+        ::pulsemargin::extract::split_grid {0.05 {{0.0 1e-12 1e-12 1e-12 1e-12} {0.005 1e-12 1e-12 1e-12 1e-12}}} tt 25
+    } -returnCodes error -result {nfet_01v8 tt 25C: 2 grid points at vd 0.05, expected 361}
 
     test non_finite_point_names_device {nan in a sweep file} -body {
         set path [makeFile "vg,id_diode,id_sat\n0.0,1e-15,1e-12\n0.005,nan,1e-12\n0.01,2e-15,1e-12\n" bad_sweep.csv]
@@ -124,6 +264,9 @@ namespace eval extract_test {
 
     removeFile bad_sweep.csv
     removeFile garbled_sweep.csv
+    removeFile garbled_grid.csv
+    removeFile bad_grid.csv
+    removeFile short_grid.csv
 }
 
 cleanupTests

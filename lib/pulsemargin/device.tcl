@@ -73,6 +73,11 @@ proc ::pulsemargin::device::current {card vg vs vd} {
         set reverse [softplus [expr {($vg - $vt - $n * $vd) / (2.0 * $n * $ut)}]]
         set total [expr {$total + $is * ($forward * $forward - $reverse * $reverse)}]
     }
+
+    # Channel-length modulation, absent from older cards
+    if {[dict exists $card lambda]} {
+        set total [expr {$total * (1.0 + [dict get $card lambda] * $vds)}]
+    }
     return $total
 }
 
@@ -146,6 +151,13 @@ proc ::pulsemargin::device::card_at {cards temp} {
     dict set card temp $temp
     dict set card ut [thermal_voltage $temp]
     dict set card sigma_dibl [expr {$low_sigma + $fraction * ($high_sigma - $low_sigma)}]
+
+    # Blend lambda, taking a missing key as zero
+    if {[dict exists $low lambda] || [dict exists $high lambda]} {
+        set low_lambda [expr {[dict exists $low lambda] ? [dict get $low lambda] : 0.0}]
+        set high_lambda [expr {[dict exists $high lambda] ? [dict get $high lambda] : 0.0}]
+        dict set card lambda [expr {$low_lambda + $fraction * ($high_lambda - $low_lambda)}]
+    }
     dict set card channels $channels
     return $card
 }

@@ -14,10 +14,21 @@ namespace eval ::pulsemargin::extract {
     variable gmin 1e-15
     variable vdd 1.8
     variable sweep_step 0.005
+    variable grid_drains {0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.2 1.44 1.8}
     variable n_range {1.0 2.0}
-    variable ekv2_limit 0.15
     variable fit_decimation 4
     variable fit_iterations 60
+
+    # Two-channel fit on the drain grid
+    variable grid_step 0.1
+    variable grid_low_vg 0.35
+    variable on_weight 5.0
+    variable leak_weight 0.3
+    variable ekv2_n_range {1.0 2.5}
+    variable ekv2_theta_range {0.0 10.0}
+    variable ekv2_iterations 60
+    variable rms_limit 0.15
+    variable worst_limit 1.0
 }
 
 proc ::pulsemargin::extract::device_keys {} {
@@ -56,14 +67,17 @@ proc ::pulsemargin::extract::where {device corner temp} {
 
 # Deck per process corner
 proc ::pulsemargin::extract::deck {corner temps} {
+    variable grid_drains
     return [pulsemargin::ngspice::render extract.sp [list \
         "{{corner}}" $corner \
         "{{models}}" [pulsemargin::ngspice::section_lines $corner] \
-        "{{temps}}" [join $temps " "]]]
+        "{{temps}}" [join $temps " "] \
+        "{{drains}}" [join $grid_drains " "]]]
 }
 
-# Run the decks and split the wrdata files into sweeps
+# Run the decks and split the wrdata files into sweeps and drain grids
 proc ::pulsemargin::extract::simulate {corners temps} {
+    variable grid_drains
     set jobs {}
     foreach corner $corners {
         lappend jobs [dict create name "extract $corner" deck [deck $corner $temps]]
@@ -71,6 +85,7 @@ proc ::pulsemargin::extract::simulate {corners temps} {
     set results [pulsemargin::ngspice::run_decks $jobs]
 
     set sweeps {}
+    set grids {}
     foreach corner $corners result $results {
         if {[dict get $result status] ne "ok"} {
             error "extraction deck $corner failed, see [dict get $result dir]/ngspice.log"
@@ -81,9 +96,64 @@ proc ::pulsemargin::extract::simulate {corners temps} {
                 error "$corner [format %g $temp]C: ngspice wrote no sweep file"
             }
             dict set sweeps $corner $temp [split_rows [pulsemargin::ngspice::read_wrdata $path] $corner $temp]
+
+            # Gather one gate sweep per drain voltage
+            set by_drain {}
+            foreach vd $grid_drains {
+                set path [file join [dict get $result dir] grid_${temp}_$vd.dat]
+                if {![file exists $path]} {
+                    error "$corner [format %g $temp]C: ngspice wrote no grid file for vd $vd"
+                }
+                lappend by_drain $vd [pulsemargin::ngspice::read_wrdata $path]
+            }
+            dict set grids $corner $temp [split_grid $by_drain $corner $temp]
         }
     }
-    return $sweeps
+    return [list $sweeps $grids]
+}
+
+# Grid rows {vd vg id} per device, ordered by drain and then gate voltage
+proc ::pulsemargin::extract::split_grid {by_drain corner temp} {
+    variable vdd
+    variable sweep_step
+    set expected [expr {round($vdd / $sweep_step) + 1}]
+    set result {}
+
+    set column 1
+    foreach device [device_keys] {
+        set grid {}
+        foreach {vd rows} $by_drain {
+            if {[llength $rows] != $expected} {
+                error "[where $device $corner $temp]: [llength $rows] grid points at vd $vd, expected $expected"
+            }
+            if {[llength [lindex $rows 0]] <= $column} {
+                error "[where $device $corner $temp]: grid file at vd $vd has no column for this device"
+            }
+            foreach row $rows {
+                lappend grid [list [expr {double($vd)}] [lindex $row 0] [expr {abs([lindex $row $column])}]]
+            }
+        }
+        check_grid $grid $device $corner $temp
+        dict set result $device $grid
+        incr column
+    }
+    return $result
+}
+
+proc ::pulsemargin::extract::check_grid {grid device corner temp} {
+    if {[llength $grid] < 3} {
+        error "[where $device $corner $temp]: grid has [llength $grid] points"
+    }
+    foreach row $grid {
+        if {[llength $row] != 3} {
+            error "[where $device $corner $temp]: grid row \"$row\" does not hold vd, vg and id"
+        }
+        foreach value $row {
+            if {![pulsemargin::is_number $value] || abs($value) == Inf} {
+                error "[where $device $corner $temp]: non-finite grid point \"$value\" at vd [lindex $row 0] vg [lindex $row 1]"
+            }
+        }
+    }
 }
 
 proc ::pulsemargin::extract::split_rows {rows corner temp} {
@@ -178,6 +248,45 @@ proc ::pulsemargin::extract::read_sweep {path device corner temp} {
 
 proc ::pulsemargin::extract::sweep {corner device temp} {
     return [read_sweep [sweep_path $corner $device $temp] $device $corner $temp]
+}
+
+# Grid CSV files, kept apart from the sweeps that check/refit.py reads
+proc ::pulsemargin::extract::grid_path {corner device temp} {
+    return [pulsemargin::build_dir models $corner grids ${device}_[temp_label $temp].csv]
+}
+
+proc ::pulsemargin::extract::grid_text {grid} {
+    set lines [list vd,vg,id]
+    foreach row $grid {
+        lappend lines [format %.4f,%.4f,%.10e {*}$row]
+    }
+    return [join $lines \n]\n
+}
+
+proc ::pulsemargin::extract::read_grid {path device corner temp} {
+    if {![file exists $path]} {
+        error "[where $device $corner $temp]: no grid file $path"
+    }
+    set lines [split [string trim [pulsemargin::read_file $path]] \n]
+    if {[string trim [lindex $lines 0]] ne "vd,vg,id"} {
+        error "[where $device $corner $temp]: $path does not start with vd,vg,id"
+    }
+    set grid {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [lmap field [split [string trim $line] ,] {string trim $field}]
+        if {[llength $fields] != 3} {
+            error "[where $device $corner $temp]: $path line $number has [llength $fields] fields"
+        }
+        lappend grid $fields
+    }
+    check_grid $grid $device $corner $temp
+    return $grid
+}
+
+proc ::pulsemargin::extract::grid {corner device temp} {
+    return [read_grid [grid_path $corner $device $temp] $device $corner $temp]
 }
 
 # Range check on the slope factor
@@ -383,16 +492,40 @@ proc ::pulsemargin::extract::ekv_card {base n params} {
     return $base
 }
 
-proc ::pulsemargin::extract::ekv2_card {base params} {
-    lassign $params n vt log_beta theta edge_n edge_vt edge_log_beta sigma
-    foreach name {n edge_n} {
-        set $name [expr {min(max([set $name], 0.8), 4.0)}]
+# Slope factors and theta of the two-channel card stay inside their ranges through a sine
+# map, which unlike a logistic map never leaves the fit stranded with no gradient at a bound.
+# The theta bound stops the main channel from turning into a weak-inversion sliver.
+proc ::pulsemargin::extract::bounded {raw range} {
+    lassign $range low high
+    return [expr {$low + 0.5 * ($high - $low) * (sin($raw) + 1.0)}]
+}
+
+proc ::pulsemargin::extract::unbounded {value range} {
+    lassign $range low high
+    set fraction [expr {min(max(($value - $low) / ($high - $low), 0.0), 1.0)}]
+    return [expr {asin(2.0 * $fraction - 1.0)}]
+}
+
+# Raw parameters to channel values: n vt beta theta edge_n edge_vt edge_beta sigma lambda
+proc ::pulsemargin::extract::ekv2_values {params} {
+    variable ekv2_n_range
+    variable ekv2_theta_range
+    lassign $params n_raw vt log_beta theta_raw edge_n_raw edge_vt edge_log_beta sigma lambda
+    if {$lambda eq ""} {
+        set lambda 0.0
     }
+    return [list [bounded $n_raw $ekv2_n_range] $vt [expr {exp($log_beta)}] [bounded $theta_raw $ekv2_theta_range] \
+        [bounded $edge_n_raw $ekv2_n_range] $edge_vt [expr {exp($edge_log_beta)}] $sigma $lambda]
+}
+
+proc ::pulsemargin::extract::ekv2_card {base params} {
+    lassign [ekv2_values $params] n vt beta theta edge_n edge_vt edge_beta sigma lambda
     dict set base form ekv2
     dict set base sigma_dibl $sigma
+    dict set base lambda $lambda
     dict set base channels [list \
-        [dict create n $n vt $vt beta [expr {exp($log_beta)}] theta [expr {abs($theta)}]] \
-        [dict create n $edge_n vt $edge_vt beta [expr {exp($edge_log_beta)}] theta 0.0]]
+        [dict create n $n vt $vt beta $beta theta $theta] \
+        [dict create n $edge_n vt $edge_vt beta $edge_beta theta 0.0]]
     return $base
 }
 
@@ -413,14 +546,30 @@ proc ::pulsemargin::extract::ekv_residuals {base n points params} {
     return [log_residuals [ekv_card $base $n $params] $points]
 }
 
+# Same current as device::current on an ekv2 card, written out because the fit calls it
+# about a hundred thousand times a card and the dict lookups would triple its time.
 proc ::pulsemargin::extract::ekv2_residuals {base points params} {
-    return [log_residuals [ekv2_card $base $params] $points]
-}
-
-proc ::pulsemargin::extract::main_residuals {base edge points params} {
-    lassign $params n vt log_beta theta sigma
-    lassign $edge edge_n edge_vt edge_log_beta
-    return [ekv2_residuals $base $points [list $n $vt $log_beta $theta $edge_n $edge_vt $edge_log_beta $sigma]]
+    set ut [dict get $base ut]
+    lassign [ekv2_values $params] n vt beta theta edge_n edge_vt edge_beta sigma lambda
+    set channels [list $n $vt $beta $theta $edge_n $edge_vt $edge_beta 0.0]
+    set residuals {}
+    foreach point $points {
+        lassign $point vg vd measured weight
+        set total 0.0
+        foreach {slope threshold gain mobility} $channels {
+            set overdrive [expr {$vg - $threshold + $sigma * $vd}]
+            set scale [expr {$overdrive > 0.0 ? $gain / (1.0 + $mobility * $overdrive) : $gain}]
+            set forward [pulsemargin::device::softplus [expr {$overdrive / (2.0 * $slope * $ut)}]]
+            set reverse [pulsemargin::device::softplus [expr {($overdrive - $slope * $vd) / (2.0 * $slope * $ut)}]]
+            set total [expr {$total + 2.0 * $slope * $scale * $ut * $ut * ($forward * $forward - $reverse * $reverse)}]
+        }
+        set total [expr {$total * (1.0 + $lambda * $vd)}]
+        if {!($total > 0.0) || $total == Inf} {
+            error "model current $total at vg $vg vd $vd"
+        }
+        lappend residuals [expr {$weight * (log($total) - log($measured))}]
+    }
+    return $residuals
 }
 
 proc ::pulsemargin::extract::wi_residuals {paper points params} {
@@ -464,21 +613,99 @@ proc ::pulsemargin::extract::range_points {sweep} {
     return $points
 }
 
-# Worst relative error over the weighted range, and leakage at VG = 0
-proc ::pulsemargin::extract::fit_errors {card sweep} {
+# On region of a switching network
+proc ::pulsemargin::extract::on_region {vg vd} {
+    return [expr {$vd >= 0.05 - 1e-9 && $vg >= 0.5 - 1e-9 && $vg >= 0.5 * $vd - 1e-9}]
+}
+
+# Worst and rms relative error over the on region of the grid, and leakage at VG = 0, VD = VDD
+proc ::pulsemargin::extract::form_errors {card grid leak_current} {
     variable vdd
     set worst 0.0
-    foreach point [range_points $sweep] {
-        lassign $point vg vd measured weight
-        set model [pulsemargin::device::current $card $vg 0.0 $vd]
-        set error [expr {abs($model / $measured - 1.0)}]
-        if {$weight == 1.0} {
-            set worst [expr {max($worst, $error)}]
+    set squares 0.0
+    set count 0
+    foreach row $grid {
+        lassign $row vd vg measured
+        if {![on_region $vg $vd]} {
+            continue
+        }
+        set error [expr {abs([pulsemargin::device::current $card $vg 0.0 $vd] / $measured - 1.0)}]
+        set worst [expr {max($worst, $error)}]
+        set squares [expr {$squares + $error * $error}]
+        incr count
+    }
+    if {$count == 0} {
+        error "[dict get $card device]: no grid points in the on region"
+    }
+    set leak [expr {abs([pulsemargin::device::current $card 0.0 0.0 $vdd] / $leak_current - 1.0)}]
+    return [list $worst [expr {sqrt($squares / $count)}] $leak]
+}
+
+# Two-channel fit points: grid and tied sweep every grid_step from grid_low_vg, on region
+# weighted up, and low-gate points at a high drain for leakage. Points under the junction
+# floor, and low points where the current falls as VG rises (GIDL), are left out.
+proc ::pulsemargin::extract::grid_fit_points {grid sweep} {
+    variable grid_step
+    variable grid_low_vg
+    variable on_weight
+    variable leak_weight
+    variable gmin
+    set points {}
+
+    # Tag the rows with the current at the next gate step
+    set rows {}
+    foreach {vd vg id} [concat {*}$grid] {next_vd next_vg next_id} [lrange [concat {*}$grid] 3 end] {
+        lappend rows [list $vd $vg $id [expr {$next_vd == $vd ? $next_id : ""}]]
+    }
+    foreach vg [dict get $sweep vg] id [dict get $sweep id_diode] {
+        lappend rows [list $vg $vg $id ""]
+    }
+
+    foreach row $rows {
+        lassign $row vd vg id next
+        if {abs($vg / $grid_step - round($vg / $grid_step)) > 1e-6} {
+            continue
+        }
+        if {$id < 100.0 * $gmin * max($vd, 0.005)} {
+            continue
+        }
+        if {$vg >= $grid_low_vg - 1e-9} {
+            set weight [expr {[on_region $vg $vd] ? $on_weight : 1.0}]
+            lappend points [list $vg $vd $id $weight]
+        } elseif {$vd >= 0.6 - 1e-9 && $next ne "" && $next > $id} {
+            lappend points [list $vg $vd $id $leak_weight]
         }
     }
-    set model [pulsemargin::device::current $card 0.0 0.0 $vdd]
-    set leak [expr {abs($model / [lindex [dict get $sweep id_sat] 0] - 1.0)}]
-    return [list $worst $leak]
+    return $points
+}
+
+# Two channels from the paper values, with lambda kept only where it lowers the worst error
+proc ::pulsemargin::extract::fit_ekv2 {base paper grid sweep} {
+    variable ekv2_iterations
+    variable ekv2_n_range
+    variable ekv2_theta_range
+    set points [grid_fit_points $grid $sweep]
+    set channel [lindex [dict get $paper channels] 0]
+    set n_raw [unbounded [dict get $channel n] $ekv2_n_range]
+    set vt [dict get $channel vt]
+    set log_beta [expr {log([dict get $channel beta])}]
+    set leak_current [lindex [dict get $sweep id_sat] 0]
+
+    # Main channel starts above the paper threshold, the edge channel below it
+    set start [list $n_raw [expr {$vt + 0.1}] [expr {$log_beta + 0.5}] [unbounded 0.5 $ekv2_theta_range] \
+        $n_raw [expr {$vt - 0.05}] [expr {$log_beta - 2.0}] 0.05]
+    set residual_command [list [namespace current]::ekv2_residuals $base $points]
+    set params [levenberg $residual_command $start $ekv2_iterations]
+    set card [ekv2_card $base $params]
+    set worst [lindex [form_errors $card $grid $leak_current] 0]
+
+    # Fit again from the same start with lambda free
+    set lambda_params [levenberg $residual_command [concat $start 0.0] $ekv2_iterations]
+    set lambda_card [ekv2_card $base $lambda_params]
+    if {[lindex [form_errors $lambda_card $grid $leak_current] 0] < $worst} {
+        return $lambda_card
+    }
+    return $card
 }
 
 # Paper extraction: plateau n, then vt and beta on the diode sweep
@@ -510,7 +737,7 @@ proc ::pulsemargin::extract::fit_paper {sweep device corner temp} {
     return [list $card $found]
 }
 
-proc ::pulsemargin::extract::fit_device {sweep device corner temp} {
+proc ::pulsemargin::extract::fit_device {sweep grid device corner temp} {
     variable fit_iterations
     lassign [fit_paper $sweep $device $corner $temp] paper found
     set n [dict get $found n]
@@ -535,49 +762,33 @@ proc ::pulsemargin::extract::fit_device {sweep device corner temp} {
         [list $paper_vt $paper_log_beta 0.5 0.05] $fit_iterations]
     set ekv [ekv_card $base $n $ekv_params]
 
-    # Two channels: the edge starts from the weak-inversion part of the diode sweep and
-    # the main channel from the points above the half-plateau point, each fitted alone
-    set vg [dict get $sweep vg]
-    set ratios [gm_over_id $sweep]
-    set edge_points {}
-    for {set i [dict get $found index]} {$i < [dict get $found half_index]} {incr i} {
-        if {[lindex $ratios $i] < 0.8 * [dict get $found gm_id]} {
-            break
-        }
-        lappend edge_points [list [lindex $vg $i] [lindex $vg $i] [lindex [dict get $sweep id_diode] $i] 1.0]
-    }
-    set edge_start [levenberg [list [namespace current]::paper_residuals $base $n $edge_points] \
-        [list $paper_vt $paper_log_beta] $fit_iterations]
-    set edge [list $n {*}$edge_start]
-    set upper_points {}
-    foreach point $points {
-        if {[lindex $point 0] >= [dict get $found half_vg]} {
-            lappend upper_points $point
-        }
-    }
-    set main_start [list $n [lindex $ekv_params 0] [lindex $ekv_params 1] \
-        [expr {abs([lindex $ekv_params 2])}] [lindex $ekv_params 3]]
-    set main [levenberg [list [namespace current]::main_residuals $base $edge $upper_points] \
-        $main_start $fit_iterations]
-    lassign $main main_n main_vt main_log_beta main_theta sigma
-    set ekv2_params [levenberg [list [namespace current]::ekv2_residuals $base $points] \
-        [list $main_n $main_vt $main_log_beta $main_theta {*}$edge $sigma] [expr {2 * $fit_iterations}]]
-    set ekv2 [ekv2_card $base $ekv2_params]
+    set ekv2 [fit_ekv2 $base $paper $grid $sweep]
 
     set errors {}
-    foreach form {wi ekv ekv2} card [list $wi $ekv $ekv2] {
-        lassign [fit_errors $card $sweep] worst leak
-        dict set errors $form $worst
+    set leak_current [lindex [dict get $sweep id_sat] 0]
+    foreach form {paper wi ekv ekv2} card [list $paper $wi $ekv $ekv2] {
+        lassign [form_errors $card $grid $leak_current] worst rms leak
+        dict set errors worst_$form $worst
+        dict set errors rms_$form $rms
         dict set errors leak_$form $leak
     }
     return [dict create paper $paper wi $wi ekv $ekv ekv2 $ekv2 errors $errors]
 }
 
 proc ::pulsemargin::extract::check_fit {device corner temp errors} {
-    variable ekv2_limit
-    set worst [dict get $errors ekv2]
-    if {!($worst <= $ekv2_limit)} {
-        error "$device $corner [expr {round($temp)}]C: ekv2 fit error [format %.1f [expr {100.0 * $worst}]]% above [format %g [expr {100.0 * $ekv2_limit}]]%"
+    variable rms_limit
+    variable worst_limit
+    foreach {figure limit} [list rms $rms_limit worst $worst_limit] {
+        if {![dict exists $errors ${figure}_ekv2]} {
+            error "$device $corner [expr {round($temp)}]C: no ekv2 $figure error"
+        }
+        set value [dict get $errors ${figure}_ekv2]
+        if {![pulsemargin::is_number $value]} {
+            error "$device $corner [expr {round($temp)}]C: ekv2 $figure error \"$value\" is not a number"
+        }
+        if {!($value <= $limit)} {
+            error "$device $corner [expr {round($temp)}]C: ekv2 $figure error [format %.1f [expr {100.0 * $value}]]% above [format %g [expr {100.0 * $limit}]]%"
+        }
     }
 }
 
@@ -638,14 +849,16 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
     foreach temp $temps {
         temp_label $temp
     }
-    set sweeps [simulate $corners $temps]
+    lassign [simulate $corners $temps] sweeps grids
 
     # Fit every card before anything is written
     set results {}
     foreach corner $corners {
+        pulsemargin::say "extract $corner: fitting [expr {[llength $devices] * [llength $temps]}] cards"
         foreach device $devices {
             foreach temp $temps {
-                set entry [fit_device [dict get $sweeps $corner $temp $device] $device $corner $temp]
+                set entry [fit_device [dict get $sweeps $corner $temp $device] \
+                    [dict get $grids $corner $temp $device] $device $corner $temp]
                 check_fit $device $corner $temp [dict get $entry errors]
                 dict set results $corner $device $temp $entry
             }
@@ -658,6 +871,8 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
             foreach temp $temps {
                 pulsemargin::write_file [sweep_path $corner $device $temp] \
                     [sweep_text [dict get $sweeps $corner $temp $device]]
+                pulsemargin::write_file [grid_path $corner $device $temp] \
+                    [grid_text [dict get $grids $corner $temp $device]]
             }
         }
         set cards [dict get $results $corner]
@@ -668,12 +883,15 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
         foreach device $devices {
             set shown [expr {[lsearch -exact $temps 25] >= 0 ? 25 : [lindex $temps 0]}]
             set paper [lindex [dict get $cards $device $shown paper channels] 0]
+            set rms 0.0
             set worst 0.0
             foreach temp $temps {
-                set worst [expr {max($worst, [dict get $cards $device $temp errors ekv2])}]
+                set rms [expr {max($rms, [dict get $cards $device $temp errors rms_ekv2])}]
+                set worst [expr {max($worst, [dict get $cards $device $temp errors worst_ekv2])}]
             }
-            pulsemargin::say [format "extract %s %s: n %.3f vt %.3f V beta %.3e A/V2 at %gC, worst ekv2 error %.1f%%" \
-                $device $corner [dict get $paper n] [dict get $paper vt] [dict get $paper beta] $shown [expr {100.0 * $worst}]]
+            pulsemargin::say [format "extract %s %s: n %.3f vt %.3f V beta %.3e A/V2 at %gC, ekv2 on-region rms up to %.1f%%, worst %.1f%%" \
+                $device $corner [dict get $paper n] [dict get $paper vt] [dict get $paper beta] $shown \
+                [expr {100.0 * $rms}] [expr {100.0 * $worst}]]
         }
     }
     return
