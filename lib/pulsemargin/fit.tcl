@@ -1,0 +1,382 @@
+# Per-arc correction from training transients
+
+namespace eval ::pulsemargin::fit {
+    variable x_values {0.01 0.04 0.16 0.64 2.5 10 40 160}
+    variable load_indices {0 2 4 6}
+    variable window_multiple 15.0
+    variable parasitic_multiples {0.25 0.5 1.0 1.5 2.0 3.0}
+    variable miller_multiples {0.0 0.2 0.4 0.7}
+}
+
+# Node names for the cell's ports in a testbench
+proc ::pulsemargin::fit::port_node {port} {
+    switch -- $port {
+        VPWR - VPB {return vpwr}
+        VGND - VNB {return vgnd}
+        default {return [string tolower $port]}
+    }
+}
+
+# Current of the switching device kind at V_GS = V_DS = V_DD, from ngspice
+# The transient windows are sized from this measured current and never
+# from a fitted card, so that a change to the model leaves every deck alone.
+proc ::pulsemargin::fit::measured_current {edge corner} {
+    set pull [dict get $edge pull]
+    set switching_level {}
+    foreach level $pull {
+        foreach device $level {
+            if {[dict get $device switching]} {
+                set switching_level $level
+            }
+        }
+    }
+    if {$switching_level eq ""} {
+        set switching_level [lindex $pull end]
+    }
+
+    set device [lindex $switching_level 0]
+    set key [pulsemargin::stack::device_key $device]
+    set temps {-40 0 25 85 125}
+    set nearest [lindex $temps 0]
+    foreach temp $temps {
+        if {abs($temp - [dict get $corner temp]) < abs($nearest - [dict get $corner temp])} {
+            set nearest $temp
+        }
+    }
+    set sweep [pulsemargin::extract::sweep [dict get $corner process] $key $nearest]
+    set vdd [dict get $corner vdd]
+    set current {}
+    foreach vg [dict get $sweep vg] id [dict get $sweep id_diode] {
+        if {$vg >= $vdd - 1e-9} {
+            set current $id
+            break
+        }
+    }
+    if {$current eq "" || $current <= 0} {
+        error "[pulsemargin::arcs::label $edge]: no measured current at $vdd V in the $key sweep"
+    }
+
+    set card_width [dict get [pulsemargin::extract::device_info $key] w]
+    set width 0.0
+    foreach device $switching_level {
+        set width [expr {$width + [dict get $device w] * [dict get $device m]}]
+    }
+    set depth [llength $pull]
+    return [expr {$current * $width / $card_width / pow($depth, 1.5)}]
+}
+
+# Window time scale of one point
+proc ::pulsemargin::fit::window_tau {edge corner load} {
+    set guess [expr {2.0 * [pulsemargin::arcs::capacitance_unit [dict get $edge flavour] [dict get $edge cell]]}]
+    return [expr {($load + $guess) * [dict get $corner vdd] / [measured_current $edge $corner]}]
+}
+
+# Control lines of one transient point
+proc ::pulsemargin::fit::point_lines {edge corner thresholds point index factor} {
+    variable window_multiple
+    lassign $point slew load
+    set vdd [dict get $corner vdd]
+    set output_edge [dict get $edge edge]
+    set input_edge [pulsemargin::predict::input_edge [dict get $edge sense] $output_edge]
+    set full [pulsemargin::predict::ramp_time $thresholds $input_edge $slew]
+    set start [expr {0.1 * $full + 1e-12}]
+    set stop [expr {$start + $full + $factor * $window_multiple * [window_tau $edge $corner $load]}]
+    set largest [expr {max($full / 25.0, $stop / 4000.0)}]
+    if {$input_edge eq "rise"} {
+        set from 0
+        set to $vdd
+    } else {
+        set from $vdd
+        set to 0
+    }
+    set input [port_node [dict get $edge input]]
+    set output [port_node [dict get $edge output]]
+    set in_level [expr {[dict get $thresholds input_threshold_pct_$input_edge] * $vdd}]
+    set out_level [expr {[dict get $thresholds output_threshold_pct_$output_edge] * $vdd}]
+    set lower [expr {[dict get $thresholds slew_lower_threshold_pct_$output_edge] * $vdd}]
+    set upper [expr {[dict get $thresholds slew_upper_threshold_pct_$output_edge] * $vdd}]
+    if {$output_edge eq "rise"} {
+        set first $lower
+        set second $upper
+    } else {
+        set first $upper
+        set second $lower
+    }
+
+    set g %.6g
+    return [join [list \
+        [format "alter @vin\[pwl\] = \[ 0 $g $g $g $g $g $g $g \]" $from $start $from \
+            [expr {$start + $full}] $to $stop $to] \
+        [format "alter cload = $g" $load] \
+        [format "tran $g $g 0 $g" $largest $stop $largest] \
+        [format "meas tran tin_%d when v(%s)=$g %s=1" $index $input $in_level $input_edge] \
+        [format "meas tran tmid_%d when v(%s)=$g %s=1" $index $output $out_level $output_edge] \
+        [format "meas tran tfirst_%d when v(%s)=$g %s=1" $index $output $first $output_edge] \
+        [format "meas tran tsecond_%d when v(%s)=$g %s=1" $index $output $second $output_edge] \
+        [format "meas tran q_%d integ i(vin) from=0 to=$g" $index $stop] \
+        "destroy all"] \n]
+}
+
+# Transient deck of a set of points
+proc ::pulsemargin::fit::deck {edge corner thresholds points factor} {
+    set vdd [dict get $corner vdd]
+    set flavour [dict get $edge flavour]
+    set cell [dict get $edge cell]
+    set input_edge [pulsemargin::predict::input_edge [dict get $edge sense] [dict get $edge edge]]
+
+    set sides {}
+    dict for {pin value} [dict get $edge side] {
+        lappend sides [format "vside_%s %s 0 %s" [string tolower $pin] [port_node $pin] \
+            [expr {$value ? $vdd : 0}]]
+    }
+    set connections {}
+    foreach port [dict get $edge ports] {
+        lappend connections [port_node $port]
+    }
+    set lines {}
+    set index 0
+    foreach point $points {
+        lappend lines [point_lines $edge $corner $thresholds $point $index $factor]
+        incr index
+    }
+
+    return [pulsemargin::ngspice::render transient.sp [list \
+        {{{title}}} "[pulsemargin::arcs::label $edge] [dict get $corner name]" \
+        {{{models}}} [pulsemargin::ngspice::section_lines [dict get $corner process]] \
+        {{{temp}}} [dict get $corner temp] \
+        {{{subckt}}} [pulsemargin::kit::subckt_text $flavour $cell] \
+        {{{vdd}}} $vdd \
+        {{{sides}}} [join $sides \n] \
+        {{{input}}} [port_node [dict get $edge input]] \
+        {{{start}}} [expr {$input_edge eq "rise" ? 0 : $vdd}] \
+        {{{connections}}} [join $connections] \
+        {{{cell}}} [dict get $edge name] \
+        {{{output}}} [port_node [dict get $edge output]] \
+        {{{points}}} [join $lines \n]]]
+}
+
+# Samples of one measured point, or nothing when a crossing is missing
+proc ::pulsemargin::fit::sample {measures index point thresholds vdd} {
+    foreach name {tin tmid tfirst tsecond q} {
+        if {![dict exists $measures ${name}_$index]} {
+            return {}
+        }
+        set $name [dict get $measures ${name}_$index]
+    }
+    lassign $point slew load
+    set delay [expr {$tmid - $tin}]
+    set transition [expr {abs($tsecond - $tfirst) / [dict get $thresholds derate]}]
+    return [list $slew $load $delay $transition [expr {abs($q) / $vdd}]]
+}
+
+# Measure points of many arc edges and corners
+# Jobs are {edge corner points}; each runs as one ngspice session, and
+# points that end without every crossing are run again alone with a window
+# four and then sixteen times longer. Returns samples per job.
+proc ::pulsemargin::fit::measure {jobs} {
+    set batch {}
+    set index 0
+    foreach job $jobs {
+        lassign $job edge corner points
+        set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
+        lappend batch [dict create name "[pulsemargin::arcs::label $edge] [dict get $corner name] #$index" \
+            deck [deck $edge $corner $thresholds $points 1]]
+        incr index
+    }
+    set results [pulsemargin::ngspice::run_decks $batch]
+
+    # Collect samples, note what is missing
+    set samples {}
+    set missing {}
+    foreach job $jobs result $results {
+        lassign $job edge corner points
+        set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
+        if {[dict get $result status] ne "ok"} {
+            error "[dict get $result name]: ngspice failed in [dict get $result dir]"
+        }
+        set row {}
+        set index 0
+        foreach point $points {
+            set value [sample [dict get $result measures] $index $point $thresholds [dict get $corner vdd]]
+            if {$value eq ""} {
+                lappend missing [list [llength $samples] $index]
+            }
+            lappend row $value
+            incr index
+        }
+        lappend samples $row
+    }
+
+    # Retry missing points alone
+    foreach factor {4 16} {
+        if {![llength $missing]} {
+            break
+        }
+        set batch {}
+        foreach item $missing {
+            lassign $item job_index point_index
+            lassign [lindex $jobs $job_index] edge corner points
+            set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
+            lappend batch [dict create name "retry $factor" \
+                deck [deck $edge $corner $thresholds [list [lindex $points $point_index]] $factor]]
+        }
+        pulsemargin::say "fit: [llength $missing] points again with a $factor times longer window"
+        set results [pulsemargin::ngspice::run_decks $batch]
+        set still {}
+        foreach item $missing result $results {
+            lassign $item job_index point_index
+            lassign [lindex $jobs $job_index] edge corner points
+            set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
+            set value [sample [dict get $result measures] 0 [lindex $points $point_index] \
+                $thresholds [dict get $corner vdd]]
+            if {$value eq ""} {
+                lappend still $item
+                continue
+            }
+            lset samples $job_index $point_index $value
+        }
+        set missing $still
+    }
+
+    if {[llength $missing]} {
+        set names {}
+        foreach item $missing {
+            lassign $item job_index point_index
+            lassign [lindex $jobs $job_index] edge corner points
+            lassign [lindex $points $point_index] slew load
+            lappend names [format "%s %s slew %.4g ns load %.4g pF: no output crossing after 2 retries" \
+                [pulsemargin::arcs::label $edge] [dict get $corner name] [expr {$slew * 1e9}] [expr {$load * 1e12}]]
+        }
+        error [join $names \n]
+    }
+    return $samples
+}
+
+# Training points of an arc edge at one corner
+proc ::pulsemargin::fit::training_points {edge corner} {
+    variable x_values
+    variable load_indices
+    set loads [dict get [pulsemargin::kit::grid [dict get $edge flavour] [dict get $edge cell]] index_2]
+    set points {}
+    foreach index $load_indices {
+        set load [expr {[lindex $loads $index] * 1e-12}]
+        set tau [window_tau $edge $corner $load]
+        foreach x $x_values {
+            lappend points [list [expr {$x * $tau}] $load]
+        }
+    }
+    return $points
+}
+
+# Normalised error of a prediction
+proc ::pulsemargin::fit::error_ratio {predicted measured} {
+    return [expr {($predicted - $measured) / max(0.05 * abs($measured), 2e-12)}]
+}
+
+# Fit the correction of one arc edge
+# Samples are per training corner, as returned by measure. The parasitic
+# and Miller capacitances are searched on a coarse grid, and what the
+# integrated model still misses is kept, per corner, in units of tau.
+proc ::pulsemargin::fit::fit_edge {edge corners samples form} {
+    set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
+    set unit [pulsemargin::arcs::capacitance_unit [dict get $edge flavour] [dict get $edge cell]]
+
+    # Drive tables once per corner
+    set models {}
+    foreach corner $corners {
+        set cards [pulsemargin::stack::cards_at [dict get $corner process] $form [dict get $corner temp] \
+            [pulsemargin::arcs::keys $edge]]
+        lappend models [pulsemargin::predict::edge_model [dict get $edge pull] [dict get $edge oppose] \
+            $cards [dict get $corner vdd] $thresholds [dict get $edge sense] [dict get $edge edge] 0.0 0.0]
+    }
+
+    # Search the capacitances on a subset
+    variable parasitic_multiples
+    variable miller_multiples
+    set best {}
+    foreach parasitic $parasitic_multiples {
+        foreach miller $miller_multiples {
+            set cpar [expr {$parasitic * $unit}]
+            set cmiller [expr {$miller * $unit}]
+            set sum 0.0
+            set count 0
+            foreach model $models corner_samples $samples {
+                dict set model cpar $cpar
+                dict set model cmiller $cmiller
+                foreach sample [subset $corner_samples] {
+                    lassign $sample slew load delay transition
+                    lassign [pulsemargin::predict::integrate $model $slew $load] predicted_delay predicted_transition
+                    set sum [expr {$sum + [error_ratio $predicted_delay $delay] ** 2
+                                   + [error_ratio $predicted_transition $transition] ** 2}]
+                    incr count 2
+                }
+            }
+            set score [expr {sqrt($sum / $count)}]
+            if {$best eq "" || $score < [lindex $best 0]} {
+                set best [list $score $cpar $cmiller]
+            }
+        }
+    }
+    lassign $best score cpar cmiller
+
+    # Residuals per corner
+    set residuals {}
+    set capacitances {}
+    foreach model $models corner $corners corner_samples $samples {
+        dict set model cpar $cpar
+        dict set model cmiller $cmiller
+        set rows {}
+        set charges {}
+        foreach sample $corner_samples {
+            lassign $sample slew load delay transition capacitance
+            lassign [pulsemargin::predict::integrate $model $slew $load] predicted_delay predicted_transition
+            set tau [pulsemargin::predict::tau $model $load]
+            set scale [expr {$tau + $slew}]
+            lappend rows [list [expr {$slew / $tau}] $load \
+                [expr {($delay - $predicted_delay) / $scale}] \
+                [expr {($transition - $predicted_transition) / $scale}]]
+            lappend charges [list $load $capacitance]
+        }
+        lappend residuals [dict create vdd [dict get $corner vdd] temp [dict get $corner temp] rows $rows]
+        set smallest [lindex [lsort -real -index 0 $charges] 0 0]
+        set values {}
+        foreach item $charges {
+            if {[lindex $item 0] == $smallest} {
+                lappend values [lindex $item 1]
+            }
+        }
+        lappend capacitances [dict create vdd [dict get $corner vdd] temp [dict get $corner temp] \
+            value [median $values]]
+    }
+
+    pulsemargin::say [format "fit: %s C_par %.3g fF C_miller %.3g fF, rms %.2f of the bound before the residual" \
+        [pulsemargin::arcs::label $edge] [expr {$cpar * 1e15}] [expr {$cmiller * 1e15}] $score]
+    return [dict create cpar $cpar cmiller $cmiller score $score residuals $residuals \
+        capacitances $capacitances form $form]
+}
+
+# Corners of the training grid and its middle
+proc ::pulsemargin::fit::subset {samples} {
+    set count [llength $samples]
+    set picks [lsort -unique -integer [list 0 [expr {$count / 8 - 1}] [expr {$count / 2}] \
+        [expr {$count / 2 + 3}] [expr {$count - 8}] [expr {$count - 1}]]]
+    set result {}
+    foreach pick $picks {
+        if {$pick >= 0 && $pick < $count} {
+            lappend result [lindex $samples $pick]
+        }
+    }
+    return $result
+}
+
+proc ::pulsemargin::fit::median {values} {
+    if {![llength $values]} {
+        error "median of no values"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count % 2} {
+        return [lindex $sorted [expr {$count / 2}]]
+    }
+    return [expr {0.5 * ([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]])}]
+}

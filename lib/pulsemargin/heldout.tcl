@@ -1,0 +1,148 @@
+# Held-out accuracy gate
+
+namespace eval ::pulsemargin::heldout {
+    variable bound_pct 5.0
+    variable bound_ps 2.0
+}
+
+# Normalised error against the bound
+# A value above 1 misses 5% or 2 ps, whichever is larger.
+proc ::pulsemargin::heldout::ratio {predicted measured} {
+    variable bound_pct
+    variable bound_ps
+    if {![pulsemargin::is_number $predicted] || ![pulsemargin::is_number $measured]} {
+        error "error ratio of $predicted against $measured"
+    }
+    set allowed [expr {max($bound_pct / 100.0 * abs($measured), $bound_ps * 1e-12)}]
+    return [expr {($predicted - $measured) / $allowed}]
+}
+
+# Three points off the grid
+# One in the first interval of both axes, one in the middle and one in the
+# last interval, each at the geometric centre of its grid cell.
+proc ::pulsemargin::heldout::points {slews loads} {
+    set result {}
+    set last_slew [expr {[llength $slews] - 2}]
+    set last_load [expr {[llength $loads] - 2}]
+    foreach i [list 0 [expr {$last_slew / 2}] $last_slew] j [list 0 [expr {$last_load / 2}] $last_load] {
+        set slew [expr {sqrt([lindex $slews $i] * [lindex $slews $i+1])}]
+        set load [expr {sqrt([lindex $loads $j] * [lindex $loads $j+1])}]
+        lappend result [list $slew $load]
+    }
+    return $result
+}
+
+# Compare predictions with direct transients
+# Jobs are {edge corner points predictions}, where predictions holds
+# {delay transition} per point. Returns one record per point.
+proc ::pulsemargin::heldout::compare {jobs} {
+    set measure_jobs {}
+    foreach job $jobs {
+        lassign $job edge corner points
+        lappend measure_jobs [list $edge $corner $points]
+    }
+    set samples [pulsemargin::fit::measure $measure_jobs]
+
+    set records {}
+    foreach job $jobs corner_samples $samples {
+        lassign $job edge corner points predictions
+        foreach sample $corner_samples prediction $predictions {
+            lassign $sample slew load delay transition
+            lassign $prediction predicted_delay predicted_transition
+            lappend records [dict create \
+                flavour [dict get $edge flavour] cell [dict get $edge cell] \
+                name [dict get $edge name] label [pulsemargin::arcs::label $edge] \
+                corner [dict get $corner name] slew $slew load $load \
+                delay $delay predicted_delay $predicted_delay \
+                delay_ratio [ratio $predicted_delay $delay] \
+                transition $transition predicted_transition $predicted_transition \
+                transition_ratio [ratio $predicted_transition $transition]]
+        }
+    }
+    return $records
+}
+
+# Worst record of each group
+# Groups by the given keys and keeps the record with the largest absolute
+# ratio of delay or transition.
+proc ::pulsemargin::heldout::worst {records keys} {
+    set result [dict create]
+    foreach record $records {
+        set group {}
+        foreach key $keys {
+            lappend group [dict get $record $key]
+        }
+        set value [expr {max(abs([dict get $record delay_ratio]), abs([dict get $record transition_ratio]))}]
+        dict set record worst $value
+        if {![dict exists $result $group] || $value > [dict get $result $group worst]} {
+            dict set result $group $record
+        }
+    }
+    return $result
+}
+
+# Text of a record's worst figure
+proc ::pulsemargin::heldout::describe {record} {
+    if {abs([dict get $record delay_ratio]) >= abs([dict get $record transition_ratio])} {
+        set kind delay
+        set measured [dict get $record delay]
+        set predicted [dict get $record predicted_delay]
+    } else {
+        set kind transition
+        set measured [dict get $record transition]
+        set predicted [dict get $record predicted_transition]
+    }
+    set percent [expr {100.0 * ($predicted - $measured) / abs($measured)}]
+    return [format "%s %s %.4g ps against ngspice %.4g ps (%+.1f%%, %.2f of the bound) at slew %.4g ps load %.4g fF" \
+        [dict get $record label] $kind [expr {$predicted * 1e12}] [expr {$measured * 1e12}] \
+        $percent [dict get $record worst] [expr {[dict get $record slew] * 1e12}] \
+        [expr {[dict get $record load] * 1e15}]]
+}
+
+# Rows of signoff/pending
+proc ::pulsemargin::heldout::read_pending {path} {
+    set rows [dict create]
+    set number 0
+    foreach line [split [pulsemargin::read_file $path] \n] {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $text -> key reason]} {
+            error "$path line $number: a row needs a key and a reason: $text"
+        }
+        dict set rows $key $reason
+    }
+    return $rows
+}
+
+# Pending key of a cell left out at a corner
+proc ::pulsemargin::heldout::pending_key {flavour name corner} {
+    return "$flavour:liberty:$name/$corner/present"
+}
+
+# Verdict of the gate
+# Every cell that misses at an evaluated corner must be listed, and every
+# listed cell at an evaluated corner must still miss.
+proc ::pulsemargin::heldout::verdict {records pending} {
+    set cells [worst $records {flavour name corner}]
+    set evaluated [dict create]
+    set problems {}
+    set misses {}
+    dict for {group record} $cells {
+        lassign $group flavour name corner
+        dict set evaluated $corner 1
+        set key [pending_key $flavour $name $corner]
+        set missed [expr {[dict get $record worst] > 1.0}]
+        if {$missed} {
+            lappend misses $group
+            if {![dict exists $pending $key]} {
+                lappend problems "miss not on signoff/pending: $key [describe $record]"
+            }
+        } elseif {[dict exists $pending $key]} {
+            lappend problems "listed miss passes: $key worst [format %.2f [dict get $record worst]] of the bound"
+        }
+    }
+    return [dict create misses $misses problems $problems cells $cells]
+}

@@ -1,0 +1,315 @@
+# Delay and transition prediction
+
+namespace eval ::pulsemargin::predict {
+    variable current_scale 1e-15
+    variable step_limit 20000
+}
+
+# Thresholds of a kit header as fractions
+proc ::pulsemargin::predict::thresholds {header} {
+    set result {}
+    foreach key {
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+    } {
+        dict set result $key [expr {[dict get $header $key] / 100.0}]
+    }
+    dict set result derate [dict get $header slew_derate_from_library]
+    return $result
+}
+
+# Full ramp time of an input transition index value
+proc ::pulsemargin::predict::ramp_time {thresholds input_edge slew} {
+    set lower [dict get $thresholds slew_lower_threshold_pct_$input_edge]
+    set upper [dict get $thresholds slew_upper_threshold_pct_$input_edge]
+    return [expr {$slew * [dict get $thresholds derate] / ($upper - $lower)}]
+}
+
+# Input edge of an arc edge
+proc ::pulsemargin::predict::input_edge {sense output_edge} {
+    if {$sense eq "negative_unate"} {
+        return [expr {$output_edge eq "rise" ? "fall" : "rise"}]
+    }
+    return $output_edge
+}
+
+# Arc edge model at one corner
+# Holds the drive table in asinh form, so that bilinear interpolation is
+# close to logarithmic where the current is exponential in the input.
+proc ::pulsemargin::predict::edge_model {pull oppose cards supply thresholds sense edge cpar cmiller} {
+    variable current_scale
+    set table [pulsemargin::stack::drive_table $pull $oppose $cards $supply]
+    set rows {}
+    foreach row [dict get $table rows] {
+        set converted {}
+        foreach value $row {
+            set x [expr {abs($value) / $current_scale}]
+            set s [expr {log($x + sqrt($x * $x + 1.0))}]
+            lappend converted [expr {$value < 0 ? -$s : $s}]
+        }
+        lappend rows $converted
+    }
+    return [dict create supply $supply points [dict get $table points] rows $rows \
+        on_current [pulsemargin::stack::on_current $pull $cards $supply] \
+        thresholds $thresholds sense $sense edge $edge cpar $cpar cmiller $cmiller]
+}
+
+# Time scale of the paper's delay expression
+proc ::pulsemargin::predict::tau {model load} {
+    return [expr {($load + [dict get $model cpar] + [dict get $model cmiller])
+                  * [dict get $model supply] / [dict get $model on_current]}]
+}
+
+# Integrate the output node through one input ramp
+# State u is the output's distance from the rail it moves to; the input
+# progress p runs from 0 to V_DD over the ramp.
+proc ::pulsemargin::predict::integrate {model slew load} {
+    variable current_scale
+    variable step_limit
+    set supply [dict get $model supply]
+    set points [dict get $model points]
+    set rows [dict get $model rows]
+    set thresholds [dict get $model thresholds]
+    set edge [dict get $model edge]
+    set in_edge [input_edge [dict get $model sense] $edge]
+    set cmiller [dict get $model cmiller]
+    set total [expr {$load + [dict get $model cpar] + $cmiller}]
+
+    # Thresholds in input progress and output distance
+    set full [ramp_time $thresholds $in_edge $slew]
+    set rate [expr {$supply / $full}]
+    set input_threshold [dict get $thresholds input_threshold_pct_$in_edge]
+    if {$in_edge eq "rise"} {
+        set input_time [expr {$input_threshold * $full}]
+    } else {
+        set input_time [expr {(1.0 - $input_threshold) * $full}]
+    }
+    set out [dict get $thresholds output_threshold_pct_$edge]
+    set lower [dict get $thresholds slew_lower_threshold_pct_$edge]
+    set upper [dict get $thresholds slew_upper_threshold_pct_$edge]
+    if {$edge eq "fall"} {
+        set targets [list [expr {$out * $supply}] [expr {$upper * $supply}] [expr {$lower * $supply}]]
+    } else {
+        set targets [list [expr {(1.0 - $out) * $supply}] [expr {(1.0 - $lower) * $supply}] \
+            [expr {(1.0 - $upper) * $supply}]]
+    }
+    set last_target [lindex [lsort -real $targets] 0]
+
+    set scale [expr {$points / $supply}]
+    set top [expr {$points - 1e-9}]
+    set u $supply
+    set time 0.0
+    set crossings [dict create]
+    set steps 0
+    set on [expr {[dict get $model on_current] / $total}]
+    set h [expr {min($full / 40.0, 0.002 * $supply / $on)}]
+
+    while {1} {
+        if {[incr steps] > $step_limit} {
+            error "no output crossing within $step_limit steps (slew $slew, load $load)"
+        }
+        set slopes {}
+        foreach {dt weight} [list 0.0 0 [expr {0.5 * $h}] 1 [expr {0.5 * $h}] 2 $h 3] {
+            set t [expr {$time + $dt}]
+            if {$weight == 0} {
+                set v $u
+            } else {
+                set v [expr {$u + $dt * [lindex $slopes end]}]
+            }
+            if {$t < $full} {
+                set p [expr {$t * $rate}]
+                set dp $rate
+            } else {
+                set p $supply
+                set dp 0.0
+            }
+
+            # Bilinear lookup of the drive table
+            set fp [expr {min(max($p * $scale, 0.0), $top)}]
+            set fu [expr {min(max($v * $scale, 0.0), $top)}]
+            set ip [expr {int($fp)}]
+            set iu [expr {int($fu)}]
+            set ap [expr {$fp - $ip}]
+            set au [expr {$fu - $iu}]
+            set row0 [lindex $rows $ip]
+            set row1 [lindex $rows [expr {$ip + 1}]]
+            set s [expr {(1.0 - $ap) * ((1.0 - $au) * [lindex $row0 $iu] + $au * [lindex $row0 [expr {$iu + 1}]])
+                         + $ap * ((1.0 - $au) * [lindex $row1 $iu] + $au * [lindex $row1 [expr {$iu + 1}]])}]
+            set drive [expr {$current_scale * sinh($s)}]
+            lappend slopes [expr {(-$drive + $cmiller * $dp) / $total}]
+        }
+        lassign $slopes k1 k2 k3 k4
+        set next [expr {$u + $h / 6.0 * ($k1 + 2.0 * $k2 + 2.0 * $k3 + $k4)}]
+
+        # Record threshold crossings
+        foreach target $targets {
+            if {![dict exists $crossings $target] && $u > $target && $next <= $target} {
+                dict set crossings $target [expr {$time + $h * ($u - $target) / ($u - $next)}]
+            }
+        }
+        set time [expr {$time + $h}]
+        set u $next
+        if {[dict exists $crossings $last_target] && [dict size $crossings] == [llength [lsort -unique $targets]]} {
+            break
+        }
+
+        # Size the next step
+        set slope [expr {abs($k4) > 0 ? abs($k4) : abs($k1)}]
+        set h [expr {$slope > 0 ? 0.004 * $supply / $slope : 2.0 * $h}]
+        if {$time < $full} {
+            set h [expr {min($h, $full / 40.0, $full - $time + 1e-18)}]
+        }
+    }
+
+    lassign $targets middle first second
+    set delay [expr {[dict get $crossings $middle] - $input_time}]
+    set transition [expr {abs([dict get $crossings $second] - [dict get $crossings $first])
+                          / [dict get $thresholds derate]}]
+    return [list $delay $transition]
+}
+
+# Interpolation weights over the training corners
+# Supplies blend in 1/V_DD between the two training supplies around the
+# target, temperatures linearly; outside the range the nearest end is held.
+proc ::pulsemargin::predict::weights {residuals vdd temp} {
+    set supplies {}
+    set temps {}
+    foreach item $residuals {
+        lappend supplies [dict get $item vdd]
+        lappend temps [dict get $item temp]
+    }
+    lassign [bracket [lsort -real -unique $supplies] $vdd] v0 v1
+    lassign [bracket [lsort -real -unique $temps] $temp] t0 t1
+    if {$v0 == $v1} {
+        set a 0.0
+    } else {
+        set a [expr {(1.0 / $vdd - 1.0 / $v0) / (1.0 / $v1 - 1.0 / $v0)}]
+    }
+    set a [expr {min(max($a, 0.0), 1.0)}]
+    if {$t0 == $t1} {
+        set b 0.0
+    } else {
+        set b [expr {min(max(double($temp - $t0) / ($t1 - $t0), 0.0), 1.0)}]
+    }
+
+    set result {}
+    foreach item $residuals {
+        set v [dict get $item vdd]
+        set t [dict get $item temp]
+        set weight 1.0
+        if {$v == $v0 && $v == $v1} {
+        } elseif {$v == $v0} {
+            set weight [expr {$weight * (1.0 - $a)}]
+        } elseif {$v == $v1} {
+            set weight [expr {$weight * $a}]
+        } else {
+            set weight 0.0
+        }
+        if {$t == $t0 && $t == $t1} {
+        } elseif {$t == $t0} {
+            set weight [expr {$weight * (1.0 - $b)}]
+        } elseif {$t == $t1} {
+            set weight [expr {$weight * $b}]
+        } else {
+            set weight 0.0
+        }
+        lappend result $weight
+    }
+    return $result
+}
+
+# Neighbouring pair of a sorted list around a value
+proc ::pulsemargin::predict::bracket {values value} {
+    if {$value <= [lindex $values 0]} {
+        return [list [lindex $values 0] [lindex $values 0]]
+    }
+    if {$value >= [lindex $values end]} {
+        return [list [lindex $values end] [lindex $values end]]
+    }
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        if {$value >= $low && $value <= $high} {
+            return [list $low $high]
+        }
+    }
+}
+
+# Piecewise-linear interpolation in log x, held at both ends
+proc ::pulsemargin::predict::interpolate_log {xs ys x} {
+    if {$x <= [lindex $xs 0]} {
+        return [lindex $ys 0]
+    }
+    if {$x >= [lindex $xs end]} {
+        return [lindex $ys end]
+    }
+    set index 0
+    while {$x > [lindex $xs $index+1]} {
+        incr index
+    }
+    set x0 [lindex $xs $index]
+    set x1 [lindex $xs $index+1]
+    set fraction [expr {log($x / $x0) / log($x1 / $x0)}]
+    return [expr {[lindex $ys $index] + $fraction * ([lindex $ys $index+1] - [lindex $ys $index])}]
+}
+
+# Residual of one training corner at a normalised point
+# Returns {delay transition} in units of tau plus the input transition.
+proc ::pulsemargin::predict::residual_at {rows x load} {
+    set by_load [dict create]
+    foreach row $rows {
+        lassign $row rx rload rd rs
+        dict lappend by_load $rload [list $rx $rd $rs]
+    }
+    set loads [lsort -real [dict keys $by_load]]
+    set columns {}
+    foreach column_load $loads {
+        set sorted [lsort -real -index 0 [dict get $by_load $column_load]]
+        set xs {}
+        set ds {}
+        set ss {}
+        foreach item $sorted {
+            lassign $item rx rd rs
+            lappend xs $rx
+            lappend ds $rd
+            lappend ss $rs
+        }
+        lappend columns [list [interpolate_log $xs $ds $x] [interpolate_log $xs $ss $x]]
+    }
+    set delays {}
+    set transitions {}
+    foreach column $columns {
+        lappend delays [lindex $column 0]
+        lappend transitions [lindex $column 1]
+    }
+    return [list [interpolate_log $loads $delays $load] [interpolate_log $loads $transitions $load]]
+}
+
+# Predicted delay and transition of an arc edge at one point
+proc ::pulsemargin::predict::point {model correction weights slew load} {
+    lassign [integrate $model $slew $load] delay transition
+    set tau [tau $model $load]
+    set x [expr {$slew / $tau}]
+    set rd 0.0
+    set rs 0.0
+    foreach item [dict get $correction residuals] weight $weights {
+        if {$weight == 0} {
+            continue
+        }
+        lassign [residual_at [dict get $item rows] $x $load] d s
+        set rd [expr {$rd + $weight * $d}]
+        set rs [expr {$rs + $weight * $s}]
+    }
+    set scale [expr {$tau + $slew}]
+    return [list [expr {$delay + $scale * $rd}] [expr {$transition + $scale * $rs}]]
+}
+
+# Model of an arc edge at a corner, with its fitted capacitances
+proc ::pulsemargin::predict::corner_model {edge correction corner} {
+    set thresholds [thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
+    set cards [pulsemargin::stack::cards_at [dict get $corner process] [dict get $correction form] \
+        [dict get $corner temp] [pulsemargin::arcs::keys $edge]]
+    return [edge_model [dict get $edge pull] [dict get $edge oppose] $cards [dict get $corner vdd] \
+        $thresholds [dict get $edge sense] [dict get $edge edge] \
+        [dict get $correction cpar] [dict get $correction cmiller]]
+}

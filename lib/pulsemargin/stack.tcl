@@ -1,0 +1,271 @@
+# Switching network currents
+
+namespace eval ::pulsemargin::stack {
+    variable grid_points 32
+    variable march_points 100
+}
+
+# Card key of a netlist device
+proc ::pulsemargin::stack::device_key {device} {
+    set model [dict get $device model]
+    regsub {^sky130_fd_pr__} $model {} base
+    set length [dict get $device l]
+    switch -- $base {
+        nfet_01v8 {
+            if {abs($length - 0.15) < 1e-6} {
+                return nfet_01v8
+            }
+        }
+        pfet_01v8_hvt {
+            if {abs($length - 0.15) < 1e-6} {
+                return pfet_01v8_hvt
+            }
+            if {abs($length - 0.18) < 1e-6} {
+                return pfet_01v8_hvt_l018
+            }
+        }
+        pfet_01v8 {
+            if {abs($length - 0.15) < 1e-6} {
+                return pfet_01v8
+            }
+        }
+    }
+    error "[dict get $device name]: no extracted card for $model at L = $length um"
+}
+
+# Cards of every device kind at one temperature
+proc ::pulsemargin::stack::cards_at {corner form temp keys} {
+    set result {}
+    foreach key [lsort -unique $keys] {
+        set cards [pulsemargin::extract::cards $corner $key $form]
+        dict set result $key [pulsemargin::device::card_at $cards $temp]
+    }
+    return $result
+}
+
+proc ::pulsemargin::stack::network_keys {network} {
+    set keys {}
+    foreach level $network {
+        foreach device $level {
+            lappend keys [device_key $device]
+        }
+    }
+    return $keys
+}
+
+# Prepare a network for fast evaluation
+# Each level becomes a list of {card scale switching} with the width
+# scaled from the card's own device.
+proc ::pulsemargin::stack::prepare {network cards} {
+    set levels {}
+    foreach level $network {
+        set prepared {}
+        foreach device $level {
+            set card [dict get $cards [device_key $device]]
+            set scale [expr {[dict get $device w] / [dict get $card w]
+                             * [dict get $device m]}]
+            set switching 0
+            if {[dict exists $device switching]} {
+                set switching [dict get $device switching]
+            }
+            if {[dict exists $device on] && ![dict get $device on]} {
+                set switching off
+            }
+            lappend prepared [list $card $scale $switching]
+        }
+        lappend levels $prepared
+    }
+    return $levels
+}
+
+# Current of one level
+# Gate magnitudes: a switching device sees drive, an on device the supply,
+# an off device zero, all in the device's own frame with the bulk at 0.
+proc ::pulsemargin::stack::level_current {level drive supply vs vd} {
+    set total 0.0
+    foreach entry $level {
+        lassign $entry card scale switching
+        switch -- $switching {
+            1 {set gate $drive}
+            off {set gate 0.0}
+            default {set gate $supply}
+        }
+        set total [expr {$total + $scale
+                         * [pulsemargin::device::current $card $gate $vs $vd]}]
+    }
+    return $total
+}
+
+# Drain voltage of a level that carries a given current
+# Bisects the logarithm of V_DS, because a current of a few femtoamperes
+# can sit microvolts above the source.
+proc ::pulsemargin::stack::solve_drain {level drive supply vs current high} {
+    if {[level_current $level $drive $supply $vs $high] < $current} {
+        return {}
+    }
+    set low_log [expr {log(1e-16)}]
+    set high_log [expr {log($high - $vs)}]
+    for {set step 0} {$step < 24} {incr step} {
+        set middle [expr {0.5 * ($low_log + $high_log)}]
+        if {[level_current $level $drive $supply $vs [expr {$vs + exp($middle)}]] < $current} {
+            set low_log $middle
+        } else {
+            set high_log $middle
+        }
+    }
+    return [expr {$vs + exp(0.5 * ($low_log + $high_log))}]
+}
+
+# Current through a chain at given output voltages
+# The chain is marched from the rail: the first internal node is stepped,
+# every node above it follows from current continuity, and the current is
+# then interpolated in log scale at each requested output voltage.
+proc ::pulsemargin::stack::chain_currents {levels drive supply outputs} {
+    variable march_points
+    if {[llength $levels] == 1} {
+        set level [lindex $levels 0]
+        set result {}
+        foreach output $outputs {
+            lappend result [level_current $level $drive $supply 0.0 $output]
+        }
+        return $result
+    }
+
+    set top [expr {2.0 * $supply}]
+    set highest [lindex [lsort -real $outputs] end]
+    set pairs {}
+    set good {}
+    for {set index 0} {$index <= $march_points} {incr index} {
+        set node [expr {$supply * pow(10.0, -14.0 + 14.0 * $index / $march_points)}]
+        set point [march_point $levels $drive $supply $node $top]
+        if {$point eq ""} {
+            break
+        }
+        lappend pairs {*}$point
+        set good $node
+        if {[lindex $point 0] > $highest} {
+            break
+        }
+    }
+
+    # Close in on the current that the upper levels cannot pass
+    if {$good ne "" && [lindex $pairs end-1] <= $highest} {
+        set bad [expr {$good * pow(10.0, 14.0 / $march_points)}]
+        for {set step 0} {$step < 24} {incr step} {
+            set node [expr {sqrt($good * $bad)}]
+            set point [march_point $levels $drive $supply $node $top]
+            if {$point eq ""} {
+                set bad $node
+                continue
+            }
+            set good $node
+            lappend pairs {*}$point
+            if {[lindex $point 0] > $highest} {
+                break
+            }
+        }
+        set pairs [lsort -real -stride 2 -index 0 $pairs]
+    }
+    if {[llength $pairs] < 4} {
+        error "chain march found no operating points"
+    }
+
+    set result {}
+    foreach output $outputs {
+        lappend result [interpolate_log $pairs $output]
+    }
+    return $result
+}
+
+# One marched point: top node voltage and current
+proc ::pulsemargin::stack::march_point {levels drive supply node top} {
+    set current [level_current [lindex $levels 0] $drive $supply 0.0 $node]
+    if {$current <= 0} {
+        return {}
+    }
+    set source $node
+    foreach level [lrange $levels 1 end] {
+        set drain [solve_drain $level $drive $supply $source $current $top]
+        if {$drain eq ""} {
+            return {}
+        }
+        set source $drain
+    }
+    return [list $source $current]
+}
+
+# Interpolate a rising current against voltage
+proc ::pulsemargin::stack::interpolate_log {pairs voltage} {
+    if {$voltage <= 0} {
+        return 0.0
+    }
+    set previous_v 0.0
+    set previous_i 0.0
+    foreach {v i} $pairs {
+        if {$v >= $voltage} {
+            if {$previous_i <= 0} {
+                return [expr {$i * $voltage / $v}]
+            }
+            set fraction [expr {($voltage - $previous_v) / ($v - $previous_v)}]
+            return [expr {exp(log($previous_i) + $fraction * (log($i) - log($previous_i)))}]
+        }
+        set previous_v $v
+        set previous_i $i
+    }
+    error "chain march ended at [format %.3g $previous_v] V, below $voltage V"
+}
+
+# Net pulling current table of an arc edge
+# Rows step the input's progress p from 0 to V, columns the output's
+# distance u from the rail it moves to. J > 0 pulls the output on.
+proc ::pulsemargin::stack::drive_table {pull oppose cards supply} {
+    variable grid_points
+    set pull_levels [prepare $pull $cards]
+    set oppose_levels {}
+    if {[llength $oppose]} {
+        set oppose_levels [prepare $oppose $cards]
+    }
+
+    set voltages {}
+    for {set index 0} {$index <= $grid_points} {incr index} {
+        lappend voltages [expr {$supply * $index / $grid_points}]
+    }
+    set reversed [lreverse $voltages]
+
+    set rows {}
+    foreach progress $voltages {
+        set pulling [chain_currents $pull_levels $progress $supply $voltages]
+        if {[llength $oppose_levels]} {
+            set opposing [chain_currents $oppose_levels \
+                [expr {$supply - $progress}] $supply $reversed]
+        } else {
+            set opposing [lrepeat [llength $voltages] 0.0]
+        }
+        set row {}
+        foreach a $pulling b $opposing {
+            lappend row [expr {$a - $b}]
+        }
+        lappend rows $row
+    }
+    return [dict create supply $supply points $grid_points rows $rows]
+}
+
+# On current of a pulling network
+# The mean of the current at V_DS = V_DD and at V_DD / 2, with the input on.
+proc ::pulsemargin::stack::on_current {pull cards supply} {
+    set levels [prepare $pull $cards]
+    lassign [chain_currents $levels $supply $supply \
+        [list $supply [expr {0.5 * $supply}]]] full half
+    return [expr {0.5 * ($full + $half)}]
+}
+
+# Leakage of off chains across the full supply
+proc ::pulsemargin::stack::leakage_current {chains cards supply} {
+    set total 0.0
+    foreach chain $chains {
+        set levels [prepare $chain $cards]
+        set total [expr {$total + [lindex [chain_currents $levels 0.0 $supply \
+            [list $supply]] 0]}]
+    }
+    return $total
+}
