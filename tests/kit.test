@@ -217,6 +217,36 @@ test kit-hdll-inv-4-netlist {} -body {
     }
 } -result {{XMMIP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt 1 0.18 4} {XMMIN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 0.65 0.15 4}}
 
+test kit-hdll-inv-4-pfet-carries-diffusion-lengths {} -body {
+    set netlist [pulsemargin::kit::netlist hdll inv_4]
+    set pfet [lindex [dict get $netlist devices] 0]
+    list [dict get $pfet name] [dict get $pfet sa] [dict get $pfet sb] [dict get $pfet sd]
+} -result {XMMIP1 0.265 0.265 0.28}
+
+test kit-hd-inv-4-devices-carry-no-diffusion-lengths {} -body {
+    set netlist [pulsemargin::kit::netlist hd inv_4]
+    lsort -unique [lmap device [dict get $netlist devices] {
+        expr {[dict exists $device sa] || [dict exists $device sb] || [dict exists $device sd]}
+    }]
+} -result 0
+
+test kit-spice-diffusion-length-with-suffix-is-read-in-um {} -body {
+    set netlist [pulsemargin::kit::parse_spice_devices \
+        ".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 sa=265000u sd=0.28\n.ends\n"]
+    set device [lindex [dict get $netlist devices] 0]
+    list [dict get $device sa] [dict exists $device sb] [dict get $device sd]
+} -result {0.265 0 0.28}
+
+test kit-spice-garbled-diffusion-length-fails {} -body {
+    pulsemargin::kit::parse_spice_devices \
+        ".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 sb=0.2x5\n.ends\n" inline
+} -returnCodes error -result {inline line 2: sb: '0.2x5' is not a SPICE number}
+
+test kit-spice-negative-diffusion-length-fails {} -body {
+    pulsemargin::kit::parse_spice_devices \
+        ".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 sd=-0.28\n.ends\n" inline
+} -returnCodes error -result {inline line 2: sd must not be negative: X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 sd=-0.28}
+
 test kit-hd-subckt-text-is-verbatim {} -body {
     set text [fixture hd_cells.spice]
     expr {[pulsemargin::kit::subckt_text hd nand3_1] eq

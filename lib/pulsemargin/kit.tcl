@@ -286,14 +286,14 @@ proc ::pulsemargin::kit::parse_spice_devices {text {source netlist}} {
             error "$where: $model is not a kit transistor: $line"
         }
 
-        # Read w and l in um and fold mult into m
+        # Read w, l and the diffusion lengths in um and fold mult into m
         set values [dict create m 1 mult 1]
         foreach parameter $parameters {
             if {![regexp {^([^=]+)=(.+)$} $parameter -> key value]} {
                 error "$where: parameter '$parameter' has no value: $line"
             }
             set key [string tolower $key]
-            if {$key in {w l m mult}} {
+            if {$key in {w l m mult sa sb sd}} {
                 dict set values $key [spice_value $value "$where: $key"]
             }
         }
@@ -309,7 +309,7 @@ proc ::pulsemargin::kit::parse_spice_devices {text {source netlist}} {
         if {$count < 1 || $count != round($count)} {
             error "$where: device count $count is not a positive whole number: $line"
         }
-        lappend devices [dict create \
+        set device [dict create \
             name [lindex $fields 0] \
             drain [lindex $fields 1] gate [lindex $fields 2] \
             source [lindex $fields 3] bulk [lindex $fields 4] \
@@ -317,6 +317,15 @@ proc ::pulsemargin::kit::parse_spice_devices {text {source netlist}} {
             w [number [dict get $values w] $where] \
             l [number [dict get $values l] $where] \
             m [expr {int(round($count))}]]
+        foreach key {sa sb sd} {
+            if {[dict exists $values $key]} {
+                if {[dict get $values $key] < 0} {
+                    error "$where: $key must not be negative: $line"
+                }
+                dict set device $key [number [dict get $values $key] $where]
+            }
+        }
+        lappend devices $device
     }
     if {$name eq ""} {
         error "$source: no .subckt line"
