@@ -1,9 +1,10 @@
 # Per-arc correction from training transients
 
 namespace eval ::pulsemargin::fit {
-    variable x_values {0.01 0.04 0.16 0.64 2.5 10 40 160}
-    variable load_indices {0 2 4 6}
+    variable x_values {0.03 0.12 0.5 2 6 15 40 100 250}
+    variable load_indices {0 1 2 4 6}
     variable window_multiple 15.0
+    variable step_limit 20000
     variable parasitic_multiples {0.25 0.5 1.0 1.5 2.0 3.0}
     variable miller_multiples {0.0 0.2 0.4 0.7}
 }
@@ -74,14 +75,20 @@ proc ::pulsemargin::fit::window_tau {edge corner load} {
 # Control lines of one transient point
 proc ::pulsemargin::fit::point_lines {edge corner thresholds point index factor} {
     variable window_multiple
+    variable step_limit
     lassign $point slew load
     set vdd [dict get $corner vdd]
     set output_edge [dict get $edge edge]
     set input_edge [pulsemargin::predict::input_edge [dict get $edge sense] $output_edge]
     set full [pulsemargin::predict::ramp_time $thresholds $input_edge $slew]
     set start [expr {0.1 * $full + 1e-12}]
-    set stop [expr {$start + $full + $factor * $window_multiple * [window_tau $edge $corner $load]}]
-    set largest [expr {max($full / 25.0, $stop / 4000.0)}]
+    set tau [window_tau $edge $corner $load]
+    set stop [expr {$start + $full + $factor * $window_multiple * $tau}]
+
+    # Bound the time step by the output's own time scale as well as the
+    # ramp's, because with a slow input and a light load the output moves
+    # in a small part of the ramp.
+    set largest [expr {max(min($full / 25.0, $tau / 20.0), $stop / $step_limit)}]
     if {$input_edge eq "rise"} {
         set from 0
         set to $vdd
@@ -290,31 +297,21 @@ proc ::pulsemargin::fit::fit_edge {edge corners samples form} {
             $cards [dict get $corner vdd] $thresholds [dict get $edge sense] [dict get $edge edge] 0.0 0.0]
     }
 
-    # Search the capacitances on a subset
+    # Search the capacitances on a subset, one at a time
     variable parasitic_multiples
     variable miller_multiples
     set best {}
     foreach parasitic $parasitic_multiples {
-        foreach miller $miller_multiples {
-            set cpar [expr {$parasitic * $unit}]
-            set cmiller [expr {$miller * $unit}]
-            set sum 0.0
-            set count 0
-            foreach model $models corner_samples $samples {
-                dict set model cpar $cpar
-                dict set model cmiller $cmiller
-                foreach sample [subset $corner_samples] {
-                    lassign $sample slew load delay transition
-                    lassign [pulsemargin::predict::integrate $model $slew $load] predicted_delay predicted_transition
-                    set sum [expr {$sum + [error_ratio $predicted_delay $delay] ** 2
-                                   + [error_ratio $predicted_transition $transition] ** 2}]
-                    incr count 2
-                }
-            }
-            set score [expr {sqrt($sum / $count)}]
-            if {$best eq "" || $score < [lindex $best 0]} {
-                set best [list $score $cpar $cmiller]
-            }
+        set score [cap_score $models $samples [expr {$parasitic * $unit}] [expr {0.2 * $unit}]]
+        if {$best eq "" || $score < [lindex $best 0]} {
+            set best [list $score [expr {$parasitic * $unit}] [expr {0.2 * $unit}]]
+        }
+    }
+    set cpar [lindex $best 1]
+    foreach miller $miller_multiples {
+        set score [cap_score $models $samples $cpar [expr {$miller * $unit}]]
+        if {$score < [lindex $best 0]} {
+            set best [list $score $cpar [expr {$miller * $unit}]]
         }
     }
     lassign $best score cpar cmiller
@@ -353,6 +350,24 @@ proc ::pulsemargin::fit::fit_edge {edge corners samples form} {
         [pulsemargin::arcs::label $edge] [expr {$cpar * 1e15}] [expr {$cmiller * 1e15}] $score]
     return [dict create cpar $cpar cmiller $cmiller score $score residuals $residuals \
         capacitances $capacitances form $form]
+}
+
+# RMS of the normalised error of the integrated model alone
+proc ::pulsemargin::fit::cap_score {models samples cpar cmiller} {
+    set sum 0.0
+    set count 0
+    foreach model $models corner_samples $samples {
+        dict set model cpar $cpar
+        dict set model cmiller $cmiller
+        foreach sample [subset $corner_samples] {
+            lassign $sample slew load delay transition
+            lassign [pulsemargin::predict::integrate $model $slew $load] predicted_delay predicted_transition
+            set sum [expr {$sum + [error_ratio $predicted_delay $delay] ** 2
+                           + [error_ratio $predicted_transition $transition] ** 2}]
+            incr count 2
+        }
+    }
+    return [expr {sqrt($sum / $count)}]
 }
 
 # Corners of the training grid and its middle

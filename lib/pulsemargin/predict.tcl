@@ -3,6 +3,8 @@
 namespace eval ::pulsemargin::predict {
     variable current_scale 1e-15
     variable step_limit 20000
+    variable step_fraction 0.01
+    variable ramp_steps 20
 }
 
 # Thresholds of a kit header as fractions
@@ -62,12 +64,31 @@ proc ::pulsemargin::predict::tau {model load} {
                   * [dict get $model supply] / [dict get $model on_current]}]
 }
 
+# Drive current at one input progress and output distance
+# Bilinear in the asinh table, then back to amperes.
+proc ::pulsemargin::predict::lookup {rows scale top p u} {
+    variable current_scale
+    set fp [expr {min(max($p * $scale, 0.0), $top)}]
+    set fu [expr {min(max($u * $scale, 0.0), $top)}]
+    set ip [expr {int($fp)}]
+    set iu [expr {int($fu)}]
+    set ap [expr {$fp - $ip}]
+    set au [expr {$fu - $iu}]
+    set row0 [lindex $rows $ip]
+    set row1 [lindex $rows [expr {$ip + 1}]]
+    set s [expr {(1.0 - $ap) * ((1.0 - $au) * [lindex $row0 $iu] + $au * [lindex $row0 [expr {$iu + 1}]])
+                 + $ap * ((1.0 - $au) * [lindex $row1 $iu] + $au * [lindex $row1 [expr {$iu + 1}]])}]
+    return [expr {$current_scale * sinh($s)}]
+}
+
 # Integrate the output node through one input ramp
 # State u is the output's distance from the rail it moves to; the input
 # progress p runs from 0 to V_DD over the ramp.
 proc ::pulsemargin::predict::integrate {model slew load} {
     variable current_scale
     variable step_limit
+    variable step_fraction
+    variable ramp_steps
     set supply [dict get $model supply]
     set points [dict get $model points]
     set rows [dict get $model rows]
@@ -99,12 +120,13 @@ proc ::pulsemargin::predict::integrate {model slew load} {
 
     set scale [expr {$points / $supply}]
     set top [expr {$points - 1e-9}]
+    set delta [expr {0.5 * $supply / $points}]
     set u $supply
     set time 0.0
     set crossings [dict create]
     set steps 0
     set on [expr {[dict get $model on_current] / $total}]
-    set h [expr {min($full / 40.0, 0.002 * $supply / $on)}]
+    set h [expr {min($full / $ramp_steps, 0.5 * $step_fraction * $supply / $on)}]
 
     while {1} {
         if {[incr steps] > $step_limit} {
@@ -126,18 +148,7 @@ proc ::pulsemargin::predict::integrate {model slew load} {
                 set dp 0.0
             }
 
-            # Bilinear lookup of the drive table
-            set fp [expr {min(max($p * $scale, 0.0), $top)}]
-            set fu [expr {min(max($v * $scale, 0.0), $top)}]
-            set ip [expr {int($fp)}]
-            set iu [expr {int($fu)}]
-            set ap [expr {$fp - $ip}]
-            set au [expr {$fu - $iu}]
-            set row0 [lindex $rows $ip]
-            set row1 [lindex $rows [expr {$ip + 1}]]
-            set s [expr {(1.0 - $ap) * ((1.0 - $au) * [lindex $row0 $iu] + $au * [lindex $row0 [expr {$iu + 1}]])
-                         + $ap * ((1.0 - $au) * [lindex $row1 $iu] + $au * [lindex $row1 [expr {$iu + 1}]])}]
-            set drive [expr {$current_scale * sinh($s)}]
+            set drive [lookup $rows $scale $top $p $v]
             lappend slopes [expr {(-$drive + $cmiller * $dp) / $total}]
         }
         lassign $slopes k1 k2 k3 k4
@@ -155,11 +166,17 @@ proc ::pulsemargin::predict::integrate {model slew load} {
             break
         }
 
-        # Size the next step
+        # Size the next step, within the node's own time constant
         set slope [expr {abs($k4) > 0 ? abs($k4) : abs($k1)}]
-        set h [expr {$slope > 0 ? 0.004 * $supply / $slope : 2.0 * $h}]
+        set h [expr {$slope > 0 ? $step_fraction * $supply / $slope : 2.0 * $h}]
+        set p [expr {$time < $full ? $time * $rate : $supply}]
+        set conductance [expr {abs([lookup $rows $scale $top $p [expr {$u + $delta}]]
+                                   - [lookup $rows $scale $top $p [expr {$u - $delta}]]) / (2.0 * $delta)}]
+        if {$conductance > 0} {
+            set h [expr {min($h, 1.5 * $total / $conductance)}]
+        }
         if {$time < $full} {
-            set h [expr {min($h, $full / 40.0, $full - $time + 1e-18)}]
+            set h [expr {min($h, $full / $ramp_steps, $full - $time + 1e-18)}]
         }
     }
 

@@ -143,13 +143,12 @@ proc ::pulsemargin::run::slew_index {plan corrections flavour corner} {
 }
 
 # Midpoints in intervals that miss, up to the point limit
-proc ::pulsemargin::run::insert_points {values misses} {
-    variable refine_limit
+proc ::pulsemargin::run::insert_points {values misses limit} {
     variable index_limit
     set result [list [lindex $values 0]]
     set room [expr {$index_limit - [llength $values]}]
     foreach low [lrange $values 0 end-1] high [lrange $values 1 end] miss $misses {
-        if {$miss > $refine_limit && $room > 0} {
+        if {$miss > $limit && $room > 0} {
             lappend result [expr {0.5 * ($low + $high)}]
             incr room -1
         }
@@ -159,59 +158,95 @@ proc ::pulsemargin::run::insert_points {values misses} {
 }
 
 # Refine a cell's grid where interpolation misses the model
-# A point is inserted in every interval whose cell centre, with both axes
-# off the grid, is more than 1% from the model in any table of the cell.
+# Each interval gets a midpoint while linear interpolation along that axis
+# misses the model by more than half the budget at its middle, so that the
+# centre of a cell, off the grid in both axes, stays within the budget.
 proc ::pulsemargin::run::refine {edges corrections corner slews loads} {
     variable refine_limit
-    variable index_limit
+    set half [expr {0.5 * $refine_limit}]
     while {1} {
-        set worst_slew [lrepeat [expr {[llength $slews] - 1}] 0.0]
-        set worst_load [lrepeat [expr {[llength $loads] - 1}] 0.0]
+        set slew_miss [lrepeat [expr {[llength $slews] - 1}] 0.0]
+        set load_miss [lrepeat [expr {[llength $loads] - 1}] 0.0]
         foreach edge $edges {
             set correction [dict get $corrections [edge_key $edge]]
             for {set i 0} {$i < [llength $slews] - 1} {incr i} {
-                for {set j 0} {$j < [llength $loads] - 1} {incr j} {
-                    set s0 [lindex $slews $i]
-                    set s1 [lindex $slews $i+1]
-                    set c0 [lindex $loads $j]
-                    set c1 [lindex $loads $j+1]
-                    set sc [expr {0.5 * ($s0 + $s1)}]
-                    set cc [expr {0.5 * ($c0 + $c1)}]
-                    set corners {}
-                    foreach s [list $s0 $s1] {
-                        foreach c [list $c0 $c1] {
-                            lappend corners [predicted $edge $correction $corner $s $c]
-                        }
-                    }
-                    set centre [predicted $edge $correction $corner $sc $cc]
-                    foreach k {0 1} {
-                        set mean 0.0
-                        foreach value $corners {
-                            set mean [expr {$mean + 0.25 * [lindex $value $k]}]
-                        }
-                        set model [lindex $centre $k]
-                        set miss [expr {abs($mean - $model) / max(abs($model), 0.4e-12 / $refine_limit)}]
-                        lset worst_slew $i [expr {max([lindex $worst_slew $i], $miss)}]
-                        lset worst_load $j [expr {max([lindex $worst_load $j], $miss)}]
-                    }
+                set s0 [lindex $slews $i]
+                set s1 [lindex $slews $i+1]
+                foreach c $loads {
+                    set miss [midpoint_miss $edge $correction $corner $s0 $c $s1 $c]
+                    lset slew_miss $i [expr {max([lindex $slew_miss $i], $miss)}]
+                }
+            }
+            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+                set c0 [lindex $loads $j]
+                set c1 [lindex $loads $j+1]
+                foreach s $slews {
+                    set miss [midpoint_miss $edge $correction $corner $s $c0 $s $c1]
+                    lset load_miss $j [expr {max([lindex $load_miss $j], $miss)}]
                 }
             }
         }
-
-        # Insert in the intervals that miss, within the point limit
-        set new_slews [insert_points $slews $worst_slew]
-        set new_loads [insert_points $loads $worst_load]
+        set new_slews [insert_points $slews $slew_miss $half]
+        set new_loads [insert_points $loads $load_miss $half]
         if {[llength $new_slews] == [llength $slews] && [llength $new_loads] == [llength $loads]} {
-            set remaining [expr {max([tcl::mathfunc::max {*}$worst_slew], [tcl::mathfunc::max {*}$worst_load])}]
-            if {$remaining > $refine_limit} {
-                pulsemargin::warn [format "%s %s: interpolation still %.1f%% from the model at %d points" \
-                    [dict get [lindex $edges 0] name] [dict get $corner name] [expr {100 * $remaining}] $index_limit]
-            }
-            return [list $slews $loads]
+            break
         }
         set slews $new_slews
         set loads $new_loads
     }
+
+    # Check the cell centres against the whole budget
+    set worst 0.0
+    foreach edge $edges {
+        set correction [dict get $corrections [edge_key $edge]]
+        for {set i 0} {$i < [llength $slews] - 1} {incr i} {
+            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+                set worst [expr {max($worst, [centre_miss $edge $correction $corner \
+                    [lindex $slews $i] [lindex $slews $i+1] [lindex $loads $j] [lindex $loads $j+1]])}]
+            }
+        }
+    }
+    if {$worst > $refine_limit} {
+        pulsemargin::warn [format "%s %s: interpolation at a cell centre still %.1f%% from the model with %d by %d points" \
+            [dict get [lindex $edges 0] name] [dict get $corner name] [expr {100 * $worst}] [llength $slews] [llength $loads]]
+    }
+    return [list $slews $loads $worst]
+}
+
+# Relative miss of linear interpolation at a midpoint
+proc ::pulsemargin::run::midpoint_miss {edge correction corner s0 c0 s1 c1} {
+    variable refine_limit
+    set a [predicted $edge $correction $corner $s0 $c0]
+    set b [predicted $edge $correction $corner $s1 $c1]
+    set m [predicted $edge $correction $corner [expr {0.5 * ($s0 + $s1)}] [expr {0.5 * ($c0 + $c1)}]]
+    set worst 0.0
+    foreach va $a vb $b vm $m {
+        set miss [expr {abs(0.5 * ($va + $vb) - $vm) / max(abs($vm), 0.4e-12 / $refine_limit)}]
+        set worst [expr {max($worst, $miss)}]
+    }
+    return $worst
+}
+
+# Relative miss of bilinear interpolation at a cell centre
+proc ::pulsemargin::run::centre_miss {edge correction corner s0 s1 c0 c1} {
+    variable refine_limit
+    set values {}
+    foreach s [list $s0 $s1] {
+        foreach c [list $c0 $c1] {
+            lappend values [predicted $edge $correction $corner $s $c]
+        }
+    }
+    set centre [predicted $edge $correction $corner [expr {0.5 * ($s0 + $s1)}] [expr {0.5 * ($c0 + $c1)}]]
+    set worst 0.0
+    foreach k {0 1} {
+        set mean 0.0
+        foreach value $values {
+            set mean [expr {$mean + 0.25 * [lindex $value $k]}]
+        }
+        set model [lindex $centre $k]
+        set worst [expr {max($worst, abs($mean - $model) / max(abs($model), 0.4e-12 / $refine_limit))}]
+    }
+    return $worst
 }
 
 # Tables of one cell at one corner
@@ -222,7 +257,7 @@ proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews
         lappend loads [expr {$value * 1e-12}]
     }
     set edges [lindex [pulsemargin::arcs::edges $flavour $cell] 1]
-    lassign [refine $edges $corrections $corner $slews $loads] slews loads
+    lassign [refine $edges $corrections $corner $slews $loads] slews loads centre_miss
 
     set tables [dict create]
     foreach edge $edges {
@@ -245,7 +280,7 @@ proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews
             cell_$edge_name [dict create index_1 $slews index_2 $loads values $delays] \
             ${edge_name}_transition [dict create index_1 $slews index_2 $loads values $transitions]]
     }
-    return [list $slews $loads $tables]
+    return [list $slews $loads $tables $centre_miss]
 }
 
 # Blend a per-training-corner figure to a corner
