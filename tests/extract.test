@@ -25,6 +25,61 @@ namespace eval extract_test {
         return $sweep
     }
 
+    test device_info_holds_instance_parameters {nfet_01v8_lod and pfet_01v8_hvt_l018} -body {
+        lmap device {nfet_01v8_lod pfet_01v8_hvt_l018} {
+            set info [::pulsemargin::extract::device_info $device]
+            list [dict get $info w] [dict get $info l] [dict get $info sa] [dict get $info sb] [dict get $info sd]
+        }
+    } -result {{0.65 0.15 0.265 0.265 0.28} {1.0 0.18 0.265 0.265 0.28}}
+
+    test hd_devices_carry_no_instance_parameters {nfet_01v8 pfet_01v8_hvt pfet_01v8} -body {
+        lmap device {nfet_01v8 pfet_01v8_hvt pfet_01v8} {
+            set info [::pulsemargin::extract::device_info $device]
+            expr {[dict exists $info sa] || [dict exists $info sb] || [dict exists $info sd]}
+        }
+    } -result {0 0 0}
+
+    test default_extraction_leaves_out_pfet_01v8 {comparison device only} -body {
+        set ::pulsemargin::extract::default_devices
+    } -result {nfet_01v8 pfet_01v8_hvt nfet_01v8_lod pfet_01v8_hvt_l018}
+
+    test unknown_device_fails {made-up key} -body {
+        ::pulsemargin::extract::device_info nfet_01v8_nokit
+    } -returnCodes error -result {nfet_01v8_nokit: not an extracted device}
+
+    test deck_lines_carry_netlist_parameters {three lines per device, columns in table order} -body {
+        set lines [split [::pulsemargin::extract::deck tt {25}] \n]
+        set lod [lsearch -all -inline $lines {x* sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.18 sa=0.265 sb=0.265 sd=0.28}]
+        set plain [lsearch -all -inline $lines {x* sky130_fd_pr__nfet_01v8 w=0.65 l=0.15}]
+        set written [string trim [lsearch -inline $lines {*wrdata grid_*}]]
+        list [llength $lod] [llength $plain] [lrange $written 2 end]
+    } -result {3 3 {i(vg_nfet_01v8) i(vg_pfet_01v8_hvt) i(vg_nfet_01v8_lod) i(vg_pfet_01v8_hvt_l018) i(vg_pfet_01v8)}}
+
+    # Deck device lines against the hdll nand3_1 transistors as the cell writes them, -40 C, VG = VD = 1.0 V
+    test deck_device_matches_netlist_transistor {nfet_01v8_lod and pfet_01v8_hvt_l018} -body {
+        set subckt [::pulsemargin::kit::subckt_text hdll nand3_1]
+        set netlist_p [lrange [lindex [regexp -all -inline -line {^XMMP0 .*$} $subckt] 0] 5 end]
+        set netlist_n [lrange [lindex [regexp -all -inline -line {^XMMN2 .*$} $subckt] 0] 5 end]
+        set lines [list "* pulse-margin extraction line against netlist line" \
+            [::pulsemargin::ngspice::section_lines tt] ".option gmin=1e-15" ".temp -40" \
+            "vsupply vdd 0 1.8" "vgate gn 0 0" "vdrain dn 0 0" "egate gp 0 vdd gn 1" "edrain dp 0 vdd dn 1"]
+        foreach device {nfet_01v8 nfet_01v8_lod pfet_01v8_hvt_l018} {
+            lappend lines [::pulsemargin::extract::device_lines $device]
+        }
+        lappend lines "vcell_n gn dcell_n 0" "xcell_n dcell_n gn 0 0 $netlist_n" \
+            "vcell_p dcell_p gp 0" "xcell_p dcell_p gp vdd vdd $netlist_p" \
+            ".control" "dc vgate 1.0 1.0 0.1" "set wr_singlescale" \
+            "wrdata lod.dat i(vd_nfet_01v8) i(vd_nfet_01v8_lod) i(vcell_n) i(vd_pfet_01v8_hvt_l018) i(vcell_p)" \
+            "quit" ".endc" ".end"
+        set result [lindex [::pulsemargin::ngspice::run_decks [list [dict create name "extract lod check" deck [join $lines \n]\n]]] 0]
+        lassign [lindex [::pulsemargin::ngspice::read_wrdata [file join [dict get $result dir] lod.dat]] 0] \
+            vg plain_n deck_n cell_n deck_p cell_p
+        puts [format "at -40C: nfet_01v8 %.4e A, nfet_01v8_lod %.4e A, cell %.4e A, pfet_01v8_hvt_l018 %.4e A, cell %.4e A" \
+            $plain_n $deck_n $cell_n $deck_p $cell_p]
+        list [expr {abs($deck_n / $cell_n - 1.0) < 1e-9}] [expr {abs($deck_p / $cell_p - 1.0) < 1e-9}] \
+            [expr {abs($deck_n / $plain_n - 1.0) > 0.1}]
+    } -result {1 1 1}
+
     test temp_label_in_kit_style {n40C 000C 025C 125C} -body {
         lmap temp {-40 0 25 125} {::pulsemargin::extract::temp_label $temp}
     } -result {n40C 000C 025C 125C}

@@ -4,13 +4,16 @@ package require math::linearalgebra
 package require json::write
 
 namespace eval ::pulsemargin::extract {
-    # Device key, kit model, polarity, W (um), L (um), in the column order of decks/extract.sp
+    # Device key, kit model, polarity, W (um), L (um) and instance parameters as the netlists
+    # write them. The order sets the current columns of the deck.
     variable devices {
-        nfet_01v8          sky130_fd_pr__nfet_01v8     n 0.65 0.15
-        pfet_01v8_hvt      sky130_fd_pr__pfet_01v8_hvt p 1.0  0.15
-        pfet_01v8_hvt_l018 sky130_fd_pr__pfet_01v8_hvt p 1.0  0.18
-        pfet_01v8          sky130_fd_pr__pfet_01v8     p 1.0  0.15
+        nfet_01v8          sky130_fd_pr__nfet_01v8     n 0.65 0.15 {}
+        pfet_01v8_hvt      sky130_fd_pr__pfet_01v8_hvt p 1.0  0.15 {}
+        nfet_01v8_lod      sky130_fd_pr__nfet_01v8     n 0.65 0.15 {sa 0.265 sb 0.265 sd 0.28}
+        pfet_01v8_hvt_l018 sky130_fd_pr__pfet_01v8_hvt p 1.0  0.18 {sa 0.265 sb 0.265 sd 0.28}
+        pfet_01v8          sky130_fd_pr__pfet_01v8     p 1.0  0.15 {}
     }
+    variable default_devices {nfet_01v8 pfet_01v8_hvt nfet_01v8_lod pfet_01v8_hvt_l018}
     variable gmin 1e-15
     variable vdd 1.8
     variable sweep_step 0.005
@@ -34,7 +37,7 @@ namespace eval ::pulsemargin::extract {
 proc ::pulsemargin::extract::device_keys {} {
     variable devices
     set keys {}
-    foreach {key model polarity width length} $devices {
+    foreach {key model polarity width length parameters} $devices {
         lappend keys $key
     }
     return $keys
@@ -42,12 +45,52 @@ proc ::pulsemargin::extract::device_keys {} {
 
 proc ::pulsemargin::extract::device_info {device} {
     variable devices
-    foreach {key model polarity width length} $devices {
+    foreach {key model polarity width length parameters} $devices {
         if {$key eq $device} {
-            return [dict create model $model polarity $polarity w $width l $length]
+            return [dict merge [dict create model $model polarity $polarity w $width l $length] $parameters]
         }
     }
     error "$device: not an extracted device"
+}
+
+# Instance parameters in netlist form (sa=0.265 sb=0.265 sd=0.28)
+proc ::pulsemargin::extract::parameter_text {device} {
+    set info [device_info $device]
+    set words {}
+    foreach key {sa sb sd} {
+        if {[dict exists $info $key]} {
+            lappend words $key=[dict get $info $key]
+        }
+    }
+    return [join $words " "]
+}
+
+proc ::pulsemargin::extract::instance_text {device} {
+    set info [device_info $device]
+    return [string trimright "[dict get $info model] w=[dict get $info w] l=[dict get $info l] [parameter_text $device]"]
+}
+
+# Deck lines of one device: drain tied to the gate, at the supply, and on the grid source
+proc ::pulsemargin::extract::device_lines {device} {
+    set info [device_info $device]
+    set instance [instance_text $device]
+    set lines [list [string trimright "* $device [dict get $info w] / [dict get $info l] [parameter_text $device]"]]
+    if {[dict get $info polarity] eq "n"} {
+        lappend lines "vd_$device gn dd_$device 0" \
+            "xd_$device dd_$device gn 0 0 $instance" \
+            "vs_$device vdd ds_$device 0" \
+            "xs_$device ds_$device gn 0 0 $instance" \
+            "vg_$device dn dg_$device 0" \
+            "xg_$device dg_$device gn 0 0 $instance"
+    } else {
+        lappend lines "vd_$device dd_$device gp 0" \
+            "xd_$device dd_$device gp vdd vdd $instance" \
+            "vs_$device ds_$device 0 0" \
+            "xs_$device ds_$device gp vdd vdd $instance" \
+            "vg_$device dg_$device dp 0" \
+            "xg_$device dg_$device gp vdd vdd $instance"
+    }
+    return [join $lines \n]
 }
 
 # Temperature in the kit's style (n40C, 000C, 025C)
@@ -68,9 +111,20 @@ proc ::pulsemargin::extract::where {device corner temp} {
 # Deck per process corner
 proc ::pulsemargin::extract::deck {corner temps} {
     variable grid_drains
+    set blocks {}
+    set sweep_currents {}
+    set grid_currents {}
+    foreach device [device_keys] {
+        lappend blocks [device_lines $device]
+        lappend sweep_currents i(vd_$device) i(vs_$device)
+        lappend grid_currents i(vg_$device)
+    }
     return [pulsemargin::ngspice::render extract.sp [list \
         "{{corner}}" $corner \
         "{{models}}" [pulsemargin::ngspice::section_lines $corner] \
+        "{{devices}}" [join $blocks \n\n] \
+        "{{sweep_currents}}" [join $sweep_currents " "] \
+        "{{grid_currents}}" [join $grid_currents " "] \
         "{{temps}}" [join $temps " "] \
         "{{drains}}" [join $grid_drains " "]]]
 }
@@ -840,8 +894,9 @@ proc ::pulsemargin::extract::cards_json {cards} {
 }
 
 proc ::pulsemargin::extract::run {corners temps {devices {}}} {
+    variable default_devices
     if {[llength $devices] == 0} {
-        set devices {nfet_01v8 pfet_01v8_hvt pfet_01v8_hvt_l018}
+        set devices $default_devices
     }
     foreach device $devices {
         device_info $device

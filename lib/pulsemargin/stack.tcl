@@ -6,31 +6,44 @@ namespace eval ::pulsemargin::stack {
 }
 
 # Card key of a netlist device
+# Model, L and the diffusion lengths must match the extracted device. W may
+# differ because the current is scaled by width.
 proc ::pulsemargin::stack::device_key {device} {
     set model [dict get $device model]
-    regsub {^sky130_fd_pr__} $model {} base
     set length [dict get $device l]
-    switch -- $base {
-        nfet_01v8 {
-            if {abs($length - 0.15) < 1e-6} {
-                return nfet_01v8
+    foreach key [pulsemargin::extract::device_keys] {
+        set info [pulsemargin::extract::device_info $key]
+        if {[dict get $info model] ne $model || abs([dict get $info l] - $length) > 1e-6} {
+            continue
+        }
+        set match 1
+        foreach parameter {sa sb sd} {
+            set here [dict exists $device $parameter]
+            set there [dict exists $info $parameter]
+            if {$here != $there} {
+                set match 0
+            } elseif {$here && abs([dict get $device $parameter] - [dict get $info $parameter]) > 1e-6} {
+                set match 0
             }
         }
-        pfet_01v8_hvt {
-            if {abs($length - 0.15) < 1e-6} {
-                return pfet_01v8_hvt
-            }
-            if {abs($length - 0.18) < 1e-6} {
-                return pfet_01v8_hvt_l018
-            }
-        }
-        pfet_01v8 {
-            if {abs($length - 0.15) < 1e-6} {
-                return pfet_01v8
-            }
+        if {$match} {
+            return $key
         }
     }
-    error "[dict get $device name]: no extracted card for $model at L = $length um"
+
+    # Name what was looked for
+    set shown {}
+    foreach parameter {sa sb sd} {
+        if {[dict exists $device $parameter]} {
+            lappend shown "$parameter = [dict get $device $parameter]"
+        }
+    }
+    if {[llength $shown] == 0} {
+        set shown "no sa, sb or sd"
+    } else {
+        set shown [join $shown ", "]
+    }
+    error "[dict get $device name]: no extracted card for $model at L = $length um with $shown"
 }
 
 # Cards of every device kind at one temperature
