@@ -16,7 +16,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 stage_begin = mkdir -p $(TIMES) && date +%s > $(TIMES)/$@.start && echo "== $@"
 stage_end = elapsed=$$(( $$(date +%s) - $$(cat $(TIMES)/$@.start) )) && echo $$elapsed > $(TIMES)/$@.seconds && echo "== $@ took $$elapsed s"
 
-.PHONY: pyenv test run refit signoff check clean distclean
+.PHONY: pyenv test run refit signoff report check clean distclean
 
 pyenv:
 	@echo "pyenv: looking for numpy and scipy in build/pyenv"
@@ -62,9 +62,15 @@ signoff:
 	exit $$failed
 	@$(stage_end)
 
-check: test run refit signoff
+# Render the results again with the sign-off figures
+report:
+	@$(stage_begin)
+	tclsh bin/pulse-margin report --plan ci
+	@$(stage_end)
+
+check: test run refit signoff report
 	@echo "== check: stage times"
-	@for stage in test run refit signoff; do \
+	@for stage in test run refit signoff report; do \
 	    echo "$$stage: $$(cat $(TIMES)/$$stage.seconds) s"; \
 	done
 

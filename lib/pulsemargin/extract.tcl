@@ -908,7 +908,17 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
 
     # Fit every card before anything is written
     set results {}
+    set fitted {}
     foreach corner $corners {
+        set key [fit_key $corner $temps $devices]
+        set key_path [pulsemargin::build_dir models $corner fit.key]
+        set cards_path [pulsemargin::build_dir models $corner cards.dict]
+        if {[file exists $key_path] && [file exists $cards_path]
+            && [string trim [pulsemargin::read_file $key_path]] eq $key} {
+            pulsemargin::say "extract $corner: cards of this deck and code already fitted"
+            continue
+        }
+        lappend fitted $corner
         pulsemargin::say "extract $corner: fitting [expr {[llength $devices] * [llength $temps]}] cards"
         foreach device $devices {
             foreach temp $temps {
@@ -921,7 +931,7 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
     }
 
     # Write sweeps and cards
-    foreach corner $corners {
+    foreach corner $fitted {
         foreach device $devices {
             foreach temp $temps {
                 pulsemargin::write_file [sweep_path $corner $device $temp] \
@@ -933,6 +943,8 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
         set cards [dict get $results $corner]
         pulsemargin::write_dict [pulsemargin::build_dir models $corner cards.dict] $cards
         pulsemargin::write_file [pulsemargin::build_dir models $corner cards.json] [cards_json $cards]\n
+        pulsemargin::write_file [pulsemargin::build_dir models $corner fit.key] \
+            [fit_key $corner $temps $devices]\n
 
         # Report the 25 C main channel, or the first temperature without it
         foreach device $devices {
@@ -950,6 +962,19 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
         }
     }
     return
+}
+
+# Key of a corner's fitted cards
+# The deck's own cache key and the fitting code, so that a change to
+# either fits the cards again.
+proc ::pulsemargin::extract::fit_key {corner temps devices} {
+    package require sha256
+    set text [pulsemargin::ngspice::cache_key [deck $corner $temps]]
+    append text \n $devices
+    foreach file {extract.tcl device.tcl} {
+        append text \n [pulsemargin::read_file [file join $pulsemargin::library_dir $file]]
+    }
+    return [sha2::sha256 -hex $text]
 }
 
 proc ::pulsemargin::extract::cards {corner device form} {

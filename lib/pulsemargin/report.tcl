@@ -33,7 +33,7 @@ proc ::pulsemargin::report::cards_section {} {
 # Fit error of every form per device and temperature
 proc ::pulsemargin::report::errors_section {} {
     set lines [list "## Fit error of each form at tt" "" \
-        "Each entry is the worst relative current error over the fitted range, as the extraction records it." ""]
+        "Each entry gives the worst and the rms relative current error over the on region (V_G of at least 0.5 V and of at least V_D / 2), as the extraction records it." ""]
     set cards [pulsemargin::read_dict [pulsemargin::build_dir models tt cards.dict]]
     set first [lindex [dict values $cards] 0]
     set temps [lsort -real [dict keys $first]]
@@ -48,17 +48,22 @@ proc ::pulsemargin::report::errors_section {} {
             set cells [list $device $form]
             foreach temp $temps {
                 set errors [dict get $by_temp $temp errors]
-                if {[dict exists $errors $form]} {
-                    set value [dict get $errors $form]
-                    lappend cells [expr {$value > 10 ? ">1000%" : [format "%.1f%%" [expr {100 * $value}]]}]
-                } else {
-                    lappend cells "not recorded"
+                if {![dict exists $errors worst_$form] || ![dict exists $errors rms_$form]} {
+                    error "report: $device ${temp}C has no $form error figures"
                 }
+                lappend cells "[percent [dict get $errors worst_$form]] / [percent [dict get $errors rms_$form]]"
             }
             lappend lines [row $cells]
         }
     }
     return $lines
+}
+
+proc ::pulsemargin::report::percent {value} {
+    if {$value > 10} {
+        return "over 1000%"
+    }
+    return [format "%.1f%%" [expr {100.0 * $value}]]
 }
 
 # Worst held-out error per arc edge and corner
@@ -88,7 +93,7 @@ proc ::pulsemargin::report::heldout_section {records verdict} {
 }
 
 # Transients used and what direct characterisation would take
-proc ::pulsemargin::report::count_section {plan written cell_results} {
+proc ::pulsemargin::report::count_section {plan written grids} {
     set training 0
     foreach edge [pulsemargin::run::all_edges $plan] {
         incr training [expr {[llength $pulsemargin::fit::x_values] * [llength $pulsemargin::fit::load_indices]
@@ -100,24 +105,65 @@ proc ::pulsemargin::report::count_section {plan written cell_results} {
         set flavour [file tail [file dirname [file dirname $path]]]
         set full [file rootname [file tail $path]]
         regsub {^sky130_fd_sc_[a-z]+__} $full {} cell
-        lassign [dict get $cell_results [list $flavour $cell $corner]] slews loads
+        lassign [dict get $grids [list $flavour $cell $corner]] slews loads
         set edges [llength [lindex [pulsemargin::arcs::edges $flavour $cell] 1]]
         incr direct [expr {$edges * [llength $slews] * [llength $loads]}]
     }
     return [list "## Transients" "" \
-        [row {{Training transients} {Transients that direct characterisation of the written tables needs}}] \
-        [row {--- ---}] [row [list $training $direct]] ""]
+        "Direct characterisation would need one transient per entry of every delay table written, as counted here." "" \
+        [row {{Training transients} {Transients for the written tables by direct characterisation}}] \
+        [row {--- ---}] [row [list $training $direct]]]
 }
 
-# Write build/report/PLAN.md
-proc ::pulsemargin::report::write {plan form name corrections records verdict cell_results written} {
+# Kit median error from the sign-off reports
+proc ::pulsemargin::report::kit_section {} {
+    package require json
+    set lines [list "## Against the kit's tables" "" \
+        "The median error of delays and slews against the kit's tables comes from the sign-off reports of the same build." ""]
+    lappend lines [row {Flavour Corner {Median error}}] [row {--- --- ---}]
+    set found 0
+    foreach flavour {hd hdll} {
+        set path [pulsemargin::build_dir signoff $flavour report.json]
+        if {![file exists $path]} {
+            lappend lines [row [list $flavour all "not run: $path is missing"]]
+            continue
+        }
+        set report [json::json2dict [pulsemargin::read_file $path]]
+        dict for {figure value} [dict get $report figures] {
+            if {[regexp {^kit_median_error_(.+)_(plain|extracted)_pct$} $figure -> corner kind]} {
+                lappend lines [row [list $flavour $corner [format "%.1f%% (%s netlist)" $value $kind]]]
+                incr found
+            }
+        }
+    }
+    if {!$found} {
+        lappend lines "" "No sign-off report gave a kit median figure."
+    }
+    return $lines
+}
+
+# Run data for the report
+proc ::pulsemargin::report::save {plan form name records written grids} {
+    set path [pulsemargin::build_dir report run.dict]
+    pulsemargin::write_dict $path [dict create plan $plan form $form name $name \
+        records $records written $written grids $grids]
+    return $path
+}
+
+# Write build/report/PLAN.md from the saved run
+proc ::pulsemargin::report::write {} {
+    set data [pulsemargin::read_dict [pulsemargin::build_dir report run.dict]]
+    set plan [dict get $data plan]
+    set pending [pulsemargin::heldout::read_pending [file join [pulsemargin::root] signoff pending]]
+    set verdict [pulsemargin::heldout::verdict [dict get $data records] $pending]
     set lines [list "# Results of the [dict get $plan name] plan" "" \
-        "This file is written by bin/pulse-margin ($name, model $form). The tables below come from that run." ""]
+        "This file is written by bin/pulse-margin ([dict get $data name], model [dict get $data form]). The tables below come from that run." ""]
     lappend lines {*}[cards_section] ""
     lappend lines {*}[errors_section] ""
-    lappend lines {*}[heldout_section $records $verdict] ""
-    lappend lines {*}[count_section $plan $written $cell_results]
-    lappend lines "## Written Liberty" "" "[llength $written] files were written under build/lib." ""
+    lappend lines {*}[heldout_section [dict get $data records] $verdict] ""
+    lappend lines {*}[kit_section] ""
+    lappend lines {*}[count_section $plan [dict get $data written] [dict get $data grids]] ""
+    lappend lines "## Written Liberty" "" "[llength [dict get $data written]] files were written under build/lib." ""
     set path [pulsemargin::build_dir report [dict get $plan name].md]
     pulsemargin::write_file $path [join $lines \n]
     pulsemargin::say "report: $path"

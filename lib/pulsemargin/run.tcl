@@ -471,7 +471,13 @@ proc ::pulsemargin::run::main_job {plan form} {
     }
     stage_time liberty $started
 
-    pulsemargin::report::write $plan $form $name $corrections $records $verdict $cell_results $written
+    set grids [dict create]
+    dict for {key result} $cell_results {
+        lassign $result slews loads tables centre_miss
+        dict set grids $key [list $slews $loads $centre_miss]
+    }
+    pulsemargin::report::save $plan $form $name $records $written $grids
+    pulsemargin::report::write
     stage_time report $started
 
     # Gate verdict last, so every report is on disk
@@ -502,7 +508,7 @@ proc ::pulsemargin::run::print_gate {verdict} {
 proc ::pulsemargin::run::main {arguments} {
     variable forms
     variable default_form
-    set usage "usage: pulse-margin run|extract|fit ?--plan ci|full? ?--model wi|ekv|ekv2?"
+    set usage "usage: pulse-margin run|extract|fit|report ?--plan ci|full? ?--model wi|ekv|ekv2?"
     if {![llength $arguments]} {
         error $usage
     }
@@ -524,6 +530,7 @@ proc ::pulsemargin::run::main {arguments} {
         run {main_job $plan $form}
         extract {kit_stage $plan; extract_stage $plan}
         fit {kit_stage $plan; extract_stage $plan; fit_stage $plan $form}
+        report {pulsemargin::report::write}
         default {error "unknown command $command\n$usage"}
     }
 }

@@ -1,0 +1,102 @@
+package require tcltest
+namespace import tcltest::*
+package require pulsemargin
+
+namespace eval heldout_test {
+    namespace import ::tcltest::*
+    set cases [file join [::pulsemargin::root] tests cases heldout]
+
+    proc record {name corner delay_ratio transition_ratio} {
+        return [dict create flavour hd name $name cell x label "$name A->Y fall" corner $corner \
+            slew 1e-10 load 1e-14 delay 1e-10 predicted_delay 1e-10 delay_ratio $delay_ratio \
+            transition 1e-10 predicted_transition 1e-10 transition_ratio $transition_ratio]
+    }
+
+    puts "heldout: bound"
+
+    test ratio_just_inside_five_percent {104.99 ps against 100 ps} -body {
+        expr {[::pulsemargin::heldout::ratio 104.99e-12 100e-12] <= 1.0}
+    } -result 1
+
+    test ratio_just_past_five_percent {105.01 ps against 100 ps} -body {
+        expr {[::pulsemargin::heldout::ratio 105.01e-12 100e-12] > 1.0}
+    } -result 1
+
+    test ratio_just_past_two_picoseconds {12.01 ps against 10 ps, where 2 ps is larger than 5%} -body {
+        list [expr {[::pulsemargin::heldout::ratio 11.99e-12 10e-12] <= 1.0}] \
+            [expr {[::pulsemargin::heldout::ratio 12.01e-12 10e-12] > 1.0}]
+    } -result {1 1}
+
+    test ratio_keeps_the_sign {a short prediction is negative} -body {
+        expr {[::pulsemargin::heldout::ratio 90e-12 100e-12] < 0}
+    } -result 1
+
+    test ratio_of_garbled_value_fails {a missing measurement is no number} -body {
+        ::pulsemargin::heldout::ratio 1e-10 {}
+    } -returnCodes error -match glob -result {error ratio of *}
+
+    puts "heldout: worst record"
+
+    test worst_picks_larger_in_first_order {1.4 then 0.3} -body {
+        set records [list [record a tt_025C_1v80 1.4 0.1] [record a tt_025C_1v80 0.3 0.2]]
+        dict get [dict get [::pulsemargin::heldout::worst $records {name corner}] {a tt_025C_1v80}] worst
+    } -result 1.4
+
+    test worst_picks_larger_in_second_order {0.3 then 1.4} -body {
+        set records [list [record a tt_025C_1v80 0.3 0.2] [record a tt_025C_1v80 0.1 -1.4]]
+        dict get [dict get [::pulsemargin::heldout::worst $records {name corner}] {a tt_025C_1v80}] worst
+    } -result 1.4
+
+    puts "heldout: pending rows"
+
+    test pending_rows_are_read {comment skipped, key and reason kept} -body {
+        set rows [::pulsemargin::heldout::read_pending [file join $cases pending]]
+        list [dict size $rows] [dict get $rows project:floors]
+    } -result {2 {not built yet}}
+
+    test pending_row_without_reason_fails {a key alone} -body {
+        ::pulsemargin::heldout::read_pending [file join $cases garbled_pending]
+    } -returnCodes error -match glob -result {*line 2: a row needs a key and a reason*}
+
+    test missing_pending_file_fails {no file} -body {
+        ::pulsemargin::heldout::read_pending [file join $cases absent]
+    } -returnCodes error -match glob -result {cannot read *}
+
+    puts "heldout: verdict"
+
+    set pending [::pulsemargin::heldout::read_pending [file join $cases pending]]
+
+    test listed_miss_passes_the_gate {nand3_1 misses and is listed} -body {
+        set records [list [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 1.2 0.5]]
+        set verdict [::pulsemargin::heldout::verdict $records $pending]
+        list [llength [dict get $verdict misses]] [dict get $verdict problems]
+    } -result {1 {}}
+
+    test unlisted_miss_fails_the_gate {inv_4 misses and is not listed} -body {
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.2 1.01]]
+        set verdict [::pulsemargin::heldout::verdict $records $pending]
+        string match "miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present*" \
+            [lindex [dict get $verdict problems] 0]
+    } -result 1
+
+    test listed_cell_that_passes_fails_the_gate {nand3_1 is listed but passes} -body {
+        set records [list [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 0.99 0.5]]
+        set verdict [::pulsemargin::heldout::verdict $records $pending]
+        dict get $verdict problems
+    } -result {{listed miss passes: hd:liberty:sky130_fd_sc_hd__nand3_1/tt_n40C_0v80/present worst 0.99 of the bound}}
+
+    test rows_of_other_corners_are_not_judged {no record at tt_085C_0v70} -body {
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_085C_0v70 0.5 0.5]]
+        dict get [::pulsemargin::heldout::verdict $records $pending] problems
+    } -result {}
+
+    puts "heldout: points"
+
+    test three_points_off_the_grid {first, middle and last interval} -body {
+        set points [::pulsemargin::heldout::points {1.0 4.0 9.0 16.0} {1.0 100.0 400.0}]
+        lmap point $points {lmap value $point {format %.1f $value}}
+    } -result {{2.0 10.0} {6.0 10.0} {12.0 200.0}}
+}
+
+cleanupTests
+namespace delete heldout_test
