@@ -102,11 +102,11 @@ namespace eval delay_test {
 
     puts "delay: residual interpolation"
 
-    # Two loads, three x values each, every entry different
-    set residual_rows {
-        {0.1 1e-15 0.10 0.20} {1.0 1e-15 0.30 0.50} {10.0 1e-15 0.70 0.60}
-        {0.1 1e-14 0.15 0.25} {1.0 1e-14 0.40 0.45} {10.0 1e-14 0.90 0.80}
-    }
+    # Two loads, three x values each, every entry different, rows out of order
+    set residual_rows [::pulsemargin::predict::residual_columns {
+        {1.0 1e-14 0.40 0.45} {0.1 1e-15 0.10 0.20} {10.0 1e-15 0.70 0.60}
+        {0.1 1e-14 0.15 0.25} {1.0 1e-15 0.30 0.50} {10.0 1e-14 0.90 0.80}
+    }]
 
     test residual_off_grid_both_axes {x and load between samples} -body {
         lassign [::pulsemargin::predict::residual_at $residual_rows [expr {sqrt(0.1)}] [expr {sqrt(1e-15 * 1e-14)}]] d s

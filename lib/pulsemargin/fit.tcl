@@ -5,8 +5,8 @@ namespace eval ::pulsemargin::fit {
     variable load_indices {0 1 2 4 6}
     variable window_multiple 15.0
     variable step_limit 20000
-    variable parasitic_multiples {0.25 0.5 1.0 1.5 2.0 3.0}
-    variable miller_multiples {0.0 0.2 0.4 0.7}
+    variable parasitic_multiples {0.0 0.05 0.1 0.2 0.35 0.5 0.75 1.0 1.5 3.0}
+    variable miller_multiples {0.0 0.05 0.1 0.2 0.4 0.7}
 }
 
 # Node names for the cell's ports in a testbench
@@ -297,24 +297,28 @@ proc ::pulsemargin::fit::fit_edge {edge corners samples form} {
             $cards [dict get $corner vdd] $thresholds [dict get $edge sense] [dict get $edge edge] 0.0 0.0]
     }
 
-    # Search the capacitances on a subset, one at a time
+    # Search the capacitances on a subset, one at a time, twice over
     variable parasitic_multiples
     variable miller_multiples
-    set best {}
-    foreach parasitic $parasitic_multiples {
-        set score [cap_score $models $samples [expr {$parasitic * $unit}] [expr {0.2 * $unit}]]
-        if {$best eq "" || $score < [lindex $best 0]} {
-            set best [list $score [expr {$parasitic * $unit}] [expr {0.2 * $unit}]]
+    set cpar 0.0
+    set cmiller [expr {0.1 * $unit}]
+    set score [cap_score $models $samples $cpar $cmiller]
+    foreach round {1 2} {
+        foreach parasitic $parasitic_multiples {
+            set trial [cap_score $models $samples [expr {$parasitic * $unit}] $cmiller]
+            if {$trial < $score} {
+                set score $trial
+                set cpar [expr {$parasitic * $unit}]
+            }
+        }
+        foreach miller $miller_multiples {
+            set trial [cap_score $models $samples $cpar [expr {$miller * $unit}]]
+            if {$trial < $score} {
+                set score $trial
+                set cmiller [expr {$miller * $unit}]
+            }
         }
     }
-    set cpar [lindex $best 1]
-    foreach miller $miller_multiples {
-        set score [cap_score $models $samples $cpar [expr {$miller * $unit}]]
-        if {$score < [lindex $best 0]} {
-            set best [list $score $cpar [expr {$miller * $unit}]]
-        }
-    }
-    lassign $best score cpar cmiller
 
     # Residuals per corner
     set residuals {}
@@ -334,7 +338,8 @@ proc ::pulsemargin::fit::fit_edge {edge corners samples form} {
                 [expr {($transition - $predicted_transition) / $scale}]]
             lappend charges [list $load $capacitance]
         }
-        lappend residuals [dict create vdd [dict get $corner vdd] temp [dict get $corner temp] rows $rows]
+        lappend residuals [dict create vdd [dict get $corner vdd] temp [dict get $corner temp] \
+            columns [pulsemargin::predict::residual_columns $rows]]
         set smallest [lindex [lsort -real -index 0 $charges] 0 0]
         set values {}
         foreach item $charges {

@@ -154,6 +154,12 @@ proc ::pulsemargin::predict::integrate {model slew load} {
         lassign $slopes k1 k2 k3 k4
         set next [expr {$u + $h / 6.0 * ($k1 + 2.0 * $k2 + 2.0 * $k3 + $k4)}]
 
+        # Take the step again, shorter, where the output moved too far in it
+        if {abs($next - $u) > 2.0 * $step_fraction * $supply} {
+            set h [expr {0.25 * $h}]
+            continue
+        }
+
         # Record threshold crossings
         foreach target $targets {
             if {![dict exists $crossings $target] && $u > $target && $next <= $target} {
@@ -168,7 +174,7 @@ proc ::pulsemargin::predict::integrate {model slew load} {
 
         # Size the next step, within the node's own time constant
         set slope [expr {abs($k4) > 0 ? abs($k4) : abs($k1)}]
-        set h [expr {$slope > 0 ? $step_fraction * $supply / $slope : 2.0 * $h}]
+        set h [expr {min($slope > 0 ? $step_fraction * $supply / $slope : 2.0 * $h, 2.0 * $h)}]
         set p [expr {$time < $full ? $time * $rate : $supply}]
         set conductance [expr {abs([lookup $rows $scale $top $p [expr {$u + $delta}]]
                                    - [lookup $rows $scale $top $p [expr {$u - $delta}]]) / (2.0 * $delta)}]
@@ -270,34 +276,41 @@ proc ::pulsemargin::predict::interpolate_log {xs ys x} {
     return [expr {[lindex $ys $index] + $fraction * ([lindex $ys $index+1] - [lindex $ys $index])}]
 }
 
-# Residual of one training corner at a normalised point
-# Returns {delay transition} in units of tau plus the input transition.
-proc ::pulsemargin::predict::residual_at {rows x load} {
+# Residual samples grouped by load
+# Returns {load xs delays transitions} per load, loads and x ascending.
+proc ::pulsemargin::predict::residual_columns {rows} {
     set by_load [dict create]
     foreach row $rows {
-        lassign $row rx rload rd rs
-        dict lappend by_load $rload [list $rx $rd $rs]
+        lassign $row x load delay transition
+        dict lappend by_load $load [list $x $delay $transition]
     }
-    set loads [lsort -real [dict keys $by_load]]
     set columns {}
-    foreach column_load $loads {
-        set sorted [lsort -real -index 0 [dict get $by_load $column_load]]
+    foreach load [lsort -real [dict keys $by_load]] {
         set xs {}
-        set ds {}
-        set ss {}
-        foreach item $sorted {
-            lassign $item rx rd rs
-            lappend xs $rx
-            lappend ds $rd
-            lappend ss $rs
+        set delays {}
+        set transitions {}
+        foreach item [lsort -real -index 0 [dict get $by_load $load]] {
+            lassign $item x delay transition
+            lappend xs $x
+            lappend delays $delay
+            lappend transitions $transition
         }
-        lappend columns [list [interpolate_log $xs $ds $x] [interpolate_log $xs $ss $x]]
+        lappend columns [list $load $xs $delays $transitions]
     }
+    return $columns
+}
+
+# Residual of one training corner at a normalised point
+# Returns {delay transition} in units of tau plus the input transition.
+proc ::pulsemargin::predict::residual_at {columns x load} {
+    set loads {}
     set delays {}
     set transitions {}
     foreach column $columns {
-        lappend delays [lindex $column 0]
-        lappend transitions [lindex $column 1]
+        lassign $column column_load xs ds ss
+        lappend loads $column_load
+        lappend delays [interpolate_log $xs $ds $x]
+        lappend transitions [interpolate_log $xs $ss $x]
     }
     return [list [interpolate_log $loads $delays $load] [interpolate_log $loads $transitions $load]]
 }
@@ -313,7 +326,7 @@ proc ::pulsemargin::predict::point {model correction weights slew load} {
         if {$weight == 0} {
             continue
         }
-        lassign [residual_at [dict get $item rows] $x $load] d s
+        lassign [residual_at [dict get $item columns] $x $load] d s
         set rd [expr {$rd + $weight * $d}]
         set rs [expr {$rs + $weight * $s}]
     }
