@@ -65,7 +65,10 @@ proc ::pulsemargin::predict::tau {model load} {
 }
 
 # Drive current at one input progress and output distance
-# Bilinear in the asinh table, then back to amperes.
+# Bilinear in the asinh table where the four corners share a sign, which
+# follows an exponential current closely. Where the sign changes, the net
+# current is interpolated as it is, so that the switching point is not
+# pulled toward the middle of the cell.
 proc ::pulsemargin::predict::lookup {rows scale top p u} {
     variable current_scale
     set fp [expr {min(max($p * $scale, 0.0), $top)}]
@@ -76,9 +79,16 @@ proc ::pulsemargin::predict::lookup {rows scale top p u} {
     set au [expr {$fu - $iu}]
     set row0 [lindex $rows $ip]
     set row1 [lindex $rows [expr {$ip + 1}]]
-    set s [expr {(1.0 - $ap) * ((1.0 - $au) * [lindex $row0 $iu] + $au * [lindex $row0 [expr {$iu + 1}]])
-                 + $ap * ((1.0 - $au) * [lindex $row1 $iu] + $au * [lindex $row1 [expr {$iu + 1}]])}]
-    return [expr {$current_scale * sinh($s)}]
+    set a [lindex $row0 $iu]
+    set b [lindex $row0 [expr {$iu + 1}]]
+    set c [lindex $row1 $iu]
+    set d [lindex $row1 [expr {$iu + 1}]]
+    if {($a > 0 && $b > 0 && $c > 0 && $d > 0) || ($a < 0 && $b < 0 && $c < 0 && $d < 0)} {
+        set s [expr {(1.0 - $ap) * ((1.0 - $au) * $a + $au * $b) + $ap * ((1.0 - $au) * $c + $au * $d)}]
+        return [expr {$current_scale * sinh($s)}]
+    }
+    return [expr {$current_scale * ((1.0 - $ap) * ((1.0 - $au) * sinh($a) + $au * sinh($b))
+                                    + $ap * ((1.0 - $au) * sinh($c) + $au * sinh($d)))}]
 }
 
 # Integrate the output node through one input ramp

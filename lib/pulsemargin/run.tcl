@@ -7,6 +7,8 @@ namespace eval ::pulsemargin::run {
     variable refine_limit 0.01
     variable index_limit 24
     variable predictions [dict create]
+    variable workers [dict create]
+    variable worker_failures {}
 }
 
 # Load a corner plan
@@ -60,12 +62,10 @@ proc ::pulsemargin::run::extract_stage {plan} {
         [dict get $plan extraction temperatures]
 }
 
-# Fit stage
-proc ::pulsemargin::run::fit_stage {plan form} {
+# Training transients of every arc edge
+proc ::pulsemargin::run::measure_stage {plan} {
     set corners [training_corners $plan]
     set edges [all_edges $plan]
-
-    # Measure every training point in one batch
     set jobs {}
     foreach edge $edges {
         foreach corner $corners {
@@ -75,17 +75,88 @@ proc ::pulsemargin::run::fit_stage {plan form} {
     pulsemargin::say "fit: [llength $edges] arc edges at [llength $corners] training corners"
     set samples [pulsemargin::fit::measure $jobs]
 
-    # Fit each arc edge
-    set corrections [dict create]
+    set by_edge [dict create]
     set index 0
     foreach edge $edges {
-        set edge_samples [lrange $samples $index [expr {$index + [llength $corners] - 1}]]
+        dict set by_edge [edge_key $edge] [lrange $samples $index [expr {$index + [llength $corners] - 1}]]
         incr index [llength $corners]
-        set key [list [dict get $edge flavour] [dict get $edge cell] [dict get $edge arc] [dict get $edge edge]]
-        dict set corrections $key [pulsemargin::fit::fit_edge $edge $corners $edge_samples $form]
     }
-    pulsemargin::write_dict [pulsemargin::build_dir fit corrections.$form.dict] $corrections
-    return $corrections
+    pulsemargin::write_dict [pulsemargin::build_dir fit samples.dict] $by_edge
+    return $by_edge
+}
+
+# Fit and predict one flavour
+# Runs in a worker process of its own, so that the flavours share the
+# cores; it writes corrections, tables and the gate's predictions.
+proc ::pulsemargin::run::flavour_job {plan form flavour} {
+    set samples [pulsemargin::read_dict [pulsemargin::build_dir fit samples.dict]]
+    set corners [training_corners $plan]
+    set corrections [dict create]
+    foreach cell [dict get $plan cells] {
+        foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
+            set key [edge_key $edge]
+            dict set corrections $key [pulsemargin::fit::fit_edge $edge $corners [dict get $samples $key] $form]
+        }
+    }
+
+    # Tables at every corner that is written or checked
+    set cell_results [dict create]
+    set gate [dict create]
+    foreach corner_name [lsort -unique [concat [dict get $plan liberty corners] [dict get $plan heldout corners]]] {
+        set corner [pulsemargin::arcs::corner $corner_name]
+        set slews [slew_index $plan $corrections $flavour $corner]
+        foreach cell [dict get $plan cells] {
+            pulsemargin::say "predict: $flavour $cell $corner_name"
+            set result [cell_tables $plan $corrections $flavour $cell $corner $slews]
+            dict set cell_results [list $flavour $cell $corner_name] $result
+
+            # Predictions at the gate's points off the grid
+            lassign $result cell_slews cell_loads
+            set points [pulsemargin::heldout::points $cell_slews $cell_loads]
+            foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
+                set values {}
+                foreach point $points {
+                    lappend values [predicted $edge [dict get $corrections [edge_key $edge]] $corner {*}$point]
+                }
+                dict set gate [list [edge_key $edge] $corner_name] [list $points $values]
+            }
+        }
+    }
+    pulsemargin::write_dict [pulsemargin::build_dir predict $flavour.$form.dict] \
+        [dict create corrections $corrections cell_results $cell_results gate $gate]
+}
+
+# Run one worker per flavour and wait for all
+proc ::pulsemargin::run::spawn_workers {plan form} {
+    variable workers
+    set script [file join [pulsemargin::root] bin pulse-margin]
+    set workers [dict create]
+    foreach flavour [dict get $plan flavours] {
+        set channel [open [list |[info nameofexecutable] $script worker --plan [dict get $plan name] \
+            --model $form --flavour $flavour 2>@1] r]
+        fconfigure $channel -blocking 0 -buffering line
+        dict set workers $channel $flavour
+        fileevent $channel readable [list ::pulsemargin::run::relay $channel]
+    }
+    while {[dict size $workers]} {
+        vwait ::pulsemargin::run::workers
+    }
+}
+
+proc ::pulsemargin::run::relay {channel} {
+    variable workers
+    variable worker_failures
+    while {[gets $channel line] >= 0} {
+        pulsemargin::say "[dict get $workers $channel]: $line"
+    }
+    if {[eof $channel]} {
+        set flavour [dict get $workers $channel]
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {
+            lappend worker_failures "$flavour: $message"
+        }
+        dict unset workers $channel
+    }
 }
 
 proc ::pulsemargin::run::edge_key {edge} {
@@ -405,40 +476,34 @@ proc ::pulsemargin::run::main_job {plan form} {
     stage_time kit $started
     extract_stage $plan
     stage_time extraction $started
-    set corrections [fit_stage $plan $form]
-    stage_time fit $started
+    measure_stage $plan
+    stage_time training $started
 
-    # Predict every corner that is written or checked
-    set corners [lsort -unique [concat [dict get $plan liberty corners] [dict get $plan heldout corners]]]
+    # Fit and predict each flavour in a worker of its own
+    variable worker_failures {}
+    spawn_workers $plan $form
+    if {[llength $worker_failures]} {
+        error "fit and prediction failed:\n[join $worker_failures \n]"
+    }
+    set corrections [dict create]
     set cell_results [dict create]
-    foreach corner_name $corners {
-        set corner [pulsemargin::arcs::corner $corner_name]
-        foreach flavour [dict get $plan flavours] {
-            set slews [slew_index $plan $corrections $flavour $corner]
-            foreach cell [dict get $plan cells] {
-                pulsemargin::say "predict: $flavour $cell $corner_name"
-                dict set cell_results [list $flavour $cell $corner_name] \
-                    [cell_tables $plan $corrections $flavour $cell $corner $slews]
-            }
-        }
+    set gate [dict create]
+    foreach flavour [dict get $plan flavours] {
+        set result [pulsemargin::read_dict [pulsemargin::build_dir predict $flavour.$form.dict]]
+        set corrections [dict merge $corrections [dict get $result corrections]]
+        set cell_results [dict merge $cell_results [dict get $result cell_results]]
+        set gate [dict merge $gate [dict get $result gate]]
     }
     stage_time predict $started
 
     # Held-out gate on every predicted corner
     set jobs {}
-    dict for {key result} $cell_results {
-        lassign $key flavour cell corner_name
-        lassign $result slews loads
-        set corner [pulsemargin::arcs::corner $corner_name]
-        set points [pulsemargin::heldout::points $slews $loads]
-        foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
-            set correction [dict get $corrections [edge_key $edge]]
-            set values {}
-            foreach point $points {
-                lappend values [predicted $edge $correction $corner {*}$point]
-            }
-            lappend jobs [list $edge $corner $points $values]
-        }
+    dict for {key item} $gate {
+        lassign $key edge_key corner_name
+        lassign $edge_key flavour cell arc edge_name
+        lassign $item points values
+        set edge [lindex [lindex [pulsemargin::arcs::edges $flavour $cell] 1] [expr {2 * $arc + ($edge_name eq "fall")}]]
+        lappend jobs [list $edge [pulsemargin::arcs::corner $corner_name] $points $values]
     }
     pulsemargin::say "heldout: [llength $jobs] arc edges, three points each"
     set records [pulsemargin::heldout::compare $jobs]
@@ -519,6 +584,7 @@ proc ::pulsemargin::run::main {arguments} {
         switch -- $option {
             --plan {set plan_name $value}
             --model {set form $value}
+            --flavour {set flavour [pulsemargin::kit::short_name $value]}
             default {error "unknown option $option\n$usage"}
         }
     }
@@ -529,7 +595,13 @@ proc ::pulsemargin::run::main {arguments} {
     switch -- $command {
         run {main_job $plan $form}
         extract {kit_stage $plan; extract_stage $plan}
-        fit {kit_stage $plan; extract_stage $plan; fit_stage $plan $form}
+        fit {kit_stage $plan; extract_stage $plan; measure_stage $plan}
+        worker {
+            if {![info exists flavour]} {
+                error "worker needs --flavour"
+            }
+            flavour_job $plan $form $flavour
+        }
         report {pulsemargin::report::write}
         default {error "unknown command $command\n$usage"}
     }
