@@ -24,12 +24,12 @@ First review
      - At -40 C the default gmin of 1e-12 S carries more current than an off device (0.41 pA at 0.4 V in all five corners). The floor of hd o22ai_1 reads 0.617 V instead of 0.510 V.
      - high
      - Every extraction and floor deck sets gmin to 1e-15 in its own text, so the value is part of the cache key.
-     - ``.option gmin=1e-15`` in ``decks/extract.sp``. The brute-force floor of hd o22ai_1 at -40 C is pending (``spec:floors``).
+     - ``.option gmin=1e-15`` in ``decks/extract.sp``. The brute-force floor of hd o22ai_1 at -40 C is pending (``project:floors``).
    * - DR3
      - The kit's sf and fs letters are reversed for these devices. At 0.6 V and 25 C, sf gives nfet_01v8 976 nA (tt 184 nA) and pfet_01v8_hvt 2.2 nA (tt 16.3 nA). A bisection that tests only the easy level gave o22ai_1 0.373 V against a brute force of 0.617 V, nand3_1 0.315 V against 0.543 V and a21oi_2 0.370 V against 0.608 V.
      - high
      - Both output levels are tested at both sf and fs, and the skew of each corner is taken from the measured currents.
-     - pending (``spec:floors``)
+     - pending (``project:floors``)
    * - DR4
      - Three stacked nfet_01v8 carry 0.143 of the current of one device at 0.6 V and -40 C, and 0.439 at 1.8 V. The best constant factor leaves about 51% error on the training points and misses the nand3_1 fall at 0.8 V and 25 C by 26%.
      - high
@@ -39,7 +39,7 @@ First review
      - The select arc of mux2i_1 first charges an internal node through one hvt PMOS. At 0.6 V, 5 fF and 50 ps its delay is 8.11 us, 155 ns and 12.5 ns at -40, 25 and 125 C, and delay times I_on over V_DD spreads over a factor of 30. xor2_1 has the same structure.
      - high
      - Such arcs are split into stages at channel-connected components, and each stage has its own network and tau.
-     - ``tests/switch.test`` finds the two stages of xor2_1 (``xor2-positive-arc-has-two-stages``). The gate on mux2i_1 and xor2_1 is pending (``spec:cells``).
+     - ``tests/switch.test`` finds the two stages of xor2_1 (``xor2-positive-arc-has-two-stages``). The gate on mux2i_1 and xor2_1 is pending (``project:cells:mux2i_1`` and ``project:cells:xor2_1``).
    * - DR6
      - With the current of ngspice itself (hd inv_4, 100 fF, step input), t50 I_on / (C_L V_DD) moves from 0.590 at 1.8 V to 0.670 at 0.6 V and -40 C. One constant therefore misses tt_n40C_0v80 by 5.7% on the fall and 8.1% on the rise. With an input slew of two step delays the delay is 1.758 step delays at 1.8 V and 2.259 at 1.0 V.
      - high
@@ -49,12 +49,12 @@ First review
      - Each cell copy takes about 0.15 s to set up. A standard error of 0.005 on a sigma/mean of 0.27 needs about 1,700 samples, which for all 124 arc edges is about 9 CPU hours per corner. One transient of 300 inv_4 copies took 157 s and 2.2 GB.
      - high
      - One arc per class is measured, with at most 100 copies in a transient. CI measures four classes at one corner and the full plan measures every class.
-     - pending (``spec:monte_carlo``), and the stage times that ``make check`` prints
+     - pending (``project:monte_carlo``), and the stage times that ``make check`` prints
    * - DR8
      - With one device per geometry in each deck, sigma of V_T rests on 100 draws (7.1% relative standard error). For hd nand3_1 rising at 0.6 V that is 0.019 of sigma/mean at 25 C and 0.035 at -40 C, so a correct model would miss the 0.02 bound about one time in three.
      - high
      - Each of the 100 decks holds 20 devices of each geometry.
-     - pending (``spec:monte_carlo``)
+     - pending (``project:monte_carlo``)
    * - DR9
      - ``signoff`` holds every table to 5% or 2 ps also at the centre of a table cell. A model error of 4% plus 2% from interpolation reaches 6% there, and a missed delay of a characteriser cannot be listed as pending.
      - medium
@@ -99,7 +99,7 @@ First review
 Second review
 -------------
 
-The cases of the second review are listed here. Their severity, fix and cover will be entered when each case is settled.
+The second review worked five cases through the plan by reading it, without simulation. Each case was then checked against the build.
 
 .. list-table::
    :header-rows: 1
@@ -111,27 +111,67 @@ The cases of the second review are listed here. Their severity, fix and cover wi
      - Fix
      - Covered by
    * - R2-1
-     - F and G saturate for slow inputs.
-     - pending
-     - pending
-     - pending
+     - F and G are polynomials in x / (1 + x), which hardly changes for slow inputs, so the delay cannot follow the slew axis where the output switches at a fixed input voltage away from V_DD / 2.
+     - high
+     - Held. F and G are gone. The output node's equation is integrated through the input ramp with the model's network currents, which carries the switching voltage and the slow-input regime (DR18).
+     - The ``heldout`` gate, whose last point lies in the last slew interval, and ``signoff`` ``arcs``
    * - R2-2
-     - The ``heldout`` gate never tests -40 C or 125 C.
-     - pending
-     - pending
-     - pending
+     - The held-out temperatures are 0, 25 and 85 C, so an arc that is wrong only at -40 C or 125 C is never seen.
+     - high
+     - Held in part. The CI gate runs at tt_n40C_0v80, a training temperature with a held-out supply. The gate at 125 C with held-out supplies is not in the CI plan yet.
+     - ``tests/heldout.test``, and the gate at tt_n40C_0v80. The remaining corners stand as ``project:heldout_extremes`` in ``signoff/pending``
    * - R2-3
-     - One measured arc per class can pass the sigma check while other arcs of the class miss.
-     - pending
-     - pending
-     - pending
+     - A class of arcs for the sigma check joins inv_4 (four fingers drawn apart) with nand3_1 (one finger), so a sigma model 10% low can pass on inv_4 while nand3_1 misses by 0.027.
+     - medium
+     - Not built yet. The class will also hold the number of independently drawn fingers, and the measured arc of each class will be the one with the largest predicted sigma/mean. The rule stands in the pending row.
+     - ``project:monte_carlo`` in ``signoff/pending``
    * - R2-4
-     - The transient windows come from the model under test.
-     - pending
-     - pending
-     - pending
+     - Windows sized from the model under test break the fault runs (the weak-inversion card predicts delays many orders too short) and change every deck, so the faults repeat every transient.
+     - medium
+     - Held. Windows and time steps come from the current that ngspice measured in the extraction sweeps, scaled by width and stack depth, never from a card. The training decks are equal with any model.
+     - ``tests/fit.test`` (short window retried, point that never switches), and the ``wi_default`` fault, whose training runs come from the cache
    * - R2-5
-     - The slew tables end at the slowest output of the cell itself.
-     - pending
-     - pending
-     - pending
+     - index_1 stops at the cell's own slowest output, but a slower cell of the library can drive it.
+     - medium
+     - Held. At each corner, index_1 of every cell of a flavour is extended to the largest output transition of any cell of that flavour.
+     - ``slew_index`` in ``lib/pulsemargin/run.tcl``, and ``signoff`` ``arcs`` on the extended tables
+
+Found during the first build
+----------------------------
+
+These faults were found while building the first cells, each by a run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR17
+     - The hdll netlists give every transistor sa, sb and sd, and the hd netlists none. At tt, -40 C and V_G = V_D = 1.0 V, pfet_01v8_hvt (W 1.0 um, L 0.18 um) carries 0.90 uA without them and 3.16 uA with them, and nfet_01v8 39.5 uA against 30.4 uA. Cards extracted without them put every hdll arc off by a factor of up to 3.5.
+     - high
+     - Every device is extracted as the cells instantiate it, with its sa, sb and sd. The hdll cards are nfet_01v8_lod and pfet_01v8_hvt_l018.
+     - ``deck_device_matches_netlist_transistor`` in ``tests/extract.test``, and the device keys in ``tests/stack.test``
+   * - DR18
+     - A trial fit of delay as a linear sum of eight terms in tau, the slew and the switching voltage, on hd inv_4 over the kit's 7 by 7 grid at 35 corners, missed by 30% to 150% at points outside the training corners. Polynomials in x / (1 + x) saturate (R2-1), and a constant parasitic capacitance cannot serve both small and large loads.
+     - high
+     - The output node's equation C dV/dt = I(V_in, V_out) is integrated through the ramp with the network current of the model, a fitted parasitic and Miller capacitance, and a residual per training corner in units of tau plus the input transition, interpolated in 1/V_DD and T.
+     - The ``heldout`` gate and ``signoff`` ``arcs``
+   * - DR19
+     - ekv2 cards fitted on the drain-tied sweep and the V_D = 1.8 V sweep alone were 10% to 80% off in the on region of an inverter at 0.6 V to 1.8 V.
+     - high
+     - The extraction also sweeps V_G at eleven drain voltages and fits ekv2 on that grid, with more weight in the on region. The worst on-region rms is 8.2% at tt.
+     - The fit-error table in ``doc/results/ci.md`` and the extraction's rms limit of 15%
+   * - DR20
+     - A transient step bounded only by the input ramp measured hd inv_4 at 1.8 V and 125 C, slew 1.5 ns and load 0.5 fF, with a transition of 147 ps instead of 118 ps.
+     - medium
+     - The time step is also bounded by a twentieth of the output's time scale from the measured current.
+     - The training and ``heldout`` transients
+   * - DR21
+     - The drive table was interpolated in asinh of the current everywhere. Where the net current changes sign the switching point moves toward the middle of the cell, 28 mV at 1.8 V, so hd nand3_1 B->Y fall at slew 78 ns read a delay of 0 instead of -2.65 ns.
+     - high
+     - Cells of the table whose corners differ in sign are interpolated in current.
+     - ``lookup_across_a_sign_change`` in ``tests/delay.test``

@@ -5,7 +5,7 @@ namespace eval ::pulsemargin::run {
     variable default_form ekv2
     variable extension_ratio 2.3
     variable refine_limit 0.01
-    variable index_limit 24
+    variable index_limit 20
     variable predictions [dict create]
     variable workers [dict create]
     variable worker_failures {}
@@ -88,7 +88,7 @@ proc ::pulsemargin::run::measure_stage {plan} {
 # Fit and predict one flavour
 # Runs in a worker process of its own, so that the flavours share the
 # cores; it writes corrections, tables and the gate's predictions.
-proc ::pulsemargin::run::flavour_job {plan form flavour} {
+proc ::pulsemargin::run::flavour_job {plan form flavour tables} {
     set samples [pulsemargin::read_dict [pulsemargin::build_dir fit samples.dict]]
     set corners [training_corners $plan]
     set corrections [dict create]
@@ -99,26 +99,29 @@ proc ::pulsemargin::run::flavour_job {plan form flavour} {
         }
     }
 
-    # Tables at every corner that is written or checked
+    # Gate points off the kit's grid, extended, at every checked corner
     set cell_results [dict create]
     set gate [dict create]
-    foreach corner_name [lsort -unique [concat [dict get $plan liberty corners] [dict get $plan heldout corners]]] {
+    set checked [lsort -unique [concat [dict get $plan liberty corners] [dict get $plan heldout corners]]]
+    foreach corner_name $checked {
         set corner [pulsemargin::arcs::corner $corner_name]
         set slews [slew_index $plan $corrections $flavour $corner]
         foreach cell [dict get $plan cells] {
-            pulsemargin::say "predict: $flavour $cell $corner_name"
-            set result [cell_tables $plan $corrections $flavour $cell $corner $slews]
-            dict set cell_results [list $flavour $cell $corner_name] $result
-
-            # Predictions at the gate's points off the grid
-            lassign $result cell_slews cell_loads
-            set points [pulsemargin::heldout::points $cell_slews $cell_loads]
+            set loads [lmap value [dict get [pulsemargin::kit::grid $flavour $cell] index_2] {expr {$value * 1e-12}}]
+            set points [pulsemargin::heldout::points $slews $loads]
             foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
                 set values {}
                 foreach point $points {
                     lappend values [predicted $edge [dict get $corrections [edge_key $edge]] $corner {*}$point]
                 }
                 dict set gate [list [edge_key $edge] $corner_name] [list $points $values]
+            }
+
+            # Tables, refined, where the library is written
+            if {$tables && [lsearch -exact [dict get $plan liberty corners] $corner_name] >= 0} {
+                pulsemargin::say "predict: $flavour $cell $corner_name"
+                dict set cell_results [list $flavour $cell $corner_name] \
+                    [cell_tables $plan $corrections $flavour $cell $corner $slews]
             }
         }
     }
@@ -127,13 +130,13 @@ proc ::pulsemargin::run::flavour_job {plan form flavour} {
 }
 
 # Run one worker per flavour and wait for all
-proc ::pulsemargin::run::spawn_workers {plan form} {
+proc ::pulsemargin::run::spawn_workers {plan form tables} {
     variable workers
     set script [file join [pulsemargin::root] bin pulse-margin]
     set workers [dict create]
     foreach flavour [dict get $plan flavours] {
         set channel [open [list |[info nameofexecutable] $script worker --plan [dict get $plan name] \
-            --model $form --flavour $flavour 2>@1] r]
+            --model $form --flavour $flavour --tables $tables 2>@1] r]
         fconfigure $channel -blocking 0 -buffering line
         dict set workers $channel $flavour
         fileevent $channel readable [list ::pulsemargin::run::relay $channel]
@@ -230,11 +233,10 @@ proc ::pulsemargin::run::insert_points {values misses limit} {
 
 # Refine a cell's grid where interpolation misses the model
 # Each interval gets a midpoint while linear interpolation along that axis
-# misses the model by more than half the budget at its middle, so that the
-# centre of a cell, off the grid in both axes, stays within the budget.
+# misses the model by more than the budget at its middle. The centre of
+# each cell, off the grid in both axes, is then checked against the budget.
 proc ::pulsemargin::run::refine {edges corrections corner slews loads} {
     variable refine_limit
-    set half [expr {0.5 * $refine_limit}]
     while {1} {
         set slew_miss [lrepeat [expr {[llength $slews] - 1}] 0.0]
         set load_miss [lrepeat [expr {[llength $loads] - 1}] 0.0]
@@ -257,8 +259,8 @@ proc ::pulsemargin::run::refine {edges corrections corner slews loads} {
                 }
             }
         }
-        set new_slews [insert_points $slews $slew_miss $half]
-        set new_loads [insert_points $loads $load_miss $half]
+        set new_slews [insert_points $slews $slew_miss $refine_limit]
+        set new_loads [insert_points $loads $load_miss $refine_limit]
         if {[llength $new_slews] == [llength $slews] && [llength $new_loads] == [llength $loads]} {
             break
         }
@@ -467,7 +469,7 @@ proc ::pulsemargin::run::run_name {plan} {
 }
 
 # The main job
-proc ::pulsemargin::run::main_job {plan form} {
+proc ::pulsemargin::run::main_job {plan form {tables 1}} {
     set started [clock seconds]
     set name [run_name $plan]
     pulsemargin::say "run: $name, model $form"
@@ -481,7 +483,7 @@ proc ::pulsemargin::run::main_job {plan form} {
 
     # Fit and predict each flavour in a worker of its own
     variable worker_failures {}
-    spawn_workers $plan $form
+    spawn_workers $plan $form $tables
     if {[llength $worker_failures]} {
         error "fit and prediction failed:\n[join $worker_failures \n]"
     }
@@ -511,6 +513,16 @@ proc ::pulsemargin::run::main_job {plan form} {
     set verdict [pulsemargin::heldout::verdict $records $pending]
     pulsemargin::write_dict [pulsemargin::build_dir report heldout.$form.dict] $records
     stage_time heldout $started
+
+    # The gate alone stops here
+    if {!$tables} {
+        print_gate $verdict
+        if {[llength [dict get $verdict problems]]} {
+            error "held-out gate failed: [llength [dict get $verdict problems]] problems"
+        }
+        pulsemargin::say "held-out gate: pass, [llength [dict get $verdict misses]] listed misses"
+        return
+    }
 
     # Liberty for the cells that passed
     set missed [dict get $verdict misses]
@@ -573,18 +585,20 @@ proc ::pulsemargin::run::print_gate {verdict} {
 proc ::pulsemargin::run::main {arguments} {
     variable forms
     variable default_form
-    set usage "usage: pulse-margin run|extract|fit|report ?--plan ci|full? ?--model wi|ekv|ekv2?"
+    set usage "usage: pulse-margin run|heldout|extract|fit|report ?--plan ci|full? ?--model wi|ekv|ekv2?"
     if {![llength $arguments]} {
         error $usage
     }
     set command [lindex $arguments 0]
     set plan_name ci
     set form $default_form
+    set tables 1
     foreach {option value} [lrange $arguments 1 end] {
         switch -- $option {
             --plan {set plan_name $value}
             --model {set form $value}
             --flavour {set flavour [pulsemargin::kit::short_name $value]}
+            --tables {set tables [expr {$value ? 1 : 0}]}
             default {error "unknown option $option\n$usage"}
         }
     }
@@ -594,13 +608,14 @@ proc ::pulsemargin::run::main {arguments} {
     set plan [load_plan $plan_name]
     switch -- $command {
         run {main_job $plan $form}
+        heldout {main_job $plan $form 0}
         extract {kit_stage $plan; extract_stage $plan}
         fit {kit_stage $plan; extract_stage $plan; measure_stage $plan}
         worker {
             if {![info exists flavour]} {
                 error "worker needs --flavour"
             }
-            flavour_job $plan $form $flavour
+            flavour_job $plan $form $flavour $tables
         }
         report {pulsemargin::report::write}
         default {error "unknown command $command\n$usage"}

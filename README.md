@@ -2,6 +2,14 @@
 
 pulse-margin writes NLDM Liberty for sky130_fd_sc_hd and sky130_fd_sc_hdll cells at reduced supply, from -40 C to 125 C, without simulating every table at every corner. It fits the all-region EKV current model of "Variability-Speed-Consumption Trade-off in Near Threshold Operation" (M. Slimani, F. Silveira, P. Matherat, PATMOS 2011, section 3.1) to a few ngspice 45 runs per sky130_fd_pr device, and then fits a small correction per timing arc on sparse transients. Delay, transition and leakage tables for any supply and temperature above the cell's supply floor follow from the model. The first cells are inv_4 and nand3_1.
 
+## How it works
+
+Each device is extracted as the cells instantiate it, including the sa, sb and sd that the hdll netlists give every transistor. One ngspice session per process corner sweeps the gate with the drain tied to it, at V_D = 1.8 V and at eleven fixed drain voltages, at -40, 0, 25, 85 and 125 C. The slope factor n comes from the gm/ID plateau, and V_T and beta from the weak and moderate inversion range, as the paper does. The default card (ekv2) is the sum of two channels of the paper's expression with mobility reduction, DIBL and channel-length modulation, fitted on the whole grid. `check/refit.py` repeats the paper's extraction with scipy and compares.
+
+A switch-level evaluation of the netlist gives each cell's function and its arcs, with the network that pulls the output and the network that lets go of it. The stack's internal nodes are solved with the cards, and the output node's equation C dV/dt = I(V_in, V_out) is integrated through a straight input ramp. For a step input this is the paper's T_d = C_L V_DD / I_on. Each arc's correction is a parasitic and a Miller capacitance and a residual, all fitted on transients at 0.6, 1.0 and 1.8 V and at -40 and 125 C. The residual is kept per training corner in units of tau plus the input transition and interpolated in 1/V_DD and T.
+
+Every written cell is checked first at three points off its grid against direct transients (the `heldout` gate). A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
+
 ## Running it
 
 You run the main job with
@@ -14,7 +22,7 @@ You run everything that CI runs with
 
     make check
 
-It runs the tcltest suite and the Python checks, the CI plan, the independent scipy refit of the model cards and both sign-off runs, in that order, and prints the time each stage took. On a fresh machine it first creates `build/pyenv` and installs numpy and scipy into it. `.ci/run` does the same after it has printed `signoff/pending` and installed any missing Debian packages. Separate targets exist for each stage (`make test`, `make run`, `make refit`, `make signoff`). `make clean` removes the build outputs but keeps the ngspice cache in `build/runs` and the venv, and `make distclean` removes all of `build/`.
+It runs the tcltest suite and the Python checks, the CI plan, the independent scipy refit of the model cards and both sign-off runs, in that order, and prints the time each stage took. On a fresh machine it first creates `build/pyenv` and installs numpy and scipy into it. `.ci/run` does the same after it has printed `signoff/pending` and installed any missing Debian packages. Separate targets exist for each stage (`make test`, `make run`, `make refit`, `make signoff`, `make report`). `make clean` removes the build outputs but keeps the ngspice cache in `build/runs` and the venv, and `make distclean` removes all of `build/`.
 
 ## Requirements
 
