@@ -66,7 +66,7 @@ namespace eval delay_test {
 
     # A 3 by 3 table whose entries all differ; asinh values are looked up
     # bilinearly and returned as 1e-15 sinh(value).
-    set rows {{0.0 1.0 2.5} {4.0 6.0 7.5} {9.0 10.5 13.0}}
+    set rows {{0.5 1.0 2.5} {4.0 6.0 7.5} {9.0 10.5 13.0}}
     proc expected {rows fp fu} {
         set ip [expr {int($fp)}]
         set iu [expr {int($fu)}]
@@ -92,6 +92,16 @@ namespace eval delay_test {
     test lookup_by_hand {centre of the last cell: mean of 6.0 7.5 10.5 13.0} -body {
         set value [::pulsemargin::predict::lookup $rows 2.5 1.999999999 0.6 0.6]
         expr {abs($value / (1e-15 * sinh(9.25)) - 1.0) < 1e-9}
+    } -result 1
+
+    # Where the net current changes sign inside a cell, the currents
+    # themselves are interpolated: 1e-15 sinh(-2), sinh(1), sinh(-1), sinh(3).
+    test lookup_across_a_sign_change {linear in current, not in asinh} -body {
+        set signed {{-2.0 1.0} {-1.0 3.0}}
+        set value [::pulsemargin::predict::lookup $signed 1.0 0.999999999 0.5 0.25]
+        set expected [expr {1e-15 * (0.5 * (0.75 * sinh(-2.0) + 0.25 * sinh(1.0))
+                                     + 0.5 * (0.75 * sinh(-1.0) + 0.25 * sinh(3.0)))}]
+        expr {abs($value / $expected - 1.0) < 1e-9}
     } -result 1
 
     test lookup_holds_past_the_end {beyond the table the edge value stands} -body {

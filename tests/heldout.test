@@ -31,6 +31,10 @@ namespace eval heldout_test {
         expr {[::pulsemargin::heldout::ratio 90e-12 100e-12] < 0}
     } -result 1
 
+    test point_without_prediction_misses {the model gave no value} -body {
+        expr {[::pulsemargin::heldout::ratio Inf 100e-12] > 1.0}
+    } -result 1
+
     test ratio_of_garbled_value_fails {a missing measurement is no number} -body {
         ::pulsemargin::heldout::ratio 1e-10 {}
     } -returnCodes error -match glob -result {error ratio of *}
@@ -46,6 +50,11 @@ namespace eval heldout_test {
         set records [list [record a tt_025C_1v80 0.3 0.2] [record a tt_025C_1v80 0.1 -1.4]]
         dict get [dict get [::pulsemargin::heldout::worst $records {name corner}] {a tt_025C_1v80}] worst
     } -result 1.4
+
+    test record_without_prediction_is_described {no prediction, named by arc} -body {
+        set record [dict replace [record a tt_025C_1v80 Inf Inf] predicted_delay Inf worst Inf]
+        ::pulsemargin::heldout::describe $record
+    } -result {a A->Y fall delay: the model gives no prediction at slew 100 ps load 10 fF}
 
     puts "heldout: pending rows"
 
@@ -90,12 +99,25 @@ namespace eval heldout_test {
         dict get [::pulsemargin::heldout::verdict $records $pending] problems
     } -result {}
 
+    test corner_listed_whole_covers_its_cells {tt_n40C_0v80 of hdll listed as a corner} -body {
+        set rows [dict create hdll:liberty:tt_n40C_0v80/present "no cell passes"]
+        set records [list [dict replace [record sky130_fd_sc_hdll__inv_4 tt_n40C_0v80 1.5 0.5] flavour hdll]]
+        dict get [::pulsemargin::heldout::verdict $records $rows] problems
+    } -result {}
+
+    test corner_listed_whole_with_a_passing_cell_fails {one cell of the listed corner passes} -body {
+        set rows [dict create hdll:liberty:tt_n40C_0v80/present "no cell passes"]
+        set records [list [dict replace [record sky130_fd_sc_hdll__inv_4 tt_n40C_0v80 1.5 0.5] flavour hdll] \
+            [dict replace [record sky130_fd_sc_hdll__nand3_1 tt_n40C_0v80 0.5 0.5] flavour hdll]]
+        dict get [::pulsemargin::heldout::verdict $records $rows] problems
+    } -result {{listed corner has a cell that passes: hdll:liberty:tt_n40C_0v80/present}}
+
     puts "heldout: points"
 
-    test three_points_off_the_grid {first, middle and last interval} -body {
+    test points_off_the_grid_and_at_its_corners {five cell centres and four corners} -body {
         set points [::pulsemargin::heldout::points {1.0 4.0 9.0 16.0} {1.0 100.0 400.0}]
         lmap point $points {lmap value $point {format %.1f $value}}
-    } -result {{2.0 10.0} {6.0 10.0} {12.0 200.0}}
+    } -result {{2.0 10.0} {6.0 10.0} {12.0 200.0} {2.0 200.0} {12.0 10.0} {1.0 1.0} {1.0 400.0} {16.0 1.0} {16.0 400.0}}
 }
 
 cleanupTests

@@ -366,10 +366,16 @@ proc ::pulsemargin::fit::cap_score {models samples cpar cmiller} {
         dict set model cmiller $cmiller
         foreach sample [subset $corner_samples] {
             lassign $sample slew load delay transition
-            lassign [pulsemargin::predict::integrate $model $slew $load] predicted_delay predicted_transition
+            incr count 2
+
+            # A point the model cannot integrate leaves the arc without a correction
+            if {[catch {pulsemargin::predict::integrate $model $slew $load} predicted]} {
+                error [format "the model does not integrate at %g V, slew %.4g ns, load %.4g pF: %s" \
+                    [dict get $model supply] [expr {$slew * 1e9}] [expr {$load * 1e12}] $predicted]
+            }
+            lassign $predicted predicted_delay predicted_transition
             set sum [expr {$sum + [error_ratio $predicted_delay $delay] ** 2
                            + [error_ratio $predicted_transition $transition] ** 2}]
-            incr count 2
         }
     }
     return [expr {sqrt($sum / $count)}]

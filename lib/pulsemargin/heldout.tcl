@@ -10,24 +10,36 @@ namespace eval ::pulsemargin::heldout {
 proc ::pulsemargin::heldout::ratio {predicted measured} {
     variable bound_pct
     variable bound_ps
-    if {![pulsemargin::is_number $predicted] || ![pulsemargin::is_number $measured]} {
+    if {![pulsemargin::is_number $measured]} {
+        error "error ratio of $predicted against $measured"
+    }
+    if {$predicted eq "Inf"} {
+        return Inf
+    }
+    if {![pulsemargin::is_number $predicted]} {
         error "error ratio of $predicted against $measured"
     }
     set allowed [expr {max($bound_pct / 100.0 * abs($measured), $bound_ps * 1e-12)}]
     return [expr {($predicted - $measured) / $allowed}]
 }
 
-# Three points off the grid
-# One in the first interval of both axes, one in the middle and one in the
-# last interval, each at the geometric centre of its grid cell.
+# Points off the grid and at its corners
+# The geometric centre of the first, middle and last cell of the diagonal,
+# of the two other corner cells, and the four corners of the grid itself,
+# where the model is furthest from its training points.
 proc ::pulsemargin::heldout::points {slews loads} {
-    set result {}
     set last_slew [expr {[llength $slews] - 2}]
     set last_load [expr {[llength $loads] - 2}]
-    foreach i [list 0 [expr {$last_slew / 2}] $last_slew] j [list 0 [expr {$last_load / 2}] $last_load] {
-        set slew [expr {sqrt([lindex $slews $i] * [lindex $slews $i+1])}]
-        set load [expr {sqrt([lindex $loads $j] * [lindex $loads $j+1])}]
-        lappend result [list $slew $load]
+    set result {}
+    foreach {i j} [list 0 0 [expr {$last_slew / 2}] [expr {$last_load / 2}] $last_slew $last_load \
+                       0 $last_load $last_slew 0] {
+        lappend result [list [expr {sqrt([lindex $slews $i] * [lindex $slews $i+1])}] \
+            [expr {sqrt([lindex $loads $j] * [lindex $loads $j+1])}]]
+    }
+    foreach slew [list [lindex $slews 0] [lindex $slews end]] {
+        foreach load [list [lindex $loads 0] [lindex $loads end]] {
+            lappend result [list $slew $load]
+        }
     }
     return $result
 }
@@ -48,6 +60,11 @@ proc ::pulsemargin::heldout::compare {jobs} {
         lassign $job edge corner points predictions
         foreach sample $corner_samples prediction $predictions {
             lassign $sample slew load delay transition
+
+            # A point the model could not predict misses without bound
+            if {[llength $prediction] != 2} {
+                set prediction [list Inf Inf]
+            }
             lassign $prediction predicted_delay predicted_transition
             lappend records [dict create \
                 flavour [dict get $edge flavour] cell [dict get $edge cell] \
@@ -92,6 +109,11 @@ proc ::pulsemargin::heldout::describe {record} {
         set measured [dict get $record transition]
         set predicted [dict get $record predicted_transition]
     }
+    if {$predicted eq "Inf"} {
+        return [format "%s %s: the model gives no prediction at slew %.4g ps load %.4g fF" \
+            [dict get $record label] $kind [expr {[dict get $record slew] * 1e12}] \
+            [expr {[dict get $record load] * 1e15}]]
+    }
     set percent [expr {100.0 * ($predicted - $measured) / abs($measured)}]
     return [format "%s %s %.4g ps against ngspice %.4g ps (%+.1f%%, %.2f of the bound) at slew %.4g ps load %.4g fF" \
         [dict get $record label] $kind [expr {$predicted * 1e12}] [expr {$measured * 1e12}] \
@@ -122,26 +144,41 @@ proc ::pulsemargin::heldout::pending_key {flavour name corner} {
     return "$flavour:liberty:$name/$corner/present"
 }
 
+# Pending key of a corner left out whole
+proc ::pulsemargin::heldout::corner_key {flavour corner} {
+    return "$flavour:liberty:$corner/present"
+}
+
 # Verdict of the gate
-# Every cell that misses at an evaluated corner must be listed, and every
-# listed cell at an evaluated corner must still miss.
+# Every cell that misses at an evaluated corner must be listed, by itself
+# or by its whole corner, and every listed cell or corner must still miss.
 proc ::pulsemargin::heldout::verdict {records pending} {
     set cells [worst $records {flavour name corner}]
-    set evaluated [dict create]
     set problems {}
     set misses {}
+    set corner_cells [dict create]
     dict for {group record} $cells {
         lassign $group flavour name corner
-        dict set evaluated $corner 1
         set key [pending_key $flavour $name $corner]
+        set whole [corner_key $flavour $corner]
         set missed [expr {[dict get $record worst] > 1.0}]
+        dict lappend corner_cells [list $flavour $corner] $missed
         if {$missed} {
             lappend misses $group
-            if {![dict exists $pending $key]} {
+            if {![dict exists $pending $key] && ![dict exists $pending $whole]} {
                 lappend problems "miss not on signoff/pending: $key [describe $record]"
             }
         } elseif {[dict exists $pending $key]} {
             lappend problems "listed miss passes: $key worst [format %.2f [dict get $record worst]] of the bound"
+        }
+    }
+
+    # A corner listed whole must miss in every cell
+    dict for {group flags} $corner_cells {
+        lassign $group flavour corner
+        set whole [corner_key $flavour $corner]
+        if {[dict exists $pending $whole] && [lsearch -exact $flags 0] >= 0} {
+            lappend problems "listed corner has a cell that passes: $whole"
         }
     }
     return [dict create misses $misses problems $problems cells $cells]

@@ -69,7 +69,7 @@ proc ::pulsemargin::report::percent {value} {
 # Worst held-out error per arc edge and corner
 proc ::pulsemargin::report::heldout_section {records verdict} {
     set lines [list "## Held-out accuracy" "" \
-        "Each row is the worst of three points off the corner's grid, against a direct transient. A ratio above 1 misses 5% or 2 ps, whichever is larger." ""]
+        "Each row is the worst of nine points of the corner's grid (five cell centres and the four corners), against a direct transient. A ratio above 1 misses 5% or 2 ps, whichever is larger." ""]
     lappend lines [row {Corner {Arc edge} {Worst figure} {Error} {Ratio} Verdict}]
     lappend lines [row {--- --- --- --- --- ---}]
     set worst [pulsemargin::heldout::worst $records {corner label}]

@@ -95,7 +95,11 @@ proc ::pulsemargin::run::flavour_job {plan form flavour tables} {
     foreach cell [dict get $plan cells] {
         foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
             set key [edge_key $edge]
-            dict set corrections $key [pulsemargin::fit::fit_edge $edge $corners [dict get $samples $key] $form]
+            if {[catch {pulsemargin::fit::fit_edge $edge $corners [dict get $samples $key] $form} correction]} {
+                pulsemargin::say "fit: [pulsemargin::arcs::label $edge]: no correction, $correction"
+                set correction [dict create failed $correction]
+            }
+            dict set corrections $key $correction
         }
     }
 
@@ -120,8 +124,11 @@ proc ::pulsemargin::run::flavour_job {plan form flavour tables} {
             # Tables, refined, where the library is written
             if {$tables && [lsearch -exact [dict get $plan liberty corners] $corner_name] >= 0} {
                 pulsemargin::say "predict: $flavour $cell $corner_name"
-                dict set cell_results [list $flavour $cell $corner_name] \
-                    [cell_tables $plan $corrections $flavour $cell $corner $slews]
+                if {[catch {cell_tables $plan $corrections $flavour $cell $corner $slews} result]} {
+                    pulsemargin::say "predict: $flavour $cell $corner_name: no tables, $result"
+                    set result {}
+                }
+                dict set cell_results [list $flavour $cell $corner_name] $result
             }
         }
     }
@@ -173,6 +180,9 @@ proc ::pulsemargin::run::predicted {edge correction corner slew load} {
     if {[dict exists $predictions $key]} {
         return [dict get $predictions $key]
     }
+    if {[dict exists $correction failed]} {
+        return {}
+    }
     set model_key [list model [edge_key $edge] [dict get $corner name]]
     if {![dict exists $predictions $model_key]} {
         dict set predictions $model_key [list \
@@ -181,7 +191,12 @@ proc ::pulsemargin::run::predicted {edge correction corner slew load} {
                 [dict get $corner vdd] [dict get $corner temp]]]
     }
     lassign [dict get $predictions $model_key] model weights
-    set value [pulsemargin::predict::point $model $correction $weights $slew $load]
+
+    # A point the model cannot predict is kept as empty, and misses
+    if {[catch {pulsemargin::predict::point $model $correction $weights $slew $load} value]} {
+        pulsemargin::say "predict: [pulsemargin::arcs::label $edge] [dict get $corner name]: $value"
+        set value {}
+    }
     dict set predictions $key $value
     return $value
 }
@@ -204,8 +219,10 @@ proc ::pulsemargin::run::slew_index {plan corrections flavour corner} {
         foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
             set correction [dict get $corrections [edge_key $edge]]
             foreach slew [list [lindex $slews end] [lindex $slews 0]] {
-                lassign [predicted $edge $correction $corner $slew $load] delay transition
-                set largest [expr {max($largest, $transition)}]
+                set value [predicted $edge $correction $corner $slew $load]
+                if {[llength $value] == 2} {
+                    set largest [expr {max($largest, [lindex $value 1])}]
+                }
             }
         }
     }
@@ -293,6 +310,9 @@ proc ::pulsemargin::run::midpoint_miss {edge correction corner s0 c0 s1 c1} {
     set b [predicted $edge $correction $corner $s1 $c1]
     set m [predicted $edge $correction $corner [expr {0.5 * ($s0 + $s1)}] [expr {0.5 * ($c0 + $c1)}]]
     set worst 0.0
+    if {[llength $a] != 2 || [llength $b] != 2 || [llength $m] != 2} {
+        return $worst
+    }
     foreach va $a vb $b vm $m {
         set miss [expr {abs(0.5 * ($va + $vb) - $vm) / max(abs($vm), 0.4e-12 / $refine_limit)}]
         set worst [expr {max($worst, $miss)}]
@@ -311,6 +331,11 @@ proc ::pulsemargin::run::centre_miss {edge correction corner s0 s1 c0 c1} {
     }
     set centre [predicted $edge $correction $corner [expr {0.5 * ($s0 + $s1)}] [expr {0.5 * ($c0 + $c1)}]]
     set worst 0.0
+    foreach value [concat [list $centre] $values] {
+        if {[llength $value] != 2} {
+            return $worst
+        }
+    }
     foreach k {0 1} {
         set mean 0.0
         foreach value $values {
@@ -341,7 +366,11 @@ proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews
             set delay_row {}
             set transition_row {}
             foreach load $loads {
-                lassign [predicted $edge $correction $corner $slew $load] delay transition
+                set value [predicted $edge $correction $corner $slew $load]
+                if {[llength $value] != 2} {
+                    error "[pulsemargin::arcs::label $edge]: no prediction at slew $slew load $load"
+                }
+                lassign $value delay transition
                 lappend delay_row $delay
                 lappend transition_row $transition
             }
@@ -507,7 +536,7 @@ proc ::pulsemargin::run::main_job {plan form {tables 1}} {
         set edge [lindex [lindex [pulsemargin::arcs::edges $flavour $cell] 1] [expr {2 * $arc + ($edge_name eq "fall")}]]
         lappend jobs [list $edge [pulsemargin::arcs::corner $corner_name] $points $values]
     }
-    pulsemargin::say "heldout: [llength $jobs] arc edges, three points each"
+    pulsemargin::say "heldout: [llength $jobs] arc edges, nine points each"
     set records [pulsemargin::heldout::compare $jobs]
     set pending [pulsemargin::heldout::read_pending [file join [pulsemargin::root] signoff pending]]
     set verdict [pulsemargin::heldout::verdict $records $pending]
@@ -538,7 +567,11 @@ proc ::pulsemargin::run::main_job {plan form {tables 1}} {
                     pulsemargin::say "liberty: $full $corner_name left out, it misses the held-out bound"
                     continue
                 }
-                lassign [dict get $cell_results [list $flavour $cell $corner_name]] slews loads tables
+                set result [dict get $cell_results [list $flavour $cell $corner_name]]
+                if {![llength $result]} {
+                    error "$full $corner_name: the gate passed a cell that has no tables"
+                }
+                lassign $result slews loads tables
                 set library [cell_library $plan $corrections $flavour $cell $corner $slews $tables $form $name]
                 pulsemargin::liberty::write $path $library
                 lappend written $path
@@ -550,8 +583,10 @@ proc ::pulsemargin::run::main_job {plan form {tables 1}} {
 
     set grids [dict create]
     dict for {key result} $cell_results {
-        lassign $result slews loads tables centre_miss
-        dict set grids $key [list $slews $loads $centre_miss]
+        if {[llength $result]} {
+            lassign $result slews loads tables centre_miss
+            dict set grids $key [list $slews $loads $centre_miss]
+        }
     }
     pulsemargin::report::save $plan $form $name $records $written $grids
     pulsemargin::report::write
