@@ -98,17 +98,17 @@ proc ::pulsemargin::heldout::worst {records keys} {
     return $result
 }
 
+# Worst figure of a record: kind, measured and predicted
+proc ::pulsemargin::heldout::worst_figure {record} {
+    if {abs([dict get $record delay_ratio]) >= abs([dict get $record transition_ratio])} {
+        return [list delay [dict get $record delay] [dict get $record predicted_delay]]
+    }
+    return [list transition [dict get $record transition] [dict get $record predicted_transition]]
+}
+
 # Text of a record's worst figure
 proc ::pulsemargin::heldout::describe {record} {
-    if {abs([dict get $record delay_ratio]) >= abs([dict get $record transition_ratio])} {
-        set kind delay
-        set measured [dict get $record delay]
-        set predicted [dict get $record predicted_delay]
-    } else {
-        set kind transition
-        set measured [dict get $record transition]
-        set predicted [dict get $record predicted_transition]
-    }
+    lassign [worst_figure $record] kind measured predicted
     if {$predicted eq "Inf"} {
         return [format "%s %s: the model gives no prediction at slew %.4g ps load %.4g fF" \
             [dict get $record label] $kind [expr {[dict get $record slew] * 1e12}] \

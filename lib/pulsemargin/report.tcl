@@ -75,15 +75,7 @@ proc ::pulsemargin::report::heldout_section {records verdict} {
     set worst [pulsemargin::heldout::worst $records {corner label}]
     foreach group [lsort [dict keys $worst]] {
         set record [dict get $worst $group]
-        if {abs([dict get $record delay_ratio]) >= abs([dict get $record transition_ratio])} {
-            set kind delay
-            set measured [dict get $record delay]
-            set predicted [dict get $record predicted_delay]
-        } else {
-            set kind transition
-            set measured [dict get $record transition]
-            set predicted [dict get $record predicted_transition]
-        }
+        lassign [pulsemargin::heldout::worst_figure $record] kind measured predicted
         lappend lines [row [list [dict get $record corner] [dict get $record label] $kind \
             [format "%+.1f%%" [expr {100.0 * ($predicted - $measured) / abs($measured)}]] \
             [format %.2f [dict get $record worst]] \

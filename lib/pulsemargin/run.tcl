@@ -85,10 +85,10 @@ proc ::pulsemargin::run::measure_stage {plan} {
     return $by_edge
 }
 
-# Fit and predict one flavour
+# Fit one flavour and predict at the gate's points
 # Runs in a worker process of its own, so that the flavours share the
-# cores; it writes corrections, tables and the gate's predictions.
-proc ::pulsemargin::run::flavour_job {plan form flavour tables} {
+# cores; it writes the corrections and the gate's predictions.
+proc ::pulsemargin::run::gate_job {plan form flavour} {
     set samples [pulsemargin::read_dict [pulsemargin::build_dir fit samples.dict]]
     set corners [training_corners $plan]
     set corrections [dict create]
@@ -103,13 +103,13 @@ proc ::pulsemargin::run::flavour_job {plan form flavour tables} {
         }
     }
 
-    # Gate points off the kit's grid, extended, at every checked corner
-    set cell_results [dict create]
+    # Gate points of the kit's grid, extended, at every checked corner
     set gate [dict create]
-    set checked [lsort -unique [concat [dict get $plan liberty corners] [dict get $plan heldout corners]]]
-    foreach corner_name $checked {
+    set slew_indices [dict create]
+    foreach corner_name [checked_corners $plan] {
         set corner [pulsemargin::arcs::corner $corner_name]
         set slews [slew_index $plan $corrections $flavour $corner]
+        dict set slew_indices $corner_name $slews
         foreach cell [dict get $plan cells] {
             set loads [lmap value [dict get [pulsemargin::kit::grid $flavour $cell] index_2] {expr {$value * 1e-12}}]
             set points [pulsemargin::heldout::points $slews $loads]
@@ -120,30 +120,44 @@ proc ::pulsemargin::run::flavour_job {plan form flavour tables} {
                 }
                 dict set gate [list [edge_key $edge] $corner_name] [list $points $values]
             }
-
-            # Tables, refined, where the library is written
-            if {$tables && [lsearch -exact [dict get $plan liberty corners] $corner_name] >= 0} {
-                pulsemargin::say "predict: $flavour $cell $corner_name"
-                if {[catch {cell_tables $plan $corrections $flavour $cell $corner $slews} result]} {
-                    pulsemargin::say "predict: $flavour $cell $corner_name: no tables, $result"
-                    set result {}
-                }
-                dict set cell_results [list $flavour $cell $corner_name] $result
-            }
         }
     }
-    pulsemargin::write_dict [pulsemargin::build_dir predict $flavour.$form.dict] \
-        [dict create corrections $corrections cell_results $cell_results gate $gate]
+    pulsemargin::write_dict [pulsemargin::build_dir predict $flavour.$form.gate.dict] \
+        [dict create corrections $corrections gate $gate slews $slew_indices]
+}
+
+# Refined tables of the cells that passed the gate, one flavour
+proc ::pulsemargin::run::tables_job {plan form flavour} {
+    set gate [pulsemargin::read_dict [pulsemargin::build_dir predict $flavour.$form.gate.dict]]
+    set corrections [dict get $gate corrections]
+    set wanted [pulsemargin::read_dict [pulsemargin::build_dir predict write.dict]]
+    set cell_results [dict create]
+    foreach item [dict get $wanted $flavour] {
+        lassign $item cell corner_name
+        set corner [pulsemargin::arcs::corner $corner_name]
+        pulsemargin::say "predict: $flavour $cell $corner_name"
+        if {[catch {cell_tables $plan $corrections $flavour $cell $corner \
+                [dict get $gate slews $corner_name]} result]} {
+            pulsemargin::say "predict: $flavour $cell $corner_name: no tables, $result"
+            set result {}
+        }
+        dict set cell_results [list $flavour $cell $corner_name] $result
+    }
+    pulsemargin::write_dict [pulsemargin::build_dir predict $flavour.$form.tables.dict] $cell_results
+}
+
+proc ::pulsemargin::run::checked_corners {plan} {
+    return [lsort -unique [concat [dict get $plan liberty corners] [dict get $plan heldout corners]]]
 }
 
 # Run one worker per flavour and wait for all
-proc ::pulsemargin::run::spawn_workers {plan form tables} {
+proc ::pulsemargin::run::spawn_workers {plan form stage} {
     variable workers
     set script [file join [pulsemargin::root] bin pulse-margin]
     set workers [dict create]
     foreach flavour [dict get $plan flavours] {
         set channel [open [list |[info nameofexecutable] $script worker --plan [dict get $plan name] \
-            --model $form --flavour $flavour --tables $tables 2>@1] r]
+            --model $form --flavour $flavour --stage $stage 2>@1] r]
         fconfigure $channel -blocking 0 -buffering line
         dict set workers $channel $flavour
         fileevent $channel readable [list ::pulsemargin::run::relay $channel]
@@ -498,7 +512,7 @@ proc ::pulsemargin::run::run_name {plan} {
 }
 
 # The main job
-proc ::pulsemargin::run::main_job {plan form {tables 1}} {
+proc ::pulsemargin::run::main_job {plan form {write 1}} {
     set started [clock seconds]
     set name [run_name $plan]
     pulsemargin::say "run: $name, model $form"
@@ -510,24 +524,18 @@ proc ::pulsemargin::run::main_job {plan form {tables 1}} {
     measure_stage $plan
     stage_time training $started
 
-    # Fit and predict each flavour in a worker of its own
-    variable worker_failures {}
-    spawn_workers $plan $form $tables
-    if {[llength $worker_failures]} {
-        error "fit and prediction failed:\n[join $worker_failures \n]"
-    }
+    # Fit each flavour and predict at the gate's points
+    run_workers $plan $form gate
     set corrections [dict create]
-    set cell_results [dict create]
     set gate [dict create]
     foreach flavour [dict get $plan flavours] {
-        set result [pulsemargin::read_dict [pulsemargin::build_dir predict $flavour.$form.dict]]
+        set result [pulsemargin::read_dict [pulsemargin::build_dir predict $flavour.$form.gate.dict]]
         set corrections [dict merge $corrections [dict get $result corrections]]
-        set cell_results [dict merge $cell_results [dict get $result cell_results]]
         set gate [dict merge $gate [dict get $result gate]]
     }
-    stage_time predict $started
+    stage_time fit $started
 
-    # Held-out gate on every predicted corner
+    # Held-out gate on every checked corner
     set jobs {}
     dict for {key item} $gate {
         lassign $key edge_key corner_name
@@ -544,7 +552,7 @@ proc ::pulsemargin::run::main_job {plan form {tables 1}} {
     stage_time heldout $started
 
     # The gate alone stops here
-    if {!$tables} {
+    if {!$write} {
         print_gate $verdict
         if {[llength [dict get $verdict problems]]} {
             error "held-out gate failed: [llength [dict get $verdict problems]] problems"
@@ -553,8 +561,30 @@ proc ::pulsemargin::run::main_job {plan form {tables 1}} {
         return
     }
 
-    # Liberty for the cells that passed
+    # Refined tables of the cells that passed
     set missed [dict get $verdict misses]
+    set wanted [dict create]
+    foreach flavour [dict get $plan flavours] {
+        dict set wanted $flavour {}
+        foreach corner_name [dict get $plan liberty corners] {
+            foreach cell [dict get $plan cells] {
+                set full [pulsemargin::kit::cell_name $flavour $cell]
+                if {[lsearch -exact $missed [list $flavour $full $corner_name]] < 0} {
+                    dict lappend wanted $flavour [list $cell $corner_name]
+                }
+            }
+        }
+    }
+    pulsemargin::write_dict [pulsemargin::build_dir predict write.dict] $wanted
+    run_workers $plan $form tables
+    set cell_results [dict create]
+    foreach flavour [dict get $plan flavours] {
+        set cell_results [dict merge $cell_results \
+            [pulsemargin::read_dict [pulsemargin::build_dir predict $flavour.$form.tables.dict]]]
+    }
+    stage_time tables $started
+
+    # Liberty for the cells that passed
     set written {}
     foreach corner_name [dict get $plan liberty corners] {
         set corner [pulsemargin::arcs::corner $corner_name]
@@ -563,7 +593,7 @@ proc ::pulsemargin::run::main_job {plan form {tables 1}} {
                 set full [pulsemargin::kit::cell_name $flavour $cell]
                 set path [pulsemargin::build_dir lib $flavour $corner_name $full.lib]
                 file delete $path
-                if {[lsearch -exact $missed [list $flavour $full $corner_name]] >= 0} {
+                if {![dict exists $cell_results [list $flavour $cell $corner_name]]} {
                     pulsemargin::say "liberty: $full $corner_name left out, it misses the held-out bound"
                     continue
                 }
@@ -571,8 +601,8 @@ proc ::pulsemargin::run::main_job {plan form {tables 1}} {
                 if {![llength $result]} {
                     error "$full $corner_name: the gate passed a cell that has no tables"
                 }
-                lassign $result slews loads tables
-                set library [cell_library $plan $corrections $flavour $cell $corner $slews $tables $form $name]
+                lassign $result slews loads cell_tables
+                set library [cell_library $plan $corrections $flavour $cell $corner $slews $cell_tables $form $name]
                 pulsemargin::liberty::write $path $library
                 lappend written $path
                 pulsemargin::say "liberty: $path"
@@ -584,7 +614,7 @@ proc ::pulsemargin::run::main_job {plan form {tables 1}} {
     set grids [dict create]
     dict for {key result} $cell_results {
         if {[llength $result]} {
-            lassign $result slews loads tables centre_miss
+            lassign $result slews loads cell_tables centre_miss
             dict set grids $key [list $slews $loads $centre_miss]
         }
     }
@@ -598,6 +628,15 @@ proc ::pulsemargin::run::main_job {plan form {tables 1}} {
         error "held-out gate failed: [llength [dict get $verdict problems]] problems"
     }
     pulsemargin::say "held-out gate: pass, [llength $missed] listed misses left out"
+}
+
+# Workers of one stage for every flavour
+proc ::pulsemargin::run::run_workers {plan form stage} {
+    variable worker_failures {}
+    spawn_workers $plan $form $stage
+    if {[llength $worker_failures]} {
+        error "$stage workers failed:\n[join $worker_failures \n]"
+    }
 }
 
 proc ::pulsemargin::run::stage_time {stage started} {
@@ -627,13 +666,13 @@ proc ::pulsemargin::run::main {arguments} {
     set command [lindex $arguments 0]
     set plan_name ci
     set form $default_form
-    set tables 1
+    set stage gate
     foreach {option value} [lrange $arguments 1 end] {
         switch -- $option {
             --plan {set plan_name $value}
             --model {set form $value}
             --flavour {set flavour [pulsemargin::kit::short_name $value]}
-            --tables {set tables [expr {$value ? 1 : 0}]}
+            --stage {set stage $value}
             default {error "unknown option $option\n$usage"}
         }
     }
@@ -650,7 +689,11 @@ proc ::pulsemargin::run::main {arguments} {
             if {![info exists flavour]} {
                 error "worker needs --flavour"
             }
-            flavour_job $plan $form $flavour $tables
+            switch -- $stage {
+                gate {gate_job $plan $form $flavour}
+                tables {tables_job $plan $form $flavour}
+                default {error "unknown worker stage $stage"}
+            }
         }
         report {pulsemargin::report::write}
         default {error "unknown command $command\n$usage"}
