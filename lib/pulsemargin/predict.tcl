@@ -142,14 +142,14 @@ proc ::pulsemargin::predict::integrate {model slew load} {
         if {[incr steps] > $step_limit} {
             error "no output crossing within $step_limit steps (slew $slew, load $load)"
         }
-        set slopes {}
-        foreach {dt weight} [list 0.0 0 [expr {0.5 * $h}] 1 [expr {0.5 * $h}] 2 $h 3] {
-            set t [expr {$time + $dt}]
-            if {$weight == 0} {
-                set v $u
-            } else {
-                set v [expr {$u + $dt * [lindex $slopes end]}]
-            }
+        # Where the step is long against the node's own time constant, take a
+        # linearly implicit Euler step, because explicit steps would have to
+        # follow that time constant through a slow ramp.
+        set p [expr {$time < $full ? $time * $rate : $supply}]
+        set conductance [expr {([lookup $rows $scale $top $p [expr {$u + $delta}]]
+                                - [lookup $rows $scale $top $p [expr {$u - $delta}]]) / (2.0 * $delta)}]
+        if {$conductance > 0 && $h > 1.5 * $total / $conductance} {
+            set t [expr {$time + $h}]
             if {$t < $full} {
                 set p [expr {$t * $rate}]
                 set dp $rate
@@ -157,12 +157,31 @@ proc ::pulsemargin::predict::integrate {model slew load} {
                 set p $supply
                 set dp 0.0
             }
-
-            set drive [lookup $rows $scale $top $p $v]
-            lappend slopes [expr {(-$drive + $cmiller * $dp) / $total}]
+            set k1 [expr {(-[lookup $rows $scale $top $p $u] + $cmiller * $dp) / $total}]
+            set k4 $k1
+            set next [expr {$u + $h * $k1 / (1.0 + $h * $conductance / $total)}]
+        } else {
+            set slopes {}
+            foreach {dt weight} [list 0.0 0 [expr {0.5 * $h}] 1 [expr {0.5 * $h}] 2 $h 3] {
+                set t [expr {$time + $dt}]
+                if {$weight == 0} {
+                    set v $u
+                } else {
+                    set v [expr {$u + $dt * [lindex $slopes end]}]
+                }
+                if {$t < $full} {
+                    set p [expr {$t * $rate}]
+                    set dp $rate
+                } else {
+                    set p $supply
+                    set dp 0.0
+                }
+                set drive [lookup $rows $scale $top $p $v]
+                lappend slopes [expr {(-$drive + $cmiller * $dp) / $total}]
+            }
+            lassign $slopes k1 k2 k3 k4
+            set next [expr {$u + $h / 6.0 * ($k1 + 2.0 * $k2 + 2.0 * $k3 + $k4)}]
         }
-        lassign $slopes k1 k2 k3 k4
-        set next [expr {$u + $h / 6.0 * ($k1 + 2.0 * $k2 + 2.0 * $k3 + $k4)}]
 
         # Take the step again, shorter, where the output moved too far in it
         if {abs($next - $u) > 2.0 * $step_fraction * $supply} {
@@ -182,15 +201,9 @@ proc ::pulsemargin::predict::integrate {model slew load} {
             break
         }
 
-        # Size the next step, within the node's own time constant
+        # Size the next step
         set slope [expr {abs($k4) > 0 ? abs($k4) : abs($k1)}]
         set h [expr {min($slope > 0 ? $step_fraction * $supply / $slope : 2.0 * $h, 2.0 * $h)}]
-        set p [expr {$time < $full ? $time * $rate : $supply}]
-        set conductance [expr {abs([lookup $rows $scale $top $p [expr {$u + $delta}]]
-                                   - [lookup $rows $scale $top $p [expr {$u - $delta}]]) / (2.0 * $delta)}]
-        if {$conductance > 0} {
-            set h [expr {min($h, 1.5 * $total / $conductance)}]
-        }
         if {$time < $full} {
             set h [expr {min($h, $full / $ramp_steps, $full - $time + 1e-18)}]
         }
