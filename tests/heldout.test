@@ -114,10 +114,10 @@ namespace eval heldout_test {
 
     puts "heldout: points"
 
-    test points_off_the_grid_and_at_its_corners {five cell centres and four corners} -body {
-        set points [::pulsemargin::heldout::points {1.0 4.0 9.0 16.0} {1.0 100.0 400.0}]
+    test points_off_the_grid_and_at_its_corners {every cell centre and the four corners} -body {
+        set points [::pulsemargin::heldout::points {1.0 4.0 9.0} {1.0 100.0 400.0}]
         lmap point $points {lmap value $point {format %.1f $value}}
-    } -result {{2.0 10.0} {6.0 10.0} {12.0 200.0} {2.0 200.0} {12.0 10.0} {1.0 1.0} {1.0 400.0} {16.0 1.0} {16.0 400.0}}
+    } -result {{2.5 50.5} {2.5 250.0} {6.5 50.5} {6.5 250.0} {1.0 1.0} {1.0 400.0} {9.0 1.0} {9.0 400.0}}
 }
 
 cleanupTests

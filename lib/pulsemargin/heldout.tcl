@@ -24,17 +24,15 @@ proc ::pulsemargin::heldout::ratio {predicted measured} {
 }
 
 # Points off the grid and at its corners
-# The geometric centre of the first, middle and last cell of the diagonal,
-# of the two other corner cells, and the four corners of the grid itself,
-# where the model is furthest from its training points.
+# The centre of every cell of the grid, half way in both axes, and the
+# four corners of the grid itself, where the model is furthest from its
+# training points.
 proc ::pulsemargin::heldout::points {slews loads} {
-    set last_slew [expr {[llength $slews] - 2}]
-    set last_load [expr {[llength $loads] - 2}]
     set result {}
-    foreach {i j} [list 0 0 [expr {$last_slew / 2}] [expr {$last_load / 2}] $last_slew $last_load \
-                       0 $last_load $last_slew 0] {
-        lappend result [list [expr {sqrt([lindex $slews $i] * [lindex $slews $i+1])}] \
-            [expr {sqrt([lindex $loads $j] * [lindex $loads $j+1])}]]
+    foreach s0 [lrange $slews 0 end-1] s1 [lrange $slews 1 end] {
+        foreach c0 [lrange $loads 0 end-1] c1 [lrange $loads 1 end] {
+            lappend result [list [expr {0.5 * ($s0 + $s1)}] [expr {0.5 * ($c0 + $c1)}]]
+        }
     }
     foreach slew [list [lindex $slews 0] [lindex $slews end]] {
         foreach load [list [lindex $loads 0] [lindex $loads end]] {

@@ -67,16 +67,24 @@ proc ::pulsemargin::report::percent {value} {
 }
 
 # Worst held-out error per arc edge and corner
-proc ::pulsemargin::report::heldout_section {records verdict} {
+proc ::pulsemargin::report::heldout_section {plan records verdict} {
+    set training {}
+    foreach corner [pulsemargin::run::training_corners $plan] {
+        lappend training [dict get $corner name]
+    }
     set lines [list "## Held-out accuracy" "" \
-        "Each row is the worst of nine points of the corner's grid (five cell centres and the four corners), against a direct transient. A ratio above 1 misses 5% or 2 ps, whichever is larger." ""]
+        "Each row is the worst of the points of the corner's grid (every cell centre and the four corners), against a direct transient. A ratio above 1 misses 5% or 2 ps, whichever is larger. A training corner checks the written tables there, and its rows are not held-out figures." ""]
     lappend lines [row {Corner {Arc edge} {Worst figure} {Error} {Ratio} Verdict}]
     lappend lines [row {--- --- --- --- --- ---}]
     set worst [pulsemargin::heldout::worst $records {corner label}]
     foreach group [lsort [dict keys $worst]] {
         set record [dict get $worst $group]
         lassign [pulsemargin::heldout::worst_figure $record] kind measured predicted
-        lappend lines [row [list [dict get $record corner] [dict get $record label] $kind \
+        set corner_text [dict get $record corner]
+        if {[lsearch -exact $training [dict get $record corner]] >= 0} {
+            append corner_text " (training corner)"
+        }
+        lappend lines [row [list $corner_text [dict get $record label] $kind \
             [format "%+.1f%%" [expr {100.0 * ($predicted - $measured) / abs($measured)}]] \
             [format %.2f [dict get $record worst]] \
             [expr {[dict get $record worst] > 1.0 ? "miss" : "pass"}]]]
@@ -152,7 +160,7 @@ proc ::pulsemargin::report::write {} {
         "This file is written by bin/pulse-margin ([dict get $data name], model [dict get $data form]). The tables below come from that run." ""]
     lappend lines {*}[cards_section] ""
     lappend lines {*}[errors_section] ""
-    lappend lines {*}[heldout_section [dict get $data records] $verdict] ""
+    lappend lines {*}[heldout_section $plan [dict get $data records] $verdict] ""
     lappend lines {*}[kit_section] ""
     lappend lines {*}[count_section $plan [dict get $data written] [dict get $data grids]] ""
     lappend lines "## Written Liberty" "" "[llength [dict get $data written]] files were written under build/lib." ""

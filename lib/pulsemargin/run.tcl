@@ -544,7 +544,7 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
         set edge [lindex [lindex [pulsemargin::arcs::edges $flavour $cell] 1] [expr {2 * $arc + ($edge_name eq "fall")}]]
         lappend jobs [list $edge [pulsemargin::arcs::corner $corner_name] $points $values]
     }
-    pulsemargin::say "heldout: [llength $jobs] arc edges, nine points each"
+    pulsemargin::say "heldout: [llength $jobs] arc edges, every cell centre and the corners of each grid"
     set records [pulsemargin::heldout::compare $jobs]
     set pending [pulsemargin::heldout::read_pending [file join [pulsemargin::root] signoff pending]]
     set verdict [pulsemargin::heldout::verdict $records $pending]

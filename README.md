@@ -8,7 +8,7 @@ Each device is extracted as the cells instantiate it, including the sa, sb and s
 
 A switch-level evaluation of the netlist gives each cell's function and its arcs, with the network that pulls the output and the network that lets go of it. The stack's internal nodes are solved with the cards, and the output node's equation C dV/dt = I(V_in, V_out) is integrated through a straight input ramp. For a step input this is the paper's T_d = C_L V_DD / I_on. Each arc's correction is a parasitic and a Miller capacitance and a residual, all fitted on transients at 0.6, 1.0 and 1.8 V and at -40 and 125 C. The residual is kept per training corner in units of tau plus the input transition and interpolated in 1/V_DD and T.
 
-Every written cell is checked first against direct transients at nine points of its grid, five cell centres and the four corners (the `heldout` gate). A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
+Every written cell is checked first against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
 
 ## Running it
 
