@@ -59,12 +59,12 @@ First review
      - ``signoff`` holds every table to 5% or 2 ps also at the centre of a table cell. A model error of 4% plus 2% from interpolation reaches 6% there, and a missed delay of a characteriser cannot be listed as pending.
      - medium
      - The model aims at 4%. An index point is added wherever bilinear interpolation at a cell centre, in both axes at once, is more than 1% from the model.
-     - The interpolation test (off the grid in both axes and in the last interval), and ``signoff`` ``arcs`` at every CI corner
+     - ``tests/delay.test`` (``lookup_off_grid_first_cell``, ``lookup_last_interval``, ``residual_off_grid_both_axes``, ``residual_last_interval``), the grid refinement in ``lib/pulsemargin/run.tcl``, and ``signoff`` ``arcs`` at every CI corner
    * - DR10
      - At 0.6 V and -40 C, hd inv_4 rises in 1.71 us at 0.5 fF and in 233 us at 0.563 pF. A window that ends 0.9 us after the edge misses it, and a tighter step does not help (a 1 ms window with a 1 ns step had not finished after 60 s).
      - medium
      - The window and step are sized from the predicted delay. A missing edge is retried at most twice, each time with a window four times longer, and every run is bounded by its step count.
-     - ``tests/ngspice.test`` (``retry-short-window-passes-on-second-try``, ``retry-never-switching-fails-by-name``)
+     - ``tests/ngspice.test`` (``retry-short-window-passes-on-second-try``, ``retry-never-switching-fails-by-name``) and ``tests/fit.test`` (``short_window_is_retried_and_passes``, ``point_that_never_switches_fails_by_name``)
    * - DR11
      - Doubling U_T halves n to about 0.65, below the range check. No card is written, so the scipy refit has nothing to compare, and ``signoff`` does not count a build that stops as a catch.
      - medium
@@ -74,7 +74,7 @@ First review
      - With the weak-inversion model as the default, the product leaves every arc that misses out of the library, so ``arcs`` has nothing left to fail.
      - medium
      - The ``heldout`` gate also fails on every miss that is not in ``signoff/pending``, and the fault is a command fault on that gate.
-     - The ``wi_default`` fault, and the ``heldout`` gate run with ``--model wi``
+     - The ``wi_default`` fault, whose command is ``bin/pulse-margin heldout``. With the weak-inversion card no arc can be integrated through the training points, so every arc misses without a prediction and the gate fails on misses that are not listed.
    * - DR13
      - At 25 C, n is 1.350 for nfet_01v8 and 1.295 for pfet_01v8_hvt. After refitting, swapping them moves I_on by -0.4% to +3.6% at 0.7 and 0.8 V (an estimate), which is inside the 5% of ``arcs``.
      - medium
@@ -175,3 +175,13 @@ These faults were found while building the first cells, each by a run named in i
      - high
      - Cells of the table whose corners differ in sign are interpolated in current.
      - ``lookup_across_a_sign_change`` in ``tests/delay.test``
+   * - DR22
+     - The gate at three points off the grid passed hd inv_4 at tt_085C_0v70, and ``signoff`` then found its rise transition 6.7% short at a point between grid points (slew 69.3 ns, load 3.41 fF). A missed slew cannot be pending, so the run failed.
+     - high
+     - The gate runs at the centre of every cell of the unrefined grid and at its four corners, so a cell is written only where the model holds all over its grid.
+     - ``points_off_the_grid_and_at_its_corners`` in ``tests/heldout.test``, and the gate in every CI run
+   * - DR23
+     - With training loads at every other kit index, the residual was interpolated across a factor of ten in load, and hdll inv_4 rise missed by 9% between the kit's loads even at a training corner (tt_125C_1v80, load 9.1 fF).
+     - medium
+     - Training transients run at every load of the kit's grid.
+     - The gate at tt_125C_1v80, a training corner of the CI plan

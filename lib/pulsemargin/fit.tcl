@@ -2,7 +2,7 @@
 
 namespace eval ::pulsemargin::fit {
     variable x_values {0.03 0.12 0.5 2 6 15 40 100 250 700 2000}
-    variable load_indices {0 1 2 4 6}
+    variable load_indices {0 1 2 3 4 5 6}
     variable window_multiple 15.0
     variable step_limit 20000
     variable parasitic_multiples {0.0 0.05 0.1 0.2 0.35 0.5 0.75 1.0 1.5 3.0}
