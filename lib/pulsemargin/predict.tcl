@@ -242,28 +242,24 @@ proc ::pulsemargin::predict::weights {residuals vdd temp} {
 
     set result {}
     foreach item $residuals {
-        set v [dict get $item vdd]
-        set t [dict get $item temp]
-        set weight 1.0
-        if {$v == $v0 && $v == $v1} {
-        } elseif {$v == $v0} {
-            set weight [expr {$weight * (1.0 - $a)}]
-        } elseif {$v == $v1} {
-            set weight [expr {$weight * $a}]
-        } else {
-            set weight 0.0
-        }
-        if {$t == $t0 && $t == $t1} {
-        } elseif {$t == $t0} {
-            set weight [expr {$weight * (1.0 - $b)}]
-        } elseif {$t == $t1} {
-            set weight [expr {$weight * $b}]
-        } else {
-            set weight 0.0
-        }
-        lappend result $weight
+        lappend result [expr {[axis_weight [dict get $item vdd] $v0 $v1 $a]
+                              * [axis_weight [dict get $item temp] $t0 $t1 $b]}]
     }
     return $result
+}
+
+# Weight of one training value between the low and high neighbours
+proc ::pulsemargin::predict::axis_weight {value low high fraction} {
+    if {$value == $low && $value == $high} {
+        return 1.0
+    }
+    if {$value == $low} {
+        return [expr {1.0 - $fraction}]
+    }
+    if {$value == $high} {
+        return $fraction
+    }
+    return 0.0
 }
 
 # Neighbouring pair of a sorted list around a value

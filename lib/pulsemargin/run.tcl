@@ -482,9 +482,16 @@ proc ::pulsemargin::run::cell_library {plan corrections flavour cell corner slew
     }
     dict set library_header default_max_transition [pulsemargin::liberty::number [expr {[lindex $slews end] * 1e9}]]
 
-    set comments [list \
-        "Written by pulse-margin ($run_name) from its own ngspice runs and the $form model." \
-        "Delay and transition tables are predicted, not simulated at this corner."]
+    set comments [list "Written by pulse-margin ($run_name) from its own ngspice runs and the $form model."]
+    set training {}
+    foreach training_corner [training_corners $plan] {
+        lappend training [dict get $training_corner name]
+    }
+    if {[lsearch -exact $training [dict get $corner name]] >= 0} {
+        lappend comments "This is a training corner: the correction was fitted on transients here, and the tables are predicted from it."
+    } else {
+        lappend comments "Delay and transition tables are predicted, not simulated at this corner."
+    }
     if {$temp < -40 || $temp > 125} {
         lappend comments "The temperature lies outside -40 C to 125 C, so the models are extrapolated here."
     }

@@ -12,6 +12,8 @@ The CI plan writes the kit's corner tt_025C_1v80, the reduced-supply corners tt_
 
 Every written cell is checked first against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
 
+In the CI run of commit f1f7710 only inv_4 at the training corner tt_125C_1v80 passed the gate, in both flavours. Every other cell and corner misses by 5% to 60% at its worst point, mostly at the slowest input transitions and lightest loads, and stands in `signoff/pending`. `doc/results/ci.md` gives the figures of that run.
+
 ## Running it
 
 You run the main job with
@@ -24,7 +26,7 @@ You run everything that CI runs with
 
     make check
 
-It runs the tcltest suite and the Python checks, the CI plan, the independent scipy refit of the model cards and both sign-off runs, in that order, and prints the time each stage took. On a fresh machine it first creates `build/pyenv` and installs numpy and scipy into it. `.ci/run` does the same after it has printed `signoff/pending` and installed any missing Debian packages. Separate targets exist for each stage (`make test`, `make run`, `make refit`, `make signoff`, `make report`). `make clean` removes the build outputs but keeps the ngspice cache in `build/runs` and the venv, and `make distclean` removes all of `build/`.
+It runs the tcltest suite and the Python checks, the CI plan, the independent scipy refit of the model cards and both sign-off runs, in that order, then writes the report again with the sign-off figures, and prints the time each stage took. On a fresh machine it first creates `build/pyenv` and installs numpy and scipy into it. `.ci/run` does the same after it has printed `signoff/pending` and installed any missing Debian packages. Separate targets exist for each stage (`make test`, `make run`, `make refit`, `make signoff`, `make report`). `make clean` removes the build outputs but keeps the ngspice cache in `build/runs` and the venv, and `make distclean` removes all of `build/`.
 
 ## Requirements
 
