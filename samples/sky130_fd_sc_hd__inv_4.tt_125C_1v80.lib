@@ -1,6 +1,6 @@
 library ("pulse_margin_hd__tt_125C_1v80") {
-    /* Written by pulse-margin (commit f1f7710, plan ci) from its own ngspice runs and the ekv2 model. */
-    /* Delay and transition tables are predicted, not simulated at this corner. */
+    /* Written by pulse-margin (commit f800c8f, plan ci) from its own ngspice runs and the ekv2 model. */
+    /* This is a training corner: the correction was fitted on transients here, and the tables are predicted from it. */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";

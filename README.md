@@ -12,7 +12,7 @@ The CI plan writes the kit's corner tt_025C_1v80, the reduced-supply corners tt_
 
 Every written cell is checked first against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
 
-In the CI run of commit f1f7710 only inv_4 at the training corner tt_125C_1v80 passed the gate, in both flavours. Every other cell and corner misses by 5% to 60% at its worst point, mostly at the slowest input transitions and lightest loads, and stands in `signoff/pending`. `doc/results/ci.md` gives the figures of that run.
+In the CI run of commit f800c8f only inv_4 at the training corner tt_125C_1v80 passed the gate, in both flavours. Every other cell and corner misses by 5% to 60% at its worst point, mostly at the slowest input transitions and lightest loads, and stands in `signoff/pending`. `doc/results/ci.md` gives the figures of that run.
 
 ## Running it
 

@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit f1f7710, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit f800c8f, plan ci, model ekv2). The tables below come from that run.
 
 ## Extracted cards at tt, 25 C
 
