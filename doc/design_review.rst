@@ -139,7 +139,7 @@ The second review worked five cases through the plan by reading it, without simu
 Found during the first build
 ----------------------------
 
-These faults were found while building the first cells, each by a run named in its row.
+These faults were found while building the first cells. Their figures come from ngspice runs and trial fits made during that work, which are not committed. The last column names the test or run that now guards each one.
 
 .. list-table::
    :header-rows: 1
