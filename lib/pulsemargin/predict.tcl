@@ -91,6 +91,14 @@ proc ::pulsemargin::predict::lookup {rows scale top p u} {
                                     + $ap * ((1.0 - $au) * sinh($c) + $au * sinh($d)))}]
 }
 
+# Input progress and its rate at a time of the ramp
+proc ::pulsemargin::predict::input_at {time full rate supply} {
+    if {$time < $full} {
+        return [list [expr {$time * $rate}] $rate]
+    }
+    return [list $supply 0.0]
+}
+
 # Integrate the output node through one input ramp
 # State u is the output's distance from the rail it moves to; the input
 # progress p runs from 0 to V_DD over the ramp.
@@ -149,14 +157,7 @@ proc ::pulsemargin::predict::integrate {model slew load} {
         set conductance [expr {([lookup $rows $scale $top $p [expr {$u + $delta}]]
                                 - [lookup $rows $scale $top $p [expr {$u - $delta}]]) / (2.0 * $delta)}]
         if {$conductance > 0 && $h > 1.5 * $total / $conductance} {
-            set t [expr {$time + $h}]
-            if {$t < $full} {
-                set p [expr {$t * $rate}]
-                set dp $rate
-            } else {
-                set p $supply
-                set dp 0.0
-            }
+            lassign [input_at [expr {$time + $h}] $full $rate $supply] p dp
             set k1 [expr {(-[lookup $rows $scale $top $p $u] + $cmiller * $dp) / $total}]
             set k4 $k1
             set next [expr {$u + $h * $k1 / (1.0 + $h * $conductance / $total)}]
@@ -169,13 +170,7 @@ proc ::pulsemargin::predict::integrate {model slew load} {
                 } else {
                     set v [expr {$u + $dt * [lindex $slopes end]}]
                 }
-                if {$t < $full} {
-                    set p [expr {$t * $rate}]
-                    set dp $rate
-                } else {
-                    set p $supply
-                    set dp 0.0
-                }
+                lassign [input_at $t $full $rate $supply] p dp
                 set drive [lookup $rows $scale $top $p $v]
                 lappend slopes [expr {(-$drive + $cmiller * $dp) / $total}]
             }

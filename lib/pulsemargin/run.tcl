@@ -601,7 +601,7 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
                 set path [pulsemargin::build_dir lib $flavour $corner_name $full.lib]
                 file delete $path
                 if {![dict exists $cell_results [list $flavour $cell $corner_name]]} {
-                    pulsemargin::say "liberty: $full $corner_name left out, it misses the held-out bound"
+                    pulsemargin::say "liberty: $full $corner_name left out, it misses the gate's bound"
                     continue
                 }
                 set result [dict get $cell_results [list $flavour $cell $corner_name]]
