@@ -58,13 +58,13 @@ First review
    * - DR9
      - ``signoff`` holds every table to 5% or 2 ps also at the centre of a table cell. A model error of 4% plus 2% from interpolation reaches 6% there, and a missed delay of a characteriser cannot be listed as pending.
      - medium
-     - The model aims at 4%. An index point is added wherever bilinear interpolation at a cell centre, in both axes at once, is more than 1% from the model.
-     - ``tests/delay.test`` (``lookup_off_grid_first_cell``, ``lookup_last_interval``, ``residual_off_grid_both_axes``, ``residual_last_interval``), the grid refinement in ``lib/pulsemargin/run.tcl``, and ``signoff`` ``arcs`` at every CI corner
+     - The model aims at 4%. An index point is added wherever bilinear interpolation at a cell centre, in both axes at once, is more than 1% or 0.4 ps from the model, whichever is larger (DR24).
+     - ``tests/delay.test`` (``lookup_off_grid_first_cell``, ``lookup_last_interval``, ``residual_off_grid_both_axes``, ``residual_last_interval``), ``tests/refine.test`` (DR24), and ``signoff`` ``arcs`` at every CI corner
    * - DR10
      - At 0.6 V and -40 C, hd inv_4 rises in 1.71 us at 0.5 fF and in 233 us at 0.563 pF. A window that ends 0.9 us after the edge misses it, and a tighter step does not help (a 1 ms window with a 1 ns step had not finished after 60 s).
      - medium
      - The window and step are sized from the predicted delay. A missing edge is retried at most twice, each time with a window four times longer, and every run is bounded by its step count.
-     - ``tests/ngspice.test`` (``retry-short-window-passes-on-second-try``, ``retry-never-switching-fails-by-name``) and ``tests/fit.test`` (``short_window_is_retried_and_passes``, ``point_that_never_switches_fails_by_name``)
+     - ``tests/fit.test`` (``short_window_is_retried_and_passes``, ``point_that_never_switches_fails_by_name``)
    * - DR11
      - Doubling U_T halves n to about 0.65, below the range check. No card is written, so the scipy refit has nothing to compare, and ``signoff`` does not count a build that stops as a catch.
      - medium
@@ -133,8 +133,8 @@ The second review worked five cases through the plan by reading it, without simu
    * - R2-5
      - index_1 stops at the cell's own slowest output, but a slower cell of the library can drive it.
      - medium
-     - Held. At each corner, index_1 of every cell of a flavour is extended to the largest output transition of any cell of that flavour.
-     - ``slew_index`` in ``lib/pulsemargin/run.tcl``, and ``signoff`` ``arcs`` on the extended tables
+     - Held. At each corner, index_1 of every cell of a flavour is extended to the largest output transition of any cell of that flavour, as estimated from measured data (DR25).
+     - ``index_extends_past_the_largest_transition`` in ``tests/refine.test``, and ``signoff`` ``arcs`` on the extended tables
 
 Found during the first build
 ----------------------------
@@ -185,3 +185,53 @@ These faults were found while building the first cells. Their figures come from 
      - medium
      - Training transients run at every load of the kit's grid.
      - The gate at tt_125C_1v80, a training corner of the CI plan
+
+Found in the repairs of the first build
+---------------------------------------
+
+These faults were found by reading the code at commit 1af3f4f and by running it from a clean clone. Each has a tcltest case that failed before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR24
+     - Grid refinement stopped when a table reached 20 points and went on as if the interpolation budget held, with only a warning for the cell centres. Both committed samples were 20 by 20. The limit also counted the points added above the kit's input transitions, about 22 at tt_n40C_0v60 before any refinement (R3-3).
+     - high
+     - The budget is 1% or 0.4 ps, whichever is larger. The limit counts inserted points only, 20 per axis, and each round inserts one point per axis in its worst interval. A cell centre that misses while neither of its intervals misses along a grid line refines both axes. A table that still misses at the limit is a miss with its worst figure, the cell is left out of the library, and it must stand in ``signoff/pending`` like a gate miss.
+     - ``tests/refine.test`` (``ratio_just_past_one_percent``, ``ratio_just_past_four_tenths_of_a_picosecond``, ``table_at_the_limit_is_a_miss_with_its_figure``, ``limit_counts_inserted_points_only``, ``centre_miss_refines_both_axes``), and the table grids in ``doc/results/ci.md``
+   * - DR25
+     - A point where the model gave no prediction counted as perfect interpolation (a miss of 0.0), and the extension of index_1 skipped such points.
+     - high
+     - A missing value is an infinite miss and stops refinement of that table. index_1 is now extended from measured data alone (the largest ratio of output transition to the window's time scale in the training transients, times that time scale at the corner), so the gate's decks are the same with any model card.
+     - ``ratio_of_a_missing_value_is_infinite`` and ``missing_prediction_stops_as_a_miss`` in ``tests/refine.test``, ``interpolation_without_prediction_misses`` in ``tests/heldout.test``
+   * - DR26
+     - The capacitance search scored the corrections on six samples picked by index arithmetic from an 8 by 4 grid. On the 11 by 7 grid they were load 0 at x 0.03 and 250, load 3 at x 15 and 250, and load 6 at x 2 and 2000, so two corners of the grid were missing.
+     - medium
+     - The four corners of the training grid and its middle are picked from the grid's own size.
+     - ``subset_of_eleven_by_seven`` and ``subset_of_eight_by_four`` in ``tests/fit.test``
+   * - DR27
+     - The gate judged only pending rows that matched an evaluated cell and corner, so a row for a mistyped cell or for a corner that the plan no longer holds could never fail.
+     - medium
+     - Every row of the form FLAVOUR:liberty:CELL/CORNER/present or FLAVOUR:liberty:CORNER/present must name a cell and corner that the run evaluated, or the gate fails.
+     - ``row_of_a_corner_not_evaluated_fails``, ``row_of_a_mistyped_cell_fails`` and ``row_of_a_whole_corner_not_evaluated_fails`` in ``tests/heldout.test``
+   * - DR28
+     - Corner names below 100 C lost the kit's leading zero (tt_25C_1v80 for tt_025C_1v80), which the corner parser then rejected. No CI corner had such a temperature yet.
+     - medium
+     - Temperatures of 0 C and above are written with three digits and those below with two after the n.
+     - ``corner_name_in_the_kits_style`` in ``tests/delay.test``
+   * - DR29
+     - With PDK_ROOT unset the command printed ``pulse-margin: missing "``. An empty ``--plan`` became a plan with no name, and the README and the usage named plans that do not exist.
+     - low
+     - The options are parsed with tcllib's cmdline, every bad option prints the usage with the plans under ``plans/``, and both kits are looked for before any work starts.
+     - ``tests/command.test``
+   * - DR30
+     - A second retry path in the run pool (about 84 lines) was used only by its own tests, while the arc fit retried with its own loop.
+     - low
+     - One retry path is kept, in the arc fit's measurement.
+     - ``short_window_is_retried_and_passes``, ``retry_keeps_job_order_and_reruns_only_misses``, ``every_point_that_never_switches_is_named`` and ``failed_ngspice_is_named`` in ``tests/fit.test``

@@ -157,6 +157,11 @@ namespace eval delay_test {
 
     puts "delay: corner names"
 
+    test corner_name_in_the_kits_style {25, 125 and -5 C} -body {
+        list [::pulsemargin::arcs::corner_name tt 25 1.8] [::pulsemargin::arcs::corner_name tt 125 0.7] \
+            [::pulsemargin::arcs::corner_name ss -5 1.6]
+    } -result {tt_025C_1v80 tt_125C_0v70 ss_n05C_1v60}
+
     test corner_name_round_trip {tt_n40C_0v80} -body {
         set corner [::pulsemargin::arcs::corner tt_n40C_0v80]
         list [dict get $corner temp] [dict get $corner vdd] \

@@ -28,7 +28,32 @@ namespace eval fit_test {
         ::pulsemargin::fit::median {}
     } -returnCodes error -result {median of no values}
 
-    puts "fit: retries of short windows (runs ngspice)"
+    puts "fit: training subset"
+
+    # Samples named by load and x index
+    proc grid_samples {x_count load_count} {
+        set samples {}
+        for {set load 0} {$load < $load_count} {incr load} {
+            for {set x 0} {$x < $x_count} {incr x} {
+                lappend samples "c$load x$x"
+            }
+        }
+        return $samples
+    }
+
+    test subset_of_eleven_by_seven {corners and middle of the training grid} -body {
+        ::pulsemargin::fit::subset [grid_samples 11 7] 11 7
+    } -result {{c0 x0} {c0 x10} {c3 x5} {c6 x0} {c6 x10}}
+
+    test subset_of_eight_by_four {corners and middle of a smaller grid} -body {
+        ::pulsemargin::fit::subset [grid_samples 8 4] 8 4
+    } -result {{c0 x0} {c0 x7} {c2 x4} {c3 x0} {c3 x7}}
+
+    test subset_of_short_sample_list_fails {one sample missing} -body {
+        ::pulsemargin::fit::subset [lrange [grid_samples 11 7] 1 end] 11 7
+    } -returnCodes error -result {training grid of 76 samples is not 11 x values by 7 loads}
+
+    puts "fit: retries of short windows and failed runs (runs ngspice)"
 
     # Size windows from an extraction at tt and 25 C in the scratch folder
     set ::env(PULSE_MARGIN_BUILD) $scratch
@@ -54,6 +79,39 @@ namespace eval fit_test {
         ::pulsemargin::fit::measure [list [list $nand $corner {{1e-11 5e-16}}]]
     } -returnCodes error -match glob \
         -result {sky130_fd_sc_hd__nand3_1 A->Y fall when B&C tt_025C_1v80 slew 0.01 ns load 0.0005 pF: no output crossing after 2 retries}
+
+    test retry_keeps_job_order_and_reruns_only_misses {a step input misses a 0.3 tau window, a slow ramp does not} -setup {
+        set saved $::pulsemargin::fit::window_multiple
+        set ::pulsemargin::fit::window_multiple 0.3
+    } -body {
+        set samples [::pulsemargin::fit::measure [list \
+            [list $edge $corner {{1.1e-11 5.63e-13}}] [list $edge $corner {{3e-9 5e-16}}]]]
+        list [llength $samples] [lindex $samples 0 0 1] [lindex $samples 1 0 1] \
+            [expr {[lindex $samples 0 0 2] > 1e-10}] [expr {[lindex $samples 1 0 3] > 0}]
+    } -cleanup {
+        set ::pulsemargin::fit::window_multiple $saved
+    } -output {*fit: 1 points again with a 4 times longer window*} -match glob -result {2 5.63e-13 5e-16 1 1}
+
+    test every_point_that_never_switches_is_named {two points with B held low} -setup {
+        set nand [lindex [lindex [::pulsemargin::arcs::edges hd nand3_1] 1] 1]
+        dict set nand side {B 0 C 1}
+    } -body {
+        ::pulsemargin::fit::measure [list [list $nand $corner {{1e-11 5e-16} {2e-11 5e-16}}]]
+    } -returnCodes error -match glob -result {*slew 0.01 ns load 0.0005 pF: no output crossing after 2 retries
+*slew 0.02 ns load 0.0005 pF: no output crossing after 2 retries}
+
+    test failed_ngspice_is_named {an ngspice that exits 1} -setup {
+        set fake [file join $scratch fake-bin]
+        file mkdir $fake
+        pulsemargin::write_file [file join $fake ngspice] "#!/bin/sh\necho 'Error: fake ngspice'\nexit 1\n"
+        file attributes [file join $fake ngspice] -permissions 0755
+        set saved_path $::env(PATH)
+        set ::env(PATH) $fake:$::env(PATH)
+    } -body {
+        ::pulsemargin::fit::measure [list [list $edge $corner {{2.3e-11 3e-15}}]]
+    } -cleanup {
+        set ::env(PATH) $saved_path
+    } -returnCodes error -match glob -result {*: ngspice failed in *.failed: Error: fake ngspice}
 
     # Restore the build folder
     if {$saved_build eq ""} {

@@ -94,10 +94,63 @@ namespace eval heldout_test {
         dict get $verdict problems
     } -result {{listed miss passes: hd:liberty:sky130_fd_sc_hd__nand3_1/tt_n40C_0v80/present worst 0.99 of the bound}}
 
-    test rows_of_other_corners_are_not_judged {no record at tt_085C_0v70} -body {
+    test row_of_a_corner_not_evaluated_fails {the listed nand3_1 row names tt_n40C_0v80, the run holds tt_085C_0v70 only} -body {
         set records [list [record sky130_fd_sc_hd__inv_4 tt_085C_0v70 0.5 0.5]]
         dict get [::pulsemargin::heldout::verdict $records $pending] problems
+    } -result {{listed row judges nothing that this run evaluated: hd:liberty:sky130_fd_sc_hd__nand3_1/tt_n40C_0v80/present}}
+
+    test row_of_a_mistyped_cell_fails {nand3_2 is not a cell of the run} -body {
+        set rows [dict create hd:liberty:sky130_fd_sc_hd__nand3_2/tt_n40C_0v80/present "misses"]
+        set records [list [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 0.5 0.5]]
+        dict get [::pulsemargin::heldout::verdict $records $rows] problems
+    } -result {{listed row judges nothing that this run evaluated: hd:liberty:sky130_fd_sc_hd__nand3_2/tt_n40C_0v80/present}}
+
+    test row_of_a_whole_corner_not_evaluated_fails {hdll tt_100C_1v80 is not in the run} -body {
+        set rows [dict create hdll:liberty:tt_100C_1v80/present "no cell passes"]
+        set records [list [dict replace [record sky130_fd_sc_hdll__inv_4 tt_n40C_0v80 0.5 0.5] flavour hdll]]
+        dict get [::pulsemargin::heldout::verdict $records $rows] problems
+    } -result {{listed row judges nothing that this run evaluated: hdll:liberty:tt_100C_1v80/present}}
+
+    test rows_of_other_kinds_are_not_judged {project and leakage rows} -body {
+        set rows [dict create project:floors "not built yet" hd:arcs:*/*/leakage/* "channel current only"]
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_085C_0v70 0.5 0.5]]
+        dict get [::pulsemargin::heldout::verdict $records $rows] problems
     } -result {}
+
+    puts "heldout: verdict with interpolation"
+
+    test interpolation_miss_of_a_listed_cell_holds {nand3_1 passes the gate, its tables miss the budget} -body {
+        set records [list [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 0.5 0.5]]
+        set interpolation [dict create {hd sky130_fd_sc_hd__nand3_1 tt_n40C_0v80} \
+            {1.01 {nand3_1 A->Y fall} 1e-10 1e-14 delay}]
+        set verdict [::pulsemargin::heldout::verdict $records $pending $interpolation]
+        list [dict get $verdict misses] [dict get $verdict problems]
+    } -result {{{hd sky130_fd_sc_hd__nand3_1 tt_n40C_0v80}} {}}
+
+    test interpolation_miss_not_listed_fails {inv_4 passes the gate, its tables miss the budget} -body {
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5] \
+            [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 1.5 0.5]]
+        set interpolation [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} \
+            {1.8 {inv_4 A->Y rise} 2e-10 1e-14 transition}]
+        dict get [::pulsemargin::heldout::verdict $records $pending $interpolation] problems
+    } -result {{miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present inv_4 A->Y rise transition: interpolation 1.80 of the 1% or 0.4 ps budget at slew 200 ps load 10 fF}}
+
+    test interpolation_within_budget_is_no_miss {0.99 of the budget} -body {
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5] \
+            [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 1.5 0.5]]
+        set interpolation [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} \
+            {0.99 {inv_4 A->Y rise} 2e-10 1e-14 transition}]
+        set verdict [::pulsemargin::heldout::verdict $records $pending $interpolation]
+        list [dict get $verdict misses] [dict get $verdict problems]
+    } -result {{{hd sky130_fd_sc_hd__nand3_1 tt_n40C_0v80}} {}}
+
+    test interpolation_without_prediction_misses {no value near a grid point} -body {
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5] \
+            [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 1.5 0.5]]
+        set interpolation [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} \
+            {Inf {inv_4 A->Y rise} 2e-10 1e-14 delay}]
+        lindex [dict get [::pulsemargin::heldout::verdict $records $pending $interpolation] problems] 0
+    } -result {miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present inv_4 A->Y rise delay: the model gives no prediction near slew 200 ps load 10 fF}
 
     test corner_listed_whole_covers_its_cells {tt_n40C_0v80 of hdll listed as a corner} -body {
         set rows [dict create hdll:liberty:tt_n40C_0v80/present "no cell passes"]

@@ -141,6 +141,10 @@ test cache-second-run-starts-no-ngspice {} -body {
         [expr {[dict get $first measures] eq [dict get $second measures]}]
 } -result {0 1 0 1 1 1}
 
+test sha256-of-known-text {the digest of abc, and of a micro sign as UTF-8} -body {
+    list [pulsemargin::ngspice::sha256_hex abc] [pulsemargin::ngspice::sha256_hex \u00b5]
+} -result {ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad 5a072f1be4c3ee04849a9ad686b287d12d6a99dc4eba13c7a2ca1844e7923a0a}
+
 test cache-changed-deck-gets-new-key {} -body {
     set first [pulsemargin::ngspice::run_deck "edge 1.2" [edge_deck 1.2e-9 1]]
     set second [pulsemargin::ngspice::run_deck "edge 1.3" [edge_deck 1.3e-9 1]]
@@ -226,44 +230,6 @@ test measures-take-first-number-and-skip-failed {} -body {
     set log [pulsemargin::read_file [case_template measure_output.txt]]
     pulsemargin::ngspice::parse_measures $log
 } -result {d_rise 1.23456e-10 vmax 0.7999 -i(vd) 4.68587e-7}
-
-################################################################
-
-puts "retries"
-
-test retry-short-window-passes-on-second-try {} -body {
-    set result [pulsemargin::ngspice::run_with_retry "edge 3ns" {edge_deck 3e-9} t_edge]
-    list [format %.4g [dict get $result measures t_edge]] \
-        [string match "*tran 10p 6e-9\n*" [pulsemargin::read_file [file join [dict get $result dir] deck.sp]]]
-} -result {3.05e-09 1}
-
-test retry-never-switching-fails-by-name {} -body {
-    error_of {pulsemargin::ngspice::run_with_retry "inv_4 A fall never" {edge_deck 1} t_edge}
-} -result {inv_4 A fall never: no t_edge after 2 retries with a 16 times longer window}
-
-test retry-batch-orders-results-and-retries-only-misses {} -body {
-    set jobs [list \
-        [dict create name late make_deck {edge_deck 5e-9} required t_edge] \
-        [dict create name early make_deck {edge_deck 1e-9} required {t_edge}]]
-    set results [pulsemargin::ngspice::run_batch_with_retry $jobs]
-    lmap result $results {format %.3g [dict get $result measures t_edge]}
-} -result {5.05e-09 1.05e-09}
-
-test retry-batch-names-every-failed-point {} -body {
-    set jobs [list \
-        [dict create name "point a" make_deck {edge_deck 1} required t_edge] \
-        [dict create name "point b" make_deck {edge_deck 1e-9} required t_edge] \
-        [dict create name "point c" make_deck {edge_deck 2} required {t_edge t_other}]]
-    error_of {pulsemargin::ngspice::run_batch_with_retry $jobs}
-} -result "point a: no t_edge after 2 retries with a 16 times longer window
-point c: no t_edge, t_other after 2 retries with a 16 times longer window"
-
-test retry-failed-ngspice-is-named {} -body {
-    error_of {pulsemargin::ngspice::run_with_retry "bad deck" \
-        [list apply {{path factor} {
-            pulsemargin::ngspice::render [case_template missing_include.sp] [list {{{path}}} $path]
-        }} [file join $test_build no_such_model.spice]] t_edge}
-} -match glob -result {bad deck: ngspice failed in *.failed: Error: Could not find include file*}
 
 ################################################################
 

@@ -21,7 +21,8 @@ proc ::pulsemargin::arcs::corner_name {process temp vdd} {
     set sign [expr {$temp < 0 ? "n" : ""}]
     set volts [expr {int(floor($vdd + 1e-9))}]
     set decimals [expr {int(round(($vdd - $volts) * 100))}]
-    return [format "%s_%s%02dC_%dv%02d" $process $sign [expr {abs($temp)}] $volts $decimals]
+    set degrees [format [expr {$temp < 0 ? "%02d" : "%03d"}] [expr {abs($temp)}]]
+    return [format "%s_%s%sC_%dv%02d" $process $sign $degrees $volts $decimals]
 }
 
 # Every arc edge of a cell

@@ -300,8 +300,18 @@ proc ::pulsemargin::extract::read_sweep {path device corner temp} {
     return $sweep
 }
 
+# Sweep of one device, parsed once per file text
 proc ::pulsemargin::extract::sweep {corner device temp} {
-    return [read_sweep [sweep_path $corner $device $temp] $device $corner $temp]
+    variable sweep_cache
+    set path [sweep_path $corner $device $temp]
+    if {![file exists $path]} {
+        error "[where $device $corner $temp]: no sweep file $path"
+    }
+    set key [list $path [pulsemargin::read_file $path]]
+    if {![info exists sweep_cache] || ![dict exists $sweep_cache $key]} {
+        dict set sweep_cache $key [read_sweep $path $device $corner $temp]
+    }
+    return [dict get $sweep_cache $key]
 }
 
 # Grid CSV files, kept apart from the sweeps that check/refit.py reads
@@ -968,13 +978,12 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
 # The deck's own cache key and the fitting code, so that a change to
 # either fits the cards again.
 proc ::pulsemargin::extract::fit_key {corner temps devices} {
-    package require sha256
     set text [pulsemargin::ngspice::cache_key [deck $corner $temps]]
     append text \n $devices
     foreach file {extract.tcl device.tcl} {
         append text \n [pulsemargin::read_file [file join $pulsemargin::library_dir $file]]
     }
-    return [sha2::sha256 -hex $text]
+    return [pulsemargin::ngspice::sha256_hex $text]
 }
 
 proc ::pulsemargin::extract::cards {corner device form} {

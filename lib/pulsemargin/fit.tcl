@@ -199,7 +199,7 @@ proc ::pulsemargin::fit::measure {jobs} {
         lassign $job edge corner points
         set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
         if {[dict get $result status] ne "ok"} {
-            error "[dict get $result name]: ngspice failed in [dict get $result dir]"
+            error "[dict get $result name]: ngspice failed in [dict get $result dir][log_error [dict get $result log]]"
         }
         set row {}
         set index 0
@@ -257,6 +257,16 @@ proc ::pulsemargin::fit::measure {jobs} {
         error [join $names \n]
     }
     return $samples
+}
+
+# First error line of an ngspice log
+proc ::pulsemargin::fit::log_error {log} {
+    foreach line [split $log \n] {
+        if {[regexp -nocase {error} $line]} {
+            return ": [string trim $line]"
+        }
+    }
+    return ""
 }
 
 # Training points of an arc edge at one corner
@@ -359,12 +369,14 @@ proc ::pulsemargin::fit::fit_edge {edge corners samples form} {
 
 # RMS of the normalised error of the integrated model alone
 proc ::pulsemargin::fit::cap_score {models samples cpar cmiller} {
+    variable x_values
+    variable load_indices
     set sum 0.0
     set count 0
     foreach model $models corner_samples $samples {
         dict set model cpar $cpar
         dict set model cmiller $cmiller
-        foreach sample [subset $corner_samples] {
+        foreach sample [subset $corner_samples [llength $x_values] [llength $load_indices]] {
             lassign $sample slew load delay transition
             incr count 2
 
@@ -382,15 +394,21 @@ proc ::pulsemargin::fit::cap_score {models samples cpar cmiller} {
 }
 
 # Corners of the training grid and its middle
-proc ::pulsemargin::fit::subset {samples} {
-    set count [llength $samples]
-    set picks [lsort -unique -integer [list 0 [expr {$count / 8 - 1}] [expr {$count / 2}] \
-        [expr {$count / 2 + 3}] [expr {$count - 8}] [expr {$count - 1}]]]
-    set result {}
-    foreach pick $picks {
-        if {$pick >= 0 && $pick < $count} {
-            lappend result [lindex $samples $pick]
+# Samples run load by load, with every x value at each load.
+proc ::pulsemargin::fit::subset {samples x_count load_count} {
+    if {$x_count < 1 || $load_count < 1 || [llength $samples] != $x_count * $load_count} {
+        error "training grid of [llength $samples] samples is not $x_count x values by $load_count loads"
+    }
+    set picks {}
+    foreach load [list 0 [expr {$load_count - 1}]] {
+        foreach x [list 0 [expr {$x_count - 1}]] {
+            lappend picks [expr {$load * $x_count + $x}]
         }
+    }
+    lappend picks [expr {($load_count / 2) * $x_count + $x_count / 2}]
+    set result {}
+    foreach pick [lsort -unique -integer $picks] {
+        lappend result [lindex $samples $pick]
     }
     return $result
 }

@@ -147,10 +147,25 @@ proc ::pulsemargin::heldout::corner_key {flavour corner} {
     return "$flavour:liberty:$corner/present"
 }
 
+# Cells that miss the gate, with their worst record
+proc ::pulsemargin::heldout::missed_cells {records} {
+    set result [dict create]
+    dict for {group record} [worst $records {flavour name corner}] {
+        if {[dict get $record worst] > 1.0} {
+            dict set result $group $record
+        }
+    }
+    return $result
+}
+
 # Verdict of the gate
-# Every cell that misses at an evaluated corner must be listed, by itself
-# or by its whole corner, and every listed cell or corner must still miss.
-proc ::pulsemargin::heldout::verdict {records pending} {
+# A cell misses when a gate point misses the bound or when its refined
+# tables still miss the interpolation budget. Every cell that misses must
+# be listed, by itself or by its whole corner, every listed cell or corner
+# must still miss, and every row of this kind must name a flavour, cell
+# and corner that this run evaluated. Interpolation holds
+# {ratio label slew load figure} per {flavour name corner}.
+proc ::pulsemargin::heldout::verdict {records pending {interpolation {}}} {
     set cells [worst $records {flavour name corner}]
     set problems {}
     set misses {}
@@ -159,12 +174,18 @@ proc ::pulsemargin::heldout::verdict {records pending} {
         lassign $group flavour name corner
         set key [pending_key $flavour $name $corner]
         set whole [corner_key $flavour $corner]
-        set missed [expr {[dict get $record worst] > 1.0}]
+        set why {}
+        if {[dict get $record worst] > 1.0} {
+            set why [describe $record]
+        } elseif {[dict exists $interpolation $group] && [lindex [dict get $interpolation $group] 0] > 1.0} {
+            set why [describe_interpolation [dict get $interpolation $group]]
+        }
+        set missed [expr {$why ne ""}]
         dict lappend corner_cells [list $flavour $corner] $missed
         if {$missed} {
             lappend misses $group
             if {![dict exists $pending $key] && ![dict exists $pending $whole]} {
-                lappend problems "miss not on signoff/pending: $key [describe $record]"
+                lappend problems "miss not on signoff/pending: $key $why"
             }
         } elseif {[dict exists $pending $key]} {
             lappend problems "listed miss passes: $key worst [format %.2f [dict get $record worst]] of the bound"
@@ -179,5 +200,31 @@ proc ::pulsemargin::heldout::verdict {records pending} {
             lappend problems "listed corner has a cell that passes: $whole"
         }
     }
-    return [dict create misses $misses problems $problems cells $cells]
+
+    # Every row of this kind must judge something
+    foreach key [dict keys $pending] {
+        if {![regexp {^([^:*]+):liberty:(?:([^/*]+)/)?([^/*]+)/present$} $key -> flavour name corner]} {
+            continue
+        }
+        if {$name ne ""} {
+            set judged [dict exists $cells [list $flavour $name $corner]]
+        } else {
+            set judged [dict exists $corner_cells [list $flavour $corner]]
+        }
+        if {!$judged} {
+            lappend problems "listed row judges nothing that this run evaluated: $key"
+        }
+    }
+    return [dict create misses $misses problems $problems cells $cells interpolation $interpolation]
+}
+
+# Text of an interpolation miss {ratio label slew load figure}
+proc ::pulsemargin::heldout::describe_interpolation {worst} {
+    lassign $worst ratio label slew load figure
+    if {$ratio == Inf} {
+        return [format "%s %s: the model gives no prediction near slew %.4g ps load %.4g fF" \
+            $label $figure [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+    }
+    return [format "%s %s: interpolation %.2f of the 1%% or 0.4 ps budget at slew %.4g ps load %.4g fF" \
+        $label $figure $ratio [expr {$slew * 1e12}] [expr {$load * 1e15}]]
 }

@@ -45,6 +45,17 @@ proc ::pulsemargin::kit::cell_name {flavour cell} {
     return [full_name $flavour]__$cell
 }
 
+# Both kits under PDK_ROOT
+proc ::pulsemargin::kit::check_root {} {
+    set pdk [pulsemargin::pdk_root]
+    foreach kit {sky130A sky130_fd_sc_hdll} {
+        if {![file isdirectory [file join $pdk $kit]]} {
+            error "PDK_ROOT ($pdk) holds no $kit: set PDK_ROOT to the folder that holds sky130A and sky130_fd_sc_hdll"
+        }
+    }
+    return $pdk
+}
+
 proc ::pulsemargin::kit::paths {flavour} {
     set pdk [pulsemargin::pdk_root]
     switch -- [short_name $flavour] {
@@ -336,10 +347,16 @@ proc ::pulsemargin::kit::parse_spice_devices {text {source netlist}} {
     return [dict create name $name ports $ports devices $devices]
 }
 
+# Parsed netlist of a cell, once per subcircuit text
 proc ::pulsemargin::kit::netlist {flavour cell} {
+    variable parsed
     set flavour [short_name $flavour]
     set source "[cell_name $flavour $cell] ([file tail [dict get [paths $flavour] netlist]])"
-    return [parse_spice_devices [subckt_text $flavour $cell] $source]
+    set key [list $source [subckt_text $flavour $cell]]
+    if {![info exists parsed] || ![dict exists $parsed $key]} {
+        dict set parsed $key [parse_spice_devices [lindex $key 1] $source]
+    }
+    return [dict get $parsed $key]
 }
 
 proc ::pulsemargin::kit::write_netlist {flavour cell directory} {

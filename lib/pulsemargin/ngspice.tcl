@@ -1,7 +1,5 @@
 # ngspice run pool and cache
 
-package require sha256
-
 namespace eval ::pulsemargin::ngspice {
     variable sections
     array set sections {}
@@ -145,7 +143,23 @@ proc ::pulsemargin::ngspice::cache_key {deck} {
             append text "$path missing\n"
         }
     }
-    return [::sha2::sha256 -hex -- [encoding convertto utf-8 $text]]
+    return [sha256_hex $text]
+}
+
+# SHA-256 of the UTF-8 text, from coreutils
+# tcllib's sha256 in plain Tcl took 0.17 s for a 30 kB deck here, against
+# 6 ms through sha256sum, and a cached stage keys every deck again.
+proc ::pulsemargin::ngspice::sha256_hex {text} {
+    set channel [open |[list sha256sum] r+]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel [encoding convertto utf-8 $text]
+    close $channel write
+    set output [read $channel]
+    close $channel
+    if {![regexp {^([0-9a-f]{64})\s} $output -> digest]} {
+        error "sha256sum gave no digest: $output"
+    }
+    return $digest
 }
 
 # Parallel limit
@@ -359,93 +373,6 @@ proc ::pulsemargin::ngspice::run_decks {jobs} {
 
 proc ::pulsemargin::ngspice::run_deck {name deck} {
     return [lindex [run_decks [list [dict create name $name deck $deck]]] 0]
-}
-
-################################################################
-
-# Retries with a longer window
-proc ::pulsemargin::ngspice::missing_measures {result required} {
-    set missing {}
-    foreach measure $required {
-        if {![dict exists [dict get $result measures] [string tolower $measure]]} {
-            lappend missing $measure
-        }
-    }
-    return $missing
-}
-
-proc ::pulsemargin::ngspice::failure_text {result} {
-    set detail ""
-    foreach line [split [dict get $result log] \n] {
-        if {[regexp -nocase {error} $line]} {
-            set detail ": [string trim $line]"
-            break
-        }
-    }
-    return "ngspice failed in [dict get $result dir]$detail"
-}
-
-proc ::pulsemargin::ngspice::run_batch_with_retry {jobs} {
-    set factors {1 4 16}
-    set results [lrepeat [llength $jobs] {}]
-    set pending {}
-    for {set index 0} {$index < [llength $jobs]} {incr index} {
-        set job [lindex $jobs $index]
-        foreach field {name make_deck required} {
-            if {![dict exists $job $field]} {
-                error "ngspice retry job \"[string range $job 0 60]\" has no $field"
-            }
-        }
-        lappend pending $index
-    }
-
-    set problems {}
-    foreach factor $factors {
-        if {[llength $pending] == 0} {
-            break
-        }
-
-        # Build and run this round
-        set batch {}
-        foreach index $pending {
-            set job [lindex $jobs $index]
-            set deck [{*}[dict get $job make_deck] $factor]
-            lappend batch [dict create name [dict get $job name] deck $deck]
-        }
-        set round [run_decks $batch]
-
-        # Sort out what still misses
-        set next {}
-        foreach index $pending result $round {
-            set job [lindex $jobs $index]
-            if {[dict get $result status] ne "ok"} {
-                lappend problems "[dict get $job name]: [failure_text $result]"
-                continue
-            }
-            set missing [missing_measures $result [dict get $job required]]
-            if {[llength $missing] == 0} {
-                lset results $index $result
-                continue
-            }
-            if {$factor == [lindex $factors end]} {
-                lappend problems "[dict get $job name]: no [join $missing {, }] after\
-                    [expr {[llength $factors] - 1}] retries with a $factor times longer window"
-            } else {
-                lappend next $index
-            }
-        }
-        set pending $next
-    }
-
-    if {[llength $problems] > 0} {
-        error [join $problems \n]
-    }
-    return $results
-}
-
-proc ::pulsemargin::ngspice::run_with_retry {name make_deck required} {
-    set job [dict create name $name make_deck $make_deck required $required]
-    return [lindex [run_batch_with_retry [list $job]] 0]
 }
 
 ################################################################

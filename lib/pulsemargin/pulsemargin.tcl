@@ -29,7 +29,7 @@ proc pulsemargin::pdk_root {} {
     if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
         return $::env(PDK_ROOT)
     }
-    error "PDK_ROOT is not set: set it to the folder that holds sky130A and sky130_fd_sc_hdll
+    error "PDK_ROOT is not set: set it to the folder that holds sky130A and sky130_fd_sc_hdll"
 }
 
 # Progress lines

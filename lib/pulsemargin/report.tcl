@@ -67,7 +67,7 @@ proc ::pulsemargin::report::percent {value} {
 }
 
 # Worst held-out error per arc edge and corner
-proc ::pulsemargin::report::heldout_section {plan records verdict} {
+proc ::pulsemargin::report::heldout_section {plan records} {
     set training {}
     foreach corner [pulsemargin::run::training_corners $plan] {
         lappend training [dict get $corner name]
@@ -94,18 +94,16 @@ proc ::pulsemargin::report::heldout_section {plan records verdict} {
 
 # Transients used and what direct characterisation would take
 proc ::pulsemargin::report::count_section {plan written grids} {
-    set training 0
-    foreach edge [pulsemargin::run::all_edges $plan] {
-        incr training [expr {[llength $pulsemargin::fit::x_values] * [llength $pulsemargin::fit::load_indices]
-                             * [llength [pulsemargin::run::training_corners $plan]]}]
-    }
+    set training [pulsemargin::run::training_count $plan]
     set direct 0
     foreach path $written {
         set corner [file tail [file dirname $path]]
         set flavour [file tail [file dirname [file dirname $path]]]
         set full [file rootname [file tail $path]]
         regsub {^sky130_fd_sc_[a-z]+__} $full {} cell
-        lassign [dict get $grids [list $flavour $cell $corner]] slews loads
+        set grid [dict get $grids [list $flavour $cell $corner]]
+        set slews [dict get $grid slews]
+        set loads [dict get $grid loads]
         set edges [llength [lindex [pulsemargin::arcs::edges $flavour $cell] 1]]
         incr direct [expr {$edges * [llength $slews] * [llength $loads]}]
     }
@@ -113,6 +111,64 @@ proc ::pulsemargin::report::count_section {plan written grids} {
         "Direct characterisation would need one transient per entry of every delay table written, as counted here." "" \
         [row {{Training transients} {Transients for the written tables by direct characterisation}}] \
         [row {--- ---}] [row [list $training $direct]]]
+}
+
+# Stage times of this run and of make check
+proc ::pulsemargin::report::times_section {} {
+    set path [pulsemargin::build_dir report stages.dict]
+    set lines [list "## Run time" ""]
+    if {![file exists $path]} {
+        return [concat $lines [list "No stage times were recorded: $path is missing."]]
+    }
+    set data [pulsemargin::read_dict $path]
+    lappend lines "The run used [dict get $data cores] cores. Stages of bin/pulse-margin come first, then the make targets that followed it." ""
+    lappend lines [row {Stage Work Seconds}] [row {--- --- ---}]
+    set previous 0
+    foreach stage [dict get $data stages] {
+        lassign $stage name elapsed work
+        lappend lines [row [list "run: $name" $work [expr {$elapsed - $previous}]]]
+        set previous $elapsed
+    }
+    set total 0
+    foreach target {test run refit signoff} {
+        set file [pulsemargin::build_dir times $target.seconds]
+        if {[file exists $file]} {
+            set seconds [string trim [pulsemargin::read_file $file]]
+            incr total $seconds
+            lappend lines [row [list "make $target" {} $seconds]]
+        } else {
+            lappend lines [row [list "make $target" {} "not run"]]
+        }
+    }
+    lappend lines [row [list "make test, run, refit and signoff" {} $total]]
+    return $lines
+}
+
+# Index sizes of every refined table
+proc ::pulsemargin::report::grids_section {grids written} {
+    set lines [list "## Table grids" "" \
+        "index_1 holds the kit's input transitions, the points added above them to cover the slowest output transition, and the points inserted by refinement. index_2 holds the kit's loads and the inserted points. The last column is the worst interpolation error at a midpoint or cell centre, in units of the 1% or 0.4 ps budget. A cell above 1 is left out of the library." ""]
+    lappend lines [row {Flavour Cell Corner {index_1 (kit + added + inserted)} {index_2 (kit + inserted)} {Worst interpolation} Written}]
+    lappend lines [row {--- --- --- --- --- --- ---}]
+    foreach key [lsort [dict keys $grids]] {
+        lassign $key flavour cell corner
+        set grid [dict get $grids $key]
+        set slew_count [llength [dict get $grid slews]]
+        set load_count [llength [dict get $grid loads]]
+        set kit_slews [dict get $grid kit_slews]
+        set added [expr {[dict get $grid extended] - $kit_slews}]
+        set written_flag no
+        foreach path $written {
+            if {[string match "*/$flavour/$corner/*__$cell.lib" $path]} {
+                set written_flag yes
+            }
+        }
+        lappend lines [row [list $flavour $cell $corner \
+            "$slew_count ($kit_slews + $added + [expr {$slew_count - $kit_slews - $added}])" \
+            "$load_count ([dict get $grid kit_loads] + [expr {$load_count - [dict get $grid kit_loads]}])" \
+            [format %.2f [dict get $grid worst]] $written_flag]]
+    }
+    return $lines
 }
 
 # Kit median error from the sign-off reports
@@ -154,16 +210,16 @@ proc ::pulsemargin::report::save {plan form name records written grids} {
 proc ::pulsemargin::report::write {} {
     set data [pulsemargin::read_dict [pulsemargin::build_dir report run.dict]]
     set plan [dict get $data plan]
-    set pending [pulsemargin::heldout::read_pending [file join [pulsemargin::root] signoff pending]]
-    set verdict [pulsemargin::heldout::verdict [dict get $data records] $pending]
     set lines [list "# Results of the [dict get $plan name] plan" "" \
         "This file is written by bin/pulse-margin ([dict get $data name], model [dict get $data form]). The tables below come from that run." ""]
     lappend lines {*}[cards_section] ""
     lappend lines {*}[errors_section] ""
-    lappend lines {*}[heldout_section $plan [dict get $data records] $verdict] ""
+    lappend lines {*}[heldout_section $plan [dict get $data records]] ""
     lappend lines {*}[kit_section] ""
+    lappend lines {*}[grids_section [dict get $data grids] [dict get $data written]] ""
     lappend lines {*}[count_section $plan [dict get $data written] [dict get $data grids]] ""
     lappend lines "## Written Liberty" "" "[llength [dict get $data written]] files were written under build/lib." ""
+    lappend lines {*}[times_section] ""
     set path [pulsemargin::build_dir report [dict get $plan name].md]
     pulsemargin::write_file $path [join $lines \n]
     pulsemargin::say "report: $path"

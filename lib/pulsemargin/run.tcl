@@ -4,8 +4,9 @@ namespace eval ::pulsemargin::run {
     variable forms {wi ekv ekv2}
     variable default_form ekv2
     variable extension_ratio 2.3
-    variable refine_limit 0.01
-    variable index_limit 20
+    variable refine_pct 1.0
+    variable refine_ps 0.4
+    variable insert_limit 20
     variable predictions [dict create]
     variable workers [dict create]
     variable worker_failures {}
@@ -23,7 +24,23 @@ proc ::pulsemargin::run::load_plan {name} {
             error "plan $name has no $key"
         }
     }
+    foreach flavour [dict get $plan flavours] {
+        if {![dict exists [dict get $plan cells] $flavour] || ![llength [dict get $plan cells $flavour]]} {
+            error "plan $name names no cells of $flavour"
+        }
+    }
     return $plan
+}
+
+# Cells of one flavour in a plan
+proc ::pulsemargin::run::plan_cells {plan flavour} {
+    return [dict get $plan cells $flavour]
+}
+
+# Training transients of a plan
+proc ::pulsemargin::run::training_count {plan} {
+    return [expr {[llength [all_edges $plan]] * [llength [training_corners $plan]]
+                  * [llength $pulsemargin::fit::x_values] * [llength $pulsemargin::fit::load_indices]}]
 }
 
 # Training corners of a plan
@@ -42,7 +59,7 @@ proc ::pulsemargin::run::training_corners {plan} {
 proc ::pulsemargin::run::all_edges {plan} {
     set result {}
     foreach flavour [dict get $plan flavours] {
-        foreach cell [dict get $plan cells] {
+        foreach cell [plan_cells $plan $flavour] {
             lappend result {*}[lindex [pulsemargin::arcs::edges $flavour $cell] 1]
         }
     }
@@ -52,7 +69,7 @@ proc ::pulsemargin::run::all_edges {plan} {
 # Kit stage
 proc ::pulsemargin::run::kit_stage {plan} {
     foreach flavour [dict get $plan flavours] {
-        pulsemargin::kit::write_stage $flavour [dict get $plan cells]
+        pulsemargin::kit::write_stage $flavour [plan_cells $plan $flavour]
     }
 }
 
@@ -85,86 +102,115 @@ proc ::pulsemargin::run::measure_stage {plan} {
     return $by_edge
 }
 
-# Fit one flavour and predict at the gate's points
-# Runs in a worker process of its own, so that the flavours share the
-# cores; it writes the corrections and the gate's predictions.
-proc ::pulsemargin::run::gate_job {plan form flavour} {
-    set samples [pulsemargin::read_dict [pulsemargin::build_dir fit samples.dict]]
-    set corners [training_corners $plan]
-    set corrections [dict create]
-    foreach cell [dict get $plan cells] {
-        foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
-            set key [edge_key $edge]
-            if {[catch {pulsemargin::fit::fit_edge $edge $corners [dict get $samples $key] $form} correction]} {
-                pulsemargin::say "fit: [pulsemargin::arcs::label $edge]: no correction, $correction"
-                set correction [dict create failed $correction]
-            }
-            dict set corrections $key $correction
+# Share of a list that one worker takes
+proc ::pulsemargin::run::share {items part count} {
+    set result {}
+    set index 0
+    foreach item $items {
+        if {$index % $count == $part} {
+            lappend result $item
         }
+        incr index
     }
-
-    # Gate points of the kit's grid, extended, at every checked corner
-    set gate [dict create]
-    set slew_indices [dict create]
-    foreach corner_name [checked_corners $plan] {
-        set corner [pulsemargin::arcs::corner $corner_name]
-        set slews [slew_index $plan $corrections $flavour $corner]
-        dict set slew_indices $corner_name $slews
-        foreach cell [dict get $plan cells] {
-            set loads [lmap value [dict get [pulsemargin::kit::grid $flavour $cell] index_2] {expr {$value * 1e-12}}]
-            set points [pulsemargin::heldout::points $slews $loads]
-            foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
-                set values {}
-                foreach point $points {
-                    lappend values [predicted $edge [dict get $corrections [edge_key $edge]] $corner {*}$point]
-                }
-                dict set gate [list [edge_key $edge] $corner_name] [list $points $values]
-            }
-        }
-    }
-    pulsemargin::write_dict [pulsemargin::build_dir predict $flavour.$form.gate.dict] \
-        [dict create corrections $corrections gate $gate slews $slew_indices]
+    return $result
 }
 
-# Refined tables of the cells that passed the gate, one flavour
-proc ::pulsemargin::run::tables_job {plan form flavour} {
-    set gate [pulsemargin::read_dict [pulsemargin::build_dir predict $flavour.$form.gate.dict]]
-    set corrections [dict get $gate corrections]
-    set wanted [pulsemargin::read_dict [pulsemargin::build_dir predict write.dict]]
+# Gate points of every checked corner, from measured data only
+proc ::pulsemargin::run::slew_stage {plan} {
+    set samples [pulsemargin::read_dict [pulsemargin::build_dir fit samples.dict]]
+    set slews [dict create]
+    foreach flavour [dict get $plan flavours] {
+        foreach corner_name [checked_corners $plan] {
+            dict set slews $flavour $corner_name \
+                [slew_index $plan $samples $flavour [pulsemargin::arcs::corner $corner_name]]
+        }
+    }
+    pulsemargin::write_dict [pulsemargin::build_dir predict slews.dict] $slews
+    return $slews
+}
+
+# Fit a share of the arc edges and predict at the gate's points
+# Runs in a worker process, one per core, and writes the corrections and
+# the gate's predictions of its own edges.
+proc ::pulsemargin::run::gate_job {plan form part count} {
+    set samples [pulsemargin::read_dict [pulsemargin::build_dir fit samples.dict]]
+    set slews [pulsemargin::read_dict [pulsemargin::build_dir predict slews.dict]]
+    set corners [training_corners $plan]
+    set corrections [dict create]
+    set gate [dict create]
+    foreach edge [share [all_edges $plan] $part $count] {
+        set key [edge_key $edge]
+        if {[catch {pulsemargin::fit::fit_edge $edge $corners [dict get $samples $key] $form} correction]} {
+            pulsemargin::say "fit: [pulsemargin::arcs::label $edge]: no correction, $correction"
+            set correction [dict create failed $correction]
+        }
+        dict set corrections $key $correction
+
+        # Kit grid, extended, at every checked corner
+        set flavour [dict get $edge flavour]
+        set loads [lmap value [dict get [pulsemargin::kit::grid $flavour [dict get $edge cell]] index_2] {
+            expr {$value * 1e-12}
+        }]
+        foreach corner_name [checked_corners $plan] {
+            set corner [pulsemargin::arcs::corner $corner_name]
+            set points [pulsemargin::heldout::points [dict get $slews $flavour $corner_name] $loads]
+            set values {}
+            foreach point $points {
+                lappend values [predicted $edge $correction $corner {*}$point]
+            }
+            dict set gate [list $key $corner_name] [list $points $values]
+        }
+    }
+    pulsemargin::write_dict [pulsemargin::build_dir predict $form.gate.$part.dict] \
+        [dict create corrections $corrections gate $gate]
+}
+
+# Refined tables of a share of the cells that passed the gate
+proc ::pulsemargin::run::tables_job {plan form part count} {
+    set corrections [pulsemargin::read_dict [pulsemargin::build_dir predict $form.corrections.dict]]
+    set slews [pulsemargin::read_dict [pulsemargin::build_dir predict slews.dict]]
+    set wanted [dict get [pulsemargin::read_dict [pulsemargin::build_dir predict write.dict]] items]
     set cell_results [dict create]
-    foreach item [dict get $wanted $flavour] {
-        lassign $item cell corner_name
+    foreach item [share $wanted $part $count] {
+        lassign $item flavour cell corner_name
         set corner [pulsemargin::arcs::corner $corner_name]
         pulsemargin::say "predict: $flavour $cell $corner_name"
-        if {[catch {cell_tables $plan $corrections $flavour $cell $corner \
-                [dict get $gate slews $corner_name]} result]} {
-            pulsemargin::say "predict: $flavour $cell $corner_name: no tables, $result"
-            set result {}
+        set result [cell_tables $plan $corrections $flavour $cell $corner \
+            [dict get $slews $flavour $corner_name]]
+        if {[lindex $result 3 0] > 1.0} {
+            pulsemargin::say "predict: $flavour $cell $corner_name: [pulsemargin::heldout::describe_interpolation [lindex $result 3]]"
         }
-        dict set cell_results [list $flavour $cell $corner_name] $result
+        dict set cell_results $item $result
     }
-    pulsemargin::write_dict [pulsemargin::build_dir predict $flavour.$form.tables.dict] $cell_results
+    pulsemargin::write_dict [pulsemargin::build_dir predict $form.tables.$part.dict] $cell_results
 }
 
 proc ::pulsemargin::run::checked_corners {plan} {
     return [lsort -unique [concat [dict get $plan liberty corners] [dict get $plan heldout corners]]]
 }
 
-# Run one worker per flavour and wait for all
+# Number of worker processes
+proc ::pulsemargin::run::worker_count {} {
+    return [pulsemargin::ngspice::job_limit]
+}
+
+# Run one worker per core and wait for all
 proc ::pulsemargin::run::spawn_workers {plan form stage} {
     variable workers
     set script [file join [pulsemargin::root] bin pulse-margin]
     set workers [dict create]
-    foreach flavour [dict get $plan flavours] {
+    set count [worker_count]
+    for {set part 0} {$part < $count} {incr part} {
         set channel [open [list |[info nameofexecutable] $script worker --plan [dict get $plan name] \
-            --model $form --flavour $flavour --stage $stage 2>@1] r]
+            --model $form --part $part/$count --stage $stage 2>@1] r]
         fconfigure $channel -blocking 0 -buffering line
-        dict set workers $channel $flavour
+        dict set workers $channel "worker $part"
         fileevent $channel readable [list ::pulsemargin::run::relay $channel]
     }
     while {[dict size $workers]} {
         vwait ::pulsemargin::run::workers
     }
+    return $count
 }
 
 proc ::pulsemargin::run::relay {channel} {
@@ -174,10 +220,10 @@ proc ::pulsemargin::run::relay {channel} {
         pulsemargin::say "[dict get $workers $channel]: $line"
     }
     if {[eof $channel]} {
-        set flavour [dict get $workers $channel]
+        set name [dict get $workers $channel]
         fconfigure $channel -blocking 1
         if {[catch {close $channel} message]} {
-            lappend worker_failures "$flavour: $message"
+            lappend worker_failures "$name: $message"
         }
         dict unset workers $channel
     }
@@ -217,148 +263,213 @@ proc ::pulsemargin::run::predicted {edge correction corner slew load} {
 
 # Input transition index of a flavour at a corner
 # Keeps the kit's values and adds points at the kit's ratio until the
-# slowest output transition of any cell of the flavour is covered.
-proc ::pulsemargin::run::slew_index {plan corrections flavour corner} {
+# slowest output transition of any cell of the flavour is covered. That
+# transition is estimated from measured data only (the training transients
+# and the extraction sweeps), so that the gate's decks are the same with
+# any model card.
+proc ::pulsemargin::run::slew_index {plan samples flavour corner} {
     variable extension_ratio
-    set kit_slews {}
     set largest 0.0
-    foreach cell [dict get $plan cells] {
+    foreach cell [plan_cells $plan $flavour] {
         set grid [pulsemargin::kit::grid $flavour $cell]
-        set slews {}
-        foreach value [dict get $grid index_1] {
-            lappend slews [expr {$value * 1e-9}]
-        }
-        set kit_slews $slews
+        set kit_slews [lmap value [dict get $grid index_1] {expr {$value * 1e-9}}]
         set load [expr {[lindex [dict get $grid index_2] end] * 1e-12}]
         foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
-            set correction [dict get $corrections [edge_key $edge]]
-            foreach slew [list [lindex $slews end] [lindex $slews 0]] {
-                set value [predicted $edge $correction $corner $slew $load]
-                if {[llength $value] == 2} {
-                    set largest [expr {max($largest, [lindex $value 1])}]
-                }
-            }
+            set ratio [transition_ratio $edge [dict get $samples [edge_key $edge]] $plan]
+            set tau [pulsemargin::fit::window_tau $edge $corner $load]
+            set largest [expr {max($largest, $ratio * $tau)}]
         }
     }
-    set slews $kit_slews
+    return [extend_slews $kit_slews $largest $extension_ratio]
+}
+
+# Largest output transition over window tau at the fastest training input
+proc ::pulsemargin::run::transition_ratio {edge samples plan} {
+    set ratio 0.0
+    foreach corner [training_corners $plan] corner_samples $samples {
+        if {![llength $corner_samples]} {
+            error "[pulsemargin::arcs::label $edge] [dict get $corner name]: no training samples"
+        }
+        set fastest [lindex [lsort -real -index 0 $corner_samples] 0]
+        lassign $fastest slew load delay transition
+        set ratio [expr {max($ratio, $transition / [pulsemargin::fit::window_tau $edge $corner $load])}]
+    }
+    return $ratio
+}
+
+proc ::pulsemargin::run::extend_slews {slews largest ratio} {
     while {[lindex $slews end] < $largest} {
-        lappend slews [expr {[lindex $slews end] * $extension_ratio}]
+        lappend slews [expr {[lindex $slews end] * $ratio}]
     }
     return $slews
 }
 
-# Midpoints in intervals that miss, up to the point limit
-proc ::pulsemargin::run::insert_points {values misses limit} {
-    variable index_limit
+# Interpolation error in units of its budget
+# The budget is 1% or 0.4 ps, whichever is larger, a fifth of each part of
+# the gate's bound. A missing value is an infinite miss.
+proc ::pulsemargin::run::interpolation_ratio {interpolated model} {
+    variable refine_pct
+    variable refine_ps
+    if {![pulsemargin::is_number $interpolated] || ![pulsemargin::is_number $model]} {
+        return Inf
+    }
+    return [expr {abs($interpolated - $model) / max($refine_pct / 100.0 * abs($model), $refine_ps * 1e-12)}]
+}
+
+# Midpoints in the worst intervals that miss, while room is left
+proc ::pulsemargin::run::insert_points {values misses room} {
+    set order [lsort -real -decreasing -indices $misses]
+    set chosen {}
+    foreach index $order {
+        if {[lindex $misses $index] <= 1.0 || [llength $chosen] >= $room} {
+            break
+        }
+        lappend chosen $index
+    }
     set result [list [lindex $values 0]]
-    set room [expr {$index_limit - [llength $values]}]
-    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] miss $misses {
-        if {$miss > $limit && $room > 0} {
+    set index 0
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        if {$index in $chosen} {
             lappend result [expr {0.5 * ($low + $high)}]
-            incr room -1
         }
         lappend result $high
+        incr index
     }
     return $result
 }
 
 # Refine a cell's grid where interpolation misses the model
-# Each interval gets a midpoint while linear interpolation along that axis
-# misses the model by more than the budget at its middle. The centre of
-# each cell, off the grid in both axes, is then checked against the budget.
-proc ::pulsemargin::run::refine {edges corrections corner slews loads} {
-    variable refine_limit
+# In each round the worst interval of each axis gets a midpoint, where
+# linear interpolation along a grid line misses the model at its middle.
+# Where bilinear interpolation misses at the centre of a table cell and
+# neither of its intervals misses along a line, both intervals count as
+# missing. One point a round puts the points where the misses are largest.
+# On hd inv_4 at tt_125C_1v80 it met the budget with 14 and 18 points, where
+# a midpoint in every missing interval still missed with 13 and 20. Each
+# axis takes at most insert_limit points. Returns the grid and the worst
+# miss {ratio label slew load figure} left at a midpoint or cell centre.
+# value_command gets an edge, a slew and a load, and returns
+# {delay transition}, or nothing where the model cannot predict.
+proc ::pulsemargin::run::refine {edges value_command slews loads} {
+    variable insert_limit
+    set slew_room $insert_limit
+    set load_room $insert_limit
     while {1} {
-        set slew_miss [lrepeat [expr {[llength $slews] - 1}] 0.0]
-        set load_miss [lrepeat [expr {[llength $loads] - 1}] 0.0]
-        foreach edge $edges {
-            set correction [dict get $corrections [edge_key $edge]]
-            for {set i 0} {$i < [llength $slews] - 1} {incr i} {
-                set s0 [lindex $slews $i]
-                set s1 [lindex $slews $i+1]
-                foreach c $loads {
-                    set miss [midpoint_miss $edge $correction $corner $s0 $c $s1 $c]
-                    lset slew_miss $i [expr {max([lindex $slew_miss $i], $miss)}]
-                }
-            }
-            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
-                set c0 [lindex $loads $j]
-                set c1 [lindex $loads $j+1]
-                foreach s $slews {
-                    set miss [midpoint_miss $edge $correction $corner $s $c0 $s $c1]
-                    lset load_miss $j [expr {max([lindex $load_miss $j], $miss)}]
-                }
-            }
+        lassign [grid_misses $edges $value_command $slews $loads] slew_miss load_miss worst
+        if {[lindex $worst 0] == Inf} {
+            break
         }
-        set new_slews [insert_points $slews $slew_miss $refine_limit]
-        set new_loads [insert_points $loads $load_miss $refine_limit]
+        set new_slews [insert_points $slews $slew_miss [expr {min($slew_room, 1)}]]
+        set new_loads [insert_points $loads $load_miss [expr {min($load_room, 1)}]]
+        incr slew_room [expr {[llength $slews] - [llength $new_slews]}]
+        incr load_room [expr {[llength $loads] - [llength $new_loads]}]
         if {[llength $new_slews] == [llength $slews] && [llength $new_loads] == [llength $loads]} {
             break
         }
         set slews $new_slews
         set loads $new_loads
     }
-
-    # Check the cell centres against the whole budget
-    set worst 0.0
-    foreach edge $edges {
-        set correction [dict get $corrections [edge_key $edge]]
-        for {set i 0} {$i < [llength $slews] - 1} {incr i} {
-            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
-                set worst [expr {max($worst, [centre_miss $edge $correction $corner \
-                    [lindex $slews $i] [lindex $slews $i+1] [lindex $loads $j] [lindex $loads $j+1]])}]
-            }
-        }
-    }
-    if {$worst > $refine_limit} {
-        pulsemargin::warn [format "%s %s: interpolation at a cell centre still %.1f%% from the model with %d by %d points" \
-            [dict get [lindex $edges 0] name] [dict get $corner name] [expr {100 * $worst}] [llength $slews] [llength $loads]]
-    }
     return [list $slews $loads $worst]
 }
 
-# Relative miss of linear interpolation at a midpoint
-proc ::pulsemargin::run::midpoint_miss {edge correction corner s0 c0 s1 c1} {
-    variable refine_limit
-    set a [predicted $edge $correction $corner $s0 $c0]
-    set b [predicted $edge $correction $corner $s1 $c1]
-    set m [predicted $edge $correction $corner [expr {0.5 * ($s0 + $s1)}] [expr {0.5 * ($c0 + $c1)}]]
-    set worst 0.0
-    if {[llength $a] != 2 || [llength $b] != 2 || [llength $m] != 2} {
-        return $worst
+# Misses of every interval of both axes, and the worst single one
+proc ::pulsemargin::run::grid_misses {edges value_command slews loads} {
+    set slew_miss [lrepeat [expr {[llength $slews] - 1}] 0.0]
+    set load_miss [lrepeat [expr {[llength $loads] - 1}] 0.0]
+    set worst [list 0.0 {} {} {} {}]
+    set centres {}
+    foreach edge $edges {
+        set value [dict create]
+        foreach s $slews {
+            foreach c $loads {
+                dict set value [list $s $c] [{*}$value_command $edge $s $c]
+            }
+        }
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                set s [lindex $slews $i]
+                set c [lindex $loads $j]
+                set here [dict get $value [list $s $c]]
+
+                # Along the load axis
+                if {$j + 1 < [llength $loads]} {
+                    set c1 [lindex $loads $j+1]
+                    set miss [point_miss $value_command $edge [list $here [dict get $value [list $s $c1]]] \
+                        $s [expr {0.5 * ($c + $c1)}]]
+                    lset load_miss $j [expr {max([lindex $load_miss $j], [lindex $miss 0])}]
+                    set worst [worse $worst $miss]
+                }
+
+                # Along the slew axis
+                if {$i + 1 < [llength $slews]} {
+                    set s1 [lindex $slews $i+1]
+                    set miss [point_miss $value_command $edge [list $here [dict get $value [list $s1 $c]]] \
+                        [expr {0.5 * ($s + $s1)}] $c]
+                    lset slew_miss $i [expr {max([lindex $slew_miss $i], [lindex $miss 0])}]
+                    set worst [worse $worst $miss]
+                }
+
+                # At the cell centre, both axes at once
+                if {$i + 1 < [llength $slews] && $j + 1 < [llength $loads]} {
+                    set s1 [lindex $slews $i+1]
+                    set c1 [lindex $loads $j+1]
+                    set corners [list $here [dict get $value [list $s $c1]] \
+                        [dict get $value [list $s1 $c]] [dict get $value [list $s1 $c1]]]
+                    set miss [point_miss $value_command $edge $corners \
+                        [expr {0.5 * ($s + $s1)}] [expr {0.5 * ($c + $c1)}]]
+                    lappend centres [list $i $j [lindex $miss 0]]
+                    set worst [worse $worst $miss]
+                }
+            }
+        }
     }
-    foreach va $a vb $b vm $m {
-        set miss [expr {abs(0.5 * ($va + $vb) - $vm) / max(abs($vm), 0.4e-12 / $refine_limit)}]
-        set worst [expr {max($worst, $miss)}]
+
+    # A centre miss that neither axis explains refines both
+    foreach centre $centres {
+        lassign $centre i j miss
+        if {$miss > 1.0 && [lindex $slew_miss $i] <= 1.0 && [lindex $load_miss $j] <= 1.0} {
+            lset slew_miss $i $miss
+            lset load_miss $j $miss
+        }
     }
-    return $worst
+    return [list $slew_miss $load_miss $worst]
 }
 
-# Relative miss of bilinear interpolation at a cell centre
-proc ::pulsemargin::run::centre_miss {edge correction corner s0 s1 c0 c1} {
-    variable refine_limit
-    set values {}
-    foreach s [list $s0 $s1] {
-        foreach c [list $c0 $c1] {
-            lappend values [predicted $edge $correction $corner $s $c]
-        }
-    }
-    set centre [predicted $edge $correction $corner [expr {0.5 * ($s0 + $s1)}] [expr {0.5 * ($c0 + $c1)}]]
-    set worst 0.0
-    foreach value [concat [list $centre] $values] {
-        if {[llength $value] != 2} {
-            return $worst
-        }
-    }
-    foreach k {0 1} {
-        set mean 0.0
+# Miss of the mean of grid values against the model at one point
+# Returns {ratio label slew load figure}, where figure names the worse of
+# delay and transition.
+proc ::pulsemargin::run::point_miss {value_command edge values slew load} {
+    set model [{*}$value_command $edge $slew $load]
+    set label [pulsemargin::arcs::label $edge]
+    set result [list 0.0 $label $slew $load delay]
+    foreach k {0 1} figure {delay transition} {
+        set sum 0.0
+        set complete [expr {[llength $model] == 2}]
         foreach value $values {
-            set mean [expr {$mean + 0.25 * [lindex $value $k]}]
+            if {[llength $value] != 2} {
+                set complete 0
+                break
+            }
+            set sum [expr {$sum + [lindex $value $k]}]
         }
-        set model [lindex $centre $k]
-        set worst [expr {max($worst, abs($mean - $model) / max(abs($model), 0.4e-12 / $refine_limit))}]
+        if {!$complete} {
+            return [list Inf $label $slew $load $figure]
+        }
+        set ratio [interpolation_ratio [expr {$sum / [llength $values]}] [lindex $model $k]]
+        if {$ratio > [lindex $result 0]} {
+            set result [list $ratio $label $slew $load $figure]
+        }
     }
-    return $worst
+    return $result
+}
+
+proc ::pulsemargin::run::worse {first second} {
+    return [expr {[lindex $second 0] > [lindex $first 0] ? $second : $first}]
+}
+
+# Predicted value of an edge at a corner, for refine
+proc ::pulsemargin::run::edge_value {corrections corner edge slew load} {
+    return [predicted $edge [dict get $corrections [edge_key $edge]] $corner $slew $load]
 }
 
 # Tables of one cell at one corner
@@ -369,7 +480,11 @@ proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews
         lappend loads [expr {$value * 1e-12}]
     }
     set edges [lindex [pulsemargin::arcs::edges $flavour $cell] 1]
-    lassign [refine $edges $corrections $corner $slews $loads] slews loads centre_miss
+    lassign [refine $edges [list [namespace current]::edge_value $corrections $corner] $slews $loads] \
+        slews loads worst
+    if {[lindex $worst 0] > 1.0} {
+        return [list $slews $loads {} $worst]
+    }
 
     set tables [dict create]
     foreach edge $edges {
@@ -396,7 +511,7 @@ proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews
             cell_$edge_name [dict create index_1 $slews index_2 $loads values $delays] \
             ${edge_name}_transition [dict create index_1 $slews index_2 $loads values $transitions]]
     }
-    return [list $slews $loads $tables $centre_miss]
+    return [list $slews $loads $tables $worst]
 }
 
 # Blend a per-training-corner figure to a corner
@@ -519,95 +634,98 @@ proc ::pulsemargin::run::run_name {plan} {
 }
 
 # The main job
+# With write 0 it stops before Liberty and the report, so that the gate
+# and the refinement can be run alone.
 proc ::pulsemargin::run::main_job {plan form {write 1}} {
     set started [clock seconds]
     set name [run_name $plan]
-    pulsemargin::say "run: $name, model $form"
+    pulsemargin::say "run: $name, model $form, [worker_count] workers"
 
     kit_stage $plan
     stage_time kit $started
     extract_stage $plan
-    stage_time extraction $started
+    stage_time extraction $started \
+        "[llength [dict get $plan extraction corners]] ngspice sessions, [expr {[llength [dict get $plan extraction corners]] * [llength [dict get $plan extraction temperatures]] * [llength $pulsemargin::extract::default_devices]}] card fits"
     measure_stage $plan
-    stage_time training $started
+    slew_stage $plan
+    stage_time training $started "[training_count $plan] transients"
 
-    # Fit each flavour and predict at the gate's points
-    run_workers $plan $form gate
+    # Fit every arc edge and predict at the gate's points
+    set gate_parts [run_workers $plan $form gate]
     set corrections [dict create]
     set gate [dict create]
-    foreach flavour [dict get $plan flavours] {
-        set result [pulsemargin::read_dict [pulsemargin::build_dir predict $flavour.$form.gate.dict]]
+    foreach path $gate_parts {
+        set result [pulsemargin::read_dict $path]
         set corrections [dict merge $corrections [dict get $result corrections]]
         set gate [dict merge $gate [dict get $result gate]]
     }
-    stage_time fit $started
+    pulsemargin::write_dict [pulsemargin::build_dir predict $form.corrections.dict] $corrections
+    stage_time fit $started "[llength [all_edges $plan]] arc edges in [worker_count] Tcl workers"
 
     # Held-out gate on every checked corner
     set jobs {}
-    dict for {key item} $gate {
+    foreach key [lsort [dict keys $gate]] {
         lassign $key edge_key corner_name
         lassign $edge_key flavour cell arc edge_name
-        lassign $item points values
+        lassign [dict get $gate $key] points values
         set edge [lindex [lindex [pulsemargin::arcs::edges $flavour $cell] 1] [expr {2 * $arc + ($edge_name eq "fall")}]]
         lappend jobs [list $edge [pulsemargin::arcs::corner $corner_name] $points $values]
     }
     pulsemargin::say "heldout: [llength $jobs] arc edges, every cell centre and the corners of each grid"
     set records [pulsemargin::heldout::compare $jobs]
-    set pending [pulsemargin::heldout::read_pending [file join [pulsemargin::root] signoff pending]]
-    set verdict [pulsemargin::heldout::verdict $records $pending]
     pulsemargin::write_dict [pulsemargin::build_dir report heldout.$form.dict] $records
-    stage_time heldout $started
-
-    # The gate alone stops here
-    if {!$write} {
-        print_gate $verdict
-        if {[llength [dict get $verdict problems]]} {
-            error "held-out gate failed: [llength [dict get $verdict problems]] problems"
-        }
-        pulsemargin::say "held-out gate: pass, [llength [dict get $verdict misses]] listed misses"
-        return
-    }
+    set gate_misses [dict keys [pulsemargin::heldout::missed_cells $records]]
+    stage_time heldout $started "[llength $records] transients"
 
     # Refined tables of the cells that passed
-    set missed [dict get $verdict misses]
-    set wanted [dict create]
+    set wanted {}
     foreach flavour [dict get $plan flavours] {
-        dict set wanted $flavour {}
         foreach corner_name [dict get $plan liberty corners] {
-            foreach cell [dict get $plan cells] {
+            foreach cell [plan_cells $plan $flavour] {
                 set full [pulsemargin::kit::cell_name $flavour $cell]
-                if {[lsearch -exact $missed [list $flavour $full $corner_name]] < 0} {
-                    dict lappend wanted $flavour [list $cell $corner_name]
+                if {[list $flavour $full $corner_name] ni $gate_misses} {
+                    lappend wanted [list $flavour $cell $corner_name]
                 }
             }
         }
     }
-    pulsemargin::write_dict [pulsemargin::build_dir predict write.dict] $wanted
-    run_workers $plan $form tables
+    pulsemargin::write_dict [pulsemargin::build_dir predict write.dict] [dict create items $wanted]
     set cell_results [dict create]
-    foreach flavour [dict get $plan flavours] {
-        set cell_results [dict merge $cell_results \
-            [pulsemargin::read_dict [pulsemargin::build_dir predict $flavour.$form.tables.dict]]]
+    foreach path [run_workers $plan $form tables] {
+        set cell_results [dict merge $cell_results [pulsemargin::read_dict $path]]
     }
-    stage_time tables $started
+    set interpolation [dict create]
+    dict for {key result} $cell_results {
+        lassign $key flavour cell corner_name
+        dict set interpolation [list $flavour [pulsemargin::kit::cell_name $flavour $cell] $corner_name] \
+            [lindex $result 3]
+    }
+    stage_time tables $started "[llength $wanted] tables refined in [worker_count] Tcl workers"
+
+    # Verdict over the gate and the refinement
+    set pending [pulsemargin::heldout::read_pending [file join [pulsemargin::root] signoff pending]]
+    set verdict [pulsemargin::heldout::verdict $records $pending $interpolation]
+    set missed [dict get $verdict misses]
+    if {!$write} {
+        print_gate $verdict
+        finish_gate $verdict
+        return
+    }
 
     # Liberty for the cells that passed
     set written {}
     foreach corner_name [dict get $plan liberty corners] {
         set corner [pulsemargin::arcs::corner $corner_name]
         foreach flavour [dict get $plan flavours] {
-            foreach cell [dict get $plan cells] {
+            foreach cell [plan_cells $plan $flavour] {
                 set full [pulsemargin::kit::cell_name $flavour $cell]
                 set path [pulsemargin::build_dir lib $flavour $corner_name $full.lib]
                 file delete $path
-                if {![dict exists $cell_results [list $flavour $cell $corner_name]]} {
-                    pulsemargin::say "liberty: $full $corner_name left out, it misses the gate's bound"
+                if {[list $flavour $full $corner_name] in $missed} {
+                    pulsemargin::say "liberty: $full $corner_name left out, it misses the gate's bound or the interpolation budget"
                     continue
                 }
                 set result [dict get $cell_results [list $flavour $cell $corner_name]]
-                if {![llength $result]} {
-                    error "$full $corner_name: the gate passed a cell that has no tables"
-                }
                 lassign $result slews loads cell_tables
                 set library [cell_library $plan $corrections $flavour $cell $corner $slews $cell_tables $form $name]
                 pulsemargin::liberty::write $path $library
@@ -618,12 +736,15 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
     }
     stage_time liberty $started
 
+    set slew_indices [pulsemargin::read_dict [pulsemargin::build_dir predict slews.dict]]
     set grids [dict create]
     dict for {key result} $cell_results {
-        if {[llength $result]} {
-            lassign $result slews loads cell_tables centre_miss
-            dict set grids $key [list $slews $loads $centre_miss]
-        }
+        lassign $key flavour cell corner_name
+        lassign $result slews loads cell_tables worst
+        set kit_grid [pulsemargin::kit::grid $flavour $cell]
+        dict set grids $key [dict create slews $slews loads $loads worst [lindex $worst 0] \
+            kit_slews [llength [dict get $kit_grid index_1]] kit_loads [llength [dict get $kit_grid index_2]] \
+            extended [llength [dict get $slew_indices $flavour $corner_name]]]
     }
     pulsemargin::report::save $plan $form $name $records $written $grids
     pulsemargin::report::write
@@ -631,78 +752,139 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
 
     # Gate verdict last, so every report is on disk
     print_gate $verdict
+    finish_gate $verdict
+}
+
+proc ::pulsemargin::run::finish_gate {verdict} {
     if {[llength [dict get $verdict problems]]} {
         error "held-out gate failed: [llength [dict get $verdict problems]] problems"
     }
-    pulsemargin::say "held-out gate: pass, [llength $missed] listed misses left out"
+    pulsemargin::say "held-out gate: pass, [llength [dict get $verdict misses]] listed misses left out"
 }
 
-# Workers of one stage for every flavour
+# Workers of one stage, and the files they wrote
 proc ::pulsemargin::run::run_workers {plan form stage} {
     variable worker_failures {}
+    set count [worker_count]
+    set paths {}
+    for {set part 0} {$part < $count} {incr part} {
+        set path [pulsemargin::build_dir predict $form.$stage.$part.dict]
+        file delete $path
+        lappend paths $path
+    }
     spawn_workers $plan $form $stage
     if {[llength $worker_failures]} {
         error "$stage workers failed:\n[join $worker_failures \n]"
     }
+    return $paths
 }
 
-proc ::pulsemargin::run::stage_time {stage started} {
-    pulsemargin::say [format "run: %s done at %d s" $stage [expr {[clock seconds] - $started}]]
+# Stage end times, kept for the report
+proc ::pulsemargin::run::stage_time {stage started {work {}}} {
+    set elapsed [expr {[clock seconds] - $started}]
+    pulsemargin::say [format "run: %s done at %d s" $stage $elapsed]
+    set path [pulsemargin::build_dir report stages.dict]
+    if {$stage eq "kit" || ![file exists $path]} {
+        set stages {}
+    } else {
+        set stages [dict get [pulsemargin::read_dict $path] stages]
+    }
+    lappend stages [list $stage $elapsed $work]
+    pulsemargin::write_dict $path [dict create cores [worker_count] stages $stages]
 }
 
-# Worst error per arc edge and corner
+# Worst error per cell and corner
 proc ::pulsemargin::run::print_gate {verdict} {
     pulsemargin::say "held-out gate: worst error per cell and corner"
     dict for {group record} [dict get $verdict cells] {
         set flag [expr {[dict get $record worst] > 1.0 ? "miss" : "pass"}]
         pulsemargin::say "  $flag [dict get $record corner] [pulsemargin::heldout::describe $record]"
     }
+    pulsemargin::say "interpolation: worst miss per written cell and corner"
+    dict for {group worst} [dict get $verdict interpolation] {
+        set flag [expr {[lindex $worst 0] > 1.0 ? "miss" : "pass"}]
+        pulsemargin::say "  $flag [lindex $group 2] [pulsemargin::heldout::describe_interpolation $worst]"
+    }
     foreach problem [dict get $verdict problems] {
         pulsemargin::say "  FAIL $problem"
     }
 }
 
-# Command line
-proc ::pulsemargin::run::main {arguments} {
+# Plans under plans/
+proc ::pulsemargin::run::plan_names {} {
+    set names {}
+    foreach path [lsort [glob -nocomplain -directory [file join [pulsemargin::root] plans] *.tcl]] {
+        lappend names [file rootname [file tail $path]]
+    }
+    return $names
+}
+
+proc ::pulsemargin::run::usage {} {
     variable forms
     variable default_form
-    set usage "usage: pulse-margin run|heldout|extract|fit|report ?--plan ci|full? ?--model wi|ekv|ekv2?"
+    return [join [list \
+        "usage: pulse-margin run|heldout|extract|fit|report ?--plan PLAN? ?--model FORM?" \
+        "  --plan   corner plan, one of: [join [plan_names] {, }] (default ci)" \
+        "  --model  current model, one of: [join $forms {, }] (default $default_form)"] \n]
+}
+
+# Command line
+proc ::pulsemargin::run::main {arguments} {
+    package require cmdline
+    variable forms
+    variable default_form
     if {![llength $arguments]} {
-        error $usage
+        error [usage]
     }
     set command [lindex $arguments 0]
-    set plan_name ci
-    set form $default_form
-    set stage gate
-    foreach {option value} [lrange $arguments 1 end] {
-        switch -- $option {
-            --plan {set plan_name $value}
-            --model {set form $value}
-            --flavour {set flavour [pulsemargin::kit::short_name $value]}
-            --stage {set stage $value}
-            default {error "unknown option $option\n$usage"}
+    set options [lrange $arguments 1 end]
+    set values [dict create plan ci model $default_form part {} stage gate]
+    while {1} {
+        set word [lindex $options 0]
+        set found [cmdline::getKnownOpt options {plan.arg model.arg part.arg stage.arg} name value]
+        if {$found == 0} {
+            break
+        } elseif {$found == -1} {
+            error "unknown option $word\n[usage]"
+        } elseif {$found < 0} {
+            error "option $word needs a value\n[usage]"
         }
+        dict set values $name $value
     }
+    if {[llength $options]} {
+        error "unexpected argument [lindex $options 0]\n[usage]"
+    }
+    set plan_name [dict get $values plan]
+    set form [dict get $values model]
+    set stage [dict get $values stage]
     if {[lsearch -exact $forms $form] < 0} {
         error "unknown model $form: expected one of [join $forms {, }]"
     }
+    if {[lsearch -exact [plan_names] $plan_name] < 0} {
+        error "unknown plan \"$plan_name\": expected one of [join [plan_names] {, }]"
+    }
+    if {$command ni {run heldout extract fit worker report}} {
+        error "unknown command $command\n[usage]"
+    }
     set plan [load_plan $plan_name]
+    if {$command ne "report"} {
+        pulsemargin::kit::check_root
+    }
     switch -- $command {
         run {main_job $plan $form}
         heldout {main_job $plan $form 0}
         extract {kit_stage $plan; extract_stage $plan}
         fit {kit_stage $plan; extract_stage $plan; measure_stage $plan}
         worker {
-            if {![info exists flavour]} {
-                error "worker needs --flavour"
+            if {![regexp {^(\d+)/(\d+)$} [dict get $values part] -> part count] || $part >= $count} {
+                error "worker needs --part K/N with K below N"
             }
             switch -- $stage {
-                gate {gate_job $plan $form $flavour}
-                tables {tables_job $plan $form $flavour}
+                gate {gate_job $plan $form $part $count}
+                tables {tables_job $plan $form $part $count}
                 default {error "unknown worker stage $stage"}
             }
         }
         report {pulsemargin::report::write}
-        default {error "unknown command $command\n$usage"}
     }
 }

@@ -1,0 +1,184 @@
+# Grid refinement tests
+
+package require tcltest
+namespace import tcltest::*
+package require pulsemargin
+
+namespace eval refine_test {
+    namespace import ::tcltest::*
+
+    proc edge {name} {
+        return [dict create name $name input A output Y edge fall when {}]
+    }
+
+    # Bilinear table whose corners all differ, exact under interpolation
+    proc bilinear {edge slew load} {
+        set delay [expr {10e-12 + 0.3 * $slew + 2e3 * $load + 1e13 * $slew * $load}]
+        return [list $delay [expr {2.0 * $delay}]]
+    }
+
+    # Delay square in the slew, transition linear
+    proc square {edge slew load} {
+        set delay [expr {100e-12 * ($slew / 1e-10) ** 2 + 1e3 * $load}]
+        return [list $delay [expr {50e-12 + 1e3 * $load}]]
+    }
+
+    # Zero on every line of the grid {1 3} by {1 3}, largest at its centre
+    proc bump {edge slew load} {
+        set pi 3.14159265358979
+        set delay [expr {100e-12 * (1.0 + 0.5 * sin($pi * ($slew - 1.0) / 2.0) * sin($pi * ($load - 1.0) / 2.0))}]
+        return [list $delay 100e-12]
+    }
+
+    # No value at one grid point
+    proc hole {edge slew load} {
+        if {$slew == 2.0 && $load == 2.0} {
+            return {}
+        }
+        return [list 100e-12 100e-12]
+    }
+
+    # Square in the slew with a scale per edge name
+    proc scaled {edge slew load} {
+        set scale [dict get {a 1.0 b 3.0} [dict get $edge name]]
+        return [list [expr {$scale * 100e-12 * $slew ** 2}] 100e-12]
+    }
+
+    proc figures {values} {
+        lmap value $values {format %.4g $value}
+    }
+
+    puts "refine: budget"
+
+    test ratio_just_past_one_percent {99.0 ps where the grid gives 100 ps} -body {
+        list [expr {[::pulsemargin::run::interpolation_ratio 100e-12 99.0e-12] > 1.0}] \
+            [expr {[::pulsemargin::run::interpolation_ratio 100e-12 99.02e-12] <= 1.0}]
+    } -result {1 1}
+
+    test ratio_just_past_four_tenths_of_a_picosecond {10.41 ps where the grid gives 10 ps} -body {
+        list [expr {[::pulsemargin::run::interpolation_ratio 10e-12 10.41e-12] > 1.0}] \
+            [expr {[::pulsemargin::run::interpolation_ratio 10e-12 10.39e-12] <= 1.0}]
+    } -result {1 1}
+
+    test ratio_near_a_zero_crossing_uses_the_absolute_part {-0.3 ps where the grid gives 0 ps} -body {
+        expr {[::pulsemargin::run::interpolation_ratio 0.0 -0.3e-12] <= 1.0}
+    } -result 1
+
+    test ratio_of_a_missing_value_is_infinite {no model value} -body {
+        list [::pulsemargin::run::interpolation_ratio 1e-10 {}] [::pulsemargin::run::interpolation_ratio {} 1e-10]
+    } -result {Inf Inf}
+
+    puts "refine: inserted points"
+
+    test worst_interval_first_in_one_order {room for one, the second interval misses more} -body {
+        figures [::pulsemargin::run::insert_points {1 2 4 8} {1.5 3.0 0.5} 1]
+    } -result {1 2 3 4 8}
+
+    test worst_interval_first_in_the_other_order {room for one, the first interval misses more} -body {
+        figures [::pulsemargin::run::insert_points {1 2 4 8} {3.0 1.5 0.5} 1]
+    } -result {1 1.5 2 4 8}
+
+    test interval_just_inside_the_budget_gets_no_point {1.0 is within} -body {
+        figures [::pulsemargin::run::insert_points {1 2 4} {1.0 1.0001} 5]
+    } -result {1 2 3 4}
+
+    puts "refine: grids"
+
+    test bilinear_table_needs_no_point {corners all differ, interpolation exact} -body {
+        lassign [::pulsemargin::run::refine [list [edge a]] [namespace current]::bilinear \
+            {1e-11 1e-10 1e-9} {1e-15 1e-14 1e-13}] slews loads worst
+        list [figures $slews] [figures $loads] [expr {[lindex $worst 0] < 1e-6}]
+    } -result {{1e-11 1e-10 1e-09} {1e-15 1e-14 1e-13} 1}
+
+    test curved_axis_is_refined_until_the_budget_holds {square in the slew} -body {
+        lassign [::pulsemargin::run::refine [list [edge a]] [namespace current]::square \
+            {0 1e-10 2e-10} {1e-15 1e-13}] slews loads worst
+        list [expr {[llength $slews] > 3}] [figures $loads] [expr {[lindex $worst 0] <= 1.0}]
+    } -result {1 {1e-15 1e-13} 1}
+
+    test centre_miss_refines_both_axes {a bump that vanishes on every grid line} -setup {
+        set saved $::pulsemargin::run::insert_limit
+        set ::pulsemargin::run::insert_limit 1
+    } -body {
+        lassign [::pulsemargin::run::refine [list [edge a]] [namespace current]::bump {1.0 3.0} {1.0 3.0}] \
+            slews loads worst
+        list [figures $slews] [figures $loads]
+    } -cleanup {
+        set ::pulsemargin::run::insert_limit $saved
+    } -result {{1 2 3} {1 2 3}}
+
+    test table_at_the_limit_is_a_miss_with_its_figure {two inserted points cannot hold a square} -setup {
+        set saved $::pulsemargin::run::insert_limit
+        set ::pulsemargin::run::insert_limit 2
+    } -body {
+        lassign [::pulsemargin::run::refine [list [edge a]] [namespace current]::square \
+            {0 1e-10 1e-9} {1e-15 1e-13}] slews loads worst
+        lassign $worst ratio label slew load figure
+        list [llength $slews] [expr {$ratio > 1.0}] $label $figure
+    } -cleanup {
+        set ::pulsemargin::run::insert_limit $saved
+    } -result {5 1 {a A->Y fall} delay}
+
+    test limit_counts_inserted_points_only {25 given points and one more} -setup {
+        set saved $::pulsemargin::run::insert_limit
+        set ::pulsemargin::run::insert_limit 1
+    } -body {
+        set slews {}
+        for {set i 0} {$i < 25} {incr i} {
+            lappend slews [expr {1.0 + $i}]
+        }
+        lassign [::pulsemargin::run::refine [list [edge a]] [namespace current]::bump $slews {1.0 3.0}] \
+            slews loads worst
+        list [llength $slews] [llength $loads]
+    } -cleanup {
+        set ::pulsemargin::run::insert_limit $saved
+    } -result {26 3}
+
+    test missing_prediction_stops_as_a_miss {no value at slew 2 load 2} -body {
+        lassign [::pulsemargin::run::refine [list [edge a]] [namespace current]::hole {1.0 2.0 3.0} {1.0 2.0 3.0}] \
+            slews loads worst
+        list [figures $slews] [lindex $worst 0] [lindex $worst 1]
+    } -result {{1 2 3} Inf {a A->Y fall}}
+
+    test worst_edge_in_one_order {a then b, b curves three times as much} -body {
+        lassign [::pulsemargin::run::grid_misses [list [edge a] [edge b]] [namespace current]::scaled \
+            {0 1 2} {1 2}] slew_miss load_miss worst
+        lindex $worst 1
+    } -result {b A->Y fall}
+
+    test worst_edge_in_the_other_order {b then a} -body {
+        lassign [::pulsemargin::run::grid_misses [list [edge b] [edge a]] [namespace current]::scaled \
+            {0 1 2} {1 2}] slew_miss load_miss worst
+        lindex $worst 1
+    } -result {b A->Y fall}
+
+    puts "refine: worker shares"
+
+    test shares_cover_every_item_once {seven items over three workers} -body {
+        set items {a b c d e f g}
+        set shares [lmap part {0 1 2} {::pulsemargin::run::share $items $part 3}]
+        list $shares [lsort [concat {*}$shares]]
+    } -result {{{a d g} {b e} {c f}} {a b c d e f g}}
+
+    test more_workers_than_items_leaves_some_idle {two items over four workers} -body {
+        lmap part {0 1 2 3} {::pulsemargin::run::share {a b} $part 4}
+    } -result {a b {} {}}
+
+    puts "refine: input transition index"
+
+    test index_extends_past_the_largest_transition {1.5 ns kit range, 10 ns needed} -body {
+        figures [::pulsemargin::run::extend_slews {0.5e-9 1.5e-9} 10e-9 2.3]
+    } -result {5e-10 1.5e-09 3.45e-09 7.935e-09 1.825e-08}
+
+    test index_covering_the_transition_gains_nothing {largest equal to the kit's last value} -body {
+        figures [::pulsemargin::run::extend_slews {0.5e-9 1.5e-9} 1.5e-9 2.3]
+    } -result {5e-10 1.5e-09}
+
+    test transition_ratio_without_samples_fails {a training corner with no samples} -body {
+        set plan [dict create training {supplies 1.8 temperatures 25}]
+        ::pulsemargin::run::transition_ratio [edge a] {{}} $plan
+    } -returnCodes error -result {a A->Y fall tt_025C_1v80: no training samples}
+}
+
+cleanupTests
+namespace delete refine_test

@@ -20,7 +20,7 @@ You run the main job with
 
     bin/pulse-margin run
 
-It runs extraction, the arc fit, the `heldout` gate against direct transients, the Liberty writer and the report on the `ci` plan, which is the default. Add `--plan full` for every corner of the product, and `--model wi`, `--model ekv` or `--model ekv2` to choose the current model (weak inversion only, one EKV channel, or the default two-channel card). ngspice runs in parallel, one thread per run, up to the number of cores or `PULSE_MARGIN_JOBS` if you set it. The kit is found under `$PDK_ROOT`.
+It runs extraction, the arc fit, the `heldout` gate against direct transients, the grid refinement, the Liberty writer and the report on the `ci` plan, which is the default and today the only plan under `plans/`. Add `--model wi`, `--model ekv` or `--model ekv2` to choose the current model (weak inversion only, one EKV channel, or the default two-channel card). `bin/pulse-margin heldout` runs the same stages up to the gate's verdict and writes no Liberty. ngspice runs in parallel, one thread per run, and the arc fit and the table refinement run in as many Tcl worker processes. Both use the number of cores, or `PULSE_MARGIN_JOBS` if you set it. The kit is found under `$PDK_ROOT`, which must name the folder that holds `sky130A` and `sky130_fd_sc_hdll`. The command prints its usage, with the plans that exist, when an option is unknown or has no value.
 
 You run everything that CI runs with
 
@@ -49,7 +49,7 @@ Every package is the one asked for. None had to be replaced by the nearest versi
 | `bin/` | the `pulse-margin` command |
 | `lib/pulsemargin/` | the Tcl package, one file per stage |
 | `decks/` | SPICE deck templates |
-| `plans/` | corner plans (`ci`, `full`, `kit`) |
+| `plans/` | corner plans (`ci`) |
 | `check/` | independent Python checks |
 | `signoff/` | sign-off configurations and `pending` |
 | `tests/` | tcltest files, with `cases/` for inputs written here, `fixtures/` for kit excerpts and `faults/` for fault patches |
