@@ -164,6 +164,50 @@ namespace eval refine_test {
         lmap part {0 1 2 3} {::pulsemargin::run::share {a b} $part 4}
     } -result {a b {} {}}
 
+    puts "refine: results kept by code and inputs"
+
+    set saved_build [expr {[info exists ::env(PULSE_MARGIN_BUILD)] ? $::env(PULSE_MARGIN_BUILD) : ""}]
+    set ::env(PULSE_MARGIN_BUILD) [file join [::pulsemargin::root] build test-refine.[pid]]
+    variable evaluations 0
+
+    test same_inputs_are_not_fitted_again {the script runs once} -body {
+        set first [::pulsemargin::run::remembered gate a {1 2} {incr evaluations; list fitted}]
+        set second [::pulsemargin::run::remembered gate a {1 2} {incr evaluations; list fitted}]
+        list $first $second $evaluations
+    } -output {gate: a taken from an earlier run with the same code and inputs
+} -result {fitted fitted 1}
+
+    test changed_inputs_are_fitted_again {one input differs} -body {
+        set evaluations 0
+        ::pulsemargin::run::remembered gate a {1 3} {incr evaluations}
+        set evaluations
+    } -result 1
+
+    test changed_code_is_fitted_again {the package source differs} -setup {
+        set saved_source $::pulsemargin::run::source_text
+        append ::pulsemargin::run::source_text "\n# changed"
+    } -body {
+        set evaluations 0
+        ::pulsemargin::run::remembered gate a {1 2} {incr evaluations}
+        set evaluations
+    } -cleanup {
+        set ::pulsemargin::run::source_text $saved_source
+    } -result 1
+
+    test failed_script_leaves_nothing {an error is not kept} -body {
+        catch {::pulsemargin::run::remembered gate a {9} {error "no fit"}} message
+        set evaluations 0
+        ::pulsemargin::run::remembered gate a {9} {incr evaluations}
+        list $message $evaluations
+    } -result {{no fit} 1}
+
+    file delete -force $::env(PULSE_MARGIN_BUILD)
+    if {$saved_build eq ""} {
+        unset ::env(PULSE_MARGIN_BUILD)
+    } else {
+        set ::env(PULSE_MARGIN_BUILD) $saved_build
+    }
+
     puts "refine: input transition index"
 
     test index_extends_past_the_largest_transition {1.5 ns kit range, 10 ns needed} -body {

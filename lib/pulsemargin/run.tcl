@@ -140,29 +140,78 @@ proc ::pulsemargin::run::gate_job {plan form part count} {
     set gate [dict create]
     foreach edge [share [all_edges $plan] $part $count] {
         set key [edge_key $edge]
-        if {[catch {pulsemargin::fit::fit_edge $edge $corners [dict get $samples $key] $form} correction]} {
-            pulsemargin::say "fit: [pulsemargin::arcs::label $edge]: no correction, $correction"
-            set correction [dict create failed $correction]
-        }
-        dict set corrections $key $correction
-
-        # Kit grid, extended, at every checked corner
         set flavour [dict get $edge flavour]
-        set loads [lmap value [dict get [pulsemargin::kit::grid $flavour [dict get $edge cell]] index_2] {
-            expr {$value * 1e-12}
+        set inputs [list $form $edge [lmap corner $corners {dict get $corner name}] [dict get $samples $key] \
+            [dict get $slews $flavour] [cards_text $plan]]
+        set result [remembered gate [pulsemargin::arcs::label $edge] $inputs {
+            gate_edge $plan $form $edge $corners [dict get $samples $key] [dict get $slews $flavour]
         }]
-        foreach corner_name [checked_corners $plan] {
-            set corner [pulsemargin::arcs::corner $corner_name]
-            set points [pulsemargin::heldout::points [dict get $slews $flavour $corner_name] $loads]
-            set values {}
-            foreach point $points {
-                lappend values [predicted $edge $correction $corner {*}$point]
-            }
-            dict set gate [list $key $corner_name] [list $points $values]
-        }
+        dict set corrections $key [dict get $result correction]
+        set gate [dict merge $gate [dict get $result gate]]
     }
     pulsemargin::write_dict [pulsemargin::build_dir predict $form.gate.$part.dict] \
         [dict create corrections $corrections gate $gate]
+}
+
+# Correction of one arc edge and its predictions at the gate's points
+proc ::pulsemargin::run::gate_edge {plan form edge corners samples slews} {
+    set key [edge_key $edge]
+    if {[catch {pulsemargin::fit::fit_edge $edge $corners $samples $form} correction]} {
+        pulsemargin::say "fit: [pulsemargin::arcs::label $edge]: no correction, $correction"
+        set correction [dict create failed $correction]
+    }
+
+    # Kit grid, extended, at every checked corner
+    set loads [lmap value [dict get [pulsemargin::kit::grid [dict get $edge flavour] [dict get $edge cell]] index_2] {
+        expr {$value * 1e-12}
+    }]
+    set gate [dict create]
+    foreach corner_name [checked_corners $plan] {
+        set corner [pulsemargin::arcs::corner $corner_name]
+        set points [pulsemargin::heldout::points [dict get $slews $corner_name] $loads]
+        set values {}
+        foreach point $points {
+            lappend values [predicted $edge $correction $corner {*}$point]
+        }
+        dict set gate [list $key $corner_name] [list $points $values]
+    }
+    return [dict create correction $correction gate $gate]
+}
+
+# Text of every card file that a plan's corners read
+proc ::pulsemargin::run::cards_text {plan} {
+    set text {}
+    set processes {}
+    foreach corner_name [concat [checked_corners $plan] [lmap corner [training_corners $plan] {dict get $corner name}]] {
+        lappend processes [dict get [pulsemargin::arcs::corner $corner_name] process]
+    }
+    foreach process [lsort -unique $processes] {
+        append text [pulsemargin::read_file [pulsemargin::build_dir models $process cards.dict]]
+    }
+    return $text
+}
+
+# Result of a Tcl stage, kept under build/memo by its inputs
+# The key holds the package's own source, so any change to the code runs
+# the stage again. A fault whose patch leaves the code of a stage and its
+# inputs alone reuses what the clean run fitted.
+proc ::pulsemargin::run::remembered {kind label inputs script} {
+    variable source_text
+    if {![info exists source_text]} {
+        set source_text {}
+        foreach path [lsort [glob -directory $pulsemargin::library_dir *.tcl]] {
+            append source_text [pulsemargin::read_file $path]
+        }
+    }
+    set key [pulsemargin::ngspice::sha256_hex [join [list $kind $source_text {*}$inputs] \n]]
+    set path [pulsemargin::build_dir memo $kind $key.dict]
+    if {[file exists $path]} {
+        pulsemargin::say "$kind: $label taken from an earlier run with the same code and inputs"
+        return [dict get [pulsemargin::read_dict $path] value]
+    }
+    set value [uplevel 1 $script]
+    pulsemargin::write_dict $path [dict create value $value]
+    return $value
 }
 
 # Refined tables of a share of the cells that passed the gate
@@ -175,8 +224,12 @@ proc ::pulsemargin::run::tables_job {plan form part count} {
         lassign $item flavour cell corner_name
         set corner [pulsemargin::arcs::corner $corner_name]
         pulsemargin::say "predict: $flavour $cell $corner_name"
-        set result [cell_tables $plan $corrections $flavour $cell $corner \
-            [dict get $slews $flavour $corner_name]]
+        set edge_keys [lmap edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {edge_key $edge}]
+        set inputs [list $item [dict get $slews $flavour $corner_name] [cards_text $plan] \
+            [lmap key $edge_keys {dict get $corrections $key}]]
+        set result [remembered tables "$flavour $cell $corner_name" $inputs {
+            cell_tables $plan $corrections $flavour $cell $corner [dict get $slews $flavour $corner_name]
+        }]
         if {[lindex $result 3 0] > 1.0} {
             pulsemargin::say "predict: $flavour $cell $corner_name: [pulsemargin::heldout::describe_interpolation [lindex $result 3]]"
         }

@@ -8,9 +8,11 @@ Each device is extracted as the cells instantiate it, including the sa, sb and s
 
 A switch-level evaluation of the netlist gives each cell's function and its arcs, with the network that pulls the output and the network that lets go of it. The stack's internal nodes are solved with the cards, and the output node's equation C dV/dt = I(V_in, V_out) is integrated through a straight input ramp. For a step input this is the paper's T_d = C_L V_DD / I_on. Each arc's correction is a parasitic and a Miller capacitance and a residual, all fitted on transients at 0.6, 1.0 and 1.8 V and at -40 and 125 C. The residual is kept per training corner in units of tau plus the input transition and interpolated in 1/V_DD and T.
 
-The CI plan writes the kit's corner tt_025C_1v80, the reduced-supply corners tt_n40C_0v80 and tt_085C_0v70, and the training corner tt_125C_1v80, whose tables show what the product writes where its correction is anchored.
+Every cell is checked first against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). The grid is the kit's, with input transitions added above the kit's range until they cover the slowest output transition of any cell of the flavour at that corner. That transition is estimated from the training transients and the extraction currents, never from a model card, so the gate runs the same decks whatever the model. A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
 
-Every written cell is checked first against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
+The tables of a cell that passes are then refined. In each round the worst interval of each axis gets a midpoint, while linear interpolation along a grid line, or bilinear interpolation at the centre of a table cell, misses the model by more than 1% or 0.4 ps, whichever is larger. Each axis takes at most 20 inserted points. A table that still misses at that limit is a miss like a gate miss, so its cell is left out and must stand in `signoff/pending` with its worst interpolation error.
+
+The CI plan is a fixed sample sized for 60 minutes on 2 cores: inv_4 and nand3_1 of hd, and inv_4 of hdll. It writes the kit's corner tt_025C_1v80, the reduced-supply corners tt_n40C_0v80 and tt_085C_0v70, and the training corner tt_125C_1v80, whose tables show what the product writes where its correction is anchored. It extracts cards at tt only, because it writes only tt corners. The supply floors, which are not built yet, will use ngspice DC runs at sf and fs and no cards.
 
 In the CI run of commit f800c8f only inv_4 at the training corner tt_125C_1v80 passed the gate, in both flavours. Every other cell and corner misses by 5% to 60% at its worst point, mostly at the slowest input transitions and lightest loads, and stands in `signoff/pending`. `doc/results/ci.md` gives the figures of that run.
 
