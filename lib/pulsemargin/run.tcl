@@ -699,9 +699,11 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
     extract_stage $plan
     stage_time extraction $started \
         "[llength [dict get $plan extraction corners]] ngspice sessions, [expr {[llength [dict get $plan extraction corners]] * [llength [dict get $plan extraction temperatures]] * [llength $pulsemargin::extract::default_devices]}] card fits"
+    set sessions $pulsemargin::ngspice::start_count
     measure_stage $plan
     slew_stage $plan
-    stage_time training $started "[training_count $plan] transients"
+    stage_time training $started "[training_count $plan] transients,\
+        [expr {$pulsemargin::ngspice::start_count - $sessions}] ngspice sessions started"
 
     # Fit every arc edge and predict at the gate's points
     set gate_parts [run_workers $plan $form gate]
@@ -725,10 +727,12 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
         lappend jobs [list $edge [pulsemargin::arcs::corner $corner_name] $points $values]
     }
     pulsemargin::say "heldout: [llength $jobs] arc edges, every cell centre and the corners of each grid"
+    set sessions $pulsemargin::ngspice::start_count
     set records [pulsemargin::heldout::compare $jobs]
     pulsemargin::write_dict [pulsemargin::build_dir report heldout.$form.dict] $records
     set gate_misses [dict keys [pulsemargin::heldout::missed_cells $records]]
-    stage_time heldout $started "[llength $records] transients"
+    stage_time heldout $started "[llength $records] transients,\
+        [expr {$pulsemargin::ngspice::start_count - $sessions}] ngspice sessions started"
 
     # Refined tables of the cells that passed
     set wanted {}
