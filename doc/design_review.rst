@@ -235,3 +235,8 @@ These faults were found by reading the code at commit 1af3f4f and by running it 
      - low
      - One retry path is kept, in the arc fit's measurement.
      - ``short_window_is_retried_and_passes``, ``retry_keeps_job_order_and_reruns_only_misses``, ``every_point_that_never_switches_is_named`` and ``failed_ngspice_is_named`` in ``tests/fit.test``
+   * - DR31
+     - On 2 cores (``taskset -c 0,1``, clean clone, empty HOME) the stages of the CI of commit 1af3f4f took 3,366 s of the 3,600 s allowed: the tests 33 s, extraction of five process corners 222 s, 7,392 training transients 1,074 s, the arc fit with one Tcl worker per flavour 328 s, 4,240 gate transients 705 s, the tables 26 s and ``signoff`` 975 s, of which its three faults took 971 s. The faults fitted the cards of five corners again and repeated every arc fit on the clean copy. The stages were timed in two parts, because the run was stopped once after the training stage and started again on its cache.
+     - high
+     - The CI plan is a fixed sample (hd inv_4 and nand3_1, hdll inv_4, 10 arc edges), extracts at tt only, and runs the arc fit and the refinement in one Tcl worker per core. Arc fits and refined tables are kept under ``build/memo`` by the package source and their inputs, and the deck keys are hashed by ``sha256sum``, so a fault reruns only what its patch changes. On 2 cores (``taskset -c 2,3``) ``make check`` of commit 3d18c3b then took 1,405 s, with 4,620 training transients in 596 s, 2,404 gate transients in 389 s and ``signoff`` in 68 s.
+     - The run time table of ``doc/results/ci.md``, and ``tests/refine.test`` (``same_inputs_are_not_fitted_again``, ``changed_code_is_fitted_again``)

@@ -697,8 +697,9 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
     kit_stage $plan
     stage_time kit $started
     extract_stage $plan
-    stage_time extraction $started \
-        "[llength [dict get $plan extraction corners]] ngspice sessions, [expr {[llength [dict get $plan extraction corners]] * [llength [dict get $plan extraction temperatures]] * [llength $pulsemargin::extract::default_devices]}] card fits"
+    stage_time extraction $started [format "card fits: %d, process corners: %d" \
+        [expr {[llength [dict get $plan extraction corners]] * [llength [dict get $plan extraction temperatures]]
+               * [llength $pulsemargin::extract::default_devices]}] [llength [dict get $plan extraction corners]]]
     set sessions $pulsemargin::ngspice::start_count
     measure_stage $plan
     slew_stage $plan

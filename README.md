@@ -14,7 +14,7 @@ The tables of a cell that passes are then refined. In each round the worst inter
 
 The CI plan is a fixed sample sized for 60 minutes on 2 cores: inv_4 and nand3_1 of hd, and inv_4 of hdll. It writes the kit's corner tt_025C_1v80, the reduced-supply corners tt_n40C_0v80 and tt_085C_0v70, and the training corner tt_125C_1v80, whose tables show what the product writes where its correction is anchored. It extracts cards at tt only, because it writes only tt corners. The supply floors, which are not built yet, will use ngspice DC runs at sf and fs and no cards.
 
-In the CI run of commit f800c8f only inv_4 at the training corner tt_125C_1v80 passed the gate, in both flavours. Every other cell and corner misses by 5% to 60% at its worst point, mostly at the slowest input transitions and lightest loads, and stands in `signoff/pending`. `doc/results/ci.md` gives the figures of that run.
+In the CI run of commit 3d18c3b, on 2 cores, only inv_4 at the training corner tt_125C_1v80 passed the gate and the interpolation budget, in both flavours. hd inv_4 also passes the gate at tt_085C_0v70, but its tables still miss the budget there with 20 inserted points in each axis. Every other cell and corner misses the gate by 5% to 17% at its worst point and stands in `signoff/pending`. `doc/results/ci.md` gives the figures, the table grids and the stage times of that run. `make check` took 1,405 s there, against 3,366 s for the stages of commit 1af3f4f on the same 2 cores with every cell of both flavours and five extracted process corners.
 
 ## Running it
 

@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit f800c8f, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit 3d18c3b, plan ci, model ekv2). The tables below come from that run.
 
 ## Extracted cards at tt, 25 C
 
@@ -38,70 +38,46 @@ Each row is the worst of the points of the corner's grid (every cell centre and 
 
 | Corner | Arc edge | Worst figure | Error | Ratio | Verdict |
 | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | +10.6% | 2.11 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -3.9% | 0.78 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -20.4% | 4.08 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -6.0% | 1.20 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +25.6% | 5.13 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -4.5% | 0.90 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | +59.5% | 4.20 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -4.3% | 0.86 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -6.4% | 1.29 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +8.0% | 1.61 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | +11.2% | 1.69 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -2.3% | 0.47 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | +18.8% | 3.75 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +4.7% | 0.88 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | delay | +16.0% | 3.20 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | +5.0% | 0.99 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | +10.1% | 2.03 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.5% | 0.90 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -14.0% | 2.80 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -4.4% | 0.70 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | -7.6% | 1.51 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -3.5% | 0.70 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -7.7% | 1.53 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -3.8% | 0.76 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.1% | 1.01 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -3.1% | 0.45 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -4.2% | 0.84 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +8.8% | 1.76 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -4.8% | 0.96 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.7% | 0.74 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -6.7% | 1.33 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -5.6% | 1.12 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +6.1% | 1.22 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +3.8% | 0.75 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +24.0% | 4.80 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +2.7% | 0.55 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | +3.5% | 0.70 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +7.6% | 1.52 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | -8.4% | 1.67 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -6.1% | 1.22 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +10.5% | 2.09 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -6.3% | 1.26 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | +7.1% | 1.41 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -8.5% | 1.69 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | -3.8% | 0.77 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -3.3% | 0.67 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +10.4% | 2.08 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.2% | 0.85 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -4.4% | 0.89 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -7.4% | 1.48 | miss |
 | tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y fall | delay | +3.9% | 0.35 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +2.5% | 0.50 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | +5.1% | 1.01 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +2.5% | 0.50 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +11.4% | 1.60 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +3.3% | 0.66 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -6.2% | 0.45 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +4.3% | 0.86 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | delay | +1.3% | 0.26 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +5.5% | 1.09 | miss |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.2% | 0.25 | pass |
 | tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | +6.1% | 1.22 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +6.3% | 1.26 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | +8.6% | 0.78 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +2.2% | 0.44 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +7.4% | 1.48 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +2.0% | 0.40 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +7.9% | 1.58 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +6.4% | 1.29 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | +9.0% | 1.79 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | +7.8% | 1.56 | miss |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +3.2% | 0.64 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | +206.2% | 0.71 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +1.8% | 0.35 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -8.6% | 1.73 | miss |
-| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -10.7% | 2.15 | miss |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -7.4% | 1.49 | miss |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | delay | +8.0% | 1.60 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -11.2% | 2.23 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -9.5% | 1.90 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | delay | +8.6% | 1.72 | miss |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | -6.4% | 1.28 | miss |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -9.8% | 1.96 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | delay | +9.9% | 1.98 | miss |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +5.6% | 1.11 | miss |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -10.2% | 2.05 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | delay | +10.0% | 1.99 | miss |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -7.4% | 1.47 | miss |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -16.3% | 3.26 | miss |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | -5.8% | 1.15 | miss |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -14.1% | 2.82 | miss |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | -6.0% | 1.19 | miss |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | delay | +14.6% | 2.93 | miss |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | delay | +4.9% | 0.99 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | delay | +14.6% | 2.93 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | delay | +16.8% | 3.36 | miss |
 
 ## Against the kit's tables
 
@@ -112,14 +88,44 @@ The median error of delays and slews against the kit's tables comes from the sig
 
 No sign-off report gave a kit median figure.
 
+## Table grids
+
+index_1 holds the kit's input transitions, the points added above them to cover the slowest output transition, and the points inserted by refinement. index_2 holds the kit's loads and the inserted points. The last column is the worst interpolation error at a midpoint or cell centre, in units of the 1% or 0.4 ps budget. A cell above 1 is left out of the library.
+
+| Flavour | Cell | Corner | index_1 (kit + added + inserted) | index_2 (kit + inserted) | Worst interpolation | Written |
+| --- | --- | --- | --- | --- | --- | --- |
+| hd | inv_4 | tt_085C_0v70 | 32 (7 + 5 + 20) | 27 (7 + 20) | 1.75 | no |
+| hd | inv_4 | tt_125C_1v80 | 21 (7 + 0 + 14) | 25 (7 + 18) | 1.00 | yes |
+| hdll | inv_4 | tt_125C_1v80 | 20 (7 + 0 + 13) | 21 (7 + 14) | 0.94 | yes |
+
 ## Transients
 
 Direct characterisation would need one transient per entry of every delay table written, as counted here.
 
 | Training transients | Transients for the written tables by direct characterisation |
 | --- | --- |
-| 7392 | 1600 |
+| 4620 | 1890 |
 
 ## Written Liberty
 
 2 files were written under build/lib.
+
+## Run time
+
+The run used 2 cores. Stages of bin/pulse-margin come first, then the make targets that followed it.
+
+| Stage | Work | Seconds |
+| --- | --- | --- |
+| run: kit |  | 1 |
+| run: extraction | 1 ngspice sessions, 20 card fits | 32 |
+| run: training | 4620 transients, 60 ngspice sessions started | 596 |
+| run: fit | 10 arc edges in 2 Tcl workers | 153 |
+| run: heldout | 2404 transients, 40 ngspice sessions started | 389 |
+| run: tables | 3 tables refined in 2 Tcl workers | 117 |
+| run: liberty |  | 0 |
+| run: report |  | 0 |
+| make test |  | 28 |
+| make run |  | 1288 |
+| make refit |  | 1 |
+| make signoff |  | 68 |
+| make test, run, refit and signoff |  | 1385 |
