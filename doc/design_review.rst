@@ -240,3 +240,88 @@ These faults were found by reading the code at commit 1af3f4f and by running it 
      - high
      - The CI plan is a fixed sample (hd inv_4 and nand3_1, hdll inv_4, 10 arc edges), extracts at tt only, and runs the arc fit and the refinement in one Tcl worker per core. Arc fits and refined tables are kept under ``build/memo`` by the package source and their inputs, and the deck keys are hashed by ``sha256sum``, so a fault reruns only what its patch changes. On 2 cores (``taskset -c 2,3``) ``make check`` of commit 3d18c3b then took 1,405 s, with 4,620 training transients in 596 s, 2,404 gate transients in 389 s and ``signoff`` in 68 s.
      - The run time table of ``doc/results/ci.md``, and ``tests/refine.test`` (``same_inputs_are_not_fitted_again``, ``changed_code_is_fitted_again``)
+
+Third review
+------------
+
+The third review read the plan for the accuracy work and the build at commit 1af3f4f, without simulation. Its figures are the review's own estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The plan budgeted 3,720 fitting and 750 held-out transients, a tenth of what it asks for. Five supplies by three temperatures at 15 points each is 225 training transients per arc edge, 7,200 for 32 arc edges, and the gate adds about 5,100 at four held-out corners. At 0.5 CPU seconds a transient that alone is about 50 minutes on 2 cores.
+     - high
+     - Held. The budget is counted in transients. CI runs a fixed sample sized to 60 minutes on 2 cores and measured with taskset, and the full plan runs outside CI.
+     - The run time table of ``doc/results/ci.md``, and ``project:full_plan`` in ``signoff/pending`` for the full plan
+   * - R3-2
+     - If training points or windows were sized from the fitted card, the n-swap fault would change every deck's key and rerun up to 7,392 transients, and each model form would need a training set of its own.
+     - medium
+     - Held. Training points, windows and the slew index extension come from currents that ngspice measured in the extraction sweeps at the corner's own temperature.
+     - ``training_decks_of_ekv2_and_wi_cards_are_identical`` and ``training_decks_need_no_cards`` in ``tests/fit.test``
+   * - R3-3
+     - At tt_n40C_0v60 index_1 of hd inv_4 needs about 22 points before refinement, and hd nand3_1 B->Y falling at 1.8 V and 0.5 fF crosses zero, where 1% is under 0.1 ps. A relative rule drives refinement to its limit, and a table at the limit that counts as a miss could never be written.
+     - high
+     - Held. The interpolation budget is 1% or 0.4 ps, whichever is larger, and the limit counts inserted points only (DR24). The wider extension ratio above the kit's range was not tried.
+     - ``ratio_just_past_four_tenths_of_a_picosecond`` and ``limit_counts_inserted_points_only`` in ``tests/refine.test``
+   * - R3-4
+     - Cards were extracted at -40, 0, 25, 85 and 125 C, exactly the held-out temperatures, while a 50 C training corner would run on interpolated cards. No delay from interpolated cards was ever gated, yet a user's 60 C corner would use them.
+     - high
+     - Held. The plan extracts at the temperature of every corner it trains, gates or writes, and a card is never interpolated in temperature (DR33).
+     - ``plan_with_a_sixty_degree_corner_extracts_at_sixty`` in ``tests/refine.test``, ``cards_at_an_unextracted_temperature_fail`` and ``window_needs_a_sweep_at_the_corner_temperature`` in ``tests/fit.test``, and the gate at 25 and 85 C
+   * - R3-5
+     - At 0.6 V a rising inv_4 stage is about 11 times slower than a falling one, so a chain of depth 1 tilts a 1/sqrt(depth) fit over depths 1 to 16 to a slope of about -0.43.
+     - medium
+     - Not built yet. The depth study will use depths 2, 4, 8, 16 and 32, both input edges and about 7 chains per depth per deck.
+     - ``project:depth_scaling`` in ``signoff/pending``
+
+Found in the accuracy work
+--------------------------
+
+These faults were found while building the five-supply training set, the cards at each corner's own temperature and the leakage check. The runs named here were made during that work on 5 cores with the CI plan. Their reports are not committed, except the last, which ``doc/results/ci.md`` holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR32
+     - At commit 1af3f4f about a third of the gate's points missed at tt_n40C_0v80, spread over the whole grid, and the correction was trained at 0.6, 1.0 and 1.8 V at -40 and 125 C only. With five supplies and three temperatures but the old cards, 49% of the points still missed in both flavours, and every PMOS-driven arc was about 10% slow over the whole grid while every NMOS-driven arc was 3% to 4% fast. The supply interpolation was not at fault. The card's own error changed sign between 0.75 and 1.0 V at -40 C.
+     - high
+     - The correction is trained at 0.6, 0.75, 1.0, 1.35 and 1.8 V by -40, 50 and 125 C, with 9 input transitions by 5 loads per corner (6,750 transients for the 10 arc edges of the CI sample). The 9 by 5 points were picked by leaving points out of the earlier 11 by 7 training grid and predicting them from the rest. The cards were rebuilt (DR34).
+     - The gate points table of ``doc/results/ci.md``
+   * - DR33
+     - The transient windows took the measured current of the nearest of five fixed temperatures, and a card at any other temperature was interpolated between extracted ones, so a 50 C training corner and a user's 60 C corner ran on cards that no gate had judged.
+     - high
+     - The plan extracts at the temperature of every corner it trains, gates or writes. Windows use the sweep at the corner's own temperature, and a card at a temperature that was not extracted is an error. The interpolation code is gone.
+     - ``plan_with_a_sixty_degree_corner_extracts_at_sixty`` and ``extra_plan_temperatures_are_kept`` in ``tests/refine.test``, ``window_needs_a_sweep_at_the_corner_temperature`` and ``cards_at_an_unextracted_temperature_fail`` in ``tests/fit.test``
+   * - DR34
+     - The two-channel card was 25.5% (nfet_01v8) and 30.7% (pfet_01v8_hvt) off at -40 C over the on region, and 8% to 19% at 125 C and 25 C. The error was structured: theta switched on with a kink at threshold, and the low-drain and the moderate-inversion regions carried errors of opposite sign.
+     - high
+     - The card keeps the two channels of the paper's expression and adds a smooth overdrive in theta, its own DIBL for the edge channel, a quadratic DIBL term held past 1.98 V, a drain factor on the reverse current, and a smooth correction of ln I in V_GS (a cubic B-spline with knots every 0.1 V from 0.3 V to 1.8 V, flat at both ends). The spline enters ln I linearly, so the fit solves for it at each step and searches only the 16 other parameters. A card whose current falls with V_G or V_D on a 0.03 V scan, with the source at 0 and at 0.5 V, is fitted again without the spline. The worst error is still above the 5% target (pending as ``project:card_error``). A trial that also gave the spline V_DS terms reached 2.2% to 6.1% but bent the current back in V_D in 5 of 12 cards, and is not used. Taking the spline at V_G - n V_S for a raised source moved the stacked arcs' misses from tt_085C_0v70 to tt_n40C_0v80 (hd 10.6% of the points there against 2.4%), so V_GS is kept.
+     - The fit error table of ``doc/results/ci.md``, and ``tests/device.test`` (``correction_spline_*``, ``quadratic_dibl_is_held_past_the_sweep``) and ``tests/extract.test`` (``inline_ekv2_current_matches_device_model``, ``fitted_card_is_monotonic``)
+   * - DR35
+     - The card carried channel current only, so at V_G = 0 it missed the junction floor and GIDL. Against a DC run at gmin 1e-15, hd inv_4 with its input high (PMOS off) leaked 98% less than ngspice at 25 C, and with its input low 1.58 times more at 125 C.
+     - high
+     - The card adds a junction current, a conductance and a GIDL term against V_DS, fitted on the grid rows at V_G = 0. The run compares one state of every written cell (all inputs low) with an ngspice operating point at gmin 1e-15 and leaves the cell out beyond 25%.
+     - ``tests/leakage.test``, the leakage table of ``doc/results/ci.md``, and the leakage items of ``signoff``
+   * - DR36
+     - The chain march evaluates upper stack devices with their drain at up to twice the supply. A quadratic DIBL term that turns the threshold back up above the sweep stopped the march ("chain march ended at 0.678 V"), and four nand3_1 arc edges lost their correction.
+     - high
+     - The quadratic term is held at its value at 1.98 V above that drain voltage, and the fit keeps it from turning either threshold back up below 1.98 V.
+     - ``quadratic_dibl_is_held_past_the_sweep`` in ``tests/device.test``
+   * - DR37
+     - With 15 training corners the arc fit spent most of its time in the stack's drive tables, about 14 s per training corner for a nand3_1 arc edge, with the card model at about 120 us a call. Scoring the capacitance search on five of the fifteen corners instead was tried and dropped, because it moved hd nand3_1 A->Y falling at 0.5 fF from -6.4% to -21.5% at tt_n40C_0v80.
+     - medium
+     - The stack solver evaluates cards compiled to a flat list, with the softplus and the spline written out, which halves the time per call with results equal to 1e-15. The capacitance search still scores every training corner.
+     - ``tests/device.test`` and ``tests/stack.test``, which run through the compiled card, and the run time table of ``doc/results/ci.md``

@@ -118,16 +118,34 @@ namespace eval delay_test {
         {0.1 1e-14 0.15 0.25} {1.0 1e-15 0.30 0.50} {10.0 1e-14 0.90 0.80}
     }]
 
+    # The expected values come from scipy's PchipInterpolator on the same samples in log x.
+    # With two loads the load axis is linear in log load.
     test residual_off_grid_both_axes {x and load between samples} -body {
         lassign [::pulsemargin::predict::residual_at $residual_rows [expr {sqrt(0.1)}] [expr {sqrt(1e-15 * 1e-14)}]] d s
-        # x half way in log between 0.1 and 1, load half way in log
         list [format %.6f $d] [format %.6f $s]
-    } -result {0.237500 0.350000}
+    } -result {0.214063 0.357528}
 
     test residual_last_interval {x in the last interval, load at the upper sample} -body {
         lassign [::pulsemargin::predict::residual_at $residual_rows [expr {10.0 ** 0.75}] 1e-14] d s
         list [format %.6f $d] [format %.6f $s]
-    } -result {0.775000 0.712500}
+    } -result {0.749609 0.697479}
+
+    test interpolation_keeps_a_peak {0, 1, 0 at x 1, 10, 100: no overshoot either side} -body {
+        set values [lmap x {2.0 5.0 20.0 50.0} {::pulsemargin::predict::interpolate_log {1.0 10.0 100.0} {0.0 1.0 0.0} $x}]
+        list [expr {[tcl::mathfunc::max {*}$values] <= 1.0}] [expr {[tcl::mathfunc::min {*}$values] >= 0.0}] \
+            [expr {[lindex $values 1] > [lindex $values 0]}] [expr {[lindex $values 2] > [lindex $values 3]}]
+    } -result {1 1 1 1}
+
+    test interpolation_has_no_kink_at_a_sample {slopes in log x either side of x = 1} -body {
+        set xs {0.1 1.0 10.0 100.0}
+        set ys {0.10 0.30 0.70 0.75}
+        set step 1e-6
+        set left [expr {([::pulsemargin::predict::interpolate_log $xs $ys 1.0]
+                         - [::pulsemargin::predict::interpolate_log $xs $ys [expr {exp(-$step)}]]) / $step}]
+        set right [expr {([::pulsemargin::predict::interpolate_log $xs $ys [expr {exp($step)}]]
+                          - [::pulsemargin::predict::interpolate_log $xs $ys 1.0]) / $step}]
+        expr {abs($left - $right) < 1e-4}
+    } -result 1
 
     test residual_held_beyond_samples {x past the last sample keeps its value} -body {
         lassign [::pulsemargin::predict::residual_at $residual_rows 100.0 1e-15] d s

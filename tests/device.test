@@ -35,13 +35,14 @@ namespace eval device_test {
         near [::pulsemargin::device::current [card wi [list {n 1.3 vt 0.45 beta 1e-4}]] 0.6 0.0 0.6] 1.531061e-5
     } -result 1
 
-    # With theta 2, beta_eff = 1e-4 / (1 + 2 * 0.15), so I = 9.446923e-7 / 1.3 = 7.266864e-7 A.
+    # The two-channel card takes the overdrive through a softplus: 2 * 1.3 * 0.0256926 * 2.346123
+    # = 0.1567227 V, so beta_eff = 1e-4 / (1 + 2 * 0.1567227) and I = 9.446923e-7 / 1.3134454 = 7.192475e-7 A.
     # The edge channel (n 1.5, vt 0.3, beta 1e-6) gives I_S = 1.980326e-9 A,
     # forward 0.3 / (3 * 0.0256926) = 3.892163, reverse (0.3 - 0.9) / (3 * 0.0256926) = -7.784326,
-    # so 1.980326e-9 * (3.912337^2 - 4.16e-4^2) = 3.031213e-8 A, and the sum is 7.569985e-7 A.
+    # so 1.980326e-9 * (3.912337^2 - 4.16e-4^2) = 3.031213e-8 A, and the sum is 7.495596e-7 A.
     test ekv2_sums_both_channels {main channel with theta plus edge channel} -body {
         set channels {{n 1.3 vt 0.45 beta 1e-4 theta 2.0} {n 1.5 vt 0.3 beta 1e-6 theta 0.0}}
-        near [::pulsemargin::device::current [card ekv2 $channels] 0.6 0.0 0.6] 7.569985e-7
+        near [::pulsemargin::device::current [card ekv2 $channels] 0.6 0.0 0.6] 7.495596e-7
     } -result 1
 
     # sigma_dibl 0.05 at vds 0.6 lowers vt to 0.42, giving 1.307365e-6 A.
@@ -85,65 +86,60 @@ namespace eval device_test {
         expr {$value > 0 && $value < 1e-30}
     } -result 1
 
-    # Cards at 25, 85 and 125 C with every value different
-    set cards [dict create \
-        25 [card ekv2 {{n 1.30 vt 0.45 beta 1e-4 theta 2.0} {n 1.50 vt 0.30 beta 1e-6 theta 0.0}} 0.04 25] \
-        85 [card ekv2 {{n 1.40 vt 0.39 beta 6e-5 theta 1.4} {n 1.62 vt 0.24 beta 2e-6 theta 0.0}} 0.07 85] \
-        125 [card ekv2 {{n 1.46 vt 0.35 beta 5e-5 theta 1.0} {n 1.70 vt 0.20 beta 3e-6 theta 0.0}} 0.09 125]]
+    test correction_spline_weights_sum_to_one {inside, at a knot and past both ends} -body {
+        lmap x {0.37 0.5 0.1 2.4} {
+            lassign [::pulsemargin::device::spline_basis 0.3 0.1 18 $x] index b0 b1 b2 b3
+            format "%d %.12f" $index [expr {$b0 + $b1 + $b2 + $b3}]
+        }
+    } -result {{0 1.000000000000} {2 1.000000000000} {0 1.000000000000} {14 1.000000000000}}
 
-    test card_at_extracted_temperature_is_unchanged {exact hit} -body {
-        expr {[::pulsemargin::device::card_at $cards 85] eq [dict get $cards 85]}
+    # Coefficients 1, 2, 4, 8, ... so that no two are equal
+    set spline [list 0.3 0.1 [lmap k [lrepeat 18 0] {expr {2.0 ** [incr count]}}]]
+
+    # At a knot the value is (c_j + 4 c_j+1 + c_j+2) / 6
+    test correction_spline_at_a_knot {0.5 V is the start of interval 2} -body {
+        near [::pulsemargin::device::spline_value $spline 0.5] [expr {(8.0 + 4.0 * 16.0 + 32.0) / 6.0}]
     } -result 1
 
-    test card_at_extracted_temperature_as_real {85.0 matches 85} -body {
-        expr {[::pulsemargin::device::card_at $cards 85.0] eq [dict get $cards 85]}
+    # In the last interval (1.7 to 1.8 V) at t = 0.25 the weights are
+    # 0.421875/6, 3.671875/6, 1.890625/6 and 0.015625/6 on 2^15 to 2^18.
+    test correction_spline_off_knot_in_the_last_interval {1.725 V} -body {
+        near [::pulsemargin::device::spline_value $spline 1.725] \
+            [expr {(0.421875 * 32768 + 3.671875 * 65536 + 1.890625 * 131072 + 0.015625 * 262144) / 6.0}]
     } -result 1
 
-    # At 50 C the fraction is 25 / 60: n 1.341667, vt 0.425, theta 1.75, sigma 0.0525,
-    # beta 1e-4 * (323.15 / 298.15)^k with k = ln(0.6) / ln(358.15 / 298.15) = -2.785990, so 7.990533e-5,
-    # and U_T = 8.617333e-5 * 323.15 = 0.02784691.
-    test card_at_between_temperatures {linear n vt theta, power-law beta} -body {
-        set middle [::pulsemargin::device::card_at $cards 50]
-        set channel [lindex [dict get $middle channels] 0]
-        list [near [dict get $channel n] 1.341667] [near [dict get $channel vt] 0.425] \
-            [near [dict get $channel theta] 1.75] [near [dict get $channel beta] 7.990533e-5] \
-            [near [dict get $middle sigma_dibl] 0.0525] [near [dict get $middle ut] 0.02784691] \
-            [dict get $middle temp]
-    } -result {1 1 1 1 1 1 50}
+    test correction_spline_is_held_past_its_ends {0 V and 1.98 V} -body {
+        list [expr {[::pulsemargin::device::spline_value $spline 0.0] == [::pulsemargin::device::spline_value $spline 0.3]}] \
+            [expr {[::pulsemargin::device::spline_value $spline 1.98] == [::pulsemargin::device::spline_value $spline 1.8]}]
+    } -result {1 1}
 
-    # At 150 C the 85 to 125 C interval continues: fraction 65 / 40 = 1.625, n 1.4975, vt 0.325,
-    # beta 6e-5 * (423.15 / 358.15)^k with k = ln(5 / 6) / ln(398.15 / 358.15) = -1.722014, so 4.502221e-5.
-    test card_at_past_last_temperature_extrapolates {last interval} -body {
-        set hot [::pulsemargin::device::card_at $cards 150]
-        set channel [lindex [dict get $hot channels] 0]
-        list [near [dict get $channel n] 1.4975] [near [dict get $channel vt] 0.325] \
-            [near [dict get $channel beta] 4.502221e-5] [near [dict get $hot ut] 0.03646425]
-    } -result {1 1 1 1}
+    test correction_scales_channels_and_not_leakage {ln 2 everywhere, at vg 1.2 and at vg 0} -body {
+        set leaky [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5}}] \
+            {junction 1e-14 conductance 1e-15 gidl 1e-9 gidl_field 18.0}]
+        set doubled $leaky
+        dict set doubled correction [list 0.3 0.1 [lrepeat 18 [expr {log(2.0)}]]]
+        set plain [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5}}]
+        set leak [expr {1e-14 * (1.0 - exp(-1.8 / [dict get $plain ut])) + 1.8e-15 + 1.8e-9 * exp(-10.0)}]
+        list [near [::pulsemargin::device::current $doubled 1.2 0.0 1.8] \
+                 [expr {2.0 * [::pulsemargin::device::current $plain 1.2 0.0 1.8] + $leak}]] \
+             [near [::pulsemargin::device::current $doubled 0.0 0.0 1.8] \
+                 [expr {2.0 * [::pulsemargin::device::current $plain 0.0 0.0 1.8] + $leak}]]
+    } -result {1 1}
 
-    # Below the first temperature the 25 to 85 C interval continues: at -5 C the edge n is 1.50 - 0.06 = 1.44.
-    test card_at_below_first_temperature_extrapolates {first interval} -body {
-        set cold [::pulsemargin::device::card_at $cards -5]
-        near [dict get [lindex [dict get $cold channels] 1] n] 1.44
+    test quadratic_dibl_is_held_past_the_sweep {dibl2 -0.012, drain from 1.5 V to 3.6 V} -body {
+        set bent [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5}} 0.05] {dibl2 -0.012}]
+        set currents [lmap vd {1.5 1.98 2.5 3.0 3.6} {::pulsemargin::device::current $bent 0.3 0.0 $vd}]
+        expr {[lsort -real $currents] eq $currents}
     } -result 1
 
-    # lambda 0.1 at 25 C and none (zero) at 85 C give 0.05 at 55 C
-    test card_at_blends_lambda_with_missing_as_zero {one card without lambda} -body {
-        set mixed $cards
-        dict set mixed 25 lambda 0.1
-        near [dict get [::pulsemargin::device::card_at $mixed 55] lambda] 0.05
+    test drain_leakage_adds_at_zero_gate {junction, conductance and GIDL at vg 0} -body {
+        set leaky [dict merge [card ekv2 {{n 1.3 vt 0.9 beta 1e-4 theta 0.0}}] \
+            {junction 1e-14 conductance 1e-15 gidl 1e-9 gidl_field 18.0}]
+        set plain [card ekv2 {{n 1.3 vt 0.9 beta 1e-4 theta 0.0}}]
+        set added [expr {[::pulsemargin::device::current $leaky 0.0 0.0 1.8]
+                         - [::pulsemargin::device::current $plain 0.0 0.0 1.8]}]
+        near $added [expr {1e-14 + 1.8e-15 + 1.8e-9 * exp(-10.0)}] 1e-4
     } -result 1
-
-    test card_at_without_lambda_adds_none {older cards} -body {
-        dict exists [::pulsemargin::device::card_at $cards 55] lambda
-    } -result 0
-
-    test card_at_rejects_garbled_temperature {not a number} -body {
-        ::pulsemargin::device::card_at $cards warm
-    } -returnCodes error -result {temperature warm is not a number}
-
-    test card_at_needs_two_temperatures {single card} -body {
-        ::pulsemargin::device::card_at [dict create 25 [dict get $cards 25]] 40
-    } -returnCodes error -result {nfet_01v8: one extracted temperature, cannot reach 40C}
 }
 
 cleanupTests

@@ -133,28 +133,44 @@ namespace eval extract_test {
         ::pulsemargin::extract::check_n nfet_01v8 tt 25 0.67
     } -returnCodes error -result {nfet_01v8 tt 25C: n = 0.67 outside 1.0 to 2.0}
 
-    test ekv2_rms_just_inside_limit_passes {14.9%} -body {
-        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.149 worst_ekv2 0.5}
+    test ekv2_rms_just_inside_limit_passes {4.9%} -body {
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.049 worst_ekv2 0.04 zero_gate_ekv2 0.05}
     } -result {}
 
-    test ekv2_rms_just_past_limit_fails {15.1%} -body {
-        ::pulsemargin::extract::check_fit pfet_01v8_hvt ss -40 {rms_ekv2 0.151 worst_ekv2 0.5}
-    } -returnCodes error -result {pfet_01v8_hvt ss -40C: ekv2 rms error 15.1% above 15%}
+    test ekv2_rms_just_past_limit_fails {5.1%} -body {
+        ::pulsemargin::extract::check_fit pfet_01v8_hvt ss -40 {rms_ekv2 0.051 worst_ekv2 0.04 zero_gate_ekv2 0.05}
+    } -returnCodes error -result {pfet_01v8_hvt ss -40C: ekv2 rms error 5.1% above 5%}
 
-    test ekv2_worst_just_inside_limit_passes {99.9%} -body {
-        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.1 worst_ekv2 0.999}
+    test ekv2_worst_just_inside_limit_passes {14.9%} -body {
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.01 worst_ekv2 0.149 zero_gate_ekv2 0.05}
     } -result {}
 
-    test ekv2_worst_just_past_limit_fails {100.1%} -body {
-        ::pulsemargin::extract::check_fit nfet_01v8 ff 125 {rms_ekv2 0.1 worst_ekv2 1.001}
-    } -returnCodes error -result {nfet_01v8 ff 125C: ekv2 worst error 100.1% above 100%}
+    test ekv2_worst_just_past_limit_fails {15.1%} -body {
+        ::pulsemargin::extract::check_fit nfet_01v8 ff 125 {rms_ekv2 0.01 worst_ekv2 0.151 zero_gate_ekv2 0.05}
+    } -returnCodes error -result {nfet_01v8 ff 125C: ekv2 worst error 15.1% above 15%}
+
+    test ekv2_zero_gate_just_inside_limit_passes {9.9%} -body {
+        ::pulsemargin::extract::check_fit pfet_01v8_hvt_l018 tt 60 {rms_ekv2 0.01 worst_ekv2 0.04 zero_gate_ekv2 0.099}
+    } -result {}
+
+    test ekv2_zero_gate_just_past_limit_fails {10.1%} -body {
+        ::pulsemargin::extract::check_fit pfet_01v8_hvt_l018 tt 60 {rms_ekv2 0.01 worst_ekv2 0.04 zero_gate_ekv2 0.101}
+    } -returnCodes error -result {pfet_01v8_hvt_l018 tt 60C: ekv2 zero-gate error 10.1% above 10%}
+
+    test ekv2_garbled_worst_fails {text for the worst error} -body {
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.01 worst_ekv2 4.0% zero_gate_ekv2 0.05}
+    } -returnCodes error -result {nfet_01v8 tt 25C: ekv2 worst error "4.0%" is not a number}
+
+    test ekv2_missing_zero_gate_fails {no zero-gate error} -body {
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.01 worst_ekv2 0.04}
+    } -returnCodes error -result {nfet_01v8 tt 25C: no ekv2 zero-gate error}
 
     test ekv2_non_finite_error_fails {nan rms} -body {
-        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 nan worst_ekv2 0.5}
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 nan worst_ekv2 0.04 zero_gate_ekv2 0.05}
     } -returnCodes error -result {nfet_01v8 tt 25C: ekv2 rms error "nan" is not a number}
 
     test ekv2_missing_figure_fails {no worst error} -body {
-        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.1}
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.01}
     } -returnCodes error -result {nfet_01v8 tt 25C: no ekv2 worst error}
 
     # Card and grid where the model misses two on-region points by known amounts
@@ -162,7 +178,8 @@ namespace eval extract_test {
         sigma_dibl 0.0 channels {{n 1.3 vt 0.45 beta 1e-4 theta 0.0}}]
     proc missed_grid {card misses} {
         set grid {}
-        foreach {vd vg} {0.6 0.9 1.2 1.2 1.8 0.3} miss [concat $misses 0.7] {
+        set zero [expr {[llength $misses] > 2 ? [lindex $misses 2] : 0.0}]
+        foreach {vd vg} {0.6 0.9 1.2 1.2 1.8 0.3 1.2 0.0 0.3 0.0} miss [list {*}[lrange $misses 0 1] 0.7 $zero 0.9] {
             set model [::pulsemargin::device::current $card $vg 0.0 $vd]
             lappend grid [list $vd $vg [expr {$model / (1.0 + $miss)}]]
         }
@@ -184,12 +201,27 @@ namespace eval extract_test {
         expr {$worst < 1e-12}
     } -result 1
 
+    test zero_gate_error_from_vd_0_6 {12% at vd 1.2 counted, 90% at vd 0.3 not} -body {
+        lassign [::pulsemargin::extract::form_errors $card [missed_grid $card {0.0 0.0 0.12}] 1e-12] worst rms leak zero_gate
+        format %.4f $zero_gate
+    } -result 0.1200
+
+    test zero_gate_error_without_rows_fails {no VG = 0 row from 0.6 V} -body {
+        ::pulsemargin::extract::form_errors $card [lrange [missed_grid $card {0.0 0.0}] 0 2] 1e-12
+    } -returnCodes error -result {nfet_01v8: no grid points at vg 0 from vd 0.6}
+
     test inline_ekv2_current_matches_device_model {fit residuals against device::current} -body {
         set base [::pulsemargin::extract::base_card nfet_01v8 25 ekv2]
-        set params [list 0.3 0.7 -7.0 -0.8 -0.2 0.55 -10.0 0.05 0.2]
-        set points {{0.9 0.6 1e-5 1.0} {0.3 1.8 1e-10 0.3} {1.8 0.05 1e-5 3.0} {0.1 1.2 1e-13 0.3}}
-        set inline [::pulsemargin::extract::ekv2_residuals $base $points $params]
-        set general [::pulsemargin::extract::log_residuals [::pulsemargin::extract::ekv2_card $base $params] $points]
+        set params [list 0.3 0.7 -7.0 -0.8 -0.2 0.55 -10.0 0.05 0.2 0.03 \
+            0.01 0.3 -32.0 -36.0 -25.0 0.1]
+        set points {{0.9 0.6 1e-5 1.0} {0.3 1.8 1e-10 0.3} {1.8 0.05 1e-5 3.0} {0.1 1.2 1e-13 0.3}
+            {0.0 1.8 1e-12 5.0} {0.6 0.02 1e-7 1.0} {1.9 1.9 1e-4 1.0}}
+        set coefficients [lmap k [lrepeat 18 0] {expr {0.1 * [incr count] - 0.9}}]
+        set spline [list 0.3 0.1 $coefficients]
+        set factors [lmap point $points {expr {exp([::pulsemargin::device::spline_value $spline [lindex $point 0]])}}]
+        set inline [::pulsemargin::extract::ekv2_residuals $base $points $params $factors]
+        set general [::pulsemargin::extract::log_residuals \
+            [::pulsemargin::extract::ekv2_card $base $params $coefficients] $points]
         set largest 0.0
         foreach a $inline b $general {
             set largest [expr {max($largest, abs($a - $b))}]
@@ -216,7 +248,7 @@ namespace eval extract_test {
     } -result 0.0
 
     # Leakage points need a high drain, a current above the floor and no GIDL
-    test grid_points_weight_on_region_and_leakage {weights 5, 1 and 0.3} -body {
+    test grid_points_weight_on_region_and_leakage {weights 5, 1 and 0.3, every VG = 0 row at 5} -body {
         set grid {
             {0.05 0.0 1e-12} {0.05 0.1 2e-12} {0.05 0.6 1e-6}
             {1.2 0.0 1e-11} {1.2 0.005 2e-11} {1.2 0.1 5e-11} {1.2 0.105 4e-11} {1.2 0.2 1e-10} {1.2 0.5 1e-7} {1.2 0.6 1e-6}
@@ -227,7 +259,7 @@ namespace eval extract_test {
             lassign $point vg vd id weight
             list $vg $vd $weight
         }
-    } -result {{0.6 0.05 5.0} {0.0 1.2 0.3} {0.2 1.2 0.3} {0.5 1.2 1.0} {0.6 1.2 5.0} {0.4 0.4 1.0} {0.7 0.7 5.0}}
+    } -result {{0.0 0.05 5.0} {0.6 0.05 5.0} {0.0 1.2 5.0} {0.2 1.2 0.3} {0.5 1.2 1.0} {0.6 1.2 5.0} {0.0 1.8 5.0} {0.4 0.4 1.0} {0.7 0.7 5.0}}
 
     # Fit of the committed nfet_01v8 sweep and grid
     set case_grid [::pulsemargin::extract::read_grid [file join $case_dir nfet_01v8_025C_grid.csv] nfet_01v8 tt 25]
@@ -246,9 +278,21 @@ namespace eval extract_test {
         list {*}$ranges [expr {[dict get $errors rms_ekv2] < [dict get $errors rms_ekv]}]
     } -result {1 1 1}
 
+    test fitted_card_is_monotonic {committed grid card, VG and VD from 0 to 1.98 V, source at 0 and 0.5 V} -body {
+        set entry [::pulsemargin::extract::fit_device $case_sweep $case_grid nfet_01v8 tt 25]
+        puts "checking ekv2 card monotonicity on a [format %g $::pulsemargin::extract::scan_step] V scan"
+        ::pulsemargin::extract::check_monotonic nfet_01v8 tt 25 [dict get $entry ekv2]
+    } -result {}
+
+    test falling_card_fails_monotonic_check {negative lambda bends the current back} -body {
+        set falling [dict replace $card lambda -0.8]
+        ::pulsemargin::extract::check_monotonic nfet_01v8 tt 25 $falling
+    } -returnCodes error -match glob -result {nfet_01v8 tt 25C: * current falls as vd rises to *}
+
     test paper_card_ignores_grid {paper card from the tied sweep alone} -body {
         lassign [::pulsemargin::extract::fit_paper $case_sweep nfet_01v8 tt 25] paper
-        set entry [::pulsemargin::extract::fit_device $case_sweep [lrange $case_grid 0 400] nfet_01v8 tt 25]
+        set part [concat [lrange $case_grid 0 400] [lrange $case_grid end-360 end]]
+        set entry [::pulsemargin::extract::fit_device $case_sweep $part nfet_01v8 tt 25]
         expr {[dict get $entry paper] eq $paper}
     } -result 1
 

@@ -113,6 +113,67 @@ namespace eval fit_test {
         set ::env(PATH) $saved_path
     } -returnCodes error -match glob -result {*: ngspice failed in *.failed: Error: fake ngspice}
 
+    puts "fit: extraction files match the cards"
+
+    test extraction_removes_sweeps_it_did_not_run {a stale 0 C sweep beside the 25 C cards} -setup {
+        set stale [file join [file dirname [::pulsemargin::extract::sweep_path tt nfet_01v8 25]] nfet_01v8_000C.csv]
+        ::pulsemargin::write_file $stale "vg,id_diode,id_sat\n"
+        file delete [::pulsemargin::build_dir models tt fit.key]
+    } -body {
+        ::pulsemargin::extract::run {tt} {25}
+        list [file exists $stale] [file exists [::pulsemargin::extract::sweep_path tt nfet_01v8 25]]
+    } -output {*fitting 4 cards*} -match glob -result {0 1}
+
+    puts "fit: training decks do not read the cards"
+
+    # Decks of every training point of one edge
+    proc training_decks {edge corner} {
+        set thresholds [::pulsemargin::predict::thresholds [::pulsemargin::kit::header hd]]
+        set decks {}
+        foreach point [::pulsemargin::fit::training_points $edge $corner] {
+            lappend decks [::pulsemargin::fit::deck $edge $corner $thresholds [list $point] 1]
+        }
+        return $decks
+    }
+
+    test training_decks_of_ekv2_and_wi_cards_are_identical {ekv2 cards, then wi cards under the ekv2 name} -setup {
+        set cards_path [::pulsemargin::build_dir models tt cards.dict]
+        set saved_cards [::pulsemargin::read_file $cards_path]
+    } -body {
+        set first [training_decks $edge $corner]
+        set cards [::pulsemargin::read_dict $cards_path]
+        dict for {device temps} $cards {
+            dict for {temp entry} $temps {
+                dict set cards $device $temp ekv2 [dict get $entry wi]
+            }
+        }
+        ::pulsemargin::write_dict $cards_path $cards
+        set second [training_decks $edge $corner]
+        list [llength $first] [expr {$first eq $second}]
+    } -cleanup {
+        ::pulsemargin::write_file $cards_path $saved_cards
+    } -result [list [expr {[llength $::pulsemargin::fit::x_values] * [llength $::pulsemargin::fit::load_indices]}] 1]
+
+    test training_decks_need_no_cards {the cards file removed} -setup {
+        set cards_path [::pulsemargin::build_dir models tt cards.dict]
+        set saved_cards [::pulsemargin::read_file $cards_path]
+    } -body {
+        set first [training_decks $edge $corner]
+        file delete $cards_path
+        expr {[training_decks $edge $corner] eq $first}
+    } -cleanup {
+        ::pulsemargin::write_file $cards_path $saved_cards
+    } -result 1
+
+    test window_needs_a_sweep_at_the_corner_temperature {only 25 C extracted, corner at 60 C} -body {
+        ::pulsemargin::fit::window_tau $edge [::pulsemargin::arcs::corner tt_060C_1v00] 1e-14
+    } -returnCodes error -match glob -result {*nfet_01v8 tt 60C: no sweep file*}
+
+    test cards_at_an_unextracted_temperature_fail {only 25 C extracted} -body {
+        ::pulsemargin::stack::cards_at tt ekv2 60 {nfet_01v8}
+    } -returnCodes error \
+        -result {nfet_01v8 tt: no ekv2 card extracted at 60C (extracted at 25 C), and cards are never interpolated in temperature}
+
     # Restore the build folder
     if {$saved_build eq ""} {
         unset -nocomplain ::env(PULSE_MARGIN_BUILD)

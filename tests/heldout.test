@@ -152,6 +152,72 @@ namespace eval heldout_test {
         lindex [dict get [::pulsemargin::heldout::verdict $records $pending $interpolation] problems] 0
     } -result {miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present inv_4 A->Y rise delay: the model gives no prediction near slew 200 ps load 10 fF}
 
+    puts "heldout: point counts"
+
+    # Record at one input transition
+    proc at_slew {slew delay_ratio} {
+        return [dict replace [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 $delay_ratio 0.1] slew $slew]
+    }
+
+    test misses_at_the_two_slowest_transitions_are_slow {four transitions, misses at the largest and the smallest} -body {
+        ::pulsemargin::heldout::point_counts [list [at_slew 1e-9 1.01] [at_slew 2e-9 0.5] \
+            [at_slew 3e-9 0.5] [at_slew 4e-9 1.01] [at_slew 4e-9 0.2]]
+    } -result {{hd tt_n40C_0v80} {5 2 1}}
+
+    test point_counts_do_not_depend_on_order {the same records reversed} -body {
+        ::pulsemargin::heldout::point_counts [lreverse [list [at_slew 1e-9 1.01] [at_slew 2e-9 0.5] \
+            [at_slew 3e-9 -1.01] [at_slew 4e-9 1.01] [at_slew 4e-9 0.2]]]
+    } -result {{hd tt_n40C_0v80} {5 3 2}}
+
+    test ratio_of_exactly_one_is_no_miss {1.0 and 1.000001} -body {
+        ::pulsemargin::heldout::point_counts [list [at_slew 1e-9 1.0] [at_slew 2e-9 1.000001]]
+    } -result {{hd tt_n40C_0v80} {2 1 1}}
+
+    test missing_prediction_counts_as_a_miss {a ratio of Inf at the fastest transition} -body {
+        ::pulsemargin::heldout::point_counts [list [at_slew 1e-9 Inf] [at_slew 2e-9 0.1] [at_slew 3e-9 0.1]]
+    } -result {{hd tt_n40C_0v80} {3 1 0}}
+
+    test record_without_a_slew_fails {slew left out} -body {
+        ::pulsemargin::heldout::point_counts [list [dict remove [at_slew 1e-9 0.5] slew]]
+    } -returnCodes error -match glob -result {*slew*}
+
+    puts "heldout: verdict with leakage"
+
+    # Leakage figures of one cell
+    proc leak {ratio} {
+        set verdict [expr {abs($ratio - 1.0) <= 0.25 ? "pass" : "fail"}]
+        return [dict create ratio $ratio error [expr {$ratio - 1.0}] verdict $verdict \
+            model [expr {$ratio * 1e-10}] measured 1e-10 state A=0]
+    }
+
+    test leakage_miss_not_listed_fails {inv_4 passes the gate and the budget, leaks 1.2501 times ngspice} -body {
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5] \
+            [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 1.5 0.5]]
+        set leakage [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} [leak 1.2501]]
+        dict get [::pulsemargin::heldout::verdict $records $pending {} $leakage] problems
+    } -result {{miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present leakage at A=0 1.25e-10 W against ngspice 1e-10 W (+25.0%), outside 25%}}
+
+    test leakage_miss_of_a_listed_cell_holds {nand3_1 passes the gate, leaks 0.7499 times ngspice} -body {
+        set records [list [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 0.5 0.5]]
+        set leakage [dict create {hd sky130_fd_sc_hd__nand3_1 tt_n40C_0v80} [leak 0.7499]]
+        set verdict [::pulsemargin::heldout::verdict $records $pending {} $leakage]
+        list [dict get $verdict misses] [dict get $verdict problems]
+    } -result {{{hd sky130_fd_sc_hd__nand3_1 tt_n40C_0v80}} {}}
+
+    test leakage_within_the_bound_is_no_miss {1.2499 times ngspice} -body {
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5] \
+            [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 1.5 0.5]]
+        set leakage [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} [leak 1.2499]]
+        set verdict [::pulsemargin::heldout::verdict $records $pending {} $leakage]
+        list [dict get $verdict misses] [dict get $verdict problems]
+    } -result {{{hd sky130_fd_sc_hd__nand3_1 tt_n40C_0v80}} {}}
+
+    test gate_miss_is_named_before_leakage {a gate miss and a leakage miss on one cell} -body {
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 1.5 0.5]]
+        set leakage [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} [leak 2.0]]
+        lindex [dict get [::pulsemargin::heldout::verdict $records {} {} $leakage] problems] 0
+    } -match glob -result {miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present sky130_fd_sc_hd__inv_4 A->Y fall delay * (+0.0%, 1.50 of the bound)*}
+
     test corner_listed_whole_covers_its_cells {tt_n40C_0v80 of hdll listed as a corner} -body {
         set rows [dict create hdll:liberty:tt_n40C_0v80/present "no cell passes"]
         set records [list [dict replace [record sky130_fd_sc_hdll__inv_4 tt_n40C_0v80 1.5 0.5] flavour hdll]]

@@ -218,6 +218,20 @@ namespace eval refine_test {
         figures [::pulsemargin::run::extend_slews {0.5e-9 1.5e-9} 1.5e-9 2.3]
     } -result {5e-10 1.5e-09}
 
+    puts "refine: extraction temperatures"
+
+    test plan_with_a_sixty_degree_corner_extracts_at_sixty {tt_060C_1v00 written, training at -40 and 125 C} -body {
+        set plan [dict create extraction {corners tt} training {supplies {0.6 1.8} temperatures {125 -40}} \
+            heldout {corners tt_085C_0v70} liberty {corners {tt_060C_1v00 tt_n40C_0v80}}]
+        ::pulsemargin::run::extraction_temperatures $plan
+    } -result {-40 60 85 125}
+
+    test extra_plan_temperatures_are_kept {0 C asked for by the plan} -body {
+        set plan [dict create extraction {corners tt temperatures {0 125}} training {supplies 1.8 temperatures 125} \
+            heldout {corners {}} liberty {corners tt_125C_1v80}]
+        ::pulsemargin::run::extraction_temperatures $plan
+    } -result {0 125}
+
     test transition_ratio_without_samples_fails {a training corner with no samples} -body {
         set plan [dict create training {supplies 1.8 temperatures 25}]
         ::pulsemargin::run::transition_ratio [edge a] {{}} $plan

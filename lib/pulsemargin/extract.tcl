@@ -23,15 +23,31 @@ namespace eval ::pulsemargin::extract {
     variable fit_iterations 60
 
     # Two-channel fit on the drain grid
-    variable grid_step 0.1
+    variable grid_step 0.05
     variable grid_low_vg 0.35
     variable on_weight 5.0
     variable leak_weight 0.3
+    variable zero_gate_weight 5.0
     variable ekv2_n_range {1.0 2.5}
     variable ekv2_theta_range {0.0 10.0}
+    variable gidl_field_range {5.0 40.0}
+    variable drain_factor_range {0.3 3.0}
+
+    # Gate-voltage correction of the two-channel card: a cubic B-spline of
+    # ln I in V_GS with knots every correction_step from correction_low
+    variable correction_low 0.3
+    variable correction_step 0.1
+    variable correction_count 18
     variable ekv2_iterations 60
-    variable rms_limit 0.15
-    variable worst_limit 1.0
+    variable rms_limit 0.05
+    variable worst_limit 0.15
+    variable zero_gate_limit 0.10
+    variable zero_gate_low_vd 0.6
+
+    # Monotonicity scan of the fitted card
+    variable scan_top 1.98
+    variable scan_step 0.03
+    variable scan_sources {0.0 0.5}
 }
 
 proc ::pulsemargin::extract::device_keys {} {
@@ -504,7 +520,7 @@ proc ::pulsemargin::extract::levenberg {residual_command start iterations} {
         set residuals $trial_residuals
         set cost $trial_cost
         set lambda [expr {max($lambda / 10.0, 1e-9)}]
-        if {$relative < 1e-9} {
+        if {$relative < 1e-7} {
             break
         }
     }
@@ -570,26 +586,63 @@ proc ::pulsemargin::extract::unbounded {value range} {
     return [expr {asin(2.0 * $fraction - 1.0)}]
 }
 
-# Raw parameters to channel values: n vt beta theta edge_n edge_vt edge_beta sigma lambda
+# Raw parameters to channel values
+# The channel part is n vt beta theta edge_n edge_vt edge_beta sigma lambda.
+# The full card adds the edge channel's own DIBL, quadratic DIBL, the drain
+# factor of the reverse current and the junction, conductance, GIDL and
+# GIDL field of the drain leakage.
 proc ::pulsemargin::extract::ekv2_values {params} {
     variable ekv2_n_range
     variable ekv2_theta_range
+    variable gidl_field_range
+    variable drain_factor_range
     lassign $params n_raw vt log_beta theta_raw edge_n_raw edge_vt edge_log_beta sigma lambda
     if {$lambda eq ""} {
         set lambda 0.0
     }
-    return [list [bounded $n_raw $ekv2_n_range] $vt [expr {exp($log_beta)}] [bounded $theta_raw $ekv2_theta_range] \
+    set values [list [bounded $n_raw $ekv2_n_range] $vt [expr {exp($log_beta)}] [bounded $theta_raw $ekv2_theta_range] \
         [bounded $edge_n_raw $ekv2_n_range] $edge_vt [expr {exp($edge_log_beta)}] $sigma $lambda]
+    if {[llength $params] <= 9} {
+        return $values
+    }
+    if {[llength $params] != 16} {
+        error "ekv2 card needs 9 or 16 parameters, got [llength $params]"
+    }
+    lassign [lrange $params 9 15] edge_sigma quadratic drain_raw log_junction log_conductance log_gidl field_raw
+
+    # Hold quadratic DIBL where it would turn either threshold back up below the scan's top
+    variable scan_top
+    set quadratic [expr {max($quadratic, -min($sigma, $edge_sigma) / (2.0 * $scan_top))}]
+    lappend values $edge_sigma $quadratic [bounded $drain_raw $drain_factor_range] \
+        [expr {exp($log_junction)}] [expr {exp($log_conductance)}] [expr {exp($log_gidl)}] \
+        [bounded $field_raw $gidl_field_range]
+    return $values
 }
 
-proc ::pulsemargin::extract::ekv2_card {base params} {
-    lassign [ekv2_values $params] n vt beta theta edge_n edge_vt edge_beta sigma lambda
+# Card from raw parameters and, optionally, correction coefficients
+proc ::pulsemargin::extract::ekv2_card {base params {coefficients {}}} {
+    variable correction_low
+    variable correction_step
+    set values [ekv2_values $params]
+    lassign $values n vt beta theta edge_n edge_vt edge_beta sigma lambda \
+        edge_sigma quadratic drain junction conductance gidl field
     dict set base form ekv2
     dict set base sigma_dibl $sigma
     dict set base lambda $lambda
-    dict set base channels [list \
-        [dict create n $n vt $vt beta $beta theta $theta] \
-        [dict create n $edge_n vt $edge_vt beta $edge_beta theta 0.0]]
+    set edge [dict create n $edge_n vt $edge_vt beta $edge_beta theta 0.0]
+    if {[llength $values] > 9} {
+        dict set edge sigma_dibl $edge_sigma
+        dict set base dibl2 $quadratic
+        dict set base drain_factor $drain
+        dict set base junction $junction
+        dict set base conductance $conductance
+        dict set base gidl $gidl
+        dict set base gidl_field $field
+    }
+    if {[llength $coefficients]} {
+        dict set base correction [list $correction_low $correction_step $coefficients]
+    }
+    dict set base channels [list [dict create n $n vt $vt beta $beta theta $theta] $edge]
     return $base
 }
 
@@ -612,28 +665,147 @@ proc ::pulsemargin::extract::ekv_residuals {base n points params} {
 
 # Same current as device::current on an ekv2 card, written out because the fit calls it
 # about a hundred thousand times a card and the dict lookups would triple its time.
-proc ::pulsemargin::extract::ekv2_residuals {base points params} {
+# The gate-voltage correction enters as one channel factor per point.
+proc ::pulsemargin::extract::ekv2_residuals {base points params {factors {}}} {
     set ut [dict get $base ut]
-    lassign [ekv2_values $params] n vt beta theta edge_n edge_vt edge_beta sigma lambda
-    set channels [list $n $vt $beta $theta $edge_n $edge_vt $edge_beta 0.0]
+    set values [ekv2_values $params]
+    lassign $values n vt beta theta edge_n edge_vt edge_beta sigma lambda \
+        edge_sigma quadratic drain junction conductance gidl field
+    set full [expr {[llength $values] > 9}]
+    if {!$full} {
+        set edge_sigma $sigma
+        lassign {0.0 1.0} quadratic drain
+    }
+    set channels [list $n $vt $beta $theta $sigma $edge_n $edge_vt $edge_beta 0.0 $edge_sigma]
+    if {![llength $factors]} {
+        set factors [lrepeat [llength $points] 1.0]
+    }
     set residuals {}
-    foreach point $points {
+    foreach point $points factor $factors {
         lassign $point vg vd measured weight
         set total 0.0
-        foreach {slope threshold gain mobility} $channels {
-            set overdrive [expr {$vg - $threshold + $sigma * $vd}]
-            set scale [expr {$overdrive > 0.0 ? $gain / (1.0 + $mobility * $overdrive) : $gain}]
-            set forward [pulsemargin::device::softplus [expr {$overdrive / (2.0 * $slope * $ut)}]]
-            set reverse [pulsemargin::device::softplus [expr {($overdrive - $slope * $vd) / (2.0 * $slope * $ut)}]]
+        foreach {slope threshold gain mobility shift} $channels {
+            set overdrive [expr {$vg - $threshold + $shift * $vd + $quadratic * $vd * $vd}]
+            set width [expr {2.0 * $slope * $ut}]
+            set forward [pulsemargin::device::softplus [expr {$overdrive / $width}]]
+            set scale [expr {$gain / (1.0 + $mobility * $width * $forward)}]
+            set reverse [pulsemargin::device::softplus [expr {($overdrive - $drain * $slope * $vd) / $width}]]
             set total [expr {$total + 2.0 * $slope * $scale * $ut * $ut * ($forward * $forward - $reverse * $reverse)}]
         }
-        set total [expr {$total * (1.0 + $lambda * $vd)}]
+        set total [expr {$total * (1.0 + $lambda * $vd) * $factor}]
+        if {$full && $vd > 0.0} {
+            set total [expr {$total + $junction * (1.0 - exp(-$vd / $ut)) + $conductance * $vd
+                             + $gidl * $vd * exp(-$field / $vd)}]
+        }
         if {!($total > 0.0) || $total == Inf} {
             error "model current $total at vg $vg vd $vd"
         }
         lappend residuals [expr {$weight * (log($total) - log($measured))}]
     }
     return $residuals
+}
+
+# Free coefficient of each spline coefficient
+# The outer coefficients are tied to their second neighbours, so that the
+# spline is flat where it meets the constant beyond each end.
+proc ::pulsemargin::extract::free_index {index} {
+    variable correction_count
+    if {$index == 0} {
+        return 1
+    }
+    if {$index == $correction_count - 1} {
+        return [expr {$correction_count - 4}]
+    }
+    return [expr {$index - 1}]
+}
+
+# Spline coefficients from the free ones
+proc ::pulsemargin::extract::tied_coefficients {free} {
+    return [concat [lindex $free 1] $free [lindex $free end-1]]
+}
+
+# Orthonormal columns of the weighted correction basis at the fit points
+# Returns {columns r} with r upper triangular, by modified Gram-Schmidt.
+proc ::pulsemargin::extract::correction_basis {points} {
+    variable correction_low
+    variable correction_step
+    variable correction_count
+    set count [llength $points]
+    set free_count [expr {$correction_count - 2}]
+    set columns [lrepeat $free_count [lrepeat $count 0.0]]
+    set row 0
+    foreach point $points {
+        lassign $point vg vd measured weight
+        lassign [pulsemargin::device::spline_basis $correction_low $correction_step $correction_count $vg] \
+            index b0 b1 b2 b3
+        foreach offset {0 1 2 3} value [list $b0 $b1 $b2 $b3] {
+            set column [free_index [expr {$index + $offset}]]
+            lset columns $column $row [expr {[lindex $columns $column $row] + $weight * $value}]
+        }
+        incr row
+    }
+
+    set r [lrepeat $free_count [lrepeat $free_count 0.0]]
+    for {set k 0} {$k < $free_count} {incr k} {
+        set column [lindex $columns $k]
+        for {set j 0} {$j < $k} {incr j} {
+            set dot 0.0
+            foreach a [lindex $columns $j] b $column {
+                set dot [expr {$dot + $a * $b}]
+            }
+            lset r $j $k $dot
+            set column [lmap a [lindex $columns $j] b $column {expr {$b - $dot * $a}}]
+        }
+        set norm 0.0
+        foreach b $column {
+            set norm [expr {$norm + $b * $b}]
+        }
+        set norm [expr {sqrt($norm)}]
+        if {$norm < 1e-9} {
+            error "correction basis: no fit points near knot $k ([format %.2f [expr {$correction_low + $k * $correction_step}]] V)"
+        }
+        lset r $k $k $norm
+        lset columns $k [lmap b $column {expr {$b / $norm}}]
+    }
+    return [list $columns $r]
+}
+
+# Residuals with their best correction taken out
+proc ::pulsemargin::extract::projected_residuals {base points columns params} {
+    set residuals [ekv2_residuals $base $points $params]
+    foreach column $columns {
+        set dot 0.0
+        foreach a $column b $residuals {
+            set dot [expr {$dot + $a * $b}]
+        }
+        set residuals [lmap a $column b $residuals {expr {$b - $dot * $a}}]
+    }
+    return $residuals
+}
+
+# Correction coefficients that best cancel the residuals
+proc ::pulsemargin::extract::correction_coefficients {basis residuals} {
+    lassign $basis columns r
+    set projections {}
+    foreach column $columns {
+        set dot 0.0
+        foreach a $column b $residuals {
+            set dot [expr {$dot + $a * $b}]
+        }
+        lappend projections [expr {-$dot}]
+    }
+
+    # Back substitution
+    set count [llength $projections]
+    set coefficients [lrepeat $count 0.0]
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        set value [lindex $projections $k]
+        for {set j [expr {$k + 1}]} {$j < $count} {incr j} {
+            set value [expr {$value - [lindex $r $k $j] * [lindex $coefficients $j]}]
+        }
+        lset coefficients $k [expr {$value / [lindex $r $k $k]}]
+    }
+    return [tied_coefficients $coefficients]
 }
 
 proc ::pulsemargin::extract::wi_residuals {paper points params} {
@@ -682,9 +854,26 @@ proc ::pulsemargin::extract::on_region {vg vd} {
     return [expr {$vd >= 0.05 - 1e-9 && $vg >= 0.5 - 1e-9 && $vg >= 0.5 * $vd - 1e-9}]
 }
 
-# Worst and rms relative error over the on region of the grid, and leakage at VG = 0, VD = VDD
+# Worst and rms relative error over the on region of the grid, leakage at VG = 0, VD = VDD,
+# and the worst relative error of the grid rows at VG = 0 from zero_gate_low_vd up
 proc ::pulsemargin::extract::form_errors {card grid leak_current} {
     variable vdd
+    variable zero_gate_low_vd
+    set zero_gate 0.0
+    set zero_count 0
+    foreach row $grid {
+        lassign $row vd vg measured
+        if {$vg != 0.0 || $vd < $zero_gate_low_vd - 1e-9} {
+            continue
+        }
+        set error [expr {abs([pulsemargin::device::current $card 0.0 0.0 $vd] / $measured - 1.0)}]
+        set zero_gate [expr {max($zero_gate, $error)}]
+        incr zero_count
+    }
+    if {$zero_count == 0} {
+        error "[dict get $card device]: no grid points at vg 0 from vd $zero_gate_low_vd"
+    }
+
     set worst 0.0
     set squares 0.0
     set count 0
@@ -702,17 +891,19 @@ proc ::pulsemargin::extract::form_errors {card grid leak_current} {
         error "[dict get $card device]: no grid points in the on region"
     }
     set leak [expr {abs([pulsemargin::device::current $card 0.0 0.0 $vdd] / $leak_current - 1.0)}]
-    return [list $worst [expr {sqrt($squares / $count)}] $leak]
+    return [list $worst [expr {sqrt($squares / $count)}] $leak $zero_gate]
 }
 
 # Two-channel fit points: grid and tied sweep every grid_step from grid_low_vg, on region
-# weighted up, and low-gate points at a high drain for leakage. Points under the junction
-# floor, and low points where the current falls as VG rises (GIDL), are left out.
+# weighted up, low-gate points at a high drain for DIBL, and the grid rows at VG = 0 for
+# the leakage terms. Other points under the junction floor, and low points where the
+# current falls as VG rises (GIDL), are left out.
 proc ::pulsemargin::extract::grid_fit_points {grid sweep} {
     variable grid_step
     variable grid_low_vg
     variable on_weight
     variable leak_weight
+    variable zero_gate_weight
     variable gmin
     set points {}
 
@@ -730,6 +921,12 @@ proc ::pulsemargin::extract::grid_fit_points {grid sweep} {
         if {abs($vg / $grid_step - round($vg / $grid_step)) > 1e-6} {
             continue
         }
+        if {$vg == 0.0 && $vd > 0.0 && $next ne ""} {
+            if {$id > 0.0} {
+                lappend points [list $vg $vd $id $zero_gate_weight]
+            }
+            continue
+        }
         if {$id < 100.0 * $gmin * max($vd, 0.005)} {
             continue
         }
@@ -743,33 +940,123 @@ proc ::pulsemargin::extract::grid_fit_points {grid sweep} {
     return $points
 }
 
-# Two channels from the paper values, with lambda kept only where it lowers the worst error
+# Two channels from the paper values, first alone on the points above VG = 0, then with
+# the further DIBL terms, the drain factor, the leakage terms and the gate-voltage
+# correction on every point. The correction enters ln I linearly, so it is solved
+# for at each step of the fit and never searched.
 proc ::pulsemargin::extract::fit_ekv2 {base paper grid sweep} {
+    variable grid_step
+    variable correction_low
+    variable correction_step
     variable ekv2_iterations
     variable ekv2_n_range
     variable ekv2_theta_range
+    variable gidl_field_range
+    variable drain_factor_range
     set points [grid_fit_points $grid $sweep]
     set channel [lindex [dict get $paper channels] 0]
     set n_raw [unbounded [dict get $channel n] $ekv2_n_range]
     set vt [dict get $channel vt]
     set log_beta [expr {log([dict get $channel beta])}]
-    set leak_current [lindex [dict get $sweep id_sat] 0]
 
-    # Main channel starts above the paper threshold, the edge channel below it
-    set start [list $n_raw [expr {$vt + 0.1}] [expr {$log_beta + 0.5}] [unbounded 0.5 $ekv2_theta_range] \
-        $n_raw [expr {$vt - 0.05}] [expr {$log_beta - 2.0}] 0.05]
-    set residual_command [list [namespace current]::ekv2_residuals $base $points]
-    set params [levenberg $residual_command $start $ekv2_iterations]
-    set card [ekv2_card $base $params]
-    set worst [lindex [form_errors $card $grid $leak_current] 0]
-
-    # Fit again from the same start with lambda free
-    set lambda_params [levenberg $residual_command [concat $start 0.0] $ekv2_iterations]
-    set lambda_card [ekv2_card $base $lambda_params]
-    if {[lindex [form_errors $lambda_card $grid $leak_current] 0] < $worst} {
-        return $lambda_card
+    # Fit the channels alone on every other gate step, main channel above the paper
+    # threshold and edge channel below
+    set channel_points {}
+    foreach point $points {
+        set vg [lindex $point 0]
+        if {$vg > 0.0 && abs($vg / (2.0 * $grid_step) - round($vg / (2.0 * $grid_step))) < 1e-6} {
+            lappend channel_points $point
+        }
     }
-    return $card
+    set start [list $n_raw [expr {$vt + 0.1}] [expr {$log_beta + 0.5}] [unbounded 0.5 $ekv2_theta_range] \
+        $n_raw [expr {$vt - 0.05}] [expr {$log_beta - 2.0}] 0.05 0.0]
+    set params [levenberg [list [namespace current]::ekv2_residuals $base $channel_points] $start $ekv2_iterations]
+
+    # Start the junction from the smallest VG = 0 current and GIDL from the highest, because
+    # a term that starts far below the data gets no gradient in log current
+    set floor Inf
+    set top_vd 0.0
+    foreach point $points {
+        lassign $point vg vd id
+        if {$vg == 0.0} {
+            set floor [expr {min($floor, $id)}]
+            if {$vd > $top_vd} {
+                set top_vd $vd
+                set top_leak [expr {$id / ($vd * exp(-18.0 / $vd))}]
+            }
+        }
+    }
+    if {$floor == Inf} {
+        error "[dict get $base device]: no grid points at vg 0 for the leakage terms"
+    }
+    lappend params [lindex $params 7] 0.0 [unbounded 1.0 $drain_factor_range] \
+        [expr {log(0.5 * $floor)}] [expr {log(0.1 * $floor)}] [expr {log(0.3 * $top_leak)}] \
+        [unbounded 18.0 $gidl_field_range]
+
+    # Fit the full card with the correction projected out
+    # The projection takes the correction to scale the leakage terms too, which
+    # the card does not do, so the leakage terms are fitted again afterwards
+    # with the correction held.
+    set basis [correction_basis $points]
+    set full [levenberg [list [namespace current]::projected_residuals $base $points [lindex $basis 0]] \
+        $params $ekv2_iterations]
+    set coefficients [correction_coefficients $basis [ekv2_residuals $base $points $full]]
+    set spline [list $correction_low $correction_step $coefficients]
+    set factors {}
+    foreach point $points {
+        lappend factors [expr {exp([pulsemargin::device::spline_value $spline [lindex $point 0]])}]
+    }
+    set leakage [levenberg [list [namespace current]::leakage_residuals $base $points $factors $full] \
+        [lrange $full 12 15] $ekv2_iterations]
+    set full [concat [lrange $full 0 11] $leakage]
+    set card [ekv2_card $base $full $coefficients]
+    if {![catch {check_monotonic [dict get $base device] "" [dict get $base temp] $card}]} {
+        return $card
+    }
+
+    # Fit again without the correction where it bends the current back
+    pulsemargin::say [format "extract %s %gC: the corrected card is not monotonic, fitted without the correction" \
+        [dict get $base device] [dict get $base temp]]
+    set full [levenberg [list [namespace current]::ekv2_residuals $base $points] $params $ekv2_iterations]
+    return [ekv2_card $base $full]
+}
+
+# Residuals of the leakage terms with the rest of the card held
+proc ::pulsemargin::extract::leakage_residuals {base points factors full leakage} {
+    return [ekv2_residuals $base $points [concat [lrange $full 0 11] $leakage] $factors]
+}
+
+# Card current positive and rising in VG and VD from the source to scan_top
+proc ::pulsemargin::extract::check_monotonic {device corner temp card} {
+    variable scan_top
+    variable scan_step
+    variable scan_sources
+    set label "[where $device $corner $temp]: [dict get $card form]"
+    set steps [expr {int(round($scan_top / $scan_step))}]
+    foreach vs $scan_sources {
+        set previous_row {}
+        for {set g 0} {$g <= $steps} {incr g} {
+            set vg [expr {$g * $scan_top / $steps}]
+            set row {}
+            set previous ""
+            for {set d 0} {$d <= $steps} {incr d} {
+                set vd [expr {$vs + $d * ($scan_top - $vs) / $steps}]
+                set current [pulsemargin::device::current $card $vg $vs $vd]
+                if {$d > 0 && !($current > 0.0 && $current < Inf)} {
+                    error "$label current [format %.3g $current] A at vg [format %.3f $vg] vs $vs vd [format %.3f $vd] is not positive"
+                }
+                if {$previous ne "" && $current < $previous} {
+                    error "$label current falls as vd rises to [format %.3f $vd] at vg [format %.3f $vg] vs $vs"
+                }
+                if {[llength $previous_row] && $current < [lindex $previous_row $d]} {
+                    error "$label current falls as vg rises to [format %.3f $vg] at vd [format %.3f $vd] vs $vs"
+                }
+                lappend row $current
+                set previous $current
+            }
+            set previous_row $row
+        }
+    }
 }
 
 # Paper extraction: plateau n, then vt and beta on the diode sweep
@@ -831,10 +1118,11 @@ proc ::pulsemargin::extract::fit_device {sweep grid device corner temp} {
     set errors {}
     set leak_current [lindex [dict get $sweep id_sat] 0]
     foreach form {paper wi ekv ekv2} card [list $paper $wi $ekv $ekv2] {
-        lassign [form_errors $card $grid $leak_current] worst rms leak
+        lassign [form_errors $card $grid $leak_current] worst rms leak zero_gate
         dict set errors worst_$form $worst
         dict set errors rms_$form $rms
         dict set errors leak_$form $leak
+        dict set errors zero_gate_$form $zero_gate
     }
     return [dict create paper $paper wi $wi ekv $ekv ekv2 $ekv2 errors $errors]
 }
@@ -842,16 +1130,18 @@ proc ::pulsemargin::extract::fit_device {sweep grid device corner temp} {
 proc ::pulsemargin::extract::check_fit {device corner temp errors} {
     variable rms_limit
     variable worst_limit
-    foreach {figure limit} [list rms $rms_limit worst $worst_limit] {
+    variable zero_gate_limit
+    foreach {figure limit} [list rms $rms_limit worst $worst_limit zero_gate $zero_gate_limit] {
+        set name [string map {_ -} $figure]
         if {![dict exists $errors ${figure}_ekv2]} {
-            error "$device $corner [expr {round($temp)}]C: no ekv2 $figure error"
+            error "$device $corner [expr {round($temp)}]C: no ekv2 $name error"
         }
         set value [dict get $errors ${figure}_ekv2]
         if {![pulsemargin::is_number $value]} {
-            error "$device $corner [expr {round($temp)}]C: ekv2 $figure error \"$value\" is not a number"
+            error "$device $corner [expr {round($temp)}]C: ekv2 $name error \"$value\" is not a number"
         }
         if {!($value <= $limit)} {
-            error "$device $corner [expr {round($temp)}]C: ekv2 $figure error [format %.1f [expr {100.0 * $value}]]% above [format %g [expr {100.0 * $limit}]]%"
+            error "$device $corner [expr {round($temp)}]C: ekv2 $name error [format %.1f [expr {100.0 * $value}]]% above [format %g [expr {100.0 * $limit}]]%"
         }
     }
 }
@@ -874,6 +1164,11 @@ proc ::pulsemargin::extract::card_json {card} {
                     lappend channels [json::write object {*}$pairs]
                 }
                 lappend fields channels [json::write array {*}$channels]
+            }
+            correction {
+                lassign $value low step coefficients
+                lappend fields correction [json::write object low $low step $step \
+                    coefficients [json::write array {*}$coefficients]]
             }
             default {
                 lappend fields $key $value
@@ -935,13 +1230,20 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
                 set entry [fit_device [dict get $sweeps $corner $temp $device] \
                     [dict get $grids $corner $temp $device] $device $corner $temp]
                 check_fit $device $corner $temp [dict get $entry errors]
+                check_monotonic $device $corner $temp [dict get $entry ekv2]
                 dict set results $corner $device $temp $entry
             }
         }
     }
 
     # Write sweeps and cards
+    # Sweeps of temperatures or devices that this extraction left out are
+    # removed, so that the files always match the cards beside them.
     foreach corner $fitted {
+        foreach folder [list [file dirname [sweep_path $corner [lindex $devices 0] [lindex $temps 0]]] \
+                            [file dirname [grid_path $corner [lindex $devices 0] [lindex $temps 0]]]] {
+            file delete {*}[glob -nocomplain -directory $folder *.csv]
+        }
         foreach device $devices {
             foreach temp $temps {
                 pulsemargin::write_file [sweep_path $corner $device $temp] \

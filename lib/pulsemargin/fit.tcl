@@ -1,8 +1,8 @@
 # Per-arc correction from training transients
 
 namespace eval ::pulsemargin::fit {
-    variable x_values {0.03 0.12 0.5 2 6 15 40 100 250 700 2000}
-    variable load_indices {0 1 2 3 4 5 6}
+    variable x_values {0.03 0.5 2 6 40 250 700 2000}
+    variable load_indices {0 1 2 3 4 6}
     variable window_multiple 15.0
     variable step_limit 20000
     variable parasitic_multiples {0.0 0.05 0.1 0.2 0.35 0.5 0.75 1.0 1.5 3.0}
@@ -37,14 +37,7 @@ proc ::pulsemargin::fit::measured_current {edge corner} {
 
     set device [lindex $switching_level 0]
     set key [pulsemargin::stack::device_key $device]
-    set temps {-40 0 25 85 125}
-    set nearest [lindex $temps 0]
-    foreach temp $temps {
-        if {abs($temp - [dict get $corner temp]) < abs($nearest - [dict get $corner temp])} {
-            set nearest $temp
-        }
-    }
-    set sweep [pulsemargin::extract::sweep [dict get $corner process] $key $nearest]
+    set sweep [pulsemargin::extract::sweep [dict get $corner process] $key [dict get $corner temp]]
     set vdd [dict get $corner vdd]
     set current {}
     foreach vg [dict get $sweep vg] id [dict get $sweep id_diode] {

@@ -96,6 +96,36 @@ proc ::pulsemargin::heldout::worst {records keys} {
     return $result
 }
 
+# Points and misses per flavour and corner
+# A miss is slow when its input transition is one of the two largest that
+# the gate tried on that cell at that corner. Returns {points misses slow}
+# keyed by {flavour corner}.
+proc ::pulsemargin::heldout::point_counts {records} {
+    set slews [dict create]
+    foreach record $records {
+        dict lappend slews [list [dict get $record name] [dict get $record corner]] [dict get $record slew]
+    }
+    set counts [dict create]
+    foreach record $records {
+        set key [list [dict get $record flavour] [dict get $record corner]]
+        if {![dict exists $counts $key]} {
+            dict set counts $key {0 0 0}
+        }
+        lassign [dict get $counts $key] points misses slow
+        incr points
+        set value [expr {max(abs([dict get $record delay_ratio]), abs([dict get $record transition_ratio]))}]
+        if {!($value <= 1.0)} {
+            incr misses
+            set distinct [lsort -real -unique [dict get $slews [list [dict get $record name] [dict get $record corner]]]]
+            if {[dict get $record slew] >= [lindex $distinct end-1]} {
+                incr slow
+            }
+        }
+        dict set counts $key [list $points $misses $slow]
+    }
+    return $counts
+}
+
 # Worst figure of a record: kind, measured and predicted
 proc ::pulsemargin::heldout::worst_figure {record} {
     if {abs([dict get $record delay_ratio]) >= abs([dict get $record transition_ratio])} {
@@ -165,7 +195,7 @@ proc ::pulsemargin::heldout::missed_cells {records} {
 # must still miss, and every row of this kind must name a flavour, cell
 # and corner that this run evaluated. Interpolation holds
 # {ratio label slew load figure} per {flavour name corner}.
-proc ::pulsemargin::heldout::verdict {records pending {interpolation {}}} {
+proc ::pulsemargin::heldout::verdict {records pending {interpolation {}} {leakage {}}} {
     set cells [worst $records {flavour name corner}]
     set problems {}
     set misses {}
@@ -179,6 +209,8 @@ proc ::pulsemargin::heldout::verdict {records pending {interpolation {}}} {
             set why [describe $record]
         } elseif {[dict exists $interpolation $group] && [lindex [dict get $interpolation $group] 0] > 1.0} {
             set why [describe_interpolation [dict get $interpolation $group]]
+        } elseif {[dict exists $leakage $group] && [dict get $leakage $group verdict] ne "pass"} {
+            set why [describe_leakage [dict get $leakage $group]]
         }
         set missed [expr {$why ne ""}]
         dict lappend corner_cells [list $flavour $corner] $missed
@@ -215,7 +247,15 @@ proc ::pulsemargin::heldout::verdict {records pending {interpolation {}}} {
             lappend problems "listed row judges nothing that this run evaluated: $key"
         }
     }
-    return [dict create misses $misses problems $problems cells $cells interpolation $interpolation]
+    return [dict create misses $misses problems $problems cells $cells interpolation $interpolation \
+        leakage $leakage]
+}
+
+# Text of a leakage miss
+proc ::pulsemargin::heldout::describe_leakage {figures} {
+    return [format "leakage at %s %.4g W against ngspice %.4g W (%+.1f%%), outside 25%%" \
+        [dict get $figures state] [dict get $figures model] [dict get $figures measured] \
+        [expr {100.0 * [dict get $figures error]}]]
 }
 
 # Text of an interpolation miss {ratio label slew load figure}

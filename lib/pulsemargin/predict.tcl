@@ -272,7 +272,10 @@ proc ::pulsemargin::predict::bracket {values value} {
     }
 }
 
-# Piecewise-linear interpolation in log x, held at both ends
+# Monotone cubic interpolation in log x, held at both ends
+# The slopes are those of PCHIP (Fritsch and Butland), so that the residual
+# has no kink at a training point. A kink there would need many refinement
+# points in the tables, along lines of constant slew over tau.
 proc ::pulsemargin::predict::interpolate_log {xs ys x} {
     if {$x <= [lindex $xs 0]} {
         return [lindex $ys 0]
@@ -280,14 +283,60 @@ proc ::pulsemargin::predict::interpolate_log {xs ys x} {
     if {$x >= [lindex $xs end]} {
         return [lindex $ys end]
     }
+    set us [lmap value $xs {expr {log($value)}}]
+    set count [llength $us]
+    set widths {}
+    set secants {}
+    foreach u0 [lrange $us 0 end-1] u1 [lrange $us 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        lappend widths [expr {$u1 - $u0}]
+        lappend secants [expr {($y1 - $y0) / ($u1 - $u0)}]
+    }
+
+    # Slopes at the samples
+    if {$count == 2} {
+        set slopes [list [lindex $secants 0] [lindex $secants 0]]
+    } else {
+        set slopes [list [end_slope [lindex $widths 0] [lindex $widths 1] [lindex $secants 0] [lindex $secants 1]]]
+        for {set k 1} {$k < $count - 1} {incr k} {
+            set before [lindex $secants $k-1]
+            set after [lindex $secants $k]
+            if {$before * $after <= 0.0} {
+                lappend slopes 0.0
+                continue
+            }
+            set w1 [expr {2.0 * [lindex $widths $k] + [lindex $widths $k-1]}]
+            set w2 [expr {[lindex $widths $k] + 2.0 * [lindex $widths $k-1]}]
+            lappend slopes [expr {($w1 + $w2) / ($w1 / $before + $w2 / $after)}]
+        }
+        lappend slopes [end_slope [lindex $widths end] [lindex $widths end-1] [lindex $secants end] [lindex $secants end-1]]
+    }
+
+    # Hermite cubic on the interval
+    set u [expr {log($x)}]
     set index 0
-    while {$x > [lindex $xs $index+1]} {
+    while {$u > [lindex $us $index+1]} {
         incr index
     }
-    set x0 [lindex $xs $index]
-    set x1 [lindex $xs $index+1]
-    set fraction [expr {log($x / $x0) / log($x1 / $x0)}]
-    return [expr {[lindex $ys $index] + $fraction * ([lindex $ys $index+1] - [lindex $ys $index])}]
+    set h [lindex $widths $index]
+    set t [expr {($u - [lindex $us $index]) / $h}]
+    set y0 [lindex $ys $index]
+    set y1 [lindex $ys $index+1]
+    set d0 [lindex $slopes $index]
+    set d1 [lindex $slopes $index+1]
+    return [expr {(2.0 * $t ** 3 - 3.0 * $t ** 2 + 1.0) * $y0 + ($t ** 3 - 2.0 * $t ** 2 + $t) * $h * $d0
+                  + (-2.0 * $t ** 3 + 3.0 * $t ** 2) * $y1 + ($t ** 3 - $t ** 2) * $h * $d1}]
+}
+
+# End slope of PCHIP from the two nearest intervals
+proc ::pulsemargin::predict::end_slope {near far near_secant far_secant} {
+    set slope [expr {((2.0 * $near + $far) * $near_secant - $near * $far_secant) / ($near + $far)}]
+    if {$slope * $near_secant <= 0.0} {
+        return 0.0
+    }
+    if {$near_secant * $far_secant < 0.0 && abs($slope) > 3.0 * abs($near_secant)} {
+        return [expr {3.0 * $near_secant}]
+    }
+    return $slope
 }
 
 # Residual samples grouped by load

@@ -92,6 +92,42 @@ proc ::pulsemargin::report::heldout_section {plan records} {
     return $lines
 }
 
+# Gate points that miss, per flavour and corner
+proc ::pulsemargin::report::points_section {plan records} {
+    set lines [list "## Gate points" "" \
+        "Each row counts the gate's points in one flavour at one corner and those above 5% or 2 ps. A slow miss has one of the two largest input transitions that the gate tried on its cell." ""]
+    lappend lines [row {Flavour Corner Points Misses Share {Slow misses} {Other misses}}]
+    lappend lines [row {--- --- --- --- --- --- ---}]
+    set counts [pulsemargin::heldout::point_counts $records]
+    foreach key [lsort [dict keys $counts]] {
+        lassign $key flavour corner
+        lassign [dict get $counts $key] points misses slow
+        lappend lines [row [list $flavour $corner $points $misses \
+            [format "%.1f%%" [expr {100.0 * $misses / $points}]] $slow [expr {$misses - $slow}]]]
+    }
+    return $lines
+}
+
+# Leakage of one state per cell against a DC run
+proc ::pulsemargin::report::leakage_section {leakage} {
+    set lines [list "## Leakage" "" \
+        "Each row compares the model's leakage of one input state (all inputs low) with an ngspice operating point at gmin 1e-15. The bound is 25%." ""]
+    if {![dict size $leakage]} {
+        lappend lines "No cell passed the gate at a written corner, so no leakage was compared."
+        return $lines
+    }
+    lappend lines [row {Flavour Cell Corner State {Model (W)} {ngspice (W)} Error Verdict}]
+    lappend lines [row {--- --- --- --- --- --- --- ---}]
+    foreach key [lsort [dict keys $leakage]] {
+        lassign $key flavour name corner
+        set figures [dict get $leakage $key]
+        lappend lines [row [list $flavour $name $corner [dict get $figures state] \
+            [format %.4g [dict get $figures model]] [format %.4g [dict get $figures measured]] \
+            [format "%+.1f%%" [expr {100.0 * [dict get $figures error]}]] [dict get $figures verdict]]]
+    }
+    return $lines
+}
+
 # Transients used and what direct characterisation would take
 proc ::pulsemargin::report::count_section {plan written grids} {
     set training [pulsemargin::run::training_count $plan]
@@ -199,10 +235,10 @@ proc ::pulsemargin::report::kit_section {} {
 }
 
 # Run data for the report
-proc ::pulsemargin::report::save {plan form name records written grids} {
+proc ::pulsemargin::report::save {plan form name records written grids leakage} {
     set path [pulsemargin::build_dir report run.dict]
     pulsemargin::write_dict $path [dict create plan $plan form $form name $name \
-        records $records written $written grids $grids]
+        records $records written $written grids $grids leakage $leakage]
     return $path
 }
 
@@ -215,6 +251,8 @@ proc ::pulsemargin::report::write {} {
     lappend lines {*}[cards_section] ""
     lappend lines {*}[errors_section] ""
     lappend lines {*}[heldout_section $plan [dict get $data records]] ""
+    lappend lines {*}[points_section $plan [dict get $data records]] ""
+    lappend lines {*}[leakage_section [dict get $data leakage]] ""
     lappend lines {*}[kit_section] ""
     lappend lines {*}[grids_section [dict get $data grids] [dict get $data written]] ""
     lappend lines {*}[count_section $plan [dict get $data written] [dict get $data grids]] ""

@@ -73,10 +73,32 @@ proc ::pulsemargin::run::kit_stage {plan} {
     }
 }
 
+# Extraction temperatures of a plan
+# Every corner that the plan trains, gates or writes gets cards extracted
+# at its own temperature, because cards are never interpolated in temperature.
+proc ::pulsemargin::run::extraction_temperatures {plan} {
+    set temps {}
+    if {[dict exists $plan extraction temperatures]} {
+        lappend temps {*}[dict get $plan extraction temperatures]
+    }
+    foreach corner [training_corners $plan] {
+        lappend temps [dict get $corner temp]
+    }
+    foreach name [checked_corners $plan] {
+        lappend temps [dict get [pulsemargin::arcs::corner $name] temp]
+    }
+    set result {}
+    foreach temp [lsort -real $temps] {
+        if {![llength $result] || [lindex $result end] != $temp} {
+            lappend result $temp
+        }
+    }
+    return $result
+}
+
 # Extraction stage
 proc ::pulsemargin::run::extract_stage {plan} {
-    pulsemargin::extract::run [dict get $plan extraction corners] \
-        [dict get $plan extraction temperatures]
+    pulsemargin::extract::run [dict get $plan extraction corners] [extraction_temperatures $plan]
 }
 
 # Training transients of every arc edge
@@ -621,11 +643,8 @@ proc ::pulsemargin::run::cell_library {plan corrections flavour cell corner slew
     set cards [pulsemargin::stack::cards_at [dict get $corner process] $form $temp $keys]
     set leakage {}
     foreach state [pulsemargin::switch::leakage_states [pulsemargin::kit::netlist $flavour $cell]] {
-        set current 0.0
-        foreach path [dict get $state off_paths] {
-            set current [expr {$current + [pulsemargin::stack::leakage_current [dict get $path chains] $cards $vdd]}]
-        }
-        lappend leakage [dict create when [dict get $state when] value_w [expr {$current * $vdd}]]
+        lappend leakage [dict create when [dict get $state when] \
+            value_w [pulsemargin::leakage::model_power $state $cards $vdd]]
     }
 
     # Timing groups
@@ -673,6 +692,42 @@ proc ::pulsemargin::run::cell_library {plan corrections flavour cell corner slew
             pins $pins timing $timing]]
 }
 
+# Leakage of one state per cell against a DC run
+# Items are {flavour cell corner_name}. Returns the judged figures keyed
+# by {flavour full_name corner_name}.
+proc ::pulsemargin::run::leakage_stage {form items} {
+    set jobs {}
+    set models {}
+    foreach item $items {
+        lassign $item flavour cell corner_name
+        set corner [pulsemargin::arcs::corner $corner_name]
+        set netlist [pulsemargin::kit::netlist $flavour $cell]
+        set state [pulsemargin::leakage::pick_state [pulsemargin::switch::leakage_states $netlist]]
+        set keys {}
+        foreach device [dict get $netlist devices] {
+            lappend keys [pulsemargin::stack::device_key $device]
+        }
+        set cards [pulsemargin::stack::cards_at [dict get $corner process] $form [dict get $corner temp] $keys]
+        lappend models [pulsemargin::leakage::model_power $state $cards [dict get $corner vdd]]
+        lappend jobs [list $flavour $cell $corner $state]
+    }
+    if {![llength $jobs]} {
+        return {}
+    }
+
+    set result [dict create]
+    foreach item $items job $jobs model $models measured [pulsemargin::leakage::measure $jobs] {
+        lassign $item flavour cell corner_name
+        set state [lindex $job 3]
+        set figures [pulsemargin::leakage::judge $model $measured [pulsemargin::leakage::label {*}$job]]
+        dict set figures model $model
+        dict set figures measured $measured
+        dict set figures state [pulsemargin::switch::vector_text [dict get $state vector]]
+        dict set result [list $flavour [pulsemargin::kit::cell_name $flavour $cell] $corner_name] $figures
+    }
+    return $result
+}
+
 # Name of this run for reports and files
 proc ::pulsemargin::run::run_name {plan} {
     set commit unknown
@@ -698,7 +753,7 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
     stage_time kit $started
     extract_stage $plan
     stage_time extraction $started [format "card fits: %d, process corners: %d" \
-        [expr {[llength [dict get $plan extraction corners]] * [llength [dict get $plan extraction temperatures]]
+        [expr {[llength [dict get $plan extraction corners]] * [llength [extraction_temperatures $plan]]
                * [llength $pulsemargin::extract::default_devices]}] [llength [dict get $plan extraction corners]]]
     set sessions $pulsemargin::ngspice::start_count
     measure_stage $plan
@@ -760,9 +815,16 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
     }
     stage_time tables $started "[llength $wanted] tables refined in [worker_count] Tcl workers"
 
-    # Verdict over the gate and the refinement
+    # Leakage of the cells that passed
+    set sessions $pulsemargin::ngspice::start_count
+    set leakage [leakage_stage $form $wanted]
+    pulsemargin::write_dict [pulsemargin::build_dir report leakage.$form.dict] $leakage
+    stage_time leakage $started "[llength $wanted] DC runs,\
+        [expr {$pulsemargin::ngspice::start_count - $sessions}] ngspice sessions started"
+
+    # Verdict over the gate, the refinement and leakage
     set pending [pulsemargin::heldout::read_pending [file join [pulsemargin::root] signoff pending]]
-    set verdict [pulsemargin::heldout::verdict $records $pending $interpolation]
+    set verdict [pulsemargin::heldout::verdict $records $pending $interpolation $leakage]
     set missed [dict get $verdict misses]
     if {!$write} {
         print_gate $verdict
@@ -780,7 +842,7 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
                 set path [pulsemargin::build_dir lib $flavour $corner_name $full.lib]
                 file delete $path
                 if {[list $flavour $full $corner_name] in $missed} {
-                    pulsemargin::say "liberty: $full $corner_name left out, it misses the gate's bound or the interpolation budget"
+                    pulsemargin::say "liberty: $full $corner_name left out, it misses the gate's bound, the interpolation budget or the leakage bound"
                     continue
                 }
                 set result [dict get $cell_results [list $flavour $cell $corner_name]]
@@ -804,7 +866,7 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
             kit_slews [llength [dict get $kit_grid index_1]] kit_loads [llength [dict get $kit_grid index_2]] \
             extended [llength [dict get $slew_indices $flavour $corner_name]]]
     }
-    pulsemargin::report::save $plan $form $name $records $written $grids
+    pulsemargin::report::save $plan $form $name $records $written $grids $leakage
     pulsemargin::report::write
     stage_time report $started
 

@@ -47,11 +47,28 @@ proc ::pulsemargin::stack::device_key {device} {
 }
 
 # Cards of every device kind at one temperature
+# A card is never interpolated in temperature, because a delay from blended
+# cards would be one that no gate has judged. The plan extracts at the
+# temperature of every corner it trains, gates or writes.
 proc ::pulsemargin::stack::cards_at {corner form temp keys} {
+    if {![pulsemargin::is_number $temp]} {
+        error "temperature $temp is not a number"
+    }
     set result {}
     foreach key [lsort -unique $keys] {
         set cards [pulsemargin::extract::cards $corner $key $form]
-        dict set result $key [pulsemargin::device::card_at $cards $temp]
+        set found 0
+        dict for {known card} $cards {
+            if {$known == $temp} {
+                dict set result $key $card
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error [format "%s %s: no %s card extracted at %gC (extracted at %s C), and cards are never interpolated in temperature" \
+                $key $corner $form $temp [join [lsort -real [dict keys $cards]] ", "]]
+        }
     }
     return $result
 }
@@ -84,7 +101,7 @@ proc ::pulsemargin::stack::prepare {network cards} {
             if {[dict exists $device on] && ![dict get $device on]} {
                 set switching off
             }
-            lappend prepared [list $card $scale $switching]
+            lappend prepared [list [pulsemargin::device::compile $card] $scale $switching]
         }
         lappend levels $prepared
     }
@@ -104,7 +121,7 @@ proc ::pulsemargin::stack::level_current {level drive supply vs vd} {
             default {set gate $supply}
         }
         set total [expr {$total + $scale
-                         * [pulsemargin::device::current $card $gate $vs $vd]}]
+                         * [pulsemargin::device::compiled_current $card $gate $vs $vd]}]
     }
     return $total
 }

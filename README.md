@@ -4,15 +4,17 @@ pulse-margin writes NLDM Liberty for sky130_fd_sc_hd and sky130_fd_sc_hdll cells
 
 ## How it works
 
-Each device is extracted as the cells instantiate it, including the sa, sb and sd that the hdll netlists give every transistor. One ngspice session per process corner sweeps the gate with the drain tied to it, at V_D = 1.8 V and at eleven fixed drain voltages, at -40, 0, 25, 85 and 125 C. The slope factor n comes from the gm/ID plateau, and V_T and beta from the weak and moderate inversion range, as the paper does. The default card (ekv2) is the sum of two channels of the paper's expression with mobility reduction, DIBL and channel-length modulation, fitted on the whole grid. `check/refit.py` repeats the paper's extraction with scipy and compares.
+Each device is extracted as the cells instantiate it, including the sa, sb and sd that the hdll netlists give every transistor. One ngspice session per process corner sweeps the gate with the drain tied to it, at V_D = 1.8 V and at eleven fixed drain voltages, at the temperature of every corner that the plan trains, gates or writes. A card is never interpolated in temperature, so a corner at a temperature that was not extracted is an error. The slope factor n comes from the gm/ID plateau, and V_T and beta from the weak and moderate inversion range, as the paper does. `check/refit.py` repeats that extraction with scipy and compares.
 
-A switch-level evaluation of the netlist gives each cell's function and its arcs, with the network that pulls the output and the network that lets go of it. The stack's internal nodes are solved with the cards, and the output node's equation C dV/dt = I(V_in, V_out) is integrated through a straight input ramp. For a step input this is the paper's T_d = C_L V_DD / I_on. Each arc's correction is a parasitic and a Miller capacitance and a residual, all fitted on transients at 0.6, 1.0 and 1.8 V and at -40 and 125 C. The residual is kept per training corner in units of tau plus the input transition and interpolated in 1/V_DD and T.
+The default card (ekv2) is the sum of two channels of the paper's expression, a main and an edge channel, fitted on the whole grid. It adds mobility reduction, DIBL (linear per channel and a shared quadratic term), a drain factor on the reverse current and channel-length modulation, a smooth correction of ln I in V_GS (a cubic B-spline with knots every 0.1 V), and a junction, conductance and GIDL term for the drain current at V_G = 0. The fit rejects a card whose current falls as V_G or V_D rises. Leakage is the card's current at V_GS = 0 and V_DS = V_DD, with stacks solved for their internal nodes.
 
-Every cell is checked first against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). The grid is the kit's, with input transitions added above the kit's range until they cover the slowest output transition of any cell of the flavour at that corner. That transition is estimated from the training transients and the extraction currents, never from a model card, so the gate runs the same decks whatever the model. A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
+A switch-level evaluation of the netlist gives each cell's function and its arcs, with the network that pulls the output and the network that lets go of it. The stack's internal nodes are solved with the cards, and the output node's equation C dV/dt = I(V_in, V_out) is integrated through a straight input ramp. For a step input this is the paper's T_d = C_L V_DD / I_on. Each arc's correction is a parasitic and a Miller capacitance and a residual, all fitted on transients at 0.6, 0.75, 1.0, 1.35 and 1.8 V and at -40, 50 and 125 C, 9 input transitions by 5 loads at each. The held-out supplies (0.7, 0.8, 1.2 and 1.44 V) and temperatures (0, 25 and 85 C) are never trained on. The residual is kept per training corner in units of tau plus the input transition and interpolated in 1/V_DD and T.
+
+Every cell is checked first against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). A cell that passes is also checked for leakage: the model's value for one input state (all inputs low) must lie within 25% of an ngspice operating point at gmin 1e-15, or the cell is left out. The grid is the kit's, with input transitions added above the kit's range until they cover the slowest output transition of any cell of the flavour at that corner. That transition is estimated from the training transients and the extraction currents, never from a model card, so the gate runs the same decks whatever the model. A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
 
 The tables of a cell that passes are then refined. In each round the worst interval of each axis gets a midpoint, while linear interpolation along a grid line, or bilinear interpolation at the centre of a table cell, misses the model by more than 1% or 0.4 ps, whichever is larger. Each axis takes at most 20 inserted points. A table that still misses at that limit is a miss like a gate miss, so its cell is left out and must stand in `signoff/pending` with its worst interpolation error.
 
-The CI plan is a fixed sample sized for 60 minutes on 2 cores: inv_4 and nand3_1 of hd, and inv_4 of hdll. It writes the kit's corner tt_025C_1v80, the reduced-supply corners tt_n40C_0v80 and tt_085C_0v70, and the training corner tt_125C_1v80, whose tables show what the product writes where its correction is anchored. It extracts cards at tt only, because it writes only tt corners. The supply floors, which are not built yet, will use ngspice DC runs at sf and fs and no cards.
+The CI plan is a fixed sample sized for 60 minutes on 2 cores: inv_4 and nand3_1 of hd, and inv_4 of hdll. It writes the kit's corner tt_025C_1v80, the reduced-supply corners tt_n40C_0v80 and tt_085C_0v70, and the training corner tt_125C_1v80, whose tables show what the product writes where its correction is anchored. It extracts cards at tt only, because it writes only tt corners, at -40, 25, 50, 85 and 125 C. The supply floors, which are not built yet, will use ngspice DC runs at sf and fs and no cards.
 
 In the CI run of commit 3d18c3b, on 2 cores, only inv_4 at the training corner tt_125C_1v80 passed the gate and the interpolation budget, in both flavours. hd inv_4 also passes the gate at tt_085C_0v70, but its tables still miss the budget there with 20 inserted points in each axis. Every other cell and corner misses the gate by 5% to 17% at its worst point and stands in `signoff/pending`. `doc/results/ci.md` gives the figures, the table grids and the stage times of that run. `make check` took 1,405 s there, against 3,366 s for the stages of commit 1af3f4f on the same 2 cores with every cell of both flavours and five extracted process corners.
 
