@@ -298,7 +298,7 @@ These faults were found while building the five-supply training set, the cards a
    * - DR32
      - At commit 1af3f4f about a third of the gate's points missed at tt_n40C_0v80, spread over the whole grid, and the correction was trained at 0.6, 1.0 and 1.8 V at -40 and 125 C only. With five supplies and three temperatures but the old cards, 49% of the points still missed in both flavours, and every PMOS-driven arc was about 10% slow over the whole grid while every NMOS-driven arc was 3% to 4% fast. The supply interpolation was not at fault. The card's own error changed sign between 0.75 and 1.0 V at -40 C.
      - high
-     - The correction is trained at 0.6, 0.75, 1.0, 1.35 and 1.8 V by -40, 50 and 125 C, with 9 input transitions by 5 loads per corner (6,750 transients for the 10 arc edges of the CI sample). The 9 by 5 points were picked by leaving points out of the earlier 11 by 7 training grid and predicting them from the rest. The cards were rebuilt (DR34).
+     - The correction is trained at 0.6, 0.75, 1.0, 1.35 and 1.8 V by -40, 50 and 125 C, with 8 input transitions by 6 loads per corner (7,200 transients for the 10 arc edges of the CI sample, against 7,392 at commit 1af3f4f). The grid was first picked as 9 by 5 by leaving points out of the earlier 11 by 7 training grid and predicting them from the rest. With 9 by 5, hd inv_4 missed the gate at its own training corner tt_125C_1v80 (+6.8% at 10.99 fF, between the training loads of 5.2 and 54 fF), so the fourth kit load came back and the input transition of 100 tau went. The cards were rebuilt (DR34).
      - The gate points table of ``doc/results/ci.md``
    * - DR33
      - The transient windows took the measured current of the nearest of five fixed temperatures, and a card at any other temperature was interpolated between extracted ones, so a 50 C training corner and a user's 60 C corner ran on cards that no gate had judged.
@@ -308,7 +308,7 @@ These faults were found while building the five-supply training set, the cards a
    * - DR34
      - The two-channel card was 25.5% (nfet_01v8) and 30.7% (pfet_01v8_hvt) off at -40 C over the on region, and 8% to 19% at 125 C and 25 C. The error was structured: theta switched on with a kink at threshold, and the low-drain and the moderate-inversion regions carried errors of opposite sign.
      - high
-     - The card keeps the two channels of the paper's expression and adds a smooth overdrive in theta, its own DIBL for the edge channel, a quadratic DIBL term held past 1.98 V, a drain factor on the reverse current, and a smooth correction of ln I in V_GS (a cubic B-spline with knots every 0.1 V from 0.3 V to 1.8 V, flat at both ends). The spline enters ln I linearly, so the fit solves for it at each step and searches only the 16 other parameters. A card whose current falls with V_G or V_D on a 0.03 V scan, with the source at 0 and at 0.5 V, is fitted again without the spline. The worst error is still above the 5% target (pending as ``project:card_error``). A trial that also gave the spline V_DS terms reached 2.2% to 6.1% but bent the current back in V_D in 5 of 12 cards, and is not used. Taking the spline at V_G - n V_S for a raised source moved the stacked arcs' misses from tt_085C_0v70 to tt_n40C_0v80 (hd 10.6% of the points there against 2.4%), so V_GS is kept.
+     - The card keeps the two channels of the paper's expression and adds a smooth overdrive in theta, its own DIBL for the edge channel, a quadratic DIBL term held past 1.98 V, a drain factor on the reverse current, and a smooth correction of ln I in V_GS (a cubic B-spline with knots every 0.1 V from 0.3 V to 1.8 V, flat at both ends). The spline enters ln I linearly, so the fit solves for it at each step and searches only the 16 other parameters. A card whose current falls with V_G or V_D on a 0.03 V scan, with the source at 0 and at 0.5 V, is fitted again without the spline. The worst error is still above the 5% target (pending as ``project:card_error``). A trial that also gave the spline V_DS terms reached 2.2% to 6.1% but bent the current back in V_D in 5 of 12 cards, and is not used. In two runs with the 9 by 5 training grid, taking the spline at V_G - n V_S for a raised source moved the stacked arcs' misses from tt_085C_0v70 to tt_n40C_0v80 (hd 10.6% of the points there against 2.4%), so V_GS is kept.
      - The fit error table of ``doc/results/ci.md``, and ``tests/device.test`` (``correction_spline_*``, ``quadratic_dibl_is_held_past_the_sweep``) and ``tests/extract.test`` (``inline_ekv2_current_matches_device_model``, ``fitted_card_is_monotonic``)
    * - DR35
      - The card carried channel current only, so at V_G = 0 it missed the junction floor and GIDL. Against a DC run at gmin 1e-15, hd inv_4 with its input high (PMOS off) leaked 98% less than ngspice at 25 C, and with its input low 1.58 times more at 125 C.
@@ -325,3 +325,8 @@ These faults were found while building the five-supply training set, the cards a
      - medium
      - The stack solver evaluates cards compiled to a flat list, with the softplus and the spline written out, which halves the time per call with results equal to 1e-15. The capacitance search still scores every training corner.
      - ``tests/device.test`` and ``tests/stack.test``, which run through the compiled card, and the run time table of ``doc/results/ci.md``
+   * - DR38
+     - The residual was interpolated linearly in log(slew / tau) and in log load, so the predicted tables had a kink wherever slew / tau crossed a training value, along lines that no grid axis follows. With the 8 by 6 training grid, hd inv_4 at tt_125C_1v80 still missed the 1% or 0.4 ps budget (1.46) after 20 points inserted in each axis, and 10.4% of the hd points missed the gate at tt_085C_0v70.
+     - high
+     - The residual is interpolated by PCHIP (the slopes of Fritsch and Butland) in log x and in log load, held at both ends. The same run then gave 0.93 of the budget with 15 inserted points in each axis, and 2.1% of the hd points missing at tt_085C_0v70.
+     - ``interpolation_keeps_a_peak``, ``interpolation_has_no_kink_at_a_sample``, ``residual_off_grid_both_axes`` and ``residual_last_interval`` in ``tests/delay.test``, whose expected values come from scipy's PchipInterpolator
