@@ -113,6 +113,17 @@ namespace eval device_test {
             [expr {[::pulsemargin::device::spline_value $spline 1.98] == [::pulsemargin::device::spline_value $spline 1.8]}]
     } -result {1 1}
 
+    test correction_in_the_card_follows_the_spline {coefficients all different, 1.725 V and 0.55 V} -body {
+        set plain [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5}}]
+        set shaped $plain
+        dict set shaped correction [list 0.3 0.1 [lmap k [lrepeat 18 0] {expr {0.05 * [incr index] - 0.4}}]]
+        lmap vg {1.725 0.55} {
+            near [expr {[::pulsemargin::device::current $shaped $vg 0.0 0.9]
+                        / [::pulsemargin::device::current $plain $vg 0.0 0.9]}] \
+                [expr {exp([::pulsemargin::device::spline_value [dict get $shaped correction] $vg])}] 1e-9
+        }
+    } -result {1 1}
+
     test correction_scales_channels_and_not_leakage {ln 2 everywhere, at vg 1.2 and at vg 0} -body {
         set leaky [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5}}] \
             {junction 1e-14 conductance 1e-15 gidl 1e-9 gidl_field 18.0}]

@@ -169,12 +169,3 @@ proc ::pulsemargin::device::spline_value {spline x} {
     return [expr {$b0 * [lindex $coefficients $index] + $b1 * [lindex $coefficients $index+1]
                   + $b2 * [lindex $coefficients $index+2] + $b3 * [lindex $coefficients $index+3]}]
 }
-
-# Junction saturation current, a shunt conductance and GIDL, all against V_DS
-proc ::pulsemargin::device::drain_leakage {junction conductance gidl field ut vds} {
-    if {$vds <= 0.0} {
-        return 0.0
-    }
-    return [expr {$junction * (1.0 - exp(-$vds / $ut)) + $conductance * $vds
-                  + $gidl * $vds * exp(-$field / $vds)}]
-}

@@ -253,9 +253,9 @@ proc ::pulsemargin::heldout::verdict {records pending {interpolation {}} {leakag
 
 # Text of a leakage miss
 proc ::pulsemargin::heldout::describe_leakage {figures} {
-    return [format "leakage at %s %.4g W against ngspice %.4g W (%+.1f%%), outside 25%%" \
+    return [format "leakage at %s %.4g W against ngspice %.4g W (%+.1f%%), outside %g%%" \
         [dict get $figures state] [dict get $figures model] [dict get $figures measured] \
-        [expr {100.0 * [dict get $figures error]}]]
+        [expr {100.0 * [dict get $figures error]}] [expr {100.0 * $pulsemargin::leakage::limit}]]
 }
 
 # Text of an interpolation miss {ratio label slew load figure}

@@ -111,7 +111,7 @@ proc ::pulsemargin::report::points_section {plan records} {
 # Leakage of one state per cell against a DC run
 proc ::pulsemargin::report::leakage_section {leakage} {
     set lines [list "## Leakage" "" \
-        "Each row compares the model's leakage of one input state (all inputs low) with an ngspice operating point at gmin 1e-15. The bound is 25%." ""]
+        "Each row compares the model's leakage of one input state (all inputs low) with an ngspice operating point at gmin 1e-15. The bound is [format %g [expr {100.0 * $pulsemargin::leakage::limit}]]%." ""]
     if {![dict size $leakage]} {
         lappend lines "No cell passed the gate at a written corner, so no leakage was compared."
         return $lines
