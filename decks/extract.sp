@@ -11,6 +11,12 @@ vdrain dn 0 0
 egate gp 0 vdd gn 1
 edrain dp 0 vdd dn 1
 
+* Raised source and its drain, mirrored below the well for PMOS
+vrsource rs 0 0
+vrdrain rd 0 0
+ersource rsp 0 vdd rs 1
+erdrain rdp 0 vdd rd 1
+
 {{devices}}
 
 .control
@@ -25,6 +31,18 @@ foreach temp_c {{temps}}
     dc vgate 0 1.8 0.005
     wrdata grid_{$temp_c}_{$drain_v}.dat {{grid_currents}}
   end
+  alter vdrain dc = 0
+  foreach source_v {{sources}}
+    alter vrsource dc = $source_v
+    foreach step_v {{steps}}
+      let raised_drain = $source_v + $step_v
+      alter vrdrain dc = raised_drain
+      dc vgate 0 1.8 0.005
+      wrdata raised_{$temp_c}_{$source_v}_{$step_v}.dat {{raised_currents}}
+    end
+  end
+  alter vrsource dc = 0
+  alter vrdrain dc = 0
 end
 quit
 .endc

@@ -308,7 +308,7 @@ These faults were found while building the five-supply training set, the cards a
    * - DR34
      - The two-channel card was 25.5% (nfet_01v8) and 30.7% (pfet_01v8_hvt) off at -40 C over the on region, and 8% to 19% at 125 C and 25 C. The error was structured: theta switched on with a kink at threshold, and the low-drain and the moderate-inversion regions carried errors of opposite sign.
      - high
-     - The card keeps the two channels of the paper's expression and adds a smooth overdrive in theta, its own DIBL for the edge channel, a quadratic DIBL term held past 1.98 V, a drain factor on the reverse current, and a smooth correction of ln I in V_GS (a cubic B-spline with knots every 0.1 V from 0.3 V to 1.8 V, flat at both ends). The spline enters ln I linearly, so the fit solves for it at each step and searches only the 16 other parameters. A card whose current falls with V_G or V_D on a 0.03 V scan, with the source at 0 and at 0.5 V, is fitted again without the spline. The worst error is still above the 5% target (pending as ``project:card_error``). A trial that also gave the spline V_DS terms reached 2.2% to 6.1% but bent the current back in V_D in 5 of 12 cards, and is not used. In two runs with the 9 by 5 training grid, taking the spline at V_G - n V_S for a raised source moved the stacked arcs' misses from tt_085C_0v70 to tt_n40C_0v80 (hd 10.6% of the points there against 2.4%), so V_GS is kept.
+     - The card keeps the two channels of the paper's expression and adds a smooth overdrive in theta, its own DIBL for the edge channel, a quadratic DIBL term held past 1.98 V, a drain factor on the reverse current, and a smooth correction of ln I in V_GS (a cubic B-spline with knots every 0.1 V from 0.3 V to 1.8 V, flat at both ends). The spline enters ln I linearly, so the fit solves for it at each step and searches only the 16 other parameters. A card whose current falls with V_G or V_D on a 0.03 V scan, with the source at 0 and at 0.5 V, is fitted again without the spline. The worst error stayed at 6.2% to 9.7% for the NMOS cards and up to 8.5% for pfet_01v8_hvt, above the 5% target, until DR39. A trial that also gave the spline V_DS terms, without a limit on their size, reached 2.2% to 6.1% but bent the current back in V_D in 5 of 12 cards, and was not used. In two runs with the 9 by 5 training grid, taking the spline at V_G - n V_S for a raised source moved the stacked arcs' misses from tt_085C_0v70 to tt_n40C_0v80 (hd 10.6% of the points there against 2.4%), so V_GS was kept until DR40 fitted the threshold's lift on raised-source rows.
      - The fit error table of ``doc/results/ci.md``, and ``tests/device.test`` (``correction_spline_*``, ``quadratic_dibl_is_held_past_the_sweep``) and ``tests/extract.test`` (``inline_ekv2_current_matches_device_model``, ``fitted_card_is_monotonic``)
    * - DR35
      - The card carried channel current only, so at V_G = 0 it missed the junction floor and GIDL. Against a DC run at gmin 1e-15, hd inv_4 with its input high (PMOS off) leaked 98% less than ngspice at 25 C, and with its input low 1.58 times more at 125 C.
@@ -330,3 +330,13 @@ These faults were found while building the five-supply training set, the cards a
      - high
      - The residual is interpolated by PCHIP (the slopes of Fritsch and Butland) in log x and in log load, held at both ends. The same run then gave 0.93 of the budget with 15 inserted points in each axis, and 2.1% of the hd points missing at tt_085C_0v70.
      - ``interpolation_keeps_a_peak``, ``interpolation_has_no_kink_at_a_sample``, ``residual_off_grid_both_axes`` and ``residual_last_interval`` in ``tests/delay.test``, whose expected values come from scipy's PchipInterpolator
+   * - DR39
+     - After DR34 the worst on-region current error was 9.7% (nfet_01v8, -40 C), 9.3% (nfet_01v8_lod, 25 C) and 8.5% (pfet_01v8_hvt, -40 C). A map of the error over the grid put the worst points at V_DS of 0.05 V to 0.1 V near threshold and at V_DS of 1 V with V_GS at 0.5 V, and at a fixed V_GS the error changed sign along V_DS, which no function of V_GS alone can follow. A second spline fitted without a limit on its size gave the pfet_01v8_hvt card at -40 C a gate spline spanning 6.4 in ln I, a factor of 600 traded against beta, and that card's current fell as V_G rose with the source at 0.5 V.
+     - high
+     - The correction gains a drain spline on the same knots, scaled by 1 - exp(-V_DS / 0.2 V), and every free coefficient of both splines enters the fit's residuals with a ridge weight of 0.3. A card that bends back on the scan is fitted again with the gate spline alone, then with none. A study in Python (scipy least squares on the 0.05 V points of the extracted grids, no ridge) gave a worst of 6.9%, 4.5% and 4.7% over the 20 cards for scales of 0.05, 0.1 and 0.2 V. With the scale at 0.2 V, ridges of 0, 0.1, 0.3 and 1 gave 4.7%, 4.2%, 4.2% and 6.6% on pfet_01v8_hvt at -40 C, and the ridge of 0.3 kept both splines within a span of 1.7 in ln I on the four cards tried (nfet_01v8 and pfet_01v8_hvt at -40 C and 125 C). The extraction of the CI plan then gave a worst of 2.4% to 4.0% on every card, and 2.0% to 3.9% after DR40, and no card fell back in either.
+     - The fit error table of ``doc/results/ci.md``, ``drain_correction_at_a_knot`` and ``correction_exponent_matches_the_compiled_card`` in ``tests/device.test``, ``correction_recovers_known_splines``, ``ridge_shrinks_the_correction`` and ``committed_grid_fits_inside_limits`` in ``tests/extract.test``
+   * - DR40
+     - A deck of nfet_01v8 alone with its source raised to 0.2 V and 0.4 V above the bulk gave 50% to 98% more current than the card at V_GS of 0.5 V to 0.8 V, from -40 C to 125 C. The card lifted the threshold by (n - 1) V_S, and the fitted n of 1.5 to 2.0 made that lift far too large. The stack solver evaluates the upper devices of nand3_1 there, so only the per-arc correction stood between this error and the tables.
+     - high
+     - The extraction deck adds, for each device, gate sweeps with the source at 0.2, 0.4 and 0.8 V and the drain 0.05, 0.1, 0.3, 0.6 and 1.0 V above it. The card gains a body coefficient: a raised source lifts both thresholds by body V_S, and the splines are read at V_GS - body V_S, so that they move with the threshold. body is fitted last, on those rows at 0.1 V steps of V_GS, with the rest of the card held, and came out at 0.16 to 0.20. The rms error on those rows fell from 75.6% to 17.3% for nfet_01v8 at -40 C, and is 5.7% to 19.3% over all cards, still far above the 5% target (pending as ``project:raised_source_card``). Two trials were dropped. Fitting body and a third spline in V_S inside the main fit took the nfet_01v8 card at -40 C from 3.2% to 19.2% worst where the source is at the bulk. Reading the splines at V_GS with a fitted body left pfet_01v8_hvt at -40 C at 219% worst on the raised rows, against 55% with the lifted reading. In runs of the CI plan on 7 cores, the gate's misses over both flavours and the four corners went from 40 points (the CI run of 7727f84) to 35 with DR39 alone and to 25 with this change.
+     - ``raised_source_lifts_the_threshold_by_body_vs``, ``card_without_body_lifts_by_n_less_one`` and ``correction_follows_the_lifted_threshold`` in ``tests/device.test``, ``inline_ekv2_current_matches_device_model_raised``, ``raised_row_matches_a_single_device_deck`` and ``raised_worst_picks_greater_miss_*`` in ``tests/extract.test``, and the raised-source rows of the fit error table of ``doc/results/ci.md``

@@ -124,6 +124,63 @@ namespace eval device_test {
         }
     } -result {1 1}
 
+    # ln I gains s(V_GS) + d(V_GS) (1 - exp(-V_DS / 0.2)); at V_GS 0.5 V, a knot,
+    # s = (0.4 + 4 * 0.5 + 0.6) / 6 = 0.5 and d = (-0.1 + 4 * 0.2 - 0.3) / 6 = 1/15
+    test drain_correction_at_a_knot {vgs 0.5 V, vds 0.1 V and 1.5 V, source raised by 0.4 V} -body {
+        set plain [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5}}]
+        set shaped $plain
+        dict set shaped correction [list 0.3 0.1 [concat 0.0 0.0 0.4 0.5 0.6 [lrepeat 13 0.0]]]
+        dict set shaped drain_correction [list 0.2 [concat 0.0 0.0 -0.1 0.2 -0.3 [lrepeat 13 0.0]]]
+        lmap vds {0.1 1.5} {
+            near [expr {[::pulsemargin::device::current $shaped 0.9 0.4 [expr {0.4 + $vds}]]
+                        / [::pulsemargin::device::current $plain 0.9 0.4 [expr {0.4 + $vds}]]}] \
+                [expr {exp(0.5 + (1.0 - exp(-$vds / 0.2)) / 15.0)}] 1e-9
+        }
+    } -result {1 1}
+
+    test correction_exponent_matches_the_compiled_card {coefficients all different, off the knots} -body {
+        set plain [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5}}]
+        set shaped $plain
+        dict set shaped correction [list 0.3 0.1 [lmap k [lrepeat 18 0] {expr {0.05 * [incr index] - 0.4}}]]
+        dict set shaped drain_correction [list 0.2 [lmap k [lrepeat 18 0] {expr {0.3 - 0.02 * [incr other]}}]]
+        set correction [::pulsemargin::device::correction_of $shaped]
+        lmap point {{1.725 0.0 0.9} {0.83 0.2 0.27} {1.2 0.5 1.9}} {
+            lassign $point vg vs vd
+            near [expr {[::pulsemargin::device::current $shaped $vg $vs $vd]
+                        / [::pulsemargin::device::current $plain $vg $vs $vd]}] \
+                [expr {exp([::pulsemargin::device::correction_exponent $correction \
+                    [expr {$vg - $vs}] [expr {$vd - $vs}]])}] 1e-9
+        }
+    } -result {1 1 1}
+
+    # A raised source lifts the threshold by body V_S: with theta and DIBL at 0, the card at
+    # vg 1.0, vs 0.3, vd 1.0 equals the card at vs 0 with vt raised by 0.2 * 0.3 = 0.06 V
+    test raised_source_lifts_the_threshold_by_body_vs {body 0.2, vs 0.3 V} -body {
+        set raised [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.0}}] {body 0.2}]
+        set lifted [card ekv2 {{n 1.3 vt 0.56 beta 1e-4 theta 0.0}}]
+        near [::pulsemargin::device::current $raised 1.0 0.3 1.0] \
+            [::pulsemargin::device::current $lifted 0.7 0.0 0.7] 1e-9
+    } -result 1
+
+    test card_without_body_lifts_by_n_less_one {body n - 1 given and left out, one channel} -body {
+        set plain [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5}}]
+        set given [dict merge $plain {body 0.3}]
+        list [near [::pulsemargin::device::current $plain 1.0 0.3 1.0] \
+                  [::pulsemargin::device::current $given 1.0 0.3 1.0] 1e-9] \
+             [expr {[::pulsemargin::device::current $plain 1.0 0.3 1.0]
+                    != [::pulsemargin::device::current [dict merge $plain {body 0.1}] 1.0 0.3 1.0]}]
+    } -result {1 1}
+
+    # With body 0.2 and vs 0.3 the splines are read at 0.9 - 0.06 = 0.84 V, not at V_GS
+    test correction_follows_the_lifted_threshold {body 0.2, vg 1.2, vs 0.3, vd 1.0} -body {
+        set plain [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5}}] {body 0.2}]
+        set shaped $plain
+        dict set shaped correction [list 0.3 0.1 [lmap k [lrepeat 18 0] {expr {0.05 * [incr index] - 0.4}}]]
+        near [expr {[::pulsemargin::device::current $shaped 1.2 0.3 1.0]
+                    / [::pulsemargin::device::current $plain 1.2 0.3 1.0]}] \
+            [expr {exp([::pulsemargin::device::spline_value [dict get $shaped correction] 0.84])}] 1e-9
+    } -result 1
+
     test correction_scales_channels_and_not_leakage {ln 2 everywhere, at vg 1.2 and at vg 0} -body {
         set leaky [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5}}] \
             {junction 1e-14 conductance 1e-15 gidl 1e-9 gidl_field 18.0}]

@@ -47,13 +47,13 @@ namespace eval extract_test {
         ::pulsemargin::extract::device_info nfet_01v8_nokit
     } -returnCodes error -result {nfet_01v8_nokit: not an extracted device}
 
-    test deck_lines_carry_netlist_parameters {three lines per device, columns in table order} -body {
+    test deck_lines_carry_netlist_parameters {four lines per device, columns in table order} -body {
         set lines [split [::pulsemargin::extract::deck tt {25}] \n]
         set lod [lsearch -all -inline $lines {x* sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.18 sa=0.265 sb=0.265 sd=0.28}]
         set plain [lsearch -all -inline $lines {x* sky130_fd_pr__nfet_01v8 w=0.65 l=0.15}]
         set written [string trim [lsearch -inline $lines {*wrdata grid_*}]]
         list [llength $lod] [llength $plain] [lrange $written 2 end]
-    } -result {3 3 {i(vg_nfet_01v8) i(vg_pfet_01v8_hvt) i(vg_nfet_01v8_lod) i(vg_pfet_01v8_hvt_l018) i(vg_pfet_01v8)}}
+    } -result {4 4 {i(vg_nfet_01v8) i(vg_pfet_01v8_hvt) i(vg_nfet_01v8_lod) i(vg_pfet_01v8_hvt_l018) i(vg_pfet_01v8)}}
 
     # Deck device lines against the hdll nand3_1 transistors as the cell writes them, -40 C, VG = VD = 1.0 V
     test deck_device_matches_netlist_transistor {nfet_01v8_lod and pfet_01v8_hvt_l018} -body {
@@ -217,17 +217,100 @@ namespace eval extract_test {
         set points {{0.9 0.6 1e-5 1.0} {0.3 1.8 1e-10 0.3} {1.8 0.05 1e-5 3.0} {0.1 1.2 1e-13 0.3}
             {0.0 1.8 1e-12 5.0} {0.6 0.02 1e-7 1.0} {1.9 1.9 1e-4 1.0}}
         set coefficients [lmap k [lrepeat 18 0] {expr {0.1 * [incr count] - 0.9}}]
-        set spline [list 0.3 0.1 $coefficients]
-        set factors [lmap point $points {expr {exp([::pulsemargin::device::spline_value $spline [lindex $point 0]])}}]
+        set drain_coefficients [lmap k [lrepeat 18 0] {expr {0.2 - 0.03 * [incr other]}}]
+        set card [::pulsemargin::extract::ekv2_card $base $params $coefficients $drain_coefficients]
+        set correction [::pulsemargin::device::correction_of $card]
+        set factors [lmap point $points {
+            expr {exp([::pulsemargin::device::correction_exponent $correction {*}[lrange $point 0 1]])}
+        }]
         set inline [::pulsemargin::extract::ekv2_residuals $base $points $params $factors]
-        set general [::pulsemargin::extract::log_residuals \
-            [::pulsemargin::extract::ekv2_card $base $params $coefficients] $points]
+        set general [::pulsemargin::extract::log_residuals $card $points]
         set largest 0.0
         foreach a $inline b $general {
             set largest [expr {max($largest, abs($a - $b))}]
         }
         expr {$largest < 1e-9}
     } -result 1
+
+    # Fit points every 0.05 V from 0.3 V to 1.8 V at three drains, weight 2
+    set basis_points {}
+    foreach vd {0.05 0.3 1.2} {
+        for {set g 0} {$g <= 30} {incr g} {
+            lappend basis_points [list [expr {0.3 + 0.05 * $g}] $vd 1e-6 2.0]
+        }
+    }
+
+    # Residuals of a card that misses by known splines, tied at both ends
+    proc spline_residuals {points gate drain} {
+        set correction [list 0.3 0.1 $gate 0.2 $drain]
+        lmap point $points {
+            lassign $point vg vd measured weight
+            expr {-$weight * [::pulsemargin::device::correction_exponent $correction $vg $vd]}
+        }
+    }
+    set known_gate [::pulsemargin::extract::tied_coefficients [lmap k [lrepeat 16 0] {expr {0.02 * [incr count] - 0.1}}]]
+    set known_drain [::pulsemargin::extract::tied_coefficients [lmap k [lrepeat 16 0] {expr {0.15 - 0.01 * [incr other]}}]]
+
+    test correction_recovers_known_splines {no ridge, gate and drain splines all different} -body {
+        set ::pulsemargin::extract::correction_ridge 0.0
+        set basis [::pulsemargin::extract::correction_basis $basis_points]
+        lassign [::pulsemargin::extract::correction_coefficients $basis \
+            [spline_residuals $basis_points $known_gate $known_drain]] gate drain
+        set largest 0.0
+        foreach a [concat $gate $drain] b [concat $known_gate $known_drain] {
+            set largest [expr {max($largest, abs($a - $b))}]
+        }
+        list [llength $gate] [llength $drain] [expr {$largest < 1e-9}]
+    } -cleanup {
+        set ::pulsemargin::extract::correction_ridge 0.3
+    } -result {18 18 1}
+
+    test ridge_shrinks_the_correction {ridge 0.3 against none, same residuals} -body {
+        set residuals [spline_residuals $basis_points $known_gate $known_drain]
+        set sizes {}
+        foreach ridge {0.0 0.3} {
+            set ::pulsemargin::extract::correction_ridge $ridge
+            set coefficients [concat {*}[::pulsemargin::extract::correction_coefficients \
+                [::pulsemargin::extract::correction_basis $basis_points] $residuals]]
+            lappend sizes [tcl::mathop::+ {*}[lmap c $coefficients {expr {$c * $c}}]]
+        }
+        expr {[lindex $sizes 1] < [lindex $sizes 0]}
+    } -cleanup {
+        set ::pulsemargin::extract::correction_ridge 0.3
+    } -result 1
+
+    test gate_correction_alone_has_one_spline {drain 0} -body {
+        set basis [::pulsemargin::extract::correction_basis $basis_points 0]
+        set splines [::pulsemargin::extract::correction_coefficients $basis \
+            [spline_residuals $basis_points $known_gate [lrepeat 18 0.0]]]
+        list [llength [lindex $basis 0]] [llength $splines]
+    } -result {16 1}
+
+    test correction_basis_without_points_near_a_knot_fails {no point above 1.0 V} -body {
+        set low [lmap point $basis_points {expr {[lindex $point 0] <= 1.0 ? $point : [continue]}}]
+        ::pulsemargin::extract::correction_basis $low
+    } -returnCodes error -match glob -result {correction basis: no fit points near gate knot * V)}
+
+    test inline_ekv2_current_matches_device_model_raised {body fitted, sources at 0, 0.2 and 0.8 V} -body {
+        set base [::pulsemargin::extract::base_card nfet_01v8 25 ekv2]
+        set params [list 0.3 0.7 -7.0 -0.8 -0.2 0.55 -10.0 0.05 0.2 0.03 \
+            0.01 0.3 -32.0 -36.0 -25.0 0.1 -0.7]
+        set points {{0.9 0.6 1e-5 1.0} {1.0 0.3 1e-6 1.0 0.2} {1.8 1.8 1e-5 3.0 0.8} {0.7 1.2 1e-9 0.3 0.2}}
+        set card [::pulsemargin::extract::ekv2_card $base $params]
+        set inline [::pulsemargin::extract::ekv2_residuals $base $points $params]
+        set general [lmap point $points {
+            lassign $point vg vd measured weight vs
+            if {$vs eq ""} {
+                set vs 0.0
+            }
+            expr {$weight * (log([::pulsemargin::device::current $card $vg $vs $vd]) - log($measured))}
+        }]
+        set largest 0.0
+        foreach a $inline b $general {
+            set largest [expr {max($largest, abs($a - $b))}]
+        }
+        list [dict exists $card body] [expr {$largest < 1e-9}]
+    } -result {1 1}
 
     test ekv2_n_stays_in_range {raw values far out} -body {
         set base [::pulsemargin::extract::base_card nfet_01v8 25 ekv2]
@@ -263,9 +346,11 @@ namespace eval extract_test {
 
     # Fit of the committed nfet_01v8 sweep and grid
     set case_grid [::pulsemargin::extract::read_grid [file join $case_dir nfet_01v8_025C_grid.csv] nfet_01v8 tt 25]
+    set case_raised [::pulsemargin::extract::read_raised [file join $case_dir nfet_01v8_025C_raised.csv] nfet_01v8 tt 25]
 
+    # Inside the extraction's limits, and within the 5% target of the card
     test committed_grid_fits_inside_limits {nfet_01v8 tt 25C} -body {
-        set entry [::pulsemargin::extract::fit_device $case_sweep $case_grid nfet_01v8 tt 25]
+        set entry [::pulsemargin::extract::fit_device $case_sweep $case_grid $case_raised nfet_01v8 tt 25]
         set errors [dict get $entry errors]
         puts [format "ekv2 worst %.1f%% rms %.1f%%, ekv worst %.1f%% rms %.1f%%" \
             [expr {100 * [dict get $errors worst_ekv2]}] [expr {100 * [dict get $errors rms_ekv2]}] \
@@ -275,11 +360,12 @@ namespace eval extract_test {
         foreach channel [dict get $entry ekv2 channels] {
             lappend ranges [expr {[dict get $channel n] >= 1.0 && [dict get $channel n] <= 2.5}]
         }
-        list {*}$ranges [expr {[dict get $errors rms_ekv2] < [dict get $errors rms_ekv]}]
-    } -result {1 1 1}
+        list {*}$ranges [expr {[dict get $errors rms_ekv2] < [dict get $errors rms_ekv]}] \
+            [expr {[dict get $errors worst_ekv2] <= 0.05}]
+    } -result {1 1 1 1}
 
     test fitted_card_is_monotonic {committed grid card, VG and VD from 0 to 1.98 V, source at 0 and 0.5 V} -body {
-        set entry [::pulsemargin::extract::fit_device $case_sweep $case_grid nfet_01v8 tt 25]
+        set entry [::pulsemargin::extract::fit_device $case_sweep $case_grid $case_raised nfet_01v8 tt 25]
         puts "checking ekv2 card monotonicity on a [format %g $::pulsemargin::extract::scan_step] V scan"
         ::pulsemargin::extract::check_monotonic nfet_01v8 tt 25 [dict get $entry ekv2]
     } -result {}
@@ -292,7 +378,7 @@ namespace eval extract_test {
     test paper_card_ignores_grid {paper card from the tied sweep alone} -body {
         lassign [::pulsemargin::extract::fit_paper $case_sweep nfet_01v8 tt 25] paper
         set part [concat [lrange $case_grid 0 400] [lrange $case_grid end-360 end]]
-        set entry [::pulsemargin::extract::fit_device $case_sweep $part nfet_01v8 tt 25]
+        set entry [::pulsemargin::extract::fit_device $case_sweep $part $case_raised nfet_01v8 tt 25]
         expr {[dict get $entry paper] eq $paper}
     } -result 1
 
@@ -361,7 +447,81 @@ namespace eval extract_test {
         list [expr {$looped ne $fresh}] [expr {abs($loop_current / $fresh_current - 1.0) < 1e-6}]
     } -result {1 1}
 
+    # Raised-source rows
+    test raised_rows_round_trip {text and back} -body {
+        set rows {{0.2 0.25 0.7 1.5e-07} {0.2 0.25 0.8 2.5e-06} {0.4 1.4 1.2 3.5e-05}}
+        set path [makeFile [::pulsemargin::extract::raised_text $rows] raised.csv]
+        lmap row [::pulsemargin::extract::read_raised $path nfet_01v8 tt 25] {lmap value $row {format %.4g $value}}
+    } -result {{0.2 0.25 0.7 1.5e-07} {0.2 0.25 0.8 2.5e-06} {0.4 1.4 1.2 3.5e-05}}
+
+    test garbled_raised_header_fails {grid header instead} -body {
+        set path [makeFile "vd,vg,id\n0.05,0.5,1e-9\n" garbled_raised.csv]
+        catch {::pulsemargin::extract::read_raised $path nfet_01v8 tt 25} message
+        string match {nfet_01v8 tt 25C: * does not start with vs,vd,vg,id} $message
+    } -result 1
+
+    test missing_raised_file_fails {no file} -body {
+        catch {::pulsemargin::extract::read_raised [file join $case_dir none_raised.csv] nfet_01v8 tt 25} message
+        string match {nfet_01v8 tt 25C: no raised-source file *} $message
+    } -result 1
+
+    test raised_drain_below_source_fails {vd 0.3 under vs 0.4} -body {
+        ::pulsemargin::extract::check_raised {{0.2 0.25 0.7 1e-7} {0.4 0.3 0.8 1e-6} {0.4 1.4 1.2 1e-5}} nfet_01v8 tt 25
+    } -returnCodes error -result {nfet_01v8 tt 25C: raised-source row "0.4 0.3 0.8 1e-6" has its drain at or below its source}
+
+    test short_raised_sweep_fails {two rows where 361 are due} -body {
+        ::pulsemargin::extract::split_raised {{0.2 0.25} {{0.0 1e-12 1e-12 1e-12 1e-12} {0.005 1e-12 1e-12 1e-12 1e-12}}} tt 25
+    } -returnCodes error -match glob -result {* 2 raised-source points at vs 0.2 vd 0.25, expected 361}
+
+    # Raised rows that the model misses by known amounts, V_GS and V_DS in the on region
+    # except the last row (V_GS 0.3 V)
+    proc missed_raised {card misses} {
+        set rows {}
+        foreach {vs vd vg} {0.2 1.0 1.0 0.4 0.9 1.3 0.4 1.4 0.7} miss $misses {
+            set model [::pulsemargin::device::current $card $vg $vs $vd]
+            lappend rows [list $vs $vd $vg [expr {$model / (1.0 + $miss)}]]
+        }
+        return $rows
+    }
+
+    test raised_worst_picks_greater_miss_first {30% before 10%} -body {
+        lassign [::pulsemargin::extract::form_errors $card [missed_grid $card {0.0 0.0}] 1e-12 \
+            [missed_raised $card {0.3 0.1 0.0}]] worst rms leak zero_gate raised_worst raised_rms
+        list [format %.4f $raised_worst] [format %.4f $raised_rms]
+    } -result {0.3000 0.2236}
+
+    test raised_worst_picks_greater_miss_second {10% before 30%, 90% off the on region} -body {
+        lassign [::pulsemargin::extract::form_errors $card [missed_grid $card {0.0 0.0}] 1e-12 \
+            [missed_raised $card {0.1 0.3 0.9}]] worst rms leak zero_gate raised_worst raised_rms
+        list [format %.4f $raised_worst] [format %.4f $raised_rms]
+    } -result {0.3000 0.2236}
+
+    test raised_rows_off_the_on_region_fail {V_GS 0.3 V only} -body {
+        ::pulsemargin::extract::form_errors $card [missed_grid $card {0.0 0.0}] 1e-12 {{0.4 1.4 0.7 1e-9}}
+    } -returnCodes error -result {nfet_01v8: no raised-source points in the on region}
+
+    # The deck's raised-source row against a deck of the one device at the same bias
+    test raised_row_matches_a_single_device_deck {nfet_01v8 at 85 C, vs 0.4, vd 0.7, vg 1.0} -body {
+        set looped [::pulsemargin::extract::deck tt {85}]
+        set single [join [list "* nfet_01v8 with a raised source" \
+            [::pulsemargin::ngspice::section_lines tt] ".option gmin=1e-15" ".temp 85" \
+            "vg g 0 1.0" "vs s 0 0.4" "vd d 0 0.7" \
+            "xn d g s 0 [::pulsemargin::extract::instance_text nfet_01v8]" \
+            ".control" "op" "print -i(vd)" "quit" ".endc" ".end"] \n]
+        set results [::pulsemargin::ngspice::run_decks [list \
+            [dict create name "extract loop 85C" deck $looped] \
+            [dict create name "raised nfet 85C" deck $single]]]
+        set rows [::pulsemargin::ngspice::read_wrdata [file join [dict get [lindex $results 0] dir] raised_85_0.4_0.3.dat]]
+        set deck_current [lindex $rows 200 1]
+        set log [::pulsemargin::read_file [file join [dict get [lindex $results 1] dir] ngspice.log]]
+        regexp -- {-i\(vd\) = ([-0-9.e+]+)} $log -> single_current
+        puts "deck $deck_current A, single device $single_current A"
+        list [lindex $rows 200 0] [expr {abs($deck_current / $single_current - 1.0) < 1e-6}]
+    } -result {1.0 1}
+
     removeFile bad_sweep.csv
+    removeFile raised.csv
+    removeFile garbled_raised.csv
     removeFile garbled_sweep.csv
     removeFile garbled_grid.csv
     removeFile bad_grid.csv

@@ -51,9 +51,11 @@ proc ::pulsemargin::device::compile {card} {
     set sigma [dict get $card sigma_dibl]
     set channels {}
     foreach channel [dict get $card channels] {
-        lappend channels [dict get $channel n] [dict get $channel vt] [dict get $channel beta] \
+        set n [dict get $channel n]
+        lappend channels $n [dict get $channel vt] [dict get $channel beta] \
             [expr {[dict exists $channel theta] ? [dict get $channel theta] : 0.0}] \
-            [expr {[dict exists $channel sigma_dibl] ? [dict get $channel sigma_dibl] : $sigma}]
+            [expr {[dict exists $channel sigma_dibl] ? [dict get $channel sigma_dibl] : $sigma}] \
+            [expr {[dict exists $card body] ? [dict get $card body] : $n - 1.0}]
     }
     set leakage {}
     if {[dict exists $card junction]} {
@@ -64,7 +66,19 @@ proc ::pulsemargin::device::compile {card} {
         [expr {[dict exists $card lambda] ? [dict get $card lambda] : 0.0}] \
         [expr {[dict exists $card dibl2] ? [dict get $card dibl2] : 0.0}] \
         [expr {[dict exists $card drain_factor] ? [dict get $card drain_factor] : 1.0}] \
-        $leakage [expr {[dict exists $card correction] ? [dict get $card correction] : {}}] $channels]
+        $leakage [correction_of $card] [expr {[dict exists $card body] ? [dict get $card body] : 0.0}] $channels]
+}
+
+# Correction of a card as {low step coefficients ?scale drain_coefficients?}
+proc ::pulsemargin::device::correction_of {card} {
+    if {![dict exists $card correction]} {
+        return {}
+    }
+    set spline [dict get $card correction]
+    if {[dict exists $card drain_correction]} {
+        lappend spline {*}[dict get $card drain_correction]
+    }
+    return $spline
 }
 
 # Drain current of a compiled card, source and drain in the bulk's frame
@@ -75,17 +89,20 @@ proc ::pulsemargin::device::compiled_current {compiled vg vs vd} {
     if {$vd < $vs} {
         return [expr {-[compiled_current $compiled $vg $vd $vs]}]
     }
-    lassign $compiled form ut lambda quadratic drain leakage spline channels
+    lassign $compiled form ut lambda quadratic drain leakage spline shift channels
     set vds [expr {$vd - $vs}]
     set held [expr {min($vds, $dibl2_top)}]
     set total 0.0
 
-    foreach {n vt0 beta theta sigma} $channels {
+    foreach {n vt0 beta theta sigma body} $channels {
         set vt [expr {$vt0 - $sigma * $vds - $quadratic * $held * $held}]
+
+        # Threshold raised by the source, n - 1 times V_S unless the card fits its own
+        set pinch [expr {$vg - $vs - $vt - $body * $vs}]
 
         # Weak-inversion limit
         if {$form eq "wi"} {
-            set total [expr {$total + 2.0 * $n * $beta * $ut * $ut * exp(($vg - $vt - $n * $vs) / ($n * $ut))
+            set total [expr {$total + 2.0 * $n * $beta * $ut * $ut * exp($pinch / ($n * $ut))
                              * (1.0 - exp(-$vds / $ut))}]
             continue
         }
@@ -96,8 +113,8 @@ proc ::pulsemargin::device::compiled_current {compiled vg vs vd} {
         set width [expr {2.0 * $n * $ut}]
         set overdrive [expr {$vg - $vs - $vt}]
         set values {}
-        foreach x [list [expr {$overdrive / $width}] [expr {($vg - $vt - $n * $vs) / $width}] \
-                       [expr {($vg - $vt - $n * $vs - $drain * $n * $vds) / $width}]] {
+        foreach x [list [expr {$overdrive / $width}] [expr {$pinch / $width}] \
+                       [expr {($pinch - $drain * $n * $vds) / $width}]] {
             if {$x > 30.0} {
                 lappend values $x
             } elseif {$x < -30.0} {
@@ -120,20 +137,30 @@ proc ::pulsemargin::device::compiled_current {compiled vg vs vd} {
     # Channel-length modulation
     set total [expr {$total * (1.0 + $lambda * $vds)}]
 
-    # Gate-voltage correction of the channels
-    # The spline was fitted with the source at the bulk and is taken at V_GS
-    # for a raised source as well (DR34).
+    # Gate and drain correction of the channels
+    # ln I gains s(V) + d(V) (1 - exp(-V_DS / scale)), two splines on the same
+    # knots, fitted with the source at the bulk. For a raised source V is V_GS
+    # less the threshold's rise, body V_S, so that the splines move with the
+    # threshold (DR34, DR40).
     if {[llength $spline]} {
-        lassign $spline low step coefficients
+        lassign $spline low step coefficients scale drain_coefficients
         set intervals [expr {[llength $coefficients] - 3}]
-        set position [expr {min(max(($vg - $vs - $low) / $step, 0.0), double($intervals))}]
+        set position [expr {min(max(($vg - $vs - $shift * $vs - $low) / $step, 0.0), double($intervals))}]
         set index [expr {min(int($position), $intervals - 1)}]
         set t [expr {$position - $index}]
         set u [expr {1.0 - $t}]
+        set b0 [expr {$u * $u * $u}]
+        set b1 [expr {3.0 * $t * $t * $t - 6.0 * $t * $t + 4.0}]
+        set b2 [expr {-3.0 * $t * $t * $t + 3.0 * $t * $t + 3.0 * $t + 1.0}]
+        set b3 [expr {$t * $t * $t}]
         lassign [lrange $coefficients $index [expr {$index + 3}]] c0 c1 c2 c3
-        set total [expr {$total * exp(($u * $u * $u * $c0 + (3.0 * $t * $t * $t - 6.0 * $t * $t + 4.0) * $c1
-                                       + (-3.0 * $t * $t * $t + 3.0 * $t * $t + 3.0 * $t + 1.0) * $c2
-                                       + $t * $t * $t * $c3) / 6.0)}]
+        set exponent [expr {($b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3) / 6.0}]
+        if {[llength $drain_coefficients]} {
+            lassign [lrange $drain_coefficients $index [expr {$index + 3}]] c0 c1 c2 c3
+            set exponent [expr {$exponent + ($b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3) / 6.0
+                                * (1.0 - exp(-$vds / $scale))}]
+        }
+        set total [expr {$total * exp($exponent)}]
     }
 
     # Drain leakage that the channels do not carry
@@ -160,6 +187,17 @@ proc ::pulsemargin::device::spline_basis {low step count x} {
         [expr {(3.0 * $t * $t * $t - 6.0 * $t * $t + 4.0) / 6.0}] \
         [expr {(-3.0 * $t * $t * $t + 3.0 * $t * $t + 3.0 * $t + 1.0) / 6.0}] \
         [expr {$t * $t * $t / 6.0}]]
+}
+
+# Exponent of a card's correction {low step coefficients ?scale drain_coefficients?}
+proc ::pulsemargin::device::correction_exponent {correction vgs vds} {
+    lassign $correction low step coefficients scale drain_coefficients
+    set exponent [spline_value [list $low $step $coefficients] $vgs]
+    if {[llength $drain_coefficients]} {
+        set exponent [expr {$exponent + [spline_value [list $low $step $drain_coefficients] $vgs]
+                            * (1.0 - exp(-$vds / $scale))}]
+    }
+    return $exponent
 }
 
 # Value of a correction spline {low step coefficients}

@@ -18,6 +18,10 @@ namespace eval ::pulsemargin::extract {
     variable vdd 1.8
     variable sweep_step 0.005
     variable grid_drains {0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.2 1.44 1.8}
+
+    # Raised sources with the bulk at 0, and drain steps above each
+    variable raised_sources {0.2 0.4 0.8}
+    variable raised_steps {0.05 0.1 0.3 0.6 1.0}
     variable n_range {1.0 2.0}
     variable fit_decimation 4
     variable fit_iterations 60
@@ -32,12 +36,20 @@ namespace eval ::pulsemargin::extract {
     variable ekv2_theta_range {0.0 10.0}
     variable gidl_field_range {5.0 40.0}
     variable drain_factor_range {0.3 3.0}
+    variable body_range {0.0 1.5}
+    variable raised_fit_step 0.1
 
-    # Gate-voltage correction of the two-channel card: a cubic B-spline of
-    # ln I in V_GS with knots every correction_step from correction_low
+    # Correction of the two-channel card: cubic B-splines of ln I in V_GS with
+    # knots every correction_step from correction_low, the second one scaled by
+    # 1 - exp(-V_DS / drain_scale)
     variable correction_low 0.3
     variable correction_step 0.1
     variable correction_count 18
+    variable drain_scale 0.2
+
+    # Weight of each free correction coefficient in the fit's residuals, which
+    # keeps the correction small where the channels could carry the same shape
+    variable correction_ridge 0.3
     variable ekv2_iterations 60
     variable rms_limit 0.05
     variable worst_limit 0.15
@@ -86,7 +98,8 @@ proc ::pulsemargin::extract::instance_text {device} {
     return [string trimright "[dict get $info model] w=[dict get $info w] l=[dict get $info l] [parameter_text $device]"]
 }
 
-# Deck lines of one device: drain tied to the gate, at the supply, and on the grid source
+# Deck lines of one device: drain tied to the gate, at the supply, on the grid source,
+# and with a raised source
 proc ::pulsemargin::extract::device_lines {device} {
     set info [device_info $device]
     set instance [instance_text $device]
@@ -97,14 +110,18 @@ proc ::pulsemargin::extract::device_lines {device} {
             "vs_$device vdd ds_$device 0" \
             "xs_$device ds_$device gn 0 0 $instance" \
             "vg_$device dn dg_$device 0" \
-            "xg_$device dg_$device gn 0 0 $instance"
+            "xg_$device dg_$device gn 0 0 $instance" \
+            "vr_$device rd dr_$device 0" \
+            "xr_$device dr_$device gn rs 0 $instance"
     } else {
         lappend lines "vd_$device dd_$device gp 0" \
             "xd_$device dd_$device gp vdd vdd $instance" \
             "vs_$device ds_$device 0 0" \
             "xs_$device ds_$device gp vdd vdd $instance" \
             "vg_$device dg_$device dp 0" \
-            "xg_$device dg_$device gp vdd vdd $instance"
+            "xg_$device dg_$device gp vdd vdd $instance" \
+            "vr_$device dr_$device rdp 0" \
+            "xr_$device dr_$device gp rsp vdd $instance"
     }
     return [join $lines \n]
 }
@@ -127,13 +144,17 @@ proc ::pulsemargin::extract::where {device corner temp} {
 # Deck per process corner
 proc ::pulsemargin::extract::deck {corner temps} {
     variable grid_drains
+    variable raised_sources
+    variable raised_steps
     set blocks {}
     set sweep_currents {}
     set grid_currents {}
+    set raised_currents {}
     foreach device [device_keys] {
         lappend blocks [device_lines $device]
         lappend sweep_currents i(vd_$device) i(vs_$device)
         lappend grid_currents i(vg_$device)
+        lappend raised_currents i(vr_$device)
     }
     return [pulsemargin::ngspice::render extract.sp [list \
         "{{corner}}" $corner \
@@ -141,13 +162,18 @@ proc ::pulsemargin::extract::deck {corner temps} {
         "{{devices}}" [join $blocks \n\n] \
         "{{sweep_currents}}" [join $sweep_currents " "] \
         "{{grid_currents}}" [join $grid_currents " "] \
+        "{{raised_currents}}" [join $raised_currents " "] \
         "{{temps}}" [join $temps " "] \
-        "{{drains}}" [join $grid_drains " "]]]
+        "{{drains}}" [join $grid_drains " "] \
+        "{{sources}}" [join $raised_sources " "] \
+        "{{steps}}" [join $raised_steps " "]]]
 }
 
 # Run the decks and split the wrdata files into sweeps and drain grids
 proc ::pulsemargin::extract::simulate {corners temps} {
     variable grid_drains
+    variable raised_sources
+    variable raised_steps
     set jobs {}
     foreach corner $corners {
         lappend jobs [dict create name "extract $corner" deck [deck $corner $temps]]
@@ -156,6 +182,7 @@ proc ::pulsemargin::extract::simulate {corners temps} {
 
     set sweeps {}
     set grids {}
+    set raised {}
     foreach corner $corners result $results {
         if {[dict get $result status] ne "ok"} {
             error "extraction deck $corner failed, see [dict get $result dir]/ngspice.log"
@@ -177,9 +204,86 @@ proc ::pulsemargin::extract::simulate {corners temps} {
                 lappend by_drain $vd [pulsemargin::ngspice::read_wrdata $path]
             }
             dict set grids $corner $temp [split_grid $by_drain $corner $temp]
+
+            # Gather one gate sweep per raised source and drain step
+            set by_bias {}
+            foreach vs $raised_sources {
+                foreach step $raised_steps {
+                    set path [file join [dict get $result dir] raised_${temp}_${vs}_$step.dat]
+                    if {![file exists $path]} {
+                        error "$corner [format %g $temp]C: ngspice wrote no raised-source file for vs $vs, vds $step"
+                    }
+                    lappend by_bias [list $vs [expr {$vs + $step}]] [pulsemargin::ngspice::read_wrdata $path]
+                }
+            }
+            dict set raised $corner $temp [split_raised $by_bias $corner $temp]
         }
     }
-    return [list $sweeps $grids]
+    return [list $sweeps $grids $raised]
+}
+
+# Raised-source rows {vs vd vg id} per device, ordered by source, drain and gate voltage
+proc ::pulsemargin::extract::split_raised {by_bias corner temp} {
+    variable vdd
+    variable sweep_step
+    set expected [expr {round($vdd / $sweep_step) + 1}]
+    set result {}
+
+    set column 1
+    foreach device [device_keys] {
+        set rows {}
+        foreach {bias lines} $by_bias {
+            lassign $bias vs vd
+            if {[llength $lines] != $expected} {
+                error "[where $device $corner $temp]: [llength $lines] raised-source points at vs $vs vd $vd, expected $expected"
+            }
+            if {[llength [lindex $lines 0]] <= $column} {
+                error "[where $device $corner $temp]: raised-source file at vs $vs vd $vd has no column for this device"
+            }
+            foreach line $lines {
+                lappend rows [list [expr {double($vs)}] [expr {double($vd)}] [lindex $line 0] \
+                    [expr {abs([lindex $line $column])}]]
+            }
+        }
+        check_raised $rows $device $corner $temp
+        dict set result $device $rows
+        incr column
+    }
+    return $result
+}
+
+proc ::pulsemargin::extract::check_raised {rows device corner temp} {
+    if {[llength $rows] < 3} {
+        error "[where $device $corner $temp]: raised-source grid has [llength $rows] points"
+    }
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            error "[where $device $corner $temp]: raised-source row \"$row\" does not hold vs, vd, vg and id"
+        }
+        foreach value $row {
+            if {![pulsemargin::is_number $value] || abs($value) == Inf} {
+                error "[where $device $corner $temp]: non-finite raised-source point \"$value\" at vs [lindex $row 0] vd [lindex $row 1] vg [lindex $row 2]"
+            }
+        }
+        if {[lindex $row 1] <= [lindex $row 0]} {
+            error "[where $device $corner $temp]: raised-source row \"$row\" has its drain at or below its source"
+        }
+    }
+}
+
+# Raised-source CSV files
+proc ::pulsemargin::extract::raised_path {corner device temp} {
+    return [pulsemargin::build_dir models $corner grids ${device}_[temp_label $temp]_raised.csv]
+}
+
+proc ::pulsemargin::extract::raised_text {rows} {
+    return [rows_text vs,vd,vg,id %.4f,%.4f,%.4f,%.10e $rows]
+}
+
+proc ::pulsemargin::extract::read_raised {path device corner temp} {
+    set rows [read_rows $path vs,vd,vg,id raised-source $device $corner $temp]
+    check_raised $rows $device $corner $temp
+    return $rows
 }
 
 # Grid rows {vd vg id} per device, ordered by drain and then gate voltage
@@ -336,33 +440,45 @@ proc ::pulsemargin::extract::grid_path {corner device temp} {
 }
 
 proc ::pulsemargin::extract::grid_text {grid} {
-    set lines [list vd,vg,id]
-    foreach row $grid {
-        lappend lines [format %.4f,%.4f,%.10e {*}$row]
+    return [rows_text vd,vg,id %.4f,%.4f,%.10e $grid]
+}
+
+proc ::pulsemargin::extract::read_grid {path device corner temp} {
+    set grid [read_rows $path vd,vg,id grid $device $corner $temp]
+    check_grid $grid $device $corner $temp
+    return $grid
+}
+
+# CSV text of rows under a header
+proc ::pulsemargin::extract::rows_text {header pattern rows} {
+    set lines [list $header]
+    foreach row $rows {
+        lappend lines [format $pattern {*}$row]
     }
     return [join $lines \n]\n
 }
 
-proc ::pulsemargin::extract::read_grid {path device corner temp} {
+# Rows of a CSV file with the given header, as many fields as the header
+proc ::pulsemargin::extract::read_rows {path header what device corner temp} {
     if {![file exists $path]} {
-        error "[where $device $corner $temp]: no grid file $path"
+        error "[where $device $corner $temp]: no $what file $path"
     }
     set lines [split [string trim [pulsemargin::read_file $path]] \n]
-    if {[string trim [lindex $lines 0]] ne "vd,vg,id"} {
-        error "[where $device $corner $temp]: $path does not start with vd,vg,id"
+    if {[string trim [lindex $lines 0]] ne $header} {
+        error "[where $device $corner $temp]: $path does not start with $header"
     }
-    set grid {}
+    set width [llength [split $header ,]]
+    set rows {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [lmap field [split [string trim $line] ,] {string trim $field}]
-        if {[llength $fields] != 3} {
+        if {[llength $fields] != $width} {
             error "[where $device $corner $temp]: $path line $number has [llength $fields] fields"
         }
-        lappend grid $fields
+        lappend rows $fields
     }
-    check_grid $grid $device $corner $temp
-    return $grid
+    return $rows
 }
 
 proc ::pulsemargin::extract::grid {corner device temp} {
@@ -605,10 +721,11 @@ proc ::pulsemargin::extract::ekv2_values {params} {
     if {[llength $params] <= 9} {
         return $values
     }
-    if {[llength $params] != 16} {
-        error "ekv2 card needs 9 or 16 parameters, got [llength $params]"
+    if {[llength $params] != 16 && [llength $params] != 17} {
+        error "ekv2 card needs 9, 16 or 17 parameters, got [llength $params]"
     }
-    lassign [lrange $params 9 15] edge_sigma quadratic drain_raw log_junction log_conductance log_gidl field_raw
+    variable body_range
+    lassign [lrange $params 9 16] edge_sigma quadratic drain_raw log_junction log_conductance log_gidl field_raw body_raw
 
     # Hold quadratic DIBL where it would turn either threshold back up below the scan's top
     variable scan_top
@@ -616,16 +733,20 @@ proc ::pulsemargin::extract::ekv2_values {params} {
     lappend values $edge_sigma $quadratic [bounded $drain_raw $drain_factor_range] \
         [expr {exp($log_junction)}] [expr {exp($log_conductance)}] [expr {exp($log_gidl)}] \
         [bounded $field_raw $gidl_field_range]
+    if {$body_raw ne ""} {
+        lappend values [bounded $body_raw $body_range]
+    }
     return $values
 }
 
-# Card from raw parameters and, optionally, correction coefficients
-proc ::pulsemargin::extract::ekv2_card {base params {coefficients {}}} {
+# Card from raw parameters and, optionally, gate and drain correction coefficients
+proc ::pulsemargin::extract::ekv2_card {base params {coefficients {}} {drain_coefficients {}}} {
     variable correction_low
     variable correction_step
+    variable drain_scale
     set values [ekv2_values $params]
     lassign $values n vt beta theta edge_n edge_vt edge_beta sigma lambda \
-        edge_sigma quadratic drain junction conductance gidl field
+        edge_sigma quadratic drain junction conductance gidl field body
     dict set base form ekv2
     dict set base sigma_dibl $sigma
     dict set base lambda $lambda
@@ -639,8 +760,14 @@ proc ::pulsemargin::extract::ekv2_card {base params {coefficients {}}} {
         dict set base gidl $gidl
         dict set base gidl_field $field
     }
+    if {[llength $values] > 16} {
+        dict set base body $body
+    }
     if {[llength $coefficients]} {
         dict set base correction [list $correction_low $correction_step $coefficients]
+    }
+    if {[llength $drain_coefficients]} {
+        dict set base drain_correction [list $drain_scale $drain_coefficients]
     }
     dict set base channels [list [dict create n $n vt $vt beta $beta theta $theta] $edge]
     return $base
@@ -665,12 +792,13 @@ proc ::pulsemargin::extract::ekv_residuals {base n points params} {
 
 # Same current as device::current on an ekv2 card, written out because the fit calls it
 # about a hundred thousand times a card and the dict lookups would triple its time.
-# The gate-voltage correction enters as one channel factor per point.
+# A point is {vg vd measured weight ?vs?} in the bulk's frame. The correction
+# enters as one channel factor per point.
 proc ::pulsemargin::extract::ekv2_residuals {base points params {factors {}}} {
     set ut [dict get $base ut]
     set values [ekv2_values $params]
     lassign $values n vt beta theta edge_n edge_vt edge_beta sigma lambda \
-        edge_sigma quadratic drain junction conductance gidl field
+        edge_sigma quadratic drain junction conductance gidl field body
     set full [expr {[llength $values] > 9}]
     if {!$full} {
         set edge_sigma $sigma
@@ -682,23 +810,29 @@ proc ::pulsemargin::extract::ekv2_residuals {base points params {factors {}}} {
     }
     set residuals {}
     foreach point $points factor $factors {
-        lassign $point vg vd measured weight
+        lassign $point vg vd measured weight vs
+        if {$vs eq ""} {
+            set vs 0.0
+        }
+        set vds [expr {$vd - $vs}]
         set total 0.0
         foreach {slope threshold gain mobility shift} $channels {
-            set overdrive [expr {$vg - $threshold + $shift * $vd + $quadratic * $vd * $vd}]
+            set overdrive [expr {$vg - $vs - $threshold + $shift * $vds + $quadratic * $vds * $vds}]
+            set pinch [expr {$overdrive - ($body ne "" ? $body : $slope - 1.0) * $vs}]
             set width [expr {2.0 * $slope * $ut}]
-            set forward [pulsemargin::device::softplus [expr {$overdrive / $width}]]
-            set scale [expr {$gain / (1.0 + $mobility * $width * $forward)}]
-            set reverse [pulsemargin::device::softplus [expr {($overdrive - $drain * $slope * $vd) / $width}]]
+            set smooth [pulsemargin::device::softplus [expr {$overdrive / $width}]]
+            set forward [pulsemargin::device::softplus [expr {$pinch / $width}]]
+            set scale [expr {$gain / (1.0 + $mobility * $width * $smooth)}]
+            set reverse [pulsemargin::device::softplus [expr {($pinch - $drain * $slope * $vds) / $width}]]
             set total [expr {$total + 2.0 * $slope * $scale * $ut * $ut * ($forward * $forward - $reverse * $reverse)}]
         }
-        set total [expr {$total * (1.0 + $lambda * $vd) * $factor}]
-        if {$full && $vd > 0.0} {
-            set total [expr {$total + $junction * (1.0 - exp(-$vd / $ut)) + $conductance * $vd
-                             + $gidl * $vd * exp(-$field / $vd)}]
+        set total [expr {$total * (1.0 + $lambda * $vds) * $factor}]
+        if {$full && $vds > 0.0} {
+            set total [expr {$total + $junction * (1.0 - exp(-$vds / $ut)) + $conductance * $vds
+                             + $gidl * $vds * exp(-$field / $vds)}]
         }
         if {!($total > 0.0) || $total == Inf} {
-            error "model current $total at vg $vg vd $vd"
+            error "model current $total at vg $vg vs $vs vd $vd"
         }
         lappend residuals [expr {$weight * (log($total) - log($measured))}]
     }
@@ -725,24 +859,50 @@ proc ::pulsemargin::extract::tied_coefficients {free} {
 }
 
 # Orthonormal columns of the weighted correction basis at the fit points
+# The gate spline's free coefficients come first, then with drain 1 those
+# of the drain spline. Each column ends in one ridge row per free coefficient.
 # Returns {columns r} with r upper triangular, by modified Gram-Schmidt.
-proc ::pulsemargin::extract::correction_basis {points} {
+proc ::pulsemargin::extract::correction_basis {points {drain 1}} {
     variable correction_low
     variable correction_step
     variable correction_count
+    variable drain_scale
+    variable correction_ridge
     set count [llength $points]
-    set free_count [expr {$correction_count - 2}]
+    set spline_free [expr {$correction_count - 2}]
+    set free_count [expr {$drain ? 2 * $spline_free : $spline_free}]
     set columns [lrepeat $free_count [lrepeat $count 0.0]]
     set row 0
     foreach point $points {
-        lassign $point vg vd measured weight
-        lassign [pulsemargin::device::spline_basis $correction_low $correction_step $correction_count $vg] \
-            index b0 b1 b2 b3
-        foreach offset {0 1 2 3} value [list $b0 $b1 $b2 $b3] {
-            set column [free_index [expr {$index + $offset}]]
-            lset columns $column $row [expr {[lindex $columns $column $row] + $weight * $value}]
+        lassign $point vg vd measured weight vs
+        if {$vs eq ""} {
+            set vs 0.0
+        }
+        lassign [pulsemargin::device::spline_basis $correction_low $correction_step $correction_count \
+            [expr {$vg - $vs}]] index b0 b1 b2 b3
+        set scales [list 0 $weight]
+        if {$drain} {
+            lappend scales $spline_free [expr {$weight * (1.0 - exp(-($vd - $vs) / $drain_scale))}]
+        }
+        foreach {first scale} $scales {
+            foreach offset {0 1 2 3} value [list $b0 $b1 $b2 $b3] {
+                set column [expr {$first + [free_index [expr {$index + $offset}]]}]
+                lset columns $column $row [expr {[lindex $columns $column $row] + $scale * $value}]
+            }
         }
         incr row
+    }
+
+    # Every knot needs fit points, then the ridge rows
+    for {set k 0} {$k < $free_count} {incr k} {
+        if {[tcl::mathop::+ {*}[lmap b [lindex $columns $k] {expr {abs($b)}}]] < 1e-9} {
+            set spline [expr {$k < $spline_free ? "gate" : "drain"}]
+            set knot [expr {$k % $spline_free}]
+            error "correction basis: no fit points near $spline knot $knot ([format %.2f [expr {$correction_low + $knot * $correction_step}]] V)"
+        }
+        set ridge [lrepeat $free_count 0.0]
+        lset ridge $k $correction_ridge
+        lset columns $k [concat [lindex $columns $k] $ridge]
     }
 
     set r [lrepeat $free_count [lrepeat $free_count 0.0]]
@@ -762,7 +922,7 @@ proc ::pulsemargin::extract::correction_basis {points} {
         }
         set norm [expr {sqrt($norm)}]
         if {$norm < 1e-9} {
-            error "correction basis: no fit points near knot $k ([format %.2f [expr {$correction_low + $k * $correction_step}]] V)"
+            error "correction basis: column $k depends on the others"
         }
         lset r $k $k $norm
         lset columns $k [lmap b $column {expr {$b / $norm}}]
@@ -770,9 +930,10 @@ proc ::pulsemargin::extract::correction_basis {points} {
     return [list $columns $r]
 }
 
-# Residuals with their best correction taken out
+# Residuals with their best correction taken out, ridge rows included
 proc ::pulsemargin::extract::projected_residuals {base points columns params} {
-    set residuals [ekv2_residuals $base $points $params]
+    set residuals [concat [ekv2_residuals $base $points $params] \
+        [lrepeat [llength $columns] 0.0]]
     foreach column $columns {
         set dot 0.0
         foreach a $column b $residuals {
@@ -784,8 +945,12 @@ proc ::pulsemargin::extract::projected_residuals {base points columns params} {
 }
 
 # Correction coefficients that best cancel the residuals
+# Returns the gate spline's coefficients and, where the basis has them, the
+# drain spline's.
 proc ::pulsemargin::extract::correction_coefficients {basis residuals} {
+    variable correction_count
     lassign $basis columns r
+    lappend residuals {*}[lrepeat [llength $columns] 0.0]
     set projections {}
     foreach column $columns {
         set dot 0.0
@@ -805,7 +970,12 @@ proc ::pulsemargin::extract::correction_coefficients {basis residuals} {
         }
         lset coefficients $k [expr {$value / [lindex $r $k $k]}]
     }
-    return [tied_coefficients $coefficients]
+    set spline_free [expr {$correction_count - 2}]
+    set splines {}
+    for {set first 0} {$first < $count} {incr first $spline_free} {
+        lappend splines [tied_coefficients [lrange $coefficients $first [expr {$first + $spline_free - 1}]]]
+    }
+    return $splines
 }
 
 proc ::pulsemargin::extract::wi_residuals {paper points params} {
@@ -855,8 +1025,9 @@ proc ::pulsemargin::extract::on_region {vg vd} {
 }
 
 # Worst and rms relative error over the on region of the grid, leakage at VG = 0, VD = VDD,
-# and the worst relative error of the grid rows at VG = 0 from zero_gate_low_vd up
-proc ::pulsemargin::extract::form_errors {card grid leak_current} {
+# the worst relative error of the grid rows at VG = 0 from zero_gate_low_vd up, and with
+# raised-source rows their worst and rms error over the on region in V_GS and V_DS
+proc ::pulsemargin::extract::form_errors {card grid leak_current {raised {}}} {
     variable vdd
     variable zero_gate_low_vd
     set zero_gate 0.0
@@ -891,7 +1062,28 @@ proc ::pulsemargin::extract::form_errors {card grid leak_current} {
         error "[dict get $card device]: no grid points in the on region"
     }
     set leak [expr {abs([pulsemargin::device::current $card 0.0 0.0 $vdd] / $leak_current - 1.0)}]
-    return [list $worst [expr {sqrt($squares / $count)}] $leak $zero_gate]
+    set result [list $worst [expr {sqrt($squares / $count)}] $leak $zero_gate]
+    if {![llength $raised]} {
+        return $result
+    }
+
+    set raised_worst 0.0
+    set squares 0.0
+    set count 0
+    foreach row $raised {
+        lassign $row vs vd vg measured
+        if {![on_region [expr {$vg - $vs}] [expr {$vd - $vs}]]} {
+            continue
+        }
+        set error [expr {abs([pulsemargin::device::current $card $vg $vs $vd] / $measured - 1.0)}]
+        set raised_worst [expr {max($raised_worst, $error)}]
+        set squares [expr {$squares + $error * $error}]
+        incr count
+    }
+    if {$count == 0} {
+        error "[dict get $card device]: no raised-source points in the on region"
+    }
+    return [concat $result $raised_worst [expr {sqrt($squares / $count)}]]
 }
 
 # Two-channel fit points: grid and tied sweep every grid_step from grid_low_vg, on region
@@ -940,11 +1132,36 @@ proc ::pulsemargin::extract::grid_fit_points {grid sweep} {
     return $points
 }
 
+# Raised-source fit points {vg vd id weight vs}, every raised_fit_step of the gate
+# from grid_low_vg above the source, on region weighted up
+proc ::pulsemargin::extract::raised_fit_points {raised} {
+    variable raised_fit_step
+    variable grid_low_vg
+    variable on_weight
+    variable gmin
+    set points {}
+    foreach row $raised {
+        lassign $row vs vd vg id
+        set vgs [expr {$vg - $vs}]
+        set vds [expr {$vd - $vs}]
+        if {abs($vgs / $raised_fit_step - round($vgs / $raised_fit_step)) > 1e-6
+            || $vgs < $grid_low_vg - 1e-9 || $id < 100.0 * $gmin * max($vds, 0.005)} {
+            continue
+        }
+        set weight [expr {[on_region $vgs $vds] ? $on_weight : 1.0}]
+        lappend points [list $vg $vd $id $weight $vs]
+    }
+    if {![llength $points]} {
+        error "no raised-source rows to fit"
+    }
+    return $points
+}
+
 # Two channels from the paper values, first alone on the points above VG = 0, then with
 # the further DIBL terms, the drain factor, the leakage terms and the gate-voltage
 # correction on every point. The correction enters ln I linearly, so it is solved
 # for at each step of the fit and never searched.
-proc ::pulsemargin::extract::fit_ekv2 {base paper grid sweep} {
+proc ::pulsemargin::extract::fit_ekv2 {base paper grid sweep raised} {
     variable grid_step
     variable correction_low
     variable correction_step
@@ -953,6 +1170,7 @@ proc ::pulsemargin::extract::fit_ekv2 {base paper grid sweep} {
     variable ekv2_theta_range
     variable gidl_field_range
     variable drain_factor_range
+    variable body_range
     set points [grid_fit_points $grid $sweep]
     set channel [lindex [dict get $paper channels] 0]
     set n_raw [unbounded [dict get $channel n] $ekv2_n_range]
@@ -992,33 +1210,68 @@ proc ::pulsemargin::extract::fit_ekv2 {base paper grid sweep} {
     lappend params [lindex $params 7] 0.0 [unbounded 1.0 $drain_factor_range] \
         [expr {log(0.5 * $floor)}] [expr {log(0.1 * $floor)}] [expr {log(0.3 * $top_leak)}] \
         [unbounded 18.0 $gidl_field_range]
+    set raised_points [raised_fit_points $raised]
 
     # Fit the full card with the correction projected out
     # The projection takes the correction to scale the leakage terms too, which
     # the card does not do, so the leakage terms are fitted again afterwards
     # with the correction held.
-    set basis [correction_basis $points]
-    set full [levenberg [list [namespace current]::projected_residuals $base $points [lindex $basis 0]] \
-        $params $ekv2_iterations]
-    set coefficients [correction_coefficients $basis [ekv2_residuals $base $points $full]]
-    set spline [list $correction_low $correction_step $coefficients]
-    set factors {}
-    foreach point $points {
-        lappend factors [expr {exp([pulsemargin::device::spline_value $spline [lindex $point 0]])}]
-    }
-    set leakage [levenberg [list [namespace current]::leakage_residuals $base $points $factors $full] \
-        [lrange $full 12 15] $ekv2_iterations]
-    set full [concat [lrange $full 0 11] $leakage]
-    set card [ekv2_card $base $full $coefficients]
-    if {![catch {check_monotonic [dict get $base device] "" [dict get $base temp] $card}]} {
-        return $card
+    # A card that bends back is fitted again with the gate correction only,
+    # and then with none
+    foreach drain {1 0} {
+        set basis [correction_basis $points $drain]
+        set full [levenberg [list [namespace current]::projected_residuals $base $points [lindex $basis 0]] \
+            $params $ekv2_iterations]
+        set splines [correction_coefficients $basis [ekv2_residuals $base $points $full]]
+        set card [ekv2_card $base $full {*}$splines]
+        set correction [pulsemargin::device::correction_of $card]
+        set factors [lmap point $points {
+            lassign $point vg vd measured weight vs
+            if {$vs eq ""} {
+                set vs 0.0
+            }
+            expr {exp([pulsemargin::device::correction_exponent $correction [expr {$vg - $vs}] [expr {$vd - $vs}]])}
+        }]
+        set leakage [levenberg [list [namespace current]::leakage_residuals $base $points $factors $full] \
+            [lrange $full 12 15] $ekv2_iterations]
+        set full [concat [lrange $full 0 11] $leakage]
+        lappend full [fit_body $base $raised_points $full $splines]
+        set card [ekv2_card $base $full {*}$splines]
+        if {![catch {check_monotonic [dict get $base device] "" [dict get $base temp] $card} message]} {
+            return $card
+        }
+        pulsemargin::say [format "extract %s %gC: the card with %s is not monotonic (%s)" \
+            [dict get $base device] [dict get $base temp] \
+            [expr {$drain ? "gate and drain corrections" : "the gate correction"}] $message]
     }
 
-    # Fit again without the correction where it bends the current back
-    pulsemargin::say [format "extract %s %gC: the corrected card is not monotonic, fitted without the correction" \
-        [dict get $base device] [dict get $base temp]]
     set full [levenberg [list [namespace current]::ekv2_residuals $base $points] $params $ekv2_iterations]
+    lappend full [fit_body $base $raised_points $full {}]
     return [ekv2_card $base $full]
+}
+
+# Raw body coefficient on the raised-source points, the rest of the card held
+proc ::pulsemargin::extract::fit_body {base points full splines} {
+    variable body_range
+    variable ekv2_iterations
+    set correction [pulsemargin::device::correction_of [ekv2_card $base $full {*}$splines]]
+    set body [levenberg [list [namespace current]::body_residuals $base $points $correction $full] \
+        [list [unbounded 0.3 $body_range]] $ekv2_iterations]
+    return [lindex $body 0]
+}
+
+# Residuals of the raised-source points, the correction taken below V_GS by body V_S
+proc ::pulsemargin::extract::body_residuals {base points correction full body_raw} {
+    variable body_range
+    set body [bounded [lindex $body_raw 0] $body_range]
+    set factors [lmap point $points {
+        lassign $point vg vd measured weight vs
+        expr {[llength $correction]
+              ? exp([pulsemargin::device::correction_exponent $correction \
+                    [expr {$vg - $vs - $body * $vs}] [expr {$vd - $vs}]])
+              : 1.0}
+    }]
+    return [ekv2_residuals $base $points [concat $full $body_raw] $factors]
 }
 
 # Residuals of the leakage terms with the rest of the card held
@@ -1088,7 +1341,7 @@ proc ::pulsemargin::extract::fit_paper {sweep device corner temp} {
     return [list $card $found]
 }
 
-proc ::pulsemargin::extract::fit_device {sweep grid device corner temp} {
+proc ::pulsemargin::extract::fit_device {sweep grid raised device corner temp} {
     variable fit_iterations
     lassign [fit_paper $sweep $device $corner $temp] paper found
     set n [dict get $found n]
@@ -1113,14 +1366,16 @@ proc ::pulsemargin::extract::fit_device {sweep grid device corner temp} {
         [list $paper_vt $paper_log_beta 0.5 0.05] $fit_iterations]
     set ekv [ekv_card $base $n $ekv_params]
 
-    set ekv2 [fit_ekv2 $base $paper $grid $sweep]
+    set ekv2 [fit_ekv2 $base $paper $grid $sweep $raised]
 
     set errors {}
     set leak_current [lindex [dict get $sweep id_sat] 0]
     foreach form {paper wi ekv ekv2} card [list $paper $wi $ekv $ekv2] {
-        lassign [form_errors $card $grid $leak_current] worst rms leak zero_gate
+        lassign [form_errors $card $grid $leak_current $raised] worst rms leak zero_gate raised_worst raised_rms
         dict set errors worst_$form $worst
         dict set errors rms_$form $rms
+        dict set errors raised_worst_$form $raised_worst
+        dict set errors raised_rms_$form $raised_rms
         dict set errors leak_$form $leak
         dict set errors zero_gate_$form $zero_gate
     }
@@ -1170,6 +1425,12 @@ proc ::pulsemargin::extract::card_json {card} {
                 lappend fields correction [json::write object low $low step $step \
                     coefficients [json::write array {*}$coefficients]]
             }
+            drain_correction {
+                lassign $value scale coefficients
+                lappend fields drain_correction [json::write object scale $scale \
+                    coefficients [json::write array {*}$coefficients]]
+            }
+
             default {
                 lappend fields $key $value
             }
@@ -1209,7 +1470,7 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
     foreach temp $temps {
         temp_label $temp
     }
-    lassign [simulate $corners $temps] sweeps grids
+    lassign [simulate $corners $temps] sweeps grids raised
 
     # Fit every card before anything is written
     set results {}
@@ -1228,7 +1489,8 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
         foreach device $devices {
             foreach temp $temps {
                 set entry [fit_device [dict get $sweeps $corner $temp $device] \
-                    [dict get $grids $corner $temp $device] $device $corner $temp]
+                    [dict get $grids $corner $temp $device] [dict get $raised $corner $temp $device] \
+                    $device $corner $temp]
                 check_fit $device $corner $temp [dict get $entry errors]
                 check_monotonic $device $corner $temp [dict get $entry ekv2]
                 dict set results $corner $device $temp $entry
@@ -1250,6 +1512,8 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
                     [sweep_text [dict get $sweeps $corner $temp $device]]
                 pulsemargin::write_file [grid_path $corner $device $temp] \
                     [grid_text [dict get $grids $corner $temp $device]]
+                pulsemargin::write_file [raised_path $corner $device $temp] \
+                    [raised_text [dict get $raised $corner $temp $device]]
             }
         }
         set cards [dict get $results $corner]

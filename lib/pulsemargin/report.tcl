@@ -33,7 +33,7 @@ proc ::pulsemargin::report::cards_section {} {
 # Fit error of every form per device and temperature
 proc ::pulsemargin::report::errors_section {} {
     set lines [list "## Fit error of each form at tt" "" \
-        "Each entry gives the worst and the rms relative current error over the on region (V_G of at least 0.5 V and of at least V_D / 2), as the extraction records it." ""]
+        "Each entry gives the worst and the rms relative current error over the on region (V_G of at least 0.5 V and of at least V_D / 2), as the extraction records it. The rows marked raised source hold the same figures for the ekv2 card on the rows with the source at 0.2, 0.4 and 0.8 V, with V_G and V_D taken from the source." ""]
     set cards [pulsemargin::read_dict [pulsemargin::build_dir models tt cards.dict]]
     set first [lindex [dict values $cards] 0]
     set temps [lsort -real [dict keys $first]]
@@ -44,14 +44,14 @@ proc ::pulsemargin::report::errors_section {} {
     lappend lines [row $heading]
     lappend lines [row [lrepeat [llength $heading] ---]]
     dict for {device by_temp} $cards {
-        foreach form {wi ekv ekv2} {
-            set cells [list $device $form]
+        foreach {form prefix label} {wi "" wi ekv "" ekv ekv2 "" ekv2 ekv2 raised_ "ekv2, raised source"} {
+            set cells [list $device $label]
             foreach temp $temps {
                 set errors [dict get $by_temp $temp errors]
-                if {![dict exists $errors worst_$form] || ![dict exists $errors rms_$form]} {
-                    error "report: $device ${temp}C has no $form error figures"
+                if {![dict exists $errors ${prefix}worst_$form] || ![dict exists $errors ${prefix}rms_$form]} {
+                    error "report: $device ${temp}C has no $label error figures"
                 }
-                lappend cells "[percent [dict get $errors worst_$form]] / [percent [dict get $errors rms_$form]]"
+                lappend cells "[percent [dict get $errors ${prefix}worst_$form]] / [percent [dict get $errors ${prefix}rms_$form]]"
             }
             lappend lines [row $cells]
         }
