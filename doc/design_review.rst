@@ -340,3 +340,13 @@ These faults were found while building the five-supply training set, the cards a
      - high
      - The extraction deck adds, for each device, gate sweeps with the source at 0.2, 0.4 and 0.8 V and the drain 0.05, 0.1, 0.3, 0.6 and 1.0 V above it. The card gains a body coefficient: a raised source lifts both thresholds by body V_S, and the splines are read at V_GS - body V_S, so that they move with the threshold. body is fitted last, on those rows at 0.1 V steps of V_GS, with the rest of the card held, and came out at 0.16 to 0.20. The rms error on those rows fell from 75.6% to 17.3% for nfet_01v8 at -40 C, and is 5.7% to 19.3% over all cards, still far above the 5% target (pending as ``project:raised_source_card``). Two trials were dropped. Fitting body and a third spline in V_S inside the main fit took the nfet_01v8 card at -40 C from 3.2% to 19.2% worst where the source is at the bulk. Reading the splines at V_GS with a fitted body left pfet_01v8_hvt at -40 C at 219% worst on the raised rows, against 55% with the lifted reading. In runs of the CI plan on 7 cores, the gate's misses over both flavours and the four corners went from 40 points (the CI run of 7727f84) to 35 with DR39 alone and to 25 with this change.
      - ``raised_source_lifts_the_threshold_by_body_vs``, ``card_without_body_lifts_by_n_less_one`` and ``correction_follows_the_lifted_threshold`` in ``tests/device.test``, ``inline_ekv2_current_matches_device_model_raised``, ``raised_row_matches_a_single_device_deck`` and ``raised_worst_picks_greater_miss_*`` in ``tests/extract.test``, and the raised-source rows of the fit error table of ``doc/results/ci.md``
+   * - DR41
+     - After DR40 every hd miss at tt_n40C_0v80 and tt_085C_0v70 sat at the fastest inputs on the lightest loads (hd inv_4 A->Y rise delay -7.9% at 10 ps and 0.5 fF, tt_n40C_0v80). Training input transitions are multiples of a window time that carries a guessed capacitance of two capacitance units, so the fastest training transition (0.03 of it) came to 0.13 of the model's own time constant at the lightest load (hd inv_4 rise, -40 C, 0.75 V). Below the fastest training transition the residual is held, and the residual at a step input was 0.174 time constants at tt_n40C_0v80, against 0.093 and 0.135 at the training supplies beside it.
+     - high
+     - The training transitions are 0.005, 0.04, 0.3, 2, 10, 60, 350 and 2000 window times, steps of about 0.8 decades, and still 8 by 6 loads per corner (7,200 transients). In runs of the CI plan on 3 and 5 cores, {0.005 0.5 2 6 40 250 700 2000} left 2 hd misses at tt_n40C_0v80 but 39 over both flavours and the four corners, and nine values {0.005 0.05 0.5 2 6 40 250 700 2000} (8,100 transients, above the CI plan's 7,392) left 16. The chosen grid left 16, none at tt_n40C_0v80 in either flavour, and hd nand3_1 passed the gate, the interpolation budget and the leakage check at tt_n40C_0v80 and tt_085C_0v70.
+     - The gate points table of ``doc/results/ci.md``
+   * - DR42
+     - With DR41, hd nand3_1 passed the gate, the interpolation budget and the leakage check of its all-low state at tt_n40C_0v80, and signoff then failed its arcs item on another state: at A=1, B=0, C=1 the Liberty gave 0.008346 pW where ngspice gives 0.0255 pW at gmin 1e-15. The card carries one junction term per device, from drain to source, while each diffusion at the supply leaks to the bulk. The ratio of about 3 fits the three such diffusions of that state, which was reasoned from the netlist and not measured.
+     - high
+     - The leakage check compares every input state of a cell with its own DC run and keeps the state with the largest error, so a cell that misses in any state is left out and listed with that state. The junction floor of stacks is not modelled yet, and the cells that it leaves out stand in ``signoff/pending``.
+     - ``worst_state_*`` and ``inv_4_states_are_both_inputs`` in ``tests/leakage.test``, and the leakage table of ``doc/results/ci.md``

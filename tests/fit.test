@@ -124,6 +124,19 @@ namespace eval fit_test {
         list [file exists $stale] [file exists [::pulsemargin::extract::sweep_path tt nfet_01v8 25]]
     } -output {*fitting 4 cards*} -match glob -result {0 1}
 
+    test fitter_that_leaves_out_a_card_fails {a fitter that returns no cards} -setup {
+        file delete [::pulsemargin::build_dir models tt fit.key]
+        set ::pulsemargin::extract::fitter [list apply {{corners temps devices} {dict create}}]
+    } -body {
+        ::pulsemargin::extract::run {tt} {25}
+    } -cleanup {
+        set ::pulsemargin::extract::fitter {}
+    } -returnCodes error -result {extract tt: no card fitted for nfet_01v8 at 25 C}
+
+    test card_items_follow_devices_then_temperatures {two devices by two temperatures} -body {
+        ::pulsemargin::extract::card_items {nfet_01v8 pfet_01v8_hvt} {-40 25}
+    } -result {{nfet_01v8 -40} {nfet_01v8 25} {pfet_01v8_hvt -40} {pfet_01v8_hvt 25}}
+
     puts "fit: training decks do not read the cards"
 
     # Decks of every training point of one edge

@@ -106,27 +106,43 @@ namespace eval leakage_test {
         }
     } -result {{leakage: model leakage "1e-10W" is not a finite number} {leakage: measured leakage "abc" is not a finite number} {leakage: model leakage "NaN" is not a finite number} {leakage: measured leakage "Inf" is not a finite number}}
 
-    puts "leakage: state per cell"
+    puts "leakage: states per cell"
 
-    test inv_4_state_is_input_low {first state of hd inv_4} -body {
-        dict get [::pulsemargin::leakage::pick_state [states_of hd inv_4]] vector
-    } -result {A 0}
+    test inv_4_states_are_both_inputs {every state of hd inv_4} -body {
+        lmap state [::pulsemargin::leakage::check_states [states_of hd inv_4]] {dict get $state vector}
+    } -result {{A 0} {A 1}}
 
-    test nand3_1_state_is_all_zero {first state of hdll nand3_1} -body {
-        dict get [::pulsemargin::leakage::pick_state [states_of hdll nand3_1]] vector
-    } -result {A 0 B 0 C 0}
-
-    test reversed_states_fail {the all-one vector first} -body {
-        ::pulsemargin::leakage::pick_state [lreverse [states_of hd inv_4]]
-    } -returnCodes error -result {first leakage state A=1 is not the all-zero vector}
+    test nand3_1_has_eight_states {every state of hdll nand3_1} -body {
+        llength [::pulsemargin::leakage::check_states [states_of hdll nand3_1]]
+    } -result 8
 
     test no_states_fail {an empty list} -body {
-        ::pulsemargin::leakage::pick_state {}
-    } -returnCodes error -result {no leakage states to pick from}
+        ::pulsemargin::leakage::check_states {}
+    } -returnCodes error -result {no leakage states to check}
 
     test garbled_state_fails {a state without a vector} -body {
-        ::pulsemargin::leakage::pick_state {{when !A}}
+        ::pulsemargin::leakage::check_states [list [lindex [states_of hd inv_4] 0] {when !A}]
     } -returnCodes error -result {leakage state "when !A" has no vector}
+
+    test worst_state_first {-40% before +10%} -body {
+        dict get [::pulsemargin::leakage::worst_state {{error -0.4 state A=0} {error 0.1 state A=1}}] state
+    } -result A=0
+
+    test worst_state_second {+10% before -40%} -body {
+        dict get [::pulsemargin::leakage::worst_state {{error 0.1 state A=0} {error -0.4 state A=1}}] state
+    } -result A=1
+
+    test worst_state_of_equals_is_the_first {+20% and -20%} -body {
+        dict get [::pulsemargin::leakage::worst_state {{error 0.2 state A=0} {error -0.2 state A=1}}] state
+    } -result A=0
+
+    test worst_state_without_figures_fails {an empty list} -body {
+        ::pulsemargin::leakage::worst_state {}
+    } -returnCodes error -result {no leakage figures to pick from}
+
+    test worst_state_with_garbled_error_fails {error given as a word} -body {
+        ::pulsemargin::leakage::worst_state {{error 0.1 state A=0} {error high state A=1}}
+    } -returnCodes error -result {leakage figures "error high state A=1" hold no error}
 
     puts "leakage: testbench"
 
@@ -304,7 +320,7 @@ namespace eval leakage_test {
             lappend keys [::pulsemargin::stack::device_key $device]
         }
         set cards [::pulsemargin::stack::cards_at tt ekv2 25 $keys]
-        set state [::pulsemargin::leakage::pick_state [states_of hd inv_4]]
+        set state [lindex [::pulsemargin::leakage::check_states [states_of hd inv_4]] 0]
         set model [::pulsemargin::leakage::model_power $state $cards 1.8]
         set measured [lindex [::pulsemargin::leakage::measure [list [list hd inv_4 $room $state]]] 0]
         set result [::pulsemargin::leakage::judge $model $measured]

@@ -60,6 +60,10 @@ namespace eval ::pulsemargin::extract {
     variable scan_top 1.98
     variable scan_step 0.03
     variable scan_sources {0.0 0.5}
+
+    # Command prefix that fits cards elsewhere, called with the corners,
+    # temperatures and devices and returning corner -> {device temp} -> entry
+    variable fitter {}
 }
 
 proc ::pulsemargin::extract::device_keys {} {
@@ -1486,14 +1490,25 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
         }
         lappend fitted $corner
         pulsemargin::say "extract $corner: fitting [expr {[llength $devices] * [llength $temps]}] cards"
-        foreach device $devices {
-            foreach temp $temps {
-                set entry [fit_device [dict get $sweeps $corner $temp $device] \
-                    [dict get $grids $corner $temp $device] [dict get $raised $corner $temp $device] \
-                    $device $corner $temp]
-                check_fit $device $corner $temp [dict get $entry errors]
-                check_monotonic $device $corner $temp [dict get $entry ekv2]
-                dict set results $corner $device $temp $entry
+    }
+
+    # Fit here, or by the fitter command, in the order of the devices and temperatures
+    variable fitter
+    if {[llength $fitted]} {
+        if {$fitter eq ""} {
+            set entries [dict create]
+            foreach corner $fitted {
+                dict set entries $corner [fit_items $corner [card_items $devices $temps] $sweeps $grids $raised]
+            }
+        } else {
+            set entries [{*}$fitter $fitted $temps $devices]
+        }
+        foreach corner $fitted {
+            foreach item [card_items $devices $temps] {
+                if {![dict exists $entries $corner $item]} {
+                    error "extract $corner: no card fitted for [lindex $item 0] at [lindex $item 1] C"
+                }
+                dict set results $corner {*}$item [dict get $entries $corner $item]
             }
         }
     }
@@ -1538,6 +1553,32 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
         }
     }
     return
+}
+
+# Cards of one process corner as {device temp} pairs
+proc ::pulsemargin::extract::card_items {devices temps} {
+    set items {}
+    foreach device $devices {
+        foreach temp $temps {
+            lappend items [list $device $temp]
+        }
+    }
+    return $items
+}
+
+# Checked cards of the given {device temp} pairs, keyed by the pair
+proc ::pulsemargin::extract::fit_items {corner items sweeps grids raised} {
+    set entries [dict create]
+    foreach item $items {
+        lassign $item device temp
+        set entry [fit_device [dict get $sweeps $corner $temp $device] \
+            [dict get $grids $corner $temp $device] [dict get $raised $corner $temp $device] \
+            $device $corner $temp]
+        check_fit $device $corner $temp [dict get $entry errors]
+        check_monotonic $device $corner $temp [dict get $entry ekv2]
+        dict set entries $item $entry
+    }
+    return $entries
 }
 
 # Key of a corner's fitted cards

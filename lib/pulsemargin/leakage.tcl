@@ -10,25 +10,36 @@ proc ::pulsemargin::leakage::label {flavour cell corner state} {
         [pulsemargin::switch::vector_text [dict get $state vector]]"
 }
 
-# State checked per cell
-# The first state of switch::leakage_states is taken, which is the all-zero
-# input vector because the states come in binary order.
-proc ::pulsemargin::leakage::pick_state {states} {
+# States checked per cell: every input vector, each with its vector and off paths
+proc ::pulsemargin::leakage::check_states {states} {
     if {[llength $states] == 0} {
-        error "no leakage states to pick from"
+        error "no leakage states to check"
     }
-    set state [lindex $states 0]
-    foreach field {vector off_paths} {
-        if {![dict exists $state $field]} {
-            error "leakage state \"[string range $state 0 60]\" has no $field"
+    foreach state $states {
+        foreach field {vector off_paths} {
+            if {![dict exists $state $field]} {
+                error "leakage state \"[string range $state 0 60]\" has no $field"
+            }
         }
     }
-    dict for {pin value} [dict get $state vector] {
-        if {$value ne "0"} {
-            error "first leakage state [pulsemargin::switch::vector_text [dict get $state vector]] is not the all-zero vector"
+    return $states
+}
+
+# Figures of the state with the largest error, the first of equals
+proc ::pulsemargin::leakage::worst_state {figures} {
+    if {[llength $figures] == 0} {
+        error "no leakage figures to pick from"
+    }
+    set worst {}
+    foreach entry $figures {
+        if {![dict exists $entry error] || ![pulsemargin::is_number [dict get $entry error]]} {
+            error "leakage figures \"[string range $entry 0 60]\" hold no error"
+        }
+        if {$worst eq "" || abs([dict get $entry error]) > abs([dict get $worst error])} {
+            set worst $entry
         }
     }
-    return $state
+    return $worst
 }
 
 # DC testbench of one input state

@@ -108,10 +108,10 @@ proc ::pulsemargin::report::points_section {plan records} {
     return $lines
 }
 
-# Leakage of one state per cell against a DC run
+# Leakage of every state per cell against DC runs, the worst state shown
 proc ::pulsemargin::report::leakage_section {leakage} {
     set lines [list "## Leakage" "" \
-        "Each row compares the model's leakage of one input state (all inputs low) with an ngspice operating point at gmin 1e-15. The bound is [format %g [expr {100.0 * $pulsemargin::leakage::limit}]]%." ""]
+        "Each row compares the model's leakage with an ngspice operating point at gmin 1e-15 in every input state of the cell, and shows the state with the largest error. The bound is [format %g [expr {100.0 * $pulsemargin::leakage::limit}]]%." ""]
     if {![dict size $leakage]} {
         lappend lines "No cell passed the gate at a written corner, so no leakage was compared."
         return $lines

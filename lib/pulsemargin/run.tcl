@@ -98,7 +98,40 @@ proc ::pulsemargin::run::extraction_temperatures {plan} {
 
 # Extraction stage
 proc ::pulsemargin::run::extract_stage {plan} {
+    set pulsemargin::extract::fitter [list ::pulsemargin::run::fit_cards $plan]
     pulsemargin::extract::run [dict get $plan extraction corners] [extraction_temperatures $plan]
+}
+
+# Card fits shared among the Tcl workers
+proc ::pulsemargin::run::fit_cards {plan corners temps devices} {
+    variable default_form
+    pulsemargin::write_dict [pulsemargin::build_dir predict cards.jobs.dict] \
+        [dict create corners $corners temps $temps devices $devices]
+    set entries [dict create]
+    foreach path [run_workers $plan $default_form cards] {
+        if {![file exists $path]} {
+            error "card fits: a worker wrote no $path"
+        }
+        dict for {corner fitted} [pulsemargin::read_dict $path] {
+            dict for {item entry} $fitted {
+                dict set entries $corner $item $entry
+            }
+        }
+    }
+    return $entries
+}
+
+# One worker's share of the card fits
+proc ::pulsemargin::run::cards_job {form part count} {
+    set jobs [pulsemargin::read_dict [pulsemargin::build_dir predict cards.jobs.dict]]
+    set temps [dict get $jobs temps]
+    set result [dict create]
+    foreach corner [dict get $jobs corners] {
+        lassign [pulsemargin::extract::simulate [list $corner] $temps] sweeps grids raised
+        set items [share [pulsemargin::extract::card_items [dict get $jobs devices] $temps] $part $count]
+        dict set result $corner [pulsemargin::extract::fit_items $corner $items $sweeps $grids $raised]
+    }
+    pulsemargin::write_dict [pulsemargin::build_dir predict $form.cards.$part.dict] $result
 }
 
 # Training transients of every arc edge
@@ -698,31 +731,41 @@ proc ::pulsemargin::run::cell_library {plan corrections flavour cell corner slew
 proc ::pulsemargin::run::leakage_stage {form items} {
     set jobs {}
     set models {}
+    set owners {}
     foreach item $items {
         lassign $item flavour cell corner_name
         set corner [pulsemargin::arcs::corner $corner_name]
         set netlist [pulsemargin::kit::netlist $flavour $cell]
-        set state [pulsemargin::leakage::pick_state [pulsemargin::switch::leakage_states $netlist]]
         set keys {}
         foreach device [dict get $netlist devices] {
             lappend keys [pulsemargin::stack::device_key $device]
         }
         set cards [pulsemargin::stack::cards_at [dict get $corner process] $form [dict get $corner temp] $keys]
-        lappend models [pulsemargin::leakage::model_power $state $cards [dict get $corner vdd]]
-        lappend jobs [list $flavour $cell $corner $state]
+        foreach state [pulsemargin::leakage::check_states [pulsemargin::switch::leakage_states $netlist]] {
+            lappend models [pulsemargin::leakage::model_power $state $cards [dict get $corner vdd]]
+            lappend jobs [list $flavour $cell $corner $state]
+            lappend owners $item
+        }
     }
     if {![llength $jobs]} {
         return {}
     }
 
-    set result [dict create]
-    foreach item $items job $jobs model $models measured [pulsemargin::leakage::measure $jobs] {
-        lassign $item flavour cell corner_name
+    # Every state judged, the worst kept per cell and corner
+    set by_item [dict create]
+    foreach item $owners job $jobs model $models measured [pulsemargin::leakage::measure $jobs] {
         set state [lindex $job 3]
         set figures [pulsemargin::leakage::judge $model $measured [pulsemargin::leakage::label {*}$job]]
         dict set figures model $model
         dict set figures measured $measured
         dict set figures state [pulsemargin::switch::vector_text [dict get $state vector]]
+        dict lappend by_item $item $figures
+    }
+    set result [dict create]
+    dict for {item all} $by_item {
+        lassign $item flavour cell corner_name
+        set figures [pulsemargin::leakage::worst_state $all]
+        dict set figures states [llength $all]
         dict set result [list $flavour [pulsemargin::kit::cell_name $flavour $cell] $corner_name] $figures
     }
     return $result
@@ -819,7 +862,11 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
     set sessions $pulsemargin::ngspice::start_count
     set leakage [leakage_stage $form $wanted]
     pulsemargin::write_dict [pulsemargin::build_dir report leakage.$form.dict] $leakage
-    stage_time leakage $started "[llength $wanted] DC runs,\
+    set states 0
+    dict for {group figures} $leakage {
+        incr states [dict get $figures states]
+    }
+    stage_time leakage $started "$states DC runs for [llength $wanted] cells,\
         [expr {$pulsemargin::ngspice::start_count - $sessions}] ngspice sessions started"
 
     # Verdict over the gate, the refinement and leakage
@@ -1001,6 +1048,7 @@ proc ::pulsemargin::run::main {arguments} {
             }
             switch -- $stage {
                 gate {gate_job $plan $form $part $count}
+                cards {cards_job $form $part $count}
                 tables {tables_job $plan $form $part $count}
                 default {error "unknown worker stage $stage"}
             }

@@ -10,7 +10,7 @@ The default card (ekv2) is the sum of two channels of the paper's expression, a 
 
 A switch-level evaluation of the netlist gives each cell's function and its arcs, with the network that pulls the output and the network that lets go of it. The stack's internal nodes are solved with the cards, and the output node's equation C dV/dt = I(V_in, V_out) is integrated through a straight input ramp. For a step input this is the paper's T_d = C_L V_DD / I_on. Each arc's correction is a parasitic and a Miller capacitance and a residual, all fitted on transients at 0.6, 0.75, 1.0, 1.35 and 1.8 V and at -40, 50 and 125 C, 8 input transitions by 6 loads at each. The held-out supplies (0.7, 0.8, 1.2 and 1.44 V) and temperatures (0, 25 and 85 C) are never trained on. The residual is kept per training corner in units of tau plus the input transition and interpolated in 1/V_DD and T.
 
-Every cell is checked first against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). A cell that passes is also checked for leakage: the model's value for one input state (all inputs low) must lie within 25% of an ngspice operating point at gmin 1e-15, or the cell is left out. The grid is the kit's, with input transitions added above the kit's range until they cover the slowest output transition of any cell of the flavour at that corner. That transition is estimated from the training transients and the extraction currents, never from a model card, so the gate runs the same decks whatever the model. A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
+Every cell is checked first against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). A cell that passes is also checked for leakage: in every input state, the model's value must lie within 25% of an ngspice operating point at gmin 1e-15, or the cell is left out. The grid is the kit's, with input transitions added above the kit's range until they cover the slowest output transition of any cell of the flavour at that corner. That transition is estimated from the training transients and the extraction currents, never from a model card, so the gate runs the same decks whatever the model. A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
 
 The tables of a cell that passes are then refined. In each round the worst interval of each axis gets a midpoint, while linear interpolation along a grid line, or bilinear interpolation at the centre of a table cell, misses the model by more than 1% or 0.4 ps, whichever is larger. Each axis takes at most 20 inserted points. A table that still misses at that limit is a miss like a gate miss, so its cell is left out and must stand in `signoff/pending` with its worst interpolation error.
 
@@ -24,7 +24,7 @@ You run the main job with
 
     bin/pulse-margin run
 
-It runs extraction, the arc fit, the `heldout` gate against direct transients, the grid refinement, the Liberty writer and the report on the `ci` plan, which is the default and today the only plan under `plans/`. Add `--model wi`, `--model ekv` or `--model ekv2` to choose the current model (weak inversion only, one EKV channel, or the default two-channel card). `bin/pulse-margin heldout` runs the same stages up to the gate's verdict and writes no Liberty. ngspice runs in parallel, one thread per run, and the arc fit and the table refinement run in as many Tcl worker processes. Both use the number of cores, or `PULSE_MARGIN_JOBS` if you set it. The kit is found under `$PDK_ROOT`, which must name the folder that holds `sky130A` and `sky130_fd_sc_hdll`. The command prints its usage, with the plans that exist, when an option is unknown or has no value.
+It runs extraction, the arc fit, the `heldout` gate against direct transients, the grid refinement, the Liberty writer and the report on the `ci` plan, which is the default and today the only plan under `plans/`. Add `--model wi`, `--model ekv` or `--model ekv2` to choose the current model (weak inversion only, one EKV channel, or the default two-channel card). `bin/pulse-margin heldout` runs the same stages up to the gate's verdict and writes no Liberty. ngspice runs in parallel, one thread per run, and the card fits, the arc fit and the table refinement run in as many Tcl worker processes. Both use the number of cores, or `PULSE_MARGIN_JOBS` if you set it. The kit is found under `$PDK_ROOT`, which must name the folder that holds `sky130A` and `sky130_fd_sc_hdll`. The command prints its usage, with the plans that exist, when an option is unknown or has no value.
 
 You run everything that CI runs with
 
