@@ -284,7 +284,7 @@ The third review read the plan for the accuracy work and the build at commit 1af
 Found in the accuracy work
 --------------------------
 
-These faults were found while building the five-supply training set, the cards at each corner's own temperature and the leakage check. The runs named here were made during that work on 5 cores with the CI plan. Their reports are not committed, except the last, which ``doc/results/ci.md`` holds.
+These faults were found while building the five-supply training set, the cards at each corner's own temperature and the leakage check, and then the drain and raised-source terms of the card. The runs named in rows DR32 to DR38 were made on 5 cores with the CI plan, and rows DR39 to DR42 name their own. Their reports are not committed, except the 2-core CI run of 3d73ba9, which ``doc/results/ci.md`` holds.
 
 .. list-table::
    :header-rows: 1
@@ -343,7 +343,7 @@ These faults were found while building the five-supply training set, the cards a
    * - DR41
      - After DR40 every hd miss at tt_n40C_0v80 and tt_085C_0v70 sat at the fastest inputs on the lightest loads (hd inv_4 A->Y rise delay -7.9% at 10 ps and 0.5 fF, tt_n40C_0v80). Training input transitions are multiples of a window time that carries a guessed capacitance of two capacitance units, so the fastest training transition (0.03 of it) came to 0.13 of the model's own time constant at the lightest load (hd inv_4 rise, -40 C, 0.75 V). Below the fastest training transition the residual is held, and the residual at a step input was 0.174 time constants at tt_n40C_0v80, against 0.093 and 0.135 at the training supplies beside it.
      - high
-     - The training transitions are 0.005, 0.04, 0.3, 2, 10, 60, 350 and 2000 window times, steps of about 0.8 decades, and still 8 by 6 loads per corner (7,200 transients). In runs of the CI plan on 3 and 5 cores, {0.005 0.5 2 6 40 250 700 2000} left 2 hd misses at tt_n40C_0v80 but 39 over both flavours and the four corners, and nine values {0.005 0.05 0.5 2 6 40 250 700 2000} (8,100 transients, above the CI plan's 7,392) left 16. The chosen grid left 16, none at tt_n40C_0v80 in either flavour, and hd nand3_1 passed the gate, the interpolation budget and the leakage check at tt_n40C_0v80 and tt_085C_0v70.
+     - The training transitions are 0.005, 0.04, 0.3, 2, 10, 60, 350 and 2000 window times, steps of about 0.8 decades, and still 8 by 6 loads per corner (7,200 transients). In runs of the CI plan on 3 and 5 cores, {0.005 0.5 2 6 40 250 700 2000} left 2 hd misses at tt_n40C_0v80 but 39 over both flavours and the four corners, and nine values {0.005 0.05 0.5 2 6 40 250 700 2000} (8,100 transients, above the CI plan's 7,392) left 16. The chosen grid left 16, none at tt_n40C_0v80 in either flavour, and hd nand3_1 passed the gate, the interpolation budget and the leakage check of its all-low state at tt_n40C_0v80 and tt_085C_0v70.
      - The gate points table of ``doc/results/ci.md``
    * - DR42
      - With DR41, hd nand3_1 passed the gate, the interpolation budget and the leakage check of its all-low state at tt_n40C_0v80, and signoff then failed its arcs item on another state: at A=1, B=0, C=1 the Liberty gave 0.008346 pW where ngspice gives 0.0255 pW at gmin 1e-15. The card carries one junction term per device, from drain to source, while each diffusion at the supply leaks to the bulk. The ratio of about 3 fits the three such diffusions of that state, which was reasoned from the netlist and not measured.

@@ -16,7 +16,7 @@ The tables of a cell that passes are then refined. In each round the worst inter
 
 The CI plan is a fixed sample sized for 60 minutes on 2 cores: inv_4 and nand3_1 of hd, and inv_4 of hdll. It writes the kit's corner tt_025C_1v80, the reduced-supply corners tt_n40C_0v80 and tt_085C_0v70, and the training corner tt_125C_1v80, whose tables show what the product writes where its correction is anchored. It extracts cards at tt only, because it writes only tt corners, at -40, 25, 50, 85 and 125 C. The supply floors, which are not built yet, will use ngspice DC runs at sf and fs and no cards.
 
-In the CI run of commit 7727f84, on 2 cores, hd inv_4 at the training corner tt_125C_1v80 and hdll inv_4 at tt_025C_1v80 passed the gate, the interpolation budget and the leakage check, and were written. At tt_n40C_0v80, 1.1% of the hd points and 0.6% of the hdll points missed the gate, all at the gate's lightest loads (0.5 fF to 1.06 fF), against about a third at commit 1af3f4f. Every other cell and corner misses at 1 to 14 of its corner's points, mostly at the slowest or the fastest input on the lightest load, and stands in `signoff/pending`. The ekv2 cards are 2.6% to 9.7% off at worst over the on region, above the 5% target. `doc/results/ci.md` gives the figures, the table grids and the stage times of that run. `.ci/run` took 2,694 s there, of which `make check` took 2,670 s.
+In the CI run of commit 3d73ba9, on 2 cores, hd nand3_1 at the held-out corner tt_085C_0v70 (0.7 V, 85 C), and hd inv_4 and hdll inv_4 at the training corner tt_125C_1v80, passed the gate, the interpolation budget and the leakage check of every input state, and were written. Signoff's direct runs of those tables passed. At tt_n40C_0v80 no point of either flavour missed the gate. The corner is still not written: inv_4 misses the interpolation budget in both flavours, and hd nand3_1 misses the leakage check by -80% in one state. Of the 16 gate misses elsewhere, 11 lie at the two slowest inputs of their cell, and every cell or corner that misses stands in `signoff/pending`. Where the source is at the bulk, the ekv2 cards are 2.0% to 3.9% off at worst over the on region. With a raised source they are 17.6% to 81.5% off, which is pending. No written corner is a kit corner, so this run has no kit median. `doc/results/ci.md` gives the figures, the table grids and the stage times of that run. `make check` took 3,299 s there.
 
 ## Running it
 
