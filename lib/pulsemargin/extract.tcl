@@ -228,47 +228,12 @@ proc ::pulsemargin::extract::simulate {corners temps} {
 
 # Raised-source rows {vs vd vg id} per device, ordered by source, drain and gate voltage
 proc ::pulsemargin::extract::split_raised {by_bias corner temp} {
-    variable vdd
-    variable sweep_step
-    set expected [expr {round($vdd / $sweep_step) + 1}]
-    set result {}
-
-    set column 1
-    foreach device [device_keys] {
-        set rows {}
-        foreach {bias lines} $by_bias {
-            lassign $bias vs vd
-            if {[llength $lines] != $expected} {
-                error "[where $device $corner $temp]: [llength $lines] raised-source points at vs $vs vd $vd, expected $expected"
-            }
-            if {[llength [lindex $lines 0]] <= $column} {
-                error "[where $device $corner $temp]: raised-source file at vs $vs vd $vd has no column for this device"
-            }
-            foreach line $lines {
-                lappend rows [list [expr {double($vs)}] [expr {double($vd)}] [lindex $line 0] \
-                    [expr {abs([lindex $line $column])}]]
-            }
-        }
-        check_raised $rows $device $corner $temp
-        dict set result $device $rows
-        incr column
-    }
-    return $result
+    return [split_sweeps {vs vd} raised-source $by_bias $corner $temp check_raised]
 }
 
 proc ::pulsemargin::extract::check_raised {rows device corner temp} {
-    if {[llength $rows] < 3} {
-        error "[where $device $corner $temp]: raised-source grid has [llength $rows] points"
-    }
+    check_rows $rows {vs vd vg id} "raised-source grid" raised-source $device $corner $temp
     foreach row $rows {
-        if {[llength $row] != 4} {
-            error "[where $device $corner $temp]: raised-source row \"$row\" does not hold vs, vd, vg and id"
-        }
-        foreach value $row {
-            if {![pulsemargin::is_number $value] || abs($value) == Inf} {
-                error "[where $device $corner $temp]: non-finite raised-source point \"$value\" at vs [lindex $row 0] vd [lindex $row 1] vg [lindex $row 2]"
-            }
-        }
         if {[lindex $row 1] <= [lindex $row 0]} {
             error "[where $device $corner $temp]: raised-source row \"$row\" has its drain at or below its source"
         }
@@ -292,6 +257,16 @@ proc ::pulsemargin::extract::read_raised {path device corner temp} {
 
 # Grid rows {vd vg id} per device, ordered by drain and then gate voltage
 proc ::pulsemargin::extract::split_grid {by_drain corner temp} {
+    set by_bias {}
+    foreach {vd rows} $by_drain {
+        lappend by_bias [list $vd] $rows
+    }
+    return [split_sweeps {vd} grid $by_bias $corner $temp check_grid]
+}
+
+# Rows {bias... vg id} per device from gate sweeps, one column per device
+# The bias values of each sweep lead its rows, named by names.
+proc ::pulsemargin::extract::split_sweeps {names what by_bias corner temp check} {
     variable vdd
     variable sweep_step
     set expected [expr {round($vdd / $sweep_step) + 1}]
@@ -299,36 +274,45 @@ proc ::pulsemargin::extract::split_grid {by_drain corner temp} {
 
     set column 1
     foreach device [device_keys] {
-        set grid {}
-        foreach {vd rows} $by_drain {
-            if {[llength $rows] != $expected} {
-                error "[where $device $corner $temp]: [llength $rows] grid points at vd $vd, expected $expected"
+        set rows {}
+        foreach {bias lines} $by_bias {
+            set at [join [lmap name $names value $bias {list $name $value}]]
+            if {[llength $lines] != $expected} {
+                error "[where $device $corner $temp]: [llength $lines] $what points at $at, expected $expected"
             }
-            if {[llength [lindex $rows 0]] <= $column} {
-                error "[where $device $corner $temp]: grid file at vd $vd has no column for this device"
+            if {[llength [lindex $lines 0]] <= $column} {
+                error "[where $device $corner $temp]: $what file at $at has no column for this device"
             }
-            foreach row $rows {
-                lappend grid [list [expr {double($vd)}] [lindex $row 0] [expr {abs([lindex $row $column])}]]
+            set lead [lmap value $bias {expr {double($value)}}]
+            foreach line $lines {
+                lappend rows [concat $lead [lindex $line 0] [expr {abs([lindex $line $column])}]]
             }
         }
-        check_grid $grid $device $corner $temp
-        dict set result $device $grid
+        $check $rows $device $corner $temp
+        dict set result $device $rows
         incr column
     }
     return $result
 }
 
 proc ::pulsemargin::extract::check_grid {grid device corner temp} {
-    if {[llength $grid] < 3} {
-        error "[where $device $corner $temp]: grid has [llength $grid] points"
+    check_rows $grid {vd vg id} grid grid $device $corner $temp
+}
+
+# Rows of finite numbers, as many as names, at least three of them
+proc ::pulsemargin::extract::check_rows {rows names what point device corner temp} {
+    if {[llength $rows] < 3} {
+        error "[where $device $corner $temp]: $what has [llength $rows] points"
     }
-    foreach row $grid {
-        if {[llength $row] != 3} {
-            error "[where $device $corner $temp]: grid row \"$row\" does not hold vd, vg and id"
+    set held "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+    foreach row $rows {
+        if {[llength $row] != [llength $names]} {
+            error "[where $device $corner $temp]: $point row \"$row\" does not hold $held"
         }
         foreach value $row {
             if {![pulsemargin::is_number $value] || abs($value) == Inf} {
-                error "[where $device $corner $temp]: non-finite grid point \"$value\" at vd [lindex $row 0] vg [lindex $row 1]"
+                set at [join [lmap name [lrange $names 0 end-1] known [lrange $row 0 end-1] {list $name $known}]]
+                error "[where $device $corner $temp]: non-finite $point point \"$value\" at $at"
             }
         }
     }
@@ -862,7 +846,8 @@ proc ::pulsemargin::extract::tied_coefficients {free} {
     return [concat [lindex $free 1] $free [lindex $free end-1]]
 }
 
-# Orthonormal columns of the weighted correction basis at the fit points
+# Orthonormal columns of the weighted correction basis at the fit points,
+# whose sources are at the bulk
 # The gate spline's free coefficients come first, then with drain 1 those
 # of the drain spline. Each column ends in one ridge row per free coefficient.
 # Returns {columns r} with r upper triangular, by modified Gram-Schmidt.
@@ -878,15 +863,12 @@ proc ::pulsemargin::extract::correction_basis {points {drain 1}} {
     set columns [lrepeat $free_count [lrepeat $count 0.0]]
     set row 0
     foreach point $points {
-        lassign $point vg vd measured weight vs
-        if {$vs eq ""} {
-            set vs 0.0
-        }
-        lassign [pulsemargin::device::spline_basis $correction_low $correction_step $correction_count \
-            [expr {$vg - $vs}]] index b0 b1 b2 b3
+        lassign $point vg vd measured weight
+        lassign [pulsemargin::device::spline_basis $correction_low $correction_step $correction_count $vg] \
+            index b0 b1 b2 b3
         set scales [list 0 $weight]
         if {$drain} {
-            lappend scales $spline_free [expr {$weight * (1.0 - exp(-($vd - $vs) / $drain_scale))}]
+            lappend scales $spline_free [expr {$weight * (1.0 - exp(-$vd / $drain_scale))}]
         }
         foreach {first scale} $scales {
             foreach offset {0 1 2 3} value [list $b0 $b1 $b2 $b3] {
@@ -1167,14 +1149,11 @@ proc ::pulsemargin::extract::raised_fit_points {raised} {
 # for at each step of the fit and never searched.
 proc ::pulsemargin::extract::fit_ekv2 {base paper grid sweep raised} {
     variable grid_step
-    variable correction_low
-    variable correction_step
     variable ekv2_iterations
     variable ekv2_n_range
     variable ekv2_theta_range
     variable gidl_field_range
     variable drain_factor_range
-    variable body_range
     set points [grid_fit_points $grid $sweep]
     set channel [lindex [dict get $paper channels] 0]
     set n_raw [unbounded [dict get $channel n] $ekv2_n_range]
@@ -1230,11 +1209,7 @@ proc ::pulsemargin::extract::fit_ekv2 {base paper grid sweep raised} {
         set card [ekv2_card $base $full {*}$splines]
         set correction [pulsemargin::device::correction_of $card]
         set factors [lmap point $points {
-            lassign $point vg vd measured weight vs
-            if {$vs eq ""} {
-                set vs 0.0
-            }
-            expr {exp([pulsemargin::device::correction_exponent $correction [expr {$vg - $vs}] [expr {$vd - $vs}]])}
+            expr {exp([pulsemargin::device::correction_exponent $correction {*}[lrange $point 0 1]])}
         }]
         set leakage [levenberg [list [namespace current]::leakage_residuals $base $points $factors $full] \
             [lrange $full 12 15] $ekv2_iterations]
