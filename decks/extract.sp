@@ -32,15 +32,7 @@ foreach temp_c {{temps}}
     wrdata grid_{$temp_c}_{$drain_v}.dat {{grid_currents}}
   end
   alter vdrain dc = 0
-  foreach source_v {{sources}}
-    alter vrsource dc = $source_v
-    foreach step_v {{steps}}
-      let raised_drain = $source_v + $step_v
-      alter vrdrain dc = raised_drain
-      dc vgate 0 1.8 0.005
-      wrdata raised_{$temp_c}_{$source_v}_{$step_v}.dat {{raised_currents}}
-    end
-  end
+{{raised_sweeps}}
   alter vrsource dc = 0
   alter vrdrain dc = 0
 end

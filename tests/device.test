@@ -153,32 +153,84 @@ namespace eval device_test {
         }
     } -result {1 1 1}
 
-    # A raised source lifts the threshold by body V_S: with theta and DIBL at 0, the card at
-    # vg 1.0, vs 0.3, vd 1.0 equals the card at vs 0 with vt raised by 0.2 * 0.3 = 0.06 V
-    test raised_source_lifts_the_threshold_by_body_vs {body 0.2, vs 0.3 V} -body {
-        set raised [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.0}}] {body 0.2}]
-        set lifted [card ekv2 {{n 1.3 vt 0.56 beta 1e-4 theta 0.0}}]
+    # A card with raised-source terms lifts each channel's threshold by gamma (sqrt(phi + V_S)
+    # - sqrt(phi)) and scales its n by 1 - kappa V_S. With phi 0.5, vs 0.3 and gamma 0.2 the lift
+    # is 0.2 (sqrt(0.8) - sqrt(0.5)) = 0.0374641 V, and kappa 0.1 gives n 1.3 * 0.97 = 1.261.
+    # With theta and DIBL at 0 the card at vg 1.0, vs 0.3, vd 1.0 equals a card at vs 0 with
+    # vt 0.5374641 and n 1.261 at vg 0.7, vd 0.7.
+    test raised_source_lifts_by_gamma_and_lowers_n {gamma 0.2, phi 0.5, kappa 0.1, vs 0.3 V} -body {
+        set raised [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.0 gamma 0.2 kappa 0.1}}] {body_potential 0.5}]
+        set lifted [card ekv2 {{n 1.261 vt 0.5374641 beta 1e-4 theta 0.0 gamma 0.2 kappa 0.1}}]
         near [::pulsemargin::device::current $raised 1.0 0.3 1.0] \
+            [::pulsemargin::device::current $lifted 0.7 0.0 0.7] 1e-6
+    } -result 1
+
+    # The same point by hand: width 2 * 1.261 * 0.0256926 = 0.0647967 V, forward
+    # 0.1625359 / 0.0647967 = 2.508399, ln(1 + e^f) = 2.586654, reverse
+    # (0.1625359 - 1.261 * 0.7) / 0.0647967 = -11.11421, ln(1 + e^r) = 1.4899e-5, so
+    # I = 2 * 1.261 * 1e-4 * 0.0256926^2 * 2.586654^2 = 1.113877e-6 A. A factor of 2 in the lift
+    # or n taken unscaled moves it by more than 10%.
+    test raised_source_matches_hand_value {gamma 0.2, phi 0.5, kappa 0.1, vs 0.3 V} -body {
+        set raised [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.0 gamma 0.2 kappa 0.1}}] {body_potential 0.5}]
+        near [::pulsemargin::device::current $raised 1.0 0.3 1.0] 1.113877e-6 1e-5
+    } -result 1
+
+    test channels_take_their_own_lift {edge gamma 0.4 against main gamma 0.2} -body {
+        set both [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.0 gamma 0.2 kappa 0.0}
+            {n 1.5 vt 0.4 beta 1e-5 theta 0.0 gamma 0.4 kappa 0.0}}] {body_potential 0.5}]
+        set main [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.0 gamma 0.2 kappa 0.0}}] {body_potential 0.5}]
+        set edge [dict merge [card ekv2 {{n 1.5 vt 0.4 beta 1e-5 theta 0.0 gamma 0.4 kappa 0.0}}] {body_potential 0.5}]
+        near [::pulsemargin::device::current $both 1.0 0.3 1.0] \
+            [expr {[::pulsemargin::device::current $main 1.0 0.3 1.0] + [::pulsemargin::device::current $edge 1.0 0.3 1.0]}] 1e-9
+    } -result 1
+
+    test card_without_gamma_lifts_by_n_less_one {one channel, lift (n - 1) vs} -body {
+        set plain [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.0}}]
+        set lifted [card ekv2 {{n 1.3 vt 0.59 beta 1e-4 theta 0.0}}]
+        near [::pulsemargin::device::current $plain 1.0 0.3 1.0] \
             [::pulsemargin::device::current $lifted 0.7 0.0 0.7] 1e-9
     } -result 1
 
-    test card_without_body_lifts_by_n_less_one {body n - 1 given and left out, one channel} -body {
-        set plain [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5}}]
-        set given [dict merge $plain {body 0.3}]
-        list [near [::pulsemargin::device::current $plain 1.0 0.3 1.0] \
-                  [::pulsemargin::device::current $given 1.0 0.3 1.0] 1e-9] \
-             [expr {[::pulsemargin::device::current $plain 1.0 0.3 1.0]
-                    != [::pulsemargin::device::current [dict merge $plain {body 0.1}] 1.0 0.3 1.0]}]
-    } -result {1 1}
-
-    # With body 0.2 and vs 0.3 the splines are read at 0.9 - 0.06 = 0.84 V, not at V_GS
-    test correction_follows_the_lifted_threshold {body 0.2, vg 1.2, vs 0.3, vd 1.0} -body {
-        set plain [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5}}] {body 0.2}]
+    # The main channel's lift 0.0374641 V moves the splines: at vg 1.2 and vs 0.3 they are
+    # read at 0.9 - 0.0374641 = 0.8625359 V, not at V_GS and not at the edge channel's lift
+    test correction_follows_the_main_lift {gamma 0.2 main, 0.5 edge, vg 1.2, vs 0.3, vd 1.0} -body {
+        set plain [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5 gamma 0.2 kappa 0.1}
+            {n 1.5 vt 0.4 beta 1e-6 theta 0.0 gamma 0.5 kappa 0.0}}] {body_potential 0.5}]
         set shaped $plain
         dict set shaped correction [list 0.3 0.1 [lmap k [lrepeat 18 0] {expr {0.05 * [incr index] - 0.4}}]]
         near [expr {[::pulsemargin::device::current $shaped 1.2 0.3 1.0]
                     / [::pulsemargin::device::current $plain 1.2 0.3 1.0]}] \
-            [expr {exp([::pulsemargin::device::spline_value [dict get $shaped correction] 0.84])}] 1e-9
+            [expr {exp([::pulsemargin::device::spline_value [dict get $shaped correction] 0.8625359])}] 1e-6
+    } -result 1
+
+    # Raised-source correction: ln I gains vs (g + h (1 - exp(-vds / 0.2)) + k vds) + vs^2 q,
+    # the four splines read where the gate correction is read
+    proc raised_card {} {
+        set card [dict merge [card ekv2 {{n 1.3 vt 0.5 beta 1e-4 theta 0.5 gamma 0.2 kappa 0.1}}] {body_potential 0.5}]
+        dict set card correction [list 0.3 0.1 [lrepeat 18 0.0]]
+        return $card
+    }
+    set raised_splines [list [lmap k [lrepeat 18 0] {expr {0.03 * [incr one] - 0.2}}] \
+        [lmap k [lrepeat 18 0] {expr {0.1 - 0.02 * [incr two]}}] \
+        [lmap k [lrepeat 18 0] {expr {0.01 * [incr three] * [incr three]}}] \
+        [lmap k [lrepeat 18 0] {expr {0.3 - 0.04 * [incr four]}}]]
+
+    test raised_correction_follows_its_splines {splines all different, vg 1.2, vs 0.4, vd 1.1, off the knots} -body {
+        set plain [raised_card]
+        set corrected $plain
+        dict set corrected raised_correction [list 0.2 {*}$raised_splines]
+        set x [expr {0.8 - 0.2 * (sqrt(0.9) - sqrt(0.5))}]
+        lassign [lmap spline $raised_splines {::pulsemargin::device::spline_value [list 0.3 0.1 $spline] $x}] g h k q
+        near [expr {[::pulsemargin::device::current $corrected 1.2 0.4 1.1]
+                    / [::pulsemargin::device::current $plain 1.2 0.4 1.1]}] \
+            [expr {exp(0.4 * ($g + $h * (1.0 - exp(-0.7 / 0.2)) + $k * 0.7) + 0.16 * $q)}] 1e-9
+    } -result 1
+
+    test raised_correction_is_off_at_the_bulk {vs 0, same splines} -body {
+        set plain [raised_card]
+        set corrected $plain
+        dict set corrected raised_correction [list 0.2 {*}$raised_splines]
+        expr {[::pulsemargin::device::current $corrected 1.2 0.0 1.1] == [::pulsemargin::device::current $plain 1.2 0.0 1.1]}
     } -result 1
 
     test correction_scales_channels_and_not_leakage {ln 2 everywhere, at vg 1.2 and at vg 0} -body {

@@ -134,31 +134,47 @@ namespace eval extract_test {
     } -returnCodes error -result {nfet_01v8 tt 25C: n = 0.67 outside 1.0 to 2.0}
 
     test ekv2_rms_just_inside_limit_passes {4.9%} -body {
-        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.049 worst_ekv2 0.04 zero_gate_ekv2 0.05}
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.049 worst_ekv2 0.04 zero_gate_ekv2 0.05 raised_rms_ekv2 0.01 raised_worst_ekv2 0.04}
     } -result {}
 
     test ekv2_rms_just_past_limit_fails {5.1%} -body {
-        ::pulsemargin::extract::check_fit pfet_01v8_hvt ss -40 {rms_ekv2 0.051 worst_ekv2 0.04 zero_gate_ekv2 0.05}
+        ::pulsemargin::extract::check_fit pfet_01v8_hvt ss -40 {rms_ekv2 0.051 worst_ekv2 0.04 zero_gate_ekv2 0.05 raised_rms_ekv2 0.01 raised_worst_ekv2 0.04}
     } -returnCodes error -result {pfet_01v8_hvt ss -40C: ekv2 rms error 5.1% above 5%}
 
     test ekv2_worst_just_inside_limit_passes {14.9%} -body {
-        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.01 worst_ekv2 0.149 zero_gate_ekv2 0.05}
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.01 worst_ekv2 0.149 zero_gate_ekv2 0.05 raised_rms_ekv2 0.01 raised_worst_ekv2 0.04}
     } -result {}
 
     test ekv2_worst_just_past_limit_fails {15.1%} -body {
-        ::pulsemargin::extract::check_fit nfet_01v8 ff 125 {rms_ekv2 0.01 worst_ekv2 0.151 zero_gate_ekv2 0.05}
+        ::pulsemargin::extract::check_fit nfet_01v8 ff 125 {rms_ekv2 0.01 worst_ekv2 0.151 zero_gate_ekv2 0.05 raised_rms_ekv2 0.01 raised_worst_ekv2 0.04}
     } -returnCodes error -result {nfet_01v8 ff 125C: ekv2 worst error 15.1% above 15%}
 
     test ekv2_zero_gate_just_inside_limit_passes {9.9%} -body {
-        ::pulsemargin::extract::check_fit pfet_01v8_hvt_l018 tt 60 {rms_ekv2 0.01 worst_ekv2 0.04 zero_gate_ekv2 0.099}
+        ::pulsemargin::extract::check_fit pfet_01v8_hvt_l018 tt 60 {rms_ekv2 0.01 worst_ekv2 0.04 zero_gate_ekv2 0.099 raised_rms_ekv2 0.01 raised_worst_ekv2 0.04}
     } -result {}
 
     test ekv2_zero_gate_just_past_limit_fails {10.1%} -body {
-        ::pulsemargin::extract::check_fit pfet_01v8_hvt_l018 tt 60 {rms_ekv2 0.01 worst_ekv2 0.04 zero_gate_ekv2 0.101}
+        ::pulsemargin::extract::check_fit pfet_01v8_hvt_l018 tt 60 {rms_ekv2 0.01 worst_ekv2 0.04 zero_gate_ekv2 0.101 raised_rms_ekv2 0.01 raised_worst_ekv2 0.04}
     } -returnCodes error -result {pfet_01v8_hvt_l018 tt 60C: ekv2 zero-gate error 10.1% above 10%}
 
+    test ekv2_raised_worst_just_inside_limit_passes {14.9% with a raised source} -body {
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.01 worst_ekv2 0.04 zero_gate_ekv2 0.05 raised_rms_ekv2 0.01 raised_worst_ekv2 0.149}
+    } -result {}
+
+    test ekv2_raised_worst_just_past_limit_fails {15.1% with a raised source} -body {
+        ::pulsemargin::extract::check_fit pfet_01v8_hvt tt -40 {rms_ekv2 0.01 worst_ekv2 0.04 zero_gate_ekv2 0.05 raised_rms_ekv2 0.01 raised_worst_ekv2 0.151}
+    } -returnCodes error -result {pfet_01v8_hvt tt -40C: ekv2 raised-worst error 15.1% above 15%}
+
+    test ekv2_raised_rms_just_past_limit_fails {5.1% with a raised source} -body {
+        ::pulsemargin::extract::check_fit nfet_01v8_lod tt -40 {rms_ekv2 0.01 worst_ekv2 0.04 zero_gate_ekv2 0.05 raised_rms_ekv2 0.051 raised_worst_ekv2 0.04}
+    } -returnCodes error -result {nfet_01v8_lod tt -40C: ekv2 raised-rms error 5.1% above 5%}
+
+    test ekv2_missing_raised_figure_fails {no raised-source worst error} -body {
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.01 worst_ekv2 0.04 zero_gate_ekv2 0.05 raised_rms_ekv2 0.01}
+    } -returnCodes error -result {nfet_01v8 tt 25C: no ekv2 raised-worst error}
+
     test ekv2_garbled_worst_fails {text for the worst error} -body {
-        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.01 worst_ekv2 4.0% zero_gate_ekv2 0.05}
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 0.01 worst_ekv2 4.0% zero_gate_ekv2 0.05 raised_rms_ekv2 0.01 raised_worst_ekv2 0.04}
     } -returnCodes error -result {nfet_01v8 tt 25C: ekv2 worst error "4.0%" is not a number}
 
     test ekv2_missing_zero_gate_fails {no zero-gate error} -body {
@@ -166,7 +182,7 @@ namespace eval extract_test {
     } -returnCodes error -result {nfet_01v8 tt 25C: no ekv2 zero-gate error}
 
     test ekv2_non_finite_error_fails {nan rms} -body {
-        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 nan worst_ekv2 0.04 zero_gate_ekv2 0.05}
+        ::pulsemargin::extract::check_fit nfet_01v8 tt 25 {rms_ekv2 nan worst_ekv2 0.04 zero_gate_ekv2 0.05 raised_rms_ekv2 0.01 raised_worst_ekv2 0.04}
     } -returnCodes error -result {nfet_01v8 tt 25C: ekv2 rms error "nan" is not a number}
 
     test ekv2_missing_figure_fails {no worst error} -body {
@@ -291,10 +307,10 @@ namespace eval extract_test {
         ::pulsemargin::extract::correction_basis $low
     } -returnCodes error -match glob -result {correction basis: no fit points near gate knot * V)}
 
-    test inline_ekv2_current_matches_device_model_raised {body fitted, sources at 0, 0.2 and 0.8 V} -body {
+    test inline_ekv2_current_matches_device_model_raised {no raised-source terms, sources at 0, 0.2 and 0.8 V} -body {
         set base [::pulsemargin::extract::base_card nfet_01v8 25 ekv2]
         set params [list 0.3 0.7 -7.0 -0.8 -0.2 0.55 -10.0 0.05 0.2 0.03 \
-            0.01 0.3 -32.0 -36.0 -25.0 0.1 -0.7]
+            0.01 0.3 -32.0 -36.0 -25.0 0.1]
         set points {{0.9 0.6 1e-5 1.0} {1.0 0.3 1e-6 1.0 0.2} {1.8 1.8 1e-5 3.0 0.8} {0.7 1.2 1e-9 0.3 0.2}}
         set card [::pulsemargin::extract::ekv2_card $base $params]
         set inline [::pulsemargin::extract::ekv2_residuals $base $points $params]
@@ -309,8 +325,134 @@ namespace eval extract_test {
         foreach a $inline b $general {
             set largest [expr {max($largest, abs($a - $b))}]
         }
-        list [dict exists $card body] [expr {$largest < 1e-9}]
-    } -result {1 1}
+        expr {$largest < 1e-9}
+    } -result 1
+
+    test ekv2_card_with_seventeen_parameters_fails {the body coefficient is no parameter now} -body {
+        set base [::pulsemargin::extract::base_card nfet_01v8 25 ekv2]
+        ::pulsemargin::extract::ekv2_card $base [lrepeat 17 0.1]
+    } -returnCodes error -result {ekv2 card needs 9 or 16 parameters, got 17}
+
+    # Raised-source fit on rows made by a card with known terms
+    proc known_raised_card {} {
+        set base [::pulsemargin::extract::base_card nfet_01v8 25 ekv2]
+        set card [::pulsemargin::extract::ekv2_card $base [list 0.3 0.7 -7.0 -0.8 -0.2 0.55 -10.0 0.05 0.2 0.03 \
+            0.01 0.3 -32.0 -36.0 -25.0 0.1]]
+        dict set card correction [list 0.3 0.1 [lrepeat 18 0.0]]
+        return $card
+    }
+    proc raised_rows {card} {
+        set rows {}
+        foreach vs {0.2 0.4 0.8} {
+            foreach step {0.05 0.1 0.3 0.6 1.0} {
+                for {set g 7} {$g <= 36} {incr g} {
+                    set vg [expr {$vs + 0.05 * $g}]
+                    if {$vg > 1.8 + 1e-9} {
+                        break
+                    }
+                    lappend rows [list $vs [expr {$vs + $step}] $vg \
+                        [::pulsemargin::device::current $card $vg $vs [expr {$vs + $step}]]]
+                }
+            }
+        }
+        return $rows
+    }
+    set raised_params [list [::pulsemargin::extract::unbounded 0.25 {0.0 1.5}] [::pulsemargin::extract::unbounded 0.6 {0.05 2.0}] \
+        [::pulsemargin::extract::unbounded 0.08 {-0.3 0.45}] [::pulsemargin::extract::unbounded 0.35 {0.0 1.5}] \
+        [::pulsemargin::extract::unbounded 0.02 {-0.3 0.45}]]
+
+    test raised_card_takes_the_terms {gamma 0.25 and 0.35, phi 0.6, kappa 0.08 and 0.02} -body {
+        set card [::pulsemargin::extract::raised_card [known_raised_card] $raised_params]
+        lmap value [list [dict get $card body_potential] \
+            {*}[concat {*}[lmap channel [dict get $card channels] {list [dict get $channel gamma] [dict get $channel kappa]}]]] {
+            format %.6f $value
+        }
+    } -result {0.600000 0.250000 0.080000 0.350000 0.020000}
+
+    test raised_residuals_match_device_model {terms and splines all different, sources at 0.2 and 0.8 V} -body {
+        set card [::pulsemargin::extract::raised_card [known_raised_card] $raised_params]
+        dict set card raised_correction [list 0.2 [lmap k [lrepeat 18 0] {expr {0.02 * [incr one] - 0.1}}] \
+            [lmap k [lrepeat 18 0] {expr {0.1 - 0.01 * [incr two]}}] [lmap k [lrepeat 18 0] {expr {0.005 * [incr three]}}] \
+            [lmap k [lrepeat 18 0] {expr {0.2 - 0.03 * [incr four]}}]]
+        set points {{1.0 0.5 1e-6 5.0 0.2} {1.6 1.4 1e-5 1.0 0.8} {1.25 1.8 2e-7 5.0 0.8}}
+        set inline [::pulsemargin::extract::raised_residuals $card $points {} {}]
+        set general [lmap point $points {
+            lassign $point vg vd measured weight vs
+            expr {$weight * (log([::pulsemargin::device::current $card $vg $vs $vd]) - log($measured))}
+        }]
+        set largest 0.0
+        foreach a $inline b $general {
+            set largest [expr {max($largest, abs($a - $b))}]
+        }
+        expr {$largest < 1e-12}
+    } -result 1
+
+    # The raised basis and the card read the splines alike: residuals made by known splines
+    # are cancelled by the coefficients that the basis solves for
+    test raised_correction_recovers_known_splines {no ridge, four splines all different} -body {
+        set ::pulsemargin::extract::correction_ridge 0.0
+        set card [::pulsemargin::extract::raised_card [known_raised_card] $raised_params]
+        set known [list [::pulsemargin::extract::tied_coefficients [lmap k [lrepeat 16 0] {expr {0.02 * [incr one] - 0.1}}]] \
+            [::pulsemargin::extract::tied_coefficients [lmap k [lrepeat 16 0] {expr {0.1 - 0.015 * [incr two]}}]] \
+            [::pulsemargin::extract::tied_coefficients [lmap k [lrepeat 16 0] {expr {0.003 * [incr three] * [incr three]}}]] \
+            [::pulsemargin::extract::tied_coefficients [lmap k [lrepeat 16 0] {expr {0.25 - 0.02 * [incr four]}}]]]
+        set shaped $card
+        dict set shaped raised_correction [list 0.2 {*}$known]
+        set points {}
+        set shifts {}
+        foreach vs {0.2 0.5 0.9} {
+            foreach vds {0.05 0.3 1.2} {
+                for {set g 0} {$g <= 30} {incr g} {
+                    set vg [expr {$vs + 0.3 + 0.05 * $g}]
+                    lappend points [list $vg [expr {$vs + $vds}] \
+                        [::pulsemargin::device::current $shaped $vg $vs [expr {$vs + $vds}]] 2.0 $vs]
+                    lappend shifts [::pulsemargin::extract::main_lift $card $vs]
+                }
+            }
+        }
+        set basis [::pulsemargin::extract::raised_basis $points $shifts \
+            [::pulsemargin::extract::channel_shares $card $points]]
+        set splines [::pulsemargin::extract::correction_coefficients $basis \
+            [::pulsemargin::extract::raised_residuals $card $points {} {}]]
+        set largest 0.0
+        foreach a [concat {*}$splines] b [concat {*}$known] {
+            set largest [expr {max($largest, abs($a - $b))}]
+        }
+        expr {$largest < 1e-3}
+    } -cleanup {
+        set ::pulsemargin::extract::correction_ridge 0.3
+    } -result 1
+
+    test raised_fit_recovers_known_terms {rows from gamma 0.25 and 0.35, phi 0.6, kappa 0.08 and 0.02, no correction} -body {
+        set known [::pulsemargin::extract::raised_card [known_raised_card] $raised_params]
+        set points [::pulsemargin::extract::raised_fit_points [raised_rows $known]]
+        set fitted [::pulsemargin::extract::fit_raised [known_raised_card] $points 0]
+        set largest 0.0
+        foreach point $points {
+            lassign $point vg vd measured weight vs
+            set largest [expr {max($largest, abs([::pulsemargin::device::current $fitted $vg $vs $vd] / $measured - 1.0))}]
+        }
+        puts "raised fit on known rows: worst [format %.2e $largest]"
+        expr {$largest < 1e-3}
+    } -result 1
+
+    # The gmin floor is 100 * 1e-15 * V_DS: 1e-14 A at 0.1 V and 1e-13 A at 1.0 V
+    test raised_fit_points_every_fifty_millivolts {weights 5 on region and 1 below, V_GS from 0.35 V} -body {
+        set rows {{0.2 0.25 0.5 1e-9} {0.2 0.25 0.55 1e-8} {0.2 0.25 0.57 1e-8} {0.2 0.3 0.7 1e-7}
+            {0.4 1.4 0.75 1e-10} {0.4 1.4 0.8 1e-9} {0.4 1.4 1.4 1e-5} {0.8 0.85 1.1 1e-16}}
+        lmap point [::pulsemargin::extract::raised_fit_points $rows] {
+            lassign $point vg vd id weight vs
+            list $vg $vd $weight $vs
+        }
+    } -result {{0.55 0.25 1.0 0.2} {0.7 0.3 5.0 0.2} {0.75 1.4 1.0 0.4} {0.8 1.4 1.0 0.4} {1.4 1.4 5.0 0.4}}
+
+    test raised_on_region_point_under_the_floor_is_fitted {26 fA at V_GS 0.5 V, V_DS 0.1 V kept; 50 fA off the region left out} -body {
+        set rows {{0.8 0.9 1.3 2.6e-14} {0.8 0.9 1.3 2.6e-16} {0.4 1.4 0.8 5e-14} {0.4 1.4 0.8 0.0} {0.8 0.9 1.35 -1e-13}}
+        lmap point [::pulsemargin::extract::raised_fit_points $rows] {
+            lassign $point vg vd id weight vs
+            list $vg $vd $id $weight
+        }
+    } -result {{1.3 0.9 2.6e-14 5.0} {1.3 0.9 2.6e-16 5.0}}
 
     test ekv2_n_stays_in_range {raw values far out} -body {
         set base [::pulsemargin::extract::base_card nfet_01v8 25 ekv2]

@@ -49,24 +49,41 @@ proc ::pulsemargin::device::current {card vg vs vd} {
 proc ::pulsemargin::device::compile {card} {
     set form [dict get $card form]
     set sigma [dict get $card sigma_dibl]
+    set potential [expr {[dict exists $card body_potential] ? [dict get $card body_potential] : 0.0}]
     set channels {}
     foreach channel [dict get $card channels] {
         set n [dict get $channel n]
+
+        # Lift the threshold by gamma (sqrt(phi + V_S) - sqrt(phi)) where the card
+        # fits its own body effect, else by (n - 1) V_S as the paper's expression does
+        if {[dict exists $channel gamma]} {
+            set linear 0.0
+            set gamma [dict get $channel gamma]
+            set kappa [dict get $channel kappa]
+        } else {
+            set linear [expr {$n - 1.0}]
+            set gamma 0.0
+            set kappa 0.0
+        }
         lappend channels $n [dict get $channel vt] [dict get $channel beta] \
             [expr {[dict exists $channel theta] ? [dict get $channel theta] : 0.0}] \
             [expr {[dict exists $channel sigma_dibl] ? [dict get $channel sigma_dibl] : $sigma}] \
-            [expr {[dict exists $card body] ? [dict get $card body] : $n - 1.0}]
+            $linear $gamma $kappa
     }
     set leakage {}
     if {[dict exists $card junction]} {
         set leakage [list [dict get $card junction] [dict get $card conductance] \
             [dict get $card gidl] [dict get $card gidl_field]]
     }
+    set raised {}
+    if {[dict exists $card raised_correction]} {
+        set raised [dict get $card raised_correction]
+    }
     return [list $form [dict get $card ut] \
         [expr {[dict exists $card lambda] ? [dict get $card lambda] : 0.0}] \
         [expr {[dict exists $card dibl2] ? [dict get $card dibl2] : 0.0}] \
         [expr {[dict exists $card drain_factor] ? [dict get $card drain_factor] : 1.0}] \
-        $leakage [correction_of $card] [expr {[dict exists $card body] ? [dict get $card body] : 0.0}] $channels]
+        $leakage [correction_of $card] $potential $raised $channels]
 }
 
 # Correction of a card as {low step coefficients ?scale drain_coefficients?}
@@ -89,16 +106,25 @@ proc ::pulsemargin::device::compiled_current {compiled vg vs vd} {
     if {$vd < $vs} {
         return [expr {-[compiled_current $compiled $vg $vd $vs]}]
     }
-    lassign $compiled form ut lambda quadratic drain leakage spline shift channels
+    lassign $compiled form ut lambda quadratic drain leakage spline potential raised channels
     set vds [expr {$vd - $vs}]
     set held [expr {min($vds, $dibl2_top)}]
+    set rise [expr {$vs > 0.0 ? sqrt($potential + $vs) - sqrt($potential) : 0.0}]
     set total 0.0
+    set shift ""
 
-    foreach {n vt0 beta theta sigma body} $channels {
+    foreach {n vt0 beta theta sigma linear gamma kappa} $channels {
         set vt [expr {$vt0 - $sigma * $vds - $quadratic * $held * $held}]
 
-        # Threshold raised by the source, n - 1 times V_S unless the card fits its own
-        set pinch [expr {$vg - $vs - $vt - $body * $vs}]
+        # Threshold raised and slope factor lowered by the source
+        # The splines follow the main channel's fitted lift only, so that a card
+        # without raised-source terms reads them at V_GS
+        set lift [expr {$linear * $vs + $gamma * $rise}]
+        if {$shift eq ""} {
+            set shift [expr {$gamma * $rise}]
+        }
+        set n [expr {$n * (1.0 - $kappa * $vs)}]
+        set pinch [expr {$vg - $vs - $vt - $lift}]
 
         # Weak-inversion limit
         if {$form eq "wi"} {
@@ -140,12 +166,13 @@ proc ::pulsemargin::device::compiled_current {compiled vg vs vd} {
     # Gate and drain correction of the channels
     # ln I gains s(V) + d(V) (1 - exp(-V_DS / scale)), two splines on the same
     # knots, fitted with the source at the bulk. For a raised source V is V_GS
-    # less the threshold's rise, body V_S, so that the splines move with the
-    # threshold (DR34, DR40).
+    # less the main channel's fitted lift, so that the splines move with the
+    # threshold, and ln I gains V_S (g(V) + h(V) (1 - exp(-V_DS / scale)) + k(V) V_DS)
+    # + V_S^2 q(V), fitted on the raised-source rows (DR34, DR40, DR43).
     if {[llength $spline]} {
         lassign $spline low step coefficients scale drain_coefficients
         set intervals [expr {[llength $coefficients] - 3}]
-        set position [expr {min(max(($vg - $vs - $shift * $vs - $low) / $step, 0.0), double($intervals))}]
+        set position [expr {min(max(($vg - $vs - $shift - $low) / $step, 0.0), double($intervals))}]
         set index [expr {min(int($position), $intervals - 1)}]
         set t [expr {$position - $index}]
         set u [expr {1.0 - $t}]
@@ -153,12 +180,25 @@ proc ::pulsemargin::device::compiled_current {compiled vg vs vd} {
         set b1 [expr {3.0 * $t * $t * $t - 6.0 * $t * $t + 4.0}]
         set b2 [expr {-3.0 * $t * $t * $t + 3.0 * $t * $t + 3.0 * $t + 1.0}]
         set b3 [expr {$t * $t * $t}]
-        lassign [lrange $coefficients $index [expr {$index + 3}]] c0 c1 c2 c3
+        set last [expr {$index + 3}]
+        lassign [lrange $coefficients $index $last] c0 c1 c2 c3
         set exponent [expr {($b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3) / 6.0}]
         if {[llength $drain_coefficients]} {
-            lassign [lrange $drain_coefficients $index [expr {$index + 3}]] c0 c1 c2 c3
-            set exponent [expr {$exponent + ($b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3) / 6.0
-                                * (1.0 - exp(-$vds / $scale))}]
+            set saturation [expr {1.0 - exp(-$vds / $scale)}]
+            lassign [lrange $drain_coefficients $index $last] c0 c1 c2 c3
+            set exponent [expr {$exponent + ($b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3) / 6.0 * $saturation}]
+        }
+        if {$vs > 0.0 && [llength $raised]} {
+            lassign $raised raised_scale gate_raised drain_raised linear_raised quadratic_raised
+            lassign [lrange $gate_raised $index $last] c0 c1 c2 c3
+            set extra [expr {$b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3}]
+            lassign [lrange $drain_raised $index $last] c0 c1 c2 c3
+            set extra [expr {$extra + ($b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3) * (1.0 - exp(-$vds / $raised_scale))}]
+            lassign [lrange $linear_raised $index $last] c0 c1 c2 c3
+            set extra [expr {$extra + ($b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3) * $vds}]
+            lassign [lrange $quadratic_raised $index $last] c0 c1 c2 c3
+            set extra [expr {$extra + ($b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3) * $vs}]
+            set exponent [expr {$exponent + $vs * $extra / 6.0}]
         }
         set total [expr {$total * exp($exponent)}]
     }

@@ -19,8 +19,9 @@ namespace eval ::pulsemargin::extract {
     variable sweep_step 0.005
     variable grid_drains {0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.2 1.44 1.8}
 
-    # Raised sources with the bulk at 0, and drain steps above each
-    variable raised_sources {0.2 0.4 0.8}
+    # Raised sources with the bulk at 0, and drain steps above each that keep
+    # the drain at or below vdd
+    variable raised_sources {0.2 0.4 0.8 1.0}
     variable raised_steps {0.05 0.1 0.3 0.6 1.0}
     variable n_range {1.0 2.0}
     variable fit_decimation 4
@@ -36,8 +37,15 @@ namespace eval ::pulsemargin::extract {
     variable ekv2_theta_range {0.0 10.0}
     variable gidl_field_range {5.0 40.0}
     variable drain_factor_range {0.3 3.0}
-    variable body_range {0.0 1.5}
-    variable raised_fit_step 0.1
+
+    # Raised-source terms: per channel a threshold lift gamma (sqrt(phi + V_S)
+    # - sqrt(phi)) and a slope factor n (1 - kappa V_S), with phi shared, fitted
+    # on the raised-source rows in raised_passes passes with the rest of the card held
+    variable gamma_range {0.0 1.5}
+    variable potential_range {0.05 2.0}
+    variable kappa_range {-0.3 0.45}
+    variable raised_fit_step 0.05
+    variable raised_passes 3
 
     # Correction of the two-channel card: cubic B-splines of ln I in V_GS with
     # knots every correction_step from correction_low, the second one scaled by
@@ -145,11 +153,25 @@ proc ::pulsemargin::extract::where {device corner temp} {
     return "$device $corner [format %g $temp]C"
 }
 
+# Raised source and drain step pairs {vs step}, the drain at or below vdd
+proc ::pulsemargin::extract::raised_biases {} {
+    variable raised_sources
+    variable raised_steps
+    variable vdd
+    set pairs {}
+    foreach vs $raised_sources {
+        foreach step $raised_steps {
+            if {$vs + $step <= $vdd + 1e-9} {
+                lappend pairs [list $vs $step]
+            }
+        }
+    }
+    return $pairs
+}
+
 # Deck per process corner
 proc ::pulsemargin::extract::deck {corner temps} {
     variable grid_drains
-    variable raised_sources
-    variable raised_steps
     set blocks {}
     set sweep_currents {}
     set grid_currents {}
@@ -160,24 +182,28 @@ proc ::pulsemargin::extract::deck {corner temps} {
         lappend grid_currents i(vg_$device)
         lappend raised_currents i(vr_$device)
     }
+    set raised_sweeps {}
+    foreach pair [raised_biases] {
+        lassign $pair vs step
+        lappend raised_sweeps "  alter vrsource dc = $vs" \
+            "  alter vrdrain dc = [format %g [expr {$vs + $step}]]" \
+            "  dc vgate 0 1.8 0.005" \
+            "  wrdata raised_{\$temp_c}_${vs}_$step.dat [join $raised_currents " "]"
+    }
     return [pulsemargin::ngspice::render extract.sp [list \
         "{{corner}}" $corner \
         "{{models}}" [pulsemargin::ngspice::section_lines $corner] \
         "{{devices}}" [join $blocks \n\n] \
         "{{sweep_currents}}" [join $sweep_currents " "] \
         "{{grid_currents}}" [join $grid_currents " "] \
-        "{{raised_currents}}" [join $raised_currents " "] \
+        "{{raised_sweeps}}" [join $raised_sweeps \n] \
         "{{temps}}" [join $temps " "] \
-        "{{drains}}" [join $grid_drains " "] \
-        "{{sources}}" [join $raised_sources " "] \
-        "{{steps}}" [join $raised_steps " "]]]
+        "{{drains}}" [join $grid_drains " "]]]
 }
 
 # Run the decks and split the wrdata files into sweeps and drain grids
 proc ::pulsemargin::extract::simulate {corners temps} {
     variable grid_drains
-    variable raised_sources
-    variable raised_steps
     set jobs {}
     foreach corner $corners {
         lappend jobs [dict create name "extract $corner" deck [deck $corner $temps]]
@@ -211,14 +237,13 @@ proc ::pulsemargin::extract::simulate {corners temps} {
 
             # Gather one gate sweep per raised source and drain step
             set by_bias {}
-            foreach vs $raised_sources {
-                foreach step $raised_steps {
-                    set path [file join [dict get $result dir] raised_${temp}_${vs}_$step.dat]
-                    if {![file exists $path]} {
-                        error "$corner [format %g $temp]C: ngspice wrote no raised-source file for vs $vs, vds $step"
-                    }
-                    lappend by_bias [list $vs [expr {$vs + $step}]] [pulsemargin::ngspice::read_wrdata $path]
+            foreach pair [raised_biases] {
+                lassign $pair vs step
+                set path [file join [dict get $result dir] raised_${temp}_${vs}_$step.dat]
+                if {![file exists $path]} {
+                    error "$corner [format %g $temp]C: ngspice wrote no raised-source file for vs $vs, vds $step"
                 }
+                lappend by_bias [list $vs [expr {$vs + $step}]] [pulsemargin::ngspice::read_wrdata $path]
             }
             dict set raised $corner $temp [split_raised $by_bias $corner $temp]
         }
@@ -709,11 +734,10 @@ proc ::pulsemargin::extract::ekv2_values {params} {
     if {[llength $params] <= 9} {
         return $values
     }
-    if {[llength $params] != 16 && [llength $params] != 17} {
-        error "ekv2 card needs 9, 16 or 17 parameters, got [llength $params]"
+    if {[llength $params] != 16} {
+        error "ekv2 card needs 9 or 16 parameters, got [llength $params]"
     }
-    variable body_range
-    lassign [lrange $params 9 16] edge_sigma quadratic drain_raw log_junction log_conductance log_gidl field_raw body_raw
+    lassign [lrange $params 9 15] edge_sigma quadratic drain_raw log_junction log_conductance log_gidl field_raw
 
     # Hold quadratic DIBL where it would turn either threshold back up below the scan's top
     variable scan_top
@@ -721,9 +745,6 @@ proc ::pulsemargin::extract::ekv2_values {params} {
     lappend values $edge_sigma $quadratic [bounded $drain_raw $drain_factor_range] \
         [expr {exp($log_junction)}] [expr {exp($log_conductance)}] [expr {exp($log_gidl)}] \
         [bounded $field_raw $gidl_field_range]
-    if {$body_raw ne ""} {
-        lappend values [bounded $body_raw $body_range]
-    }
     return $values
 }
 
@@ -734,7 +755,7 @@ proc ::pulsemargin::extract::ekv2_card {base params {coefficients {}} {drain_coe
     variable drain_scale
     set values [ekv2_values $params]
     lassign $values n vt beta theta edge_n edge_vt edge_beta sigma lambda \
-        edge_sigma quadratic drain junction conductance gidl field body
+        edge_sigma quadratic drain junction conductance gidl field
     dict set base form ekv2
     dict set base sigma_dibl $sigma
     dict set base lambda $lambda
@@ -747,9 +768,6 @@ proc ::pulsemargin::extract::ekv2_card {base params {coefficients {}} {drain_coe
         dict set base conductance $conductance
         dict set base gidl $gidl
         dict set base gidl_field $field
-    }
-    if {[llength $values] > 16} {
-        dict set base body $body
     }
     if {[llength $coefficients]} {
         dict set base correction [list $correction_low $correction_step $coefficients]
@@ -780,13 +798,14 @@ proc ::pulsemargin::extract::ekv_residuals {base n points params} {
 
 # Same current as device::current on an ekv2 card, written out because the fit calls it
 # about a hundred thousand times a card and the dict lookups would triple its time.
-# A point is {vg vd measured weight ?vs?} in the bulk's frame. The correction
-# enters as one channel factor per point.
+# A point is {vg vd measured weight ?vs?} in the bulk's frame, and a raised
+# source lifts the threshold by (n - 1) V_S as a card without raised-source
+# terms does. The correction enters as one channel factor per point.
 proc ::pulsemargin::extract::ekv2_residuals {base points params {factors {}}} {
     set ut [dict get $base ut]
     set values [ekv2_values $params]
     lassign $values n vt beta theta edge_n edge_vt edge_beta sigma lambda \
-        edge_sigma quadratic drain junction conductance gidl field body
+        edge_sigma quadratic drain junction conductance gidl field
     set full [expr {[llength $values] > 9}]
     if {!$full} {
         set edge_sigma $sigma
@@ -806,7 +825,7 @@ proc ::pulsemargin::extract::ekv2_residuals {base points params {factors {}}} {
         set total 0.0
         foreach {slope threshold gain mobility shift} $channels {
             set overdrive [expr {$vg - $vs - $threshold + $shift * $vds + $quadratic * $vds * $vds}]
-            set pinch [expr {$overdrive - ($body ne "" ? $body : $slope - 1.0) * $vs}]
+            set pinch [expr {$overdrive - ($slope - 1.0) * $vs}]
             set width [expr {2.0 * $slope * $ut}]
             set smooth [pulsemargin::device::softplus [expr {$overdrive / $width}]]
             set forward [pulsemargin::device::softplus [expr {$pinch / $width}]]
@@ -852,37 +871,70 @@ proc ::pulsemargin::extract::tied_coefficients {free} {
 # of the drain spline. Each column ends in one ridge row per free coefficient.
 # Returns {columns r} with r upper triangular, by modified Gram-Schmidt.
 proc ::pulsemargin::extract::correction_basis {points {drain 1}} {
+    variable drain_scale
+    set rows {}
+    foreach point $points {
+        lassign $point vg vd measured weight
+        set scales [list $weight]
+        if {$drain} {
+            lappend scales [expr {$weight * (1.0 - exp(-$vd / $drain_scale))}]
+        }
+        lappend rows [list $vg $scales]
+    }
+    return [orthonormal_basis $rows [expr {$drain ? "gate drain" : "gate"}]]
+}
+
+# Orthonormal columns of the raised-source correction at the fit points
+# Each point's spline is read at V_GS less its shift, and the gate, drain,
+# linear and quadratic splines are scaled by V_S, by V_S (1 - exp(-V_DS /
+# drain_scale)), by V_S V_DS and by V_S^2, and by the channels' share of the
+# current, because the correction leaves the drain leakage terms alone. The
+# rows reach V_GS of 1.6 V at most, so the top knots are held at zero by the
+# ridge alone.
+proc ::pulsemargin::extract::raised_basis {points shifts shares} {
+    variable drain_scale
+    set rows {}
+    foreach point $points shift $shifts share $shares {
+        lassign $point vg vd measured weight vs
+        set vds [expr {$vd - $vs}]
+        set scale [expr {$weight * $share * $vs}]
+        lappend rows [list [expr {$vg - $vs - $shift}] [list $scale \
+            [expr {$scale * (1.0 - exp(-$vds / $drain_scale))}] [expr {$scale * $vds}] [expr {$scale * $vs}]]]
+    }
+    return [orthonormal_basis $rows {gate drain linear quadratic} 0]
+}
+
+# Orthonormal spline columns from rows {x scales}, one spline per scale and name
+# With every_knot 1 each knot needs fit points. The ridge rows follow the point rows.
+proc ::pulsemargin::extract::orthonormal_basis {rows names {every_knot 1}} {
     variable correction_low
     variable correction_step
     variable correction_count
-    variable drain_scale
     variable correction_ridge
-    set count [llength $points]
+    set count [llength $rows]
     set spline_free [expr {$correction_count - 2}]
-    set free_count [expr {$drain ? 2 * $spline_free : $spline_free}]
+    set free_count [expr {[llength $names] * $spline_free}]
     set columns [lrepeat $free_count [lrepeat $count 0.0]]
     set row 0
-    foreach point $points {
-        lassign $point vg vd measured weight
-        lassign [pulsemargin::device::spline_basis $correction_low $correction_step $correction_count $vg] \
+    foreach entry $rows {
+        lassign $entry x scales
+        lassign [pulsemargin::device::spline_basis $correction_low $correction_step $correction_count $x] \
             index b0 b1 b2 b3
-        set scales [list 0 $weight]
-        if {$drain} {
-            lappend scales $spline_free [expr {$weight * (1.0 - exp(-$vd / $drain_scale))}]
-        }
-        foreach {first scale} $scales {
+        set first 0
+        foreach scale $scales {
             foreach offset {0 1 2 3} value [list $b0 $b1 $b2 $b3] {
                 set column [expr {$first + [free_index [expr {$index + $offset}]]}]
                 lset columns $column $row [expr {[lindex $columns $column $row] + $scale * $value}]
             }
+            incr first $spline_free
         }
         incr row
     }
 
-    # Every knot needs fit points, then the ridge rows
+    # Ridge rows
     for {set k 0} {$k < $free_count} {incr k} {
-        if {[tcl::mathop::+ {*}[lmap b [lindex $columns $k] {expr {abs($b)}}]] < 1e-9} {
-            set spline [expr {$k < $spline_free ? "gate" : "drain"}]
+        if {$every_knot && [tcl::mathop::+ {*}[lmap b [lindex $columns $k] {expr {abs($b)}}]] < 1e-9} {
+            set spline [lindex $names [expr {$k / $spline_free}]]
             set knot [expr {$k % $spline_free}]
             error "correction basis: no fit points near $spline knot $knot ([format %.2f [expr {$correction_low + $knot * $correction_step}]] V)"
         }
@@ -918,8 +970,12 @@ proc ::pulsemargin::extract::correction_basis {points {drain 1}} {
 
 # Residuals with their best correction taken out, ridge rows included
 proc ::pulsemargin::extract::projected_residuals {base points columns params} {
-    set residuals [concat [ekv2_residuals $base $points $params] \
-        [lrepeat [llength $columns] 0.0]]
+    return [projected [ekv2_residuals $base $points $params] $columns]
+}
+
+# Residuals less their projection on orthonormal columns, ridge rows appended
+proc ::pulsemargin::extract::projected {residuals columns} {
+    lappend residuals {*}[lrepeat [llength $columns] 0.0]
     foreach column $columns {
         set dot 0.0
         foreach a $column b $residuals {
@@ -1120,6 +1176,9 @@ proc ::pulsemargin::extract::grid_fit_points {grid sweep} {
 
 # Raised-source fit points {vg vd id weight vs}, every raised_fit_step of the gate
 # from grid_low_vg above the source, on region weighted up
+# Below the lifted threshold an on-region point can carry less than 100 times
+# the gmin current. It is fitted all the same, because the fit-error table
+# judges it, and only points off the on region are held to that floor.
 proc ::pulsemargin::extract::raised_fit_points {raised} {
     variable raised_fit_step
     variable grid_low_vg
@@ -1130,11 +1189,13 @@ proc ::pulsemargin::extract::raised_fit_points {raised} {
         lassign $row vs vd vg id
         set vgs [expr {$vg - $vs}]
         set vds [expr {$vd - $vs}]
+        set on [on_region $vgs $vds]
         if {abs($vgs / $raised_fit_step - round($vgs / $raised_fit_step)) > 1e-6
-            || $vgs < $grid_low_vg - 1e-9 || $id < 100.0 * $gmin * max($vds, 0.005)} {
+            || $vgs < $grid_low_vg - 1e-9 || !($id > 0.0)
+            || (!$on && $id < 100.0 * $gmin * max($vds, 0.005))} {
             continue
         }
-        set weight [expr {[on_region $vgs $vds] ? $on_weight : 1.0}]
+        set weight [expr {$on ? $on_weight : 1.0}]
         lappend points [list $vg $vd $id $weight $vs]
     }
     if {![llength $points]} {
@@ -1214,43 +1275,120 @@ proc ::pulsemargin::extract::fit_ekv2 {base paper grid sweep raised} {
         set leakage [levenberg [list [namespace current]::leakage_residuals $base $points $factors $full] \
             [lrange $full 12 15] $ekv2_iterations]
         set full [concat [lrange $full 0 11] $leakage]
-        lappend full [fit_body $base $raised_points $full $splines]
         set card [ekv2_card $base $full {*}$splines]
-        if {![catch {check_monotonic [dict get $base device] "" [dict get $base temp] $card} message]} {
-            return $card
+        foreach with_correction {1 0} {
+            set raised_card [fit_raised $card $raised_points $with_correction]
+            if {![catch {check_monotonic [dict get $base device] "" [dict get $base temp] $raised_card} message]} {
+                return $raised_card
+            }
+            pulsemargin::say [format "extract %s %gC: the card with %s%s is not monotonic (%s)" \
+                [dict get $base device] [dict get $base temp] \
+                [expr {$drain ? "gate and drain corrections" : "the gate correction"}] \
+                [expr {$with_correction ? " and the raised-source correction" : ""}] $message]
         }
-        pulsemargin::say [format "extract %s %gC: the card with %s is not monotonic (%s)" \
-            [dict get $base device] [dict get $base temp] \
-            [expr {$drain ? "gate and drain corrections" : "the gate correction"}] $message]
     }
 
     set full [levenberg [list [namespace current]::ekv2_residuals $base $points] $params $ekv2_iterations]
-    lappend full [fit_body $base $raised_points $full {}]
-    return [ekv2_card $base $full]
+    return [fit_raised [ekv2_card $base $full] $raised_points 0]
 }
 
-# Raw body coefficient on the raised-source points, the rest of the card held
-proc ::pulsemargin::extract::fit_body {base points full splines} {
-    variable body_range
+# Card with the raised-source terms of the fit's raw parameters
+# {gamma potential kappa edge_gamma edge_kappa}
+proc ::pulsemargin::extract::raised_card {card params} {
+    variable gamma_range
+    variable potential_range
+    variable kappa_range
+    lassign $params gamma_raw potential_raw kappa_raw edge_gamma_raw edge_kappa_raw
+    dict set card body_potential [bounded $potential_raw $potential_range]
+    set channels {}
+    foreach channel [dict get $card channels] gamma [list $gamma_raw $edge_gamma_raw] \
+        kappa [list $kappa_raw $edge_kappa_raw] {
+        dict set channel gamma [bounded $gamma $gamma_range]
+        dict set channel kappa [bounded $kappa $kappa_range]
+        lappend channels $channel
+    }
+    dict set card channels $channels
+    dict unset card raised_correction
+    return $card
+}
+
+# Raised-source terms on the raised-source points, the rest of the card held
+# The lifts and slope factors are searched. With a correction the four
+# raised-source splines are solved at each step, on a basis read at the main
+# channel's lift of the pass before, so that the basis stays fixed within a pass.
+proc ::pulsemargin::extract::fit_raised {card points with_correction} {
+    variable gamma_range
+    variable potential_range
+    variable kappa_range
+    variable raised_passes
     variable ekv2_iterations
-    set correction [pulsemargin::device::correction_of [ekv2_card $base $full {*}$splines]]
-    set body [levenberg [list [namespace current]::body_residuals $base $points $correction $full] \
-        [list [unbounded 0.3 $body_range]] $ekv2_iterations]
-    return [lindex $body 0]
+    variable drain_scale
+    set params [list [unbounded 0.3 $gamma_range] [unbounded 0.5 $potential_range] \
+        [unbounded 0.1 $kappa_range] [unbounded 0.3 $gamma_range] [unbounded 0.1 $kappa_range]]
+    set shifts [lrepeat [llength $points] 0.0]
+    set shares [channel_shares [raised_card $card $params] $points]
+    set columns {}
+    set passes [expr {$with_correction ? $raised_passes : 1}]
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        if {$with_correction} {
+            set basis [raised_basis $points $shifts $shares]
+            set columns [lindex $basis 0]
+        }
+        set params [levenberg [list [namespace current]::raised_residuals $card $points $columns] \
+            $params $ekv2_iterations]
+        set fitted [raised_card $card $params]
+        set shifts [lmap point $points {main_lift $fitted [lindex $point 4]}]
+        set shares [channel_shares $fitted $points]
+    }
+    if {!$with_correction} {
+        return $fitted
+    }
+
+    set basis [raised_basis $points $shifts $shares]
+    set splines [correction_coefficients $basis [raised_residuals $fitted $points {} {}]]
+    dict set fitted raised_correction [list $drain_scale {*}$splines]
+    return $fitted
 }
 
-# Residuals of the raised-source points, the correction taken below V_GS by body V_S
-proc ::pulsemargin::extract::body_residuals {base points correction full body_raw} {
-    variable body_range
-    set body [bounded [lindex $body_raw 0] $body_range]
-    set factors [lmap point $points {
+# Share of the channels in a card's current at each point {vg vd measured weight vs}
+proc ::pulsemargin::extract::channel_shares {card points} {
+    set compiled [pulsemargin::device::compile $card]
+    set channels [lreplace $compiled 5 5 {}]
+    return [lmap point $points {
         lassign $point vg vd measured weight vs
-        expr {[llength $correction]
-              ? exp([pulsemargin::device::correction_exponent $correction \
-                    [expr {$vg - $vs - $body * $vs}] [expr {$vd - $vs}]])
-              : 1.0}
+        expr {[pulsemargin::device::compiled_current $channels $vg $vs $vd]
+              / [pulsemargin::device::compiled_current $compiled $vg $vs $vd]}
     }]
-    return [ekv2_residuals $base $points [concat $full $body_raw] $factors]
+}
+
+# Lift of a card's main channel at a raised source
+proc ::pulsemargin::extract::main_lift {card vs} {
+    set channel [lindex [dict get $card channels] 0]
+    set potential [dict get $card body_potential]
+    return [expr {[dict get $channel gamma] * (sqrt($potential + $vs) - sqrt($potential))}]
+}
+
+# Weighted log residuals of the raised-source points, less their projection on
+# the columns where there are any
+# With no parameters the card is taken as it stands.
+proc ::pulsemargin::extract::raised_residuals {card points columns params} {
+    if {[llength $params]} {
+        set card [raised_card $card $params]
+    }
+    set compiled [pulsemargin::device::compile $card]
+    set residuals {}
+    foreach point $points {
+        lassign $point vg vd measured weight vs
+        set current [pulsemargin::device::compiled_current $compiled $vg $vs $vd]
+        if {!($current > 0.0) || $current == Inf} {
+            error "model current $current at vg $vg vs $vs vd $vd"
+        }
+        lappend residuals [expr {$weight * (log($current) - log($measured))}]
+    }
+    if {![llength $columns]} {
+        return $residuals
+    }
+    return [projected $residuals $columns]
 }
 
 # Residuals of the leakage terms with the rest of the card held
@@ -1365,7 +1503,8 @@ proc ::pulsemargin::extract::check_fit {device corner temp errors} {
     variable rms_limit
     variable worst_limit
     variable zero_gate_limit
-    foreach {figure limit} [list rms $rms_limit worst $worst_limit zero_gate $zero_gate_limit] {
+    foreach {figure limit} [list rms $rms_limit worst $worst_limit zero_gate $zero_gate_limit \
+                                raised_rms $rms_limit raised_worst $worst_limit] {
         set name [string map {_ -} $figure]
         if {![dict exists $errors ${figure}_ekv2]} {
             error "$device $corner [expr {round($temp)}]C: no ekv2 $name error"
@@ -1408,6 +1547,12 @@ proc ::pulsemargin::extract::card_json {card} {
                 lassign $value scale coefficients
                 lappend fields drain_correction [json::write object scale $scale \
                     coefficients [json::write array {*}$coefficients]]
+            }
+            raised_correction {
+                lassign $value scale gate drain linear quadratic
+                lappend fields raised_correction [json::write object scale $scale \
+                    gate [json::write array {*}$gate] drain [json::write array {*}$drain] \
+                    linear [json::write array {*}$linear] quadratic [json::write array {*}$quadratic]]
             }
 
             default {
@@ -1516,15 +1661,16 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
         foreach device $devices {
             set shown [expr {[lsearch -exact $temps 25] >= 0 ? 25 : [lindex $temps 0]}]
             set paper [lindex [dict get $cards $device $shown paper channels] 0]
-            set rms 0.0
-            set worst 0.0
-            foreach temp $temps {
-                set rms [expr {max($rms, [dict get $cards $device $temp errors rms_ekv2])}]
-                set worst [expr {max($worst, [dict get $cards $device $temp errors worst_ekv2])}]
+            set figures {}
+            foreach figure {rms_ekv2 worst_ekv2 raised_worst_ekv2} {
+                set largest 0.0
+                foreach temp $temps {
+                    set largest [expr {max($largest, [dict get $cards $device $temp errors $figure])}]
+                }
+                lappend figures [expr {100.0 * $largest}]
             }
-            pulsemargin::say [format "extract %s %s: n %.3f vt %.3f V beta %.3e A/V2 at %gC, ekv2 on-region rms up to %.1f%%, worst %.1f%%" \
-                $device $corner [dict get $paper n] [dict get $paper vt] [dict get $paper beta] $shown \
-                [expr {100.0 * $rms}] [expr {100.0 * $worst}]]
+            pulsemargin::say [format "extract %s %s: n %.3f vt %.3f V beta %.3e A/V2 at %gC, ekv2 on-region rms up to %.1f%%, worst %.1f%%, worst %.1f%% with a raised source" \
+                $device $corner [dict get $paper n] [dict get $paper vt] [dict get $paper beta] $shown {*}$figures]
         }
     }
     return

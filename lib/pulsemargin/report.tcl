@@ -30,10 +30,39 @@ proc ::pulsemargin::report::cards_section {} {
     return $lines
 }
 
+# Raised-source terms of the ekv2 cards at 25 C
+proc ::pulsemargin::report::raised_section {} {
+    set lines [list "## Raised-source terms at tt, 25 C" "" \
+        "A raised source lifts each channel's threshold by gamma (sqrt(phi + V_S) - sqrt(phi)) and scales its n by 1 - kappa V_S. The last column is the largest coefficient of the four raised-source splines." ""]
+    lappend lines [row {Device {Main gamma (V^0.5)} {Main kappa (1/V)} {Edge gamma (V^0.5)} {Edge kappa (1/V)} {phi (V)} {Largest spline coefficient}}]
+    lappend lines [row {--- --- --- --- --- --- ---}]
+    set cards [pulsemargin::read_dict [pulsemargin::build_dir models tt cards.dict]]
+    dict for {device temps} $cards {
+        set card [dict get $temps 25 ekv2]
+        set cells [list $device]
+        foreach channel [dict get $card channels] {
+            lappend cells [format %.3f [dict get $channel gamma]] [format %.3f [dict get $channel kappa]]
+        }
+        lappend cells [format %.3f [dict get $card body_potential]]
+        if {[dict exists $card raised_correction]} {
+            set largest 0.0
+            foreach value [concat {*}[lrange [dict get $card raised_correction] 1 end]] {
+                set largest [expr {max($largest, abs($value))}]
+            }
+            lappend cells [format %.3f $largest]
+        } else {
+            lappend cells "none"
+        }
+        lappend lines [row $cells]
+    }
+    return $lines
+}
+
 # Fit error of every form per device and temperature
 proc ::pulsemargin::report::errors_section {} {
+    set sources [join [lmap source $pulsemargin::extract::raised_sources {format %g $source}] ", "]
     set lines [list "## Fit error of each form at tt" "" \
-        "Each entry gives the worst and the rms relative current error over the on region (V_G of at least 0.5 V and of at least V_D / 2), as the extraction records it. The rows marked raised source hold the same figures for the ekv2 card on the rows with the source at 0.2, 0.4 and 0.8 V, with V_G and V_D taken from the source." ""]
+        "Each entry gives the worst and the rms relative current error over the on region (V_G of at least 0.5 V and of at least V_D / 2), as the extraction records it. The rows marked raised source hold the same figures for the ekv2 card on the rows with the source at $sources V, with V_G and V_D taken from the source." ""]
     set cards [pulsemargin::read_dict [pulsemargin::build_dir models tt cards.dict]]
     set first [lindex [dict values $cards] 0]
     set temps [lsort -real [dict keys $first]]
@@ -249,6 +278,7 @@ proc ::pulsemargin::report::write {} {
     set lines [list "# Results of the [dict get $plan name] plan" "" \
         "This file is written by bin/pulse-margin ([dict get $data name], model [dict get $data form]). The tables below come from that run." ""]
     lappend lines {*}[cards_section] ""
+    lappend lines {*}[raised_section] ""
     lappend lines {*}[errors_section] ""
     lappend lines {*}[heldout_section $plan [dict get $data records]] ""
     lappend lines {*}[points_section $plan [dict get $data records]] ""
