@@ -284,7 +284,7 @@ The third review read the plan for the accuracy work and the build at commit 1af
 Found in the accuracy work
 --------------------------
 
-These faults were found while building the five-supply training set, the cards at each corner's own temperature and the leakage check, and then the drain and raised-source terms of the card. The runs named in rows DR32 to DR38 were made on 5 cores with the CI plan, and rows DR39 to DR42 name their own. Their reports are not committed, except the 2-core CI run of 3d73ba9, which ``doc/results/ci.md`` holds.
+These faults were found while building the five-supply training set, the cards at each corner's own temperature and the leakage check, and then the drain and raised-source terms of the card. The runs named in rows DR32 to DR38 were made on 5 cores with the CI plan, and rows DR39 to DR43 name their own. Their reports are not committed, except the 2-core CI run of 3d73ba9, which ``doc/results/ci.md`` holds.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +339,7 @@ These faults were found while building the five-supply training set, the cards a
      - A deck of nfet_01v8 alone with its source raised to 0.2 V and 0.4 V above the bulk gave 50% to 98% more current than the card at V_GS of 0.5 V to 0.8 V, from -40 C to 125 C. The card lifted the threshold by (n - 1) V_S, and the fitted n of 1.5 to 2.0 made that lift far too large. The stack solver evaluates the upper devices of nand3_1 there, so only the per-arc correction stood between this error and the tables.
      - high
      - The extraction deck adds, for each device, gate sweeps with the source at 0.2, 0.4 and 0.8 V and the drain 0.05, 0.1, 0.3, 0.6 and 1.0 V above it. The card gains a body coefficient: a raised source lifts both thresholds by body V_S, and the splines are read at V_GS - body V_S, so that they move with the threshold. body is fitted last, on those rows at 0.1 V steps of V_GS, with the rest of the card held, and came out at 0.16 to 0.20. The rms error on those rows fell from 75.6% to 17.3% for nfet_01v8 at -40 C, and is 5.7% to 19.3% over all cards, still far above the 5% target (pending as ``project:raised_source_card``). Two trials were dropped. Fitting body and a third spline in V_S inside the main fit took the nfet_01v8 card at -40 C from 3.2% to 19.2% worst where the source is at the bulk. Reading the splines at V_GS with a fitted body left pfet_01v8_hvt at -40 C at 219% worst on the raised rows, against 55% with the lifted reading. In runs of the CI plan on 7 cores, the gate's misses over both flavours and the four corners went from 40 points (the CI run of 7727f84) to 35 with DR39 alone and to 25 with this change.
-     - ``raised_source_lifts_the_threshold_by_body_vs``, ``card_without_body_lifts_by_n_less_one`` and ``correction_follows_the_lifted_threshold`` in ``tests/device.test``, ``inline_ekv2_current_matches_device_model_raised``, ``raised_row_matches_a_single_device_deck`` and ``raised_worst_picks_greater_miss_*`` in ``tests/extract.test``, and the raised-source rows of the fit error table of ``doc/results/ci.md``
+     - ``raised_row_matches_a_single_device_deck`` and ``raised_worst_picks_greater_miss_*`` in ``tests/extract.test``, and the raised-source rows of the fit error table of ``doc/results/ci.md``. The body coefficient and its three device tests gave way to the terms of DR43.
    * - DR41
      - After DR40 every hd miss at tt_n40C_0v80 and tt_085C_0v70 sat at the fastest inputs on the lightest loads (hd inv_4 A->Y rise delay -7.9% at 10 ps and 0.5 fF, tt_n40C_0v80). Training input transitions are multiples of a window time that carries a guessed capacitance of two capacitance units, so the fastest training transition (0.03 of it) came to 0.13 of the model's own time constant at the lightest load (hd inv_4 rise, -40 C, 0.75 V). Below the fastest training transition the residual is held, and the residual at a step input was 0.174 time constants at tt_n40C_0v80, against 0.093 and 0.135 at the training supplies beside it.
      - high
@@ -350,3 +350,8 @@ These faults were found while building the five-supply training set, the cards a
      - high
      - The leakage check compares every input state of a cell with its own DC run and keeps the state with the largest error, so a cell that misses in any state is left out and listed with that state. The junction floor of stacks is not modelled yet, and the cells that it leaves out stand in ``signoff/pending``.
      - ``worst_state_*`` and ``inv_4_states_are_both_inputs`` in ``tests/leakage.test``, and the leakage table of ``doc/results/ci.md``
+   * - DR43
+     - After DR40 the raised-source rows were 17.6% to 81.5% off at worst (rms 5.7% to 19.3%). With the DR40 card at V_S = 0.8 V and V_GS = 0.7 V, nfet_01v8 at -40 C was 13% low at V_DS = 0.05 V and 40% low at 1 V. A scipy study on the extracted rows fitted a lift, a slope factor, a spline shift, a current factor and a DIBL step to each source on its own, and still left that card 12% off at V_S = 0.8 V. The stack solver also marches the upper devices of a nand3_1 stack to sources near V_DD less their threshold, about 1 V at 1.8 V, past the rows (reasoned from the code, not measured). A probe extracted sources of 1.0 V and 1.2 V, and a card fitted on 0.2, 0.4 and 0.8 V only was up to 11.7% off at 1.0 V and 44.7% off at 1.2 V.
+     - high
+     - A raised source lifts each channel's threshold by gamma (sqrt(phi + V_S) - sqrt(phi)) and scales its n by 1 - kappa V_S, phi shared, and the splines of DR39 are read at V_GS less the main channel's lift. ln I of the channels then gains V_S (g + h (1 - exp(-V_DS / 0.2 V)) + k V_DS) + V_S^2 q, four splines on the knots of DR39 with the same ridge. These terms are fitted last, on the raised-source rows at 0.05 V steps of V_GS from 0.35 V, with the rest of the card held. The lifts and slope factors are searched, and the splines are solved at each step on a basis read at the lift of the pass before, in three passes. The basis is scaled by the channels' share of the current, because the splines leave the drain leakage terms alone (without it, pfet_01v8_hvt at -40 C was 12.3% off at 0.1 pA). On-region rows below 100 times the gmin current are fitted too, because the table judges them. The deck adds a source of 1.0 V, and a drain above 1.8 V is no longer swept. The scipy study gave a worst of 4.3% over the 20 cards on sources of 0.2, 0.4 and 0.8 V without the V_S^2 spline, and in Tcl trials, adding the 1.0 V source without that spline took pfet_01v8_hvt at -40 C to 7.3% and nfet_01v8 at 25 C to 7.1% at an unseen 0.6 V source. In the extraction of commit 337cf64, 19 cards are within 1.6% to 4.1% at worst on the raised rows, and pfet_01v8_hvt at -40 C is at 5.2%, at V_S = 0.8 V, V_DS = 0.1 V and V_GS = 0.5 V (26 fA), which stands in ``signoff/pending``. A probe of the same cards at sources the fit never saw gave 1.5% to 4.7% at 0.6 V on every card, and at 1.2 V at most 4.6% on 16 cards and 5.3% to 11.9% on the other four (pfet_01v8_hvt and pfet_01v8_hvt_l018 at -40 C, nfet_01v8_lod at -40 C and pfet_01v8_hvt at 25 C). In runs of the CI plan on 6 cores on the same training transients, the fast-input misses of hd nand3_1 C->Y fall at tt_025C_1v80 and at the training corner tt_125C_1v80 went away, and the hd misses went from 9, 2, 1 and 0 points to 7, 5, 0 and 1 at tt_025C_1v80, tt_085C_0v70, tt_125C_1v80 and tt_n40C_0v80. The new misses are on hd nand3_1 C->Y rise at slow inputs of 5.7 ns to 30 ns at tt_085C_0v70 and of 843 ns at tt_n40C_0v80, where the nfet stack opposes the rising output, so hd nand3_1 is no longer written at tt_085C_0v70. hd nand3_1 now passes the gate at tt_125C_1v80 and misses the leakage check there by +52.5%, and a probe gave the same figure within 5 points with the raised-source terms taken out of the card. No transient was added. In the 2-core CI run of 337cf64 against that of 3d73ba9, the extraction took 270 s against 167 s, the arc fit 655 s against 529 s (the card model costs more per call), the table refinement 313 s against 268 s, the tests 363 s against 207 s (three test files fit cards) and signoff 349 s against 154 s (the n_swapped fault repeats the extraction), so ``make check`` took 3,926 s against 3,299 s.
+     - ``raised_source_lifts_by_gamma_and_lowers_n``, ``raised_source_matches_hand_value``, ``channels_take_their_own_lift``, ``card_without_gamma_lifts_by_n_less_one``, ``correction_follows_the_main_lift`` and ``raised_correction_*`` in ``tests/device.test``, ``raised_card_takes_the_terms``, ``raised_residuals_match_device_model``, ``raised_correction_recovers_known_splines``, ``raised_fit_recovers_known_terms``, ``raised_fit_points_every_fifty_millivolts``, ``raised_on_region_point_under_the_floor_is_fitted`` and ``ekv2_raised_*`` in ``tests/extract.test``, the raised-source rows of the fit error table and the raised-source terms table of ``doc/results/ci.md``, and ``project:raised_source_card`` in ``signoff/pending``

@@ -4,19 +4,19 @@ pulse-margin writes NLDM Liberty for sky130_fd_sc_hd and sky130_fd_sc_hdll cells
 
 ## How it works
 
-Each device is extracted as the cells instantiate it, including the sa, sb and sd that the hdll netlists give every transistor. One ngspice session per process corner sweeps the gate with the drain tied to it, at V_D = 1.8 V, at eleven fixed drain voltages, and with the source raised to 0.2, 0.4, 0.8 and 1.0 V above the bulk at five drain steps each, at the temperature of every corner that the plan trains, gates or writes. A card is never interpolated in temperature, so a corner at a temperature that was not extracted is an error. The slope factor n comes from the gm/ID plateau, and V_T and beta from the weak and moderate inversion range, as the paper does. `check/refit.py` repeats that extraction with scipy and compares.
+Each device is extracted as the cells instantiate it, including the sa, sb and sd that the hdll netlists give every transistor. One ngspice session per process corner sweeps the gate with the drain tied to it, at V_D = 1.8 V, at eleven fixed drain voltages, and with the source raised to 0.2, 0.4, 0.8 and 1.0 V above the bulk at up to five drain steps each, the drain at most 1.8 V, at the temperature of every corner that the plan trains, gates or writes. A card is never interpolated in temperature, so a corner at a temperature that was not extracted is an error. The slope factor n comes from the gm/ID plateau, and V_T and beta from the weak and moderate inversion range, as the paper does. `check/refit.py` repeats that extraction with scipy and compares.
 
 The default card (ekv2) is the sum of two channels of the paper's expression, a main and an edge channel, fitted on the whole grid. It adds mobility reduction, DIBL (linear per channel and a shared quadratic term), a drain factor on the reverse current and channel-length modulation, a smooth correction of ln I (two cubic B-splines in V_GS with knots every 0.1 V, the second scaled by 1 - exp(-V_DS / 0.2 V), each coefficient held small by a ridge in the fit), and a junction, conductance and GIDL term for the drain current at V_G = 0. A raised source lifts each channel's threshold by gamma (sqrt(phi + V_S) - sqrt(phi)) and scales its slope factor by 1 - kappa V_S, and the splines move with the main channel's lift. A second correction of ln I, made of four splines on the same knots (V_S, V_S (1 - exp(-V_DS / 0.2 V)), V_S V_DS and V_S^2 times a spline each), follows what the lift leaves. These raised-source terms are fitted last, on the raised-source rows, with the rest of the card held, so the card where the source is at the bulk does not change. The fit rejects a card whose current falls as V_G or V_D rises. Leakage is the card's current at V_GS = 0 and V_DS = V_DD, with stacks solved for their internal nodes.
 
-A switch-level evaluation of the netlist gives each cell's function and its arcs, with the network that pulls the output and the network that lets go of it. The stack's internal nodes are solved with the cards, and the output node's equation C dV/dt = I(V_in, V_out) is integrated through a straight input ramp. For a step input this is the paper's T_d = C_L V_DD / I_on. Each arc's correction is a parasitic and a Miller capacitance and a residual, all fitted on transients at 0.6, 0.75, 1.0, 1.35 and 1.8 V and at -40, 50 and 125 C, 8 input transitions by 6 loads at each. The correction is never fitted on a transient at the held-out supplies (0.7, 0.8, 1.2 and 1.44 V) or temperatures (0, 25 and 85 C). The gate's results at the CI plan's held-out corners did guide the choice of the card's terms and of the training grid (design review rows DR39 to DR41), so those corners are no longer untouched by the design. The residual is kept per training corner in units of tau plus the input transition and interpolated in 1/V_DD and T.
+A switch-level evaluation of the netlist gives each cell's function and its arcs, with the network that pulls the output and the network that lets go of it. The stack's internal nodes are solved with the cards, and the output node's equation C dV/dt = I(V_in, V_out) is integrated through a straight input ramp. For a step input this is the paper's T_d = C_L V_DD / I_on. Each arc's correction is a parasitic and a Miller capacitance and a residual, all fitted on transients at 0.6, 0.75, 1.0, 1.35 and 1.8 V and at -40, 50 and 125 C, 8 input transitions by 6 loads at each. The correction is never fitted on a transient at the held-out supplies (0.7, 0.8, 1.2 and 1.44 V) or temperatures (0, 25 and 85 C). The gate's results at the CI plan's held-out corners did guide the choice of the card's terms and of the training grid (design review rows DR39 to DR41, and DR43, whose choice of terms was made on the card's errors with the gate's results in view), so those corners are no longer untouched by the design. The residual is kept per training corner in units of tau plus the input transition and interpolated in 1/V_DD and T.
 
 Every cell is checked first against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). A cell that passes is also checked for leakage: in every input state, the model's value must lie within 25% of an ngspice operating point at gmin 1e-15, or the cell is left out. The grid is the kit's, with input transitions added above the kit's range until they cover the slowest output transition of any cell of the flavour at that corner. That transition is estimated from the training transients and the extraction currents, never from a model card, so the gate runs the same decks whatever the model. A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
 
 The tables of a cell that passes are then refined. In each round the worst interval of each axis gets a midpoint, while linear interpolation along a grid line, or bilinear interpolation at the centre of a table cell, misses the model by more than 1% or 0.4 ps, whichever is larger. Each axis takes at most 20 inserted points. A table that still misses at that limit is a miss like a gate miss, so its cell is left out and must stand in `signoff/pending` with its worst interpolation error.
 
-The CI plan is a fixed sample sized for 60 minutes on 2 cores: inv_4 and nand3_1 of hd, and inv_4 of hdll. It writes the kit's corner tt_025C_1v80, the reduced-supply corners tt_n40C_0v80 and tt_085C_0v70, and the training corner tt_125C_1v80, whose tables show what the product writes where its correction is anchored. It extracts cards at tt only, because it writes only tt corners, at -40, 25, 50, 85 and 125 C. The supply floors, which are not built yet, will use ngspice DC runs at sf and fs and no cards.
+The CI plan is a fixed sample meant to fit 60 minutes on 2 cores: inv_4 and nand3_1 of hd, and inv_4 of hdll. It writes the kit's corner tt_025C_1v80, the reduced-supply corners tt_n40C_0v80 and tt_085C_0v70, and the training corner tt_125C_1v80, whose tables show what the product writes where its correction is anchored. It extracts cards at tt only, because it writes only tt corners, at -40, 25, 50, 85 and 125 C. The supply floors, which are not built yet, will use ngspice DC runs at sf and fs and no cards.
 
-In the CI run of commit 3d73ba9, on 2 cores, hd nand3_1 at the reduced-supply corner tt_085C_0v70 (0.7 V, 85 C), which no training transient sees but whose gate results guided the training grid,, and hd inv_4 and hdll inv_4 at the training corner tt_125C_1v80, passed the gate, the interpolation budget and the leakage check of every input state, and were written. Signoff's direct runs of those tables passed. At tt_n40C_0v80 no point of either flavour missed the gate. The corner is still not written: inv_4 misses the interpolation budget in both flavours, and hd nand3_1 misses the leakage check by -80% in one state. Of the 16 gate misses elsewhere, 11 lie at the two slowest inputs of their cell, and every cell or corner that misses stands in `signoff/pending`. Where the source is at the bulk, the ekv2 cards are 2.0% to 3.9% off at worst over the on region. With a raised source they are 17.6% to 81.5% off, which is pending. No written corner is a kit corner, so this run has no kit median. `doc/results/ci.md` gives the figures, the table grids and the stage times of that run. `make check` took 3,299 s there.
+In the CI run of commit 337cf64, on 2 cores, hd inv_4 and hdll inv_4 at the training corner tt_125C_1v80 passed the gate, the interpolation budget and the leakage check of every input state, and were written. Signoff's direct runs of those tables passed. No held-out corner is written. At tt_n40C_0v80 one hd point of 752 missed the gate (hd nand3_1 C->Y rise transition, -6.6% at the fourth slowest input of its grid), and inv_4 misses the interpolation budget in both flavours. hd nand3_1 misses the gate at tt_085C_0v70 on its C->Y rise transition at slow inputs, and at the training corner tt_125C_1v80 it passes the gate but misses the leakage check by +52.5%. Of the 17 gate misses over both flavours and the four corners, 11 lie at the two slowest inputs of their cell, and every cell or corner that misses stands in `signoff/pending`. Where the source is at the bulk, the ekv2 cards are 2.0% to 3.9% off at worst over the on region. With the source raised by 0.2 V to 1.0 V they are 1.6% to 5.2% off, and the 5.2% of pfet_01v8_hvt at -40 C is pending. No written corner is a kit corner, so this run has no kit median. `doc/results/ci.md` gives the figures, the table grids and the stage times of that run. `make check` took 3,926 s there, over the 60 minutes that the CI plan is meant to fit on 2 cores. Against the 3,299 s of the CI run of 3d73ba9, most of the difference comes from the raised-source terms of the card (design review row DR43).
 
 ## Running it
 

@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit 3d73ba9, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit 337cf64, plan ci, model ekv2). The tables below come from that run.
 
 ## Extracted cards at tt, 25 C
 
@@ -13,28 +13,39 @@ The default card (ekv2) holds a main channel with theta and an edge channel, and
 | nfet_01v8_lod | 1.110 | 0.793 | 2.796e-04 | 0.248 | 1.482 | 0.700 | 2.688e-04 | 0.0804 |
 | pfet_01v8_hvt_l018 | 1.000 | 0.720 | 1.283e-04 | 0.046 | 1.327 | 0.631 | 5.558e-05 | 0.0479 |
 
+## Raised-source terms at tt, 25 C
+
+A raised source lifts each channel's threshold by gamma (sqrt(phi + V_S) - sqrt(phi)) and scales its n by 1 - kappa V_S. The last column is the largest coefficient of the four raised-source splines.
+
+| Device | Main gamma (V^0.5) | Main kappa (1/V) | Edge gamma (V^0.5) | Edge kappa (1/V) | phi (V) | Largest spline coefficient |
+| --- | --- | --- | --- | --- | --- | --- |
+| nfet_01v8 | 0.251 | 0.450 | 0.276 | 0.122 | 0.424 | 0.994 |
+| pfet_01v8_hvt | 0.251 | -0.125 | 0.308 | 0.098 | 0.511 | 0.476 |
+| nfet_01v8_lod | 0.241 | 0.275 | 0.286 | 0.108 | 0.418 | 0.990 |
+| pfet_01v8_hvt_l018 | 0.367 | -0.010 | 0.387 | 0.062 | 0.549 | 0.536 |
+
 ## Fit error of each form at tt
 
-Each entry gives the worst and the rms relative current error over the on region (V_G of at least 0.5 V and of at least V_D / 2), as the extraction records it. The rows marked raised source hold the same figures for the ekv2 card on the rows with the source at 0.2, 0.4 and 0.8 V, with V_G and V_D taken from the source.
+Each entry gives the worst and the rms relative current error over the on region (V_G of at least 0.5 V and of at least V_D / 2), as the extraction records it. The rows marked raised source hold the same figures for the ekv2 card on the rows with the source at 0.2, 0.4, 0.8, 1 V, with V_G and V_D taken from the source.
 
 | Device | Form | -40 C | 25 C | 50 C | 85 C | 125 C |
 | --- | --- | --- | --- | --- | --- | --- |
 | nfet_01v8 | wi | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% |
 | nfet_01v8 | ekv | 194.3% / 41.2% | 115.4% / 27.9% | 101.2% / 24.9% | 79.5% / 20.1% | 60.3% / 16.4% |
 | nfet_01v8 | ekv2 | 3.2% / 1.0% | 3.0% / 0.9% | 3.2% / 1.0% | 2.9% / 0.9% | 2.9% / 0.9% |
-| nfet_01v8 | ekv2, raised source | 72.1% / 17.3% | 49.7% / 12.6% | 46.6% / 11.3% | 39.2% / 9.9% | 33.2% / 8.6% |
+| nfet_01v8 | ekv2, raised source | 3.1% / 0.8% | 1.7% / 0.7% | 2.2% / 0.8% | 2.0% / 0.7% | 1.6% / 0.7% |
 | pfet_01v8_hvt | wi | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% |
 | pfet_01v8_hvt | ekv | 725.7% / 199.3% | 403.0% / 108.2% | 276.9% / 78.7% | 159.8% / 49.1% | 80.5% / 26.1% |
 | pfet_01v8_hvt | ekv2 | 3.3% / 1.3% | 3.9% / 1.4% | 3.8% / 1.4% | 3.5% / 1.3% | 2.6% / 0.9% |
-| pfet_01v8_hvt | ekv2, raised source | 55.2% / 13.9% | 28.3% / 8.8% | 24.1% / 7.6% | 20.1% / 6.3% | 17.6% / 5.7% |
+| pfet_01v8_hvt | ekv2, raised source | 5.2% / 1.1% | 4.1% / 1.2% | 3.4% / 1.1% | 3.1% / 1.1% | 2.7% / 0.8% |
 | nfet_01v8_lod | wi | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% |
 | nfet_01v8_lod | ekv | 194.8% / 42.1% | 118.2% / 29.2% | 106.2% / 26.8% | 86.0% / 22.2% | 65.7% / 17.9% |
 | nfet_01v8_lod | ekv2 | 3.4% / 1.0% | 3.0% / 0.9% | 3.2% / 1.0% | 3.0% / 0.9% | 2.8% / 0.9% |
-| nfet_01v8_lod | ekv2, raised source | 81.5% / 19.3% | 54.5% / 14.0% | 49.8% / 12.6% | 44.2% / 11.1% | 35.9% / 9.5% |
+| nfet_01v8_lod | ekv2, raised source | 2.6% / 0.8% | 1.8% / 0.7% | 2.1% / 0.8% | 2.0% / 0.7% | 1.9% / 0.7% |
 | pfet_01v8_hvt_l018 | wi | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% |
 | pfet_01v8_hvt_l018 | ekv | 400.5% / 138.4% | 342.7% / 100.0% | 229.9% / 71.8% | 127.8% / 42.0% | 58.8% / 21.8% |
 | pfet_01v8_hvt_l018 | ekv2 | 2.4% / 0.6% | 2.9% / 1.0% | 2.5% / 0.9% | 2.7% / 0.8% | 2.0% / 0.4% |
-| pfet_01v8_hvt_l018 | ekv2, raised source | 46.2% / 14.7% | 31.8% / 10.0% | 26.6% / 8.7% | 22.6% / 7.1% | 19.0% / 5.8% |
+| pfet_01v8_hvt_l018 | ekv2, raised source | 2.7% / 0.7% | 3.1% / 0.8% | 2.1% / 0.7% | 2.2% / 0.7% | 1.6% / 0.5% |
 
 ## Held-out accuracy
 
@@ -44,42 +55,42 @@ Each row is the worst of the points of the corner's grid (every cell centre and 
 | --- | --- | --- | --- | --- | --- |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -16.6% | 1.14 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | delay | +2.8% | 0.57 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -68.3% | 2.35 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -67.9% | 2.34 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -4.6% | 0.74 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +15.1% | 2.03 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -1.5% | 0.29 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -22.6% | 3.31 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | delay | +2.2% | 0.44 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +18.8% | 2.53 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | delay | +1.4% | 0.28 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -14.6% | 2.14 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -1.8% | 0.33 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.9% | 1.19 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.1% | 1.03 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -5.8% | 1.17 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +2.2% | 0.45 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -2.9% | 0.59 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -3.0% | 0.59 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -1.5% | 0.29 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.5% | 0.89 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -2.7% | 0.54 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -1.5% | 0.30 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | +2.3% | 0.46 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -2.1% | 0.43 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -4.1% | 0.82 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +6.4% | 1.29 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -3.1% | 0.63 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.5% | 1.09 | miss |
 | tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -28.9% | 0.60 | pass |
 | tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.9% | 0.78 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -2.0% | 0.40 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -2.4% | 0.48 | pass |
 | tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.6% | 0.61 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.4% | 0.88 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.2% | 0.84 | pass |
 | tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.6% | 0.32 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -6.7% | 1.35 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +2.7% | 0.53 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -3.8% | 0.75 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | delay | -2.2% | 0.45 | pass |
 | tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -8.8% | 0.70 | pass |
 | tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +5.8% | 0.60 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -1.9% | 0.38 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | delay | -3.9% | 0.78 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -2.9% | 0.57 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -3.3% | 0.65 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +1.4% | 0.29 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -3.5% | 0.69 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.5% | 0.90 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -1.6% | 0.32 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +2.2% | 0.45 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +2.5% | 0.50 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +4.8% | 0.97 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -6.6% | 1.32 | miss |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | +4.3% | 0.87 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +2.4% | 0.49 | pass |
 
@@ -89,10 +100,10 @@ Each row counts the gate's points in one flavour at one corner and those above 5
 
 | Flavour | Corner | Points | Misses | Share | Slow misses | Other misses |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | tt_025C_1v80 | 320 | 9 | 2.8% | 7 | 2 |
-| hd | tt_085C_0v70 | 560 | 2 | 0.4% | 1 | 1 |
-| hd | tt_125C_1v80 | 320 | 1 | 0.3% | 0 | 1 |
-| hd | tt_n40C_0v80 | 752 | 0 | 0.0% | 0 | 0 |
+| hd | tt_025C_1v80 | 320 | 7 | 2.2% | 7 | 0 |
+| hd | tt_085C_0v70 | 560 | 5 | 0.9% | 1 | 4 |
+| hd | tt_125C_1v80 | 320 | 0 | 0.0% | 0 | 0 |
+| hd | tt_n40C_0v80 | 752 | 1 | 0.1% | 0 | 1 |
 | hdll | tt_025C_1v80 | 80 | 3 | 3.8% | 3 | 0 |
 | hdll | tt_085C_0v70 | 128 | 1 | 0.8% | 0 | 1 |
 | hdll | tt_125C_1v80 | 80 | 0 | 0.0% | 0 | 0 |
@@ -106,8 +117,7 @@ Each row compares the model's leakage with an ngspice operating point at gmin 1e
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | hd | sky130_fd_sc_hd__inv_4 | tt_125C_1v80 | A=1 | 2.406e-10 | 2.495e-10 | -3.6% | pass |
 | hd | sky130_fd_sc_hd__inv_4 | tt_n40C_0v80 | A=0 | 3.463e-14 | 3.484e-14 | -0.6% | pass |
-| hd | sky130_fd_sc_hd__nand3_1 | tt_085C_0v70 | A=0 B=0 C=1 | 2.787e-13 | 2.559e-13 | +8.9% | pass |
-| hd | sky130_fd_sc_hd__nand3_1 | tt_n40C_0v80 | A=1 B=1 C=0 | 8.408e-15 | 4.221e-14 | -80.1% | fail |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_125C_1v80 | A=0 B=0 C=0 | 4.405e-12 | 2.889e-12 | +52.5% | fail |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_125C_1v80 | A=0 | 8.835e-11 | 8.83e-11 | +0.1% | pass |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_n40C_0v80 | A=0 | 3.444e-14 | 3.467e-14 | -0.7% | pass |
 
@@ -128,8 +138,7 @@ index_1 holds the kit's input transitions, the points added above them to cover 
 | --- | --- | --- | --- | --- | --- | --- |
 | hd | inv_4 | tt_125C_1v80 | 20 (7 + 0 + 13) | 21 (7 + 14) | 0.98 | yes |
 | hd | inv_4 | tt_n40C_0v80 | 36 (7 + 9 + 20) | 27 (7 + 20) | 2.14 | no |
-| hd | nand3_1 | tt_085C_0v70 | 27 (7 + 5 + 15) | 21 (7 + 14) | 0.99 | yes |
-| hd | nand3_1 | tt_n40C_0v80 | 35 (7 + 9 + 19) | 25 (7 + 18) | 0.98 | no |
+| hd | nand3_1 | tt_125C_1v80 | 22 (7 + 0 + 15) | 22 (7 + 15) | 1.00 | no |
 | hdll | inv_4 | tt_125C_1v80 | 19 (7 + 0 + 12) | 19 (7 + 12) | 0.90 | yes |
 | hdll | inv_4 | tt_n40C_0v80 | 34 (7 + 7 + 20) | 27 (7 + 20) | 1.01 | no |
 
@@ -139,11 +148,11 @@ Direct characterisation would need one transient per entry of every delay table 
 
 | Training transients | Transients for the written tables by direct characterisation |
 | --- | --- |
-| 7200 | 4964 |
+| 7200 | 1562 |
 
 ## Written Liberty
 
-3 files were written under build/lib.
+2 files were written under build/lib.
 
 ## Run time
 
@@ -152,16 +161,16 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 | Stage | Work | Seconds |
 | --- | --- | --- |
 | run: kit |  | 1 |
-| run: extraction | card fits: 20, process corners: 1 | 167 |
-| run: training | 7200 transients, 150 ngspice sessions started | 1550 |
-| run: fit | 10 arc edges in 2 Tcl workers | 529 |
-| run: heldout | 2404 transients, 40 ngspice sessions started | 388 |
-| run: tables | 6 tables refined in 2 Tcl workers | 268 |
-| run: leakage | 24 DC runs for 6 cells, 24 ngspice sessions started | 6 |
+| run: extraction | card fits: 20, process corners: 1 | 270 |
+| run: training | 7200 transients, 150 ngspice sessions started | 1530 |
+| run: fit | 10 arc edges in 2 Tcl workers | 655 |
+| run: heldout | 2404 transients, 40 ngspice sessions started | 439 |
+| run: tables | 5 tables refined in 2 Tcl workers | 313 |
+| run: leakage | 16 DC runs for 5 cells, 16 ngspice sessions started | 5 |
 | run: liberty |  | 0 |
-| run: report |  | 1 |
-| make test |  | 207 |
-| make run |  | 2910 |
+| run: report |  | 0 |
+| make test |  | 363 |
+| make run |  | 3213 |
 | make refit |  | 1 |
-| make signoff |  | 154 |
-| make test, run, refit and signoff |  | 3272 |
+| make signoff |  | 349 |
+| make test, run, refit and signoff |  | 3926 |
