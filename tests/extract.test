@@ -328,7 +328,7 @@ namespace eval extract_test {
         expr {$largest < 1e-9}
     } -result 1
 
-    test ekv2_card_with_seventeen_parameters_fails {the body coefficient is no parameter now} -body {
+    test ekv2_card_with_seventeen_parameters_fails {seventeen raw parameters are refused} -body {
         set base [::pulsemargin::extract::base_card nfet_01v8 25 ekv2]
         ::pulsemargin::extract::ekv2_card $base [lrepeat 17 0.1]
     } -returnCodes error -result {ekv2 card needs 9 or 16 parameters, got 17}
@@ -437,6 +437,24 @@ namespace eval extract_test {
     } -result 1
 
     # The gmin floor is 100 * 1e-15 * V_DS: 1e-14 A at 0.1 V and 1e-13 A at 1.0 V
+    test raised_biases_keep_the_drain_at_vdd {0.8 V with every step, 1.0 V without its 1.0 V step} -body {
+        set pairs [::pulsemargin::extract::raised_biases]
+        list [llength $pairs] [expr {{0.8 1.0} in $pairs}] [expr {{1.0 0.6} in $pairs}] [expr {{1.0 1.0} in $pairs}] \
+            [llength [lmap pair $pairs {expr {[lindex $pair 0] + [lindex $pair 1] > 1.8 + 1e-9 ? $pair : [continue]}}]]
+    } -result {19 1 1 0 0}
+
+    test channel_shares_leave_out_drain_leakage {junction 1e-9 A against a channel of about 1e-6 A, then none} -body {
+        set card [::pulsemargin::extract::raised_card [known_raised_card] $raised_params]
+        set points {{1.0 0.5 1e-6 5.0 0.2}}
+        set channel [::pulsemargin::device::current [dict remove $card junction conductance gidl gidl_field] 1.0 0.2 0.5]
+        dict set card junction 1e-9
+        dict set card conductance 0.0
+        dict set card gidl 0.0
+        set share [lindex [::pulsemargin::extract::channel_shares $card $points] 0]
+        set bare [lindex [::pulsemargin::extract::channel_shares [dict remove $card junction conductance gidl gidl_field] $points] 0]
+        list [expr {abs($share - $channel / ($channel + 1e-9 * (1.0 - exp(-0.3 / [dict get $card ut])))) < 1e-12}] [expr {$bare == 1.0}] [expr {$share < 1.0}]
+    } -result {1 1 1}
+
     test raised_fit_points_every_fifty_millivolts {weights 5 on region and 1 below, V_GS from 0.35 V} -body {
         set rows {{0.2 0.25 0.5 1e-9} {0.2 0.25 0.55 1e-8} {0.2 0.25 0.57 1e-8} {0.2 0.3 0.7 1e-7}
             {0.4 1.4 0.75 1e-10} {0.4 1.4 0.8 1e-9} {0.4 1.4 1.4 1e-5} {0.8 0.85 1.1 1e-16}}

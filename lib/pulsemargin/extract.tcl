@@ -1353,7 +1353,7 @@ proc ::pulsemargin::extract::fit_raised {card points with_correction} {
 # Share of the channels in a card's current at each point {vg vd measured weight vs}
 proc ::pulsemargin::extract::channel_shares {card points} {
     set compiled [pulsemargin::device::compile $card]
-    set channels [lreplace $compiled 5 5 {}]
+    set channels [pulsemargin::device::compile [dict remove $card junction conductance gidl gidl_field]]
     return [lmap point $points {
         lassign $point vg vd measured weight vs
         expr {[pulsemargin::device::compiled_current $channels $vg $vs $vd]
