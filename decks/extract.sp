@@ -1,6 +1,6 @@
 * pulse-margin device extraction sweeps, corner {{corner}}
 {{models}}
-.option gmin=1e-15
+.option gmin=1e-15 chgtol=1e-18
 
 * Supplies and gate sweep
 vsupply vdd 0 1.8

@@ -1,7 +1,7 @@
 * pulse-margin leakage {{title}}
 {{models}}
 .temp {{temp}}
-.option gmin=1e-15
+.option gmin=1e-15 chgtol=1e-18
 
 {{subckt}}
 

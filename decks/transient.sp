@@ -1,7 +1,7 @@
 * pulse-margin transient {{title}}
 {{models}}
 .temp {{temp}}
-.option method=gear reltol=1e-4 gmin=1e-15
+.option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5
 
 {{subckt}}
 

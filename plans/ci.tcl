@@ -10,6 +10,6 @@ dict create \
     flavours {hd hdll} \
     cells {hd {inv_4 nand3_1} hdll {inv_4}} \
     extraction {corners {tt}} \
-    training {supplies {0.6 0.75 1.0 1.35 1.8} temperatures {-40 50 125}} \
+    training {supplies {0.6 0.75 0.9 1.1 1.35 1.8} temperatures {-40 50 125}} \
     heldout {corners {tt_n40C_0v80 tt_085C_0v70}} \
     liberty {corners {tt_025C_1v80 tt_n40C_0v80 tt_085C_0v70 tt_125C_1v80}}

@@ -62,6 +62,41 @@ namespace eval delay_test {
         expr {abs($chain / [single $card 0.3 0.8] - 1.0) < 1e-9}
     } -result 1
 
+    # The march leaves out the steps below the last point under the lowest
+    # output; the currents must equal those of a march from the first step.
+    proc full_march {levels drive supply outputs} {
+        rename ::pulsemargin::stack::march_start ::pulsemargin::stack::march_start_kept
+        proc ::pulsemargin::stack::march_start {args} {return 0}
+        try {
+            return [::pulsemargin::stack::chain_currents $levels $drive $supply $outputs]
+        } finally {
+            rename ::pulsemargin::stack::march_start {}
+            rename ::pulsemargin::stack::march_start_kept ::pulsemargin::stack::march_start
+        }
+    }
+
+    test skipped_march_steps_leave_the_currents_unchanged {three-stack, 33 outputs, drives of 0.25, 0.5 and 0.8 V} -body {
+        set levels [::pulsemargin::stack::prepare \
+            [list [list [device a G]] [list [device b G]] [list [device c G]]] $cards]
+        set outputs {}
+        for {set index 0} {$index <= 32} {incr index} {
+            lappend outputs [expr {0.8 * $index / 32}]
+        }
+        set same {}
+        foreach drive {0.25 0.5 0.8} {
+            set skipped [catch {::pulsemargin::stack::chain_currents $levels $drive 0.8 $outputs} first]
+            set whole [catch {full_march $levels $drive 0.8 $outputs} second]
+            lappend same [expr {$skipped == $whole && $first eq $second}]
+        }
+        set same
+    } -result {1 1 1}
+
+    test march_starts_past_the_first_step {drive 0.8 V, lowest output 25 mV} -body {
+        set levels [::pulsemargin::stack::prepare \
+            [list [list [device a G]] [list [device b G]] [list [device c G]]] $cards]
+        expr {[::pulsemargin::stack::march_start $levels 0.8 0.8 {0.0 0.025 0.8} 1.6] > 50}
+    } -result 1
+
     puts "delay: drive table lookup"
 
     # A 3 by 3 table whose entries all differ; asinh values are looked up

@@ -149,7 +149,7 @@ namespace eval leakage_test {
     test deck_of_inv_4_input_low {hd inv_4 A=0 at tt_125C_1v80} -body {
         set lines [deck_lines [::pulsemargin::leakage::deck hd inv_4 $hot $low]]
         list [lindex $lines 0] \
-            [expr {".option gmin=1e-15" in $lines}] \
+            [expr {".option gmin=1e-15 chgtol=1e-18" in $lines}] \
             [expr {".temp 125" in $lines}] \
             [expr {"vpwr vpwr 0 1.8" in $lines}] \
             [expr {"vgnd vgnd 0 0" in $lines}] \

@@ -2,8 +2,10 @@
 
 namespace eval ::pulsemargin::fit {
     variable x_values {0.005 0.04 0.3 2 10 60 350 2000}
-    variable load_indices {0 1 2 3 4 6}
+    variable load_indices {0 1 2 4 6}
     variable window_multiple 15.0
+    variable ramp_steps 1000
+    variable tau_steps 100
     variable step_limit 20000
     variable parasitic_multiples {0.0 0.05 0.1 0.2 0.35 0.5 0.75 1.0 1.5 3.0}
     variable miller_multiples {0.0 0.05 0.1 0.2 0.4 0.7}
@@ -66,9 +68,14 @@ proc ::pulsemargin::fit::window_tau {edge corner load} {
 }
 
 # Control lines of one transient point
-proc ::pulsemargin::fit::point_lines {edge corner thresholds point index factor} {
+# The largest time step is the larger of a 1,000th of the input ramp and a
+# 100th of the window time scale, and ngspice's own step control, with the
+# charge tolerance of the deck, takes smaller steps where nodes move. A
+# fixed step, when given, replaces that rule for a reference run.
+proc ::pulsemargin::fit::point_lines {edge corner thresholds point index factor {fixed_step {}}} {
     variable window_multiple
-    variable step_limit
+    variable ramp_steps
+    variable tau_steps
     lassign $point slew load
     set vdd [dict get $corner vdd]
     set output_edge [dict get $edge edge]
@@ -77,11 +84,11 @@ proc ::pulsemargin::fit::point_lines {edge corner thresholds point index factor}
     set start [expr {0.1 * $full + 1e-12}]
     set tau [window_tau $edge $corner $load]
     set stop [expr {$start + $full + $factor * $window_multiple * $tau}]
-
-    # Bound the time step by the output's own time scale as well as the
-    # ramp's, because with a slow input and a light load the output moves
-    # in a small part of the ramp.
-    set largest [expr {max(min($full / 25.0, $tau / 20.0), $stop / $step_limit)}]
+    if {$fixed_step eq ""} {
+        set largest [expr {$factor * max($full / $ramp_steps, $tau / $tau_steps)}]
+    } else {
+        set largest $fixed_step
+    }
     if {$input_edge eq "rise"} {
         set from 0
         set to $vdd
@@ -118,7 +125,7 @@ proc ::pulsemargin::fit::point_lines {edge corner thresholds point index factor}
 }
 
 # Transient deck of a set of points
-proc ::pulsemargin::fit::deck {edge corner thresholds points factor} {
+proc ::pulsemargin::fit::deck {edge corner thresholds points factor {fixed_step {}}} {
     set vdd [dict get $corner vdd]
     set flavour [dict get $edge flavour]
     set cell [dict get $edge cell]
@@ -136,7 +143,7 @@ proc ::pulsemargin::fit::deck {edge corner thresholds points factor} {
     set lines {}
     set index 0
     foreach point $points {
-        lappend lines [point_lines $edge $corner $thresholds $point $index $factor]
+        lappend lines [point_lines $edge $corner $thresholds $point $index $factor $fixed_step]
         incr index
     }
 
@@ -194,6 +201,7 @@ proc ::pulsemargin::fit::measure {jobs} {
         if {[dict get $result status] ne "ok"} {
             error "[dict get $result name]: ngspice failed in [dict get $result dir][log_error [dict get $result log]]"
         }
+        check_rows $result
         set row {}
         set index 0
         foreach point $points {
@@ -224,6 +232,7 @@ proc ::pulsemargin::fit::measure {jobs} {
         set results [pulsemargin::ngspice::run_decks $batch]
         set still {}
         foreach item $missing result $results {
+            check_rows $result
             lassign $item job_index point_index
             lassign [lindex $jobs $job_index] edge corner points
             set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
@@ -250,6 +259,30 @@ proc ::pulsemargin::fit::measure {jobs} {
         error [join $names \n]
     }
     return $samples
+}
+
+# Time points of each transient in an ngspice log
+proc ::pulsemargin::fit::transient_rows {log} {
+    set rows {}
+    foreach line [split $log \n] {
+        if {[string match "No. of Data Rows*" [string trim $line]]} {
+            if {![regexp {^\s*No\. of Data Rows\s*:\s*(\d+)\s*$} $line -> count]} {
+                error "unparsed ngspice line \"[string trim $line]\""
+            }
+            lappend rows $count
+        }
+    }
+    return $rows
+}
+
+# Hold every transient of a run to the step limit
+proc ::pulsemargin::fit::check_rows {result} {
+    variable step_limit
+    foreach count [transient_rows [dict get $result log]] {
+        if {$count > $step_limit} {
+            error "[dict get $result name]: a transient took $count time points, over the limit of $step_limit, in [dict get $result dir]"
+        }
+    }
 }
 
 # First error line of an ngspice log

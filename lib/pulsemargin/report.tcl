@@ -209,6 +209,41 @@ proc ::pulsemargin::report::times_section {} {
     return $lines
 }
 
+# Step control against converged references
+proc ::pulsemargin::report::steps_section {} {
+    set path [pulsemargin::build_dir report steps.dict]
+    set lines [list "## Step control" ""]
+    if {![file exists $path]} {
+        return [concat $lines [list "The step-control list was not run in this build (bin/pulse-margin steps writes $path)."]]
+    }
+    set data [pulsemargin::read_dict $path]
+    set records [dict get $data records]
+    lappend lines "Each transient's largest step is the larger of a 1,000th of the input ramp and a 100th of the window time scale, with chgtol 1e-18 and trtol 0.5. [llength $records] points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps ([dict get $data name], [format %.0f [dict get $data seconds]] s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1% for input charge." ""
+    lappend lines [row {Figure {Worst ratio} Point {Time points, rule} {Time points, reference}}]
+    lappend lines [row {--- --- --- --- ---}]
+    foreach index {0 1 2} name {delay transition {input charge}} {
+        set worst 0.0
+        set where {}
+        foreach record $records {
+            set value [lindex [dict get $record ratios] $index]
+            if {abs($value) >= abs($worst)} {
+                set worst $value
+                set where $record
+            }
+        }
+        lappend lines [row [list $name [format %+.2f $worst] [pulsemargin::steps::describe [dict get $where entry]] \
+            [lindex [dict get $where product] 3] [lindex [dict get $where reference] 3]]]
+    }
+    set product 0
+    set reference 0
+    foreach record $records {
+        incr product [lindex [dict get $record product] 3]
+        incr reference [lindex [dict get $record reference] 3]
+    }
+    lappend lines [row [list "all points" {} {} $product $reference]]
+    return $lines
+}
+
 # Index sizes of every refined table
 proc ::pulsemargin::report::grids_section {grids written} {
     set lines [list "## Table grids" "" \
@@ -287,6 +322,7 @@ proc ::pulsemargin::report::write {} {
     lappend lines {*}[grids_section [dict get $data grids] [dict get $data written]] ""
     lappend lines {*}[count_section $plan [dict get $data written] [dict get $data grids]] ""
     lappend lines "## Written Liberty" "" "[llength [dict get $data written]] files were written under build/lib." ""
+    lappend lines {*}[steps_section] ""
     lappend lines {*}[times_section] ""
     set path [pulsemargin::build_dir report [dict get $plan name].md]
     pulsemargin::write_file $path [join $lines \n]

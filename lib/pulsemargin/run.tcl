@@ -784,6 +784,25 @@ proc ::pulsemargin::run::run_name {plan} {
     return "commit $commit, plan [dict get $plan name]"
 }
 
+# Step-control list against converged references
+proc ::pulsemargin::run::steps_stage {plan} {
+    set entries [pulsemargin::steps::points $plan]
+    pulsemargin::say "steps: [llength $entries] points, product rule and converged references"
+    set started [clock milliseconds]
+    set outcome [pulsemargin::steps::compare $entries]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    dict set outcome name [run_name $plan]
+    dict set outcome seconds $seconds
+    set path [pulsemargin::build_dir report steps.dict]
+    pulsemargin::write_dict $path $outcome
+    set worst [pulsemargin::steps::worst [lmap record [dict get $outcome records] {dict get $record ratios}]]
+    pulsemargin::say [format "steps: worst in tenths of the gate's bound, delay %+.2f, transition %+.2f, charge %+.2f; %s" \
+        {*}$worst $path]
+    if {[llength [dict get $outcome misses]]} {
+        error "step control misses its tenth of the bound at [join [dict get $outcome misses] {; }]"
+    }
+}
+
 # The main job
 # With write 0 it stops before Liberty and the report, so that the gate
 # and the refinement can be run alone.
@@ -990,7 +1009,7 @@ proc ::pulsemargin::run::usage {} {
     variable forms
     variable default_form
     return [join [list \
-        "usage: pulse-margin run|heldout|extract|fit|report ?--plan PLAN? ?--model FORM?" \
+        "usage: pulse-margin run|heldout|extract|fit|steps|report ?--plan PLAN? ?--model FORM?" \
         "  --plan   corner plan, one of: [join [plan_names] {, }] (default ci)" \
         "  --model  current model, one of: [join $forms {, }] (default $default_form)"] \n]
 }
@@ -1030,7 +1049,7 @@ proc ::pulsemargin::run::main {arguments} {
     if {[lsearch -exact [plan_names] $plan_name] < 0} {
         error "unknown plan \"$plan_name\": expected one of [join [plan_names] {, }]"
     }
-    if {$command ni {run heldout extract fit worker report}} {
+    if {$command ni {run heldout extract fit steps worker report}} {
         error "unknown command $command\n[usage]"
     }
     set plan [load_plan $plan_name]
@@ -1042,6 +1061,7 @@ proc ::pulsemargin::run::main {arguments} {
         heldout {main_job $plan $form 0}
         extract {kit_stage $plan; extract_stage $plan}
         fit {kit_stage $plan; extract_stage $plan; measure_stage $plan}
+        steps {kit_stage $plan; extract_stage $plan; steps_stage $plan}
         worker {
             if {![regexp {^(\d+)/(\d+)$} [dict get $values part] -> part count] || $part >= $count} {
                 error "worker needs --part K/N with K below N"

@@ -165,8 +165,8 @@ proc ::pulsemargin::stack::chain_currents {levels drive supply outputs} {
     set highest [lindex [lsort -real $outputs] end]
     set pairs {}
     set good {}
-    for {set index 0} {$index <= $march_points} {incr index} {
-        set node [expr {$supply * pow(10.0, -14.0 + 14.0 * $index / $march_points)}]
+    for {set index [march_start $levels $drive $supply $outputs $top]} {$index <= $march_points} {incr index} {
+        set node [march_node $supply $index]
         set point [march_point $levels $drive $supply $node $top]
         if {$point eq ""} {
             break
@@ -205,6 +205,46 @@ proc ::pulsemargin::stack::chain_currents {levels drive supply outputs} {
         lappend result [interpolate_log $pairs $output]
     }
     return $result
+}
+
+# First march step whose point is still needed
+# Interpolation at the lowest positive output reads only the last point
+# below it, so the steps before that point are left out. The top node
+# rises with the step, so that point is found by bisecting the steps.
+proc ::pulsemargin::stack::march_start {levels drive supply outputs top} {
+    variable march_points
+    set lowest {}
+    foreach output $outputs {
+        if {$output > 0 && ($lowest eq "" || $output < $lowest)} {
+            set lowest $output
+        }
+    }
+    if {$lowest eq "" || ![march_below $levels $drive $supply 0 $top $lowest]} {
+        return 0
+    }
+    set below 0
+    set above [expr {$march_points + 1}]
+    while {$above - $below > 1} {
+        set middle [expr {($below + $above) / 2}]
+        if {[march_below $levels $drive $supply $middle $top $lowest]} {
+            set below $middle
+        } else {
+            set above $middle
+        }
+    }
+    return $below
+}
+
+# Whether a march step has a point below a voltage
+proc ::pulsemargin::stack::march_below {levels drive supply index top voltage} {
+    set point [march_point $levels $drive $supply [march_node $supply $index] $top]
+    return [expr {$point ne "" && [lindex $point 0] < $voltage}]
+}
+
+# Internal node of one march step
+proc ::pulsemargin::stack::march_node {supply index} {
+    variable march_points
+    return [expr {$supply * pow(10.0, -14.0 + 14.0 * $index / $march_points)}]
 }
 
 # One marched point: top node voltage and current
