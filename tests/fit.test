@@ -28,6 +28,34 @@ namespace eval fit_test {
         ::pulsemargin::fit::median {}
     } -returnCodes error -result {median of no values}
 
+    puts "fit: capacitance scores"
+
+    # A stand-in score that counts its calls
+    proc counting_score {body} {
+        rename ::pulsemargin::fit::cap_score ::pulsemargin::fit::cap_score_kept
+        proc ::pulsemargin::fit::cap_score {models samples cpar cmiller} {
+            incr ::fit_test_calls
+            return [expr {$cpar + 2.0 * $cmiller}]
+        }
+        set ::fit_test_calls 0
+        try {
+            uplevel 1 $body
+        } finally {
+            rename ::pulsemargin::fit::cap_score {}
+            rename ::pulsemargin::fit::cap_score_kept ::pulsemargin::fit::cap_score
+        }
+    }
+
+    test pair_scored_once {the same pair twice, then another} -body {
+        counting_score {
+            set scored [dict create]
+            set first [::pulsemargin::fit::remembered_score scored {} {} 1.0 2.0]
+            set again [::pulsemargin::fit::remembered_score scored {} {} 1.0 2.0]
+            set other [::pulsemargin::fit::remembered_score scored {} {} 2.0 1.0]
+            list $first $again $other $::fit_test_calls
+        }
+    } -result {5.0 5.0 4.0 2}
+
     puts "fit: training subset"
 
     # Samples named by load and x index

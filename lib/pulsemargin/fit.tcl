@@ -316,6 +316,16 @@ proc ::pulsemargin::fit::error_ratio {predicted measured} {
     return [expr {($predicted - $measured) / max(0.05 * abs($measured), 2e-12)}]
 }
 
+# Score of a capacitance pair, kept in the caller's dict
+proc ::pulsemargin::fit::remembered_score {name models samples cpar cmiller} {
+    upvar 1 $name scored
+    set key [list $cpar $cmiller]
+    if {![dict exists $scored $key]} {
+        dict set scored $key [cap_score $models $samples $cpar $cmiller]
+    }
+    return [dict get $scored $key]
+}
+
 # Fit the correction of one arc edge
 # Samples are per training corner, as returned by measure. The parasitic
 # and Miller capacitances are searched on a coarse grid, and what the
@@ -334,21 +344,23 @@ proc ::pulsemargin::fit::fit_edge {edge corners samples form} {
     }
 
     # Search the capacitances on a subset, one at a time, twice over
+    # A pair scored once is not integrated again.
     variable parasitic_multiples
     variable miller_multiples
+    set scored [dict create]
     set cpar 0.0
     set cmiller [expr {0.1 * $unit}]
-    set score [cap_score $models $samples $cpar $cmiller]
+    set score [remembered_score scored $models $samples $cpar $cmiller]
     foreach round {1 2} {
         foreach parasitic $parasitic_multiples {
-            set trial [cap_score $models $samples [expr {$parasitic * $unit}] $cmiller]
+            set trial [remembered_score scored $models $samples [expr {$parasitic * $unit}] $cmiller]
             if {$trial < $score} {
                 set score $trial
                 set cpar [expr {$parasitic * $unit}]
             }
         }
         foreach miller $miller_multiples {
-            set trial [cap_score $models $samples $cpar [expr {$miller * $unit}]]
+            set trial [remembered_score scored $models $samples $cpar [expr {$miller * $unit}]]
             if {$trial < $score} {
                 set score $trial
                 set cmiller [expr {$miller * $unit}]

@@ -99,6 +99,18 @@ proc ::pulsemargin::predict::input_at {time full rate supply} {
     return [list $supply 0.0]
 }
 
+# Output slope at one time and output distance
+proc ::pulsemargin::predict::slope {rows scale top time u full rate supply cmiller total} {
+    if {$time < $full} {
+        set p [expr {$time * $rate}]
+        set dp $rate
+    } else {
+        set p $supply
+        set dp 0.0
+    }
+    return [expr {(-[lookup $rows $scale $top $p $u] + $cmiller * $dp) / $total}]
+}
+
 # Integrate the output node through one input ramp
 # State u is the output's distance from the rail it moves to; the input
 # progress p runs from 0 to V_DD over the ramp.
@@ -135,6 +147,7 @@ proc ::pulsemargin::predict::integrate {model slew load} {
             [expr {(1.0 - $upper) * $supply}]]
     }
     set last_target [lindex [lsort -real $targets] 0]
+    set target_count [llength [lsort -unique $targets]]
 
     set scale [expr {$points / $supply}]
     set top [expr {$points - 1e-9}]
@@ -162,19 +175,14 @@ proc ::pulsemargin::predict::integrate {model slew load} {
             set k4 $k1
             set next [expr {$u + $h * $k1 / (1.0 + $h * $conductance / $total)}]
         } else {
-            set slopes {}
-            foreach {dt weight} [list 0.0 0 [expr {0.5 * $h}] 1 [expr {0.5 * $h}] 2 $h 3] {
-                set t [expr {$time + $dt}]
-                if {$weight == 0} {
-                    set v $u
-                } else {
-                    set v [expr {$u + $dt * [lindex $slopes end]}]
-                }
-                lassign [input_at $t $full $rate $supply] p dp
-                set drive [lookup $rows $scale $top $p $v]
-                lappend slopes [expr {(-$drive + $cmiller * $dp) / $total}]
-            }
-            lassign $slopes k1 k2 k3 k4
+            set half [expr {0.5 * $h}]
+            set k1 [slope $rows $scale $top $time $u $full $rate $supply $cmiller $total]
+            set k2 [slope $rows $scale $top [expr {$time + $half}] [expr {$u + $half * $k1}] \
+                $full $rate $supply $cmiller $total]
+            set k3 [slope $rows $scale $top [expr {$time + $half}] [expr {$u + $half * $k2}] \
+                $full $rate $supply $cmiller $total]
+            set k4 [slope $rows $scale $top [expr {$time + $h}] [expr {$u + $h * $k3}] \
+                $full $rate $supply $cmiller $total]
             set next [expr {$u + $h / 6.0 * ($k1 + 2.0 * $k2 + 2.0 * $k3 + $k4)}]
         }
 
@@ -192,7 +200,7 @@ proc ::pulsemargin::predict::integrate {model slew load} {
         }
         set time [expr {$time + $h}]
         set u $next
-        if {[dict exists $crossings $last_target] && [dict size $crossings] == [llength [lsort -unique $targets]]} {
+        if {[dict exists $crossings $last_target] && [dict size $crossings] == $target_count} {
             break
         }
 
