@@ -284,7 +284,7 @@ The third review read the plan for the accuracy work and the build at commit 1af
 Found in the accuracy work
 --------------------------
 
-These faults were found while building the five-supply training set, the cards at each corner's own temperature and the leakage check, and then the drain and raised-source terms of the card. The runs named in rows DR32 to DR38 were made on 5 cores with the CI plan, and rows DR39 to DR43 name their own. Their reports are not committed, except the 2-core CI run of 3d73ba9, which ``doc/results/ci.md`` holds.
+These faults were found while building the five-supply training set, the cards at each corner's own temperature and the leakage check, and then the drain and raised-source terms of the card. The runs named in rows DR32 to DR38 were made on 5 cores with the CI plan, and rows DR39 to DR43 name their own. Their reports are not committed. ``doc/results/ci.md`` held the 2-core CI run of 3d73ba9 until a later run replaced it.
 
 .. list-table::
    :header-rows: 1
@@ -355,3 +355,58 @@ These faults were found while building the five-supply training set, the cards a
      - high
      - A raised source lifts each channel's threshold by gamma (sqrt(phi + V_S) - sqrt(phi)) and scales its n by 1 - kappa V_S, phi shared, and the splines of DR39 are read at V_GS less the main channel's lift. ln I of the channels then gains V_S (g + h (1 - exp(-V_DS / 0.2 V)) + k V_DS) + V_S^2 q, four splines on the knots of DR39 with the same ridge. These terms are fitted last, on the raised-source rows at 0.05 V steps of V_GS from 0.35 V, with the rest of the card held. The lifts and slope factors are searched, and the splines are solved at each step on a basis read at the lift of the pass before, in three passes. The basis is scaled by the channels' share of the current, because the splines leave the drain leakage terms alone (without it, pfet_01v8_hvt at -40 C was 12.3% off at 0.1 pA). On-region rows below 100 times the gmin current are fitted too, because the table judges them. The deck adds a source of 1.0 V, and a drain above 1.8 V is no longer swept. The scipy study gave a worst of 4.3% over the 20 cards on sources of 0.2, 0.4 and 0.8 V without the V_S^2 spline, and in Tcl trials, adding the 1.0 V source without that spline took pfet_01v8_hvt at -40 C to 7.3% and nfet_01v8 at 25 C to 7.1% at an unseen 0.6 V source. In the extraction of commit 337cf64, 19 cards are within 1.6% to 4.1% at worst on the raised rows, and pfet_01v8_hvt at -40 C is at 5.2%, at V_S = 0.8 V, V_DS = 0.1 V and V_GS = 0.5 V (26 fA), which stands in ``signoff/pending``. A probe of the same cards at sources the fit never saw gave 1.5% to 4.7% at 0.6 V on every card, and at 1.2 V at most 4.6% on 16 cards and 5.3% to 11.9% on the other four (pfet_01v8_hvt and pfet_01v8_hvt_l018 at -40 C, nfet_01v8_lod at -40 C and pfet_01v8_hvt at 25 C). In runs of the CI plan on 6 cores on the same training transients, the fast-input misses of hd nand3_1 C->Y fall at tt_025C_1v80 and at the training corner tt_125C_1v80 went away, and the hd misses went from 9, 2, 1 and 0 points to 7, 5, 0 and 1 at tt_025C_1v80, tt_085C_0v70, tt_125C_1v80 and tt_n40C_0v80. The new misses are on hd nand3_1 C->Y rise at slow inputs of 5.7 ns to 30 ns at tt_085C_0v70 and of 843 ns at tt_n40C_0v80, where the nfet stack opposes the rising output, so hd nand3_1 is no longer written at tt_085C_0v70. hd nand3_1 now passes the gate at tt_125C_1v80 and misses the leakage check there by +52.5%, and a probe gave the same figure within 5 points with the raised-source terms taken out of the card. No transient was added. In the 2-core CI run of 337cf64 against that of 3d73ba9, the extraction took 270 s against 167 s, the arc fit 655 s against 529 s (the card model costs more per call), the table refinement 313 s against 268 s, the tests 363 s against 207 s (three test files fit cards) and signoff 349 s against 154 s (the n_swapped fault repeats the extraction), so ``make check`` took 3,926 s against 3,299 s.
      - ``raised_source_lifts_by_gamma_and_lowers_n``, ``raised_source_matches_hand_value``, ``channels_take_their_own_lift``, ``card_without_gamma_lifts_by_n_less_one``, ``correction_follows_the_main_lift`` and ``raised_correction_*`` in ``tests/device.test``, ``raised_card_takes_the_terms``, ``raised_residuals_match_device_model``, ``raised_correction_recovers_known_splines``, ``raised_fit_recovers_known_terms``, ``raised_fit_points_every_fifty_millivolts``, ``raised_on_region_point_under_the_floor_is_fitted`` and ``ekv2_raised_*`` in ``tests/extract.test``, the raised-source rows of the fit error table and the raised-source terms table of ``doc/results/ci.md``, and ``project:raised_source_card`` in ``signoff/pending``
+
+Fourth review
+-------------
+
+The fourth review read the revised plan with ngspice and OpenSTA runs of its own. Rows R4-2 and R4-4 belong to the simulation cost work and are held here. Rows R4-1, R4-3, R4-5 and R4-6 belong to the Monte Carlo and depth work, which is not built yet (``project:monte_carlo`` and ``project:depth_scaling`` in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-2
+     - ngspice's default chgtol of 1e-14 C is larger than every cell node's charge at 0.6 V and than a 0.5 fF load at 1.8 V, so its truncation-error control does not act. Three depth-32 inv_4 chains at 0.6 V came out 4.1% to 4.9% slow with the step left to ngspice and within 0.19% with chgtol 1e-18. A fixed step of a 20,000th of an oversized window is not exact either, and the proposed proof list held only training and gate points and no figure for input charge.
+     - high
+     - Held for the training and gate decks (DR44). Every deck sets chgtol 1e-18. The reference is a fixed step halved until a halving moves no figure by more than 0.05% or 0.02 ps. The list adds the lightest load with the fastest and the slowest ramp at tt_n40C_0v60 for every arc edge, and input charge is held to 1%. The Monte Carlo, chain and path decks join the list when they are built.
+     - ``three_points_hold_their_tenth`` and the other cases of ``tests/steps.test``, and the step-control table of ``doc/results/ci.md``. The Monte Carlo, chain and path decks are pending with their parts (``project:monte_carlo``, ``project:depth_scaling`` and ``project:timed_paths``).
+   * - R4-4
+     - At 120 CPU seconds an arc edge, the Tcl fit of the 22 arc edges that the path check adds would take 22 minutes on 2 cores, more than the CI time that is left. The budget counted 24 cells where the specification names 12 cell and flavour pairs.
+     - high
+     - Partly held. The stack's drive tables start their march at the last point below the lowest output (DR45), which leaves every figure as it was. The fit is still above the target of about 20 CPU seconds an arc edge, and the budget table of the specification's CI items is not written yet.
+     - The run time table of ``doc/results/ci.md``, and ``project:fit_cost`` in ``signoff/pending``
+
+Found in the simulation cost work
+---------------------------------
+
+These faults were found while moving the transients to ngspice's own step control, profiling the arc fit and trying a training set of six supplies. Each row names the runs that measured it. Their reports are not committed, except the 2-core CI run of 204569b, which ``doc/results/ci.md`` holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR44
+     - Every training and gate transient ran a fixed step of at least a 20,000th of its window, and the window is sized for the slowest case, so most steps fell where the output had settled. On the step-control list of the CI plan (55 points that span the training grid of DR46, with the lightest load at the fastest and the slowest ramp at tt_n40C_0v60 for every arc edge), the decks of commit 957da92 took 670,945 time points and missed a tenth of the gate's bound at three points, worst hd nand3_1 C->Y fall at tt_125C_1v80 with an input of 2 window time scales (transition 1.55% off the converged run), and their input charge was up to 0.56% off. The gate's figures committed before this change could therefore be off by up to about a third of the bound at such points. On a first list of 36 points of the training grid of commit 957da92, leaving the step to ngspice with a print step of a 500th of the window took 18,584 time points and missed by 4.42 tenths in delay; with chgtol 1e-18 and trtol 1 it took 21,131 and still missed by 1.33 tenths, on hd inv_4 A->Y rise at tt_n40C_0v60 with the fastest ramp, where the output takes 1.7 us.
+     - high
+     - The largest step is the larger of a 1,000th of the input ramp and a 100th of the window time scale (both from measured currents, so the decks still do not read a card), scaled with the window on a retry. The decks set chgtol 1e-18 and trtol 0.5. On the list the rule took 82,456 time points, and its worst errors were -0.44, -0.35 and -0.10 tenths of the bound in delay, transition and input charge, all on hd nand3_1 A->Y rise at tt_n40C_0v60 with the fastest ramp. With trtol 1, on the 49 points of the list for the training grid of commit 957da92, the worst delay was -0.80 tenths, and on the ten fastest-ramp points at tt_n40C_0v60 a step of a 200th of the window time scale with trtol 1 gave -0.74 at twice the time points. A transient that takes more than 20,000 time points fails its run. In a run of the CI plan on 8 cores with the training set of commit 957da92, the gate's misses stayed at 7, 5, 0 and 1 hd points and 3, 1, 0 and 0 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_1v80 and tt_n40C_0v80, and the largest change of a worst ratio was hd nand3_1 C->Y rise at tt_085C_0v70, from 1.29 to 1.40 of the bound. In the 2-core CI run of 204569b, with the training set of DR46, the training took 385 s for 7,200 transients against 1,530 s in that of 337cf64 (0.107 against 0.425 CPU seconds a transient, with the model load of each session), and the gate 140 s against 439 s for 2,404 transients.
+     - ``delay_just_past_its_tenth``, ``transition_just_past_its_floor``, ``charge_just_past_one_percent``, ``halving_just_past_convergence``, ``rows_just_past_the_limit_fail`` and ``three_points_hold_their_tenth`` in ``tests/steps.test``, and the step-control table of ``doc/results/ci.md``
+   * - DR45
+     - The arc fit took 133 CPU seconds for hd nand3_1 C->Y rise with 18 training corners, 106 of them in the stack's drive tables (5.9 s a corner). Of the march points of those tables, 91% lay below the lowest output of the table, where interpolation reads only the last of them.
+     - medium
+     - The march starts at the last step whose top node lies below the lowest output, found by bisecting the steps, because the top node rises with the step. On 18 tables (the six hd nand3_1 arc edges at three corners) the values were equal to the last digit and took 20 s instead of 100 s. The gate's records and corrections of the CI plan were equal, byte for byte, to those of a run without the change, and the Liberty files differed only in the commit named in their first comment. Each capacitance pair of the search is now scored once (the second round repeats most pairs of the first), and the Runge-Kutta stages call one slope procedure. On hd inv_4 A->Y fall and hd nand3_1 A->Y fall when B&C together, run side by side on two free cores, the fit took 83.8 s with the march alone and 55.8 s with both, with results equal to the last digit. The fit stage of the 2-core CI run of 204569b, which also predicts the gate's points, took 282 s against 655 s in that of 337cf64, about 56 CPU seconds an arc edge, still above the target of about 20 (``project:fit_cost``).
+     - ``skipped_march_steps_leave_the_currents_unchanged`` and ``march_starts_past_the_first_step`` in ``tests/delay.test``, ``pair_scored_once`` in ``tests/fit.test``, and the run time table of ``doc/results/ci.md``
+   * - DR46
+     - With DR44 one hd point still missed the gate at tt_n40C_0v80 outside the two slowest inputs: nand3_1 C->Y rise transition -6.4% (1.29 of the bound) at 842.7 ns and 0.89 fF, the fourth slowest input of its grid, where the output transition leaves its fast-input value. At -40 C the window time scale of that arc is 601 ns at 0.75 V and 5.7 ns at 1.0 V, and the correction is interpolated across that span in 1/V_DD.
+     - high
+     - The training supplies are 0.6, 0.75, 0.9, 1.1, 1.35 and 1.8 V, none of them a held-out supply, with the training loads cut from six to five (indices 0, 1, 2, 4 and 6 of the kit's loads), so the CI plan still trains on 7,200 transients. It was chosen with the gate's results in view, in one trial. In a run of the CI plan on 8 cores, and again in the 2-core CI run of 204569b, the hd misses went from 7, 5, 0 and 1 points to 5, 1, 1 and 0 at tt_025C_1v80, tt_085C_0v70, tt_125C_1v80 and tt_n40C_0v80, and the hdll misses from 3, 1, 0 and 0 to 2, 2, 0 and 0. No point misses at tt_n40C_0v80 in either flavour. hd inv_4 passes the gate, the interpolation budget and the leakage check at tt_025C_1v80 and is written there, the first held-out corner in the library, and signoff's median error against the kit's tables at that corner is 4.9%. The new misses are hd nand3_1 C->Y rise at the training corner tt_125C_1v80 (+6.4% at 87.8 ps and 0.89 fF) and hdll inv_4 A->Y fall at tt_085C_0v70 (-5.6% at the slowest input, 42.0 ns). hd nand3_1 passes the gate at tt_085C_0v70 but misses the interpolation budget there (1.13), and at tt_n40C_0v80 every cell misses the interpolation budget.
+     - The held-out accuracy and gate points tables of ``doc/results/ci.md``, and the rows of ``signoff/pending``

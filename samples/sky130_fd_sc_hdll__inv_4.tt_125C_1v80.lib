@@ -1,5 +1,5 @@
 library ("pulse_margin_hdll__tt_125C_1v80") {
-    /* Written by pulse-margin (commit 337cf64, plan ci) from its own ngspice runs and the ekv2 model. */
+    /* Written by pulse-margin (commit 204569b, plan ci) from its own ngspice runs and the ekv2 model. */
     /* This is a training corner: the correction was fitted on transients here, and the tables are predicted from it. */
     technology ("cmos");
     delay_model : "table_lookup";
@@ -32,11 +32,11 @@ library ("pulse_margin_hdll__tt_125C_1v80") {
     voltage_map ("VNB", 0);
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
-    lu_table_template ("del_1_19_19") {
+    lu_table_template ("del_1_17_17") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19");
-        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19");
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17");
     }
     cell ("sky130_fd_sc_hdll__inv_4") {
         area : 7.5072;
@@ -67,9 +67,9 @@ library ("pulse_margin_hdll__tt_125C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.009370069;
-            rise_capacitance : 0.009370222;
-            fall_capacitance : 0.009369917;
+            capacitance : 0.009370014;
+            rise_capacitance : 0.009370083;
+            fall_capacitance : 0.009369944;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -83,97 +83,89 @@ library ("pulse_margin_hdll__tt_125C_1v80") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_19_19") {
-                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.7569001, 0.8630572, 1.075371, 1.287686, 1.5");
-                    index_2 ("0.0005, 0.00100445, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.005702013, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
-                    values ("0.01251274, 0.01359662, 0.01469681, 0.01630332, 0.0178219, 0.02078207, 0.02300231, 0.02514751, 0.02928641, 0.03737667, 0.04941476, 0.06112793, 0.08468904, 0.1204622, 0.1557143, 0.2255999, 0.3305852, 0.4357731, 0.6480571", \
-                        "0.01679126, 0.01787591, 0.01886724, 0.02031614, 0.02172862, 0.0245694, 0.02667612, 0.0287231, 0.03279081, 0.0408417, 0.05281495, 0.06457646, 0.08822752, 0.1241348, 0.1595296, 0.2295697, 0.3345836, 0.4397948, 0.6520762", \
-                        "0.02053862, 0.02188766, 0.02317231, 0.02491735, 0.02649616, 0.02936463, 0.03143863, 0.03346297, 0.03745168, 0.04544599, 0.05734874, 0.06904763, 0.09263106, 0.1284734, 0.1638995, 0.2340512, 0.3392471, 0.4445147, 0.6567961", \
-                        "0.02338199, 0.02497455, 0.02649885, 0.02855346, 0.03040238, 0.03379244, 0.03611693, 0.03821496, 0.04215945, 0.05009165, 0.06199945, 0.07368487, 0.09725471, 0.1329928, 0.1683794, 0.2385452, 0.3438259, 0.449155, 0.6615112", \
-                        "0.02599194, 0.02784811, 0.02961875, 0.03201643, 0.03415547, 0.0380659, 0.04074586, 0.04317909, 0.04756329, 0.05549001, 0.06736223, 0.0790456, 0.102623, 0.1383437, 0.1736703, 0.2438028, 0.3491131, 0.4545056, 0.6669154", \
-                        "0.02816765, 0.0302631, 0.03225824, 0.03496537, 0.03738804, 0.04176749, 0.04477422, 0.04751414, 0.05241398, 0.06091465, 0.07275589, 0.08442017, 0.1079864, 0.1437553, 0.179055, 0.2491384, 0.3544356, 0.4598431, 0.6723018", \
-                        "0.03173999, 0.03423423, 0.03664002, 0.03989728, 0.04281014, 0.0480843, 0.05165623, 0.0549421, 0.06081866, 0.07090773, 0.08362279, 0.09525931, 0.1187711, 0.1545574, 0.1899146, 0.2599263, 0.365178, 0.4706005, 0.6830523", \
-                        "0.03522566, 0.03807309, 0.04084198, 0.04460776, 0.04800665, 0.05415785, 0.05834392, 0.06216487, 0.06902623, 0.08077977, 0.09547855, 0.1078427, 0.1312956, 0.1670414, 0.2024139, 0.2724998, 0.3776903, 0.4830689, 0.6954869", \
-                        "0.03836854, 0.04151915, 0.04457233, 0.04876738, 0.05255502, 0.05941904, 0.06412252, 0.06842401, 0.07617059, 0.08949606, 0.1060052, 0.1198582, 0.1439158, 0.1796059, 0.2149573, 0.285087, 0.3902934, 0.4956395, 0.7079654", \
-                        "0.04397378, 0.04761621, 0.05111177, 0.05591605, 0.06035776, 0.06844233, 0.07400308, 0.07907276, 0.08832997, 0.1042344, 0.1241751, 0.1407482, 0.168749, 0.2049323, 0.2401906, 0.3102624, 0.4155435, 0.5208823, 0.7331077", \
-                        "0.04985665, 0.05396829, 0.05784442, 0.06328173, 0.0682821, 0.0773917, 0.08367133, 0.0894835, 0.1001094, 0.1186174, 0.1418881, 0.1612694, 0.1939499, 0.2341566, 0.2695001, 0.339459, 0.4447047, 0.5500303, 0.762202", \
-                        "0.05559867, 0.06003021, 0.06420492, 0.0700277, 0.07551911, 0.08536126, 0.09230775, 0.09881163, 0.1105217, 0.1308811, 0.157013, 0.179158, 0.2158967, 0.261137, 0.2988096, 0.3687692, 0.47388, 0.5792476, 0.7913721", \
-                        "0.06085295, 0.06562718, 0.07011493, 0.07637256, 0.0822299, 0.09287431, 0.100242, 0.1071682, 0.1198503, 0.1420964, 0.1708743, 0.1948492, 0.2357113, 0.2857076, 0.3269666, 0.3982395, 0.503244, 0.6084391, 0.8205529", \
-                        "0.06560765, 0.07076704, 0.07572698, 0.08238109, 0.08851699, 0.09991378, 0.1077043, 0.1150378, 0.1285471, 0.1525772, 0.1832889, 0.2094703, 0.2538413, 0.3079276, 0.3529442, 0.4275593, 0.5326192, 0.637769, 0.8498169", \
-                        "0.07082412, 0.07630211, 0.08165651, 0.08882388, 0.09530976, 0.1074939, 0.1158595, 0.1236739, 0.1379691, 0.1636278, 0.1963822, 0.2247943, 0.2729334, 0.3317397, 0.380754, 0.461248, 0.5666495, 0.6716133, 0.8835822", \
-                        "0.07585397, 0.08143585, 0.08692443, 0.0947217, 0.1016241, 0.1145364, 0.1235595, 0.1316874, 0.1467432, 0.1739964, 0.2088976, 0.2390823, 0.2901866, 0.3537584, 0.4061201, 0.492705, 0.6004573, 0.7056197, 0.9172458", \
-                        "0.08565128, 0.09130354, 0.09709317, 0.1056097, 0.1134865, 0.1277143, 0.1375331, 0.1467358, 0.1633006, 0.1928215, 0.2312808, 0.2647931, 0.3224492, 0.3936438, 0.4526432, 0.5505339, 0.6685058, 0.7737915, 0.9850787", \
-                        "0.09522913, 0.1009606, 0.1068825, 0.1157816, 0.1240621, 0.1398376, 0.1505539, 0.1603875, 0.1784116, 0.2104272, 0.2518345, 0.288043, 0.3508778, 0.4286752, 0.4945951, 0.6021103, 0.7324674, 0.8416329, 1.053008", \
-                        "0.1042342, 0.1104869, 0.1166703, 0.1253051, 0.1339426, 0.1508262, 0.1626387, 0.1733893, 0.1926037, 0.226742, 0.2707368, 0.3096664, 0.3766837, 0.4614133, 0.5325808, 0.6496521, 0.79141, 0.9092535, 1.121236");
+                cell_rise ("del_1_17_17") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.8630572, 1.075371, 1.287686, 1.5");
+                    index_2 ("0.0005, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
+                    values ("0.01252021, 0.01470544, 0.01629623, 0.01779617, 0.02078879, 0.02536133, 0.0297284, 0.03799862, 0.049804, 0.06128716, 0.08470145, 0.1204639, 0.1557113, 0.2256003, 0.3306074, 0.4358219, 0.6481484", \
+                        "0.01680357, 0.01888053, 0.02031342, 0.02171084, 0.02458081, 0.02885337, 0.0329913, 0.04115739, 0.05306421, 0.06472469, 0.08825614, 0.1241575, 0.1595523, 0.2295761, 0.3345982, 0.4398321, 0.6521553", \
+                        "0.02055772, 0.02319037, 0.02491565, 0.02647647, 0.02938036, 0.03363075, 0.03772889, 0.04561367, 0.0574283, 0.06914245, 0.09267173, 0.1285067, 0.1639328, 0.2340925, 0.3392789, 0.4445512, 0.6568672", \
+                        "0.02340709, 0.02652095, 0.0285545, 0.03038273, 0.03381199, 0.03840652, 0.04248141, 0.05038204, 0.062014, 0.07370695, 0.09730214, 0.1330358, 0.1684227, 0.2385977, 0.3438893, 0.4492135, 0.6615795", \
+                        "0.02602232, 0.02964442, 0.03201899, 0.03413745, 0.03808902, 0.04339435, 0.04792574, 0.05583972, 0.06745325, 0.07904593, 0.1026744, 0.1383952, 0.1737241, 0.2438686, 0.3491975, 0.4545956, 0.6670001", \
+                        "0.02820124, 0.03228629, 0.03496767, 0.0373686, 0.04179326, 0.04773891, 0.05281092, 0.06130727, 0.07289564, 0.08445274, 0.1080399, 0.1438147, 0.1791176, 0.2492165, 0.3545382, 0.4599586, 0.6724131", \
+                        "0.03177552, 0.03666977, 0.0398971, 0.04278465, 0.04811261, 0.05516018, 0.06121584, 0.07137662, 0.08380906, 0.09532925, 0.1188263, 0.154638, 0.1899943, 0.2600246, 0.3653122, 0.4707595, 0.6832208", \
+                        "0.03525925, 0.04087061, 0.04460397, 0.04797354, 0.05418611, 0.06240938, 0.06940722, 0.08126142, 0.09571705, 0.1079349, 0.1313512, 0.1671312, 0.2025211, 0.2726143, 0.3778525, 0.4832683, 0.6957148", \
+                        "0.03839795, 0.04459811, 0.0487611, 0.05251625, 0.05944551, 0.06869578, 0.07659725, 0.08992566, 0.1062829, 0.119973, 0.1439713, 0.1796961, 0.2150765, 0.285224, 0.3904759, 0.4958701, 0.7082432", \
+                        "0.04399311, 0.05113017, 0.05590818, 0.06031798, 0.06846285, 0.07937397, 0.08883666, 0.10472, 0.1244045, 0.1408938, 0.1688041, 0.2050194, 0.2403095, 0.3104315, 0.4157522, 0.5211539, 0.7334614", \
+                        "0.04986736, 0.05785562, 0.06326871, 0.0682431, 0.07740472, 0.08978825, 0.1006573, 0.1192068, 0.1421266, 0.1613855, 0.1940058, 0.2342385, 0.2696133, 0.3396286, 0.4449393, 0.5503234, 0.7626141", \
+                        "0.05560718, 0.06421314, 0.07000985, 0.07547653, 0.0853685, 0.09907708, 0.1110735, 0.1315263, 0.1573181, 0.1792731, 0.2159523, 0.2612131, 0.2989159, 0.3689322, 0.4741193, 0.5795528, 0.7918147", \
+                        "0.06561447, 0.07573369, 0.08235872, 0.0884676, 0.09991724, 0.1152336, 0.1289511, 0.1532574, 0.1836717, 0.2096346, 0.2538938, 0.307994, 0.3530356, 0.4277067, 0.5328432, 0.6380695, 0.8502741", \
+                        "0.07585913, 0.08692974, 0.09469898, 0.1015703, 0.1145381, 0.1319195, 0.1470739, 0.1745068, 0.2093215, 0.2392792, 0.2902333, 0.3538242, 0.4061984, 0.4928371, 0.6006612, 0.7058983, 0.9176905", \
+                        "0.08565512, 0.09709744, 0.1055934, 0.113436, 0.1277149, 0.1469875, 0.1637242, 0.1931678, 0.2316747, 0.2650092, 0.3224897, 0.3937017, 0.4527222, 0.5506486, 0.668694, 0.7740488, 0.9855013", \
+                        "0.09523195, 0.106886, 0.1157916, 0.1240265, 0.1398377, 0.1606273, 0.178885, 0.210784, 0.252098, 0.2882625, 0.3509126, 0.4287212, 0.4946685, 0.6022159, 0.7326457, 0.8418732, 1.053407", \
+                        "0.1042363, 0.1166733, 0.1253609, 0.1339524, 0.1508262, 0.1736052, 0.1930618, 0.2272149, 0.2709005, 0.3098509, 0.3767142, 0.4614472, 0.5326429, 0.6497582, 0.7915777, 0.9094824, 1.121612");
                 }
-                cell_fall ("del_1_19_19") {
-                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.7569001, 0.8630572, 1.075371, 1.287686, 1.5");
-                    index_2 ("0.0005, 0.00100445, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.005702013, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
-                    values ("0.009960781, 0.01052025, 0.01113101, 0.01199992, 0.01284624, 0.01451713, 0.01574652, 0.01696006, 0.01932169, 0.02398218, 0.03093943, 0.03772597, 0.05150463, 0.0725342, 0.09319352, 0.1339546, 0.1951214, 0.2564761, 0.3806128", \
-                        "0.01279322, 0.01357446, 0.01437806, 0.01546945, 0.01644716, 0.01827581, 0.01951463, 0.02069489, 0.02299734, 0.02763348, 0.03453445, 0.04126748, 0.05496468, 0.07592031, 0.09658984, 0.1374653, 0.1987394, 0.2601224, 0.3842256", \
-                        "0.01468569, 0.01568206, 0.01668514, 0.0180547, 0.01927123, 0.02155679, 0.02314907, 0.02458464, 0.02715623, 0.03179191, 0.03872475, 0.04548563, 0.05921363, 0.08009034, 0.1006861, 0.1415056, 0.2028048, 0.2642449, 0.3884524", \
-                        "0.01614551, 0.01732281, 0.01845795, 0.02004266, 0.02147724, 0.02407994, 0.02592934, 0.02761318, 0.03063109, 0.03591653, 0.04288908, 0.04964571, 0.06339405, 0.084356, 0.1049157, 0.145661, 0.2069108, 0.2683415, 0.3925621", \
-                        "0.01746489, 0.01881897, 0.02015014, 0.0219375, 0.02356727, 0.02656712, 0.02861127, 0.0305305, 0.03399373, 0.04001117, 0.04772662, 0.05446911, 0.06819448, 0.08919976, 0.1098316, 0.1505285, 0.2117052, 0.2731111, 0.3973127", \
-                        "0.01845144, 0.01997902, 0.0214636, 0.02348812, 0.02530526, 0.02866204, 0.03095701, 0.03305244, 0.03690567, 0.04356411, 0.05211522, 0.05934351, 0.07302275, 0.0940186, 0.114686, 0.1554486, 0.2165697, 0.2779223, 0.402074", \
-                        "0.01981456, 0.02163115, 0.02340161, 0.02580047, 0.02796902, 0.03195477, 0.03468938, 0.03720516, 0.0417401, 0.04966099, 0.05962203, 0.06811999, 0.08279272, 0.1036981, 0.1243593, 0.1652104, 0.2263894, 0.2876719, 0.4116886", \
-                        "0.0207942, 0.02289603, 0.02492349, 0.02770713, 0.03019884, 0.03479931, 0.03796996, 0.04088334, 0.04614194, 0.05531763, 0.06685996, 0.07661532, 0.09338756, 0.1149652, 0.1355632, 0.1764024, 0.2376659, 0.2989936, 0.4229016", \
-                        "0.02142741, 0.02375376, 0.02602674, 0.02910917, 0.03189981, 0.03701408, 0.04056014, 0.0438143, 0.04971123, 0.05997444, 0.07295473, 0.08389678, 0.102637, 0.1262496, 0.1468582, 0.1876231, 0.2488941, 0.310268, 0.4341874", \
-                        "0.02207899, 0.02483259, 0.02747362, 0.03106586, 0.03437242, 0.04032529, 0.04449048, 0.04831334, 0.055267, 0.06741582, 0.08282765, 0.09587488, 0.1181515, 0.1459314, 0.169266, 0.2102347, 0.2713822, 0.3327522, 0.4567972", \
-                        "0.02189862, 0.02505933, 0.02818771, 0.03242436, 0.03616289, 0.04307547, 0.0477752, 0.05213176, 0.06011607, 0.07402156, 0.09178948, 0.1068645, 0.1326522, 0.1648, 0.1916709, 0.2365771, 0.2974637, 0.3587283, 0.4827287", \
-                        "0.02110794, 0.02457448, 0.02807984, 0.03289759, 0.03716844, 0.04486237, 0.05018215, 0.05504455, 0.06385615, 0.07933324, 0.09908264, 0.1159194, 0.1447912, 0.1807847, 0.210901, 0.2609675, 0.3237469, 0.3848344, 0.5086751", \
-                        "0.01983805, 0.02373248, 0.02748607, 0.03271876, 0.03747464, 0.0460474, 0.05183595, 0.05716965, 0.06685184, 0.08372306, 0.1051839, 0.1236726, 0.1551948, 0.1947153, 0.2277926, 0.2827935, 0.3502213, 0.4110901, 0.5347053", \
-                        "0.01823302, 0.02251198, 0.02664276, 0.03223074, 0.03730763, 0.04663672, 0.05293477, 0.05870871, 0.06921036, 0.08740501, 0.1105018, 0.1303874, 0.1643507, 0.2070876, 0.242834, 0.3024155, 0.3751857, 0.4374749, 0.5608044", \
-                        "0.01611773, 0.02077887, 0.02529554, 0.03140272, 0.03681252, 0.04675257, 0.05357766, 0.05994826, 0.07122977, 0.09092059, 0.1158611, 0.1370644, 0.1738188, 0.2198041, 0.2584424, 0.3229262, 0.4016306, 0.4679965, 0.5910319", \
-                        "0.01386328, 0.01882449, 0.02364215, 0.03028787, 0.03613893, 0.04657567, 0.05386941, 0.06063311, 0.07267153, 0.09384382, 0.1203745, 0.1430752, 0.1821711, 0.2311716, 0.2725984, 0.341549, 0.4259057, 0.4966792, 0.6213758", \
-                        "0.009389646, 0.01464828, 0.01984686, 0.02727232, 0.0339491, 0.04554238, 0.0534859, 0.06086394, 0.07446749, 0.09807348, 0.1278355, 0.1531067, 0.1963884, 0.2511092, 0.2972257, 0.3745668, 0.4691273, 0.5486144, 0.682467", \
-                        "0.005030228, 0.01065501, 0.01583258, 0.02370274, 0.03099744, 0.04381114, 0.05234857, 0.06023934, 0.07499851, 0.1008407, 0.133477, 0.1611204, 0.2084711, 0.2680972, 0.3183959, 0.4032405, 0.5070377, 0.5943123, 0.7408204", \
-                        "0.0006205604, 0.006740759, 0.01201026, 0.01987676, 0.02758852, 0.04136139, 0.05062773, 0.05910768, 0.07459624, 0.102566, 0.1377639, 0.167818, 0.2188131, 0.2828422, 0.3371275, 0.4285961, 0.5408451, 0.6353931, 0.7939661");
+                cell_fall ("del_1_17_17") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.8630572, 1.075371, 1.287686, 1.5");
+                    index_2 ("0.0005, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
+                    values ("0.009882777, 0.01108607, 0.01196013, 0.01281362, 0.01452034, 0.01705153, 0.0195233, 0.02426758, 0.03113622, 0.03785654, 0.05152838, 0.07244755, 0.09306831, 0.1338737, 0.1951865, 0.2566426, 0.3806588", \
+                        "0.01280078, 0.0143618, 0.01541852, 0.01638274, 0.01813815, 0.0207013, 0.02313328, 0.0277242, 0.03454992, 0.04133601, 0.05500199, 0.07584746, 0.09648813, 0.137408, 0.1987982, 0.2602782, 0.3842578", \
+                        "0.01468341, 0.0166759, 0.01802557, 0.0192388, 0.02152625, 0.02463882, 0.02729351, 0.03195868, 0.0387255, 0.04546963, 0.05921675, 0.08000817, 0.1005937, 0.1414616, 0.2029005, 0.2644319, 0.3884991", \
+                        "0.01615194, 0.01846549, 0.02002908, 0.02146976, 0.02407947, 0.02769041, 0.03083603, 0.03612982, 0.04292362, 0.04964271, 0.06338765, 0.08426324, 0.1048137, 0.1456258, 0.2070219, 0.2685524, 0.3926192", \
+                        "0.01751149, 0.02017621, 0.02194563, 0.02357821, 0.02658394, 0.03058647, 0.03417057, 0.04027981, 0.04776927, 0.05447558, 0.06818306, 0.0891018, 0.1097151, 0.1504898, 0.211826, 0.2733419, 0.3974094", \
+                        "0.01855404, 0.02152669, 0.02352297, 0.02533768, 0.02870025, 0.03311815, 0.0370254, 0.04384457, 0.05222903, 0.05934446, 0.07300177, 0.09392303, 0.1145696, 0.1554034, 0.216702, 0.2781675, 0.4021954", \
+                        "0.02001817, 0.02355217, 0.02590297, 0.02806617, 0.03204688, 0.03733204, 0.04189129, 0.04978379, 0.05979425, 0.06821012, 0.08275707, 0.1035942, 0.1242519, 0.1651644, 0.2265259, 0.2879302, 0.4118494", \
+                        "0.02104616, 0.02513644, 0.02786807, 0.03034775, 0.03494341, 0.0410714, 0.04639015, 0.05544659, 0.06693862, 0.07674758, 0.09340754, 0.1148495, 0.1354482, 0.1763753, 0.2378031, 0.2992663, 0.4230943", \
+                        "0.02161719, 0.02621909, 0.02926598, 0.03205461, 0.0371883, 0.04404456, 0.05001293, 0.0602106, 0.07298669, 0.08400056, 0.1026846, 0.1261522, 0.1467357, 0.1875959, 0.2490435, 0.3105426, 0.4343952", \
+                        "0.02197581, 0.02743205, 0.03106767, 0.03438435, 0.04044993, 0.04855679, 0.05562807, 0.0677544, 0.08295323, 0.09596083, 0.1182264, 0.1458699, 0.1691652, 0.210195, 0.2715412, 0.3330481, 0.4570208", \
+                        "0.02153757, 0.02790808, 0.03211921, 0.0359054, 0.04295644, 0.05228146, 0.06041951, 0.07439387, 0.09196688, 0.1069971, 0.1327463, 0.164745, 0.1915827, 0.2365294, 0.2976207, 0.3590316, 0.4829686", \
+                        "0.02064323, 0.02768614, 0.03248132, 0.03678364, 0.04456144, 0.05501505, 0.06406185, 0.07963829, 0.09927498, 0.1160781, 0.1448897, 0.1807467, 0.2108077, 0.2609475, 0.3238942, 0.3851374, 0.5089289", \
+                        "0.01779185, 0.02625384, 0.03180004, 0.0369054, 0.04625493, 0.05853114, 0.06925556, 0.08754955, 0.1106557, 0.1304715, 0.1644847, 0.2070494, 0.2427714, 0.302381, 0.3753595, 0.4377673, 0.5610715", \
+                        "0.01355529, 0.02340207, 0.02996262, 0.03574384, 0.04630142, 0.06057921, 0.07283619, 0.09397126, 0.1204295, 0.1431753, 0.1822441, 0.2311876, 0.2725527, 0.3415495, 0.42609, 0.4970091, 0.6216466", \
+                        "0.009145958, 0.01976452, 0.02709116, 0.03370045, 0.0452351, 0.06086477, 0.07467659, 0.09829434, 0.1278152, 0.1530995, 0.1964472, 0.2511308, 0.297212, 0.3745773, 0.4692949, 0.5489457, 0.6827318", \
+                        "0.004912733, 0.01584867, 0.02363623, 0.03086134, 0.04361391, 0.06018614, 0.0751801, 0.1011716, 0.1335769, 0.1610714, 0.2084454, 0.2680418, 0.3183693, 0.4032684, 0.5072436, 0.5946552, 0.7411298", \
+                        "0.0005952382, 0.01201944, 0.01986452, 0.02751085, 0.04127455, 0.05910353, 0.0749293, 0.1027784, 0.1378196, 0.1677074, 0.2186544, 0.2827468, 0.3370998, 0.428602, 0.5410571, 0.6357247, 0.7942796");
                 }
-                rise_transition ("del_1_19_19") {
-                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.7569001, 0.8630572, 1.075371, 1.287686, 1.5");
-                    index_2 ("0.0005, 0.00100445, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.005702013, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
-                    values ("0.01040847, 0.01209054, 0.01378212, 0.01629672, 0.01877666, 0.02376568, 0.02755081, 0.03132266, 0.03883591, 0.05388059, 0.07659106, 0.09923629, 0.1446359, 0.2133017, 0.2818159, 0.4185841, 0.6248916, 0.8312678, 1.244655", \
-                        "0.01220957, 0.01355814, 0.0149896, 0.01716843, 0.01938276, 0.02402014, 0.02764985, 0.03137594, 0.03887376, 0.05390684, 0.07658798, 0.09921505, 0.1446285, 0.2132945, 0.2818235, 0.4186326, 0.6248485, 0.8312707, 1.244678", \
-                        "0.01540763, 0.01681278, 0.01805646, 0.01989923, 0.02179278, 0.0258334, 0.02905961, 0.03236558, 0.03924655, 0.05386712, 0.07661299, 0.09924152, 0.1446357, 0.2132964, 0.2817786, 0.4186084, 0.6249077, 0.83121, 1.244618", \
-                        "0.01809356, 0.01967604, 0.0212115, 0.02330284, 0.0251003, 0.02868501, 0.03157172, 0.03455083, 0.0408234, 0.05445146, 0.07650392, 0.09919756, 0.1446645, 0.2133035, 0.2817743, 0.4185991, 0.6248563, 0.8312575, 1.244685", \
-                        "0.02094652, 0.0227471, 0.02445354, 0.02680558, 0.02889479, 0.03268386, 0.03526633, 0.03794658, 0.04361435, 0.05623187, 0.07709823, 0.09908137, 0.1445995, 0.2133307, 0.2817913, 0.4186193, 0.6248583, 0.8311698, 1.244673", \
-                        "0.02363527, 0.0256486, 0.02750094, 0.03007759, 0.03240253, 0.03652694, 0.03938716, 0.04192099, 0.04710396, 0.05882695, 0.07858862, 0.09967315, 0.1444745, 0.2133184, 0.2818452, 0.418603, 0.6249022, 0.8312611, 1.244607", \
-                        "0.02837807, 0.0307784, 0.0330062, 0.03600825, 0.03872316, 0.0436014, 0.0468434, 0.04982418, 0.0552817, 0.06563127, 0.0834918, 0.1029154, 0.1450772, 0.2131591, 0.2818342, 0.4186658, 0.6249171, 0.831181, 1.244571", \
-                        "0.03284244, 0.03569137, 0.03830558, 0.04182233, 0.04500237, 0.05070703, 0.05452376, 0.05796396, 0.06416443, 0.07505199, 0.0912141, 0.109003, 0.1483776, 0.2133861, 0.2816387, 0.4186855, 0.6249476, 0.8312911, 1.244666", \
-                        "0.036617, 0.03981398, 0.0427613, 0.04675862, 0.05035945, 0.05688092, 0.06125005, 0.06518973, 0.07219971, 0.08426192, 0.1002035, 0.1167284, 0.1536487, 0.2156476, 0.2816966, 0.4185963, 0.6249878, 0.8312952, 1.244687", \
-                        "0.04305604, 0.04692219, 0.05045785, 0.05527525, 0.05953533, 0.06739597, 0.07269519, 0.07759668, 0.0861964, 0.1008161, 0.1190897, 0.1350152, 0.1680529, 0.2247406, 0.2864202, 0.4183854, 0.6249162, 0.8313624, 1.244761", \
-                        "0.04952488, 0.05393661, 0.05804708, 0.06357211, 0.06848892, 0.07756287, 0.0838885, 0.08970079, 0.09990095, 0.1170897, 0.1384083, 0.1565731, 0.1884269, 0.2402789, 0.2975304, 0.422207, 0.6246949, 0.8312879, 1.244739", \
-                        "0.05575731, 0.06022597, 0.06465786, 0.0708707, 0.07644998, 0.08670564, 0.09367736, 0.1000528, 0.1118257, 0.1317462, 0.1559099, 0.1760123, 0.2107365, 0.2592314, 0.3127617, 0.4308878, 0.625763, 0.8311015, 1.244831", \
-                        "0.06166147, 0.06651966, 0.0711049, 0.07749898, 0.0835813, 0.09492821, 0.1026278, 0.1097505, 0.122671, 0.1446868, 0.1713182, 0.1941279, 0.2316726, 0.2800917, 0.3307599, 0.4429904, 0.6306583, 0.8311522, 1.244705", \
-                        "0.06758059, 0.07249499, 0.0771744, 0.08383473, 0.09021961, 0.1025329, 0.1109322, 0.1186234, 0.1326644, 0.1563333, 0.1857705, 0.210364, 0.251171, 0.3024797, 0.3506505, 0.4579767, 0.6388342, 0.8338103, 1.244483", \
-                        "0.07418785, 0.07902929, 0.08390005, 0.09108421, 0.09769913, 0.1105515, 0.1197794, 0.1280384, 0.1432879, 0.1688837, 0.2012839, 0.2279705, 0.2722766, 0.32733, 0.374988, 0.477451, 0.6513027, 0.840313, 1.244428", \
-                        "0.08077386, 0.08568652, 0.09106128, 0.09824206, 0.1052997, 0.1182729, 0.1278763, 0.1370979, 0.1533985, 0.1806132, 0.2152415, 0.2441462, 0.292522, 0.3508267, 0.4009138, 0.4992378, 0.6667334, 0.8499058, 1.245025", \
-                        "0.09362601, 0.09876354, 0.1043479, 0.1118049, 0.1190986, 0.1331176, 0.1433036, 0.1531625, 0.1716463, 0.2026758, 0.2413679, 0.2740898, 0.3282304, 0.3943669, 0.4500513, 0.5465263, 0.7034148, 0.8762686, 1.254366", \
-                        "0.1059508, 0.1114557, 0.1173684, 0.1249217, 0.1328749, 0.1474697, 0.158143, 0.1684401, 0.1882994, 0.2221826, 0.2648083, 0.3010994, 0.361102, 0.4348624, 0.4949119, 0.5977419, 0.7461351, 0.9103812, 1.272434", \
-                        "0.118173, 0.1237553, 0.1295918, 0.1388854, 0.1468126, 0.1617338, 0.1726388, 0.1832206, 0.2037055, 0.2404019, 0.2867159, 0.3254436, 0.3915844, 0.4710772, 0.5368806, 0.6473276, 0.7928027, 0.9494911, 1.297443");
+                rise_transition ("del_1_17_17") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.8630572, 1.075371, 1.287686, 1.5");
+                    index_2 ("0.0005, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
+                    values ("0.0104104, 0.0137798, 0.01628043, 0.01874785, 0.02376288, 0.03143091, 0.03903283, 0.05411181, 0.0767154, 0.0992878, 0.1446472, 0.2133106, 0.2818239, 0.4185954, 0.6249142, 0.8313034, 1.244712", \
+                        "0.01216423, 0.01494619, 0.01710713, 0.01930679, 0.0239898, 0.0314687, 0.03901599, 0.0540759, 0.07668143, 0.09925643, 0.1446324, 0.2132993, 0.2818315, 0.4186458, 0.6248744, 0.8313109, 1.244742", \
+                        "0.01527711, 0.01793157, 0.01975594, 0.02163234, 0.02573951, 0.03247288, 0.03946827, 0.0540141, 0.07664123, 0.09926435, 0.1446305, 0.2132914, 0.2817767, 0.4186176, 0.6249329, 0.8312521, 1.244686", \
+                        "0.01788556, 0.0210095, 0.02308831, 0.02486638, 0.02852543, 0.03464982, 0.04108732, 0.0546905, 0.07650783, 0.09916878, 0.1446507, 0.2132899, 0.281763, 0.4185985, 0.6248764, 0.8312965, 1.244756", \
+                        "0.02067583, 0.0241847, 0.026531, 0.02860384, 0.03245975, 0.03802878, 0.04391132, 0.05653144, 0.07713763, 0.09902259, 0.1445623, 0.213307, 0.2817704, 0.4186081, 0.6248686, 0.8312018, 1.244741", \
+                        "0.02333779, 0.02719628, 0.0297661, 0.03207968, 0.03625584, 0.04196392, 0.04742501, 0.05917652, 0.07864695, 0.0996061, 0.1444035, 0.2132789, 0.2818148, 0.418582, 0.6249022, 0.8312841, 1.244668", \
+                        "0.02807298, 0.0326884, 0.03567376, 0.03837662, 0.04329425, 0.04974843, 0.05552486, 0.06607099, 0.08357596, 0.1028229, 0.1449332, 0.2130667, 0.2817685, 0.4186266, 0.6248978, 0.8311847, 1.244616", \
+                        "0.03255363, 0.03799691, 0.04149658, 0.04466284, 0.05039628, 0.05784419, 0.06426453, 0.07547526, 0.09134236, 0.1088909, 0.148157, 0.2132139, 0.2815109, 0.4186077, 0.6249073, 0.8312733, 1.24469", \
+                        "0.03635759, 0.04247514, 0.04645455, 0.05004136, 0.05658103, 0.06505801, 0.07226728, 0.08453584, 0.1003798, 0.1166181, 0.153366, 0.215396, 0.2814907, 0.4184615, 0.6249225, 0.8312563, 1.24469", \
+                        "0.04286454, 0.05023019, 0.0550277, 0.0592755, 0.06713812, 0.07744611, 0.08623035, 0.1009954, 0.1191642, 0.1349441, 0.1676967, 0.2243551, 0.2860586, 0.4181032, 0.624739, 0.8312687, 1.244721", \
+                        "0.04939217, 0.05787856, 0.06337987, 0.06828927, 0.07736005, 0.08954061, 0.09986611, 0.1172428, 0.1384106, 0.1564584, 0.1880657, 0.2397893, 0.2970199, 0.4217421, 0.6243468, 0.8310519, 1.244652", \
+                        "0.05564428, 0.06451844, 0.07072687, 0.07628178, 0.0865453, 0.09990023, 0.1117312, 0.1318173, 0.1559151, 0.1758727, 0.2103871, 0.2586931, 0.3121414, 0.4302584, 0.6252284, 0.8306882, 1.244638", \
+                        "0.0674919, 0.0770628, 0.08371656, 0.09010604, 0.1023989, 0.1184984, 0.1325279, 0.1562374, 0.1857124, 0.2102308, 0.2508429, 0.3019354, 0.3499265, 0.4570917, 0.6379506, 0.8330205, 1.243951", \
+                        "0.08071185, 0.09098041, 0.09815064, 0.1052056, 0.1181576, 0.1370006, 0.1532694, 0.1804306, 0.2150794, 0.2439848, 0.2922157, 0.3503019, 0.4001724, 0.4981864, 0.6655241, 0.8487168, 1.244052", \
+                        "0.09358773, 0.1042947, 0.1117399, 0.1190271, 0.1330217, 0.1529717, 0.1715653, 0.2024791, 0.2411392, 0.2738889, 0.3279427, 0.3938694, 0.4493227, 0.5454069, 0.7019701, 0.8747424, 1.252967", \
+                        "0.105933, 0.1173391, 0.1248824, 0.1328247, 0.1473928, 0.1681956, 0.1880679, 0.2220174, 0.2645596, 0.3008631, 0.3608295, 0.4343957, 0.494209, 0.5965975, 0.7445444, 0.9085851, 1.270644", \
+                        "0.1181724, 0.1295831, 0.1388561, 0.146783, 0.1616751, 0.1829242, 0.2033381, 0.2403056, 0.2864678, 0.3252047, 0.3913231, 0.4706423, 0.5362106, 0.6461851, 0.7911242, 0.9474936, 1.295304");
                 }
-                fall_transition ("del_1_19_19") {
-                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.7569001, 0.8630572, 1.075371, 1.287686, 1.5");
-                    index_2 ("0.0005, 0.00100445, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.005702013, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
-                    values ("0.005121762, 0.005926355, 0.006742811, 0.007977698, 0.00923871, 0.01186846, 0.01387394, 0.01588229, 0.01989052, 0.02790102, 0.04000057, 0.0520868, 0.07628404, 0.1128344, 0.1493595, 0.2223615, 0.3324911, 0.4426019, 0.6630419", \
-                        "0.007167797, 0.008032474, 0.008852295, 0.009892653, 0.01088722, 0.01304849, 0.01476524, 0.0165148, 0.02014389, 0.02783092, 0.03996594, 0.05209174, 0.07630194, 0.1128524, 0.1493718, 0.2223692, 0.3325022, 0.4426321, 0.6630092", \
-                        "0.008916257, 0.009935059, 0.01093642, 0.012276, 0.013455, 0.01570732, 0.01725536, 0.01877394, 0.02191793, 0.02881795, 0.04009086, 0.05187254, 0.07625421, 0.1128558, 0.1493841, 0.2223904, 0.3324956, 0.4426339, 0.6630633", \
-                        "0.0105978, 0.0118049, 0.01287808, 0.0144302, 0.01579334, 0.01823446, 0.02004655, 0.02177209, 0.02472458, 0.03089297, 0.04137819, 0.05246365, 0.07600781, 0.1128252, 0.1493973, 0.2224073, 0.332539, 0.4426843, 0.663051", \
-                        "0.01251282, 0.01386414, 0.01509122, 0.01676881, 0.01833235, 0.02104772, 0.02295741, 0.02484379, 0.02830058, 0.03415967, 0.04380017, 0.05420188, 0.07650224, 0.1126086, 0.1493413, 0.222418, 0.332548, 0.4427041, 0.6631118", \
-                        "0.01436874, 0.01586592, 0.01722092, 0.01907396, 0.02076677, 0.02377035, 0.02580132, 0.02779328, 0.03154813, 0.03791819, 0.04689697, 0.05672191, 0.0778765, 0.1127051, 0.1491747, 0.2224005, 0.3325469, 0.442696, 0.6631309", \
-                        "0.01794707, 0.01971034, 0.02128195, 0.02346044, 0.02543317, 0.02890197, 0.03129011, 0.03352742, 0.03771171, 0.0450367, 0.05440528, 0.06327656, 0.08250618, 0.1147778, 0.1495804, 0.2222247, 0.3325561, 0.4427272, 0.6631709", \
-                        "0.02183375, 0.02390354, 0.02573745, 0.02820803, 0.03048328, 0.03446292, 0.0371461, 0.03969965, 0.04443424, 0.05261386, 0.06306594, 0.07237722, 0.08999913, 0.1195692, 0.1521875, 0.2222465, 0.3324402, 0.4427449, 0.6631969", \
-                        "0.02548222, 0.0278154, 0.02984659, 0.0326913, 0.03523853, 0.03967471, 0.04267142, 0.045503, 0.05070086, 0.05971058, 0.07117367, 0.08123248, 0.09896775, 0.1263244, 0.1568419, 0.2239879, 0.3322248, 0.4426281, 0.6632189", \
-                        "0.03206174, 0.03487428, 0.03733984, 0.04074615, 0.04378709, 0.04928351, 0.05281554, 0.05615144, 0.06229116, 0.07275838, 0.08599768, 0.09757, 0.117529, 0.1434963, 0.1706275, 0.2316183, 0.3342443, 0.4422858, 0.6631159", \
-                        "0.03866934, 0.04197681, 0.04503892, 0.04905149, 0.0526487, 0.05893884, 0.06324368, 0.06718522, 0.07423011, 0.08642535, 0.1014854, 0.1146158, 0.1370338, 0.1655843, 0.191022, 0.2462215, 0.341585, 0.4451631, 0.6628124", \
-                        "0.04530957, 0.04873346, 0.05192673, 0.05666393, 0.06090773, 0.06796343, 0.07266945, 0.07708085, 0.08517324, 0.09878646, 0.1157246, 0.1302913, 0.1549422, 0.1862162, 0.2135106, 0.2650723, 0.3537916, 0.4522435, 0.6630913", \
-                        "0.05162246, 0.05537116, 0.05880262, 0.06380417, 0.06857333, 0.07646425, 0.08163466, 0.08648732, 0.09525725, 0.1102985, 0.1290456, 0.1448373, 0.1717611, 0.2054388, 0.2347799, 0.2863658, 0.3695594, 0.4630501, 0.6670467", \
-                        "0.0577398, 0.06174656, 0.06550631, 0.07080463, 0.0758605, 0.08465815, 0.09033834, 0.09547602, 0.1048788, 0.1211198, 0.1413919, 0.1585873, 0.1876274, 0.223581, 0.2550235, 0.309159, 0.3880962, 0.4770721, 0.6742461", \
-                        "0.06476719, 0.06892151, 0.07291923, 0.0788143, 0.0841208, 0.0935974, 0.1000651, 0.1055034, 0.1156468, 0.1329798, 0.1548663, 0.1736272, 0.204718, 0.2434299, 0.2769762, 0.3346095, 0.4117155, 0.4960748, 0.6857538", \
-                        "0.07184813, 0.07601833, 0.08025359, 0.08644851, 0.09218609, 0.1020546, 0.1089126, 0.1151896, 0.1262032, 0.1442916, 0.1678532, 0.1877179, 0.221111, 0.2624776, 0.2978108, 0.358957, 0.4371466, 0.5175785, 0.7000899", \
-                        "0.08632899, 0.0904281, 0.0946899, 0.1015219, 0.1079676, 0.1188957, 0.1259596, 0.1331524, 0.1460525, 0.1662643, 0.1921042, 0.2144679, 0.251893, 0.297816, 0.3372145, 0.4044582, 0.4896114, 0.5657923, 0.735412", \
-                        "0.1002772, 0.1051526, 0.1093736, 0.1163608, 0.1232563, 0.1352344, 0.1430415, 0.1503374, 0.1641662, 0.1873172, 0.2151653, 0.2395539, 0.2801789, 0.3306378, 0.373824, 0.4466258, 0.5388543, 0.618382, 0.7776083", \
-                        "0.1133828, 0.1194279, 0.1243025, 0.1313422, 0.138515, 0.1510931, 0.1595247, 0.16737, 0.1818462, 0.2071506, 0.2372367, 0.2629701, 0.3070071, 0.3615233, 0.4078947, 0.4863387, 0.5853417, 0.6697231, 0.8247251");
+                fall_transition ("del_1_17_17") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.8630572, 1.075371, 1.287686, 1.5");
+                    index_2 ("0.0005, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
+                    values ("0.004803153, 0.006537253, 0.007857509, 0.009183035, 0.01185782, 0.01588428, 0.01990926, 0.02793845, 0.04002044, 0.05210026, 0.0763007, 0.11285, 0.1493762, 0.2223657, 0.3325116, 0.4426646, 0.6630617", \
+                        "0.006941713, 0.008419789, 0.00937963, 0.01039763, 0.01264992, 0.0162826, 0.02002376, 0.02779758, 0.03995038, 0.05208834, 0.07629145, 0.1128517, 0.1493648, 0.2223865, 0.332508, 0.442677, 0.6630937", \
+                        "0.008774116, 0.01068163, 0.01197348, 0.01313655, 0.01533623, 0.01849603, 0.02179537, 0.02876638, 0.03997084, 0.0518374, 0.07623873, 0.1128497, 0.149377, 0.2223846, 0.3325254, 0.4426663, 0.6631109", \
+                        "0.01050677, 0.01269486, 0.01417627, 0.01551758, 0.01800719, 0.02161879, 0.02462343, 0.03090883, 0.04124879, 0.05231793, 0.07598518, 0.1128004, 0.149374, 0.2223802, 0.3325076, 0.4426723, 0.6630643", \
+                        "0.01240912, 0.01495011, 0.01661996, 0.01812194, 0.02087731, 0.02474056, 0.0283044, 0.03428816, 0.04371812, 0.05401371, 0.07638279, 0.1126, 0.1493171, 0.2223763, 0.3325131, 0.4426746, 0.6631087", \
+                        "0.01420911, 0.01707317, 0.01894105, 0.02061519, 0.02361297, 0.02773196, 0.03152184, 0.03824739, 0.0469488, 0.0565275, 0.07769941, 0.1126144, 0.1491386, 0.2223755, 0.3325352, 0.4426895, 0.6631015", \
+                        "0.01764915, 0.02105847, 0.02329892, 0.02527386, 0.02872558, 0.03340901, 0.03763103, 0.04515025, 0.05482549, 0.06325696, 0.08225411, 0.1146653, 0.1494518, 0.2221783, 0.3325285, 0.4426778, 0.6631274", \
+                        "0.02147591, 0.02540517, 0.02794783, 0.03026674, 0.03422527, 0.0394503, 0.04419573, 0.05253988, 0.06329773, 0.0726074, 0.08968733, 0.1193833, 0.1521119, 0.2220989, 0.3323829, 0.442681, 0.6631098", \
+                        "0.02514824, 0.02958639, 0.03238967, 0.0349514, 0.03942184, 0.04511931, 0.05032429, 0.05950421, 0.07120733, 0.08132298, 0.09863214, 0.1259329, 0.1566703, 0.2239372, 0.3321315, 0.4425492, 0.6631312", \
+                        "0.03228677, 0.03735254, 0.04069136, 0.04370765, 0.04905797, 0.05577961, 0.06167968, 0.07230073, 0.08585428, 0.09743863, 0.1172079, 0.1427463, 0.1699397, 0.2314957, 0.3340539, 0.4421306, 0.6629751", \
+                        "0.03949153, 0.04566915, 0.04950604, 0.05295312, 0.05905215, 0.06705108, 0.07382667, 0.08573082, 0.1012209, 0.1144163, 0.1367207, 0.1646499, 0.189857, 0.2454722, 0.3414943, 0.4448712, 0.6626073", \
+                        "0.04630397, 0.0530185, 0.05757248, 0.06150211, 0.06833935, 0.077256, 0.0850842, 0.09820501, 0.115326, 0.1300539, 0.154656, 0.1855351, 0.2120645, 0.2636319, 0.353285, 0.4520012, 0.6627408", \
+                        "0.05925619, 0.06676768, 0.07190959, 0.07677306, 0.08532837, 0.09583941, 0.1050902, 0.1211587, 0.1409153, 0.1583517, 0.1873524, 0.2231251, 0.2539595, 0.3069488, 0.3862422, 0.4761274, 0.6734941", \
+                        "0.073291, 0.08170317, 0.08771775, 0.09316959, 0.1025805, 0.1153606, 0.1261116, 0.1445047, 0.1677608, 0.187368, 0.2209236, 0.2620908, 0.297043, 0.3568543, 0.4344119, 0.5154509, 0.6990584", \
+                        "0.08737377, 0.09598078, 0.1027487, 0.1089698, 0.1195238, 0.1332513, 0.1459304, 0.166282, 0.1922991, 0.2143662, 0.2517128, 0.2975409, 0.3365981, 0.4027404, 0.4863771, 0.5630547, 0.7340344", \
+                        "0.1008985, 0.1102133, 0.117362, 0.1241647, 0.1357648, 0.1505523, 0.1641723, 0.1870644, 0.2151243, 0.2395698, 0.2800229, 0.330506, 0.3734144, 0.4452232, 0.5357898, 0.6151674, 0.7759786", \
+                        "0.1134581, 0.1246241, 0.132088, 0.1392679, 0.1514215, 0.1673834, 0.1813588, 0.2072254, 0.2372721, 0.2630856, 0.3070022, 0.3614385, 0.4076462, 0.4852256, 0.5824854, 0.6662785, 0.8228936");
                 }
             }
         }

@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit 337cf64, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit 204569b, plan ci, model ekv2). The tables below come from that run.
 
 ## Extracted cards at tt, 25 C
 
@@ -53,46 +53,46 @@ Each row is the worst of the points of the corner's grid (every cell centre and 
 
 | Corner | Arc edge | Worst figure | Error | Ratio | Verdict |
 | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -16.6% | 1.14 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | delay | +2.8% | 0.57 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -67.9% | 2.34 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -4.6% | 0.74 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +18.8% | 2.53 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | delay | +1.4% | 0.28 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -14.6% | 2.14 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -1.8% | 0.33 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.9% | 1.19 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.1% | 1.03 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -5.8% | 1.17 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +2.2% | 0.45 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -3.0% | 0.59 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -1.5% | 0.29 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -2.7% | 0.54 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -1.5% | 0.30 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -4.1% | 0.82 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +6.4% | 1.29 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -3.1% | 0.63 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.5% | 1.09 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -28.9% | 0.60 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.9% | 0.78 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -2.4% | 0.48 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.6% | 0.61 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.2% | 0.84 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.6% | 0.32 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -3.8% | 0.75 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | delay | -2.2% | 0.45 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -8.8% | 0.70 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +5.8% | 0.60 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -1.9% | 0.38 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | delay | -3.9% | 0.78 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -3.3% | 0.65 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +1.4% | 0.29 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.5% | 0.90 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -1.6% | 0.32 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +4.8% | 0.97 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -6.6% | 1.32 | miss |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | +4.3% | 0.87 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +2.4% | 0.49 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -12.1% | 0.83 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | delay | +2.4% | 0.48 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -56.7% | 1.98 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.4% | 0.53 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +19.0% | 2.56 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.9% | 0.32 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -13.9% | 2.02 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.7% | 0.89 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.1% | 1.02 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.2% | 1.03 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -4.3% | 0.86 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +5.2% | 1.03 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -3.5% | 0.71 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -1.7% | 0.35 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -3.1% | 0.62 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -1.7% | 0.33 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -3.8% | 0.77 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +2.3% | 0.46 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.6% | 1.11 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.1% | 1.02 | miss |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -28.7% | 0.60 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.9% | 0.79 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +4.2% | 0.84 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -2.5% | 0.41 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.6% | 0.92 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.9% | 0.38 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -3.9% | 0.78 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +6.4% | 1.28 | miss |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -9.2% | 0.73 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +5.7% | 0.58 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.2% | 0.63 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | delay | -4.4% | 0.88 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +2.5% | 0.50 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | delay | -2.0% | 0.39 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.7% | 0.94 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -1.9% | 0.38 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +3.3% | 0.65 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | delay | -1.3% | 0.25 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -1.7% | 0.34 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +2.4% | 0.48 | pass |
 
 ## Gate points
 
@@ -100,12 +100,12 @@ Each row counts the gate's points in one flavour at one corner and those above 5
 
 | Flavour | Corner | Points | Misses | Share | Slow misses | Other misses |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | tt_025C_1v80 | 320 | 7 | 2.2% | 7 | 0 |
-| hd | tt_085C_0v70 | 560 | 5 | 0.9% | 1 | 4 |
-| hd | tt_125C_1v80 | 320 | 0 | 0.0% | 0 | 0 |
-| hd | tt_n40C_0v80 | 752 | 1 | 0.1% | 0 | 1 |
-| hdll | tt_025C_1v80 | 80 | 3 | 3.8% | 3 | 0 |
-| hdll | tt_085C_0v70 | 128 | 1 | 0.8% | 0 | 1 |
+| hd | tt_025C_1v80 | 320 | 5 | 1.6% | 5 | 0 |
+| hd | tt_085C_0v70 | 560 | 1 | 0.2% | 0 | 1 |
+| hd | tt_125C_1v80 | 320 | 1 | 0.3% | 0 | 1 |
+| hd | tt_n40C_0v80 | 752 | 0 | 0.0% | 0 | 0 |
+| hdll | tt_025C_1v80 | 80 | 2 | 2.5% | 2 | 0 |
+| hdll | tt_085C_0v70 | 128 | 2 | 1.6% | 1 | 1 |
 | hdll | tt_125C_1v80 | 80 | 0 | 0.0% | 0 | 0 |
 | hdll | tt_n40C_0v80 | 164 | 0 | 0.0% | 0 | 0 |
 
@@ -115,9 +115,11 @@ Each row compares the model's leakage with an ngspice operating point at gmin 1e
 
 | Flavour | Cell | Corner | State | Model (W) | ngspice (W) | Error | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| hd | sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | A=1 | 1.087e-11 | 1.091e-11 | -0.4% | pass |
 | hd | sky130_fd_sc_hd__inv_4 | tt_125C_1v80 | A=1 | 2.406e-10 | 2.495e-10 | -3.6% | pass |
 | hd | sky130_fd_sc_hd__inv_4 | tt_n40C_0v80 | A=0 | 3.463e-14 | 3.484e-14 | -0.6% | pass |
-| hd | sky130_fd_sc_hd__nand3_1 | tt_125C_1v80 | A=0 B=0 C=0 | 4.405e-12 | 2.889e-12 | +52.5% | fail |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_085C_0v70 | A=0 B=0 C=1 | 2.738e-13 | 2.559e-13 | +7.0% | pass |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_n40C_0v80 | A=1 B=1 C=0 | 8.333e-15 | 4.221e-14 | -80.3% | fail |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_125C_1v80 | A=0 | 8.835e-11 | 8.83e-11 | +0.1% | pass |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_n40C_0v80 | A=0 | 3.444e-14 | 3.467e-14 | -0.7% | pass |
 
@@ -127,8 +129,7 @@ The median error of delays and slews against the kit's tables comes from the sig
 
 | Flavour | Corner | Median error |
 | --- | --- | --- |
-
-No sign-off report gave a kit median figure.
+| hd | tt_025C_1v80 | 4.9% (plain netlist) |
 
 ## Table grids
 
@@ -136,11 +137,13 @@ index_1 holds the kit's input transitions, the points added above them to cover 
 
 | Flavour | Cell | Corner | index_1 (kit + added + inserted) | index_2 (kit + inserted) | Worst interpolation | Written |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | inv_4 | tt_125C_1v80 | 20 (7 + 0 + 13) | 21 (7 + 14) | 0.98 | yes |
-| hd | inv_4 | tt_n40C_0v80 | 36 (7 + 9 + 20) | 27 (7 + 20) | 2.14 | no |
-| hd | nand3_1 | tt_125C_1v80 | 22 (7 + 0 + 15) | 22 (7 + 15) | 1.00 | no |
-| hdll | inv_4 | tt_125C_1v80 | 19 (7 + 0 + 12) | 19 (7 + 12) | 0.90 | yes |
-| hdll | inv_4 | tt_n40C_0v80 | 34 (7 + 7 + 20) | 27 (7 + 20) | 1.01 | no |
+| hd | inv_4 | tt_025C_1v80 | 23 (7 + 0 + 16) | 24 (7 + 17) | 0.97 | yes |
+| hd | inv_4 | tt_125C_1v80 | 22 (7 + 0 + 15) | 22 (7 + 15) | 0.99 | yes |
+| hd | inv_4 | tt_n40C_0v80 | 36 (7 + 9 + 20) | 27 (7 + 20) | 1.53 | no |
+| hd | nand3_1 | tt_085C_0v70 | 32 (7 + 5 + 20) | 21 (7 + 14) | 1.13 | no |
+| hd | nand3_1 | tt_n40C_0v80 | 36 (7 + 9 + 20) | 27 (7 + 20) | 1.05 | no |
+| hdll | inv_4 | tt_125C_1v80 | 17 (7 + 0 + 10) | 17 (7 + 10) | 0.98 | yes |
+| hdll | inv_4 | tt_n40C_0v80 | 34 (7 + 7 + 20) | 27 (7 + 20) | 1.12 | no |
 
 ## Transients
 
@@ -148,11 +151,22 @@ Direct characterisation would need one transient per entry of every delay table 
 
 | Training transients | Transients for the written tables by direct characterisation |
 | --- | --- |
-| 7200 | 1562 |
+| 7200 | 2650 |
 
 ## Written Liberty
 
-2 files were written under build/lib.
+3 files were written under build/lib.
+
+## Step control
+
+Each transient's largest step is the larger of a 1,000th of the input ramp and a 100th of the window time scale, with chgtol 1e-18 and trtol 0.5. 55 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 204569b, plan ci, 90 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1% for input charge.
+
+| Figure | Worst ratio | Point | Time points, rule | Time points, reference |
+| --- | --- | --- | --- | --- |
+| delay | -0.44 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 1563 | 110067 |
+| transition | -0.35 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 1563 | 110067 |
+| input charge | -0.10 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 1563 | 110067 |
+| all points |  |  | 82456 | 964872 |
 
 ## Run time
 
@@ -161,16 +175,16 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 | Stage | Work | Seconds |
 | --- | --- | --- |
 | run: kit |  | 1 |
-| run: extraction | card fits: 20, process corners: 1 | 270 |
-| run: training | 7200 transients, 150 ngspice sessions started | 1530 |
-| run: fit | 10 arc edges in 2 Tcl workers | 655 |
-| run: heldout | 2404 transients, 40 ngspice sessions started | 439 |
-| run: tables | 5 tables refined in 2 Tcl workers | 313 |
-| run: leakage | 16 DC runs for 5 cells, 16 ngspice sessions started | 5 |
-| run: liberty |  | 0 |
+| run: extraction | card fits: 20, process corners: 1 | 281 |
+| run: training | 7200 transients, 180 ngspice sessions started | 385 |
+| run: fit | 10 arc edges in 2 Tcl workers | 282 |
+| run: heldout | 2404 transients, 40 ngspice sessions started | 140 |
+| run: tables | 7 tables refined in 2 Tcl workers | 371 |
+| run: leakage | 26 DC runs for 7 cells, 26 ngspice sessions started | 6 |
+| run: liberty |  | 1 |
 | run: report |  | 0 |
-| make test |  | 363 |
-| make run |  | 3213 |
-| make refit |  | 1 |
-| make signoff |  | 349 |
-| make test, run, refit and signoff |  | 3926 |
+| make test |  | 369 |
+| make run |  | 1467 |
+| make refit |  | 2 |
+| make signoff |  | 346 |
+| make test, run, refit and signoff |  | 2184 |
