@@ -32,7 +32,7 @@ You run everything that CI runs with
 
     make check
 
-It runs the tcltest suite and the Python checks, the CI plan, the independent scipy refit of the model cards and both sign-off runs, in that order, then writes the report again with the sign-off figures, and prints the time each stage took. On a fresh machine it first creates `build/pyenv` and installs numpy and scipy into it. `.ci/run` does the same after it has printed `signoff/pending` and installed any missing Debian packages. Separate targets exist for each stage (`make test`, `make run`, `make refit`, `make signoff`, `make report`). `make clean` removes the build outputs but keeps the ngspice cache in `build/runs` and the venv, and `make distclean` removes all of `build/`.
+It runs the tcltest suite (each test file in a tclsh of its own, as many at once as there are cores, with each file's output printed whole in file order) and the Python checks, the CI plan, the independent scipy refit of the model cards and both sign-off runs, in that order, then writes the report again with the sign-off figures, and prints the time each stage took. On a fresh machine it first creates `build/pyenv` and installs numpy and scipy into it. `.ci/run` does the same after it has printed `signoff/pending` and installed any missing Debian packages. Separate targets exist for each stage (`make test`, `make run`, `make refit`, `make signoff`, `make report`). `make clean` removes the build outputs but keeps the ngspice cache in `build/runs` and the venv, and `make distclean` removes all of `build/`.
 
 ## Requirements
 
