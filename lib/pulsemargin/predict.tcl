@@ -71,18 +71,28 @@ proc ::pulsemargin::predict::tau {model load} {
 # pulled toward the middle of the cell.
 proc ::pulsemargin::predict::lookup {rows scale top p u} {
     variable current_scale
-    set fp [expr {min(max($p * $scale, 0.0), $top)}]
-    set fu [expr {min(max($u * $scale, 0.0), $top)}]
+    set fp [expr {$p * $scale}]
+    if {$fp < 0.0} {
+        set fp 0.0
+    } elseif {$fp > $top} {
+        set fp $top
+    }
+    set fu [expr {$u * $scale}]
+    if {$fu < 0.0} {
+        set fu 0.0
+    } elseif {$fu > $top} {
+        set fu $top
+    }
     set ip [expr {int($fp)}]
     set iu [expr {int($fu)}]
     set ap [expr {$fp - $ip}]
     set au [expr {$fu - $iu}]
     set row0 [lindex $rows $ip]
-    set row1 [lindex $rows [expr {$ip + 1}]]
+    set row1 [lindex $rows $ip+1]
     set a [lindex $row0 $iu]
-    set b [lindex $row0 [expr {$iu + 1}]]
+    set b [lindex $row0 $iu+1]
     set c [lindex $row1 $iu]
-    set d [lindex $row1 [expr {$iu + 1}]]
+    set d [lindex $row1 $iu+1]
     if {($a > 0 && $b > 0 && $c > 0 && $d > 0) || ($a < 0 && $b < 0 && $c < 0 && $d < 0)} {
         set s [expr {(1.0 - $ap) * ((1.0 - $au) * $a + $au * $b) + $ap * ((1.0 - $au) * $c + $au * $d)}]
         return [expr {$current_scale * sinh($s)}]
