@@ -378,13 +378,13 @@ The fourth review read the revised plan with ngspice and OpenSTA runs of its own
    * - R4-4
      - At 120 CPU seconds an arc edge, the Tcl fit of the 22 arc edges that the path check adds would take 22 minutes on 2 cores, more than the CI time that is left. The budget counted 24 cells where the specification names 12 cell and flavour pairs.
      - high
-     - Partly held. The stack's drive tables start their march at the last point below the lowest output (DR45), which leaves every figure as it was. The fit is still above the target of about 20 CPU seconds an arc edge, and the budget table of the specification's CI items is not written yet.
-     - The run time table of ``doc/results/ci.md``, and ``project:fit_cost`` in ``signoff/pending``
+     - Partly held. The stack's drive tables start their march at the last point below the lowest output (DR45), and the drive table lookup takes half its time (DR47), which leave every figure as it was. The fit is still above the target of about 20 CPU seconds an arc edge. The budget of the specification's CI items, in ``doc/results/budget.md``, sums to about 114 minutes on 2 cores, about twice the 55 kept for them.
+     - The run time table of ``doc/results/ci.md``, the profile and budget of ``doc/results/budget.md``, and ``project:fit_cost`` and ``project:ci_budget`` in ``signoff/pending``
 
 Found in the simulation cost work
 ---------------------------------
 
-These faults were found while moving the transients to ngspice's own step control, profiling the arc fit and trying a training set of six supplies. Each row names the runs that measured it. Their reports are not committed, except the 2-core CI run of 204569b, which ``doc/results/ci.md`` holds.
+These faults were found while moving the transients to ngspice's own step control, profiling the arc fit, the refinement and the tests, and trying a training set of six supplies. Each row names the runs that measured it. Their reports are not committed. ``doc/results/ci.md`` holds the 2-core CI run of c73ad99.
 
 .. list-table::
    :header-rows: 1
@@ -410,3 +410,8 @@ These faults were found while moving the transients to ngspice's own step contro
      - high
      - The training supplies are 0.6, 0.75, 0.9, 1.1, 1.35 and 1.8 V, none of them a held-out supply, with the training loads cut from six to five (indices 0, 1, 2, 4 and 6 of the kit's loads), so the CI plan still trains on 7,200 transients. It was chosen with the gate's results in view, in one trial. In a run of the CI plan on 8 cores, and again in the 2-core CI run of 204569b, the hd misses went from 7, 5, 0 and 1 points to 5, 1, 1 and 0 at tt_025C_1v80, tt_085C_0v70, tt_125C_1v80 and tt_n40C_0v80, and the hdll misses from 3, 1, 0 and 0 to 2, 2, 0 and 0. No point misses at tt_n40C_0v80 in either flavour. hd inv_4 passes the gate, the interpolation budget and the leakage check at tt_025C_1v80 and is written there, the first held-out corner in the library, and signoff's median error against the kit's tables at that corner is 4.9%. The new misses are hd nand3_1 C->Y rise at the training corner tt_125C_1v80 (+6.4% at 87.8 ps and 0.89 fF) and hdll inv_4 A->Y fall at tt_085C_0v70 (-5.6% at the slowest input, 42.0 ns). hd nand3_1 passes the gate at tt_085C_0v70 but misses the interpolation budget there (1.13), and at tt_n40C_0v80 every cell misses the interpolation budget.
      - The held-out accuracy and gate points tables of ``doc/results/ci.md``, and the rows of ``signoff/pending``
+   * - DR47
+     - The tcltest suite ran its files one after another in one process, 369 s in the 2-core CI run of 204569b, while fit.test alone took 198 s and leakage.test 106 s. The integration of the output node was held up by the drive table lookup: about 700 lookups an integration at 19.5 us each, nearly all of its time, and integrations were 79% to 86% of the refinement of a table.
+     - medium
+     - Each test file runs in a tclsh of its own, as many at once as there are cores, and each file's output is printed whole, in file order. A file whose output has no counts line fails. The lookup clamps with comparisons rather than min and max and indexes the rows directly, which took it to 8.8 us with equal results. The refinement of hd nand3_1 at tt_085C_0v70 went from 246 s to 153 s on one core with the same grid and worst error, and in the 2-core CI run of c73ad99 the tests took 222 s.
+     - ``passing_file_passes``, ``failing_test_fails``, ``file_that_exits_early_fails``, ``file_with_an_error_fails`` and ``output_follows_file_order`` in ``tests/runner.test``, the drive table lookup cases of ``tests/delay.test``, and the run time table of ``doc/results/ci.md``

@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit 204569b, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit c73ad99, plan ci, model ekv2). The tables below come from that run.
 
 ## Extracted cards at tt, 25 C
 
@@ -159,7 +159,7 @@ Direct characterisation would need one transient per entry of every delay table 
 
 ## Step control
 
-Each transient's largest step is the larger of a 1,000th of the input ramp and a 100th of the window time scale, with chgtol 1e-18 and trtol 0.5. 55 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 204569b, plan ci, 90 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1% for input charge.
+Each transient's largest step is the larger of a 1,000th of the input ramp and a 100th of the window time scale, with chgtol 1e-18 and trtol 0.5. 55 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit c73ad99, plan ci, 98 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1% for input charge.
 
 | Figure | Worst ratio | Point | Time points, rule | Time points, reference |
 | --- | --- | --- | --- | --- |
@@ -175,16 +175,16 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 | Stage | Work | Seconds |
 | --- | --- | --- |
 | run: kit |  | 1 |
-| run: extraction | card fits: 20, process corners: 1 | 281 |
-| run: training | 7200 transients, 180 ngspice sessions started | 385 |
-| run: fit | 10 arc edges in 2 Tcl workers | 282 |
-| run: heldout | 2404 transients, 40 ngspice sessions started | 140 |
-| run: tables | 7 tables refined in 2 Tcl workers | 371 |
+| run: extraction | card fits: 20, process corners: 1 | 310 |
+| run: training | 7200 transients, 180 ngspice sessions started | 418 |
+| run: fit | 10 arc edges in 2 Tcl workers | 245 |
+| run: heldout | 2404 transients, 40 ngspice sessions started | 159 |
+| run: tables | 7 tables refined in 2 Tcl workers | 308 |
 | run: leakage | 26 DC runs for 7 cells, 26 ngspice sessions started | 6 |
-| run: liberty |  | 1 |
-| run: report |  | 0 |
-| make test |  | 369 |
-| make run |  | 1467 |
+| run: liberty |  | 0 |
+| run: report |  | 1 |
+| make test |  | 222 |
+| make run |  | 1448 |
 | make refit |  | 2 |
-| make signoff |  | 346 |
-| make test, run, refit and signoff |  | 2184 |
+| make signoff |  | 318 |
+| make test, run, refit and signoff |  | 1990 |
