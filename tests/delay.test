@@ -75,21 +75,23 @@ namespace eval delay_test {
         }
     }
 
-    test skipped_march_steps_leave_the_currents_unchanged {three-stack, 33 outputs, drives of 0.25, 0.5 and 0.8 V} -body {
+    test skipped_march_steps_leave_the_currents_unchanged {three-stack switching at the bottom, 33 outputs to 0.5 V, drives of 0.25, 0.5 and 0.8 V} -body {
         set levels [::pulsemargin::stack::prepare \
-            [list [list [device a G]] [list [device b G]] [list [device c G]]] $cards]
+            [list [list [dict replace [device a A] switching 1]] [list [device b G]] [list [device c G]]] $cards]
         set outputs {}
         for {set index 0} {$index <= 32} {incr index} {
-            lappend outputs [expr {0.8 * $index / 32}]
+            lappend outputs [expr {0.5 * $index / 32}]
         }
         set same {}
         foreach drive {0.25 0.5 0.8} {
-            set skipped [catch {::pulsemargin::stack::chain_currents $levels $drive 0.8 $outputs} first]
-            set whole [catch {full_march $levels $drive 0.8 $outputs} second]
-            lappend same [expr {$skipped == $whole && $first eq $second}]
+            set skipped [::pulsemargin::stack::chain_currents $levels $drive 0.8 $outputs]
+            set whole [full_march $levels $drive 0.8 $outputs]
+            lappend same [list [llength $skipped] \
+                [expr {[::pulsemargin::stack::march_start $levels $drive 0.8 $outputs 1.6] > 0}] \
+                [expr {$skipped eq $whole}]]
         }
         set same
-    } -result {1 1 1}
+    } -result {{33 1 1} {33 1 1} {33 1 1}}
 
     test march_starts_past_the_first_step {drive 0.8 V, lowest output 25 mV} -body {
         set levels [::pulsemargin::stack::prepare \

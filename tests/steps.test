@@ -40,6 +40,12 @@ namespace eval steps_test {
         list [::pulsemargin::steps::worst [list $a $b]] [::pulsemargin::steps::worst [list $b $a]]
     } -result {{-0.7 -0.9 0.3} {-0.7 -0.9 0.3}}
 
+    test worst_at_names_the_points_in_both_orders {two points with unequal figures, both orders} -body {
+        set a {0.5 -0.9 0.1}
+        set b {-0.7 0.2 0.3}
+        list [::pulsemargin::steps::worst_at [list $a $b]] [::pulsemargin::steps::worst_at [list $b $a]]
+    } -result {{1 0 1} {0 1 0}}
+
     test worst_of_nothing_fails {no points} -body {
         ::pulsemargin::steps::worst {}
     } -returnCodes error -result {no points to compare}

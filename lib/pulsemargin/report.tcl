@@ -218,20 +218,19 @@ proc ::pulsemargin::report::steps_section {} {
     }
     set data [pulsemargin::read_dict $path]
     set records [dict get $data records]
-    lappend lines "Each transient's largest step is the larger of a 1,000th of the input ramp and a 100th of the window time scale, with chgtol 1e-18 and trtol 0.5. [llength $records] points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps ([dict get $data name], [format %.0f [dict get $data seconds]] s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1% for input charge." ""
+    set options [lindex [regexp -inline -line {^\.option .*$} \
+        [pulsemargin::read_file [file join [pulsemargin::root] decks transient.sp]]] 0]
+    if {$options eq ""} {
+        error "decks/transient.sp has no .option line"
+    }
+    lappend lines "Each transient's largest step is the larger of a [format %g $pulsemargin::fit::ramp_steps]th of the input ramp and a [format %g $pulsemargin::fit::tau_steps]th of the window time scale, and the deck sets \"$options\". [llength $records] points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than $pulsemargin::steps::converged_pct% or $pulsemargin::steps::converged_ps ps ([dict get $data name], [format %.0f [dict get $data seconds]] s). Ratios are in units of a tenth of the gate's bound: $pulsemargin::steps::tenth_pct% or $pulsemargin::steps::tenth_ps ps for delay and transition, $pulsemargin::steps::charge_pct% for input charge." ""
     lappend lines [row {Figure {Worst ratio} Point {Time points, rule} {Time points, reference}}]
     lappend lines [row {--- --- --- --- ---}]
-    foreach index {0 1 2} name {delay transition {input charge}} {
-        set worst 0.0
-        set where {}
-        foreach record $records {
-            set value [lindex [dict get $record ratios] $index]
-            if {abs($value) >= abs($worst)} {
-                set worst $value
-                set where $record
-            }
-        }
-        lappend lines [row [list $name [format %+.2f $worst] [pulsemargin::steps::describe [dict get $where entry]] \
+    set ratio_lists [lmap record $records {dict get $record ratios}]
+    foreach index {0 1 2} name {delay transition {input charge}} point [pulsemargin::steps::worst_at $ratio_lists] {
+        set where [lindex $records $point]
+        lappend lines [row [list $name [format %+.2f [lindex $ratio_lists $point $index]] \
+            [pulsemargin::steps::describe [dict get $where entry]] \
             [lindex [dict get $where product] 3] [lindex [dict get $where reference] 3]]]
     }
     set product 0

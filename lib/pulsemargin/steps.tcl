@@ -8,7 +8,6 @@ namespace eval ::pulsemargin::steps {
     variable converged_ps 0.02
     variable first_fraction 200.0
     variable halving_limit 6
-    variable edges_per_corner 2
 }
 
 # Points of the step-control list
@@ -218,12 +217,14 @@ proc ::pulsemargin::steps::ratios {figures reference} {
     return $result
 }
 
-# Worst ratio of each figure over many points, sign kept
-proc ::pulsemargin::steps::worst {ratio_lists} {
+# Index of the worst point of each figure, the first of equals
+proc ::pulsemargin::steps::worst_at {ratio_lists} {
     if {![llength $ratio_lists]} {
         error "no points to compare"
     }
     set worst {0.0 0.0 0.0}
+    set at {0 0 0}
+    set point 0
     foreach ratios $ratio_lists {
         if {[llength $ratios] != 3} {
             error "ratios \"$ratios\" are not delay, transition and charge"
@@ -231,10 +232,21 @@ proc ::pulsemargin::steps::worst {ratio_lists} {
         foreach index {0 1 2} {
             if {abs([lindex $ratios $index]) > abs([lindex $worst $index])} {
                 lset worst $index [lindex $ratios $index]
+                lset at $index $point
             }
         }
+        incr point
     }
-    return $worst
+    return $at
+}
+
+# Worst ratio of each figure over many points, sign kept
+proc ::pulsemargin::steps::worst {ratio_lists} {
+    set result {}
+    foreach index {0 1 2} point [worst_at $ratio_lists] {
+        lappend result [lindex $ratio_lists $point $index]
+    }
+    return $result
 }
 
 # Product runs and references of list entries
