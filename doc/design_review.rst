@@ -415,3 +415,9 @@ These faults were found while moving the transients to ngspice's own step contro
      - medium
      - Each test file runs in a tclsh of its own, as many at once as there are cores, and each file's output is printed whole, in file order. A file whose output has no counts line fails. The lookup clamps with comparisons rather than min and max and indexes the rows directly, which took it to 8.8 us with equal results. The refinement of hd nand3_1 at tt_085C_0v70 went from 246 s to 153 s on one core with the same grid and worst error, and in the 2-core CI run of c73ad99 the tests took 222 s.
      - ``passing_file_passes``, ``failing_test_fails``, ``file_that_exits_early_fails``, ``file_with_an_error_fails`` and ``output_follows_file_order`` in ``tests/runner.test``, the drive table lookup cases of ``tests/delay.test``, and the run time table of ``doc/results/ci.md``
+
+   * - DR48
+     - With DR44 a transient still ran to the end of its window, which is sized for the slowest case at 15 window time scales, at a largest step of a 100th of that scale, so every run took at least 1,500 time points, most of them after the output had settled, and a slow ramp took 1,000 more at a 1,000th of the ramp whether the output moved or not. Three training sessions of the CI plan (40 transients each, hd nand3_1 C->Y rise at tt_050C_0v60, hd inv_4 A->Y rise at tt_125C_1v80 and hd nand3_1 A->Y fall at tt_n40C_0v90) took 4.1 s, 6.2 s and 3.8 s on one core.
+     - medium
+     - Each run stops once the input ramp has ended and the output is within a 1,000th of V_DD of its final rail (ngspice's ``stop when``), so the window is only a bound, and the largest step is the larger of a 250th of the ramp and a 100th of the window time scale. Input charge is the charge of the switching event, up to that stop, in the product's runs and in the converged references alike. Each deck prints the time points of each transient, because a run that stops prints no count of its own. On the step-control list the rule took 16,111 time points against 82,456, and its worst errors were -0.44, +0.62 and -0.10 tenths of the bound in delay, transition and input charge. A 100th of the ramp missed the tenth at 12 points, by up to 3.74 tenths in transition at the slowest ramp at tt_n40C_0v60. With references that ran to the end of the window, the charge of hd nand3_1 B->Y and C->Y rise at 0.6 V missed by up to 1.74 tenths, because the stack's internal nodes keep drawing charge through the input's gate long after the output settles, so the old figure depended on the window. The same three sessions took 1.5 s, 2.0 s and 1.7 s. In a run of the CI plan on 8 cores the gate's misses stayed at 5, 1, 1 and 0 hd points and 2, 2, 0 and 0 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_1v80 and tt_n40C_0v80, no worst ratio of a cell and corner moved by more than 0.01 of the bound, and the worst interpolation miss of hd nand3_1 at tt_n40C_0v80 moved from A->Y rise (1.05) to B->Y rise (1.29).
+     - ``run_stops_once_the_output_settles`` in ``tests/fit.test``, the time point cases and ``three_points_hold_their_tenth`` in ``tests/steps.test``, and the step-control table of ``doc/results/ci.md``

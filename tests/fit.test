@@ -100,6 +100,16 @@ namespace eval fit_test {
         set ::pulsemargin::fit::window_multiple $saved
     } -output {*again with a 4 times longer window*} -match glob -result 1
 
+    test run_stops_once_the_output_settles {a fast ramp on a light load, against the window's largest step} -body {
+        set thresholds [::pulsemargin::predict::thresholds [::pulsemargin::kit::header hd]]
+        set deck [::pulsemargin::fit::deck $edge $corner $thresholds {{1e-11 5e-16}} 1]
+        set result [lindex [::pulsemargin::ngspice::run_decks [list [dict create name stop deck $deck]]] 0]
+        set rows [lindex [::pulsemargin::fit::transient_rows [dict get $result log]] 0]
+        set window [expr {$::pulsemargin::fit::window_multiple * $::pulsemargin::fit::tau_steps}]
+        list [string match "*condition met*" [dict get $result log]] [expr {$rows < $window}] \
+            [dict exists $result measures q_0]
+    } -result {1 1 1}
+
     test point_that_never_switches_fails_by_name {nand3_1 with B held low} -setup {
         set nand [lindex [lindex [::pulsemargin::arcs::edges hd nand3_1] 1] 1]
         dict set nand side {B 0 C 1}

@@ -72,18 +72,30 @@ namespace eval steps_test {
     puts "steps: time points of a run"
 
     test rows_of_each_transient {two transients} -body {
-        ::pulsemargin::fit::transient_rows "x\nNo. of Data Rows : 1234\ny = 1\n No. of Data Rows : 56\n"
+        ::pulsemargin::fit::transient_rows "x\nrows_0 = 1.2340000000e+03\ny = 1\n rows_1 = 5.6000000000e+01\n"
     } -result {1234 56}
 
     test garbled_rows_fail {a count that is not a number} -body {
-        ::pulsemargin::fit::transient_rows "No. of Data Rows : many\n"
-    } -returnCodes error -result {unparsed ngspice line "No. of Data Rows : many"}
+        ::pulsemargin::fit::transient_rows "rows_0 = many\n"
+    } -returnCodes error -result {unparsed ngspice line "rows_0 = many"}
+
+    test fractional_rows_fail {a count that is not whole} -body {
+        ::pulsemargin::fit::transient_rows "rows_0 = 12.5\n"
+    } -returnCodes error -result {unparsed ngspice line "rows_0 = 12.5"}
+
+    test rows_out_of_order_fail {the second count first} -body {
+        ::pulsemargin::fit::transient_rows "rows_1 = 10\nrows_0 = 12\n"
+    } -returnCodes error -result {time point count rows_1 out of order}
 
     test rows_just_past_the_limit_fail {20001 time points, then 20000} -body {
-        set over [catch {::pulsemargin::fit::check_rows [dict create name run dir here log "No. of Data Rows : 20001\n"]} message]
-        ::pulsemargin::fit::check_rows [dict create name run dir here log "No. of Data Rows : 20000\n"]
+        set over [catch {::pulsemargin::fit::check_rows [dict create name run dir here log "rows_0 = 2.0001e+04\n"] 1} message]
+        ::pulsemargin::fit::check_rows [dict create name run dir here log "rows_0 = 2.0000e+04\n"] 1
         list $over $message
     } -result {1 {run: a transient took 20001 time points, over the limit of 20000, in here}}
+
+    test missing_rows_fail {two transients, one count} -body {
+        ::pulsemargin::fit::check_rows [dict create name run dir here log "rows_0 = 100\n"] 2
+    } -returnCodes error -result {run: 1 time point counts for 2 transients in here}
 
     puts "steps: the list"
 

@@ -4,9 +4,10 @@ namespace eval ::pulsemargin::fit {
     variable x_values {0.005 0.04 0.3 2 10 60 350 2000}
     variable load_indices {0 1 2 4 6}
     variable window_multiple 15.0
-    variable ramp_steps 1000
+    variable ramp_steps 250
     variable tau_steps 100
     variable step_limit 20000
+    variable settle_fraction 0.001
     variable parasitic_multiples {0.0 0.05 0.1 0.2 0.35 0.5 0.75 1.0 1.5 3.0}
     variable miller_multiples {0.0 0.05 0.1 0.2 0.4 0.7}
 }
@@ -68,14 +69,19 @@ proc ::pulsemargin::fit::window_tau {edge corner load} {
 }
 
 # Control lines of one transient point
-# The largest time step is the larger of a 1,000th of the input ramp and a
+# The largest time step is the larger of a 250th of the input ramp and a
 # 100th of the window time scale, and ngspice's own step control, with the
 # charge tolerance of the deck, takes smaller steps where nodes move. A
-# fixed step, when given, replaces that rule for a reference run.
+# fixed step, when given, replaces that rule for a reference run. The
+# window is only a bound: each run stops once the ramp has ended and the
+# output is within a 1,000th of V_DD of its final rail, so input charge is
+# the charge of the switching event. Each point prints its time points as
+# rows_N, because a run that stops prints no row count of its own.
 proc ::pulsemargin::fit::point_lines {edge corner thresholds point index factor {fixed_step {}}} {
     variable window_multiple
     variable ramp_steps
     variable tau_steps
+    variable settle_fraction
     lassign $point slew load
     set vdd [dict get $corner vdd]
     set output_edge [dict get $edge edge]
@@ -105,9 +111,11 @@ proc ::pulsemargin::fit::point_lines {edge corner thresholds point index factor 
     if {$output_edge eq "rise"} {
         set first $lower
         set second $upper
+        set settled "gt [expr {(1.0 - $settle_fraction) * $vdd}]"
     } else {
         set first $upper
         set second $lower
+        set settled "lt [expr {$settle_fraction * $vdd}]"
     }
 
     set g %.6g
@@ -115,12 +123,16 @@ proc ::pulsemargin::fit::point_lines {edge corner thresholds point index factor 
         [format "alter @vin\[pwl\] = \[ 0 $g $g $g $g $g $g $g \]" $from $start $from \
             [expr {$start + $full}] $to $stop $to] \
         [format "alter cload = $g" $load] \
+        [format "stop when time gt $g when v(%s) %s $g" [expr {$start + $full}] $output {*}$settled] \
         [format "tran $g $g 0 $g" $largest $stop $largest] \
         [format "meas tran tin_%d when v(%s)=$g %s=1" $index $input $in_level $input_edge] \
         [format "meas tran tmid_%d when v(%s)=$g %s=1" $index $output $out_level $output_edge] \
         [format "meas tran tfirst_%d when v(%s)=$g %s=1" $index $output $first $output_edge] \
         [format "meas tran tsecond_%d when v(%s)=$g %s=1" $index $output $second $output_edge] \
         [format "meas tran q_%d integ i(vin) from=0 to=$g" $index $stop] \
+        [format "let rows_%d = length(time)" $index] \
+        [format "print rows_%d" $index] \
+        "delete all" \
         "destroy all"] \n]
 }
 
@@ -201,7 +213,7 @@ proc ::pulsemargin::fit::measure {jobs} {
         if {[dict get $result status] ne "ok"} {
             error "[dict get $result name]: ngspice failed in [dict get $result dir][log_error [dict get $result log]]"
         }
-        check_rows $result
+        check_rows $result [llength $points]
         set row {}
         set index 0
         foreach point $points {
@@ -232,7 +244,10 @@ proc ::pulsemargin::fit::measure {jobs} {
         set results [pulsemargin::ngspice::run_decks $batch]
         set still {}
         foreach item $missing result $results {
-            check_rows $result
+            if {[dict get $result status] ne "ok"} {
+                error "[dict get $result name]: ngspice failed in [dict get $result dir][log_error [dict get $result log]]"
+            }
+            check_rows $result 1
             lassign $item job_index point_index
             lassign [lindex $jobs $job_index] edge corner points
             set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
@@ -262,25 +277,35 @@ proc ::pulsemargin::fit::measure {jobs} {
 }
 
 # Time points of each transient in an ngspice log
+# Each point of a deck prints its count as rows_N, because a transient
+# that its stop condition ends prints no row count of its own.
 proc ::pulsemargin::fit::transient_rows {log} {
     set rows {}
     foreach line [split $log \n] {
-        if {[string match "No. of Data Rows*" [string trim $line]]} {
-            if {![regexp {^\s*No\. of Data Rows\s*:\s*(\d+)\s*$} $line -> count]} {
+        if {[string match "rows_*" [string trim $line]]} {
+            if {![regexp {^\s*rows_(\d+)\s*=\s*([0-9.]+(?:e\+?[0-9]+)?)\s*$} $line -> index count]
+                || $count != int($count)} {
                 error "unparsed ngspice line \"[string trim $line]\""
             }
-            lappend rows $count
+            if {$index != [llength $rows]} {
+                error "time point count rows_$index out of order"
+            }
+            lappend rows [expr {int($count)}]
         }
     }
     return $rows
 }
 
 # Hold every transient of a run to the step limit
-proc ::pulsemargin::fit::check_rows {result} {
+proc ::pulsemargin::fit::check_rows {result count} {
     variable step_limit
-    foreach count [transient_rows [dict get $result log]] {
-        if {$count > $step_limit} {
-            error "[dict get $result name]: a transient took $count time points, over the limit of $step_limit, in [dict get $result dir]"
+    set rows [transient_rows [dict get $result log]]
+    if {[llength $rows] != $count} {
+        error "[dict get $result name]: [llength $rows] time point counts for $count transients in [dict get $result dir]"
+    }
+    foreach rows_count $rows {
+        if {$rows_count > $step_limit} {
+            error "[dict get $result name]: a transient took $rows_count time points, over the limit of $step_limit, in [dict get $result dir]"
         }
     }
 }

@@ -54,6 +54,7 @@ proc ::pulsemargin::predict::edge_model {pull oppose cards supply thresholds sen
         lappend rows $converted
     }
     return [dict create supply $supply points [dict get $table points] rows $rows \
+        sinh_rows [sinh_rows $rows] \
         on_current [pulsemargin::stack::on_current $pull $cards $supply] \
         thresholds $thresholds sense $sense edge $edge cpar $cpar cmiller $cmiller]
 }
@@ -101,24 +102,49 @@ proc ::pulsemargin::predict::lookup {rows scale top p u} {
                                     + $ap * ((1.0 - $au) * sinh($c) + $au * sinh($d)))}]
 }
 
-# Input progress and its rate at a time of the ramp
-proc ::pulsemargin::predict::input_at {time full rate supply} {
-    if {$time < $full} {
-        return [list [expr {$time * $rate}] $rate]
-    }
-    return [list $supply 0.0]
+# Sinh of every table entry, for rows whose corners differ in sign
+proc ::pulsemargin::predict::sinh_rows {rows} {
+    return [lmap row $rows {lmap value $row {expr {sinh($value)}}}]
 }
 
-# Output slope at one time and output distance
-proc ::pulsemargin::predict::slope {rows scale top time u full rate supply cmiller total} {
-    if {$time < $full} {
-        set p [expr {$time * $rate}]
-        set dp $rate
-    } else {
-        set p $supply
-        set dp 0.0
+# Input part of a lookup: {ap row0 row1 sinh_row0 sinh_row1}
+# The same arithmetic as lookup, done once for every lookup at one input
+# progress.
+proc ::pulsemargin::predict::input_rows {rows sinh_rows scale top p} {
+    set fp [expr {$p * $scale}]
+    if {$fp < 0.0} {
+        set fp 0.0
+    } elseif {$fp > $top} {
+        set fp $top
     }
-    return [expr {(-[lookup $rows $scale $top $p $u] + $cmiller * $dp) / $total}]
+    set ip [expr {int($fp)}]
+    return [list [expr {$fp - $ip}] [lindex $rows $ip] [lindex $rows $ip+1] \
+        [lindex $sinh_rows $ip] [lindex $sinh_rows $ip+1]]
+}
+
+# Output part of a lookup, given the input part
+# Returns what lookup returns at the same progress and distance.
+proc ::pulsemargin::predict::output_lookup {input scale top u} {
+    variable current_scale
+    lassign $input ap row0 row1 sinh0 sinh1
+    set fu [expr {$u * $scale}]
+    if {$fu < 0.0} {
+        set fu 0.0
+    } elseif {$fu > $top} {
+        set fu $top
+    }
+    set iu [expr {int($fu)}]
+    set au [expr {$fu - $iu}]
+    set a [lindex $row0 $iu]
+    set b [lindex $row0 $iu+1]
+    set c [lindex $row1 $iu]
+    set d [lindex $row1 $iu+1]
+    if {($a > 0 && $b > 0 && $c > 0 && $d > 0) || ($a < 0 && $b < 0 && $c < 0 && $d < 0)} {
+        set s [expr {(1.0 - $ap) * ((1.0 - $au) * $a + $au * $b) + $ap * ((1.0 - $au) * $c + $au * $d)}]
+        return [expr {$current_scale * sinh($s)}]
+    }
+    return [expr {$current_scale * ((1.0 - $ap) * ((1.0 - $au) * [lindex $sinh0 $iu] + $au * [lindex $sinh0 $iu+1])
+                                    + $ap * ((1.0 - $au) * [lindex $sinh1 $iu] + $au * [lindex $sinh1 $iu+1]))}]
 }
 
 # Integrate the output node through one input ramp
@@ -162,6 +188,12 @@ proc ::pulsemargin::predict::integrate {model slew load} {
     set scale [expr {$points / $supply}]
     set top [expr {$points - 1e-9}]
     set delta [expr {0.5 * $supply / $points}]
+    if {[dict exists $model sinh_rows]} {
+        set sinh_rows [dict get $model sinh_rows]
+    } else {
+        set sinh_rows [sinh_rows $rows]
+    }
+    set settled [input_rows $rows $sinh_rows $scale $top $supply]
     set u $supply
     set time 0.0
     set crossings [dict create]
@@ -176,23 +208,44 @@ proc ::pulsemargin::predict::integrate {model slew load} {
         # Where the step is long against the node's own time constant, take a
         # linearly implicit Euler step, because explicit steps would have to
         # follow that time constant through a slow ramp.
-        set p [expr {$time < $full ? $time * $rate : $supply}]
-        set conductance [expr {([lookup $rows $scale $top $p [expr {$u + $delta}]]
-                                - [lookup $rows $scale $top $p [expr {$u - $delta}]]) / (2.0 * $delta)}]
+        if {$time < $full} {
+            set in0 [input_rows $rows $sinh_rows $scale $top [expr {$time * $rate}]]
+            set dp0 $rate
+        } else {
+            set in0 $settled
+            set dp0 0.0
+        }
+        set conductance [expr {([output_lookup $in0 $scale $top [expr {$u + $delta}]]
+                                - [output_lookup $in0 $scale $top [expr {$u - $delta}]]) / (2.0 * $delta)}]
+        set end [expr {$time + $h}]
+        if {$end < $full} {
+            set in1 [input_rows $rows $sinh_rows $scale $top [expr {$end * $rate}]]
+            set dp1 $rate
+        } else {
+            set in1 $settled
+            set dp1 0.0
+        }
         if {$conductance > 0 && $h > 1.5 * $total / $conductance} {
-            lassign [input_at [expr {$time + $h}] $full $rate $supply] p dp
-            set k1 [expr {(-[lookup $rows $scale $top $p $u] + $cmiller * $dp) / $total}]
+            set k1 [expr {(-[output_lookup $in1 $scale $top $u] + $cmiller * $dp1) / $total}]
             set k4 $k1
             set next [expr {$u + $h * $k1 / (1.0 + $h * $conductance / $total)}]
         } else {
             set half [expr {0.5 * $h}]
-            set k1 [slope $rows $scale $top $time $u $full $rate $supply $cmiller $total]
-            set k2 [slope $rows $scale $top [expr {$time + $half}] [expr {$u + $half * $k1}] \
-                $full $rate $supply $cmiller $total]
-            set k3 [slope $rows $scale $top [expr {$time + $half}] [expr {$u + $half * $k2}] \
-                $full $rate $supply $cmiller $total]
-            set k4 [slope $rows $scale $top [expr {$time + $h}] [expr {$u + $h * $k3}] \
-                $full $rate $supply $cmiller $total]
+            set middle_time [expr {$time + $half}]
+            if {$middle_time < $full} {
+                set in_half [input_rows $rows $sinh_rows $scale $top [expr {$middle_time * $rate}]]
+                set dp_half $rate
+            } else {
+                set in_half $settled
+                set dp_half 0.0
+            }
+            set k1 [expr {(-[output_lookup $in0 $scale $top $u] + $cmiller * $dp0) / $total}]
+            set k2 [expr {(-[output_lookup $in_half $scale $top [expr {$u + $half * $k1}]]
+                           + $cmiller * $dp_half) / $total}]
+            set k3 [expr {(-[output_lookup $in_half $scale $top [expr {$u + $half * $k2}]]
+                           + $cmiller * $dp_half) / $total}]
+            set k4 [expr {(-[output_lookup $in1 $scale $top [expr {$u + $h * $k3}]]
+                           + $cmiller * $dp1) / $total}]
             set next [expr {$u + $h / 6.0 * ($k1 + 2.0 * $k2 + 2.0 * $k3 + $k4)}]
         }
 
