@@ -421,3 +421,15 @@ These faults were found while moving the transients to ngspice's own step contro
      - medium
      - Each run stops once the input ramp has ended and the output is within a 1,000th of V_DD of its final rail (ngspice's ``stop when``), so the window is only a bound, and the largest step is the larger of a 250th of the ramp and a 100th of the window time scale. Input charge is the charge of the switching event, up to that stop, in the product's runs and in the converged references alike. Each deck prints the time points of each transient, because a run that stops prints no count of its own. On the step-control list the rule took 16,111 time points against 82,456, and its worst errors were -0.44, +0.62 and -0.10 tenths of the bound in delay, transition and input charge. A 100th of the ramp missed the tenth at 12 points, by up to 3.74 tenths in transition at the slowest ramp at tt_n40C_0v60. With references that ran to the end of the window, the charge of hd nand3_1 B->Y and C->Y rise at 0.6 V missed by up to 1.74 tenths, because the stack's internal nodes keep drawing charge through the input's gate long after the output settles, so the old figure depended on the window. The same three sessions took 1.5 s, 2.0 s and 1.7 s. In a run of the CI plan on 8 cores the gate's misses stayed at 5, 1, 1 and 0 hd points and 2, 2, 0 and 0 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_1v80 and tt_n40C_0v80, no worst ratio of a cell and corner moved by more than 0.01 of the bound, and the worst interpolation miss of hd nand3_1 at tt_n40C_0v80 moved from A->Y rise (1.05) to B->Y rise (1.29).
      - ``run_stops_once_the_output_settles`` in ``tests/fit.test``, the time point cases and ``three_points_hold_their_tenth`` in ``tests/steps.test``, and the step-control table of ``doc/results/ci.md``
+
+   * - DR49
+     - The drive table held the net current J of an arc edge, pulling less opposing, in asinh form. It was interpolated bilinearly in asinh where the four corners of a table cell shared a sign, and linearly in current where they did not. The two rules disagree on a cell's edge, so J jumped where a lookup crossed from one cell to the next near the switching point: by up to 45% across a grid line of the input and 91% across one of the output on the table of hd inv_4 A->Y rise at 50 C and 0.75 V. The integration cannot follow a jump, and on 1,080 points (the 8 hd arc edges at 50 C and 0.75 V, -40 C and 0.6 V and 125 C and 1.8 V, by inputs of 10 ps to 100 ns and loads of 0.5 fF to 50 fF) it was off by up to 0.56 of the gate's bound in delay and 2.42 in transition (12.1%) against a converged integration of the same table, worst at the slowest input on the lightest load, with a mean of 0.021 of the bound. The converged integration takes explicit steps of at most a fifth of the node's time constant and a 1,000th of V_DD; halving both moved none of the 8 worst points by more than 1e-7.
+     - high
+     - Both networks' tables are kept apart, each bilinear in asinh form, and J is their difference after interpolation. It is continuous everywhere, and the switching point sits where the two interpolated currents meet. On the same 1,080 points the integration is within 0.050 of the bound in delay and 0.056 in transition of its converged run, with a mean of 0.004. In a run of the CI plan on 8 cores the gate's misses went from 5, 1, 1 and 0 hd points and 2, 2, 0 and 0 hdll points to 2, 2, 1 and 1 and 0, 1, 0 and 0 at tt_025C_1v80, tt_085C_0v70, tt_125C_1v80 and tt_n40C_0v80. The worst ratio of hd nand3_1 at tt_025C_1v80 fell from 2.56 to 1.87 of the bound, hdll inv_4 passes at tt_025C_1v80 (1.03 to 0.83) and hdll inv_4 at tt_085C_0v70 went from 1.11 to 1.03. hd inv_4 at tt_085C_0v70 rose from 1.04 to 1.26 and hd nand3_1 at the training corner tt_125C_1v80 from 1.28 to 1.42, both at the slowest inputs, and hd nand3_1 at tt_n40C_0v80 from 0.93 to 1.01, in transition at an input of 843 ns. The table of hd nand3_1 at tt_085C_0v70 now meets the interpolation budget (0.99 with 27 by 21 points, against 1.13 with 32 by 21), so that cell is written there.
+     - ``lookup_is_continuous_across_cells``, ``lookup_is_zero_where_the_networks_meet`` and the other drive table lookup cases of ``tests/delay.test``, and the held-out table of ``doc/results/ci.md``
+
+   * - DR50
+     - After the input ramp the output was still integrated in steps of at most 1% of V_DD, which were 44% of all steps on the 1,080 points of DR49 with six table lookups each. The refinement of hd nand3_1 at tt_085C_0v70 took 115 s on one core, 81 s of it in 13,038 integrations and 21 s in the residual interpolation, which rebuilt the slopes of every training column on each call.
+     - medium
+     - Once the input has settled the output obeys C du/dt = -J(u), so each crossing after the ramp is C times the integral of du / J from the output's value at the ramp's end. Each model holds that integral over every output cell, by five-point Gauss-Legendre quadrature halved until two levels agree to a part in 1e9, and a crossing adds the partial cells at both ends. A cell where J is not positive stalls the output and fails the point by name, as does an integral that does not settle in 20 halvings. The residual interpolation prepares each training column's slopes once, with equal results. On the 1,080 points the mean error fell from 0.0040 to 0.0039 of the bound with the same worst points, the gate's figures of the 8-core run were unchanged at the printed precision, and the refinement of hd nand3_1 at tt_085C_0v70 took 78 s on one core (57 s in integrations, 9 s in the residual interpolation) with the same grid.
+     - ``settling_integral_in_one_cell`` and ``settling_integral_across_cells`` (against the closed form of the integral of du / sinh), ``settling_integral_stalls_where_the_opposing_current_wins``, ``settling_integral_near_a_stall_is_undecided``, ``integration_by_hand_after_the_ramp``, ``integration_by_hand_during_the_ramp`` and ``integration_that_stalls_fails`` in ``tests/delay.test``

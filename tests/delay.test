@@ -101,10 +101,12 @@ namespace eval delay_test {
 
     puts "delay: drive table lookup"
 
-    # A 3 by 3 table whose entries all differ; asinh values are looked up
-    # bilinearly and returned as 1e-15 sinh(value).
-    set rows {{0.5 1.0 2.5} {4.0 6.0 7.5} {9.0 10.5 13.0}}
-    proc expected {rows fp fu} {
+    # Two 3 by 3 tables whose entries all differ; each network's asinh
+    # values are looked up bilinearly, and the net current is
+    # 1e-15 (sinh(pull) - sinh(oppose)).
+    set pull {{0.5 1.0 2.5} {4.0 6.0 7.5} {9.0 10.5 13.0}}
+    set oppose {{12.0 11.0 9.5} {8.0 7.0 5.5} {3.0 2.0 0.25}}
+    proc bilinear {rows fp fu} {
         set ip [expr {int($fp)}]
         set iu [expr {int($fu)}]
         set ap [expr {$fp - $ip}]
@@ -113,39 +115,143 @@ namespace eval delay_test {
         set b [lindex $rows $ip [expr {$iu + 1}]]
         set c [lindex $rows [expr {$ip + 1}] $iu]
         set d [lindex $rows [expr {$ip + 1}] [expr {$iu + 1}]]
-        return [expr {1e-15 * sinh((1 - $ap) * ((1 - $au) * $a + $au * $b) + $ap * ((1 - $au) * $c + $au * $d))}]
+        return [expr {(1 - $ap) * ((1 - $au) * $a + $au * $b) + $ap * ((1 - $au) * $c + $au * $d)}]
+    }
+    proc expected {pull oppose fp fu} {
+        return [expr {1e-15 * (sinh([bilinear $pull $fp $fu]) - sinh([bilinear $oppose $fp $fu]))}]
     }
 
     test lookup_off_grid_first_cell {both axes between points} -body {
-        set value [::pulsemargin::predict::lookup $rows 2.5 1.999999999 0.1 0.2]
-        expr {abs($value / [expected $rows 0.25 0.5] - 1.0) < 1e-9}
+        set value [::pulsemargin::predict::lookup $pull $oppose 2.5 1.999999999 0.1 0.2]
+        expr {abs($value / [expected $pull $oppose 0.25 0.5] - 1.0) < 1e-9}
     } -result 1
 
     test lookup_last_interval {both axes in the last interval} -body {
-        set value [::pulsemargin::predict::lookup $rows 2.5 1.999999999 0.7 0.62]
-        expr {abs($value / [expected $rows 1.75 1.55] - 1.0) < 1e-9}
+        set value [::pulsemargin::predict::lookup $pull $oppose 2.5 1.999999999 0.7 0.62]
+        expr {abs($value / [expected $pull $oppose 1.75 1.55] - 1.0) < 1e-9}
     } -result 1
 
-    test lookup_by_hand {centre of the last cell: mean of 6.0 7.5 10.5 13.0} -body {
-        set value [::pulsemargin::predict::lookup $rows 2.5 1.999999999 0.6 0.6]
-        expr {abs($value / (1e-15 * sinh(9.25)) - 1.0) < 1e-9}
+    test lookup_by_hand {centre of the last cell: means 9.25 and 3.6875} -body {
+        set value [::pulsemargin::predict::lookup $pull $oppose 2.5 1.999999999 0.6 0.6]
+        expr {abs($value / (1e-15 * (sinh(9.25) - sinh(3.6875))) - 1.0) < 1e-9}
     } -result 1
 
-    # Where the net current changes sign inside a cell, the currents
-    # themselves are interpolated: 1e-15 sinh(-2), sinh(1), sinh(-1), sinh(3).
-    test lookup_across_a_sign_change {linear in current, not in asinh} -body {
-        set signed {{-2.0 1.0} {-1.0 3.0}}
-        set value [::pulsemargin::predict::lookup $signed 1.0 0.999999999 0.5 0.25]
-        set expected [expr {1e-15 * (0.5 * (0.75 * sinh(-2.0) + 0.25 * sinh(1.0))
-                                     + 0.5 * (0.75 * sinh(-1.0) + 0.25 * sinh(3.0)))}]
-        expr {abs($value / $expected - 1.0) < 1e-9}
+    test lookup_is_zero_where_the_networks_meet {pull and oppose both 6.5 at fp 1, fu 4/3} -body {
+        set value [::pulsemargin::predict::lookup $pull $oppose 2.5 1.999999999 0.4 [expr {4.0 / 3.0 / 2.5}]]
+        expr {abs($value) < 1e-9 * 1e-15 * sinh(6.5)}
     } -result 1
+
+    # The net current changes sign inside the middle cells; it must not jump
+    # where a lookup crosses from one cell to the next on either axis.
+    test lookup_is_continuous_across_cells {just below and just above each inner grid line} -body {
+        set jumps {}
+        foreach {p u axis} {0.4 0.3 p 0.4 0.7 p 0.3 0.4 u 0.7 0.4 u} {
+            if {$axis eq "p"} {
+                set below [::pulsemargin::predict::lookup $pull $oppose 2.5 1.999999999 [expr {$p - 1e-12}] $u]
+                set above [::pulsemargin::predict::lookup $pull $oppose 2.5 1.999999999 [expr {$p + 1e-12}] $u]
+            } else {
+                set below [::pulsemargin::predict::lookup $pull $oppose 2.5 1.999999999 $p [expr {$u - 1e-12}]]
+                set above [::pulsemargin::predict::lookup $pull $oppose 2.5 1.999999999 $p [expr {$u + 1e-12}]]
+            }
+            lappend jumps [expr {abs($above - $below) < 1e-6 * max(abs($above), abs($below))}]
+        }
+        set jumps
+    } -result {1 1 1 1}
 
     test lookup_holds_past_the_end {beyond the table the edge value stands} -body {
-        set inside [::pulsemargin::predict::lookup $rows 2.5 1.999999999 0.8 0.8]
-        set outside [::pulsemargin::predict::lookup $rows 2.5 1.999999999 0.9 0.95]
+        set inside [::pulsemargin::predict::lookup $pull $oppose 2.5 1.999999999 0.8 0.8]
+        set outside [::pulsemargin::predict::lookup $pull $oppose 2.5 1.999999999 0.9 0.95]
         expr {abs($outside / $inside - 1.0) < 1e-6}
     } -result 1
+
+    puts "delay: settling integral and integration"
+
+    # Pull tables linear in the output's cell index, nothing opposing, so
+    # that J = 1e-15 sinh(0.5 + 4u) at the settled input and the integral of
+    # du / J is ln tanh(A / 2) / (4e-15) between its ends.
+    proc linear_model {supply} {
+        set pull {}
+        set oppose {}
+        for {set i 0} {$i <= 4} {incr i} {
+            set row {}
+            for {set j 0} {$j <= 4} {incr j} {
+                lappend row [expr {0.5 + $j}]
+            }
+            lappend pull $row
+            lappend oppose [lrepeat 5 0.0]
+        }
+        set thresholds [dict create input_threshold_pct_rise 0.5 input_threshold_pct_fall 0.5 \
+            output_threshold_pct_rise 0.5 output_threshold_pct_fall 0.5 \
+            slew_lower_threshold_pct_rise 0.2 slew_lower_threshold_pct_fall 0.2 \
+            slew_upper_threshold_pct_rise 0.8 slew_upper_threshold_pct_fall 0.8 derate 1.0]
+        set model [dict create supply $supply points 4 pull $pull oppose $oppose on_current 1e-6 \
+            thresholds $thresholds sense negative_unate edge fall cpar 1e-15 cmiller 0.0]
+        dict set model settle [::pulsemargin::predict::settle_table $model]
+        return $model
+    }
+    proc closed_form {low high} {
+        set a [expr {0.5 + 4.0 * $low}]
+        set b [expr {0.5 + 4.0 * $high}]
+        return [expr {(log(tanh($b / 2.0)) - log(tanh($a / 2.0))) / 4e-15}]
+    }
+
+    test settling_integral_in_one_cell {0.1 V to 0.2 V against the closed form} -body {
+        set model [linear_model 1.0]
+        set settled [::pulsemargin::predict::input_rows [dict get $model pull] [dict get $model oppose] 4.0 3.999999999 1.0]
+        set value [::pulsemargin::predict::settle_integral $settled 4.0 3.999999999 0.1 0.2]
+        expr {abs($value / [closed_form 0.1 0.2] - 1.0) < 1e-8}
+    } -result 1
+
+    test settling_integral_across_cells {0.1 V to 0.9 V, into the last cell, against the closed form} -body {
+        set model [linear_model 1.0]
+        set settled [::pulsemargin::predict::input_rows [dict get $model pull] [dict get $model oppose] 4.0 3.999999999 1.0]
+        set value [::pulsemargin::predict::settle_span $model $settled 4.0 3.999999999 0.1 0.9]
+        expr {abs($value / [closed_form 0.1 0.9] - 1.0) < 1e-8}
+    } -result 1
+
+    test settling_integral_stalls_where_the_opposing_current_wins {J below zero in the second cell, not in the first} -body {
+        set model [linear_model 1.0]
+        dict set model oppose [lrepeat 5 {0.0 0.0 9.0 0.0 0.0}]
+        set settled [::pulsemargin::predict::input_rows [dict get $model pull] [dict get $model oppose] 4.0 3.999999999 1.0]
+        set below [::pulsemargin::predict::settle_integral $settled 4.0 3.999999999 0.05 0.2]
+        list [::pulsemargin::predict::settle_integral $settled 4.0 3.999999999 0.3 0.45] \
+            [expr {abs($below / [closed_form 0.05 0.2] - 1.0) < 1e-8}]
+    } -result {Inf 1}
+
+    test settling_integral_near_a_stall_is_undecided {J falls to zero at 0 V, integrated from 1e-14 V} -body {
+        set model [linear_model 1.0]
+        dict set model oppose [lrepeat 5 {0.5 1.0 1.5 2.0 2.5}]
+        set settled [::pulsemargin::predict::input_rows [dict get $model pull] [dict get $model oppose] 4.0 3.999999999 1.0]
+        ::pulsemargin::predict::settle_integral $settled 4.0 3.999999999 1e-14 0.2
+    } -returnCodes error -match glob -result {settling integral undecided between *}
+
+    # A constant 1 uA into 2 fF moves the output at 0.5 V/ns from 1 V, so it
+    # crosses 0.8, 0.5 and 0.2 V at 0.4, 1.0 and 1.6 ns, after a 10 ps ramp
+    # and during a 10 ns one. The input reaches 50% at 5 ps and 5 ns.
+    proc constant_model {} {
+        set value [expr {log(1e9 + sqrt(1e18 + 1.0))}]
+        set model [linear_model 1.0]
+        dict set model pull [lrepeat 5 [lrepeat 5 $value]]
+        dict set model settle [::pulsemargin::predict::settle_table $model]
+        return $model
+    }
+
+    test integration_by_hand_after_the_ramp {crossings from the settling integral} -body {
+        lassign [::pulsemargin::predict::integrate [constant_model] 6e-12 1e-15] delay transition
+        list [expr {abs($delay / 0.995e-9 - 1.0) < 1e-6}] [expr {abs($transition / 1.2e-9 - 1.0) < 1e-6}]
+    } -result {1 1}
+
+    test integration_by_hand_during_the_ramp {crossings from the steps} -body {
+        lassign [::pulsemargin::predict::integrate [constant_model] 6e-9 1e-15] delay transition
+        list [expr {abs($delay / -4e-9 - 1.0) < 1e-6}] [expr {abs($transition / 1.2e-9 - 1.0) < 1e-6}]
+    } -result {1 1}
+
+    test integration_that_stalls_fails {an opposing current that wins below 0.4 V} -body {
+        set model [constant_model]
+        dict set model oppose [lrepeat 5 {30.0 30.0 0.0 0.0 0.0}]
+        dict set model settle [::pulsemargin::predict::settle_table $model]
+        ::pulsemargin::predict::integrate $model 6e-12 1e-15
+    } -returnCodes error -match glob -result {no output crossing: the output stalls above 0.2 V*}
 
     puts "delay: residual interpolation"
 

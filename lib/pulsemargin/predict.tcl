@@ -1,6 +1,8 @@
 # Delay and transition prediction
 
 namespace eval ::pulsemargin::predict {
+    variable prepared_columns
+    array set prepared_columns {}
     variable current_scale 1e-15
     variable step_limit 20000
     variable step_fraction 0.01
@@ -38,25 +40,35 @@ proc ::pulsemargin::predict::input_edge {sense output_edge} {
 }
 
 # Arc edge model at one corner
-# Holds the drive table in asinh form, so that bilinear interpolation is
-# close to logarithmic where the current is exponential in the input.
+# Holds both networks' drive tables in asinh form, so that bilinear
+# interpolation is close to logarithmic where a current is exponential in
+# the input, and takes their difference after interpolation, so that the
+# net current is continuous and the switching point sits where the two
+# interpolated currents meet.
 proc ::pulsemargin::predict::edge_model {pull oppose cards supply thresholds sense edge cpar cmiller} {
-    variable current_scale
     set table [pulsemargin::stack::drive_table $pull $oppose $cards $supply]
-    set rows {}
-    foreach row [dict get $table rows] {
+    set model [dict create supply $supply points [dict get $table points] \
+        pull [asinh_rows [dict get $table pull]] oppose [asinh_rows [dict get $table oppose]] \
+        on_current [pulsemargin::stack::on_current $pull $cards $supply] \
+        thresholds $thresholds sense $sense edge $edge cpar $cpar cmiller $cmiller]
+    dict set model settle [settle_table $model]
+    return $model
+}
+
+# Currents in asinh form, in units of the current scale
+proc ::pulsemargin::predict::asinh_rows {rows} {
+    variable current_scale
+    set result {}
+    foreach row $rows {
         set converted {}
         foreach value $row {
             set x [expr {abs($value) / $current_scale}]
             set s [expr {log($x + sqrt($x * $x + 1.0))}]
             lappend converted [expr {$value < 0 ? -$s : $s}]
         }
-        lappend rows $converted
+        lappend result $converted
     }
-    return [dict create supply $supply points [dict get $table points] rows $rows \
-        sinh_rows [sinh_rows $rows] \
-        on_current [pulsemargin::stack::on_current $pull $cards $supply] \
-        thresholds $thresholds sense $sense edge $edge cpar $cpar cmiller $cmiller]
+    return $result
 }
 
 # Time scale of the paper's delay expression
@@ -65,52 +77,14 @@ proc ::pulsemargin::predict::tau {model load} {
                   * [dict get $model supply] / [dict get $model on_current]}]
 }
 
-# Drive current at one input progress and output distance
-# Bilinear in the asinh table where the four corners share a sign, which
-# follows an exponential current closely. Where the sign changes, the net
-# current is interpolated as it is, so that the switching point is not
-# pulled toward the middle of the cell.
-proc ::pulsemargin::predict::lookup {rows scale top p u} {
-    variable current_scale
-    set fp [expr {$p * $scale}]
-    if {$fp < 0.0} {
-        set fp 0.0
-    } elseif {$fp > $top} {
-        set fp $top
-    }
-    set fu [expr {$u * $scale}]
-    if {$fu < 0.0} {
-        set fu 0.0
-    } elseif {$fu > $top} {
-        set fu $top
-    }
-    set ip [expr {int($fp)}]
-    set iu [expr {int($fu)}]
-    set ap [expr {$fp - $ip}]
-    set au [expr {$fu - $iu}]
-    set row0 [lindex $rows $ip]
-    set row1 [lindex $rows $ip+1]
-    set a [lindex $row0 $iu]
-    set b [lindex $row0 $iu+1]
-    set c [lindex $row1 $iu]
-    set d [lindex $row1 $iu+1]
-    if {($a > 0 && $b > 0 && $c > 0 && $d > 0) || ($a < 0 && $b < 0 && $c < 0 && $d < 0)} {
-        set s [expr {(1.0 - $ap) * ((1.0 - $au) * $a + $au * $b) + $ap * ((1.0 - $au) * $c + $au * $d)}]
-        return [expr {$current_scale * sinh($s)}]
-    }
-    return [expr {$current_scale * ((1.0 - $ap) * ((1.0 - $au) * sinh($a) + $au * sinh($b))
-                                    + $ap * ((1.0 - $au) * sinh($c) + $au * sinh($d)))}]
+# Net drive current at one input progress and output distance
+proc ::pulsemargin::predict::lookup {pull oppose scale top p u} {
+    return [output_lookup [input_rows $pull $oppose $scale $top $p] $scale $top $u]
 }
 
-# Sinh of every table entry, for rows whose corners differ in sign
-proc ::pulsemargin::predict::sinh_rows {rows} {
-    return [lmap row $rows {lmap value $row {expr {sinh($value)}}}]
-}
-
-# Input part of a lookup: {ap row0 row1 sinh_row0 sinh_row1}
-# The same arithmetic as lookup, done once for every lookup at one input
-# progress.
-proc ::pulsemargin::predict::input_rows {rows sinh_rows scale top p} {
+# Input part of a lookup: {ap pull0 pull1 oppose0 oppose1}
+# Done once for every lookup at one input progress.
+proc ::pulsemargin::predict::input_rows {pull oppose scale top p} {
     set fp [expr {$p * $scale}]
     if {$fp < 0.0} {
         set fp 0.0
@@ -118,15 +92,14 @@ proc ::pulsemargin::predict::input_rows {rows sinh_rows scale top p} {
         set fp $top
     }
     set ip [expr {int($fp)}]
-    return [list [expr {$fp - $ip}] [lindex $rows $ip] [lindex $rows $ip+1] \
-        [lindex $sinh_rows $ip] [lindex $sinh_rows $ip+1]]
+    return [list [expr {$fp - $ip}] [lindex $pull $ip] [lindex $pull $ip+1] \
+        [lindex $oppose $ip] [lindex $oppose $ip+1]]
 }
 
 # Output part of a lookup, given the input part
-# Returns what lookup returns at the same progress and distance.
 proc ::pulsemargin::predict::output_lookup {input scale top u} {
     variable current_scale
-    lassign $input ap row0 row1 sinh0 sinh1
+    lassign $input ap pull0 pull1 oppose0 oppose1
     set fu [expr {$u * $scale}]
     if {$fu < 0.0} {
         set fu 0.0
@@ -135,21 +108,112 @@ proc ::pulsemargin::predict::output_lookup {input scale top u} {
     }
     set iu [expr {int($fu)}]
     set au [expr {$fu - $iu}]
-    set a [lindex $row0 $iu]
-    set b [lindex $row0 $iu+1]
-    set c [lindex $row1 $iu]
-    set d [lindex $row1 $iu+1]
-    if {($a > 0 && $b > 0 && $c > 0 && $d > 0) || ($a < 0 && $b < 0 && $c < 0 && $d < 0)} {
-        set s [expr {(1.0 - $ap) * ((1.0 - $au) * $a + $au * $b) + $ap * ((1.0 - $au) * $c + $au * $d)}]
-        return [expr {$current_scale * sinh($s)}]
+    set bu [expr {1.0 - $au}]
+    set bp [expr {1.0 - $ap}]
+    return [expr {$current_scale
+        * (sinh($bp * ($bu * [lindex $pull0 $iu] + $au * [lindex $pull0 $iu+1])
+                + $ap * ($bu * [lindex $pull1 $iu] + $au * [lindex $pull1 $iu+1]))
+           - sinh($bp * ($bu * [lindex $oppose0 $iu] + $au * [lindex $oppose0 $iu+1])
+                  + $ap * ($bu * [lindex $oppose1 $iu] + $au * [lindex $oppose1 $iu+1])))}]
+}
+
+# Settling integral of each output cell
+# Once the input has settled, C du/dt = -J(u), so the time from one output
+# distance down to another is C times the integral of du / J between them.
+# Entry k holds that integral over the cell from k to k + 1 grid steps of
+# V_DD / points, and is Inf where J is not positive, since the output
+# stalls there.
+proc ::pulsemargin::predict::settle_table {model} {
+    set supply [dict get $model supply]
+    set points [dict get $model points]
+    set scale [expr {$points / $supply}]
+    set top [expr {$points - 1e-9}]
+    set settled [input_rows [dict get $model pull] [dict get $model oppose] $scale $top $supply]
+    set table {}
+    for {set k 0} {$k < $points} {incr k} {
+        lappend table [settle_integral $settled $scale $top [expr {$k / $scale}] [expr {($k + 1) / $scale}]]
     }
-    return [expr {$current_scale * ((1.0 - $ap) * ((1.0 - $au) * [lindex $sinh0 $iu] + $au * [lindex $sinh0 $iu+1])
-                                    + $ap * ((1.0 - $au) * [lindex $sinh1 $iu] + $au * [lindex $sinh1 $iu+1]))}]
+    return $table
+}
+
+# Integral of du / J over part of one output cell, Inf where J is not positive
+# Within a cell J is the difference of the sinh of two linear functions of u,
+# so it keeps its sign wherever it is positive at both ends. The Gauss rule
+# is applied on halves until two levels agree to a part in 1e9.
+proc ::pulsemargin::predict::settle_integral {settled scale top low high} {
+    if {$high <= $low} {
+        return 0.0
+    }
+    if {[output_lookup $settled $scale $top $low] <= 0.0 || [output_lookup $settled $scale $top $high] <= 0.0} {
+        return Inf
+    }
+    return [settle_gauss $settled $scale $top $low $high [gauss_span $settled $scale $top $low $high] 0]
+}
+
+proc ::pulsemargin::predict::settle_gauss {settled scale top low high whole depth} {
+    set middle [expr {0.5 * ($low + $high)}]
+    set left [gauss_span $settled $scale $top $low $middle]
+    set right [gauss_span $settled $scale $top $middle $high]
+    set sum [expr {$left + $right}]
+    if {abs($sum - $whole) <= 1e-9 * abs($sum)} {
+        return $sum
+    }
+    if {$depth >= 20} {
+        error "settling integral undecided between [format %.6g $low] V and [format %.6g $high] V"
+    }
+    return [expr {[settle_gauss $settled $scale $top $low $middle $left [expr {$depth + 1}]]
+                  + [settle_gauss $settled $scale $top $middle $high $right [expr {$depth + 1}]]}]
+}
+
+# Five-point Gauss-Legendre rule for du / J on one span
+proc ::pulsemargin::predict::gauss_span {settled scale top low high} {
+    set half [expr {0.5 * ($high - $low)}]
+    set centre [expr {0.5 * ($high + $low)}]
+    set sum 0.0
+    foreach {node weight} {
+        0.0 0.5688888888888889
+        -0.5384693101056831 0.47862867049936647
+        0.5384693101056831 0.47862867049936647
+        -0.906179845938664 0.23692688538259884
+        0.906179845938664 0.23692688538259884
+    } {
+        set sum [expr {$sum + $weight / [output_lookup $settled $scale $top [expr {$centre + $half * $node}]]}]
+    }
+    return [expr {$half * $sum}]
+}
+
+# Integral of du / J from a lower output distance up to a higher one
+proc ::pulsemargin::predict::settle_span {model settled scale top low high} {
+    set points [dict get $model points]
+
+    # Above the table J holds its edge value
+    set edge [expr {$top / $scale}]
+    set beyond 0.0
+    if {$high > $edge} {
+        set current [output_lookup $settled $scale $top $edge]
+        if {$current <= 0.0} {
+            return Inf
+        }
+        set beyond [expr {($high - $edge) / $current}]
+        set high $edge
+    }
+    set k_low [expr {min(int($low * $scale), $points - 1)}]
+    set k_high [expr {min(int($high * $scale), $points - 1)}]
+    if {$k_low == $k_high} {
+        return [expr {$beyond + [settle_integral $settled $scale $top $low $high]}]
+    }
+    set sum [expr {$beyond + [settle_integral $settled $scale $top $low [expr {($k_low + 1) / $scale}]]
+                   + [settle_integral $settled $scale $top [expr {$k_high / $scale}] $high]}]
+    foreach cell [lrange [dict get $model settle] $k_low+1 $k_high-1] {
+        set sum [expr {$sum + $cell}]
+    }
+    return $sum
 }
 
 # Integrate the output node through one input ramp
 # State u is the output's distance from the rail it moves to; the input
-# progress p runs from 0 to V_DD over the ramp.
+# progress p runs from 0 to V_DD over the ramp. Steps end at the ramp's
+# end, and crossings after it come from the settling integral.
 proc ::pulsemargin::predict::integrate {model slew load} {
     variable current_scale
     variable step_limit
@@ -157,7 +221,8 @@ proc ::pulsemargin::predict::integrate {model slew load} {
     variable ramp_steps
     set supply [dict get $model supply]
     set points [dict get $model points]
-    set rows [dict get $model rows]
+    set pull [dict get $model pull]
+    set oppose [dict get $model oppose]
     set thresholds [dict get $model thresholds]
     set edge [dict get $model edge]
     set in_edge [input_edge [dict get $model sense] $edge]
@@ -188,12 +253,7 @@ proc ::pulsemargin::predict::integrate {model slew load} {
     set scale [expr {$points / $supply}]
     set top [expr {$points - 1e-9}]
     set delta [expr {0.5 * $supply / $points}]
-    if {[dict exists $model sinh_rows]} {
-        set sinh_rows [dict get $model sinh_rows]
-    } else {
-        set sinh_rows [sinh_rows $rows]
-    }
-    set settled [input_rows $rows $sinh_rows $scale $top $supply]
+    set settled [input_rows $pull $oppose $scale $top $supply]
     set u $supply
     set time 0.0
     set crossings [dict create]
@@ -205,11 +265,30 @@ proc ::pulsemargin::predict::integrate {model slew load} {
         if {[incr steps] > $step_limit} {
             error "no output crossing within $step_limit steps (slew $slew, load $load)"
         }
+
+        # Settled input: the rest follows from the settling integral
+        if {$time >= $full} {
+            foreach target $targets {
+                if {[dict exists $crossings $target]} {
+                    continue
+                }
+                if {$target >= $u} {
+                    error "output at [format %.4g $u] V passed [format %.4g $target] V unrecorded (slew $slew, load $load)"
+                }
+                set span [settle_span $model $settled $scale $top $target $u]
+                if {$span == Inf} {
+                    error "no output crossing: the output stalls above [format %.4g $target] V (slew $slew, load $load)"
+                }
+                dict set crossings $target [expr {$time + $total * $span}]
+            }
+            break
+        }
+
         # Where the step is long against the node's own time constant, take a
         # linearly implicit Euler step, because explicit steps would have to
         # follow that time constant through a slow ramp.
         if {$time < $full} {
-            set in0 [input_rows $rows $sinh_rows $scale $top [expr {$time * $rate}]]
+            set in0 [input_rows $pull $oppose $scale $top [expr {$time * $rate}]]
             set dp0 $rate
         } else {
             set in0 $settled
@@ -219,7 +298,7 @@ proc ::pulsemargin::predict::integrate {model slew load} {
                                 - [output_lookup $in0 $scale $top [expr {$u - $delta}]]) / (2.0 * $delta)}]
         set end [expr {$time + $h}]
         if {$end < $full} {
-            set in1 [input_rows $rows $sinh_rows $scale $top [expr {$end * $rate}]]
+            set in1 [input_rows $pull $oppose $scale $top [expr {$end * $rate}]]
             set dp1 $rate
         } else {
             set in1 $settled
@@ -233,7 +312,7 @@ proc ::pulsemargin::predict::integrate {model slew load} {
             set half [expr {0.5 * $h}]
             set middle_time [expr {$time + $half}]
             if {$middle_time < $full} {
-                set in_half [input_rows $rows $sinh_rows $scale $top [expr {$middle_time * $rate}]]
+                set in_half [input_rows $pull $oppose $scale $top [expr {$middle_time * $rate}]]
                 set dp_half $rate
             } else {
                 set in_half $settled
@@ -348,12 +427,11 @@ proc ::pulsemargin::predict::bracket {values value} {
 # has no kink at a training point. A kink there would need many refinement
 # points in the tables, along lines of constant slew over tau.
 proc ::pulsemargin::predict::interpolate_log {xs ys x} {
-    if {$x <= [lindex $xs 0]} {
-        return [lindex $ys 0]
-    }
-    if {$x >= [lindex $xs end]} {
-        return [lindex $ys end]
-    }
+    return [spline_value [spline $xs $ys] $x]
+}
+
+# Knots, widths and slopes of the interpolation in log x
+proc ::pulsemargin::predict::spline {xs ys} {
     set us [lmap value $xs {expr {log($value)}}]
     set count [llength $us]
     set widths {}
@@ -380,6 +458,18 @@ proc ::pulsemargin::predict::interpolate_log {xs ys x} {
             lappend slopes [expr {($w1 + $w2) / ($w1 / $before + $w2 / $after)}]
         }
         lappend slopes [end_slope [lindex $widths end] [lindex $widths end-1] [lindex $secants end] [lindex $secants end-1]]
+    }
+    return [list $xs $ys $us $widths $slopes]
+}
+
+# Value of a prepared interpolation
+proc ::pulsemargin::predict::spline_value {spline x} {
+    lassign $spline xs ys us widths slopes
+    if {$x <= [lindex $xs 0]} {
+        return [lindex $ys 0]
+    }
+    if {$x >= [lindex $xs end]} {
+        return [lindex $ys end]
     }
 
     # Hermite cubic on the interval
@@ -436,15 +526,24 @@ proc ::pulsemargin::predict::residual_columns {rows} {
 
 # Residual of one training corner at a normalised point
 # Returns {delay transition} in units of tau plus the input transition.
+# Each column's interpolation is prepared once and kept.
 proc ::pulsemargin::predict::residual_at {columns x load} {
+    variable prepared_columns
+    if {![info exists prepared_columns($columns)]} {
+        set prepared {}
+        foreach column $columns {
+            lassign $column column_load xs ds ss
+            lappend prepared $column_load [spline $xs $ds] [spline $xs $ss]
+        }
+        set prepared_columns($columns) $prepared
+    }
     set loads {}
     set delays {}
     set transitions {}
-    foreach column $columns {
-        lassign $column column_load xs ds ss
+    foreach {column_load delay_spline transition_spline} $prepared_columns($columns) {
         lappend loads $column_load
-        lappend delays [interpolate_log $xs $ds $x]
-        lappend transitions [interpolate_log $xs $ss $x]
+        lappend delays [spline_value $delay_spline $x]
+        lappend transitions [spline_value $transition_spline $x]
     }
     return [list [interpolate_log $loads $delays $load] [interpolate_log $loads $transitions $load]]
 }

@@ -285,9 +285,11 @@ proc ::pulsemargin::stack::interpolate_log {pairs voltage} {
     error "chain march ended at [format %.3g $previous_v] V, below $voltage V"
 }
 
-# Net pulling current table of an arc edge
+# Drive tables of an arc edge
 # Rows step the input's progress p from 0 to V, columns the output's
-# distance u from the rail it moves to. J > 0 pulls the output on.
+# distance u from the rail it moves to. The pulling network's current
+# and the opposing network's are kept apart; their difference J pulls
+# the output on where it is positive.
 proc ::pulsemargin::stack::drive_table {pull oppose cards supply} {
     variable grid_points
     set pull_levels [prepare $pull $cards]
@@ -302,22 +304,18 @@ proc ::pulsemargin::stack::drive_table {pull oppose cards supply} {
     }
     set reversed [lreverse $voltages]
 
-    set rows {}
+    set pull_rows {}
+    set oppose_rows {}
     foreach progress $voltages {
-        set pulling [chain_currents $pull_levels $progress $supply $voltages]
+        lappend pull_rows [chain_currents $pull_levels $progress $supply $voltages]
         if {[llength $oppose_levels]} {
-            set opposing [chain_currents $oppose_levels \
+            lappend oppose_rows [chain_currents $oppose_levels \
                 [expr {$supply - $progress}] $supply $reversed]
         } else {
-            set opposing [lrepeat [llength $voltages] 0.0]
+            lappend oppose_rows [lrepeat [llength $voltages] 0.0]
         }
-        set row {}
-        foreach a $pulling b $opposing {
-            lappend row [expr {$a - $b}]
-        }
-        lappend rows $row
     }
-    return [dict create supply $supply points $grid_points rows $rows]
+    return [dict create supply $supply points $grid_points pull $pull_rows oppose $oppose_rows]
 }
 
 # On current of a pulling network
