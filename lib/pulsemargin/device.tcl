@@ -39,6 +39,14 @@ proc ::pulsemargin::device::softplus {x} {
     return [expr {log($u) * $e / ($u - 1.0)}]
 }
 
+# Softplus inside expr
+namespace eval ::pulsemargin::device {
+    namespace export softplus
+}
+namespace eval ::tcl::mathfunc {
+    namespace import ::pulsemargin::device::softplus
+}
+
 proc ::pulsemargin::device::current {card vg vs vd} {
     return [compiled_current [compile $card] $vg $vs $vd]
 }
@@ -99,8 +107,8 @@ proc ::pulsemargin::device::correction_of {card} {
 }
 
 # Drain current of a compiled card, source and drain in the bulk's frame
-# The softplus and the spline are written out here, because proc calls
-# would take most of the time.
+# The spline is written out here, because proc calls would take much of
+# the time.
 proc ::pulsemargin::device::compiled_current {compiled vg vs vd} {
     variable dibl2_top
     if {$vd < $vs} {
@@ -138,20 +146,9 @@ proc ::pulsemargin::device::compiled_current {compiled vg vs vd} {
         # theta sets in without a kink at threshold.
         set width [expr {2.0 * $n * $ut}]
         set overdrive [expr {$vg - $vs - $vt}]
-        set values {}
-        foreach x [list [expr {$overdrive / $width}] [expr {$pinch / $width}] \
-                       [expr {($pinch - $drain * $n * $vds) / $width}]] {
-            if {$x > 30.0} {
-                lappend values $x
-            } elseif {$x < -30.0} {
-                lappend values [expr {exp($x)}]
-            } else {
-                set e [expr {exp($x)}]
-                set u [expr {1.0 + $e}]
-                lappend values [expr {$u == 1.0 ? $e : log($u) * $e / ($u - 1.0)}]
-            }
-        }
-        lassign $values smooth forward reverse
+        set smooth [expr {softplus($overdrive / $width)}]
+        set forward [expr {softplus($pinch / $width)}]
+        set reverse [expr {softplus(($pinch - $drain * $n * $vds) / $width)}]
         if {$form eq "ekv2"} {
             set beta [expr {$beta / (1.0 + $theta * $width * $smooth)}]
         } elseif {$overdrive > 0.0} {
@@ -180,24 +177,29 @@ proc ::pulsemargin::device::compiled_current {compiled vg vs vd} {
         set b1 [expr {3.0 * $t * $t * $t - 6.0 * $t * $t + 4.0}]
         set b2 [expr {-3.0 * $t * $t * $t + 3.0 * $t * $t + 3.0 * $t + 1.0}]
         set b3 [expr {$t * $t * $t}]
-        set last [expr {$index + 3}]
-        lassign [lrange $coefficients $index $last] c0 c1 c2 c3
-        set exponent [expr {($b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3) / 6.0}]
+        set i1 [expr {$index + 1}]
+        set i2 [expr {$index + 2}]
+        set i3 [expr {$index + 3}]
+        set exponent [expr {($b0 * [lindex $coefficients $index] + $b1 * [lindex $coefficients $i1]
+                             + $b2 * [lindex $coefficients $i2] + $b3 * [lindex $coefficients $i3]) / 6.0}]
         if {[llength $drain_coefficients]} {
             set saturation [expr {1.0 - exp(-$vds / $scale)}]
-            lassign [lrange $drain_coefficients $index $last] c0 c1 c2 c3
-            set exponent [expr {$exponent + ($b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3) / 6.0 * $saturation}]
+            set exponent [expr {$exponent + ($b0 * [lindex $drain_coefficients $index]
+                                             + $b1 * [lindex $drain_coefficients $i1]
+                                             + $b2 * [lindex $drain_coefficients $i2]
+                                             + $b3 * [lindex $drain_coefficients $i3]) / 6.0 * $saturation}]
         }
         if {$vs > 0.0 && [llength $raised]} {
             lassign $raised raised_scale gate_raised drain_raised linear_raised quadratic_raised
-            lassign [lrange $gate_raised $index $last] c0 c1 c2 c3
-            set extra [expr {$b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3}]
-            lassign [lrange $drain_raised $index $last] c0 c1 c2 c3
-            set extra [expr {$extra + ($b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3) * (1.0 - exp(-$vds / $raised_scale))}]
-            lassign [lrange $linear_raised $index $last] c0 c1 c2 c3
-            set extra [expr {$extra + ($b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3) * $vds}]
-            lassign [lrange $quadratic_raised $index $last] c0 c1 c2 c3
-            set extra [expr {$extra + ($b0 * $c0 + $b1 * $c1 + $b2 * $c2 + $b3 * $c3) * $vs}]
+            set extra [expr {$b0 * [lindex $gate_raised $index] + $b1 * [lindex $gate_raised $i1]
+                             + $b2 * [lindex $gate_raised $i2] + $b3 * [lindex $gate_raised $i3]}]
+            set extra [expr {$extra + ($b0 * [lindex $drain_raised $index] + $b1 * [lindex $drain_raised $i1]
+                                       + $b2 * [lindex $drain_raised $i2] + $b3 * [lindex $drain_raised $i3])
+                             * (1.0 - exp(-$vds / $raised_scale))}]
+            set extra [expr {$extra + ($b0 * [lindex $linear_raised $index] + $b1 * [lindex $linear_raised $i1]
+                                       + $b2 * [lindex $linear_raised $i2] + $b3 * [lindex $linear_raised $i3]) * $vds}]
+            set extra [expr {$extra + ($b0 * [lindex $quadratic_raised $index] + $b1 * [lindex $quadratic_raised $i1]
+                                       + $b2 * [lindex $quadratic_raised $i2] + $b3 * [lindex $quadratic_raised $i3]) * $vs}]
             set exponent [expr {$exponent + $vs * $extra / 6.0}]
         }
         set total [expr {$total * exp($exponent)}]
