@@ -93,6 +93,17 @@ namespace eval delay_test {
         set same
     } -result {{33 1 1} {33 1 1} {33 1 1}}
 
+    test march_start_ignores_its_hint {hints below, at and above the start, and at both ends} -body {
+        set levels [::pulsemargin::stack::prepare \
+            [list [list [device a G]] [list [device b G]] [list [device c G]]] $cards]
+        set start [::pulsemargin::stack::march_start $levels 0.8 0.8 {0.0 0.025 0.8} 1.6]
+        set found {}
+        foreach hint [list 0 [expr {$start - 3}] $start [expr {$start + 1}] [expr {$start + 7}] 100] {
+            lappend found [expr {[::pulsemargin::stack::march_start $levels 0.8 0.8 {0.0 0.025 0.8} 1.6 $hint] == $start}]
+        }
+        set found
+    } -result {1 1 1 1 1 1}
+
     test march_starts_past_the_first_step {drive 0.8 V, lowest output 25 mV} -body {
         set levels [::pulsemargin::stack::prepare \
             [list [list [device a G]] [list [device b G]] [list [device c G]]] $cards]

@@ -3,6 +3,8 @@
 namespace eval ::pulsemargin::stack {
     variable grid_points 32
     variable march_points 100
+    variable searched
+    array set searched {}
 }
 
 # Card key of a netlist device
@@ -150,8 +152,13 @@ proc ::pulsemargin::stack::solve_drain {level drive supply vs current high} {
 # The chain is marched from the rail: the first internal node is stepped,
 # every node above it follows from current continuity, and the current is
 # then interpolated in log scale at each requested output voltage.
-proc ::pulsemargin::stack::chain_currents {levels drive supply outputs} {
+proc ::pulsemargin::stack::chain_currents {levels drive supply outputs {hint_name ""}} {
     variable march_points
+    if {$hint_name ne ""} {
+        upvar 1 $hint_name hint
+    } else {
+        set hint 0
+    }
     if {[llength $levels] == 1} {
         set level [lindex $levels 0]
         set result {}
@@ -165,9 +172,16 @@ proc ::pulsemargin::stack::chain_currents {levels drive supply outputs} {
     set highest [lindex [lsort -real $outputs] end]
     set pairs {}
     set good {}
-    for {set index [march_start $levels $drive $supply $outputs $top]} {$index <= $march_points} {incr index} {
+    variable searched
+    array unset searched
+    set hint [march_start $levels $drive $supply $outputs $top $hint]
+    for {set index $hint} {$index <= $march_points} {incr index} {
         set node [march_node $supply $index]
-        set point [march_point $levels $drive $supply $node $top]
+        if {[info exists searched($index)]} {
+            set point $searched($index)
+        } else {
+            set point [march_point $levels $drive $supply $node $top]
+        }
         if {$point eq ""} {
             break
         }
@@ -210,8 +224,11 @@ proc ::pulsemargin::stack::chain_currents {levels drive supply outputs} {
 # First march step whose point is still needed
 # Interpolation at the lowest positive output reads only the last point
 # below it, so the steps before that point are left out. The top node
-# rises with the step, so that point is found by bisecting the steps.
-proc ::pulsemargin::stack::march_start {levels drive supply outputs top} {
+# rises with the step, so that point is the last step of a run from step
+# 0. The search starts at a hint, the answer of a neighbouring row of the
+# same table, and widens its steps until it brackets that point, then
+# bisects.
+proc ::pulsemargin::stack::march_start {levels drive supply outputs top {hint 0}} {
     variable march_points
     set lowest {}
     foreach output $outputs {
@@ -219,11 +236,46 @@ proc ::pulsemargin::stack::march_start {levels drive supply outputs top} {
             set lowest $output
         }
     }
-    if {$lowest eq "" || ![march_below $levels $drive $supply 0 $top $lowest]} {
+    if {$lowest eq ""} {
         return 0
     }
-    set below 0
-    set above [expr {$march_points + 1}]
+
+    # Bracket the last step below the lowest output
+    set hint [expr {min(max(int($hint), 0), $march_points)}]
+    if {[march_below $levels $drive $supply $hint $top $lowest]} {
+        set below $hint
+        set above [expr {$march_points + 1}]
+        set step 1
+        while {$below + $step <= $march_points} {
+            if {![march_below $levels $drive $supply [expr {$below + $step}] $top $lowest]} {
+                set above [expr {$below + $step}]
+                break
+            }
+            incr below $step
+            set step [expr {2 * $step}]
+        }
+    } else {
+        set above $hint
+        set step 1
+        while {1} {
+            set candidate [expr {$above - $step}]
+            if {$candidate <= 0} {
+                if {![march_below $levels $drive $supply 0 $top $lowest]} {
+                    return 0
+                }
+                set below 0
+                break
+            }
+            if {[march_below $levels $drive $supply $candidate $top $lowest]} {
+                set below $candidate
+                break
+            }
+            set above $candidate
+            set step [expr {2 * $step}]
+        }
+    }
+
+    # Bisect the bracket
     while {$above - $below > 1} {
         set middle [expr {($below + $above) / 2}]
         if {[march_below $levels $drive $supply $middle $top $lowest]} {
@@ -236,8 +288,11 @@ proc ::pulsemargin::stack::march_start {levels drive supply outputs top} {
 }
 
 # Whether a march step has a point below a voltage
+# The point is kept for the march that follows the search.
 proc ::pulsemargin::stack::march_below {levels drive supply index top voltage} {
+    variable searched
     set point [march_point $levels $drive $supply [march_node $supply $index] $top]
+    set searched($index) $point
     return [expr {$point ne "" && [lindex $point 0] < $voltage}]
 }
 
@@ -306,11 +361,13 @@ proc ::pulsemargin::stack::drive_table {pull oppose cards supply} {
 
     set pull_rows {}
     set oppose_rows {}
+    set pull_start 0
+    set oppose_start 0
     foreach progress $voltages {
-        lappend pull_rows [chain_currents $pull_levels $progress $supply $voltages]
+        lappend pull_rows [chain_currents $pull_levels $progress $supply $voltages pull_start]
         if {[llength $oppose_levels]} {
             lappend oppose_rows [chain_currents $oppose_levels \
-                [expr {$supply - $progress}] $supply $reversed]
+                [expr {$supply - $progress}] $supply $reversed oppose_start]
         } else {
             lappend oppose_rows [lrepeat [llength $voltages] 0.0]
         }
