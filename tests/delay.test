@@ -62,6 +62,38 @@ namespace eval delay_test {
         expr {abs($chain / [single $card 0.3 0.8] - 1.0) < 1e-9}
     } -result 1
 
+    # The drain solve must return the bisection's own answer, whether its
+    # regula falsi finds the interval or the bisection runs in full.
+    proc bisected_drain {level drive supply vs current high} {
+        set low_log [expr {log(1e-16)}]
+        set high_log [expr {log($high - $vs)}]
+        for {set step 0} {$step < 24} {incr step} {
+            set middle [expr {0.5 * ($low_log + $high_log)}]
+            if {[::pulsemargin::stack::level_current $level $drive $supply $vs [expr {$vs + exp($middle)}]] < $current} {
+                set low_log $middle
+            } else {
+                set high_log $middle
+            }
+        }
+        return [expr {$vs + exp(0.5 * ($low_log + $high_log))}]
+    }
+
+    test drain_solve_equals_bisection {currents from 1e-24 A, below what 1e-16 V passes, to 1e-4 A, above what the level passes, source at 0 and 0.2 V} -body {
+        set level [lindex [::pulsemargin::stack::prepare [list [list [device a G]]] $cards] 0]
+        set same {}
+        foreach vs {0.0 0.2} {
+            foreach current {1e-24 1e-20 1e-15 1e-12 1e-9 1e-7 1e-6 1e-4} {
+                set solved [::pulsemargin::stack::solve_drain $level 0.8 0.8 $vs $current 1.6]
+                if {$solved eq ""} {
+                    lappend same none
+                    continue
+                }
+                lappend same [expr {$solved == [bisected_drain $level 0.8 0.8 $vs $current 1.6]}]
+            }
+        }
+        set same
+    } -result {1 1 1 1 1 1 1 none 1 1 1 1 1 1 none none}
+
     # The march leaves out the steps below the last point under the lowest
     # output; the currents must equal those of a march from the first step.
     proc full_march {levels drive supply outputs} {

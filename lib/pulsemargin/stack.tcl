@@ -130,13 +130,76 @@ proc ::pulsemargin::stack::level_current {level drive supply vs vd} {
 
 # Drain voltage of a level that carries a given current
 # Bisects the logarithm of V_DS, because a current of a few femtoamperes
-# can sit microvolts above the source.
+# can sit microvolts above the source. The bisection's 24 halvings are
+# replayed against a root found by regula falsi, and the two ends of the
+# last interval are checked, so that the answer is the bisection's own;
+# where the check fails the bisection runs in full.
 proc ::pulsemargin::stack::solve_drain {level drive supply vs current high} {
-    if {[level_current $level $drive $supply $vs $high] < $current} {
+    set top_current [level_current $level $drive $supply $vs $high]
+    if {$top_current < $current} {
         return {}
     }
     set low_log [expr {log(1e-16)}]
     set high_log [expr {log($high - $vs)}]
+
+    # Root by regula falsi, Illinois form, on the logarithm of the current
+    set a $low_log
+    set bottom_current [level_current $level $drive $supply $vs [expr {$vs + exp($a)}]]
+    set b $high_log
+    set root {}
+    if {$bottom_current > 0.0 && $bottom_current < $current && $top_current > $current} {
+        set target [expr {log($current)}]
+        set fa [expr {log($bottom_current) - $target}]
+        set fb [expr {log($top_current) - $target}]
+        set side 0
+        for {set step 0} {$step < 16} {incr step} {
+            set c [expr {($a * $fb - $b * $fa) / ($fb - $fa)}]
+            set value [level_current $level $drive $supply $vs [expr {$vs + exp($c)}]]
+            if {$value <= 0.0} {
+                break
+            }
+            set fc [expr {log($value) - $target}]
+            if {$fc < 0.0} {
+                set a $c
+                set fa $fc
+                if {$side < 0} {
+                    set fb [expr {0.5 * $fb}]
+                }
+                set side -1
+            } else {
+                set b $c
+                set fb $fc
+                if {$side > 0} {
+                    set fa [expr {0.5 * $fa}]
+                }
+                set side 1
+            }
+            if {$b - $a < 1e-7 || abs($fc) < 1e-9} {
+                set root $c
+                break
+            }
+        }
+    }
+
+    # Replay the halvings and check the last interval
+    if {$root ne ""} {
+        set low $low_log
+        set high_end $high_log
+        for {set step 0} {$step < 24} {incr step} {
+            set middle [expr {0.5 * ($low + $high_end)}]
+            if {$middle < $root} {
+                set low $middle
+            } else {
+                set high_end $middle
+            }
+        }
+        if {[level_current $level $drive $supply $vs [expr {$vs + exp($low)}]] < $current
+            && [level_current $level $drive $supply $vs [expr {$vs + exp($high_end)}]] >= $current} {
+            return [expr {$vs + exp(0.5 * ($low + $high_end))}]
+        }
+    }
+
+    # Bisection in full
     for {set step 0} {$step < 24} {incr step} {
         set middle [expr {0.5 * ($low_log + $high_log)}]
         if {[level_current $level $drive $supply $vs [expr {$vs + exp($middle)}]] < $current} {
