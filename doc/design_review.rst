@@ -373,12 +373,12 @@ The fourth review read the revised plan with ngspice and OpenSTA runs of its own
    * - R4-2
      - ngspice's default chgtol of 1e-14 C is larger than every cell node's charge at 0.6 V and than a 0.5 fF load at 1.8 V, so its truncation-error control does not act. Three depth-32 inv_4 chains at 0.6 V came out 4.1% to 4.9% slow with the step left to ngspice and within 0.19% with chgtol 1e-18. A fixed step of a 20,000th of an oversized window is not exact either, and the proposed proof list held only training and gate points and no figure for input charge.
      - high
-     - Held for the training and gate decks (DR44). Every deck sets chgtol 1e-18. The reference is a fixed step halved until a halving moves no figure by more than 0.05% or 0.02 ps. The list adds the lightest load with the fastest and the slowest ramp at tt_n40C_0v60 for every arc edge, and input charge is held to 1%. The Monte Carlo, chain and path decks join the list when they are built.
+     - Held for the training and gate decks (DR44, DR48). Every deck sets chgtol 1e-18. The reference is a fixed step halved until a halving moves no figure by more than 0.05% or 0.02 ps. The list adds the lightest load with the fastest and the slowest ramp at tt_n40C_0v60 for every arc edge, and input charge is held to 1%. The Monte Carlo, chain and path decks join the list when they are built.
      - ``three_points_hold_their_tenth`` and the other cases of ``tests/steps.test``, and the step-control table of ``doc/results/ci.md``. The Monte Carlo, chain and path decks are pending with their parts (``project:monte_carlo``, ``project:depth_scaling`` and ``project:timed_paths``).
    * - R4-4
      - At 120 CPU seconds an arc edge, the Tcl fit of the 22 arc edges that the path check adds would take 22 minutes on 2 cores, more than the CI time that is left. The budget counted 24 cells where the specification names 12 cell and flavour pairs.
      - high
-     - Partly held. The stack's drive tables start their march at the last point below the lowest output (DR45), and the drive table lookup takes half its time (DR47), which leave every figure as it was. The fit is still above the target of about 20 CPU seconds an arc edge. The budget of the specification's CI items, in ``doc/results/budget.md``, sums to about 114 minutes on 2 cores, about twice the 55 kept for them.
+     - Partly held. The stack's drive tables start their march at the last point below the lowest output (DR45) and take about a sixth of their earlier time (DR51), and the drive table lookup takes half its time (DR47), all with equal figures. Crossings after the input ramp come from the settling integral (DR50). In the 2-core CI run of 26f4a94 the fit took about 40 CPU seconds an arc edge, still above the target of about 20. The budget of the specification's CI items, in ``doc/results/budget.md``, sums to about 72 minutes on 2 cores against the 55 kept for them.
      - The run time table of ``doc/results/ci.md``, the profile and budget of ``doc/results/budget.md``, and ``project:fit_cost`` and ``project:ci_budget`` in ``signoff/pending``
 
 Found in the simulation cost work
@@ -433,3 +433,9 @@ These faults were found while moving the transients to ngspice's own step contro
      - medium
      - Once the input has settled the output obeys C du/dt = -J(u), so each crossing after the ramp is C times the integral of du / J from the output's value at the ramp's end. Each model holds that integral over every output cell, by five-point Gauss-Legendre quadrature halved until two levels agree to a part in 1e9, and a crossing adds the partial cells at both ends. A cell where J is not positive stalls the output and fails the point by name, as does an integral that does not settle in 20 halvings. The residual interpolation prepares each training column's slopes once, with equal results. On the 1,080 points the mean error fell from 0.0040 to 0.0039 of the bound with the same worst points, the gate's figures of the 8-core run were unchanged at the printed precision, and the refinement of hd nand3_1 at tt_085C_0v70 took 78 s on one core (57 s in integrations, 9 s in the residual interpolation) with the same grid.
      - ``settling_integral_in_one_cell`` and ``settling_integral_across_cells`` (against the closed form of the integral of du / sinh), ``settling_integral_stalls_where_the_opposing_current_wins``, ``settling_integral_near_a_stall_is_undecided``, ``integration_by_hand_after_the_ramp``, ``integration_by_hand_during_the_ramp`` and ``integration_that_stalls_fails`` in ``tests/delay.test``
+
+   * - DR51
+     - After DR49 and DR50 the drive tables were more than half of the fit of an arc edge through a stack: 28.8 s of 51.4 s for the 18 training corners of hd nand3_1 C->Y rise on one core. One table of that arc at 50 C and 0.9 V took 33,239 evaluations of the device current: 13,260 in the search for the march's first step, which bisected the whole range of steps in every row, and 18,485 in the drain solves, which halve 24 times each.
+     - medium
+     - The search starts at the neighbouring row's answer and widens its steps until it brackets the first step, and the march reuses the points that the search evaluated. The drain solve finds the root by regula falsi on the logarithm of the current, replays the 24 halvings against it and checks both ends of the last interval, so that it returns the bisection's own answer, and it runs the bisection in full where the check fails. The device current reads its spline coefficients by index and takes its softplus inside expr. The same table took 9,351 evaluations, the drive tables of every arc edge of the CI plan at -40 C and 0.6 V and at 125 C and 1.8 V and the device currents on a grid of biases hashed the same as before, and the fit of hd nand3_1 C->Y rise took 28.0 s, 6.8 s of it in drive tables. In the 2-core CI run of 26f4a94 the fit took 198 s and the extraction 236 s, against 215 s and 302 s in that of ffb518c.
+     - ``march_start_ignores_its_hint`` and ``drain_solve_equals_bisection`` in ``tests/delay.test``, and the run time table of ``doc/results/ci.md``

@@ -1,5 +1,5 @@
 library ("pulse_margin_hdll__tt_125C_1v80") {
-    /* Written by pulse-margin (commit c73ad99, plan ci) from its own ngspice runs and the ekv2 model. */
+    /* Written by pulse-margin (commit 26f4a94, plan ci) from its own ngspice runs and the ekv2 model. */
     /* This is a training corner: the correction was fitted on transients here, and the tables are predicted from it. */
     technology ("cmos");
     delay_model : "table_lookup";
@@ -32,11 +32,11 @@ library ("pulse_margin_hdll__tt_125C_1v80") {
     voltage_map ("VNB", 0);
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
-    lu_table_template ("del_1_17_17") {
+    lu_table_template ("del_1_18_18") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17");
-        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17");
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18");
     }
     cell ("sky130_fd_sc_hdll__inv_4") {
         area : 7.5072;
@@ -67,9 +67,9 @@ library ("pulse_margin_hdll__tt_125C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.009370014;
-            rise_capacitance : 0.009370083;
-            fall_capacitance : 0.009369944;
+            capacitance : 0.009367083;
+            rise_capacitance : 0.009368083;
+            fall_capacitance : 0.009366083;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -83,89 +83,93 @@ library ("pulse_margin_hdll__tt_125C_1v80") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_17_17") {
-                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.8630572, 1.075371, 1.287686, 1.5");
-                    index_2 ("0.0005, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
-                    values ("0.01252021, 0.01470544, 0.01629623, 0.01779617, 0.02078879, 0.02536133, 0.0297284, 0.03799862, 0.049804, 0.06128716, 0.08470145, 0.1204639, 0.1557113, 0.2256003, 0.3306074, 0.4358219, 0.6481484", \
-                        "0.01680357, 0.01888053, 0.02031342, 0.02171084, 0.02458081, 0.02885337, 0.0329913, 0.04115739, 0.05306421, 0.06472469, 0.08825614, 0.1241575, 0.1595523, 0.2295761, 0.3345982, 0.4398321, 0.6521553", \
-                        "0.02055772, 0.02319037, 0.02491565, 0.02647647, 0.02938036, 0.03363075, 0.03772889, 0.04561367, 0.0574283, 0.06914245, 0.09267173, 0.1285067, 0.1639328, 0.2340925, 0.3392789, 0.4445512, 0.6568672", \
-                        "0.02340709, 0.02652095, 0.0285545, 0.03038273, 0.03381199, 0.03840652, 0.04248141, 0.05038204, 0.062014, 0.07370695, 0.09730214, 0.1330358, 0.1684227, 0.2385977, 0.3438893, 0.4492135, 0.6615795", \
-                        "0.02602232, 0.02964442, 0.03201899, 0.03413745, 0.03808902, 0.04339435, 0.04792574, 0.05583972, 0.06745325, 0.07904593, 0.1026744, 0.1383952, 0.1737241, 0.2438686, 0.3491975, 0.4545956, 0.6670001", \
-                        "0.02820124, 0.03228629, 0.03496767, 0.0373686, 0.04179326, 0.04773891, 0.05281092, 0.06130727, 0.07289564, 0.08445274, 0.1080399, 0.1438147, 0.1791176, 0.2492165, 0.3545382, 0.4599586, 0.6724131", \
-                        "0.03177552, 0.03666977, 0.0398971, 0.04278465, 0.04811261, 0.05516018, 0.06121584, 0.07137662, 0.08380906, 0.09532925, 0.1188263, 0.154638, 0.1899943, 0.2600246, 0.3653122, 0.4707595, 0.6832208", \
-                        "0.03525925, 0.04087061, 0.04460397, 0.04797354, 0.05418611, 0.06240938, 0.06940722, 0.08126142, 0.09571705, 0.1079349, 0.1313512, 0.1671312, 0.2025211, 0.2726143, 0.3778525, 0.4832683, 0.6957148", \
-                        "0.03839795, 0.04459811, 0.0487611, 0.05251625, 0.05944551, 0.06869578, 0.07659725, 0.08992566, 0.1062829, 0.119973, 0.1439713, 0.1796961, 0.2150765, 0.285224, 0.3904759, 0.4958701, 0.7082432", \
-                        "0.04399311, 0.05113017, 0.05590818, 0.06031798, 0.06846285, 0.07937397, 0.08883666, 0.10472, 0.1244045, 0.1408938, 0.1688041, 0.2050194, 0.2403095, 0.3104315, 0.4157522, 0.5211539, 0.7334614", \
-                        "0.04986736, 0.05785562, 0.06326871, 0.0682431, 0.07740472, 0.08978825, 0.1006573, 0.1192068, 0.1421266, 0.1613855, 0.1940058, 0.2342385, 0.2696133, 0.3396286, 0.4449393, 0.5503234, 0.7626141", \
-                        "0.05560718, 0.06421314, 0.07000985, 0.07547653, 0.0853685, 0.09907708, 0.1110735, 0.1315263, 0.1573181, 0.1792731, 0.2159523, 0.2612131, 0.2989159, 0.3689322, 0.4741193, 0.5795528, 0.7918147", \
-                        "0.06561447, 0.07573369, 0.08235872, 0.0884676, 0.09991724, 0.1152336, 0.1289511, 0.1532574, 0.1836717, 0.2096346, 0.2538938, 0.307994, 0.3530356, 0.4277067, 0.5328432, 0.6380695, 0.8502741", \
-                        "0.07585913, 0.08692974, 0.09469898, 0.1015703, 0.1145381, 0.1319195, 0.1470739, 0.1745068, 0.2093215, 0.2392792, 0.2902333, 0.3538242, 0.4061984, 0.4928371, 0.6006612, 0.7058983, 0.9176905", \
-                        "0.08565512, 0.09709744, 0.1055934, 0.113436, 0.1277149, 0.1469875, 0.1637242, 0.1931678, 0.2316747, 0.2650092, 0.3224897, 0.3937017, 0.4527222, 0.5506486, 0.668694, 0.7740488, 0.9855013", \
-                        "0.09523195, 0.106886, 0.1157916, 0.1240265, 0.1398377, 0.1606273, 0.178885, 0.210784, 0.252098, 0.2882625, 0.3509126, 0.4287212, 0.4946685, 0.6022159, 0.7326457, 0.8418732, 1.053407", \
-                        "0.1042363, 0.1166733, 0.1253609, 0.1339524, 0.1508262, 0.1736052, 0.1930618, 0.2272149, 0.2709005, 0.3098509, 0.3767142, 0.4614472, 0.5326429, 0.6497582, 0.7915777, 0.9094824, 1.121612");
+                cell_rise ("del_1_18_18") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.8630572, 0.9692144, 1.075371, 1.287686, 1.5");
+                    index_2 ("0.0005, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.005702013, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
+                    values ("0.01251882, 0.01470359, 0.01629365, 0.01779284, 0.02078489, 0.02309968, 0.02535667, 0.02972294, 0.0379916, 0.04979641, 0.06128024, 0.08469848, 0.1204637, 0.1557128, 0.225601, 0.3306059, 0.4358257, 0.6481465", \
+                        "0.01680523, 0.01888335, 0.02031785, 0.02171529, 0.02458636, 0.02675782, 0.02886069, 0.03299611, 0.04115532, 0.05305486, 0.06471013, 0.0882377, 0.1241409, 0.1595411, 0.2295752, 0.3346001, 0.439831, 0.6521634", \
+                        "0.02055833, 0.02319606, 0.02492462, 0.02648838, 0.02939723, 0.03155018, 0.03365516, 0.03775828, 0.04564084, 0.05743987, 0.06914066, 0.09265799, 0.1284842, 0.1639086, 0.2340731, 0.3392731, 0.4445524, 0.6568722", \
+                        "0.02340834, 0.02652679, 0.02856678, 0.03040098, 0.03383858, 0.03625328, 0.03844544, 0.04252987, 0.05043962, 0.06206229, 0.07373751, 0.09730551, 0.1330226, 0.1683987, 0.2385688, 0.3438606, 0.4491941, 0.6615793", \
+                        "0.02602089, 0.02964946, 0.03203041, 0.03415725, 0.03811964, 0.04090021, 0.04344039, 0.04798778, 0.05592346, 0.06754136, 0.07912118, 0.1027124, 0.1383995, 0.1737119, 0.2438403, 0.3491566, 0.4545585, 0.6669948", \
+                        "0.02820089, 0.03228856, 0.03497207, 0.03738317, 0.04181745, 0.04493028, 0.04778075, 0.05287871, 0.06140743, 0.07301616, 0.08457235, 0.1081225, 0.143849, 0.1791239, 0.2491957, 0.3544978, 0.4599156, 0.6723725", \
+                        "0.03176389, 0.03664932, 0.03985563, 0.0427562, 0.04809612, 0.0517799, 0.05515867, 0.06125312, 0.07146482, 0.08396874, 0.09549894, 0.1189863, 0.1547489, 0.1900602, 0.2600355, 0.3652816, 0.4707041, 0.6831467", \
+                        "0.03521137, 0.04079968, 0.04449732, 0.04785171, 0.05406738, 0.0583913, 0.06231356, 0.06935436, 0.08127298, 0.09585408, 0.1081352, 0.1315705, 0.1673259, 0.2026745, 0.2726866, 0.3778546, 0.4832286, 0.6956212", \
+                        "0.0383484, 0.04447957, 0.04857316, 0.05229125, 0.0592179, 0.06405553, 0.06847763, 0.07642068, 0.08978467, 0.1063064, 0.1201112, 0.1442118, 0.1799362, 0.2153014, 0.2853667, 0.3905145, 0.4958478, 0.708163", \
+                        "0.04401902, 0.0512069, 0.05583895, 0.06013815, 0.06815912, 0.07378431, 0.07899128, 0.08843453, 0.1043707, 0.1241638, 0.1408285, 0.1689579, 0.2052949, 0.2406108, 0.3107238, 0.4159224, 0.5212129, 0.7333946", \
+                        "0.04993172, 0.05790362, 0.06332397, 0.06818668, 0.07715808, 0.08348427, 0.08942574, 0.1001769, 0.1185337, 0.1415066, 0.1609759, 0.1938831, 0.2344951, 0.2699183, 0.3399968, 0.4452435, 0.5505324, 0.7626164", \
+                        "0.05557411, 0.06419563, 0.07002293, 0.07545629, 0.08549097, 0.0920934, 0.09920419, 0.1103504, 0.130961, 0.1566452, 0.178469, 0.2155826, 0.2612853, 0.2992697, 0.3693501, 0.4745917, 0.5798906, 0.7919311", \
+                        "0.0657348, 0.07565328, 0.08228349, 0.08840523, 0.0998598, 0.1074935, 0.1149101, 0.128894, 0.1520919, 0.1825833, 0.2085965, 0.2527309, 0.3076139, 0.3529005, 0.4281812, 0.5334039, 0.6386984, 0.8506483", \
+                        "0.07618586, 0.08735378, 0.09484168, 0.1017559, 0.1145404, 0.1236901, 0.1320122, 0.1467507, 0.1736606, 0.2090309, 0.2380381, 0.2889151, 0.3526176, 0.4055587, 0.4928155, 0.6013469, 0.7065806, 0.9184335", \
+                        "0.08108509, 0.0927804, 0.1006595, 0.1079065, 0.1213335, 0.1308963, 0.1395468, 0.1552921, 0.183515, 0.2201592, 0.2514721, 0.3052646, 0.3728065, 0.4292526, 0.522187, 0.6353261, 0.7405969, 0.9523766", \
+                        "0.08582343, 0.09801557, 0.1062558, 0.1138153, 0.1278161, 0.1378358, 0.1468783, 0.1635162, 0.1934511, 0.2315738, 0.2632842, 0.3207445, 0.391799, 0.4515489, 0.5498858, 0.6691438, 0.7746106, 0.9863351", \
+                        "0.09492039, 0.1080309, 0.1168801, 0.1250505, 0.1401975, 0.1507289, 0.1606738, 0.1789021, 0.2109261, 0.251732, 0.2870163, 0.3492482, 0.4270712, 0.4927399, 0.6011313, 0.7325184, 0.8426401, 1.054282", \
+                        "0.1036561, 0.1175671, 0.1269871, 0.1356567, 0.1518066, 0.1631051, 0.1736829, 0.1930455, 0.2271281, 0.2717138, 0.3089292, 0.3741425, 0.4594565, 0.5302493, 0.6479773, 0.7908077, 0.9097108, 1.122368");
                 }
-                cell_fall ("del_1_17_17") {
-                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.8630572, 1.075371, 1.287686, 1.5");
-                    index_2 ("0.0005, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
-                    values ("0.009882777, 0.01108607, 0.01196013, 0.01281362, 0.01452034, 0.01705153, 0.0195233, 0.02426758, 0.03113622, 0.03785654, 0.05152838, 0.07244755, 0.09306831, 0.1338737, 0.1951865, 0.2566426, 0.3806588", \
-                        "0.01280078, 0.0143618, 0.01541852, 0.01638274, 0.01813815, 0.0207013, 0.02313328, 0.0277242, 0.03454992, 0.04133601, 0.05500199, 0.07584746, 0.09648813, 0.137408, 0.1987982, 0.2602782, 0.3842578", \
-                        "0.01468341, 0.0166759, 0.01802557, 0.0192388, 0.02152625, 0.02463882, 0.02729351, 0.03195868, 0.0387255, 0.04546963, 0.05921675, 0.08000817, 0.1005937, 0.1414616, 0.2029005, 0.2644319, 0.3884991", \
-                        "0.01615194, 0.01846549, 0.02002908, 0.02146976, 0.02407947, 0.02769041, 0.03083603, 0.03612982, 0.04292362, 0.04964271, 0.06338765, 0.08426324, 0.1048137, 0.1456258, 0.2070219, 0.2685524, 0.3926192", \
-                        "0.01751149, 0.02017621, 0.02194563, 0.02357821, 0.02658394, 0.03058647, 0.03417057, 0.04027981, 0.04776927, 0.05447558, 0.06818306, 0.0891018, 0.1097151, 0.1504898, 0.211826, 0.2733419, 0.3974094", \
-                        "0.01855404, 0.02152669, 0.02352297, 0.02533768, 0.02870025, 0.03311815, 0.0370254, 0.04384457, 0.05222903, 0.05934446, 0.07300177, 0.09392303, 0.1145696, 0.1554034, 0.216702, 0.2781675, 0.4021954", \
-                        "0.02001817, 0.02355217, 0.02590297, 0.02806617, 0.03204688, 0.03733204, 0.04189129, 0.04978379, 0.05979425, 0.06821012, 0.08275707, 0.1035942, 0.1242519, 0.1651644, 0.2265259, 0.2879302, 0.4118494", \
-                        "0.02104616, 0.02513644, 0.02786807, 0.03034775, 0.03494341, 0.0410714, 0.04639015, 0.05544659, 0.06693862, 0.07674758, 0.09340754, 0.1148495, 0.1354482, 0.1763753, 0.2378031, 0.2992663, 0.4230943", \
-                        "0.02161719, 0.02621909, 0.02926598, 0.03205461, 0.0371883, 0.04404456, 0.05001293, 0.0602106, 0.07298669, 0.08400056, 0.1026846, 0.1261522, 0.1467357, 0.1875959, 0.2490435, 0.3105426, 0.4343952", \
-                        "0.02197581, 0.02743205, 0.03106767, 0.03438435, 0.04044993, 0.04855679, 0.05562807, 0.0677544, 0.08295323, 0.09596083, 0.1182264, 0.1458699, 0.1691652, 0.210195, 0.2715412, 0.3330481, 0.4570208", \
-                        "0.02153757, 0.02790808, 0.03211921, 0.0359054, 0.04295644, 0.05228146, 0.06041951, 0.07439387, 0.09196688, 0.1069971, 0.1327463, 0.164745, 0.1915827, 0.2365294, 0.2976207, 0.3590316, 0.4829686", \
-                        "0.02064323, 0.02768614, 0.03248132, 0.03678364, 0.04456144, 0.05501505, 0.06406185, 0.07963829, 0.09927498, 0.1160781, 0.1448897, 0.1807467, 0.2108077, 0.2609475, 0.3238942, 0.3851374, 0.5089289", \
-                        "0.01779185, 0.02625384, 0.03180004, 0.0369054, 0.04625493, 0.05853114, 0.06925556, 0.08754955, 0.1106557, 0.1304715, 0.1644847, 0.2070494, 0.2427714, 0.302381, 0.3753595, 0.4377673, 0.5610715", \
-                        "0.01355529, 0.02340207, 0.02996262, 0.03574384, 0.04630142, 0.06057921, 0.07283619, 0.09397126, 0.1204295, 0.1431753, 0.1822441, 0.2311876, 0.2725527, 0.3415495, 0.42609, 0.4970091, 0.6216466", \
-                        "0.009145958, 0.01976452, 0.02709116, 0.03370045, 0.0452351, 0.06086477, 0.07467659, 0.09829434, 0.1278152, 0.1530995, 0.1964472, 0.2511308, 0.297212, 0.3745773, 0.4692949, 0.5489457, 0.6827318", \
-                        "0.004912733, 0.01584867, 0.02363623, 0.03086134, 0.04361391, 0.06018614, 0.0751801, 0.1011716, 0.1335769, 0.1610714, 0.2084454, 0.2680418, 0.3183693, 0.4032684, 0.5072436, 0.5946552, 0.7411298", \
-                        "0.0005952382, 0.01201944, 0.01986452, 0.02751085, 0.04127455, 0.05910353, 0.0749293, 0.1027784, 0.1378196, 0.1677074, 0.2186544, 0.2827468, 0.3370998, 0.428602, 0.5410571, 0.6357247, 0.7942796");
+                cell_fall ("del_1_18_18") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.8630572, 0.9692144, 1.075371, 1.287686, 1.5");
+                    index_2 ("0.0005, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.005702013, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
+                    values ("0.009882455, 0.01108596, 0.01196002, 0.01281337, 0.01452036, 0.01579408, 0.01705124, 0.01952313, 0.02426697, 0.03113528, 0.0378555, 0.05152744, 0.07244751, 0.09306868, 0.1338742, 0.1951863, 0.2566444, 0.3806588", \
+                        "0.01279496, 0.01435773, 0.01541469, 0.01637851, 0.0181349, 0.01943405, 0.02069926, 0.023132, 0.02772306, 0.0345491, 0.04133584, 0.05500121, 0.07584693, 0.09648784, 0.1374076, 0.1987982, 0.2602787, 0.3842609", \
+                        "0.01467708, 0.0166716, 0.01801945, 0.01923262, 0.02151947, 0.02314223, 0.0246335, 0.02728917, 0.03195411, 0.03872194, 0.04546638, 0.0592168, 0.08000903, 0.100594, 0.1414621, 0.2029017, 0.2644336, 0.3884992", \
+                        "0.01615399, 0.01846484, 0.02002662, 0.02146609, 0.02407429, 0.02594087, 0.02768548, 0.03082967, 0.03612303, 0.04291475, 0.04963563, 0.06338151, 0.08426354, 0.1048157, 0.1456284, 0.2070234, 0.2685527, 0.39262", \
+                        "0.01751845, 0.02018521, 0.02195018, 0.02358116, 0.02658727, 0.02864136, 0.03058651, 0.03416899, 0.04027216, 0.04775839, 0.05446224, 0.06817069, 0.08909318, 0.1097139, 0.1504936, 0.2118303, 0.2733434, 0.3974089", \
+                        "0.01856198, 0.02154249, 0.02353058, 0.0253495, 0.02871136, 0.03101332, 0.03312296, 0.03702995, 0.04384215, 0.05221901, 0.05932969, 0.07298439, 0.09390635, 0.1145585, 0.1554047, 0.2167048, 0.2781718, 0.4021951", \
+                        "0.0200244, 0.0235559, 0.02591419, 0.02807224, 0.03205536, 0.03480994, 0.03735258, 0.0419093, 0.04980029, 0.0597978, 0.06819856, 0.08273606, 0.1035653, 0.1242204, 0.1651474, 0.2265283, 0.2879333, 0.4118509", \
+                        "0.02105314, 0.02513711, 0.02786451, 0.03035107, 0.03495139, 0.03814411, 0.04109096, 0.04641884, 0.05548228, 0.06696412, 0.07675217, 0.09339574, 0.1148127, 0.1354026, 0.1763324, 0.2377865, 0.2992689, 0.4230953", \
+                        "0.02162519, 0.02622123, 0.029268, 0.03205639, 0.03719481, 0.04076309, 0.04405827, 0.05003599, 0.06026057, 0.07303113, 0.08402869, 0.1026849, 0.1261238, 0.1466824, 0.1875328, 0.2489929, 0.310525, 0.4343949", \
+                        "0.02198556, 0.02743195, 0.03107161, 0.03437439, 0.04043673, 0.04465568, 0.04855507, 0.05563652, 0.06780009, 0.08303299, 0.09601766, 0.1182763, 0.1458714, 0.1691347, 0.2101175, 0.2714461, 0.3329656, 0.4569947", \
+                        "0.02162405, 0.02792306, 0.03211706, 0.03591724, 0.04293321, 0.04775725, 0.05223623, 0.06039583, 0.07442616, 0.09205188, 0.1070973, 0.1328389, 0.164801, 0.1915977, 0.2364821, 0.2974931, 0.3588893, 0.4828663", \
+                        "0.02087131, 0.02782633, 0.03248579, 0.03673635, 0.04453039, 0.04994253, 0.05493435, 0.06397996, 0.07960079, 0.09932173, 0.1161802, 0.1450193, 0.1808662, 0.2108745, 0.2609629, 0.3237635, 0.3849606, 0.50875", \
+                        "0.01851655, 0.02665141, 0.03204865, 0.03700055, 0.04615295, 0.05249315, 0.05835206, 0.06900586, 0.08732326, 0.1105571, 0.1305058, 0.1646626, 0.2072057, 0.2429169, 0.3025236, 0.375327, 0.4375973, 0.5607853", \
+                        "0.01479959, 0.02413694, 0.03034492, 0.03597561, 0.04634074, 0.05358847, 0.06030086, 0.07248943, 0.09350532, 0.1200709, 0.1430153, 0.1823109, 0.2313364, 0.2726781, 0.3417673, 0.4261996, 0.496947, 0.6213129", \
+                        "0.01266505, 0.02253859, 0.02910816, 0.03506963, 0.04599546, 0.0536219, 0.06071799, 0.07360149, 0.0957847, 0.1239013, 0.148183, 0.1897703, 0.2417027, 0.2855672, 0.3589178, 0.448645, 0.5238261, 0.6517986", \
+                        "0.01040344, 0.02075986, 0.02768215, 0.03394263, 0.04542866, 0.05340361, 0.06083221, 0.07438864, 0.09768036, 0.127244, 0.1527536, 0.1964629, 0.2511994, 0.2974292, 0.3747983, 0.4695539, 0.5490339, 0.6824636", \
+                        "0.005626415, 0.01681809, 0.02434533, 0.03118103, 0.04372018, 0.05240778, 0.06039163, 0.07511072, 0.1005701, 0.1327176, 0.1604472, 0.208119, 0.2680065, 0.31865, 0.4034498, 0.5076504, 0.5948811, 0.7409897", \
+                        "0.0006530085, 0.01252622, 0.02054176, 0.02790106, 0.04130076, 0.05061608, 0.05931281, 0.07499229, 0.1023561, 0.1369042, 0.1667309, 0.2180626, 0.2825869, 0.3372153, 0.4287308, 0.5415821, 0.6360683, 0.7943076");
                 }
-                rise_transition ("del_1_17_17") {
-                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.8630572, 1.075371, 1.287686, 1.5");
-                    index_2 ("0.0005, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
-                    values ("0.0104104, 0.0137798, 0.01628043, 0.01874785, 0.02376288, 0.03143091, 0.03903283, 0.05411181, 0.0767154, 0.0992878, 0.1446472, 0.2133106, 0.2818239, 0.4185954, 0.6249142, 0.8313034, 1.244712", \
-                        "0.01216423, 0.01494619, 0.01710713, 0.01930679, 0.0239898, 0.0314687, 0.03901599, 0.0540759, 0.07668143, 0.09925643, 0.1446324, 0.2132993, 0.2818315, 0.4186458, 0.6248744, 0.8313109, 1.244742", \
-                        "0.01527711, 0.01793157, 0.01975594, 0.02163234, 0.02573951, 0.03247288, 0.03946827, 0.0540141, 0.07664123, 0.09926435, 0.1446305, 0.2132914, 0.2817767, 0.4186176, 0.6249329, 0.8312521, 1.244686", \
-                        "0.01788556, 0.0210095, 0.02308831, 0.02486638, 0.02852543, 0.03464982, 0.04108732, 0.0546905, 0.07650783, 0.09916878, 0.1446507, 0.2132899, 0.281763, 0.4185985, 0.6248764, 0.8312965, 1.244756", \
-                        "0.02067583, 0.0241847, 0.026531, 0.02860384, 0.03245975, 0.03802878, 0.04391132, 0.05653144, 0.07713763, 0.09902259, 0.1445623, 0.213307, 0.2817704, 0.4186081, 0.6248686, 0.8312018, 1.244741", \
-                        "0.02333779, 0.02719628, 0.0297661, 0.03207968, 0.03625584, 0.04196392, 0.04742501, 0.05917652, 0.07864695, 0.0996061, 0.1444035, 0.2132789, 0.2818148, 0.418582, 0.6249022, 0.8312841, 1.244668", \
-                        "0.02807298, 0.0326884, 0.03567376, 0.03837662, 0.04329425, 0.04974843, 0.05552486, 0.06607099, 0.08357596, 0.1028229, 0.1449332, 0.2130667, 0.2817685, 0.4186266, 0.6248978, 0.8311847, 1.244616", \
-                        "0.03255363, 0.03799691, 0.04149658, 0.04466284, 0.05039628, 0.05784419, 0.06426453, 0.07547526, 0.09134236, 0.1088909, 0.148157, 0.2132139, 0.2815109, 0.4186077, 0.6249073, 0.8312733, 1.24469", \
-                        "0.03635759, 0.04247514, 0.04645455, 0.05004136, 0.05658103, 0.06505801, 0.07226728, 0.08453584, 0.1003798, 0.1166181, 0.153366, 0.215396, 0.2814907, 0.4184615, 0.6249225, 0.8312563, 1.24469", \
-                        "0.04286454, 0.05023019, 0.0550277, 0.0592755, 0.06713812, 0.07744611, 0.08623035, 0.1009954, 0.1191642, 0.1349441, 0.1676967, 0.2243551, 0.2860586, 0.4181032, 0.624739, 0.8312687, 1.244721", \
-                        "0.04939217, 0.05787856, 0.06337987, 0.06828927, 0.07736005, 0.08954061, 0.09986611, 0.1172428, 0.1384106, 0.1564584, 0.1880657, 0.2397893, 0.2970199, 0.4217421, 0.6243468, 0.8310519, 1.244652", \
-                        "0.05564428, 0.06451844, 0.07072687, 0.07628178, 0.0865453, 0.09990023, 0.1117312, 0.1318173, 0.1559151, 0.1758727, 0.2103871, 0.2586931, 0.3121414, 0.4302584, 0.6252284, 0.8306882, 1.244638", \
-                        "0.0674919, 0.0770628, 0.08371656, 0.09010604, 0.1023989, 0.1184984, 0.1325279, 0.1562374, 0.1857124, 0.2102308, 0.2508429, 0.3019354, 0.3499265, 0.4570917, 0.6379506, 0.8330205, 1.243951", \
-                        "0.08071185, 0.09098041, 0.09815064, 0.1052056, 0.1181576, 0.1370006, 0.1532694, 0.1804306, 0.2150794, 0.2439848, 0.2922157, 0.3503019, 0.4001724, 0.4981864, 0.6655241, 0.8487168, 1.244052", \
-                        "0.09358773, 0.1042947, 0.1117399, 0.1190271, 0.1330217, 0.1529717, 0.1715653, 0.2024791, 0.2411392, 0.2738889, 0.3279427, 0.3938694, 0.4493227, 0.5454069, 0.7019701, 0.8747424, 1.252967", \
-                        "0.105933, 0.1173391, 0.1248824, 0.1328247, 0.1473928, 0.1681956, 0.1880679, 0.2220174, 0.2645596, 0.3008631, 0.3608295, 0.4343957, 0.494209, 0.5965975, 0.7445444, 0.9085851, 1.270644", \
-                        "0.1181724, 0.1295831, 0.1388561, 0.146783, 0.1616751, 0.1829242, 0.2033381, 0.2403056, 0.2864678, 0.3252047, 0.3913231, 0.4706423, 0.5362106, 0.6461851, 0.7911242, 0.9474936, 1.295304");
+                rise_transition ("del_1_18_18") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.8630572, 0.9692144, 1.075371, 1.287686, 1.5");
+                    index_2 ("0.0005, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.005702013, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
+                    values ("0.01041172, 0.01378014, 0.01628129, 0.01874991, 0.02376495, 0.02760864, 0.03143328, 0.03903539, 0.05411584, 0.07671996, 0.09928865, 0.1446582, 0.2133148, 0.2818126, 0.4186091, 0.6248867, 0.831254, 1.244661", \
+                        "0.0121649, 0.01494524, 0.01710373, 0.01930185, 0.02398502, 0.0276823, 0.03146082, 0.03900924, 0.05407907, 0.07668691, 0.09926618, 0.1446369, 0.2133078, 0.2818235, 0.4186277, 0.6248921, 0.8312521, 1.244655", \
+                        "0.01528178, 0.0179272, 0.0197432, 0.02161284, 0.02571262, 0.02904034, 0.03243755, 0.03942856, 0.05398412, 0.07663088, 0.09927637, 0.1446374, 0.2132931, 0.2818051, 0.4186215, 0.624906, 0.8312683, 1.244661", \
+                        "0.01789083, 0.02100545, 0.02307149, 0.02483441, 0.02847807, 0.03149199, 0.03458524, 0.04101161, 0.05461062, 0.07645096, 0.09914033, 0.144655, 0.2132952, 0.2817977, 0.4186085, 0.6249012, 0.8312731, 1.244677", \
+                        "0.0206824, 0.02418127, 0.02651588, 0.02857172, 0.03240559, 0.03512438, 0.03794725, 0.04380893, 0.0563989, 0.07700606, 0.09891623, 0.1445325, 0.2133066, 0.2818013, 0.4186006, 0.6248914, 0.8312685, 1.244685", \
+                        "0.02333602, 0.0271931, 0.02976068, 0.03206134, 0.03621153, 0.0391873, 0.04188859, 0.04731292, 0.0590123, 0.07845474, 0.09943881, 0.1442937, 0.2132667, 0.2818106, 0.4185996, 0.6248842, 0.8312619, 1.244684", \
+                        "0.02803444, 0.03268195, 0.0357134, 0.03840965, 0.0433236, 0.04663272, 0.04973912, 0.05545889, 0.06591909, 0.08331542, 0.1025398, 0.1446769, 0.2129062, 0.2816977, 0.4186115, 0.6248793, 0.8312521, 1.244675", \
+                        "0.03249578, 0.03795689, 0.04156465, 0.04477988, 0.05055042, 0.05443533, 0.05798632, 0.06433406, 0.07545664, 0.09111146, 0.1085611, 0.1477556, 0.2128853, 0.2812879, 0.41853, 0.6248852, 0.8312489, 1.244665", \
+                        "0.03621435, 0.04242144, 0.04654451, 0.05023484, 0.05683923, 0.06130534, 0.06536819, 0.07253139, 0.08474179, 0.1003458, 0.1163644, 0.1529099, 0.2149104, 0.2811026, 0.4182413, 0.6248742, 0.8312523, 1.24466", \
+                        "0.04255363, 0.04969438, 0.0548357, 0.05931885, 0.06739314, 0.07290133, 0.0779291, 0.08678655, 0.1015157, 0.1195477, 0.1350783, 0.1673993, 0.2237535, 0.2853967, 0.4175082, 0.6244651, 0.8311963, 1.24466", \
+                        "0.04925928, 0.05743071, 0.06300303, 0.06814599, 0.07752351, 0.08398994, 0.08988847, 0.1004868, 0.1182166, 0.13933, 0.1571174, 0.188292, 0.2393066, 0.2962846, 0.4208749, 0.6236471, 0.8306742, 1.24467", \
+                        "0.05579647, 0.06469351, 0.07074372, 0.07634193, 0.08621774, 0.09384335, 0.09955078, 0.1126388, 0.1326096, 0.1569269, 0.177102, 0.2110867, 0.2585827, 0.3115096, 0.4291895, 0.624145, 0.8299108, 1.244374", \
+                        "0.06815515, 0.07821056, 0.08507791, 0.09143189, 0.1030518, 0.1114827, 0.1189738, 0.1325313, 0.1578565, 0.1872666, 0.2117908, 0.2527058, 0.3027927, 0.3502017, 0.4561344, 0.6364063, 0.8314501, 1.243059", \
+                        "0.08152848, 0.09255798, 0.100171, 0.1072464, 0.1203572, 0.1290527, 0.1375094, 0.1539551, 0.1818145, 0.2155197, 0.2457811, 0.2942275, 0.3523996, 0.4015861, 0.498225, 0.66394, 0.8466743, 1.242081", \
+                        "0.08795534, 0.09946635, 0.1073469, 0.1147576, 0.1284537, 0.1376458, 0.146753, 0.1635792, 0.1927304, 0.2295413, 0.2609126, 0.3129564, 0.375251, 0.4271271, 0.5219974, 0.6815227, 0.8586094, 1.244934", \
+                        "0.09425809, 0.1062021, 0.1143263, 0.1220424, 0.1363572, 0.1458327, 0.1554115, 0.1727333, 0.2023284, 0.2415117, 0.2764818, 0.3305058, 0.3969292, 0.451552, 0.5469357, 0.7010832, 0.8728595, 1.250317", \
+                        "0.1066095, 0.1192421, 0.1279633, 0.1360932, 0.1512789, 0.1620115, 0.1718756, 0.1903066, 0.2224116, 0.2655755, 0.3029453, 0.3632842, 0.4369984, 0.4975385, 0.5990057, 0.7448286, 0.9069556, 1.267698", \
+                        "0.1186746, 0.1319008, 0.1410984, 0.1497258, 0.1656687, 0.1768719, 0.1874221, 0.2071206, 0.241636, 0.2859352, 0.3271671, 0.3951906, 0.4737094, 0.5401296, 0.6496637, 0.7927211, 0.9469817, 1.292364");
                 }
-                fall_transition ("del_1_17_17") {
-                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.8630572, 1.075371, 1.287686, 1.5");
-                    index_2 ("0.0005, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
-                    values ("0.004803153, 0.006537253, 0.007857509, 0.009183035, 0.01185782, 0.01588428, 0.01990926, 0.02793845, 0.04002044, 0.05210026, 0.0763007, 0.11285, 0.1493762, 0.2223657, 0.3325116, 0.4426646, 0.6630617", \
-                        "0.006941713, 0.008419789, 0.00937963, 0.01039763, 0.01264992, 0.0162826, 0.02002376, 0.02779758, 0.03995038, 0.05208834, 0.07629145, 0.1128517, 0.1493648, 0.2223865, 0.332508, 0.442677, 0.6630937", \
-                        "0.008774116, 0.01068163, 0.01197348, 0.01313655, 0.01533623, 0.01849603, 0.02179537, 0.02876638, 0.03997084, 0.0518374, 0.07623873, 0.1128497, 0.149377, 0.2223846, 0.3325254, 0.4426663, 0.6631109", \
-                        "0.01050677, 0.01269486, 0.01417627, 0.01551758, 0.01800719, 0.02161879, 0.02462343, 0.03090883, 0.04124879, 0.05231793, 0.07598518, 0.1128004, 0.149374, 0.2223802, 0.3325076, 0.4426723, 0.6630643", \
-                        "0.01240912, 0.01495011, 0.01661996, 0.01812194, 0.02087731, 0.02474056, 0.0283044, 0.03428816, 0.04371812, 0.05401371, 0.07638279, 0.1126, 0.1493171, 0.2223763, 0.3325131, 0.4426746, 0.6631087", \
-                        "0.01420911, 0.01707317, 0.01894105, 0.02061519, 0.02361297, 0.02773196, 0.03152184, 0.03824739, 0.0469488, 0.0565275, 0.07769941, 0.1126144, 0.1491386, 0.2223755, 0.3325352, 0.4426895, 0.6631015", \
-                        "0.01764915, 0.02105847, 0.02329892, 0.02527386, 0.02872558, 0.03340901, 0.03763103, 0.04515025, 0.05482549, 0.06325696, 0.08225411, 0.1146653, 0.1494518, 0.2221783, 0.3325285, 0.4426778, 0.6631274", \
-                        "0.02147591, 0.02540517, 0.02794783, 0.03026674, 0.03422527, 0.0394503, 0.04419573, 0.05253988, 0.06329773, 0.0726074, 0.08968733, 0.1193833, 0.1521119, 0.2220989, 0.3323829, 0.442681, 0.6631098", \
-                        "0.02514824, 0.02958639, 0.03238967, 0.0349514, 0.03942184, 0.04511931, 0.05032429, 0.05950421, 0.07120733, 0.08132298, 0.09863214, 0.1259329, 0.1566703, 0.2239372, 0.3321315, 0.4425492, 0.6631312", \
-                        "0.03228677, 0.03735254, 0.04069136, 0.04370765, 0.04905797, 0.05577961, 0.06167968, 0.07230073, 0.08585428, 0.09743863, 0.1172079, 0.1427463, 0.1699397, 0.2314957, 0.3340539, 0.4421306, 0.6629751", \
-                        "0.03949153, 0.04566915, 0.04950604, 0.05295312, 0.05905215, 0.06705108, 0.07382667, 0.08573082, 0.1012209, 0.1144163, 0.1367207, 0.1646499, 0.189857, 0.2454722, 0.3414943, 0.4448712, 0.6626073", \
-                        "0.04630397, 0.0530185, 0.05757248, 0.06150211, 0.06833935, 0.077256, 0.0850842, 0.09820501, 0.115326, 0.1300539, 0.154656, 0.1855351, 0.2120645, 0.2636319, 0.353285, 0.4520012, 0.6627408", \
-                        "0.05925619, 0.06676768, 0.07190959, 0.07677306, 0.08532837, 0.09583941, 0.1050902, 0.1211587, 0.1409153, 0.1583517, 0.1873524, 0.2231251, 0.2539595, 0.3069488, 0.3862422, 0.4761274, 0.6734941", \
-                        "0.073291, 0.08170317, 0.08771775, 0.09316959, 0.1025805, 0.1153606, 0.1261116, 0.1445047, 0.1677608, 0.187368, 0.2209236, 0.2620908, 0.297043, 0.3568543, 0.4344119, 0.5154509, 0.6990584", \
-                        "0.08737377, 0.09598078, 0.1027487, 0.1089698, 0.1195238, 0.1332513, 0.1459304, 0.166282, 0.1922991, 0.2143662, 0.2517128, 0.2975409, 0.3365981, 0.4027404, 0.4863771, 0.5630547, 0.7340344", \
-                        "0.1008985, 0.1102133, 0.117362, 0.1241647, 0.1357648, 0.1505523, 0.1641723, 0.1870644, 0.2151243, 0.2395698, 0.2800229, 0.330506, 0.3734144, 0.4452232, 0.5357898, 0.6151674, 0.7759786", \
-                        "0.1134581, 0.1246241, 0.132088, 0.1392679, 0.1514215, 0.1673834, 0.1813588, 0.2072254, 0.2372721, 0.2630856, 0.3070022, 0.3614385, 0.4076462, 0.4852256, 0.5824854, 0.6662785, 0.8228936");
+                fall_transition ("del_1_18_18") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.07046817, 0.08780345, 0.122474, 0.1624332, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.8630572, 0.9692144, 1.075371, 1.287686, 1.5");
+                    index_2 ("0.0005, 0.0015089, 0.00227005, 0.0030312, 0.0045535, 0.005702013, 0.006850525, 0.00914755, 0.0137416, 0.02067355, 0.0276055, 0.0414694, 0.06238855, 0.0833077, 0.125146, 0.1882757, 0.2514055, 0.377665");
+                    values ("0.004802838, 0.006537749, 0.007857692, 0.009183192, 0.01185788, 0.01387175, 0.01588482, 0.01991082, 0.02793878, 0.04001907, 0.05209729, 0.07629579, 0.1128484, 0.1493717, 0.2223787, 0.3325156, 0.4426698, 0.663102", \
+                        "0.006941809, 0.008418227, 0.009378583, 0.01039675, 0.01264853, 0.01444653, 0.01627932, 0.02001977, 0.02779613, 0.0399484, 0.05208646, 0.07629238, 0.1128465, 0.1493715, 0.2223814, 0.3325179, 0.4426707, 0.6631014", \
+                        "0.00877407, 0.01067948, 0.0119718, 0.01313378, 0.01533292, 0.01689658, 0.01848917, 0.02178649, 0.02875538, 0.03996093, 0.05183092, 0.07623591, 0.1128439, 0.14937, 0.2223811, 0.3325193, 0.4426727, 0.6631028", \
+                        "0.01050554, 0.01269456, 0.01417395, 0.01551629, 0.01800538, 0.01985272, 0.02161725, 0.02461345, 0.03089266, 0.04123054, 0.05229961, 0.07597803, 0.1127955, 0.1493665, 0.2223808, 0.33252, 0.442674, 0.6631045", \
+                        "0.01240581, 0.01494262, 0.01661093, 0.01811384, 0.02087665, 0.02284257, 0.02473884, 0.02830254, 0.03427245, 0.04369462, 0.05399096, 0.07636253, 0.1125791, 0.1493021, 0.2223805, 0.3325208, 0.4426754, 0.6631064", \
+                        "0.01419947, 0.01704579, 0.0189202, 0.02058822, 0.02360417, 0.02572864, 0.02773629, 0.03151943, 0.03823036, 0.04692469, 0.0564982, 0.07767113, 0.1125798, 0.1491226, 0.2223597, 0.3325215, 0.4426768, 0.6631082", \
+                        "0.01761928, 0.02100062, 0.0232525, 0.02521448, 0.02869158, 0.03111353, 0.03340131, 0.03763377, 0.04514048, 0.05480558, 0.06323169, 0.08221942, 0.1146269, 0.1493976, 0.222137, 0.3325075, 0.4426794, 0.6631116", \
+                        "0.02141899, 0.02531126, 0.02787634, 0.03019072, 0.03414908, 0.03684802, 0.03941589, 0.04418345, 0.05252313, 0.0632854, 0.07260065, 0.08966055, 0.1193515, 0.1520666, 0.2220333, 0.3323341, 0.4426611, 0.6631153", \
+                        "0.02513037, 0.02946102, 0.03229798, 0.03486862, 0.03931175, 0.04226421, 0.04506153, 0.05029248, 0.0594724, 0.07117897, 0.081322, 0.09863574, 0.1259036, 0.1566329, 0.223875, 0.3320361, 0.4425091, 0.6631188", \
+                        "0.03236365, 0.03741347, 0.04069274, 0.04371929, 0.04900869, 0.05246298, 0.05566081, 0.06161568, 0.07224359, 0.08578126, 0.09740589, 0.1172181, 0.1427742, 0.1699058, 0.2314371, 0.3338882, 0.4419795, 0.6629581", \
+                        "0.04026944, 0.04609131, 0.04981152, 0.05325092, 0.0592867, 0.06334045, 0.06705282, 0.07374277, 0.08565672, 0.1011096, 0.1143109, 0.1366785, 0.1647392, 0.1899128, 0.2454346, 0.3413828, 0.444652, 0.6624397", \
+                        "0.04763001, 0.05411906, 0.05838687, 0.0622217, 0.06893561, 0.07340831, 0.07756201, 0.08514584, 0.09816826, 0.1152596, 0.1299132, 0.1545337, 0.1855482, 0.2122131, 0.2636024, 0.3531816, 0.4518196, 0.6624709", \
+                        "0.06090893, 0.06881079, 0.07389162, 0.07852714, 0.08668067, 0.09202108, 0.09693637, 0.1059105, 0.1214753, 0.141076, 0.1583103, 0.1870974, 0.223034, 0.2540225, 0.3071208, 0.3861661, 0.4759485, 0.6731229", \
+                        "0.07491406, 0.08406295, 0.09006809, 0.09550489, 0.1050112, 0.111343, 0.1171996, 0.1276421, 0.1456004, 0.1683437, 0.1877428, 0.2208563, 0.2619288, 0.2970498, 0.3570071, 0.4346204, 0.5153624, 0.6986081", \
+                        "0.08167572, 0.09128109, 0.09768602, 0.1035025, 0.113632, 0.120371, 0.1266216, 0.1378775, 0.1570191, 0.1810834, 0.2016266, 0.2366351, 0.2800628, 0.3170807, 0.3804599, 0.4609638, 0.5385419, 0.715132", \
+                        "0.08830201, 0.09838067, 0.1050554, 0.1112519, 0.1219986, 0.1291031, 0.1357176, 0.1476726, 0.1679938, 0.1933587, 0.2150184, 0.2518363, 0.2974589, 0.3364025, 0.4028493, 0.4866792, 0.5632397, 0.7336638", \
+                        "0.1011618, 0.112178, 0.1194576, 0.126163, 0.1379328, 0.1457717, 0.1531441, 0.1663826, 0.1888902, 0.2168889, 0.2407108, 0.2808838, 0.3306368, 0.3730373, 0.4452755, 0.5359298, 0.615574, 0.7757765", \
+                        "0.1135715, 0.1255377, 0.1334036, 0.1405506, 0.1533386, 0.161904, 0.1696716, 0.1841239, 0.2088004, 0.2392044, 0.2649853, 0.3082957, 0.3618887, 0.4074827, 0.4852659, 0.5824179, 0.666635, 0.823013");
                 }
             }
         }

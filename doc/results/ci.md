@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit c73ad99, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit 26f4a94, plan ci, model ekv2). The tables below come from that run.
 
 ## Extracted cards at tt, 25 C
 
@@ -53,46 +53,46 @@ Each row is the worst of the points of the corner's grid (every cell centre and 
 
 | Corner | Arc edge | Worst figure | Error | Ratio | Verdict |
 | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -12.1% | 0.83 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | delay | +2.4% | 0.48 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -56.7% | 1.98 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.4% | 0.53 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +19.0% | 2.56 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -4.7% | 0.94 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.0% | 0.61 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -4.2% | 0.84 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.4% | 0.54 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +13.9% | 1.87 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.9% | 0.32 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -13.9% | 2.02 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.7% | 0.89 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.1% | 1.02 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.2% | 1.03 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -4.3% | 0.86 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +5.2% | 1.03 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -3.5% | 0.71 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -1.7% | 0.35 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -3.1% | 0.62 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -1.7% | 0.33 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -3.8% | 0.77 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +2.3% | 0.46 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.6% | 1.11 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.1% | 1.02 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -28.7% | 0.60 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.9% | 0.79 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +4.2% | 0.84 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -2.5% | 0.41 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.6% | 0.92 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.9% | 0.38 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -3.9% | 0.78 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +6.4% | 1.28 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -9.2% | 0.73 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +5.7% | 0.58 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.2% | 0.63 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | delay | -4.4% | 0.88 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +2.5% | 0.50 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -12.8% | 1.86 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +2.7% | 0.54 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -17.8% | 0.83 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +7.4% | 0.50 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -6.3% | 1.26 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.9% | 0.38 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | +2.9% | 0.58 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +1.5% | 0.30 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +2.7% | 0.55 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | delay | +0.9% | 0.18 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.5% | 0.50 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.4% | 0.87 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -4.5% | 0.90 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.1% | 1.03 | miss |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y fall | transition | +4.2% | 0.40 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -8.6% | 0.62 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +5.0% | 0.99 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -2.6% | 0.44 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.0% | 0.80 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.7% | 0.35 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | +7.1% | 1.42 | miss |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | delay | +2.6% | 0.53 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | +2.2% | 0.44 | pass |
+| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +5.6% | 0.57 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -1.4% | 0.27 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.7% | 0.95 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +2.4% | 0.48 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | delay | -2.0% | 0.39 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.7% | 0.94 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -1.9% | 0.38 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +3.3% | 0.65 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | delay | -1.3% | 0.25 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -1.7% | 0.34 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +2.4% | 0.48 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.3% | 0.86 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -2.9% | 0.58 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.1% | 0.43 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -5.1% | 1.01 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | +1.2% | 0.24 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +2.2% | 0.43 | pass |
 
 ## Gate points
 
@@ -100,12 +100,12 @@ Each row counts the gate's points in one flavour at one corner and those above 5
 
 | Flavour | Corner | Points | Misses | Share | Slow misses | Other misses |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | tt_025C_1v80 | 320 | 5 | 1.6% | 5 | 0 |
-| hd | tt_085C_0v70 | 560 | 1 | 0.2% | 0 | 1 |
-| hd | tt_125C_1v80 | 320 | 1 | 0.3% | 0 | 1 |
-| hd | tt_n40C_0v80 | 752 | 0 | 0.0% | 0 | 0 |
-| hdll | tt_025C_1v80 | 80 | 2 | 2.5% | 2 | 0 |
-| hdll | tt_085C_0v70 | 128 | 2 | 1.6% | 1 | 1 |
+| hd | tt_025C_1v80 | 320 | 2 | 0.6% | 2 | 0 |
+| hd | tt_085C_0v70 | 560 | 2 | 0.4% | 2 | 0 |
+| hd | tt_125C_1v80 | 320 | 1 | 0.3% | 1 | 0 |
+| hd | tt_n40C_0v80 | 752 | 1 | 0.1% | 0 | 1 |
+| hdll | tt_025C_1v80 | 80 | 0 | 0.0% | 0 | 0 |
+| hdll | tt_085C_0v70 | 128 | 1 | 0.8% | 0 | 1 |
 | hdll | tt_125C_1v80 | 80 | 0 | 0.0% | 0 | 0 |
 | hdll | tt_n40C_0v80 | 164 | 0 | 0.0% | 0 | 0 |
 
@@ -119,7 +119,7 @@ Each row compares the model's leakage with an ngspice operating point at gmin 1e
 | hd | sky130_fd_sc_hd__inv_4 | tt_125C_1v80 | A=1 | 2.406e-10 | 2.495e-10 | -3.6% | pass |
 | hd | sky130_fd_sc_hd__inv_4 | tt_n40C_0v80 | A=0 | 3.463e-14 | 3.484e-14 | -0.6% | pass |
 | hd | sky130_fd_sc_hd__nand3_1 | tt_085C_0v70 | A=0 B=0 C=1 | 2.738e-13 | 2.559e-13 | +7.0% | pass |
-| hd | sky130_fd_sc_hd__nand3_1 | tt_n40C_0v80 | A=1 B=1 C=0 | 8.333e-15 | 4.221e-14 | -80.3% | fail |
+| hdll | sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | A=0 | 4.02e-13 | 4.033e-13 | -0.3% | pass |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_125C_1v80 | A=0 | 8.835e-11 | 8.83e-11 | +0.1% | pass |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_n40C_0v80 | A=0 | 3.444e-14 | 3.467e-14 | -0.7% | pass |
 
@@ -129,7 +129,8 @@ The median error of delays and slews against the kit's tables comes from the sig
 
 | Flavour | Corner | Median error |
 | --- | --- | --- |
-| hd | tt_025C_1v80 | 4.9% (plain netlist) |
+| hd | tt_025C_1v80 | 4.8% (plain netlist) |
+| hdll | tt_025C_1v80 | 14.2% (plain netlist) |
 
 ## Table grids
 
@@ -137,13 +138,13 @@ index_1 holds the kit's input transitions, the points added above them to cover 
 
 | Flavour | Cell | Corner | index_1 (kit + added + inserted) | index_2 (kit + inserted) | Worst interpolation | Written |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | inv_4 | tt_025C_1v80 | 23 (7 + 0 + 16) | 24 (7 + 17) | 0.97 | yes |
+| hd | inv_4 | tt_025C_1v80 | 24 (7 + 0 + 17) | 25 (7 + 18) | 0.97 | yes |
 | hd | inv_4 | tt_125C_1v80 | 22 (7 + 0 + 15) | 22 (7 + 15) | 0.99 | yes |
-| hd | inv_4 | tt_n40C_0v80 | 36 (7 + 9 + 20) | 27 (7 + 20) | 1.53 | no |
-| hd | nand3_1 | tt_085C_0v70 | 32 (7 + 5 + 20) | 21 (7 + 14) | 1.13 | no |
-| hd | nand3_1 | tt_n40C_0v80 | 36 (7 + 9 + 20) | 27 (7 + 20) | 1.05 | no |
-| hdll | inv_4 | tt_125C_1v80 | 17 (7 + 0 + 10) | 17 (7 + 10) | 0.98 | yes |
-| hdll | inv_4 | tt_n40C_0v80 | 34 (7 + 7 + 20) | 27 (7 + 20) | 1.12 | no |
+| hd | inv_4 | tt_n40C_0v80 | 36 (7 + 9 + 20) | 27 (7 + 20) | 1.52 | no |
+| hd | nand3_1 | tt_085C_0v70 | 27 (7 + 5 + 15) | 21 (7 + 14) | 0.99 | yes |
+| hdll | inv_4 | tt_025C_1v80 | 19 (7 + 0 + 12) | 20 (7 + 13) | 0.92 | yes |
+| hdll | inv_4 | tt_125C_1v80 | 18 (7 + 0 + 11) | 18 (7 + 11) | 0.97 | yes |
+| hdll | inv_4 | tt_n40C_0v80 | 34 (7 + 7 + 20) | 27 (7 + 20) | 1.30 | no |
 
 ## Transients
 
@@ -151,22 +152,22 @@ Direct characterisation would need one transient per entry of every delay table 
 
 | Training transients | Transients for the written tables by direct characterisation |
 | --- | --- |
-| 7200 | 2650 |
+| 7200 | 6978 |
 
 ## Written Liberty
 
-3 files were written under build/lib.
+5 files were written under build/lib.
 
 ## Step control
 
-Each transient's largest step is the larger of a 1,000th of the input ramp and a 100th of the window time scale, with chgtol 1e-18 and trtol 0.5. 55 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit c73ad99, plan ci, 98 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1% for input charge.
+Each transient's largest step is the larger of a 250th of the input ramp and a 100th of the window time scale, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 55 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 26f4a94, plan ci, 14 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
 
 | Figure | Worst ratio | Point | Time points, rule | Time points, reference |
 | --- | --- | --- | --- | --- |
-| delay | -0.44 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 1563 | 110067 |
-| transition | -0.35 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 1563 | 110067 |
-| input charge | -0.10 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 1563 | 110067 |
-| all points |  |  | 82456 | 964872 |
+| delay | -0.44 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 113 | 3831 |
+| transition | +0.62 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B tt_n40C_0v60, input 2000 tau, load 0.5 fF | 287 | 8170 |
+| input charge | -0.10 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 113 | 3831 |
+| all points |  |  | 16111 | 253132 |
 
 ## Run time
 
@@ -174,17 +175,17 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 
 | Stage | Work | Seconds |
 | --- | --- | --- |
-| run: kit |  | 1 |
-| run: extraction | card fits: 20, process corners: 1 | 310 |
-| run: training | 7200 transients, 180 ngspice sessions started | 418 |
-| run: fit | 10 arc edges in 2 Tcl workers | 245 |
-| run: heldout | 2404 transients, 40 ngspice sessions started | 159 |
-| run: tables | 7 tables refined in 2 Tcl workers | 308 |
-| run: leakage | 26 DC runs for 7 cells, 26 ngspice sessions started | 6 |
+| run: kit |  | 0 |
+| run: extraction | card fits: 20, process corners: 1 | 236 |
+| run: training | 7200 transients, 180 ngspice sessions started | 121 |
+| run: fit | 10 arc edges in 2 Tcl workers | 198 |
+| run: heldout | 2404 transients, 40 ngspice sessions started | 37 |
+| run: tables | 7 tables refined in 2 Tcl workers | 133 |
+| run: leakage | 20 DC runs for 7 cells, 20 ngspice sessions started | 4 |
 | run: liberty |  | 0 |
-| run: report |  | 1 |
-| make test |  | 222 |
-| make run |  | 1448 |
+| run: report |  | 0 |
+| make test |  | 191 |
+| make run |  | 729 |
 | make refit |  | 2 |
-| make signoff |  | 318 |
-| make test, run, refit and signoff |  | 1990 |
+| make signoff |  | 299 |
+| make test, run, refit and signoff |  | 1221 |
