@@ -439,3 +439,9 @@ These faults were found while moving the transients to ngspice's own step contro
      - medium
      - The search starts at the neighbouring row's answer and widens its steps until it brackets the first step, and the march reuses the points that the search evaluated. The drain solve finds the root by regula falsi on the logarithm of the current, replays the 24 halvings against it and checks both ends of the last interval, so that it returns the bisection's own answer, and it runs the bisection in full where the check fails. The device current reads its spline coefficients by index and takes its softplus inside expr. The same table took 9,351 evaluations, the drive tables of every arc edge of the CI plan at -40 C and 0.6 V and at 125 C and 1.8 V and the device currents on a grid of biases hashed the same as before, and the fit of hd nand3_1 C->Y rise took 28.0 s, 6.8 s of it in drive tables. In the 2-core CI run of 26f4a94 the fit took 198 s and the extraction 236 s, against 215 s and 302 s in that of ffb518c.
      - ``march_start_ignores_its_hint`` and ``drain_solve_equals_bisection`` in ``tests/delay.test``, and the run time table of ``doc/results/ci.md``
+
+   * - DR52
+     - After DR51 the capacitance search was about two thirds of the fit of an arc edge: 17.8 s of 28.0 s for hd nand3_1 C->Y rise on one core, in 24 pairs of 90 integrations, each with steps of at most 1% of V_DD, which only rank the pairs on a coarse grid.
+     - medium
+     - The search ranks pairs with steps of at most 4% of V_DD, and the chosen pair is then scored with the integration's own steps, so that the fit's score is that of the chosen pair as before. On the CI plan the search chose the same pair for all 10 arc edges with steps of 2% and of 4%, and the corrections of every arc edge hashed the same as with 1%. The 10 fits took 152 s in place of 247 s, run three at a time on one core each.
+     - ``integration_step_given_by_the_caller`` in ``tests/delay.test``, and the run time table of ``doc/results/ci.md``

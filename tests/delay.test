@@ -289,6 +289,20 @@ namespace eval delay_test {
         list [expr {abs($delay / -4e-9 - 1.0) < 1e-6}] [expr {abs($transition / 1.2e-9 - 1.0) < 1e-6}]
     } -result {1 1}
 
+    test integration_step_given_by_the_caller {the default step, the same step given, then a coarser one} -body {
+        set model [constant_model]
+        set pull {}
+        for {set i 0} {$i <= 4} {incr i} {
+            lappend pull [lmap j {0 1 2 3 4} {expr {18.0 + 0.5 * $i + 0.25 * $j}}]
+        }
+        dict set model pull $pull
+        dict set model settle [::pulsemargin::predict::settle_table $model]
+        set default [::pulsemargin::predict::integrate $model 6e-9 1e-15]
+        set same [::pulsemargin::predict::integrate $model 6e-9 1e-15 $::pulsemargin::predict::step_fraction]
+        set coarse [::pulsemargin::predict::integrate $model 6e-9 1e-15 0.04]
+        list [expr {$default eq $same}] [expr {$default ne $coarse}] $::pulsemargin::predict::step_fraction
+    } -result {1 1 0.01}
+
     test integration_that_stalls_fails {an opposing current that wins below 0.4 V} -body {
         set model [constant_model]
         dict set model oppose [lrepeat 5 {30.0 30.0 0.0 0.0 0.0}]

@@ -33,7 +33,7 @@ namespace eval fit_test {
     # A stand-in score that counts its calls
     proc counting_score {body} {
         rename ::pulsemargin::fit::cap_score ::pulsemargin::fit::cap_score_kept
-        proc ::pulsemargin::fit::cap_score {models samples cpar cmiller} {
+        proc ::pulsemargin::fit::cap_score {models samples cpar cmiller {fraction {}}} {
             incr ::fit_test_calls
             return [expr {$cpar + 2.0 * $cmiller}]
         }

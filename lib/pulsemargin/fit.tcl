@@ -9,6 +9,7 @@ namespace eval ::pulsemargin::fit {
     variable step_limit 20000
     variable settle_fraction 0.001
     variable parasitic_multiples {0.0 0.05 0.1 0.2 0.35 0.5 0.75 1.0 1.5 3.0}
+    variable search_fraction 0.04
     variable miller_multiples {0.0 0.05 0.1 0.2 0.4 0.7}
 }
 
@@ -343,10 +344,11 @@ proc ::pulsemargin::fit::error_ratio {predicted measured} {
 
 # Score of a capacitance pair, kept in the caller's dict
 proc ::pulsemargin::fit::remembered_score {name models samples cpar cmiller} {
+    variable search_fraction
     upvar 1 $name scored
     set key [list $cpar $cmiller]
     if {![dict exists $scored $key]} {
-        dict set scored $key [cap_score $models $samples $cpar $cmiller]
+        dict set scored $key [cap_score $models $samples $cpar $cmiller $search_fraction]
     }
     return [dict get $scored $key]
 }
@@ -369,7 +371,9 @@ proc ::pulsemargin::fit::fit_edge {edge corners samples form} {
     }
 
     # Search the capacitances on a subset, one at a time, twice over
-    # A pair scored once is not integrated again.
+    # The search ranks pairs with steps of search_fraction of V_DD, four
+    # times the integration's own, and a pair scored once is not integrated
+    # again. The chosen pair is then scored with the integration's steps.
     variable parasitic_multiples
     variable miller_multiples
     set scored [dict create]
@@ -392,6 +396,7 @@ proc ::pulsemargin::fit::fit_edge {edge corners samples form} {
             }
         }
     }
+    set score [cap_score $models $samples $cpar $cmiller]
 
     # Residuals per corner
     set residuals {}
@@ -431,7 +436,7 @@ proc ::pulsemargin::fit::fit_edge {edge corners samples form} {
 }
 
 # RMS of the normalised error of the integrated model alone
-proc ::pulsemargin::fit::cap_score {models samples cpar cmiller} {
+proc ::pulsemargin::fit::cap_score {models samples cpar cmiller {fraction {}}} {
     variable x_values
     variable load_indices
     set sum 0.0
@@ -444,7 +449,7 @@ proc ::pulsemargin::fit::cap_score {models samples cpar cmiller} {
             incr count 2
 
             # A point the model cannot integrate leaves the arc without a correction
-            if {[catch {pulsemargin::predict::integrate $model $slew $load} predicted]} {
+            if {[catch {pulsemargin::predict::integrate $model $slew $load $fraction} predicted]} {
                 error [format "the model does not integrate at %g V, slew %.4g ns, load %.4g pF: %s" \
                     [dict get $model supply] [expr {$slew * 1e9}] [expr {$load * 1e12}] $predicted]
             }

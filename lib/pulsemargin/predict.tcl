@@ -213,12 +213,17 @@ proc ::pulsemargin::predict::settle_span {model settled scale top low high} {
 # Integrate the output node through one input ramp
 # State u is the output's distance from the rail it moves to; the input
 # progress p runs from 0 to V_DD over the ramp. Steps end at the ramp's
-# end, and crossings after it come from the settling integral.
-proc ::pulsemargin::predict::integrate {model slew load} {
+# end, and crossings after it come from the settling integral. A step
+# moves the output by at most a fraction of V_DD, step_fraction unless the
+# caller gives another.
+proc ::pulsemargin::predict::integrate {model slew load {fraction {}}} {
     variable current_scale
     variable step_limit
     variable step_fraction
     variable ramp_steps
+    if {$fraction eq ""} {
+        set fraction $step_fraction
+    }
     set supply [dict get $model supply]
     set points [dict get $model points]
     set pull [dict get $model pull]
@@ -259,7 +264,7 @@ proc ::pulsemargin::predict::integrate {model slew load} {
     set crossings [dict create]
     set steps 0
     set on [expr {[dict get $model on_current] / $total}]
-    set h [expr {min($full / $ramp_steps, 0.5 * $step_fraction * $supply / $on)}]
+    set h [expr {min($full / $ramp_steps, 0.5 * $fraction * $supply / $on)}]
 
     while {1} {
         if {[incr steps] > $step_limit} {
@@ -329,7 +334,7 @@ proc ::pulsemargin::predict::integrate {model slew load} {
         }
 
         # Take the step again, shorter, where the output moved too far in it
-        if {abs($next - $u) > 2.0 * $step_fraction * $supply} {
+        if {abs($next - $u) > 2.0 * $fraction * $supply} {
             set h [expr {0.25 * $h}]
             continue
         }
@@ -348,7 +353,7 @@ proc ::pulsemargin::predict::integrate {model slew load} {
 
         # Size the next step
         set slope [expr {abs($k4) > 0 ? abs($k4) : abs($k1)}]
-        set h [expr {min($slope > 0 ? $step_fraction * $supply / $slope : 2.0 * $h, 2.0 * $h)}]
+        set h [expr {min($slope > 0 ? $fraction * $supply / $slope : 2.0 * $h, 2.0 * $h)}]
         if {$time < $full} {
             set h [expr {min($h, $full / $ramp_steps, $full - $time + 1e-18)}]
         }
