@@ -445,3 +445,9 @@ These faults were found while moving the transients to ngspice's own step contro
      - medium
      - The search ranks pairs with steps of at most 4% of V_DD, and the chosen pair is then scored with the integration's own steps, so that the fit's score is that of the chosen pair as before. On the CI plan the search chose the same pair for all 10 arc edges with steps of 2% and of 4%, and the corrections of every arc edge hashed the same as with 1%. The 10 fits took 152 s in place of 247 s, run three at a time on one core each.
      - ``integration_step_given_by_the_caller`` in ``tests/delay.test``, and the run time table of ``doc/results/ci.md``
+
+   * - DR53
+     - With DR48 a training session held one arc edge at one corner, 40 transients of about 1.5 s in all, and each session loaded the kit's models anew, with 0.36 s of netlist loading. The six training sessions of hd nand3_1 C->Y rise at 50 C took 9.1 s on one core.
+     - low
+     - The jobs of one arc edge at one process and temperature run as one session, and each later supply alters the supply and the side inputs before its points. The same six supplies took 6.0 s as one session of 240 transients. The training samples of the CI plan are byte for byte those of separate sessions, so every figure stays as it was, and the training starts 30 sessions in place of 180.
+     - ``session_of_two_supplies_matches_two_decks``, ``session_deck_alters_supply_and_side_inputs`` and ``session_of_two_temperatures_fails`` in ``tests/fit.test``, and the run time table of ``doc/results/ci.md``

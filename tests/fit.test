@@ -110,6 +110,39 @@ namespace eval fit_test {
             [dict exists $result measures q_0]
     } -result {1 1 1}
 
+    test session_of_two_supplies_matches_two_decks {hd nand3_1 A->Y fall at 1.8 V and 0.9 V, 25 C, one session and then one deck each} -setup {
+        set nand [lindex [lindex [::pulsemargin::arcs::edges hd nand3_1] 1] 1]
+        set low [::pulsemargin::arcs::corner tt_025C_0v90]
+    } -body {
+        set together [::pulsemargin::fit::measure [list \
+            [list $nand $corner {{2e-11 1e-15}}] [list $nand $low {{2e-11 1e-15}}]]]
+        set apart [list \
+            [lindex [::pulsemargin::fit::measure [list [list $nand $corner {{2e-11 1e-15}}]]] 0] \
+            [lindex [::pulsemargin::fit::measure [list [list $nand $low {{2e-11 1e-15}}]]] 0]]
+        set same {}
+        foreach a [concat {*}$together] b [concat {*}$apart] {
+            foreach x $a y $b {
+                lappend same [expr {abs($x - $y) <= 1e-4 * abs($y)}]
+            }
+        }
+        list [expr {[lindex $together 1 0 2] > 2.0 * [lindex $together 0 0 2]}] [lsort -unique $same]
+    } -result {1 1}
+
+    test session_deck_alters_supply_and_side_inputs {two supplies in one deck} -body {
+        set nand [lindex [lindex [::pulsemargin::arcs::edges hd nand3_1] 1] 1]
+        set thresholds [::pulsemargin::predict::thresholds [::pulsemargin::kit::header hd]]
+        set text [::pulsemargin::fit::session_deck $nand [list \
+            [list $corner {{2e-11 1e-15}}] [list [::pulsemargin::arcs::corner tt_025C_0v90] {{2e-11 1e-15}}]] $thresholds 1]
+        list [regexp -all {alter vpwr = 0.9\n} $text] [regexp -all {alter vside_[bc] = 0.9\n} $text] \
+            [regexp -all {meas tran tmid_1 } $text]
+    } -result {1 2 1}
+
+    test session_of_two_temperatures_fails {25 C and 85 C} -body {
+        set thresholds [::pulsemargin::predict::thresholds [::pulsemargin::kit::header hd]]
+        ::pulsemargin::fit::session_deck $edge [list \
+            [list $corner {{2e-11 1e-15}}] [list [::pulsemargin::arcs::corner tt_085C_1v80] {{2e-11 1e-15}}]] $thresholds 1
+    } -returnCodes error -result {sky130_fd_sc_hd__inv_4 A->Y fall: corners tt_025C_1v80 and tt_085C_1v80 cannot share a deck}
+
     test point_that_never_switches_fails_by_name {nand3_1 with B held low} -setup {
         set nand [lindex [lindex [::pulsemargin::arcs::edges hd nand3_1] 1] 1]
         dict set nand side {B 0 C 1}

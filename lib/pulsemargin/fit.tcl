@@ -139,7 +139,16 @@ proc ::pulsemargin::fit::point_lines {edge corner thresholds point index factor 
 
 # Transient deck of a set of points
 proc ::pulsemargin::fit::deck {edge corner thresholds points factor {fixed_step {}}} {
-    set vdd [dict get $corner vdd]
+    return [session_deck $edge [list [list $corner $points]] $thresholds $factor $fixed_step]
+}
+
+# Transient deck of several corners at one temperature
+# Segments are {corner points}. The first corner's supply is the deck's
+# own, and each later segment alters the supply and the side inputs
+# before its points, so that one model load serves every supply.
+proc ::pulsemargin::fit::session_deck {edge segments thresholds factor {fixed_step {}}} {
+    set first [lindex $segments 0 0]
+    set vdd [dict get $first vdd]
     set flavour [dict get $edge flavour]
     set cell [dict get $edge cell]
     set input_edge [pulsemargin::predict::input_edge [dict get $edge sense] [dict get $edge edge]]
@@ -155,15 +164,30 @@ proc ::pulsemargin::fit::deck {edge corner thresholds points factor {fixed_step 
     }
     set lines {}
     set index 0
-    foreach point $points {
-        lappend lines [point_lines $edge $corner $thresholds $point $index $factor $fixed_step]
-        incr index
+    set names {}
+    foreach segment $segments {
+        lassign $segment corner points
+        if {[dict get $corner temp] != [dict get $first temp] || [dict get $corner process] ne [dict get $first process]} {
+            error "[pulsemargin::arcs::label $edge]: corners [dict get $first name] and [dict get $corner name] cannot share a deck"
+        }
+        lappend names [dict get $corner name]
+        if {$index > 0} {
+            set supply [dict get $corner vdd]
+            lappend lines "alter vpwr = $supply"
+            dict for {pin value} [dict get $edge side] {
+                lappend lines [format "alter vside_%s = %s" [string tolower $pin] [expr {$value ? $supply : 0}]]
+            }
+        }
+        foreach point $points {
+            lappend lines [point_lines $edge $corner $thresholds $point $index $factor $fixed_step]
+            incr index
+        }
     }
 
     return [pulsemargin::ngspice::render transient.sp [list \
-        {{{title}}} "[pulsemargin::arcs::label $edge] [dict get $corner name]" \
-        {{{models}}} [pulsemargin::ngspice::section_lines [dict get $corner process]] \
-        {{{temp}}} [dict get $corner temp] \
+        {{{title}}} "[pulsemargin::arcs::label $edge] [join $names]" \
+        {{{models}}} [pulsemargin::ngspice::section_lines [dict get $first process]] \
+        {{{temp}}} [dict get $first temp] \
         {{{subckt}}} [pulsemargin::kit::subckt_text $flavour $cell] \
         {{{vdd}}} $vdd \
         {{{sides}}} [join $sides \n] \
@@ -190,42 +214,58 @@ proc ::pulsemargin::fit::sample {measures index point thresholds vdd} {
 }
 
 # Measure points of many arc edges and corners
-# Jobs are {edge corner points}; each runs as one ngspice session, and
-# points that end without every crossing are run again alone with a window
-# four and then sixteen times longer. Returns samples per job.
+# Jobs are {edge corner points}. The jobs of one arc edge at one process
+# and temperature run as one ngspice session, and points that end without
+# every crossing are run again alone with a window four and then sixteen
+# times longer. Returns samples per job.
 proc ::pulsemargin::fit::measure {jobs} {
-    set batch {}
+    set sessions [dict create]
     set index 0
     foreach job $jobs {
         lassign $job edge corner points
-        set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
-        lappend batch [dict create name "[pulsemargin::arcs::label $edge] [dict get $corner name] #$index" \
-            deck [deck $edge $corner $thresholds $points 1]]
+        dict lappend sessions [list [pulsemargin::arcs::label $edge] [dict get $corner process] \
+            [dict get $corner temp]] $index
         incr index
+    }
+    set batch {}
+    dict for {key members} $sessions {
+        set edge [lindex $jobs [lindex $members 0] 0]
+        set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
+        set segments [lmap member $members {lrange [lindex $jobs $member] 1 2}]
+        lappend batch [dict create name "[join $key] #[lindex $members 0]" \
+            deck [session_deck $edge $segments $thresholds 1]]
     }
     set results [pulsemargin::ngspice::run_decks $batch]
 
     # Collect samples, note what is missing
-    set samples {}
+    set samples [lrepeat [llength $jobs] {}]
     set missing {}
-    foreach job $jobs result $results {
-        lassign $job edge corner points
-        set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
+    foreach members [dict values $sessions] result $results {
         if {[dict get $result status] ne "ok"} {
             error "[dict get $result name]: ngspice failed in [dict get $result dir][log_error [dict get $result log]]"
         }
-        check_rows $result [llength $points]
-        set row {}
-        set index 0
-        foreach point $points {
-            set value [sample [dict get $result measures] $index $point $thresholds [dict get $corner vdd]]
-            if {$value eq ""} {
-                lappend missing [list [llength $samples] $index]
-            }
-            lappend row $value
-            incr index
+        set count 0
+        foreach member $members {
+            incr count [llength [lindex $jobs $member 2]]
         }
-        lappend samples $row
+        check_rows $result $count
+        set index 0
+        foreach member $members {
+            lassign [lindex $jobs $member] edge corner points
+            set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
+            set row {}
+            set point_index 0
+            foreach point $points {
+                set value [sample [dict get $result measures] $index $point $thresholds [dict get $corner vdd]]
+                if {$value eq ""} {
+                    lappend missing [list $member $point_index]
+                }
+                lappend row $value
+                incr index
+                incr point_index
+            }
+            lset samples $member $row
+        }
     }
 
     # Retry missing points alone
