@@ -378,8 +378,8 @@ The fourth review read the revised plan with ngspice and OpenSTA runs of its own
    * - R4-4
      - At 120 CPU seconds an arc edge, the Tcl fit of the 22 arc edges that the path check adds would take 22 minutes on 2 cores, more than the CI time that is left. The budget counted 24 cells where the specification names 12 cell and flavour pairs.
      - high
-     - Partly held. The stack's drive tables start their march at the last point below the lowest output (DR45) and take about a sixth of their earlier time (DR51), and the drive table lookup takes half its time (DR47), all with equal figures. Crossings after the input ramp come from the settling integral (DR50). In the 2-core CI run of 26f4a94 the fit took about 40 CPU seconds an arc edge, still above the target of about 20. The budget of the specification's CI items, in ``doc/results/budget.md``, sums to about 72 minutes on 2 cores against the 55 kept for them.
-     - The run time table of ``doc/results/ci.md``, the profile and budget of ``doc/results/budget.md``, and ``project:fit_cost`` and ``project:ci_budget`` in ``signoff/pending``
+     - Held for the fit, open for the budget. The stack's drive tables start their march at the last point below the lowest output (DR45) and take about a sixth of their earlier time (DR51), the drive table lookup takes half its time (DR47), the capacitance search ranks its pairs with longer steps (DR52) and training runs one session per arc edge and temperature (DR53), all with equal figures, and crossings after the input ramp come from the settling integral (DR50). In the 2-core CI run of 151fd44 the fit took about 20 CPU seconds an arc edge with the gate's predictions. The budget of the specification's CI items, in ``doc/results/budget.md``, sums to about 56 minutes on 2 cores against the 55 kept for them, with the depth chains at R4-3's estimate.
+     - The run time table of ``doc/results/ci.md``, the profile and budget of ``doc/results/budget.md``, and ``project:ci_budget`` in ``signoff/pending``
 
 Found in the simulation cost work
 ---------------------------------
@@ -403,7 +403,7 @@ These faults were found while moving the transients to ngspice's own step contro
    * - DR45
      - The arc fit took 133 CPU seconds for hd nand3_1 C->Y rise with 18 training corners, 106 of them in the stack's drive tables (5.9 s a corner). Of the march points of those tables, 91% lay below the lowest output of the table, where interpolation reads only the last of them.
      - medium
-     - The march starts at the last step whose top node lies below the lowest output, found by bisecting the steps, because the top node rises with the step. On 18 tables (the six hd nand3_1 arc edges at three corners) the values were equal to the last digit and took 20 s instead of 100 s. The gate's records and corrections of the CI plan were equal, byte for byte, to those of a run without the change, and the Liberty files differed only in the commit named in their first comment. Each capacitance pair of the search is now scored once (the second round repeats most pairs of the first), and the Runge-Kutta stages call one slope procedure. On hd inv_4 A->Y fall and hd nand3_1 A->Y fall when B&C together, run side by side on two free cores, the fit took 83.8 s with the march alone and 55.8 s with both, with results equal to the last digit. The fit stage of the 2-core CI run of 204569b, which also predicts the gate's points, took 282 s against 655 s in that of 337cf64, about 56 CPU seconds an arc edge, still above the target of about 20 (``project:fit_cost``).
+     - The march starts at the last step whose top node lies below the lowest output, found by bisecting the steps, because the top node rises with the step. On 18 tables (the six hd nand3_1 arc edges at three corners) the values were equal to the last digit and took 20 s instead of 100 s. The gate's records and corrections of the CI plan were equal, byte for byte, to those of a run without the change, and the Liberty files differed only in the commit named in their first comment. Each capacitance pair of the search is now scored once (the second round repeats most pairs of the first), and the Runge-Kutta stages call one slope procedure. On hd inv_4 A->Y fall and hd nand3_1 A->Y fall when B&C together, run side by side on two free cores, the fit took 83.8 s with the march alone and 55.8 s with both, with results equal to the last digit. The fit stage of the 2-core CI run of 204569b, which also predicts the gate's points, took 282 s against 655 s in that of 337cf64, about 56 CPU seconds an arc edge, then still above the target of about 20.
      - ``skipped_march_steps_leave_the_currents_unchanged`` and ``march_starts_past_the_first_step`` in ``tests/delay.test``, ``pair_scored_once`` in ``tests/fit.test``, and the run time table of ``doc/results/ci.md``
    * - DR46
      - With DR44 one hd point still missed the gate at tt_n40C_0v80 outside the two slowest inputs: nand3_1 C->Y rise transition -6.4% (1.29 of the bound) at 842.7 ns and 0.89 fF, the fourth slowest input of its grid, where the output transition leaves its fast-input value. At -40 C the window time scale of that arc is 601 ns at 0.75 V and 5.7 ns at 1.0 V, and the correction is interpolated across that span in 1/V_DD.

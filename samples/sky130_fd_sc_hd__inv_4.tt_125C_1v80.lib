@@ -1,5 +1,5 @@
 library ("pulse_margin_hd__tt_125C_1v80") {
-    /* Written by pulse-margin (commit 26f4a94, plan ci) from its own ngspice runs and the ekv2 model. */
+    /* Written by pulse-margin (commit 151fd44, plan ci) from its own ngspice runs and the ekv2 model. */
     /* This is a training corner: the correction was fitted on transients here, and the tables are predicted from it. */
     technology ("cmos");
     delay_model : "table_lookup";

@@ -4,18 +4,18 @@ The specification gives CI 60 minutes on 2 cores, and the design keeps 55 of the
 
 ## Measured rates
 
-These rates come from the 2-core CI run of commit 26f4a94 (`taskset -c 0,1`, a clean clone, an empty HOME), whose stage times are in `doc/results/ci.md`. The earlier columns are the same stages in the 2-core CI runs of commits 337cf64 and c73ad99.
+These rates come from the 2-core CI run of commit 151fd44 (`taskset -c 0,1`, a clean clone, an empty HOME), whose stage times are in `doc/results/ci.md`. The earlier columns are the same stages in the 2-core CI runs of commits 337cf64, c73ad99 and 26f4a94.
 
-| Work | 337cf64 | c73ad99 | 26f4a94 | Rate at 26f4a94 |
-| --- | --- | --- | --- | --- |
-| training transients, 7,200 | 1,530 s | 418 s | 121 s | 0.034 CPU s a transient, with one model load per session of 40 transients |
-| gate transients, 2,404 | 439 s | 159 s | 37 s | 0.031 CPU s a transient |
-| arc fit with the gate's predictions, 10 arc edges | 655 s | 245 s | 198 s | 40 CPU s an arc edge |
-| table refinement, 18 arc edges by corner at 26f4a94 | | 308 s | 133 s | 15 CPU s an arc edge at one corner |
-| card fits, 20 | | 310 s | 236 s | 24 CPU s a card |
-| `make check` | 3,926 s | 2,019 s | 1,242 s | |
+| Work | 337cf64 | c73ad99 | 26f4a94 | 151fd44 | Rate at 151fd44 |
+| --- | --- | --- | --- | --- | --- |
+| training transients, 7,200 | 1,530 s | 418 s | 121 s | 83 s | 0.023 CPU s a transient, in one session per arc edge and temperature |
+| gate transients, 2,404 | 439 s | 159 s | 37 s | 32 s | 0.027 CPU s a transient |
+| arc fit with the gate's predictions, 10 arc edges | 655 s | 245 s | 198 s | 98 s | 20 CPU s an arc edge |
+| table refinement, 18 arc edges by corner from 26f4a94 | | 308 s | 133 s | 87 s | 10 CPU s an arc edge at one corner |
+| card fits, 20 | | 310 s | 236 s | 208 s | 21 CPU s a card |
+| `make check` | 3,926 s | 2,019 s | 1,242 s | 896 s | |
 
-A training transient took 0.425 CPU s at 337cf64 (a fixed step of a 20,000th of its window), 0.116 CPU s at c73ad99 (ngspice's own step control below a largest step, design review row DR44) and 0.034 CPU s at 26f4a94, where each run stops once the output has settled (DR48). The gate's transients went the same way, from 0.365 to 0.132 to 0.031 CPU s.
+A training transient took 0.425 CPU s at 337cf64 (a fixed step of a 20,000th of its window), 0.116 CPU s at c73ad99 (ngspice's own step control below a largest step, design review row DR44), 0.034 CPU s at 26f4a94, where each run stops once the output has settled (DR48), and 0.023 CPU s at 151fd44, where one session holds every supply of an arc edge at one temperature (DR53). The gate's transients went from 0.365 to 0.132, 0.031 and 0.027 CPU s.
 
 ## Where the Tcl time goes
 
@@ -39,19 +39,19 @@ These profiles wrap the named procedures of one arc edge or one table in a singl
 | | | residual interpolation | 8.7 | 11% |
 | | | the rest | 12.5 | 16% |
 
-An integration of the output node now takes about 7 ms on these arcs, and integrations are about three quarters of both stages. A drive table of hd nand3_1 C->Y rise takes about a sixth of its time at c725849, with equal entries (design review row DR51), and after the input ramp each crossing comes from the settling integral (DR50). A capacitance search on the middle training temperature only would have cut the fit of hd nand3_1 C->Y rise from 51 s to 34 s, but in a run of the CI plan it raised the gate's misses from 7 to 9: hd nand3_1 A->Y fall missed at the two slowest inputs at tt_025C_1v80 and C->Y rise at 87.8 ps at tt_125C_1v80, while its miss at tt_n40C_0v80 cleared. It was not kept.
+An integration of the output node now takes about 7 ms on these arcs. A drive table of hd nand3_1 C->Y rise takes about a sixth of its time at c725849, with equal entries (design review row DR51), and after the input ramp each crossing comes from the settling integral (DR50). Since these profiles the capacitance search ranks its pairs with steps four times longer and scores only the chosen pair with the integration's own steps (DR52), which took the 10 fits of the CI plan from 247 s to 152 s with equal corrections. A capacitance search on the middle training temperature only would have cut the fit of hd nand3_1 C->Y rise from 51 s to 34 s, but in a run of the CI plan it raised the gate's misses from 7 to 9: hd nand3_1 A->Y fall missed at the two slowest inputs at tt_025C_1v80 and C->Y rise at 87.8 ps at tt_125C_1v80, while its miss at tt_n40C_0v80 cleared. It was not kept.
 
 ## Items
 
 | Item | Transients | CPU s | Minutes on 2 cores | Basis |
 | --- | --- | --- | --- | --- |
-| today's sample (hd inv_4 and nand3_1, hdll inv_4, four corners, three faults) | 9,604 | | 20.7 | measured: `make check` of the run above |
-| cells that the path check forces (hd xor2_1, hdll nand3_1, hdll xor2_1, about 22 arc edges) | 21,120 | 2,900 | 26 | 22 arc edges at the rates above: 15,840 training and 5,280 gate transients (700 CPU s), the fit (880 CPU s), and refinement at four corners (1,320 CPU s), plus about 2 minutes of signoff |
+| today's sample (hd inv_4 and nand3_1, hdll inv_4, four corners, three faults) | 9,604 | | 14.9 | measured: `make check` of the run above |
+| cells that the path check forces (hd xor2_1, hdll nand3_1, hdll xor2_1, about 22 arc edges) | 21,120 | 1,790 | 17 | 22 arc edges at the rates above: 15,840 training and 5,280 gate transients (510 CPU s), the fit (430 CPU s), and refinement at four corners (850 CPU s), plus about 2 minutes of signoff |
 | supply floors | DC only | 60 | 0.5 | about 13 supplies by 2 corners by the input states of 6 cells, a DC operating point each |
 | Monte Carlo, one class | 100 | 250 | 2 | 100 tt_mm decks of one transient with copies, and their DC extraction |
 | depth chains, one flavour and one edge | about 130 | 1,900 | 16 | the fourth review's estimate (row R4-3), made before the step control |
 | timed paths | about 20 | 60 | 0.5 | a few paths of about 10 stages, and one Yosys and OpenSTA run |
-| ss corners (the sample at one ss corner) | 600 | 700 | 6 | 20 card fits, 10 arc edges gated and refined at one corner, and their signoff |
-| sum | | | about 72 | |
+| ss corners (the sample at one ss corner) | 600 | 600 | 5 | 20 card fits, 10 arc edges gated and refined at one corner, and their signoff |
+| sum | | | about 56 | |
 
-The sum is about 17 minutes over the 55. The per-arc-edge work is still the largest share: training, the fit, the gate and refinement at four corners come to about 130 CPU seconds an arc edge, and the path check's cells pay it 22 times. The fit is about 40 CPU seconds an arc edge against the target of about 20 (`project:fit_cost` in `signoff/pending`), and the sum is `project:ci_budget`. The depth chains' row rests on R4-3's 14.7 s for one transient of three depth-32 chains at 0.6 V. The same three chains at 0.6 V and 25 C, run here with a largest step of 1 ns and chgtol 1e-18 and stopped once the last output settled, took 2,778 time points and 66 CPU seconds, so the step rule of the chain decks will decide that row when they are built.
+The sum is about a minute over the 55, with the depth chains at the fourth review's estimate (`project:ci_budget` in `signoff/pending`). That estimate rests on 14.7 s for one transient of three depth-32 inv_4 chains at 0.6 V. The same three chains at 0.6 V and 25 C, run here with a largest step of 10 ns and stopped once the last output settled, took 45 CPU seconds and 1,944 time points with chgtol 1e-18, and 8.4 CPU seconds and 277 time points with ngspice's default chgtol, whose delay of the 32nd stage came out 0.14% earlier. At 45 CPU seconds a transient the chains' row would be about 49 minutes. The step rule of the chain decks, proven on the step-control list when they are built, will decide that row. The per-arc-edge work (training, the fit, the gate and refinement at four corners) comes to about 80 CPU seconds an arc edge, and the fit to about 20 of them.

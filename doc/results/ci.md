@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit 26f4a94, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit 151fd44, plan ci, model ekv2). The tables below come from that run.
 
 ## Extracted cards at tt, 25 C
 
@@ -160,7 +160,7 @@ Direct characterisation would need one transient per entry of every delay table 
 
 ## Step control
 
-Each transient's largest step is the larger of a 250th of the input ramp and a 100th of the window time scale, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 55 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 26f4a94, plan ci, 14 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
+Each transient's largest step is the larger of a 250th of the input ramp and a 100th of the window time scale, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 55 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 151fd44, plan ci, 13 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
 
 | Figure | Worst ratio | Point | Time points, rule | Time points, reference |
 | --- | --- | --- | --- | --- |
@@ -175,17 +175,17 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 
 | Stage | Work | Seconds |
 | --- | --- | --- |
-| run: kit |  | 0 |
-| run: extraction | card fits: 20, process corners: 1 | 236 |
-| run: training | 7200 transients, 180 ngspice sessions started | 121 |
-| run: fit | 10 arc edges in 2 Tcl workers | 198 |
-| run: heldout | 2404 transients, 40 ngspice sessions started | 37 |
-| run: tables | 7 tables refined in 2 Tcl workers | 133 |
-| run: leakage | 20 DC runs for 7 cells, 20 ngspice sessions started | 4 |
-| run: liberty |  | 0 |
+| run: kit |  | 1 |
+| run: extraction | card fits: 20, process corners: 1 | 208 |
+| run: training | 7200 transients, 30 ngspice sessions started | 83 |
+| run: fit | 10 arc edges in 2 Tcl workers | 98 |
+| run: heldout | 2404 transients, 40 ngspice sessions started | 32 |
+| run: tables | 7 tables refined in 2 Tcl workers | 87 |
+| run: leakage | 20 DC runs for 7 cells, 20 ngspice sessions started | 3 |
+| run: liberty |  | 1 |
 | run: report |  | 0 |
-| make test |  | 191 |
-| make run |  | 729 |
-| make refit |  | 2 |
-| make signoff |  | 299 |
-| make test, run, refit and signoff |  | 1221 |
+| make test |  | 149 |
+| make run |  | 513 |
+| make refit |  | 1 |
+| make signoff |  | 210 |
+| make test, run, refit and signoff |  | 873 |
