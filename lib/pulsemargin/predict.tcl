@@ -96,6 +96,14 @@ proc ::pulsemargin::predict::input_rows {pull oppose scale top p} {
         [lindex $oppose $ip] [lindex $oppose $ip+1]]
 }
 
+# Input part of a lookup and the input's rate at a time of the ramp
+proc ::pulsemargin::predict::input_at {pull oppose scale top settled full rate time} {
+    if {$time < $full} {
+        return [list [input_rows $pull $oppose $scale $top [expr {$time * $rate}]] $rate]
+    }
+    return [list $settled 0.0]
+}
+
 # Output part of a lookup, given the input part
 proc ::pulsemargin::predict::output_lookup {input scale top u} {
     variable current_scale
@@ -292,37 +300,17 @@ proc ::pulsemargin::predict::integrate {model slew load {fraction {}}} {
         # Where the step is long against the node's own time constant, take a
         # linearly implicit Euler step, because explicit steps would have to
         # follow that time constant through a slow ramp.
-        if {$time < $full} {
-            set in0 [input_rows $pull $oppose $scale $top [expr {$time * $rate}]]
-            set dp0 $rate
-        } else {
-            set in0 $settled
-            set dp0 0.0
-        }
+        lassign [input_at $pull $oppose $scale $top $settled $full $rate $time] in0 dp0
         set conductance [expr {([output_lookup $in0 $scale $top [expr {$u + $delta}]]
                                 - [output_lookup $in0 $scale $top [expr {$u - $delta}]]) / (2.0 * $delta)}]
-        set end [expr {$time + $h}]
-        if {$end < $full} {
-            set in1 [input_rows $pull $oppose $scale $top [expr {$end * $rate}]]
-            set dp1 $rate
-        } else {
-            set in1 $settled
-            set dp1 0.0
-        }
+        lassign [input_at $pull $oppose $scale $top $settled $full $rate [expr {$time + $h}]] in1 dp1
         if {$conductance > 0 && $h > 1.5 * $total / $conductance} {
             set k1 [expr {(-[output_lookup $in1 $scale $top $u] + $cmiller * $dp1) / $total}]
             set k4 $k1
             set next [expr {$u + $h * $k1 / (1.0 + $h * $conductance / $total)}]
         } else {
             set half [expr {0.5 * $h}]
-            set middle_time [expr {$time + $half}]
-            if {$middle_time < $full} {
-                set in_half [input_rows $pull $oppose $scale $top [expr {$middle_time * $rate}]]
-                set dp_half $rate
-            } else {
-                set in_half $settled
-                set dp_half 0.0
-            }
+            lassign [input_at $pull $oppose $scale $top $settled $full $rate [expr {$time + $half}]] in_half dp_half
             set k1 [expr {(-[output_lookup $in0 $scale $top $u] + $cmiller * $dp0) / $total}]
             set k2 [expr {(-[output_lookup $in_half $scale $top [expr {$u + $half * $k1}]]
                            + $cmiller * $dp_half) / $total}]
