@@ -455,5 +455,5 @@ These faults were found while moving the transients to ngspice's own step contro
    * - DR54
      - The CI plan judged hdll nand3_1 at no corner, and it saw 125 C only at the training corner tt_125C_1v80, whose gate rows are not held-out figures, so no run held the model to a held-out supply at 125 C.
      - high
-     - hdll nand3_1 joins the CI plan, and tt_125C_0v70 replaces tt_125C_1v80 among the written corners, so that the gate sees -40 C at 0.8 V and 125 C at 0.7 V. In a run of the CI plan on 8 cores no hd point of the 512 at tt_125C_0v70 missed, and hd nand3_1 is written there, while hd inv_4 missed the interpolation budget there by 1.001. hdll missed at 1, 4, 2 and 2 points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80. hdll nand3_1 missed at every corner, by 1.29 of the bound in delay at the slowest input at tt_025C_1v80 and by 1.17, 1.05 and 1.25 in the transition of B->Y rise at the others. hdll inv_4 missed at tt_125C_0v70 (1.06) and, with the slower inputs that hdll nand3_1 adds to the flavour's transition index, at tt_085C_0v70 by 1.18 at 96.55 ns. The hd figures at the other corners were unchanged.
+     - hdll nand3_1 joins the CI plan, and tt_125C_0v70 replaces tt_125C_1v80 among the written corners, so that the gate sees -40 C at 0.8 V and 125 C at 0.7 V. In a run of the CI plan on 8 cores no hd point of the 512 at tt_125C_0v70 missed, and hd nand3_1 is written there, while hd inv_4 missed the interpolation budget there by 1.001. hdll missed at 1, 4, 2 and 2 points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80. hdll nand3_1 missed at every corner, by 1.29 of the bound in delay at the slowest input at tt_025C_1v80 and by 1.17, 1.05 and 1.25 in the transition of B->Y rise at the others. hdll inv_4 missed at tt_125C_0v70 (1.06) and, with the slower inputs that hdll nand3_1 adds to the flavour's transition index, at tt_085C_0v70 by 1.18 at 96.55 ns. The hd figures at the other corners were unchanged. The step-control list grew to 67 points, and at one of them, hdll nand3_1 B->Y fall when A&C at tt_125C_0v75 with the slowest ramp, the rule of DR48 missed its tenth by 1.03 in transition (``project:step_control``).
      - The held-out and grid tables of ``doc/results/ci.md``, and the rows of ``signoff/pending``

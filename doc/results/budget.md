@@ -4,18 +4,18 @@ The specification gives CI 60 minutes on 2 cores, and the design keeps 55 of the
 
 ## Measured rates
 
-These rates come from the 2-core CI run of commit 151fd44 (`taskset -c 0,1`, a clean clone, an empty HOME), whose stage times are in `doc/results/ci.md`. The earlier columns are the same stages in the 2-core CI runs of commits 337cf64, c73ad99 and 26f4a94.
+These rates come from the 2-core CI run of commit 6b49747 (`taskset -c 0,1`, a clean clone, an empty HOME), whose stage times are in `doc/results/ci.md`. That plan holds inv_4 and nand3_1 of both flavours (design review row DR54). The earlier columns are the same stages in the 2-core CI runs of commits 337cf64, c73ad99, 26f4a94 and 151fd44, whose plan held hdll inv_4 without hdll nand3_1.
 
-| Work | 337cf64 | c73ad99 | 26f4a94 | 151fd44 | Rate at 151fd44 |
-| --- | --- | --- | --- | --- | --- |
-| training transients, 7,200 | 1,530 s | 418 s | 121 s | 83 s | 0.023 CPU s a transient, in one session per arc edge and temperature |
-| gate transients, 2,404 | 439 s | 159 s | 37 s | 32 s | 0.027 CPU s a transient |
-| arc fit with the gate's predictions, 10 arc edges | 655 s | 245 s | 198 s | 98 s | 20 CPU s an arc edge |
-| table refinement, 18 arc edges by corner from 26f4a94 | | 308 s | 133 s | 87 s | 10 CPU s an arc edge at one corner |
-| card fits, 20 | | 310 s | 236 s | 208 s | 21 CPU s a card |
-| `make check` | 3,926 s | 2,019 s | 1,242 s | 896 s | |
+| Work | 337cf64 | c73ad99 | 26f4a94 | 151fd44 | 6b49747 | Rate at 6b49747 |
+| --- | --- | --- | --- | --- | --- | --- |
+| training transients | 1,530 s | 418 s | 121 s | 83 s | 142 s | 0.025 CPU s a transient, 11,520 in one session per arc edge and temperature |
+| gate transients | 439 s | 159 s | 37 s | 32 s | 53 s | 0.025 CPU s a transient, 4,240 |
+| arc fit with the gate's predictions | 655 s | 245 s | 198 s | 98 s | 172 s | 21 CPU s an arc edge, 16 |
+| table refinement | | 308 s | 133 s | 87 s | 133 s | 12 CPU s an arc edge at one corner, 22 |
+| card fits, 20 | | 310 s | 236 s | 208 s | 224 s | 22 CPU s a card |
+| `make check` | 3,926 s | 2,019 s | 1,242 s | 896 s | 1,122 s | |
 
-A training transient took 0.425 CPU s at 337cf64 (a fixed step of a 20,000th of its window), 0.116 CPU s at c73ad99 (ngspice's own step control below a largest step, design review row DR44), 0.034 CPU s at 26f4a94, where each run stops once the output has settled (DR48), and 0.023 CPU s at 151fd44, where one session holds every supply of an arc edge at one temperature (DR53). The gate's transients went from 0.365 to 0.132, 0.031 and 0.027 CPU s.
+A training transient took 0.425 CPU s at 337cf64 (a fixed step of a 20,000th of its window), 0.116 CPU s at c73ad99 (ngspice's own step control below a largest step, DR44), 0.034 CPU s at 26f4a94, where each run stops once the output has settled (DR48), and 0.023 CPU s at 151fd44, where one session holds every supply of an arc edge at one temperature (DR53). The gate's transients went from 0.365 to 0.132, 0.031 and 0.027 CPU s. The fit, with the gate's predictions, went from 131 to 49, 40, 20 and 21 CPU s an arc edge.
 
 ## Where the Tcl time goes
 
@@ -45,13 +45,13 @@ An integration of the output node now takes about 7 ms on these arcs. A drive ta
 
 | Item | Transients | CPU s | Minutes on 2 cores | Basis |
 | --- | --- | --- | --- | --- |
-| today's sample (hd inv_4 and nand3_1, hdll inv_4, four corners, three faults) | 9,604 | | 14.9 | measured: `make check` of the run above |
-| cells that the path check forces (hd xor2_1, hdll nand3_1, hdll xor2_1, about 22 arc edges) | 21,120 | 1,790 | 17 | 22 arc edges at the rates above: 15,840 training and 5,280 gate transients (510 CPU s), the fit (430 CPU s), and refinement at four corners (850 CPU s), plus about 2 minutes of signoff |
+| today's sample (inv_4 and nand3_1 of both flavours, four corners, three faults) | 15,760 | | 18.7 | measured: `make check` of the run above |
+| cells that the path check forces (hd xor2_1 and hdll xor2_1, about 16 arc edges) | 15,760 | 1,510 | 15 | 16 arc edges at the rates above: 11,520 training and 4,240 gate transients (390 CPU s), the fit (340 CPU s), and refinement at four corners (770 CPU s), plus about 2 minutes of signoff |
 | supply floors | DC only | 60 | 0.5 | about 13 supplies by 2 corners by the input states of 6 cells, a DC operating point each |
 | Monte Carlo, one class | 100 | 250 | 2 | 100 tt_mm decks of one transient with copies, and their DC extraction |
 | depth chains, one flavour and one edge | about 130 | 1,900 | 16 | the fourth review's estimate (row R4-3), made before the step control |
 | timed paths | about 20 | 60 | 0.5 | a few paths of about 10 stages, and one Yosys and OpenSTA run |
-| ss corners (the sample at one ss corner) | 600 | 600 | 5 | 20 card fits, 10 arc edges gated and refined at one corner, and their signoff |
-| sum | | | about 56 | |
+| ss corners (the sample at one ss corner) | 1,100 | 730 | 6 | 20 card fits, 16 arc edges gated and refined at one corner, and their signoff |
+| sum | | | about 59 | |
 
-The sum is about a minute over the 55, with the depth chains at the fourth review's estimate (`project:ci_budget` in `signoff/pending`). That estimate rests on 14.7 s for one transient of three depth-32 inv_4 chains at 0.6 V. The same three chains at 0.6 V and 25 C, run here with a largest step of 10 ns and stopped once the last output settled, took 45 CPU seconds and 1,944 time points with chgtol 1e-18, and 8.4 CPU seconds and 277 time points with ngspice's default chgtol, whose delay of the 32nd stage came out 0.14% earlier. At 45 CPU seconds a transient the chains' row would be about 49 minutes. The step rule of the chain decks, proven on the step-control list when they are built, will decide that row. The per-arc-edge work (training, the fit, the gate and refinement at four corners) comes to about 80 CPU seconds an arc edge, and the fit to about 20 of them.
+The sum is about 4 minutes over the 55, with the depth chains at the fourth review's estimate (`project:ci_budget` in `signoff/pending`). That estimate rests on 14.7 s for one transient of three depth-32 inv_4 chains at 0.6 V. The same three chains at 0.6 V and 25 C, run here with a largest step of 10 ns and stopped once the last output settled, took 45 CPU seconds and 1,944 time points with chgtol 1e-18, and 8.4 CPU seconds and 277 time points with ngspice's default chgtol, whose delay of the 32nd stage came out 0.14% earlier. At 45 CPU seconds a transient the chains' row would be about 49 minutes. The step rule of the chain decks, proven on the step-control list when they are built, will decide that row. The per-arc-edge work (training, the fit, the gate and refinement at four corners) comes to about 94 CPU seconds an arc edge, and the fit to about 21 of them. The step rule of the transients may also grow: one point of hdll nand3_1 misses its tenth (`project:step_control`), and a 400th of the ramp, which held the whole list in a trial, took 30% more time points.

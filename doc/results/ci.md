@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit 151fd44, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit 6b49747, plan ci, model ekv2). The tables below come from that run.
 
 ## Extracted cards at tt, 25 C
 
@@ -63,6 +63,12 @@ Each row is the worst of the points of the corner's grid (every cell centre and 
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +2.7% | 0.54 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -17.8% | 0.83 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +7.4% | 0.50 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +2.8% | 0.57 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +3.0% | 0.59 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -6.4% | 1.29 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +2.6% | 0.51 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -4.0% | 0.80 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | delay | +2.2% | 0.45 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -6.3% | 1.26 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.9% | 0.38 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | +2.9% | 0.58 | pass |
@@ -71,18 +77,30 @@ Each row is the worst of the points of the corner's grid (every cell centre and 
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | delay | +0.9% | 0.18 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.5% | 0.50 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.4% | 0.87 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -4.5% | 0.90 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.9% | 1.18 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.1% | 1.03 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y fall | transition | +4.2% | 0.40 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -8.6% | 0.62 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +5.0% | 0.99 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -2.6% | 0.44 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.0% | 0.80 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.7% | 0.35 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | +7.1% | 1.42 | miss |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | delay | +2.6% | 0.53 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | +2.2% | 0.44 | pass |
-| tt_125C_1v80 (training corner) | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +5.6% | 0.57 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | -3.6% | 0.71 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -2.3% | 0.46 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -2.7% | 0.55 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +5.9% | 1.17 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -4.2% | 0.84 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -2.7% | 0.53 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.9% | 0.78 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.0% | 0.20 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +3.6% | 0.73 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +1.7% | 0.33 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +4.9% | 0.98 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -0.6% | 0.12 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +1.7% | 0.34 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.4% | 0.87 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -4.2% | 0.84 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.3% | 1.06 | miss |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | -2.0% | 0.41 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +2.0% | 0.40 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +3.3% | 0.65 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +5.3% | 1.05 | miss |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -3.6% | 0.71 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | +1.6% | 0.32 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -1.4% | 0.27 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.7% | 0.95 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +2.4% | 0.48 | pass |
@@ -93,6 +111,12 @@ Each row is the worst of the points of the corner's grid (every cell centre and 
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -5.1% | 1.01 | miss |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | +1.2% | 0.24 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +2.2% | 0.43 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.6% | 0.72 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +2.6% | 0.53 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | +3.6% | 0.72 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -6.2% | 1.25 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | delay | +3.4% | 0.67 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -5.8% | 1.16 | miss |
 
 ## Gate points
 
@@ -102,12 +126,12 @@ Each row counts the gate's points in one flavour at one corner and those above 5
 | --- | --- | --- | --- | --- | --- | --- |
 | hd | tt_025C_1v80 | 320 | 2 | 0.6% | 2 | 0 |
 | hd | tt_085C_0v70 | 560 | 2 | 0.4% | 2 | 0 |
-| hd | tt_125C_1v80 | 320 | 1 | 0.3% | 1 | 0 |
+| hd | tt_125C_0v70 | 512 | 0 | 0.0% | 0 | 0 |
 | hd | tt_n40C_0v80 | 752 | 1 | 0.1% | 0 | 1 |
-| hdll | tt_025C_1v80 | 80 | 0 | 0.0% | 0 | 0 |
-| hdll | tt_085C_0v70 | 128 | 1 | 0.8% | 0 | 1 |
-| hdll | tt_125C_1v80 | 80 | 0 | 0.0% | 0 | 0 |
-| hdll | tt_n40C_0v80 | 164 | 0 | 0.0% | 0 | 0 |
+| hdll | tt_025C_1v80 | 320 | 1 | 0.3% | 1 | 0 |
+| hdll | tt_085C_0v70 | 560 | 4 | 0.7% | 2 | 2 |
+| hdll | tt_125C_0v70 | 560 | 2 | 0.4% | 0 | 2 |
+| hdll | tt_n40C_0v80 | 656 | 2 | 0.3% | 2 | 0 |
 
 ## Leakage
 
@@ -116,11 +140,11 @@ Each row compares the model's leakage with an ngspice operating point at gmin 1e
 | Flavour | Cell | Corner | State | Model (W) | ngspice (W) | Error | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | hd | sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | A=1 | 1.087e-11 | 1.091e-11 | -0.4% | pass |
-| hd | sky130_fd_sc_hd__inv_4 | tt_125C_1v80 | A=1 | 2.406e-10 | 2.495e-10 | -3.6% | pass |
+| hd | sky130_fd_sc_hd__inv_4 | tt_125C_0v70 | A=1 | 3.593e-11 | 3.634e-11 | -1.1% | pass |
 | hd | sky130_fd_sc_hd__inv_4 | tt_n40C_0v80 | A=0 | 3.463e-14 | 3.484e-14 | -0.6% | pass |
 | hd | sky130_fd_sc_hd__nand3_1 | tt_085C_0v70 | A=0 B=0 C=1 | 2.738e-13 | 2.559e-13 | +7.0% | pass |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_125C_0v70 | A=0 B=0 C=0 | 1.091e-12 | 9.851e-13 | +10.7% | pass |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | A=0 | 4.02e-13 | 4.033e-13 | -0.3% | pass |
-| hdll | sky130_fd_sc_hdll__inv_4 | tt_125C_1v80 | A=0 | 8.835e-11 | 8.83e-11 | +0.1% | pass |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_n40C_0v80 | A=0 | 3.444e-14 | 3.467e-14 | -0.7% | pass |
 
 ## Against the kit's tables
@@ -139,11 +163,11 @@ index_1 holds the kit's input transitions, the points added above them to cover 
 | Flavour | Cell | Corner | index_1 (kit + added + inserted) | index_2 (kit + inserted) | Worst interpolation | Written |
 | --- | --- | --- | --- | --- | --- | --- |
 | hd | inv_4 | tt_025C_1v80 | 24 (7 + 0 + 17) | 25 (7 + 18) | 0.97 | yes |
-| hd | inv_4 | tt_125C_1v80 | 22 (7 + 0 + 15) | 22 (7 + 15) | 0.99 | yes |
+| hd | inv_4 | tt_125C_0v70 | 31 (7 + 4 + 20) | 27 (7 + 20) | 1.00 | no |
 | hd | inv_4 | tt_n40C_0v80 | 36 (7 + 9 + 20) | 27 (7 + 20) | 1.52 | no |
 | hd | nand3_1 | tt_085C_0v70 | 27 (7 + 5 + 15) | 21 (7 + 14) | 0.99 | yes |
+| hd | nand3_1 | tt_125C_0v70 | 26 (7 + 4 + 15) | 22 (7 + 15) | 0.97 | yes |
 | hdll | inv_4 | tt_025C_1v80 | 19 (7 + 0 + 12) | 20 (7 + 13) | 0.92 | yes |
-| hdll | inv_4 | tt_125C_1v80 | 18 (7 + 0 + 11) | 18 (7 + 11) | 0.97 | yes |
 | hdll | inv_4 | tt_n40C_0v80 | 34 (7 + 7 + 20) | 27 (7 + 20) | 1.30 | no |
 
 ## Transients
@@ -152,22 +176,22 @@ Direct characterisation would need one transient per entry of every delay table 
 
 | Training transients | Transients for the written tables by direct characterisation |
 | --- | --- |
-| 7200 | 6978 |
+| 11520 | 8794 |
 
 ## Written Liberty
 
-5 files were written under build/lib.
+4 files were written under build/lib.
 
 ## Step control
 
-Each transient's largest step is the larger of a 250th of the input ramp and a 100th of the window time scale, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 55 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 151fd44, plan ci, 13 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
+Each transient's largest step is the larger of a 250th of the input ramp and a 100th of the window time scale, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 6b49747, plan ci, 15 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
 
 | Figure | Worst ratio | Point | Time points, rule | Time points, reference |
 | --- | --- | --- | --- | --- |
-| delay | -0.44 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 113 | 3831 |
-| transition | +0.62 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B tt_n40C_0v60, input 2000 tau, load 0.5 fF | 287 | 8170 |
+| delay | -0.64 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C tt_n40C_1v10, input 2000 tau, load 1.289 fF | 366 | 11542 |
+| transition | +1.03 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C tt_125C_0v75, input 2000 tau, load 17.05 fF | 316 | 11472 |
 | input charge | -0.10 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 113 | 3831 |
-| all points |  |  | 16111 | 253132 |
+| all points |  |  | 18569 | 291457 |
 
 ## Run time
 
@@ -176,16 +200,16 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 | Stage | Work | Seconds |
 | --- | --- | --- |
 | run: kit |  | 1 |
-| run: extraction | card fits: 20, process corners: 1 | 208 |
-| run: training | 7200 transients, 30 ngspice sessions started | 83 |
-| run: fit | 10 arc edges in 2 Tcl workers | 98 |
-| run: heldout | 2404 transients, 40 ngspice sessions started | 32 |
-| run: tables | 7 tables refined in 2 Tcl workers | 87 |
-| run: leakage | 20 DC runs for 7 cells, 20 ngspice sessions started | 3 |
-| run: liberty |  | 1 |
+| run: extraction | card fits: 20, process corners: 1 | 224 |
+| run: training | 11520 transients, 48 ngspice sessions started | 142 |
+| run: fit | 16 arc edges in 2 Tcl workers | 172 |
+| run: heldout | 4240 transients, 64 ngspice sessions started | 53 |
+| run: tables | 7 tables refined in 2 Tcl workers | 133 |
+| run: leakage | 26 DC runs for 7 cells, 26 ngspice sessions started | 5 |
+| run: liberty |  | 0 |
 | run: report |  | 0 |
-| make test |  | 149 |
-| make run |  | 513 |
+| make test |  | 163 |
+| make run |  | 730 |
 | make refit |  | 1 |
-| make signoff |  | 210 |
-| make test, run, refit and signoff |  | 873 |
+| make signoff |  | 208 |
+| make test, run, refit and signoff |  | 1102 |
