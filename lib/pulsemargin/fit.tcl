@@ -9,8 +9,8 @@ namespace eval ::pulsemargin::fit {
     variable step_limit 20000
     variable settle_fraction 0.001
     variable parasitic_multiples {0.0 0.05 0.1 0.2 0.35 0.5 0.75 1.0 1.5 3.0}
-    variable search_fraction 0.04
     variable miller_multiples {0.0 0.05 0.1 0.2 0.4 0.7}
+    variable search_fraction 0.04
 }
 
 # Node names for the cell's ports in a testbench
@@ -411,9 +411,9 @@ proc ::pulsemargin::fit::fit_edge {edge corners samples form} {
     }
 
     # Search the capacitances on a subset, one at a time, twice over
-    # The search ranks pairs with steps of search_fraction of V_DD, four
-    # times the integration's own, and a pair scored once is not integrated
-    # again. The chosen pair is then scored with the integration's steps.
+    # The search ranks pairs with the longer steps of search_fraction of
+    # V_DD, and a pair scored once is not integrated again. The chosen pair
+    # is then scored with the integration's own steps.
     variable parasitic_multiples
     variable miller_multiples
     set scored [dict create]

@@ -158,6 +158,7 @@ proc ::pulsemargin::predict::settle_integral {settled scale top low high} {
     return [settle_gauss $settled $scale $top $low $high [gauss_span $settled $scale $top $low $high] 0]
 }
 
+# Halve a span until its Gauss sums settle
 proc ::pulsemargin::predict::settle_gauss {settled scale top low high whole depth} {
     set middle [expr {0.5 * ($low + $high)}]
     set left [gauss_span $settled $scale $top $low $middle]

@@ -132,8 +132,8 @@ proc ::pulsemargin::stack::level_current {level drive supply vs vd} {
 # Bisects the logarithm of V_DS, because a current of a few femtoamperes
 # can sit microvolts above the source. The bisection's 24 halvings are
 # replayed against a root found by regula falsi, and the two ends of the
-# last interval are checked, so that the answer is the bisection's own;
-# where the check fails the bisection runs in full.
+# last interval are checked, so that the answer is the bisection's own.
+# Where the check fails the bisection runs in full.
 proc ::pulsemargin::stack::solve_drain {level drive supply vs current high} {
     set top_current [level_current $level $drive $supply $vs $high]
     if {$top_current < $current} {
