@@ -457,3 +457,9 @@ These faults were found while moving the transients to ngspice's own step contro
      - high
      - hdll nand3_1 joins the CI plan, and tt_125C_0v70 replaces tt_125C_1v80 among the written corners, so that the gate sees -40 C at 0.8 V and 125 C at 0.7 V. In a run of the CI plan on 8 cores no hd point of the 512 at tt_125C_0v70 missed, and hd nand3_1 is written there, while hd inv_4 missed the interpolation budget there by 1.001. hdll missed at 1, 4, 2 and 2 points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80. hdll nand3_1 missed at every corner, by 1.29 of the bound in delay at the slowest input at tt_025C_1v80 and by 1.17, 1.05 and 1.25 in the transition of B->Y rise at the others. hdll inv_4 missed at tt_125C_0v70 (1.06) and, with the slower inputs that hdll nand3_1 adds to the flavour's transition index, at tt_085C_0v70 by 1.18 at 96.55 ns. The hd figures at the other corners were unchanged. The step-control list grew to 67 points, and at one of them, hdll nand3_1 B->Y fall when A&C at tt_125C_0v75 with the slowest ramp, the rule of DR48 missed its tenth by 1.03 in transition (``project:step_control``).
      - The held-out and grid tables of ``doc/results/ci.md``, and the rows of ``signoff/pending``
+
+   * - DR55
+     - On the 67 points of the step-control list the rule of DR48 missed its tenth at hdll nand3_1 B->Y fall when A&C at tt_125C_0v75, with an input of 2000 window time scales and a load of 17.05 fF: the transition was 0.52% long, 1.03 tenths of the bound. A 250th of that ramp is about 13 window time scales.
+     - medium
+     - The largest step stays a 250th of the ramp but is at most 5 window time scales, which changes only the training ramps of 2000 window time scales and the gate's inputs above about 750. The list was run with limits of 8, 6.5, 6, 5, 4 and 3 window time scales, and the worst transition was 1.09, 0.63, 0.79, 0.59, 0.52 and 0.36 tenths, with 21,047, 22,927, 23,698, 25,806, 28,989 and 34,281 time points against 18,569 without a limit. The error does not fall steadily with the step above 5, so 5 was taken rather than the cheapest limit that held. The worst delay and input charge stayed at -0.44 and -0.10 tenths. In a run of the CI plan on 6 cores the training took 57 s against 42 s, the gate's misses and the written files were unchanged, and one worst figure of a cell and corner moved, hd inv_4 A->Y fall at tt_n40C_0v80 from -1.4% to -1.3% in transition.
+     - ``largest_step_follows_the_ramp_within_limits`` in ``tests/fit.test``, ``three_points_hold_their_tenth`` in ``tests/steps.test``, and the step-control table of ``doc/results/ci.md``

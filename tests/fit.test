@@ -137,6 +137,19 @@ namespace eval fit_test {
             [regexp -all {meas tran tmid_1 } $text]
     } -result {1 2 1}
 
+    test largest_step_follows_the_ramp_within_limits {ramps of 2, 2000 and 0.001 window time scales at 0.5 fF} -body {
+        set thresholds [::pulsemargin::predict::thresholds [::pulsemargin::kit::header hd]]
+        set tau [::pulsemargin::fit::window_tau $edge $corner 5e-16]
+        set ratios {}
+        foreach x {2 2000 0.001} {
+            set full [::pulsemargin::predict::ramp_time $thresholds rise [expr {$x * $tau}]]
+            set lines [::pulsemargin::fit::point_lines $edge $corner $thresholds [list [expr {$x * $tau}] 5e-16] 1 1]
+            regexp {\ntran \S+ \S+ 0 (\S+)} $lines -> largest
+            lappend ratios [format %.3f [expr {$largest / $full}]] [format %.3f [expr {$largest / $tau}]]
+        }
+        set ratios
+    } -result {0.004 0.013 0.002 5.000 6.000 0.010}
+
     test session_of_two_temperatures_fails {25 C and 85 C} -body {
         set thresholds [::pulsemargin::predict::thresholds [::pulsemargin::kit::header hd]]
         ::pulsemargin::fit::session_deck $edge [list \

@@ -6,6 +6,7 @@ namespace eval ::pulsemargin::fit {
     variable window_multiple 15.0
     variable ramp_steps 250
     variable tau_steps 100
+    variable ramp_limit 5.0
     variable step_limit 20000
     variable settle_fraction 0.001
     variable parasitic_multiples {0.0 0.05 0.1 0.2 0.35 0.5 0.75 1.0 1.5 3.0}
@@ -70,8 +71,8 @@ proc ::pulsemargin::fit::window_tau {edge corner load} {
 }
 
 # Control lines of one transient point
-# The largest time step is the larger of a 250th of the input ramp and a
-# 100th of the window time scale, and ngspice's own step control, with the
+# The largest time step is a 250th of the input ramp, at most 5 window time
+# scales and at least a 100th of one, and ngspice's own step control, with the
 # charge tolerance of the deck, takes smaller steps where nodes move. A
 # fixed step, when given, replaces that rule for a reference run. The
 # window is only a bound: each run stops once the ramp has ended and the
@@ -82,6 +83,7 @@ proc ::pulsemargin::fit::point_lines {edge corner thresholds point index factor 
     variable window_multiple
     variable ramp_steps
     variable tau_steps
+    variable ramp_limit
     variable settle_fraction
     lassign $point slew load
     set vdd [dict get $corner vdd]
@@ -92,7 +94,7 @@ proc ::pulsemargin::fit::point_lines {edge corner thresholds point index factor 
     set tau [window_tau $edge $corner $load]
     set stop [expr {$start + $full + $factor * $window_multiple * $tau}]
     if {$fixed_step eq ""} {
-        set largest [expr {$factor * max($full / $ramp_steps, $tau / $tau_steps)}]
+        set largest [expr {$factor * max(min($full / $ramp_steps, $ramp_limit * $tau), $tau / $tau_steps)}]
     } else {
         set largest $fixed_step
     }

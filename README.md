@@ -10,7 +10,7 @@ The default card (ekv2) is the sum of two channels of the paper's expression, a 
 
 A switch-level evaluation of the netlist gives each cell's function and its arcs, with the network that pulls the output and the network that lets go of it. The stack's internal nodes are solved with the cards, and the output node's equation C dV/dt = I(V_in, V_out) is integrated through a straight input ramp. The pulling and the opposing network's currents are tabulated apart and their difference is taken after interpolation, so that I is continuous, and once the ramp has ended each threshold crossing follows from the integral of C dV / I. For a step input this is the paper's T_d = C_L V_DD / I_on. Each arc's correction is a parasitic and a Miller capacitance and a residual, all fitted on transients at 0.6, 0.75, 0.9, 1.1, 1.35 and 1.8 V and at -40, 50 and 125 C, 8 input transitions by 5 loads at each. The correction is never fitted on a transient at the held-out supplies (0.7, 0.8, 1.2 and 1.44 V) or temperatures (0, 25 and 85 C). The gate's results at the CI plan's held-out corners did guide the choice of the card's terms and of the training grid (design review rows DR39 to DR41, DR43, whose choice of terms was made on the card's errors with the gate's results in view, and DR46), so those corners are no longer untouched by the design. The residual is kept per training corner in units of tau plus the input transition and interpolated in 1/V_DD and T.
 
-Every transient, of training and of the gate, leaves the time step to ngspice below a largest step: the larger of a 250th of the input ramp and a 100th of the window's time scale, which comes from currents measured in the extraction sweeps. The window is only a bound: a run stops once the input ramp has ended and the output is within a 1,000th of V_DD of its final rail, so input charge is the charge of the switching event. The decks set `chgtol=1e-18` and `trtol=0.5`, because ngspice's default charge tolerance of 1e-14 C is larger than the charge of a cell node at low supply. `bin/pulse-margin steps` checks that rule against converged fixed-step runs (a step halved until a halving moves no figure by more than 0.05% or 0.02 ps) on a list of points that spans the training grid, and holds delay and transition to a tenth of the gate's bound (0.5% or 0.2 ps) and input charge to 1%.
+Every transient, of training and of the gate, leaves the time step to ngspice below a largest step: a 250th of the input ramp, but at most 5 and at least a 100th of the window's time scale, which comes from currents measured in the extraction sweeps. The window is only a bound: a run stops once the input ramp has ended and the output is within a 1,000th of V_DD of its final rail, so input charge is the charge of the switching event. The decks set `chgtol=1e-18` and `trtol=0.5`, because ngspice's default charge tolerance of 1e-14 C is larger than the charge of a cell node at low supply. `bin/pulse-margin steps` checks that rule against converged fixed-step runs (a step halved until a halving moves no figure by more than 0.05% or 0.02 ps) on a list of points that spans the training grid, and holds delay and transition to a tenth of the gate's bound (0.5% or 0.2 ps) and input charge to 1%.
 
 Every cell is checked first against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). A cell that passes is also checked for leakage: in every input state, the model's value must lie within 25% of an ngspice operating point at gmin 1e-15, or the cell is left out. The grid is the kit's, with input transitions added above the kit's range until they cover the slowest output transition of any cell of the flavour at that corner. That transition is estimated from the training transients and the extraction currents, never from a model card, so the gate runs the same decks whatever the model. A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
 
