@@ -463,3 +463,9 @@ These faults were found while moving the transients to ngspice's own step contro
      - medium
      - The largest step stays a 250th of the ramp but is at most 5 window time scales, which changes only the training ramps of 2000 window time scales and the gate's inputs above about 750. The list was run with limits of 8, 6.5, 6, 5, 4 and 3 window time scales, and the worst transition was 1.09, 0.63, 0.79, 0.59, 0.52 and 0.36 tenths, with 21,047, 22,927, 23,698, 25,806, 28,989 and 34,281 time points against 18,569 without a limit. The error does not fall steadily with the step above 5, so 5 was taken rather than the cheapest limit that held. The worst delay and input charge stayed at -0.44 and -0.10 tenths. In a run of the CI plan on 6 cores the training took 57 s against 42 s, the gate's misses and the written files were unchanged, and one worst figure of a cell and corner moved, hd inv_4 A->Y fall at tt_n40C_0v80 from -1.4% to -1.3% in transition.
      - ``largest_step_follows_the_ramp_within_limits`` in ``tests/fit.test``, ``three_points_hold_their_tenth`` in ``tests/steps.test``, and the step-control table of ``doc/results/ci.md``
+
+   * - DR56
+     - At the slowest inputs on the lightest loads the gate missed because the model's switching point was a few millivolts from ngspice's. hd nand3_1 B->Y fall at tt_025C_1v80 switched at 0.8037 V against ngspice's 0.8007 V at 50% of the output, which at 1500 ps of input transition is 4.1 ps of delay (the gate's miss was +3.7 ps). hdll nand3_1 B->Y fall there was 10.6 mV off, and hdll inv_4 A->Y fall at tt_085C_0v70 spanned 23.7 mV of input between 20% and 80% of its output against ngspice's 25.4 mV. The residual, interpolated between training corners, does not follow these offsets.
+     - high
+     - A DC sweep of every arc's input, one ngspice session per cell, process and temperature with 2,000 steps from rail to rail, measures the input at 20%, 50% and 80% of the output at every training and predicted corner (176 sweeps in the CI plan, 22.7 s on 6 cores). The opposing network's current is scaled, per output column of the drive table, by the ratio of the two networks' currents at ngspice's switching point, with the log of the factor piecewise linear between the three levels, until the model switches within 1e-5 of V_DD of ngspice at each level. The opposing network is off once the input has passed, so the settled drive is left alone. Two options were run on the CI plan on 6 cores, against 2, 2, 0 and 1 hd and 1, 4, 2 and 2 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80 with DR55 alone. Moving each crossing by its DC offset over the ramp's rate, as a slow ramp would, left 5, 2, 0 and 0 hd and 5, 3, 0 and 1 hdll points, because at 1.8 V the slowest input is only about 60 time constants and the output lags its DC curve. The scaled opposing network left 4, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points, hdll nand3_1 passed at tt_085C_0v70 and tt_125C_0v70 and is written there, and hd nand3_1 passed the gate at tt_n40C_0v80 but missed the interpolation budget (1.08) and the leakage bound (-80.3%), so it was kept. The misses that remain are dynamic: hd inv_4 A->Y fall at tt_085C_0v70 took 14.56 ns of output transition for 6.9 ns of DC span at its input rate. A sweep of 8,000 steps moved no level by more than 0.38 mV (at 0.6 V and -40 C).
+     - ``tests/transfer.test`` (switching points by hand, both edges, the deck, missing levels, and the levels held in an ngspice operating point), and the held-out and grid tables of ``doc/results/ci.md``

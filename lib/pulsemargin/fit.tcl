@@ -396,20 +396,27 @@ proc ::pulsemargin::fit::remembered_score {name models samples cpar cmiller} {
 }
 
 # Fit the correction of one arc edge
-# Samples are per training corner, as returned by measure. The parasitic
-# and Miller capacitances are searched on a coarse grid, and what the
-# integrated model still misses is kept, per corner, in units of tau.
-proc ::pulsemargin::fit::fit_edge {edge corners samples form} {
+# Samples are per training corner, as returned by measure, and transfer
+# holds the arc's DC levels by corner name, for the training corners and
+# every corner that is predicted later. The parasitic and Miller
+# capacitances are searched on a coarse grid, and what the integrated
+# model still misses is kept, per corner, in units of tau.
+proc ::pulsemargin::fit::fit_edge {edge corners samples form transfer} {
     set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
     set unit [pulsemargin::arcs::capacitance_unit [dict get $edge flavour] [dict get $edge cell]]
 
-    # Drive tables once per corner
+    # Drive tables once per corner, matched to the DC curve
     set models {}
     foreach corner $corners {
         set cards [pulsemargin::stack::cards_at [dict get $corner process] $form [dict get $corner temp] \
             [pulsemargin::arcs::keys $edge]]
-        lappend models [pulsemargin::predict::edge_model [dict get $edge pull] [dict get $edge oppose] \
+        set model [pulsemargin::predict::edge_model [dict get $edge pull] [dict get $edge oppose] \
             $cards [dict get $corner vdd] $thresholds [dict get $edge sense] [dict get $edge edge] 0.0 0.0]
+        set label "[pulsemargin::arcs::label $edge] [dict get $corner name]"
+        if {![dict exists $transfer [dict get $corner name]]} {
+            error "$label: no DC transfer curve at this corner"
+        }
+        lappend models [pulsemargin::transfer::match $model [dict get $transfer [dict get $corner name]] $label]
     }
 
     # Search the capacitances on a subset, one at a time, twice over
@@ -474,7 +481,7 @@ proc ::pulsemargin::fit::fit_edge {edge corners samples form} {
     pulsemargin::say [format "fit: %s C_par %.3g fF C_miller %.3g fF, rms %.2f of the bound before the residual" \
         [pulsemargin::arcs::label $edge] [expr {$cpar * 1e15}] [expr {$cmiller * 1e15}] $score]
     return [dict create cpar $cpar cmiller $cmiller score $score residuals $residuals \
-        capacitances $capacitances form $form]
+        capacitances $capacitances form $form transfer $transfer]
 }
 
 # RMS of the normalised error of the integrated model alone

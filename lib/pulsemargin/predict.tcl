@@ -562,11 +562,17 @@ proc ::pulsemargin::predict::point {model correction weights slew load} {
 }
 
 # Model of an arc edge at a corner, with its fitted capacitances
+# The switching points follow ngspice's DC curve at the corner.
 proc ::pulsemargin::predict::corner_model {edge correction corner} {
     set thresholds [thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
     set cards [pulsemargin::stack::cards_at [dict get $corner process] [dict get $correction form] \
         [dict get $corner temp] [pulsemargin::arcs::keys $edge]]
-    return [edge_model [dict get $edge pull] [dict get $edge oppose] $cards [dict get $corner vdd] \
+    set model [edge_model [dict get $edge pull] [dict get $edge oppose] $cards [dict get $corner vdd] \
         $thresholds [dict get $edge sense] [dict get $edge edge] \
         [dict get $correction cpar] [dict get $correction cmiller]]
+    set label "[pulsemargin::arcs::label $edge] [dict get $corner name]"
+    if {![dict exists $correction transfer [dict get $corner name]]} {
+        error "$label: no DC transfer curve at this corner"
+    }
+    return [pulsemargin::transfer::match $model [dict get $correction transfer [dict get $corner name]] $label]
 }

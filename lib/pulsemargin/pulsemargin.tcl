@@ -90,7 +90,7 @@ proc pulsemargin::format_number {value} {
 # Stage files, in order
 foreach pulsemargin_stage {
     ngspice.tcl kit.tcl device.tcl extract.tcl switch.tcl stack.tcl
-    arcs.tcl fit.tcl steps.tcl predict.tcl heldout.tcl leakage.tcl liberty.tcl report.tcl run.tcl
+    arcs.tcl fit.tcl steps.tcl predict.tcl transfer.tcl heldout.tcl leakage.tcl liberty.tcl report.tcl run.tcl
 } {
     uplevel #0 [list source [file join $pulsemargin::library_dir $pulsemargin_stage]]
 }

@@ -102,7 +102,7 @@ proc ::pulsemargin::report::heldout_section {plan records} {
         lappend training [dict get $corner name]
     }
     set lines [list "## Held-out accuracy" "" \
-        "Each row is the worst of the points of the corner's grid (every cell centre and the four corners), against a direct transient. A ratio above 1 misses 5% or 2 ps, whichever is larger. A training corner checks the written tables there, and its rows are not held-out figures." ""]
+        "Each row is the worst of the points of the corner's grid (every cell centre and the four corners), against a direct transient. A ratio above 1 misses 5% or 2 ps, whichever is larger. A training corner checks the written tables there, and its rows are not held-out figures. At every predicted corner the opposing network of each arc is scaled so that the model switches where an ngspice DC sweep of that arc at that corner does, at the output's 20%, 50% and 80% levels, so a written corner costs DC sweeps but no transient." ""]
     lappend lines [row {Corner {Arc edge} {Worst figure} {Error} {Ratio} Verdict}]
     lappend lines [row {--- --- --- --- --- ---}]
     set worst [pulsemargin::heldout::worst $records {corner label}]

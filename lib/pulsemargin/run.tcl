@@ -157,6 +157,24 @@ proc ::pulsemargin::run::measure_stage {plan} {
     return $by_edge
 }
 
+# DC transfer curves of every arc at the training and checked corners
+proc ::pulsemargin::run::transfer_stage {plan} {
+    set corners [training_corners $plan]
+    set names [lmap corner $corners {dict get $corner name}]
+    foreach name [checked_corners $plan] {
+        if {$name ni $names} {
+            lappend corners [pulsemargin::arcs::corner $name]
+        }
+    }
+    set data [pulsemargin::transfer::measure [all_edges $plan] $corners]
+    pulsemargin::write_dict [pulsemargin::build_dir fit transfer.dict] $data
+    set sweeps 0
+    dict for {arc by_corner} $data {
+        incr sweeps [dict size $by_corner]
+    }
+    return $sweeps
+}
+
 # Share of a list that one worker takes
 proc ::pulsemargin::run::share {items part count} {
     set result {}
@@ -189,6 +207,7 @@ proc ::pulsemargin::run::slew_stage {plan} {
 # the gate's predictions of its own edges.
 proc ::pulsemargin::run::gate_job {plan form part count} {
     set samples [pulsemargin::read_dict [pulsemargin::build_dir fit samples.dict]]
+    set transfer [pulsemargin::read_dict [pulsemargin::build_dir fit transfer.dict]]
     set slews [pulsemargin::read_dict [pulsemargin::build_dir predict slews.dict]]
     set corners [training_corners $plan]
     set corrections [dict create]
@@ -196,10 +215,11 @@ proc ::pulsemargin::run::gate_job {plan form part count} {
     foreach edge [share [all_edges $plan] $part $count] {
         set key [edge_key $edge]
         set flavour [dict get $edge flavour]
+        set levels [dict get $transfer [list $flavour [dict get $edge cell] [dict get $edge arc]]]
         set inputs [list $form $edge [lmap corner $corners {dict get $corner name}] [dict get $samples $key] \
-            [dict get $slews $flavour] [cards_text $plan]]
+            [dict get $slews $flavour] [cards_text $plan] $levels]
         set result [remembered gate [pulsemargin::arcs::label $edge] $inputs {
-            gate_edge $plan $form $edge $corners [dict get $samples $key] [dict get $slews $flavour]
+            gate_edge $plan $form $edge $corners [dict get $samples $key] [dict get $slews $flavour] $levels
         }]
         dict set corrections $key [dict get $result correction]
         set gate [dict merge $gate [dict get $result gate]]
@@ -209,9 +229,9 @@ proc ::pulsemargin::run::gate_job {plan form part count} {
 }
 
 # Correction of one arc edge and its predictions at the gate's points
-proc ::pulsemargin::run::gate_edge {plan form edge corners samples slews} {
+proc ::pulsemargin::run::gate_edge {plan form edge corners samples slews levels} {
     set key [edge_key $edge]
-    if {[catch {pulsemargin::fit::fit_edge $edge $corners $samples $form} correction]} {
+    if {[catch {pulsemargin::fit::fit_edge $edge $corners $samples $form $levels} correction]} {
         pulsemargin::say "fit: [pulsemargin::arcs::label $edge]: no correction, $correction"
         set correction [dict create failed $correction]
     }
@@ -821,6 +841,10 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
     measure_stage $plan
     slew_stage $plan
     stage_time training $started "[training_count $plan] transients,\
+        [expr {$pulsemargin::ngspice::start_count - $sessions}] ngspice sessions started"
+    set sessions $pulsemargin::ngspice::start_count
+    set sweeps [transfer_stage $plan]
+    stage_time transfer $started "$sweeps DC sweeps,\
         [expr {$pulsemargin::ngspice::start_count - $sessions}] ngspice sessions started"
 
     # Fit every arc edge and predict at the gate's points
