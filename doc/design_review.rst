@@ -378,8 +378,8 @@ The fourth review read the revised plan with ngspice and OpenSTA runs of its own
    * - R4-4
      - At 120 CPU seconds an arc edge, the Tcl fit of the 22 arc edges that the path check adds would take 22 minutes on 2 cores, more than the CI time that is left. The budget counted 24 cells where the specification names 12 cell and flavour pairs.
      - high
-     - Held for the fit, open for the budget. The stack's drive tables start their march at the last point below the lowest output (DR45) and take about a sixth of their earlier time (DR51), the drive table lookup takes half its time (DR47), the capacitance search ranks its pairs with longer steps (DR52) and training runs one session per arc edge and temperature (DR53), all with equal figures, and crossings after the input ramp come from the settling integral (DR50). In the 2-core CI run of 151fd44 the fit took about 20 CPU seconds an arc edge with the gate's predictions. The budget of the specification's CI items, in ``doc/results/budget.md``, sums to about 56 minutes on 2 cores against the 55 kept for them, with the depth chains at R4-3's estimate.
-     - The run time table of ``doc/results/ci.md``, the profile and budget of ``doc/results/budget.md``, and ``project:ci_budget`` in ``signoff/pending``
+     - Held. The stack's drive tables start their march at the last point below the lowest output (DR45) and take about a sixth of their earlier time (DR51), the drive table lookup takes half its time (DR47), the capacitance search ranks its pairs with longer steps (DR52) and training runs one session per arc edge and temperature (DR53), all with equal figures, and crossings after the input ramp come from the settling integral (DR50). In the 2-core CI run of 4f9517f the fit took about 14 CPU seconds an arc edge with the gate's predictions. The budget of the specification's CI items, in ``doc/results/budget.md``, sums to about 45 minutes on 2 cores against the 55 kept for them, with the depth chains at a rate measured here, one hd chain a transient.
+     - The run time table of ``doc/results/ci.md``, and the profile, the budget and the depth chains' runs of ``doc/results/budget.md``
 
 Found in the simulation cost work
 ---------------------------------
@@ -467,5 +467,5 @@ These faults were found while moving the transients to ngspice's own step contro
    * - DR56
      - At the slowest inputs on the lightest loads the gate missed because the model's switching point was a few millivolts from ngspice's. hd nand3_1 B->Y fall at tt_025C_1v80 switched at 0.8037 V against ngspice's 0.8007 V at 50% of the output, which at 1500 ps of input transition is 4.1 ps of delay (the gate's miss was +3.7 ps). hdll nand3_1 B->Y fall there was 10.6 mV off, and hdll inv_4 A->Y fall at tt_085C_0v70 spanned 23.7 mV of input between 20% and 80% of its output against ngspice's 25.4 mV. The residual, interpolated between training corners, does not follow these offsets.
      - high
-     - A DC sweep of every arc's input, one ngspice session per cell, process and temperature with 2,000 steps from rail to rail, measures the input at 20%, 50% and 80% of the output at every training and predicted corner (176 sweeps in the CI plan, 22.7 s on 6 cores). The opposing network's current is scaled, per output column of the drive table, by the ratio of the two networks' currents at ngspice's switching point, with the log of the factor piecewise linear between the three levels, until the model switches within 1e-5 of V_DD of ngspice at each level. The opposing network is off once the input has passed, so the settled drive is left alone. Two options were run on the CI plan on 6 cores, against 2, 2, 0 and 1 hd and 1, 4, 2 and 2 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80 with DR55 alone. Moving each crossing by its DC offset over the ramp's rate, as a slow ramp would, left 5, 2, 0 and 0 hd and 5, 3, 0 and 1 hdll points, because at 1.8 V the slowest input is only about 60 time constants and the output lags its DC curve. The scaled opposing network left 4, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points, hdll nand3_1 passed at tt_085C_0v70 and tt_125C_0v70 and is written there, and hd nand3_1 passed the gate at tt_n40C_0v80 but missed the interpolation budget (1.08) and the leakage bound (-80.3%), so it was kept. The misses that remain are dynamic: hd inv_4 A->Y fall at tt_085C_0v70 took 14.56 ns of output transition for 6.9 ns of DC span at its input rate. A sweep of 8,000 steps moved no level by more than 0.38 mV (at 0.6 V and -40 C).
+     - A DC sweep of every arc's input, one ngspice session per cell, process and temperature with 2,000 steps from rail to rail, measures the input at 20%, 50% and 80% of the output at every training and predicted corner (176 sweeps in the CI plan, 22.7 s on 6 cores). The opposing network's current is scaled, per output column of the drive table, by the ratio of the two networks' currents at ngspice's switching point, with the log of the factor piecewise linear between the three levels, until the model switches within 1e-5 of V_DD of ngspice at each level. The opposing network is off once the input has passed, so the settled drive is left alone. Two options were run on the CI plan on 6 cores, against 2, 2, 0 and 1 hd and 1, 4, 2 and 2 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80 with DR55 alone. Moving each crossing by its DC offset over the ramp's rate, as a slow ramp would, left 5, 2, 0 and 0 hd and 5, 3, 0 and 1 hdll points, because at 1.8 V the slowest input is only about 60 time constants and the output lags its DC curve. The scaled opposing network left 4, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points, hdll nand3_1 passed at tt_085C_0v70 and tt_125C_0v70 and is written there, and hd nand3_1 passed the gate at tt_n40C_0v80 but missed the interpolation budget (1.08) and the leakage bound (-80.3%), so it was kept. Blending the training corners' DC levels in 1/V_DD and T, as the residual is blended, in place of a sweep at each predicted corner, left 5, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points, and hd inv_4 then missed at tt_025C_1v80 by 1.01, so the sweeps at every predicted corner were kept. The misses that remain are dynamic: hd inv_4 A->Y fall at tt_085C_0v70 took 14.56 ns of output transition for 6.9 ns of DC span at its input rate. A sweep of 8,000 steps moved no level by more than 0.38 mV (at 0.6 V and -40 C).
      - ``tests/transfer.test`` (switching points by hand, both edges, the deck, missing levels, and the levels held in an ngspice operating point), and the held-out and grid tables of ``doc/results/ci.md``

@@ -18,7 +18,7 @@ The tables of a cell that passes are then refined. In each round the worst inter
 
 The CI plan is a fixed sample meant to fit 60 minutes on 2 cores: inv_4 and nand3_1 of both flavours. It writes the kit's corner tt_025C_1v80 and the held-out corners tt_n40C_0v80, tt_085C_0v70 and tt_125C_0v70, so that the gate sees both temperature extremes at a held-out supply. It extracts cards at tt only, because it writes only tt corners, at -40, 25, 50, 85 and 125 C. The supply floors, which are not built yet, will use ngspice DC runs at sf and fs and no cards.
 
-In the CI run of commit 6b49747, from a clean clone with an empty HOME and pinned to 2 cores, hd inv_4 and hdll inv_4 passed the gate, the interpolation budget and the leakage check of every input state at the kit's corner tt_025C_1v80, the first held-out corner in the library, and signoff's median error against the kit's tables there is 4.8% for hd and 14.2% for hdll. hd nand3_1 is written at tt_085C_0v70 and tt_125C_0v70, where no hd point of 512 misses the gate, and signoff's direct runs of all four tables passed. Of the 14 gate misses over both flavours and the four corners, 9 lie at the two slowest inputs of their cell. hdll nand3_1 misses at every corner, by up to 1.29 of the bound. hd nand3_1 misses at tt_025C_1v80 (B->Y fall delay +13.9% and C->Y fall delay -12.8% at the slowest input) and at tt_n40C_0v80 (C->Y rise transition -5.1% at 843 ns). inv_4 misses at tt_085C_0v70 in both flavours and hdll inv_4 at tt_125C_0v70. Both inv_4 pass the gate at tt_n40C_0v80 but miss the interpolation budget there, as hd inv_4 does at tt_125C_0v70. Every cell or corner that misses stands in `signoff/pending`. Where the source is at the bulk, the ekv2 cards are 2.0% to 3.9% off at worst over the on region. With the source raised by 0.2 V to 1.0 V they are 1.6% to 5.2% off, and the 5.2% of pfet_01v8_hvt at -40 C is pending. On the step-control list of 67 points, the transients were within 0.64 of a tenth of the gate's bound of converged fixed-step runs at every point but one of hdll nand3_1, which missed by 1.03 tenths and is pending, with about 16 times fewer time points than those runs. `doc/results/ci.md` gives the figures, the table grids and the stage times of that run. `make check` took 1,122 s there. With the sample of the earlier plan, which left out hdll nand3_1, it took 896 s in the CI run of 151fd44, against 2,019 s in that of c73ad99 and 3,926 s in that of 337cf64 (design review rows DR48 to DR53). `doc/results/budget.md` profiles the Tcl stages and estimates every item of the specification's CI, which together come to about 59 minutes against the 55 kept for them, with the depth chains at the fourth review's estimate. It also says why that row may turn out three times larger.
+In the CI run of commit 4f9517f, from a clean clone with an empty HOME and pinned to 2 cores, hd inv_4 and hdll inv_4 passed the gate, the interpolation budget and the leakage check of every input state at the kit's corner tt_025C_1v80, the first held-out corner in the library, and signoff's median error against the kit's tables there is 4.7% for hd and 14.1% for hdll. nand3_1 is written in both flavours at tt_085C_0v70 and tt_125C_0v70, and signoff's direct runs of the six written files passed. Of the 12 gate misses over both flavours and the four corners, 10 lie at the two slowest inputs of their cell. nand3_1 misses in delay at the slowest inputs at tt_025C_1v80 in both flavours, by up to 2.14 of the bound in hd, and hdll nand3_1 misses at tt_n40C_0v80 (C->Y rise transition -5.8% at 366 ns). inv_4 misses at tt_085C_0v70 in both flavours and hdll inv_4 at tt_125C_0v70, all in transition at slow inputs, where the output lags its DC curve. hd nand3_1 and both inv_4 pass the gate at tt_n40C_0v80 but miss the interpolation budget there, as hd inv_4 does at tt_125C_0v70, and hd nand3_1 also misses the leakage bound there. Every cell or corner that misses stands in `signoff/pending`. Where the source is at the bulk, the ekv2 cards are 2.0% to 3.9% off at worst over the on region. With the source raised by 0.2 V to 1.0 V they are 1.6% to 5.2% off, and the 5.2% of pfet_01v8_hvt at -40 C is pending. On the step-control list of 67 points, the transients were within 0.59 of a tenth of the gate's bound of converged fixed-step runs, with about 11 times fewer time points than those runs. `doc/results/ci.md` gives the figures, the table grids and the stage times of that run. `make check` took 849 s there, against 1,122 s in the CI run of 6b49747, 2,019 s in that of c73ad99 and 3,926 s in that of 337cf64 (design review rows DR48 to DR56). `doc/results/budget.md` profiles the Tcl stages and estimates every item of the specification's CI, which together come to about 45 minutes against the 55 kept for them, with the depth chains at a rate measured here.
 
 ## Running it
 

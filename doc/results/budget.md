@@ -1,21 +1,22 @@
 # CI budget
 
-The specification gives CI 60 minutes on 2 cores, and the design keeps 55 of them for the items below. The first row is measured. The others are estimates, built from the rates that the same run measured, for parts that are not built yet. Every figure is wall time on 2 cores, taken as half the CPU seconds where the work runs in parallel.
+The specification gives CI 60 minutes on 2 cores, and the design keeps 55 of them for the items below. The first row is measured, and so is the rate of the depth chains. The others are estimates, built from the rates that the same run measured, for parts that are not built yet. Every figure is wall time on 2 cores, taken as half the CPU seconds where the work runs in parallel.
 
 ## Measured rates
 
-These rates come from the 2-core CI run of commit 6b49747 (`taskset -c 0,1`, a clean clone, an empty HOME), whose stage times are in `doc/results/ci.md`. That plan holds inv_4 and nand3_1 of both flavours (design review row DR54). The earlier columns are the same stages in the 2-core CI runs of commits 337cf64, c73ad99, 26f4a94 and 151fd44, whose plan held hdll inv_4 without hdll nand3_1.
+These rates come from the 2-core CI run of commit 4f9517f (`taskset -c 0,1`, a clean clone, an empty HOME), whose stage times are in `doc/results/ci.md`. That plan holds inv_4 and nand3_1 of both flavours (design review row DR54). The earlier columns are the same stages in the 2-core CI runs of commits 337cf64, c73ad99, 26f4a94, 151fd44, 6b49747 and 8758ed1. The plans of 151fd44 and earlier held hdll inv_4 without hdll nand3_1. Other runs shared the machine's other cores during most of these runs, and the same work has differed by up to half between runs (card fits took 224 s at 6b49747, 215 s at 8758ed1 and 141 s at 4f9517f with the same decks and code), so the rates are a guide.
 
-| Work | 337cf64 | c73ad99 | 26f4a94 | 151fd44 | 6b49747 | Rate at 6b49747 |
-| --- | --- | --- | --- | --- | --- | --- |
-| training transients | 1,530 s | 418 s | 121 s | 83 s | 142 s | 0.025 CPU s a transient, 11,520 in one session per arc edge and temperature |
-| gate transients | 439 s | 159 s | 37 s | 32 s | 53 s | 0.025 CPU s a transient, 4,240 |
-| arc fit with the gate's predictions | 655 s | 245 s | 198 s | 98 s | 172 s | 21 CPU s an arc edge, 16 |
-| table refinement | | 308 s | 133 s | 87 s | 133 s | 12 CPU s an arc edge at one corner, 22 |
-| card fits, 20 | | 310 s | 236 s | 208 s | 224 s | 22 CPU s a card |
-| `make check` | 3,926 s | 2,019 s | 1,242 s | 896 s | 1,122 s | |
+| Work | 337cf64 | c73ad99 | 26f4a94 | 151fd44 | 6b49747 | 8758ed1 | 4f9517f | Rate at 4f9517f |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| training transients | 1,530 s | 418 s | 121 s | 83 s | 142 s | 129 s | 88 s | 0.015 CPU s a transient, 11,520 in one session per arc edge and temperature |
+| DC sweeps | | | | | | | 31 s | 0.35 CPU s a sweep of 2,000 steps, 176 |
+| gate transients | 439 s | 159 s | 37 s | 32 s | 53 s | 40 s | 32 s | 0.015 CPU s a transient, 4,240 |
+| arc fit with the gate's predictions | 655 s | 245 s | 198 s | 98 s | 172 s | 155 s | 115 s | 14 CPU s an arc edge, 16 |
+| table refinement | | 308 s | 133 s | 87 s | 133 s | 141 s | 153 s | 7.7 CPU s an arc edge at one corner, 40 |
+| card fits, 20 | | 310 s | 236 s | 208 s | 224 s | 215 s | 141 s | 14 CPU s a card |
+| `make check` | 3,926 s | 2,019 s | 1,242 s | 896 s | 1,122 s | 1,036 s | 849 s | |
 
-A training transient took 0.425 CPU s at 337cf64 (a fixed step of a 20,000th of its window), 0.116 CPU s at c73ad99 (ngspice's own step control below a largest step, DR44), 0.034 CPU s at 26f4a94, where each run stops once the output has settled (DR48), and 0.023 CPU s at 151fd44, where one session holds every supply of an arc edge at one temperature (DR53). The gate's transients went from 0.365 to 0.132, 0.031 and 0.027 CPU s. The fit, with the gate's predictions, went from 131 to 49, 40, 20 and 21 CPU s an arc edge.
+A training transient took 0.425 CPU s at 337cf64 (a fixed step of a 20,000th of its window), 0.116 CPU s at c73ad99 (ngspice's own step control below a largest step, DR44), 0.034 CPU s at 26f4a94, where each run stops once the output has settled (DR48), and 0.023 CPU s at 151fd44, where one session holds every supply of an arc edge at one temperature (DR53). The largest step of at most 5 window time scales (DR55) added 39% time points on the step-control list, but no rise of the training stage stood out from the run-to-run spread above. The gate's transients went from 0.365 to 0.132, 0.031, 0.027 and 0.015 CPU s. The fit, with the gate's predictions, went from 131 to 49, 40, 20, 21 and 14 CPU s an arc edge. At 4f9517f 10 tables were refined in place of 7, because hdll nand3_1 passed the gate at two more corners and hd nand3_1 at one (DR56).
 
 ## Where the Tcl time goes
 
@@ -45,13 +46,27 @@ An integration of the output node now takes about 7 ms on these arcs. A drive ta
 
 | Item | Transients | CPU s | Minutes on 2 cores | Basis |
 | --- | --- | --- | --- | --- |
-| today's sample (inv_4 and nand3_1 of both flavours, four corners, three faults) | 15,760 | | 18.7 | measured: `make check` of the run above |
-| cells that the path check forces (hd xor2_1 and hdll xor2_1, about 16 arc edges) | 15,760 | 1,510 | 15 | 16 arc edges at the rates above: 11,520 training and 4,240 gate transients (390 CPU s), the fit (340 CPU s), and refinement at four corners (770 CPU s), plus about 2 minutes of signoff |
+| today's sample (inv_4 and nand3_1 of both flavours, four corners, three faults) | 15,760 and 176 DC sweeps | | 14.2 | measured: `make check` of the run above |
+| cells that the path check forces (hd xor2_1 and hdll xor2_1, 16 arc edges, gated and written at one mapped corner each) | 12,580 and 152 DC sweeps | 950 | 10 | training at 18 corners (11,520 transients, 170 CPU s), DC sweeps (50 CPU s), the fit (460 CPU s) and refinement at one corner (250 CPU s), both at twice the one-stage rate because each arc has two stages, the gate at one corner (1,060 transients, 16 CPU s), and about 2 minutes of signoff |
 | supply floors | DC only | 60 | 0.5 | about 13 supplies by 2 corners by the input states of 6 cells, a DC operating point each |
 | Monte Carlo, one class | 100 | 250 | 2 | 100 tt_mm decks of one transient with copies, and their DC extraction |
-| depth chains, one flavour and one edge | about 130 | 1,900 | 16 | the fourth review's estimate (row R4-3), made before the step control |
+| depth chains, hd, one input edge | 400 | 1,360 | 11.5 | measured here, below: one chain a transient, 4 chains a deck for 100 decks, 3.4 CPU s a chain |
 | timed paths | about 20 | 60 | 0.5 | a few paths of about 10 stages, and one Yosys and OpenSTA run |
-| ss corners (the sample at one ss corner) | 1,100 | 730 | 6 | 20 card fits, 16 arc edges gated and refined at one corner, and their signoff |
-| sum | | | about 59 | |
+| ss corners (the sample at one ss corner) | 1,100 | 480 | 6 | 20 card fits (280 CPU s), 16 arc edges gated and refined at one corner (190 CPU s), and about 2 minutes of signoff |
+| sum | | | about 45 | |
 
-The sum is about 4 minutes over the 55, with the depth chains at the fourth review's estimate (`project:ci_budget` in `signoff/pending`). That estimate rests on 14.7 s for one transient of three depth-32 inv_4 chains at 0.6 V. The same three chains at 0.6 V and 25 C, run here with a largest step of 10 ns and stopped once the last output settled, took 45 CPU seconds and 1,944 time points with chgtol 1e-18, and 8.4 CPU seconds and 277 time points with ngspice's default chgtol, whose delay of the 32nd stage came out 0.14% earlier. At 45 CPU seconds a transient the chains' row would be about 49 minutes. The step rule of the chain decks, proven on the step-control list when they are built, will decide that row. The per-arc-edge work (training, the fit, the gate and refinement at four corners) comes to about 94 CPU seconds an arc edge, and the fit to about 21 of them. The step rule of the transients may also grow: one point of hdll nand3_1 misses its tenth (`project:step_control`), and a 400th of the ramp, which held the whole list in a trial, took 30% more time points.
+The sum is about 10 minutes under the 55 kept for these items. The path check's cells are gated and written only at the corner that the timed paths map, one a flavour, and the full plan covers them at every corner. The fit now takes about 14 CPU seconds an arc edge, and the per-arc-edge work of the sample (training, DC sweeps, the fit, the gate and refinement at four corners) about 65 CPU seconds.
+
+## Depth chains
+
+The chains' row rests on runs made here of one hd inv_4 chain of 33 stages (depth 32 and the inv_4 that loads it) on tt_mm at 0.6 V and 25 C, with `chgtol=1e-18`, a largest step of 10 ns and a rising input. The converged reference is a largest step of 0.25 ns, which moved the 32nd stage's delay by 0.002% from 0.5 ns.
+
+| Deck | Time points | CPU s | 2nd stage delay | 32nd stage delay |
+| --- | --- | --- | --- | --- |
+| one chain, trtol 0.5 (the transient decks' own) | 1,952 | 6.3 to 7.0 | -0.02% | -0.03% |
+| one chain, trtol 2 | 996 | 4.8 | -0.10% | -0.13% |
+| one chain, ngspice's default trtol of 7 | 561 | 3.1 to 3.7 | -0.26% | -0.33% |
+| four chains in one transient, trtol 0.5 | 4,303 | 107 | | |
+| four hdll chains in one transient, trtol 0.5 | 4,202 | 12.7 | | |
+
+Each chain must run in a transient of its own. Under mismatch the four chains' edges drift apart, so one transient takes the time points of all four and evaluates every device at each of them. With ngspice's default trtol a chain is within the tenth of the gate's bound (0.5%), and 2.3 of its CPU seconds are set-up (loading the models and expanding 264 mismatched devices). hdll inv_4 is one instance with m=4 and costs 1.6 CPU seconds a chain, but over 60 chains its sigma/mean at depth 2 was 0.52 against 0.11 for hd over 19, so a standard error of 0.005 would take about 5,000 hdll chains. CI therefore runs the hd chains, 4 a deck for 100 decks, at about 3.4 CPU seconds a chain. In these runs `set rndseed` in `.spiceinit` did not repeat a deck's draws, and `.option seed=1001` in the deck did, so the Monte Carlo decks must set their seed in their own text.

@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit 6b49747, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit 4f9517f, plan ci, model ekv2). The tables below come from that run.
 
 ## Extracted cards at tt, 25 C
 
@@ -49,72 +49,72 @@ Each entry gives the worst and the rms relative current error over the on region
 
 ## Held-out accuracy
 
-Each row is the worst of the points of the corner's grid (every cell centre and the four corners), against a direct transient. A ratio above 1 misses 5% or 2 ps, whichever is larger. A training corner checks the written tables there, and its rows are not held-out figures.
+Each row is the worst of the points of the corner's grid (every cell centre and the four corners), against a direct transient. A ratio above 1 misses 5% or 2 ps, whichever is larger. A training corner checks the written tables there, and its rows are not held-out figures. At every predicted corner the opposing network of each arc is scaled so that the model switches where an ngspice DC sweep of that arc at that corner does, at the output's 20%, 50% and 80% levels, so a written corner costs DC sweeps but no transient.
 
 | Corner | Arc edge | Worst figure | Error | Ratio | Verdict |
 | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -4.7% | 0.94 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.0% | 0.61 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -4.2% | 0.84 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -4.5% | 0.89 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.0% | 0.59 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -61.5% | 2.14 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.4% | 0.54 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +13.9% | 1.87 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.9% | 0.32 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -12.8% | 1.86 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +2.7% | 0.54 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -17.8% | 0.83 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +11.8% | 1.59 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.8% | 0.35 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -13.5% | 1.97 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.8% | 0.91 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -15.8% | 0.74 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +7.4% | 0.50 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +2.8% | 0.57 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +3.0% | 0.59 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -6.4% | 1.29 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +2.6% | 0.51 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +2.8% | 0.56 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +3.0% | 0.60 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -7.6% | 1.52 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +4.8% | 0.89 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -4.0% | 0.80 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | delay | +2.2% | 0.45 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -6.3% | 1.26 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.9% | 0.38 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | +2.9% | 0.58 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -6.2% | 1.25 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -2.0% | 0.41 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -4.4% | 0.88 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +1.5% | 0.30 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +2.7% | 0.55 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | delay | +0.9% | 0.18 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.5% | 0.50 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.4% | 0.87 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +2.3% | 0.46 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.9% | 1.18 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.1% | 1.03 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | -3.6% | 0.71 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -2.3% | 0.46 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -2.7% | 0.55 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +5.9% | 1.17 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -3.0% | 0.61 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -3.6% | 0.72 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -4.2% | 0.84 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -2.7% | 0.53 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.9% | 0.78 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.9% | 0.77 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.0% | 0.20 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +3.6% | 0.73 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -2.7% | 0.54 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +1.7% | 0.33 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +4.9% | 0.98 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -0.6% | 0.12 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +1.7% | 0.34 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.4% | 0.87 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -4.2% | 0.84 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +1.4% | 0.28 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -4.1% | 0.83 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.3% | 1.06 | miss |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | -2.0% | 0.41 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | -1.9% | 0.37 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +2.0% | 0.40 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +3.3% | 0.65 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +5.3% | 1.05 | miss |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +2.2% | 0.44 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -3.1% | 0.62 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -3.6% | 0.71 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | +1.6% | 0.32 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -1.4% | 0.27 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -1.3% | 0.26 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.7% | 0.95 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +2.4% | 0.48 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +2.1% | 0.43 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | delay | -2.0% | 0.39 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.3% | 0.86 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -2.9% | 0.58 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.1% | 0.43 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -5.1% | 1.01 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | delay | -1.3% | 0.25 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | +1.2% | 0.24 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +2.2% | 0.43 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.6% | 0.72 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +2.6% | 0.53 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | +3.6% | 0.72 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -6.2% | 1.25 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +3.7% | 0.74 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -1.1% | 0.21 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | delay | +3.4% | 0.67 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -5.8% | 1.16 | miss |
 
@@ -124,14 +124,14 @@ Each row counts the gate's points in one flavour at one corner and those above 5
 
 | Flavour | Corner | Points | Misses | Share | Slow misses | Other misses |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | tt_025C_1v80 | 320 | 2 | 0.6% | 2 | 0 |
+| hd | tt_025C_1v80 | 320 | 4 | 1.2% | 4 | 0 |
 | hd | tt_085C_0v70 | 560 | 2 | 0.4% | 2 | 0 |
 | hd | tt_125C_0v70 | 512 | 0 | 0.0% | 0 | 0 |
-| hd | tt_n40C_0v80 | 752 | 1 | 0.1% | 0 | 1 |
+| hd | tt_n40C_0v80 | 752 | 0 | 0.0% | 0 | 0 |
 | hdll | tt_025C_1v80 | 320 | 1 | 0.3% | 1 | 0 |
-| hdll | tt_085C_0v70 | 560 | 4 | 0.7% | 2 | 2 |
-| hdll | tt_125C_0v70 | 560 | 2 | 0.4% | 0 | 2 |
-| hdll | tt_n40C_0v80 | 656 | 2 | 0.3% | 2 | 0 |
+| hdll | tt_085C_0v70 | 560 | 3 | 0.5% | 2 | 1 |
+| hdll | tt_125C_0v70 | 560 | 1 | 0.2% | 0 | 1 |
+| hdll | tt_n40C_0v80 | 656 | 1 | 0.2% | 1 | 0 |
 
 ## Leakage
 
@@ -144,8 +144,11 @@ Each row compares the model's leakage with an ngspice operating point at gmin 1e
 | hd | sky130_fd_sc_hd__inv_4 | tt_n40C_0v80 | A=0 | 3.463e-14 | 3.484e-14 | -0.6% | pass |
 | hd | sky130_fd_sc_hd__nand3_1 | tt_085C_0v70 | A=0 B=0 C=1 | 2.738e-13 | 2.559e-13 | +7.0% | pass |
 | hd | sky130_fd_sc_hd__nand3_1 | tt_125C_0v70 | A=0 B=0 C=0 | 1.091e-12 | 9.851e-13 | +10.7% | pass |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_n40C_0v80 | A=1 B=1 C=0 | 8.333e-15 | 4.221e-14 | -80.3% | fail |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | A=0 | 4.02e-13 | 4.033e-13 | -0.3% | pass |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_n40C_0v80 | A=0 | 3.444e-14 | 3.467e-14 | -0.7% | pass |
+| hdll | sky130_fd_sc_hdll__nand3_1 | tt_085C_0v70 | A=1 B=0 C=0 | 1.102e-13 | 1.299e-13 | -15.1% | pass |
+| hdll | sky130_fd_sc_hdll__nand3_1 | tt_125C_0v70 | A=1 B=0 C=0 | 7.568e-13 | 8.026e-13 | -5.7% | pass |
 
 ## Against the kit's tables
 
@@ -153,8 +156,8 @@ The median error of delays and slews against the kit's tables comes from the sig
 
 | Flavour | Corner | Median error |
 | --- | --- | --- |
-| hd | tt_025C_1v80 | 4.8% (plain netlist) |
-| hdll | tt_025C_1v80 | 14.2% (plain netlist) |
+| hd | tt_025C_1v80 | 4.7% (plain netlist) |
+| hdll | tt_025C_1v80 | 14.1% (plain netlist) |
 
 ## Table grids
 
@@ -162,13 +165,16 @@ index_1 holds the kit's input transitions, the points added above them to cover 
 
 | Flavour | Cell | Corner | index_1 (kit + added + inserted) | index_2 (kit + inserted) | Worst interpolation | Written |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | inv_4 | tt_025C_1v80 | 24 (7 + 0 + 17) | 25 (7 + 18) | 0.97 | yes |
+| hd | inv_4 | tt_025C_1v80 | 25 (7 + 0 + 18) | 26 (7 + 19) | 0.98 | yes |
 | hd | inv_4 | tt_125C_0v70 | 31 (7 + 4 + 20) | 27 (7 + 20) | 1.00 | no |
 | hd | inv_4 | tt_n40C_0v80 | 36 (7 + 9 + 20) | 27 (7 + 20) | 1.52 | no |
-| hd | nand3_1 | tt_085C_0v70 | 27 (7 + 5 + 15) | 21 (7 + 14) | 0.99 | yes |
+| hd | nand3_1 | tt_085C_0v70 | 27 (7 + 5 + 15) | 20 (7 + 13) | 0.89 | yes |
 | hd | nand3_1 | tt_125C_0v70 | 26 (7 + 4 + 15) | 22 (7 + 15) | 0.97 | yes |
-| hdll | inv_4 | tt_025C_1v80 | 19 (7 + 0 + 12) | 20 (7 + 13) | 0.92 | yes |
+| hd | nand3_1 | tt_n40C_0v80 | 36 (7 + 9 + 20) | 27 (7 + 20) | 1.08 | no |
+| hdll | inv_4 | tt_025C_1v80 | 21 (7 + 0 + 14) | 22 (7 + 15) | 0.92 | yes |
 | hdll | inv_4 | tt_n40C_0v80 | 34 (7 + 7 + 20) | 27 (7 + 20) | 1.30 | no |
+| hdll | nand3_1 | tt_085C_0v70 | 27 (7 + 5 + 15) | 22 (7 + 15) | 0.94 | yes |
+| hdll | nand3_1 | tt_125C_0v70 | 29 (7 + 5 + 17) | 24 (7 + 17) | 0.98 | yes |
 
 ## Transients
 
@@ -176,22 +182,22 @@ Direct characterisation would need one transient per entry of every delay table 
 
 | Training transients | Transients for the written tables by direct characterisation |
 | --- | --- |
-| 11520 | 8794 |
+| 11520 | 16636 |
 
 ## Written Liberty
 
-4 files were written under build/lib.
+6 files were written under build/lib.
 
 ## Step control
 
-Each transient's largest step is the larger of a 250th of the input ramp and a 100th of the window time scale, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 6b49747, plan ci, 15 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
+Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 4f9517f, plan ci, 7 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
 
 | Figure | Worst ratio | Point | Time points, rule | Time points, reference |
 | --- | --- | --- | --- | --- |
-| delay | -0.64 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C tt_n40C_1v10, input 2000 tau, load 1.289 fF | 366 | 11542 |
-| transition | +1.03 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C tt_125C_0v75, input 2000 tau, load 17.05 fF | 316 | 11472 |
+| delay | -0.44 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 113 | 3831 |
+| transition | +0.59 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C tt_125C_0v75, input 2000 tau, load 17.05 fF | 581 | 11496 |
 | input charge | -0.10 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 113 | 3831 |
-| all points |  |  | 18569 | 291457 |
+| all points |  |  | 25806 | 291657 |
 
 ## Run time
 
@@ -200,16 +206,17 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 | Stage | Work | Seconds |
 | --- | --- | --- |
 | run: kit |  | 1 |
-| run: extraction | card fits: 20, process corners: 1 | 224 |
-| run: training | 11520 transients, 48 ngspice sessions started | 142 |
-| run: fit | 16 arc edges in 2 Tcl workers | 172 |
-| run: heldout | 4240 transients, 64 ngspice sessions started | 53 |
-| run: tables | 7 tables refined in 2 Tcl workers | 133 |
-| run: leakage | 26 DC runs for 7 cells, 26 ngspice sessions started | 5 |
-| run: liberty |  | 0 |
+| run: extraction | card fits: 20, process corners: 1 | 141 |
+| run: training | 11520 transients, 48 ngspice sessions started | 88 |
+| run: transfer | 176 DC sweeps, 20 ngspice sessions started | 31 |
+| run: fit | 16 arc edges in 2 Tcl workers | 115 |
+| run: heldout | 4240 transients, 64 ngspice sessions started | 32 |
+| run: tables | 10 tables refined in 2 Tcl workers | 153 |
+| run: leakage | 50 DC runs for 10 cells, 50 ngspice sessions started | 4 |
+| run: liberty |  | 1 |
 | run: report |  | 0 |
-| make test |  | 163 |
-| make run |  | 730 |
+| make test |  | 105 |
+| make run |  | 566 |
 | make refit |  | 1 |
-| make signoff |  | 208 |
-| make test, run, refit and signoff |  | 1102 |
+| make signoff |  | 177 |
+| make test, run, refit and signoff |  | 849 |
