@@ -461,11 +461,11 @@ These faults were found while moving the transients to ngspice's own step contro
    * - DR55
      - On the 67 points of the step-control list the rule of DR48 missed its tenth at hdll nand3_1 B->Y fall when A&C at tt_125C_0v75, with an input of 2000 window time scales and a load of 17.05 fF: the transition was 0.52% long, 1.03 tenths of the bound. A 250th of that ramp is about 13 window time scales.
      - medium
-     - The largest step stays a 250th of the ramp but is at most 5 window time scales, which changes only the training ramps of 2000 window time scales and the gate's inputs above about 750. The list was run with limits of 8, 6.5, 6, 5, 4 and 3 window time scales, and the worst transition was 1.09, 0.63, 0.79, 0.59, 0.52 and 0.36 tenths, with 21,047, 22,927, 23,698, 25,806, 28,989 and 34,281 time points against 18,569 without a limit. The error does not fall steadily with the step above 5, so 5 was taken rather than the cheapest limit that held. The worst delay and input charge stayed at -0.44 and -0.10 tenths. In a run of the CI plan on 6 cores the training took 57 s against 42 s, the gate's misses and the written files were unchanged, and one worst figure of a cell and corner moved, hd inv_4 A->Y fall at tt_n40C_0v80 from -1.4% to -1.3% in transition.
+     - The largest step stays a 250th of the ramp but is at most 5 window time scales, which changes only the training ramps of 2000 window time scales and the gate's inputs above about 750. The list was run, with the code of 8758ed1 and its limit set in turn, with limits of 8, 6.5, 6, 5, 4 and 3 window time scales, and the worst transition was 1.09, 0.63, 0.79, 0.59, 0.52 and 0.36 tenths, with 21,047, 22,927, 23,698, 25,806, 28,989 and 34,281 time points against 18,569 without a limit. The error does not fall steadily with the step above 5, so 5 was taken rather than the cheapest limit that held. The worst delay and input charge stayed at -0.44 and -0.10 tenths. In a run of the CI plan on 6 cores with the code of 8758ed1 the training took 57 s against 42 s with that of e1c9621, the gate's misses and the written files were unchanged, and one worst figure of a cell and corner moved, hd inv_4 A->Y fall at tt_n40C_0v80 from -1.4% to -1.3% in transition.
      - ``largest_step_follows_the_ramp_within_limits`` in ``tests/fit.test``, ``three_points_hold_their_tenth`` in ``tests/steps.test``, and the step-control table of ``doc/results/ci.md``
 
    * - DR56
-     - At the slowest inputs on the lightest loads the gate missed because the model's switching point was a few millivolts from ngspice's. hd nand3_1 B->Y fall at tt_025C_1v80 switched at 0.8037 V against ngspice's 0.8007 V at 50% of the output, which at 1500 ps of input transition is 4.1 ps of delay (the gate's miss was +3.7 ps). hdll nand3_1 B->Y fall there was 10.6 mV off, and hdll inv_4 A->Y fall at tt_085C_0v70 spanned 23.7 mV of input between 20% and 80% of its output against ngspice's 25.4 mV. The residual, interpolated between training corners, does not follow these offsets.
+     - At the slowest inputs on the lightest loads the gate missed because the model's switching point was a few millivolts from ngspice's, in checks run by hand with the code of 8758ed1 against DC sweeps. hd nand3_1 B->Y fall at tt_025C_1v80 switched at 0.8037 V against ngspice's 0.8007 V at 50% of the output, which at 1500 ps of input transition is 4.1 ps of delay, against the gate's miss of +3.7 ps in the CI run of 6b49747. hdll nand3_1 B->Y fall there was 10.6 mV off, and hdll inv_4 A->Y fall at tt_085C_0v70 spanned 23.7 mV of input between 20% and 80% of its output against ngspice's 25.4 mV. The residual, interpolated between training corners, does not follow these offsets.
      - high
-     - A DC sweep of every arc's input, one ngspice session per cell, process and temperature with 2,000 steps from rail to rail, measures the input at 20%, 50% and 80% of the output at every training and predicted corner (176 sweeps in the CI plan, 22.7 s on 6 cores). The opposing network's current is scaled, per output column of the drive table, by the ratio of the two networks' currents at ngspice's switching point, with the log of the factor piecewise linear between the three levels, until the model switches within 1e-5 of V_DD of ngspice at each level. The opposing network is off once the input has passed, so the settled drive is left alone. Two options were run on the CI plan on 6 cores, against 2, 2, 0 and 1 hd and 1, 4, 2 and 2 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80 with DR55 alone. Moving each crossing by its DC offset over the ramp's rate, as a slow ramp would, left 5, 2, 0 and 0 hd and 5, 3, 0 and 1 hdll points, because at 1.8 V the slowest input is only about 60 time constants and the output lags its DC curve. The scaled opposing network left 4, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points, hdll nand3_1 passed at tt_085C_0v70 and tt_125C_0v70 and is written there, and hd nand3_1 passed the gate at tt_n40C_0v80 but missed the interpolation budget (1.08) and the leakage bound (-80.3%), so it was kept. Blending the training corners' DC levels in 1/V_DD and T, as the residual is blended, in place of a sweep at each predicted corner, left 5, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points, and hd inv_4 then missed at tt_025C_1v80 by 1.01, so the sweeps at every predicted corner were kept. The misses that remain are dynamic: hd inv_4 A->Y fall at tt_085C_0v70 took 14.56 ns of output transition for 6.9 ns of DC span at its input rate. A sweep of 8,000 steps moved no level by more than 0.38 mV (at 0.6 V and -40 C).
+     - A DC sweep of every arc's input, one ngspice session per cell, process and temperature with 2,000 steps from rail to rail, measures the input at 20%, 50% and 80% of the output at every training and predicted corner (176 sweeps in the CI plan, 31 s on 2 cores in the CI run of 4f9517f). The opposing network's current is scaled, per output column of the drive table, by the ratio of the two networks' currents at ngspice's switching point, with the log of the factor piecewise linear between the three levels, until the model switches within 1e-5 of V_DD of ngspice at each level. The opposing network is off once the input has passed, so the settled drive is left alone. Three options were run on the CI plan on 6 cores, the kept one with the code of 4f9517f and the other two with that code changed only where the option differs, against 2, 2, 0 and 1 hd and 1, 4, 2 and 2 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80 with DR55 alone. Moving each crossing by its DC offset over the ramp's rate, as a slow ramp would, left 5, 2, 0 and 0 hd and 5, 3, 0 and 1 hdll points, because at 1.8 V the slowest input is only about 60 time constants and the output lags its DC curve. The scaled opposing network left 4, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points, hdll nand3_1 passed at tt_085C_0v70 and tt_125C_0v70 and is written there, and hd nand3_1 passed the gate at tt_n40C_0v80 but missed the interpolation budget (1.08) and the leakage bound (-80.3%), so it was kept. Blending the training corners' DC levels in 1/V_DD and T, as the residual is blended, in place of a sweep at each predicted corner, left 5, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points, and hd inv_4 then missed at tt_025C_1v80 by 1.01, so the sweeps at every predicted corner were kept. The misses that remain are dynamic: hd inv_4 A->Y fall at tt_085C_0v70 took 14.56 ns of output transition for 6.9 ns of DC span at its input rate. A sweep of 8,000 steps, run once by hand with the code of 4f9517f, moved no level by more than 0.38 mV (at 0.6 V and -40 C).
      - ``tests/transfer.test`` (switching points by hand, both edges, the deck, missing levels, and the levels held in an ngspice operating point), and the held-out and grid tables of ``doc/results/ci.md``

@@ -32,27 +32,6 @@ namespace eval transfer_test {
         format %.9f [::pulsemargin::transfer::zero_progress [table_model fall negative_unate] 0.6]
     } -result [format %.9f [expr {(1.0 + 0.4 / 9.75) / 2.0}]]
 
-    # One network's current, bilinear in asinh form, against a sum by hand
-    proc by_hand {rows fp fu} {
-        set ip [expr {int($fp)}]
-        set iu [expr {int($fu)}]
-        set ap [expr {$fp - $ip}]
-        set au [expr {$fu - $iu}]
-        set value [expr {(1 - $ap) * ((1 - $au) * [lindex $rows $ip $iu] + $au * [lindex $rows $ip $iu+1])
-                         + $ap * ((1 - $au) * [lindex $rows $ip+1 $iu] + $au * [lindex $rows $ip+1 $iu+1])}]
-        return [expr {1e-15 * sinh($value)}]
-    }
-
-    test network_current_off_the_grid {both axes between points, in the first cell and in the last} -body {
-        set rows [dict get [table_model fall negative_unate] pull]
-        set result {}
-        foreach {p u} {0.125 0.25 0.875 0.775} {
-            set value [::pulsemargin::transfer::network_current $rows 2.0 1.999999999 $p $u]
-            lappend result [expr {abs($value / [by_hand $rows [expr {2.0 * $p}] [expr {2.0 * $u}]] - 1.0) < 1e-9}]
-        }
-        set result
-    } -result {1 1}
-
     test no_switching_point_fails {a pull network that always wins} -body {
         set model [table_model fall negative_unate]
         dict set model oppose [lrepeat 3 [lrepeat 3 0.0]]

@@ -128,7 +128,7 @@ proc ::pulsemargin::transfer::measure {edges corners} {
     foreach plan $plans result $results {
         lassign $plan flavour cell arc_edges ordered
         if {[dict get $result status] ne "ok"} {
-            error "[dict get $result name]: ngspice failed in [dict get $result dir]"
+            error "[dict get $result name]: ngspice failed in [dict get $result dir][pulsemargin::fit::log_error [dict get $result log]]"
         }
         set fractions [fractions [pulsemargin::predict::thresholds [pulsemargin::kit::header $flavour]]]
         set index 0
@@ -222,18 +222,6 @@ proc ::pulsemargin::transfer::piecewise {points u} {
     }
 }
 
-# Current of one network's asinh table at a point
-proc ::pulsemargin::transfer::network_current {rows scale top p u} {
-    set input [pulsemargin::predict::input_rows $rows $rows $scale $top $p]
-    lassign $input ap row0 row1
-    set fu [expr {min(max($u * $scale, 0.0), $top)}]
-    set iu [expr {int($fu)}]
-    set au [expr {$fu - $iu}]
-    set value [expr {(1.0 - $ap) * ((1.0 - $au) * [lindex $row0 $iu] + $au * [lindex $row0 $iu+1])
-                     + $ap * ((1.0 - $au) * [lindex $row1 $iu] + $au * [lindex $row1 $iu+1])}]
-    return [expr {$pulsemargin::predict::current_scale * sinh($value)}]
-}
-
 # Scale the opposing network so that the model switches where ngspice does
 # At each of the edge's output levels the opposing current is scaled by
 # the ratio of the two networks' currents at ngspice's switching point,
@@ -251,14 +239,15 @@ proc ::pulsemargin::transfer::match {model levels label} {
     set top [expr {$points - 1e-9}]
     set targets [edge_levels $model $levels $label]
     set original [dict get $model oppose]
+    set zeros [lrepeat [llength $original] [lrepeat [expr {$points + 1}] 0.0]]
     set logs [lmap target $targets {list [lindex $target 0] 0.0}]
 
     for {set pass 1} {1} {incr pass} {
         set updated {}
         foreach target $targets item $logs {
             lassign $target u progress
-            set pull [network_current [dict get $model pull] $scale $top $progress $u]
-            set oppose [network_current [dict get $model oppose] $scale $top $progress $u]
+            set pull [pulsemargin::predict::lookup [dict get $model pull] $zeros $scale $top $progress $u]
+            set oppose [pulsemargin::predict::lookup [dict get $model oppose] $zeros $scale $top $progress $u]
             if {$pull <= 0.0 || $oppose <= 0.0} {
                 error "$label: the model has no switching point at [format %.4g $u] V from the rail"
             }
@@ -271,16 +260,13 @@ proc ::pulsemargin::transfer::match {model levels label} {
         for {set column 0} {$column <= $points} {incr column} {
             lappend factors [expr {exp([piecewise $logs [expr {$column / $scale}]])}]
         }
-        set rows {}
+        set currents {}
         foreach row $original {
-            set scaled {}
-            foreach value $row factor $factors {
-                set x [expr {$factor * sinh($value)}]
-                lappend scaled [expr {$x < 0 ? -log(-$x + sqrt($x * $x + 1.0)) : log($x + sqrt($x * $x + 1.0))}]
-            }
-            lappend rows $scaled
+            lappend currents [lmap value $row factor $factors {
+                expr {$pulsemargin::predict::current_scale * $factor * sinh($value)}
+            }]
         }
-        dict set model oppose $rows
+        dict set model oppose [pulsemargin::predict::asinh_rows $currents]
 
         # Check the switching points
         set worst 0.0
@@ -301,7 +287,6 @@ proc ::pulsemargin::transfer::match {model levels label} {
                 at [format %.4g $u] V from the rail, ngspice at [format %.5g $progress] V"
         }
     }
-    dict set model transfer_logs $logs
     dict set model settle [pulsemargin::predict::settle_table $model]
     return $model
 }

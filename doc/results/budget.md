@@ -59,7 +59,7 @@ The sum is about 10 minutes under the 55 kept for these items. The path check's 
 
 ## Depth chains
 
-The chains' row rests on runs made here of one hd inv_4 chain of 33 stages (depth 32 and the inv_4 that loads it) on tt_mm at 0.6 V and 25 C, with `chgtol=1e-18`, a largest step of 10 ns and a rising input. The converged reference is a largest step of 0.25 ns, which moved the 32nd stage's delay by 0.002% from 0.5 ns.
+The chains' row rests on trial runs made by hand while commit 4f9517f was written, with chain decks that are not in the repository because the depth stage is not built yet. They ran one hd inv_4 chain of 33 stages (depth 32 and the inv_4 that loads it) on tt_mm at 0.6 V and 25 C, with `chgtol=1e-18`, a largest step of 10 ns and a rising input. The converged reference is a largest step of 0.25 ns, which moved the 32nd stage's delay by 0.002% from 0.5 ns.
 
 | Deck | Time points | CPU s | 2nd stage delay | 32nd stage delay |
 | --- | --- | --- | --- | --- |
@@ -69,4 +69,4 @@ The chains' row rests on runs made here of one hd inv_4 chain of 33 stages (dept
 | four chains in one transient, trtol 0.5 | 4,303 | 107 | | |
 | four hdll chains in one transient, trtol 0.5 | 4,202 | 12.7 | | |
 
-Each chain must run in a transient of its own. Under mismatch the four chains' edges drift apart, so one transient takes the time points of all four and evaluates every device at each of them. With ngspice's default trtol a chain is within the tenth of the gate's bound (0.5%), and 2.3 of its CPU seconds are set-up (loading the models and expanding 264 mismatched devices). hdll inv_4 is one instance with m=4 and costs 1.6 CPU seconds a chain, but over 60 chains its sigma/mean at depth 2 was 0.52 against 0.11 for hd over 19, so a standard error of 0.005 would take about 5,000 hdll chains. CI therefore runs the hd chains, 4 a deck for 100 decks, at about 3.4 CPU seconds a chain. In these runs `set rndseed` in `.spiceinit` did not repeat a deck's draws, and `.option seed=1001` in the deck did, so the Monte Carlo decks must set their seed in their own text.
+Each chain must run in a transient of its own. Under mismatch the four chains' edges drift apart, so one transient takes the time points of all four and evaluates every device at each of them. With ngspice's default trtol a chain is within the tenth of the gate's bound (0.5%), and 2.3 of its CPU seconds are set-up (loading the models and expanding 264 mismatched devices). hdll inv_4 is one instance with m=4 and costs 1.6 CPU seconds a chain, but over 60 chains its sigma/mean at depth 2 was 0.52 against 0.11 for hd over 19 (draws that no seed fixed, see below), so a standard error of 0.005 would take about 5,000 hdll chains. CI therefore runs the hd chains, 4 a deck for 100 decks, at about 3.4 CPU seconds a chain. In these runs `set rndseed` in `.spiceinit` did not repeat a deck's draws, and `.option seed=1001` in the deck did, so the Monte Carlo decks must set their seed in their own text.
