@@ -208,7 +208,7 @@ These faults were found by reading the code at commit 1af3f4f and by running it 
    * - DR25
      - A point where the model gave no prediction counted as perfect interpolation (a miss of 0.0), and the extension of index_1 skipped such points.
      - high
-     - A missing value is an infinite miss and stops refinement of that table. index_1 is now extended from measured data alone (the largest ratio of output transition to the window's time scale in the training transients, times that time scale at the corner), so the gate's decks are the same with any model card.
+     - A missing value is an infinite miss and stops refinement of that table. index_1 is now extended from measured data alone (a ratio of output transition to the window's time scale in the training transients, times that time scale at the corner's largest load), so the gate's decks are the same with any model card. Until DR57 the ratio was read at the lightest load only, where it is smallest, so the estimate fell 3 to 5 times short. DR57 takes the largest ratio over every training load.
      - ``ratio_of_a_missing_value_is_infinite`` and ``missing_prediction_stops_as_a_miss`` in ``tests/refine.test``, ``interpolation_without_prediction_misses`` in ``tests/heldout.test``
    * - DR26
      - The capacitance search scored the corrections on six samples picked by index arithmetic from an 8 by 4 grid. On the 11 by 7 grid they were load 0 at x 0.03 and 250, load 3 at x 15 and 250, and load 6 at x 2 and 2000, so two corners of the grid were missing.
@@ -308,7 +308,7 @@ These faults were found while building the five-supply training set, the cards a
    * - DR34
      - The two-channel card was 25.5% (nfet_01v8) and 30.7% (pfet_01v8_hvt) off at -40 C over the on region, and 8% to 19% at 125 C and 25 C. The error was structured: theta switched on with a kink at threshold, and the low-drain and the moderate-inversion regions carried errors of opposite sign.
      - high
-     - The card keeps the two channels of the paper's expression and adds a smooth overdrive in theta, its own DIBL for the edge channel, a quadratic DIBL term held past 1.98 V, a drain factor on the reverse current, and a smooth correction of ln I in V_GS (a cubic B-spline with knots every 0.1 V from 0.3 V to 1.8 V, flat at both ends). The spline enters ln I linearly, so the fit solves for it at each step and searches only the 16 other parameters. A card whose current falls with V_G or V_D on a 0.03 V scan, with the source at 0 and at 0.5 V, is fitted again without the spline. The worst error stayed at 6.2% to 9.7% for the NMOS cards and up to 8.5% for pfet_01v8_hvt, above the 5% target, until DR39. A trial that also gave the spline V_DS terms, without a limit on their size, reached 2.2% to 6.1% but bent the current back in V_D in 5 of 12 cards, and was not used. In two runs with the 9 by 5 training grid, taking the spline at V_G - n V_S for a raised source moved the stacked arcs' misses from tt_085C_0v70 to tt_n40C_0v80 (hd 10.6% of the points there against 2.4%), so V_GS was kept until DR40 fitted the threshold's lift on raised-source rows.
+     - The card keeps the two channels of the paper's expression and adds a smooth overdrive in theta, its own DIBL for the edge channel, a quadratic DIBL term held past 1.98 V, a drain factor on the reverse current, and a smooth correction of ln I in V_GS (a cubic B-spline with knots every 0.1 V from 0.3 V to 1.8 V, flat at both ends). The spline enters ln I linearly, so the fit solves for it at each step and searches only the 16 other parameters. A card whose current falls with V_G or V_D on a 0.03 V scan, with the source at 0 and at 0.5 V and, since DR63, at every raised source, is fitted again without the spline. The worst error stayed at 6.2% to 9.7% for the NMOS cards and up to 8.5% for pfet_01v8_hvt, above the 5% target, until DR39. A trial that also gave the spline V_DS terms, without a limit on their size, reached 2.2% to 6.1% but bent the current back in V_D in 5 of 12 cards, and was not used. In two runs with the 9 by 5 training grid, taking the spline at V_G - n V_S for a raised source moved the stacked arcs' misses from tt_085C_0v70 to tt_n40C_0v80 (hd 10.6% of the points there against 2.4%), so V_GS was kept until DR40 fitted the threshold's lift on raised-source rows.
      - The fit error table of ``doc/results/ci.md``, and ``tests/device.test`` (``correction_spline_*``, ``quadratic_dibl_is_held_past_the_sweep``) and ``tests/extract.test`` (``inline_ekv2_current_matches_device_model``, ``fitted_card_is_monotonic``)
    * - DR35
      - The card carried channel current only, so at V_G = 0 it missed the junction floor and GIDL. Against a DC run at gmin 1e-15, hd inv_4 with its input high (PMOS off) leaked 98% less than ngspice at 25 C, and with its input low 1.58 times more at 125 C.
@@ -354,7 +354,7 @@ These faults were found while building the five-supply training set, the cards a
      - After DR40 the raised-source rows were 17.6% to 81.5% off at worst (rms 5.7% to 19.3%). With the DR40 card at V_S = 0.8 V and V_GS = 0.7 V, nfet_01v8 at -40 C was 13% low at V_DS = 0.05 V and 40% low at 1 V. A scipy study on the extracted rows fitted a lift, a slope factor, a spline shift, a current factor and a DIBL step to each source on its own, and still left that card 12% off at V_S = 0.8 V. The stack solver also marches the upper devices of a nand3_1 stack to sources near V_DD less their threshold, about 1 V at 1.8 V, past the rows (reasoned from the code, not measured). A probe extracted sources of 1.0 V and 1.2 V, and a card fitted on 0.2, 0.4 and 0.8 V only was up to 11.7% off at 1.0 V and 44.7% off at 1.2 V.
      - high
      - A raised source lifts each channel's threshold by gamma (sqrt(phi + V_S) - sqrt(phi)) and scales its n by 1 - kappa V_S, phi shared, and the splines of DR39 are read at V_GS less the main channel's lift. ln I of the channels then gains V_S (g + h (1 - exp(-V_DS / 0.2 V)) + k V_DS) + V_S^2 q, four splines on the knots of DR39 with the same ridge. These terms are fitted last, on the raised-source rows at 0.05 V steps of V_GS from 0.35 V, with the rest of the card held. The lifts and slope factors are searched, and the splines are solved at each step on a basis read at the lift of the pass before, in three passes. The basis is scaled by the channels' share of the current, because the splines leave the drain leakage terms alone (without it, pfet_01v8_hvt at -40 C was 12.3% off at 0.1 pA). On-region rows below 100 times the gmin current are fitted too, because the table judges them. The deck adds a source of 1.0 V, and a drain above 1.8 V is no longer swept. The scipy study gave a worst of 4.3% over the 20 cards on sources of 0.2, 0.4 and 0.8 V without the V_S^2 spline, and in Tcl trials, adding the 1.0 V source without that spline took pfet_01v8_hvt at -40 C to 7.3% and nfet_01v8 at 25 C to 7.1% at an unseen 0.6 V source. In the extraction of commit 337cf64, 19 cards are within 1.6% to 4.1% at worst on the raised rows, and pfet_01v8_hvt at -40 C is at 5.2%, at V_S = 0.8 V, V_DS = 0.1 V and V_GS = 0.5 V (26 fA), which stands in ``signoff/pending``. A probe of the same cards at sources the fit never saw gave 1.5% to 4.7% at 0.6 V on every card, and at 1.2 V at most 4.6% on 16 cards and 5.3% to 11.9% on the other four (pfet_01v8_hvt and pfet_01v8_hvt_l018 at -40 C, nfet_01v8_lod at -40 C and pfet_01v8_hvt at 25 C). In runs of the CI plan on 6 cores on the same training transients, the fast-input misses of hd nand3_1 C->Y fall at tt_025C_1v80 and at the training corner tt_125C_1v80 went away, and the hd misses went from 9, 2, 1 and 0 points to 7, 5, 0 and 1 at tt_025C_1v80, tt_085C_0v70, tt_125C_1v80 and tt_n40C_0v80. The new misses are on hd nand3_1 C->Y rise at slow inputs of 5.7 ns to 30 ns at tt_085C_0v70 and of 843 ns at tt_n40C_0v80, where the nfet stack opposes the rising output, so hd nand3_1 is no longer written at tt_085C_0v70. hd nand3_1 now passes the gate at tt_125C_1v80 and misses the leakage check there by +52.5%, and a probe gave the same figure within 5 points with the raised-source terms taken out of the card. No transient was added. In the 2-core CI run of 337cf64 against that of 3d73ba9, the extraction took 270 s against 167 s, the arc fit 655 s against 529 s (the card model costs more per call), the table refinement 313 s against 268 s, the tests 363 s against 207 s (three test files fit cards) and signoff 349 s against 154 s (the n_swapped fault repeats the extraction), so ``make check`` took 3,926 s against 3,299 s.
-     - ``raised_source_lifts_by_gamma_and_lowers_n``, ``raised_source_matches_hand_value``, ``channels_take_their_own_lift``, ``card_without_gamma_lifts_by_n_less_one``, ``correction_follows_the_main_lift`` and ``raised_correction_*`` in ``tests/device.test``, ``raised_card_takes_the_terms``, ``raised_residuals_match_device_model``, ``raised_correction_recovers_known_splines``, ``raised_fit_recovers_known_terms``, ``raised_fit_points_every_fifty_millivolts``, ``raised_on_region_point_under_the_floor_is_fitted`` and ``ekv2_raised_*`` in ``tests/extract.test``, the raised-source rows of the fit error table and the raised-source terms table of ``doc/results/ci.md``, and ``project:raised_source_card`` in ``signoff/pending``
+     - ``raised_source_lifts_by_gamma_and_lowers_n``, ``raised_source_matches_hand_value``, ``channels_take_their_own_lift``, ``card_without_gamma_lifts_by_n_less_one``, ``correction_follows_the_main_lift`` and ``raised_correction_*`` in ``tests/device.test``, ``raised_card_takes_the_terms``, ``raised_residuals_match_hand_values`` (the residuals of a card with four different raised-source splines against currents worked out with scipy's BSpline, DR64), ``raised_correction_recovers_known_splines``, ``raised_fit_recovers_known_terms``, ``raised_fit_points_every_fifty_millivolts``, ``raised_on_region_point_under_the_floor_is_fitted`` and ``ekv2_raised_*`` in ``tests/extract.test``, the raised-source rows of the fit error table and the raised-source terms table of ``doc/results/ci.md``, and ``project:raised_source_card`` in ``signoff/pending``
 
 Fourth review
 -------------
@@ -384,7 +384,7 @@ The fourth review read the revised plan with ngspice and OpenSTA runs of its own
 Found in the simulation cost work
 ---------------------------------
 
-These faults were found while moving the transients to ngspice's own step control, profiling the arc fit, the refinement and the tests, and trying a training set of six supplies. Each row names the runs that measured it. Their reports are not committed. ``doc/results/ci.md`` holds the 2-core CI run of c73ad99.
+These faults were found while moving the transients to ngspice's own step control, profiling the arc fit, the refinement and the tests, and trying a training set of six supplies. Each row names the runs that measured it. Their reports are not committed.
 
 .. list-table::
    :header-rows: 1
@@ -469,3 +469,73 @@ These faults were found while moving the transients to ngspice's own step contro
      - high
      - A DC sweep of every arc's input, one ngspice session per cell, process and temperature with 2,000 steps from rail to rail, measures the input at 20%, 50% and 80% of the output at every training and predicted corner (176 sweeps in the CI plan, 31 s on 2 cores in the CI run of 4f9517f). The opposing network's current is scaled, per output column of the drive table, by the ratio of the two networks' currents at ngspice's switching point, with the log of the factor piecewise linear between the three levels, until the model switches within 1e-5 of V_DD of ngspice at each level. The opposing network is off once the input has passed, so the settled drive is left alone. Three options were run on the CI plan on 6 cores, the kept one with the code of 4f9517f and the other two with that code changed only where the option differs, against 2, 2, 0 and 1 hd and 1, 4, 2 and 2 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80 with DR55 alone. Moving each crossing by its DC offset over the ramp's rate, as a slow ramp would, left 5, 2, 0 and 0 hd and 5, 3, 0 and 1 hdll points, because at 1.8 V the slowest input is only about 60 time constants and the output lags its DC curve. The scaled opposing network left 4, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points, hdll nand3_1 passed at tt_085C_0v70 and tt_125C_0v70 and is written there, and hd nand3_1 passed the gate at tt_n40C_0v80 but missed the interpolation budget (1.08) and the leakage bound (-80.3%), so it was kept. Blending the training corners' DC levels in 1/V_DD and T, as the residual is blended, in place of a sweep at each predicted corner, left 5, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points, and hd inv_4 then missed at tt_025C_1v80 by 1.01, so the sweeps at every predicted corner were kept. The misses that remain are dynamic: hd inv_4 A->Y fall at tt_085C_0v70 took 14.56 ns of output transition for 6.9 ns of DC span at its input rate. A sweep of 8,000 steps, run once by hand with the code of 4f9517f, moved no level by more than 0.38 mV (at 0.6 V and -40 C).
      - ``tests/transfer.test`` (switching points by hand, both edges, the deck, missing levels, and the levels held in an ngspice operating point), and the held-out and grid tables of ``doc/results/ci.md``
+
+Found in the third and fourth review repairs
+--------------------------------------------
+
+These faults were found by reading the code at commits beb7e3e and e1c9621 and reproducing each case. Each has a tcltest case that failed before its fix, except where the row says otherwise. The figures after the fixes come from a run of the CI plan on 6 cores with the code of this change on 69a7f19, and the figures before from the 2-core CI run of 4f9517f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR57
+     - The input transition axis stopped short of the slowest output transition that it is meant to cover. The ratio of output transition to window time was read at the lightest load, where it is smallest (0.085 at 0.5 fF against 0.333 at 146.5 fF for hd nand3_1 A->Y fall at tt_125C_1v80), so every hd corner of the CI run of 4f9517f ended index_1 below the slowest output transition that the gate measured at its fastest input. At tt_025C_1v80 it ended at 1.5 ns against 1.56 ns (hd nand3_1 C->Y rise at 146.5 fF), at tt_125C_0v70 at 41.98 ns against 86.27 ns, and at tt_n40C_0v80 at 2,702 ns against 4,306 ns.
+     - high
+     - The ratio is the largest over the fastest input of every training load. With the largest over every training corner as well, index_1 reached 7.9 ns at 1.8 V, because the ratio at 0.6 V is up to three times that at 1.8 V, and hd inv_4 then missed the interpolation budget at tt_025C_1v80 by 4.71. The ratio is therefore taken over the training corners at the supplies and temperatures next to the corner on either side. index_1 now ends at 3.45 ns (hd) and 1.5 ns (hdll) at tt_025C_1v80 against 1.56 ns and 1.46 ns measured, and at 96.55 ns to 6,214 ns at the 0.7 V and 0.8 V corners against 86.27 ns to 4,306 ns. Over the eight flavour corners the axis ends 1.03 to 2.58 times above the slowest transition measured. The gate then sees slower inputs. Its misses went from 4, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points to 8, 1, 0 and 0 hd and 1, 4, 5 and 1 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80, on 2,336 and 2,288 points against 2,144 and 2,096. hd nand3_1 misses in fall delay at 1.8 V up to 3.89 of the bound at 2,475 ps, hdll inv_4 in rise delay at tt_125C_0v70 by 3.49 at 222 ns, and hdll nand3_1 in transition at 510.7 ns and 159.3 ns, so hd inv_4 at tt_025C_1v80 (interpolation 3.01 up to 3.45 ns) and hdll nand3_1 at tt_085C_0v70 and tt_125C_0v70 are no longer written. hd nand3_1 at tt_085C_0v70 and tt_125C_0v70 and hdll inv_4 at tt_025C_1v80 are written.
+     - ``transition_ratio_rises_with_load``, ``transition_ratio_falls_with_load``, ``transition_ratio_takes_the_supplies_next_to_the_corner`` and ``bracket_of_values_in_any_order`` in ``tests/refine.test``, the grid table of ``doc/results/ci.md`` and the rows of ``signoff/pending``
+   * - DR58
+     - The refinement ranked an interval by the first unexplained cell-centre miss of its row, because that miss raised the row's figure above 1 and later centres of the row were then skipped. A bump that vanishes on every grid line of {1, 3, 5} by {1, 3, 5} gave slew interval misses of 1.96 and 23.08 while the worst centre miss, 42.86, lay in the first interval.
+     - medium
+     - A centre is judged unexplained against the line misses taken before the centres are read, and each interval keeps the largest unexplained centre miss. The figures of DR57 come from the code with both changes.
+     - ``unexplained_centres_keep_the_largest`` and its mirrored case in ``tests/refine.test``
+   * - DR59
+     - A pending row with a glob character was skipped by the verdict, so it could never fail for judging nothing.
+     - medium
+     - A wildcard row lists every cell or corner that it matches. It must match a cell that this run evaluated and that missed, and it must match no cell that passes. A liberty row of any other form is refused.
+     - ``wildcard_row_*`` and ``garbled_liberty_row_fails`` in ``tests/heldout.test``
+   * - DR60
+     - Libraries of cells, corners or flavours that a plan dropped stayed in ``build/lib``, and the sign-off globs read them in a reused build folder.
+     - medium
+     - Before the Liberty stage, every file and folder under ``build/lib`` that the plan does not hold is removed.
+     - ``libraries_outside_the_plan_are_removed`` in ``tests/refine.test``
+   * - DR61
+     - Nothing checked that a plan's held-out corners were not among its training corners.
+     - medium
+     - A plan that holds out a corner it also trains on is refused when it is read, with a message that names the corner.
+     - ``heldout_corner_that_is_trained_on_is_refused`` and ``ci_plan_passes_its_checks`` in ``tests/refine.test``
+   * - DR62
+     - A retried transient multiplied its largest step by the retry's factor, so a slow-ramp point ran at a 15.6th of its ramp in place of the 250th that the step-control list holds.
+     - high
+     - A retry lengthens the window but keeps the step rule. A point that then runs past the time-point limit is named with the points that found no crossing. No point of the CI run of 4f9517f was retried outside the tests.
+     - ``retry_keeps_the_largest_step``, ``point_that_never_switches_fails_by_name`` and ``slow_point_that_never_switches_is_named`` in ``tests/fit.test``
+   * - DR63
+     - The monotonic scan of a card read sources of 0 and 0.5 V only, while the raised-source terms are fitted up to 1.0 V. A card whose V_S V_DS spline is -0.55 everywhere passed, yet at V_S 0.8 V and V_G 1.95 V its current fell from 2.1454e-5 A at V_D 0.98 V to 2.1319e-5 A at 1.8 V.
+     - high
+     - The scan also reads every raised source (0.2, 0.4, 0.8 and 1.0 V). The 20 cards of the CI plan pass it, with a smallest rise of 0.34% a step (nfet_01v8 at 125 C, V_S 0.2 V), so the same cards are chosen. The scan takes about three times as long, at least 14 CPU s more for the 20 cards.
+     - ``raised_source_bend_fails_monotonic_check`` and ``raised_source_bend_passes_at_0_and_0_5_volts`` in ``tests/extract.test``
+   * - DR64
+     - The test runner read the first counts line of a file's output, so a file that printed a counts line of its own and then failed was tallied as passing. ``raised_residuals_match_device_model`` computed both of its sides through the same compiled card, so a wrong sign or index in the raised-source splines moved both alike.
+     - high
+     - The runner passes each file a token made for the run and reads only the counts line that carries it. The residual test compares with currents worked out by ``tests/cases/extract/raised_hand.py`` with scipy's BSpline. In a copy of ``lib/``, each of 22 one-line changes of the spline code (a sign or an index) failed the new test and passed the old one.
+     - ``fake_counts_line_ahead_fails`` and ``fake_counts_line_after_fails`` in ``tests/runner.test``, ``raised_residuals_match_hand_values`` in ``tests/extract.test``
+   * - DR65
+     - The leakage of a cell was checked only where it passed the gate, so a pending row quoted leakage from an older run, or none.
+     - high
+     - Every input state of every cell is checked at every written corner, 80 operating points for 16 cells of the CI plan, and the verdict names every miss of a cell, from the gate, the interpolation budget and leakage. hd and hdll nand3_1 at tt_025C_1v80, which miss the gate first, miss the leakage bound at A=1 B=0 C=0 by -70.9% and -71.7%.
+     - ``main_job_judges_interpolation_and_leakage`` in ``tests/driver.test``, ``every_miss_of_a_cell_is_named`` and ``leakage_miss_behind_a_gate_miss_is_named`` in ``tests/heldout.test``, and the leakage table of ``doc/results/ci.md``
+   * - DR66
+     - The report's card table gave one sigma_dibl for both channels, the gate points table mixed training and held-out corners unmarked, the grid table printed 1.004 as 1.00 beside "no", and the run time table took its work column from the plan's size, so a cached extraction still reported 20 card fits.
+     - medium
+     - The card table shows each channel's n, V_T, beta, theta and sigma_dibl and names the terms it leaves out. Training corners are marked and held-out corners are summed apart. A ratio prints with enough digits to fall on its own side of 1. Each stage counts the ngspice runs it started and took from the cache, the card fits it ran and the arc fits and tables it computed or reused.
+     - ``tests/report.test``, ``main_job_names_the_work_it_did``, ``remembered_results_are_counted`` and ``ngspice_runs_are_counted_as_started_and_cached`` in ``tests/driver.test``
+   * - DR67
+     - Three tests could not fail as meant. ``point_counts_do_not_depend_on_order`` changed a ratio rather than reversing the same records, no test went through the verdict call of the main job, and the step-control test named its cells, so it checked 20 of the 32 fastest and slowest entries at the coldest corner.
+     - medium
+     - The counts are compared on the same records in both orders, the main job runs with its stages replaced by canned results, so dropping the interpolation or the leakage argument of its verdict call fails, and the step-control test takes its cells and its coldest corner from the plan and expects 32 entries.
+     - ``point_counts_do_not_depend_on_order`` in ``tests/heldout.test``, ``main_job_judges_interpolation_and_leakage`` in ``tests/driver.test``, ``list_holds_the_lightest_load_at_the_coldest_corner`` in ``tests/steps.test``

@@ -15,10 +15,20 @@ namespace eval test_runner {
     variable outputs [dict create]
     variable running 0
     variable done 0
+
+    # Tag each file's counts line with a token made afresh for every run,
+    # because a test file can print a line that looks like the counts line,
+    # before or after the runner's own
+    variable token "[pid]-[clock microseconds]"
 }
 
-# One file in this process
+# One file in this process, its counts line tagged with the parent's token
 proc test_runner::run_one {path arguments} {
+    set token ""
+    if {[lindex $arguments 0] eq "--token"} {
+        set token " [lindex $arguments 1]"
+        set arguments [lrange $arguments 2 end]
+    }
     package require tcltest 2.5
     namespace eval :: {namespace import tcltest::*}
     tcltest::configure -testdir [file dirname $path] -singleproc 1 -verbose {start pass error} {*}$arguments
@@ -32,14 +42,15 @@ proc test_runner::run_one {path arguments} {
         puts "error in [file tail $path]: $message"
         incr ::test_runner::failed
     }
-    puts "counts: $::test_runner::passed passed, $::test_runner::failed failed, $::test_runner::skipped skipped"
+    puts "counts$token: $::test_runner::passed passed, $::test_runner::failed failed, $::test_runner::skipped skipped"
 }
 
 # Parallel runs of every file
 proc test_runner::start {path arguments} {
     variable outputs
     variable running
-    set channel [open [list | [info nameofexecutable] $::runner --file $path {*}$arguments 2>@1] r]
+    variable token
+    set channel [open [list | [info nameofexecutable] $::runner --file $path --token $token {*}$arguments 2>@1] r]
     fconfigure $channel -blocking 0
     dict set outputs $path [dict create channel $channel text {} status {}]
     fileevent $channel readable [list test_runner::collect $path]
@@ -73,11 +84,12 @@ proc test_runner::tally {path} {
     variable passed
     variable failed
     variable skipped
+    variable token
     set text [dict get $outputs $path text]
     set status [dict get $outputs $path status]
     puts "== [file tail $path]"
     puts -nonewline $text
-    if {![regexp -line {^counts: (\d+) passed, (\d+) failed, (\d+) skipped$} $text -> file_passed file_failed file_skipped]} {
+    if {![regexp -line "^counts $token: (\\d+) passed, (\\d+) failed, (\\d+) skipped\$" $text -> file_passed file_failed file_skipped]} {
         puts "error in [file tail $path]: no counts line ($status)"
         incr failed
         return

@@ -369,23 +369,32 @@ namespace eval extract_test {
         }
     } -result {0.600000 0.250000 0.080000 0.350000 0.020000}
 
-    test raised_residuals_match_device_model {terms and splines all different, sources at 0.2 and 0.8 V} -body {
-        set card [::pulsemargin::extract::raised_card [known_raised_card] $raised_params]
-        dict set card raised_correction [list 0.2 [lmap k [lrepeat 18 0] {expr {0.02 * [incr one] - 0.1}}] \
-            [lmap k [lrepeat 18 0] {expr {0.1 - 0.01 * [incr two]}}] [lmap k [lrepeat 18 0] {expr {0.005 * [incr three]}}] \
-            [lmap k [lrepeat 18 0] {expr {0.2 - 0.03 * [incr four]}}]]
-        set points {{1.0 0.5 1e-6 5.0 0.2} {1.6 1.4 1e-5 1.0 0.8} {1.25 1.8 2e-7 5.0 0.8}}
-        set inline [::pulsemargin::extract::raised_residuals $card $points {} {}]
-        set general [lmap point $points {
-            lassign $point vg vd measured weight vs
-            expr {$weight * (log([::pulsemargin::device::current $card $vg $vs $vd]) - log($measured))}
-        }]
-        set largest 0.0
-        foreach a $inline b $general {
-            set largest [expr {max($largest, abs($a - $b))}]
+    # Hand values of a one-channel card whose raised-source splines take, at coefficient k = 1
+    # to 18, 0.02 k - 0.1 (V_S), 0.1 - 0.01 k (V_S times the drain term), 0.3 sin k (V_S V_DS)
+    # and 0.002 k^2 - 0.05 (V_S^2). tests/cases/extract/raised_hand.py works them out with the
+    # channel formula written out and the splines read by scipy's BSpline on the knots
+    # 0.3 + 0.1 (j - 3), j = 0 to 21. At vs 0.3, vg 1.0 and vd 1.0 the splines are read at 0.6625359 V and the
+    # channel's 1.1138766e-6 A gains -0.0147589 in ln I. At vs 0.8, vg 1.6 and vd 1.7 they are
+    # read at 0.7133863 V and 1.9372590e-6 A gains 0.0379918. Each of 22 one-line mutations of
+    # the spline code in a scratch copy of device.tcl (a sign flipped, an index moved by one)
+    # moved ln I at one point or both by 9e-5 or more, against the limit of 1e-6.
+    test raised_residuals_match_hand_values {four splines all different, sources at 0.3 and 0.8 V} -body {
+        set knots {}
+        for {set k 1} {$k <= 18} {incr k} {
+            lappend knots $k
         }
-        expr {$largest < 1e-12}
-    } -result 1
+        set shaped [dict create device nfet_01v8 polarity n w 0.65 l 0.15 temp 25 ut $ut form ekv2 sigma_dibl 0.0 \
+            channels {{n 1.3 vt 0.5 beta 1e-4 theta 0.0 gamma 0.2 kappa 0.1}} body_potential 0.5 \
+            correction [list 0.3 0.1 [lrepeat 18 0.0]] \
+            raised_correction [list 0.2 [lmap k $knots {expr {0.02 * $k - 0.1}}] [lmap k $knots {expr {0.1 - 0.01 * $k}}] \
+                [lmap k $knots {expr {0.3 * sin($k)}}] [lmap k $knots {expr {0.002 * $k * $k - 0.05}}]]]
+        set points {{1.0 1.0 1.0975577e-06 5.0 0.3} {1.6 1.7 2.0122749e-06 1.0 0.8}}
+        set misses [lmap residual [::pulsemargin::extract::raised_residuals $shaped $points {} {}] point $points {
+            expr {$residual / [lindex $point 3]}
+        }]
+        puts "raised residuals against hand values: [lmap miss $misses {format %.1e $miss}]"
+        lmap miss $misses {expr {abs($miss) < 1e-6}}
+    } -result {1 1}
 
     # The raised basis and the card read the splines alike: residuals made by known splines
     # are cancelled by the coefficients that the basis solves for
@@ -524,7 +533,7 @@ namespace eval extract_test {
             [expr {[dict get $errors worst_ekv2] <= 0.05}]
     } -result {1 1 1 1}
 
-    test fitted_card_is_monotonic {committed grid card, VG and VD from 0 to 1.98 V, source at 0 and 0.5 V} -body {
+    test fitted_card_is_monotonic {committed grid card, VG and VD from 0 to 1.98 V, sources at 0, 0.5 V and the raised sources} -body {
         set entry [::pulsemargin::extract::fit_device $case_sweep $case_grid $case_raised nfet_01v8 tt 25]
         puts "checking ekv2 card monotonicity on a [format %g $::pulsemargin::extract::scan_step] V scan"
         ::pulsemargin::extract::check_monotonic nfet_01v8 tt 25 [dict get $entry ekv2]
@@ -534,6 +543,31 @@ namespace eval extract_test {
         set falling [dict replace $card lambda -0.8]
         ::pulsemargin::extract::check_monotonic nfet_01v8 tt 25 $falling
     } -returnCodes error -match glob -result {nfet_01v8 tt 25C: * current falls as vd rises to *}
+
+    # A V_S V_DS spline of -0.55 bends the current back only where the source is raised well
+    # above 0.5 V, and the CI cards carry that spline from -0.46 to 0.59
+    proc bent_raised_card {} {
+        set card [::pulsemargin::extract::raised_card [known_raised_card] $::extract_test::raised_params]
+        set flat [lrepeat 18 0.0]
+        dict set card raised_correction [list 0.2 $flat $flat [lrepeat 18 -0.55] $flat]
+        return $card
+    }
+
+    test raised_source_bend_fails_monotonic_check {V_S V_DS spline -0.55, falls at vs 0.8 V and vg 1.95 V} -body {
+        set bent [bent_raised_card]
+        puts [format "bent card at vs 0.8 V, vg 1.95 V: %.4e A at vd 0.98 V, %.4e A at vd 1.8 V" \
+            [::pulsemargin::device::current $bent 1.95 0.8 0.98] [::pulsemargin::device::current $bent 1.95 0.8 1.8]]
+        ::pulsemargin::extract::check_monotonic nfet_01v8 tt 25 $bent
+    } -returnCodes error -result {nfet_01v8 tt 25C: ekv2 current falls as vd rises to 0.997 at vg 1.950 vs 0.8}
+
+    test raised_source_bend_passes_at_0_and_0_5_volts {same card, raised sources left out of the scan} -setup {
+        set kept $::pulsemargin::extract::raised_sources
+        set ::pulsemargin::extract::raised_sources {}
+    } -body {
+        ::pulsemargin::extract::check_monotonic nfet_01v8 tt 25 [bent_raised_card]
+    } -cleanup {
+        set ::pulsemargin::extract::raised_sources $kept
+    } -result {}
 
     test paper_card_ignores_grid {paper card from the tied sweep alone} -body {
         lassign [::pulsemargin::extract::fit_paper $case_sweep nfet_01v8 tt 25] paper

@@ -150,6 +150,20 @@ namespace eval fit_test {
         set ratios
     } -result {0.004 0.013 0.002 5.000 6.000 0.010}
 
+    test retry_keeps_the_largest_step {the first attempt and retries of 4 and 16, at 2000 and 2 time scales} -body {
+        set thresholds [::pulsemargin::predict::thresholds [::pulsemargin::kit::header hd]]
+        set tau [::pulsemargin::fit::window_tau $edge $corner 5e-16]
+        set steps {}
+        foreach x {2000 2} {
+            foreach factor {1 4 16} {
+                set lines [::pulsemargin::fit::point_lines $edge $corner $thresholds [list [expr {$x * $tau}] 5e-16] 1 $factor]
+                regexp {\ntran \S+ (\S+) 0 (\S+)} $lines -> stop largest
+                lappend steps [format %.4g [expr {$largest / $tau}]]
+            }
+        }
+        set steps
+    } -result {5 5 5 0.01333 0.01333 0.01333}
+
     test session_of_two_temperatures_fails {25 C and 85 C} -body {
         set thresholds [::pulsemargin::predict::thresholds [::pulsemargin::kit::header hd]]
         ::pulsemargin::fit::session_deck $edge [list \
@@ -162,7 +176,7 @@ namespace eval fit_test {
     } -body {
         ::pulsemargin::fit::measure [list [list $nand $corner {{1e-11 5e-16}}]]
     } -returnCodes error -match glob \
-        -result {sky130_fd_sc_hd__nand3_1 A->Y fall when B&C tt_025C_1v80 slew 0.01 ns load 0.0005 pF: no output crossing after 2 retries}
+        -result {sky130_fd_sc_hd__nand3_1 A->Y fall when B&C tt_025C_1v80 slew 0.01 ns load 0.0005 pF, retry 16: a transient took * time points, over the limit of 20000, in *}
 
     test retry_keeps_job_order_and_reruns_only_misses {a step input misses a 0.3 tau window, a slow ramp does not} -setup {
         set saved $::pulsemargin::fit::window_multiple
@@ -181,8 +195,16 @@ namespace eval fit_test {
         dict set nand side {B 0 C 1}
     } -body {
         ::pulsemargin::fit::measure [list [list $nand $corner {{1e-11 5e-16} {2e-11 5e-16}}]]
-    } -returnCodes error -match glob -result {*slew 0.01 ns load 0.0005 pF: no output crossing after 2 retries
-*slew 0.02 ns load 0.0005 pF: no output crossing after 2 retries}
+    } -returnCodes error -match glob -result {*slew 0.01 ns load 0.0005 pF, retry 16: a transient took * time points, over the limit of 20000, in *
+*slew 0.02 ns load 0.0005 pF, retry 16: a transient took * time points, over the limit of 20000, in *}
+
+    test slow_point_that_never_switches_is_named {B held low, a 3 ns ramp inside the step limit} -setup {
+        set nand [lindex [lindex [::pulsemargin::arcs::edges hd nand3_1] 1] 1]
+        dict set nand side {B 0 C 1}
+    } -body {
+        ::pulsemargin::fit::measure [list [list $nand $corner {{3e-9 5e-16}}]]
+    } -returnCodes error -match glob \
+        -result {sky130_fd_sc_hd__nand3_1 A->Y fall when B&C tt_025C_1v80 slew 3 ns load 0.0005 pF: no output crossing after 2 retries}
 
     test failed_ngspice_is_named {an ngspice that exits 1} -setup {
         set fake [file join $scratch fake-bin]

@@ -111,6 +111,39 @@ namespace eval heldout_test {
         dict get [::pulsemargin::heldout::verdict $records $rows] problems
     } -result {{listed row judges nothing that this run evaluated: hdll:liberty:tt_100C_1v80/present}}
 
+    test wildcard_row_that_matches_no_miss_fails {every cell at tt_n40C_0v80 passes} -body {
+        set rows [dict create hd:liberty:*/tt_n40C_0v80/present "misses"]
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5]]
+        dict get [::pulsemargin::heldout::verdict $records $rows] problems
+    } -result {{listed row judges nothing that this run evaluated and missed: hd:liberty:*/tt_n40C_0v80/present} {listed row covers a cell that passes: hd:liberty:*/tt_n40C_0v80/present matches hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present}}
+
+    test wildcard_row_of_a_corner_not_evaluated_fails {the run holds tt_n40C_0v80 only} -body {
+        set rows [dict create hd:liberty:*/tt_100C_1v80/present "misses"]
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 1.5 0.5]]
+        dict get [::pulsemargin::heldout::verdict $records $rows] problems
+    } -result {{miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present sky130_fd_sc_hd__inv_4 A->Y fall delay 100 ps against ngspice 100 ps (+0.0%, 1.50 of the bound) at slew 100 ps load 10 fF} {listed row judges nothing that this run evaluated and missed: hd:liberty:*/tt_100C_1v80/present}}
+
+    test wildcard_row_lists_the_misses_it_matches {both cells miss at tt_n40C_0v80} -body {
+        set rows [dict create hd:liberty:*/tt_n40C_0v80/present "misses"]
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 1.5 0.5] \
+            [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 0.5 1.2]]
+        set verdict [::pulsemargin::heldout::verdict $records $rows]
+        list [llength [dict get $verdict misses]] [dict get $verdict problems]
+    } -result {2 {}}
+
+    test wildcard_row_that_covers_a_pass_fails {nand3_1 misses, inv_4 passes} -body {
+        set rows [dict create hd:liberty:*/tt_n40C_0v80/present "misses"]
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5] \
+            [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 0.5 1.2]]
+        dict get [::pulsemargin::heldout::verdict $records $rows] problems
+    } -result {{listed row covers a cell that passes: hd:liberty:*/tt_n40C_0v80/present matches hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present}}
+
+    test garbled_liberty_row_fails {a corner folder too many} -body {
+        set rows [dict create hd:liberty:sky130_fd_sc_hd__inv_4/extra/tt_n40C_0v80/present "misses"]
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5]]
+        dict get [::pulsemargin::heldout::verdict $records $rows] problems
+    } -result {{listed row is not of the form FLAVOUR:liberty:CELL/CORNER/present: hd:liberty:sky130_fd_sc_hd__inv_4/extra/tt_n40C_0v80/present}}
+
     test rows_of_other_kinds_are_not_judged {project and leakage rows} -body {
         set rows [dict create project:floors "not built yet" hd:arcs:*/*/leakage/* "channel current only"]
         set records [list [record sky130_fd_sc_hd__inv_4 tt_085C_0v70 0.5 0.5]]
@@ -164,10 +197,12 @@ namespace eval heldout_test {
             [at_slew 3e-9 0.5] [at_slew 4e-9 1.01] [at_slew 4e-9 0.2]]
     } -result {{hd tt_n40C_0v80} {5 2 1}}
 
-    test point_counts_do_not_depend_on_order {the same records reversed} -body {
-        ::pulsemargin::heldout::point_counts [lreverse [list [at_slew 1e-9 1.01] [at_slew 2e-9 0.5] \
-            [at_slew 3e-9 -1.01] [at_slew 4e-9 1.01] [at_slew 4e-9 0.2]]]
-    } -result {{hd tt_n40C_0v80} {5 3 2}}
+    test point_counts_do_not_depend_on_order {the same records in both orders} -body {
+        set records [list [at_slew 1e-9 1.01] [at_slew 2e-9 0.5] \
+            [at_slew 3e-9 -1.01] [at_slew 4e-9 1.01] [at_slew 4e-9 0.2]]
+        list [::pulsemargin::heldout::point_counts $records] \
+            [::pulsemargin::heldout::point_counts [lreverse $records]]
+    } -result {{{hd tt_n40C_0v80} {5 3 2}} {{hd tt_n40C_0v80} {5 3 2}}}
 
     test ratio_of_exactly_one_is_no_miss {1.0 and 1.000001} -body {
         ::pulsemargin::heldout::point_counts [list [at_slew 1e-9 1.0] [at_slew 2e-9 1.000001]]
@@ -212,11 +247,19 @@ namespace eval heldout_test {
         list [dict get $verdict misses] [dict get $verdict problems]
     } -result {{{hd sky130_fd_sc_hd__nand3_1 tt_n40C_0v80}} {}}
 
-    test gate_miss_is_named_before_leakage {a gate miss and a leakage miss on one cell} -body {
+    test every_miss_of_a_cell_is_named {a gate, an interpolation and a leakage miss on one cell} -body {
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 1.5 0.5]]
+        set interpolation [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} \
+            {1.8 {inv_4 A->Y rise} 2e-10 1e-14 transition}]
+        set leakage [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} [leak 2.0]]
+        lindex [dict get [::pulsemargin::heldout::verdict $records {} $interpolation $leakage] problems] 0
+    } -match glob -result {miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present sky130_fd_sc_hd__inv_4 A->Y fall delay * (+0.0%, 1.50 of the bound)*; inv_4 A->Y rise transition: interpolation 1.80 *; leakage at A=0 2e-10 W against ngspice 1e-10 W (+100.0%), outside 25%}
+
+    test leakage_miss_behind_a_gate_miss_is_named {a gate miss and a leakage miss on one cell} -body {
         set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 1.5 0.5]]
         set leakage [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} [leak 2.0]]
         lindex [dict get [::pulsemargin::heldout::verdict $records {} {} $leakage] problems] 0
-    } -match glob -result {miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present sky130_fd_sc_hd__inv_4 A->Y fall delay * (+0.0%, 1.50 of the bound)*}
+    } -match glob -result {miss not on signoff/pending: * (+0.0%, 1.50 of the bound)*; leakage at A=0 2e-10 W *}
 
     test corner_listed_whole_covers_its_cells {tt_n40C_0v80 of hdll listed as a corner} -body {
         set rows [dict create hdll:liberty:tt_n40C_0v80/present "no cell passes"]

@@ -30,6 +30,16 @@ namespace eval refine_test {
         return [list $delay 100e-12]
     }
 
+    # Zero on every line of {1 3 5} by {1 3 5}, a height of its own per table cell
+    proc cell_bump {heights edge slew load} {
+        set pi 3.14159265358979
+        set i [expr {min(1, int(($slew - 1.0) / 2.0))}]
+        set j [expr {min(1, int(($load - 1.0) / 2.0))}]
+        set height [lindex $heights $i $j]
+        set shape [expr {abs(sin($pi * ($slew - 1.0) / 2.0) * sin($pi * ($load - 1.0) / 2.0))}]
+        return [list [expr {100e-12 * (1.0 + $height * $shape)}] 100e-12]
+    }
+
     # No value at one grid point
     proc hole {edge slew load} {
         if {$slew == 2.0 && $load == 2.0} {
@@ -152,6 +162,20 @@ namespace eval refine_test {
         lindex $worst 1
     } -result {b A->Y fall}
 
+    test unexplained_centres_keep_the_largest {heights 0.02 and 0.75 in the first row, 0.3 in the second} -body {
+        lassign [::pulsemargin::run::grid_misses [list [edge a]] \
+            [list [namespace current]::cell_bump {{0.02 0.75} {0.0 0.3}}] {1.0 3.0 5.0} {1.0 3.0 5.0}] \
+            slew_miss load_miss worst
+        list [figures $slew_miss] [figures $load_miss] [format %.4g [lindex $worst 0]]
+    } -result {{42.86 23.08} {1.961 42.86} 42.86}
+
+    test unexplained_centres_keep_the_largest_mirrored {the same rows swapped} -body {
+        lassign [::pulsemargin::run::grid_misses [list [edge a]] \
+            [list [namespace current]::cell_bump {{0.0 0.3} {0.02 0.75}}] {1.0 3.0 5.0} {1.0 3.0 5.0}] \
+            slew_miss load_miss worst
+        list [figures $slew_miss] [figures $load_miss] [format %.4g [lindex $worst 0]]
+    } -result {{23.08 42.86} {1.961 42.86} 42.86}
+
     puts "refine: worker shares"
 
     test shares_cover_every_item_once {seven items over three workers} -body {
@@ -232,10 +256,124 @@ namespace eval refine_test {
         ::pulsemargin::run::extraction_temperatures $plan
     } -result {0 125}
 
+    # Window time scale of 1 ps per fF, in place of the measured current
+    proc with_unit_tau {script} {
+        rename ::pulsemargin::fit::window_tau ::pulsemargin::fit::saved_window_tau
+        proc ::pulsemargin::fit::window_tau {edge corner load} {
+            return [expr {$load * 1e3}]
+        }
+        set code [catch {uplevel 1 $script} result]
+        rename ::pulsemargin::fit::window_tau {}
+        rename ::pulsemargin::fit::saved_window_tau ::pulsemargin::fit::window_tau
+        return -code $code $result
+    }
+
+    # Samples {slew load delay transition} at loads of 1, 10 and 100 fF
+    proc load_samples {ratios} {
+        set samples {}
+        foreach load {1e-15 10e-15 100e-15} ratio $ratios {
+            set tau [expr {$load * 1e3}]
+            lappend samples [list 1e-9 $load 0.0 [expr {10.0 * $tau}]] \
+                [list 1e-11 $load 0.0 [expr {$ratio * $tau}]]
+        }
+        return $samples
+    }
+
+    test transition_ratio_rises_with_load {0.1, 0.2 and 0.3 at the fastest input} -body {
+        set plan [dict create training {supplies 1.8 temperatures 25}]
+        with_unit_tau {::pulsemargin::run::transition_ratio [edge a] [list [load_samples {0.1 0.2 0.3}]] $plan \
+            [::pulsemargin::arcs::corner tt_025C_1v80]}
+    } -result 0.3
+
+    test transition_ratio_falls_with_load {0.3, 0.2 and 0.1 at the fastest input} -body {
+        set plan [dict create training {supplies 1.8 temperatures 25}]
+        with_unit_tau {::pulsemargin::run::transition_ratio [edge a] [list [load_samples {0.3 0.2 0.1}]] $plan \
+            [::pulsemargin::arcs::corner tt_025C_1v80]}
+    } -result 0.3
+
+    test transition_ratio_takes_the_largest_corner {0.2 at 0.6 V, 0.4 at 1.8 V, both next to 1.0 V} -body {
+        set plan [dict create training {supplies {0.6 1.8} temperatures 25}]
+        with_unit_tau {::pulsemargin::run::transition_ratio [edge a] \
+            [list [load_samples {0.2 0.1 0.1}] [load_samples {0.1 0.4 0.1}]] $plan \
+            [::pulsemargin::arcs::corner tt_025C_1v00]}
+    } -result 0.4
+
+    test transition_ratio_takes_the_supplies_next_to_the_corner {0.9 at 0.6 V, 0.5 at 1.1 V, 0.3 at 1.8 V} -body {
+        set plan [dict create training {supplies {0.6 1.1 1.8} temperatures {-40 125}}]
+        set samples {}
+        foreach ratio {0.9 0.9 0.5 0.5 0.3 0.3} {
+            lappend samples [load_samples [list $ratio 0.1 0.1]]
+        }
+        with_unit_tau {
+            lmap name {tt_025C_1v80 tt_025C_0v75 tt_025C_1v10 tt_n40C_1v35 tt_125C_0v50 tt_150C_2v00} {
+                ::pulsemargin::run::transition_ratio [edge a] $samples $plan [::pulsemargin::arcs::corner $name]
+            }
+        }
+    } -result {0.3 0.9 0.5 0.5 0.9 0.3}
+
+    test bracket_of_values_in_any_order {1.1, 1.8, 0.6 around 1.35, 0.6, 0.5 and 2.0} -body {
+        lmap value {1.35 0.6 0.5 2.0} {::pulsemargin::run::bracket {1.1 1.8 0.6} $value}
+    } -result {{1.1 1.8} 0.6 0.6 1.8}
+
     test transition_ratio_without_samples_fails {a training corner with no samples} -body {
         set plan [dict create training {supplies 1.8 temperatures 25}]
-        ::pulsemargin::run::transition_ratio [edge a] {{}} $plan
+        ::pulsemargin::run::transition_ratio [edge a] {{}} $plan [::pulsemargin::arcs::corner tt_025C_1v80]
     } -returnCodes error -result {a A->Y fall tt_025C_1v80: no training samples}
+
+    puts "refine: plan checks"
+
+    test heldout_corner_that_is_trained_on_is_refused {tt_050C_0v90 in both} -body {
+        set plan [dict create name trial training {supplies {0.6 0.9} temperatures {-40 50}} \
+            heldout {corners {tt_n40C_0v80 tt_050C_0v90}}]
+        ::pulsemargin::run::check_heldout $plan
+    } -returnCodes error -result {plan trial holds out tt_050C_0v90, which is also one of its training corners}
+
+    test heldout_corner_between_training_corners_is_taken {tt_050C_0v80} -body {
+        set plan [dict create name trial training {supplies {0.6 0.9} temperatures {-40 50}} \
+            heldout {corners {tt_050C_0v80 tt_n40C_0v75}}]
+        ::pulsemargin::run::check_heldout $plan
+    } -result {}
+
+    test garbled_heldout_corner_fails {tt_50C} -body {
+        set plan [dict create name trial training {supplies 0.9 temperatures 50} heldout {corners tt_50C}]
+        ::pulsemargin::run::check_heldout $plan
+    } -returnCodes error -match glob -result {corner tt_50C is not of the form*}
+
+    test ci_plan_passes_its_checks {plans/ci.tcl} -body {
+        dict get [::pulsemargin::run::load_plan ci] name
+    } -result ci
+
+    puts "refine: libraries left by an earlier plan"
+
+    test libraries_outside_the_plan_are_removed {nand3_1, an hdll folder and a corner dropped} -setup {
+        set saved_build [expr {[info exists ::env(PULSE_MARGIN_BUILD)] ? $::env(PULSE_MARGIN_BUILD) : ""}]
+        set ::env(PULSE_MARGIN_BUILD) [file join [::pulsemargin::root] build test-prune.[pid]]
+        foreach path {
+            hd/tt_025C_1v80/sky130_fd_sc_hd__inv_4.lib hd/tt_025C_1v80/sky130_fd_sc_hd__nand3_1.lib
+            hd/tt_100C_1v80/sky130_fd_sc_hd__inv_4.lib hdll/tt_025C_1v80/sky130_fd_sc_hdll__inv_4.lib
+        } {
+            set full [::pulsemargin::build_dir lib $path]
+            file mkdir [file dirname $full]
+            ::pulsemargin::write_file $full "library (x) {}"
+        }
+    } -body {
+        set plan [dict create flavours hd cells {hd inv_4} liberty {corners {tt_025C_1v80 tt_n40C_0v80}}]
+        ::pulsemargin::run::prune_libraries $plan
+        set base [::pulsemargin::build_dir lib]
+        lsort [lmap path [glob -nocomplain -directory $base */* */*/*] {
+            string range $path [string length $base/] end
+        }]
+    } -cleanup {
+        file delete -force $::env(PULSE_MARGIN_BUILD)
+        if {$saved_build eq ""} {
+            unset ::env(PULSE_MARGIN_BUILD)
+        } else {
+            set ::env(PULSE_MARGIN_BUILD) $saved_build
+        }
+    } -output {liberty: removed */hd/tt_025C_1v80/sky130_fd_sc_hd__nand3_1.lib, the plan does not hold that cell
+liberty: removed */hd/tt_100C_1v80, the plan writes no tt_100C_1v80
+liberty: removed */hdll, the plan has no hdll cells
+} -match glob -result {hd/tt_025C_1v80 hd/tt_025C_1v80/sky130_fd_sc_hd__inv_4.lib}
 }
 
 cleanupTests

@@ -62,6 +62,23 @@ namespace eval runner_test {
             [expr {[string first "-- b.test finished" $output] < [string first "-- a.test finished" $output]}]
     } -result {0 1 1}
 
+    puts "runner: files that print a counts line of their own"
+
+    proc fixture {name} {
+        ::pulsemargin::read_file [file join [::pulsemargin::root] tests cases runner $name]
+    }
+
+    test fake_counts_line_ahead_fails {counts line of 1 passed printed ahead of a failing test} -body {
+        lassign [run_runner [scratch fake_first [dict create a.test [fixture fake_counts_first.test]]]] status output
+        list $status [lindex [split [string trim $output] \n] end]
+    } -result {1 {0 passed, 1 failed}}
+
+    test fake_counts_line_after_fails {counts line of 1 passed printed after the runner's own} -body {
+        lassign [run_runner [scratch fake_last [dict create a.test [fixture fake_counts_last.test]]]] status output
+        list $status [regexp {\ncounts [0-9]+-[0-9]+: 0 passed, 1 failed, 0 skipped\ncounts: 1 passed} $output] \
+            [lindex [split [string trim $output] \n] end]
+    } -result {1 1 {0 passed, 1 failed}}
+
     file delete -force [::pulsemargin::build_dir tests runner]
 }
 

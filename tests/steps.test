@@ -122,23 +122,30 @@ namespace eval steps_test {
             [expr {[llength [lsort -unique $entries]] == [llength $entries]}]
     } -result {1 1 1 1 1}
 
-    test list_holds_the_lightest_load_at_the_coldest_corner {fastest and slowest ramp of every edge} -body {
+    test list_holds_the_lightest_load_at_the_coldest_corner {fastest and slowest ramp of every edge of the plan} -body {
         set entries [::pulsemargin::steps::points $plan]
+        set coldest [::pulsemargin::arcs::corner_name tt \
+            [lindex [lsort -real [dict get $plan training temperatures]] 0] \
+            [lindex [lsort -real [dict get $plan training supplies]] 0]]
+        set fastest [lindex [lsort -real $::pulsemargin::fit::x_values] 0]
+        set slowest [lindex [lsort -real $::pulsemargin::fit::x_values] end]
         set found 0
-        foreach flavour {hd hdll} cells {{inv_4 nand3_1} {inv_4}} {
-            foreach cell $cells {
+        set expected 0
+        foreach flavour [dict get $plan flavours] {
+            foreach cell [::pulsemargin::run::plan_cells $plan $flavour] {
                 set count [llength [lindex [::pulsemargin::arcs::edges $flavour $cell] 1]]
                 for {set index 0} {$index < $count} {incr index} {
-                    foreach x {0.005 2000} {
-                        if {[list $flavour $cell $index tt_n40C_0v60 $x 0] in $entries} {
+                    foreach x [list $fastest $slowest] {
+                        incr expected
+                        if {[list $flavour $cell $index $coldest $x 0] in $entries} {
                             incr found
                         }
                     }
                 }
             }
         }
-        set found
-    } -result 20
+        list $coldest $expected $found
+    } -result {tt_n40C_0v60 32 32}
 
     puts "steps: product rule against converged references (runs ngspice)"
 

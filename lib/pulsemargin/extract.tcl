@@ -65,6 +65,9 @@ namespace eval ::pulsemargin::extract {
     variable zero_gate_low_vd 0.6
 
     # Monotonicity scan of the fitted card
+    # The scan also covers every raised source, because the raised-source terms
+    # are fitted there and the stack solver's bisection needs a current that
+    # rises with V_D.
     variable scan_top 1.98
     variable scan_step 0.03
     variable scan_sources {0.0 0.5}
@@ -1401,9 +1404,10 @@ proc ::pulsemargin::extract::check_monotonic {device corner temp card} {
     variable scan_top
     variable scan_step
     variable scan_sources
+    variable raised_sources
     set label "[where $device $corner $temp]: [dict get $card form]"
     set steps [expr {int(round($scan_top / $scan_step))}]
-    foreach vs $scan_sources {
+    foreach vs [lsort -real -unique [concat $scan_sources $raised_sources]] {
         set previous_row {}
         for {set g 0} {$g <= $steps} {incr g} {
             set vg [expr {$g * $scan_top / $steps}]

@@ -75,7 +75,8 @@ proc ::pulsemargin::fit::window_tau {edge corner load} {
 # scales and at least a 100th of one, and ngspice's own step control, with the
 # charge tolerance of the deck, takes smaller steps where nodes move. A
 # fixed step, when given, replaces that rule for a reference run. The
-# window is only a bound: each run stops once the ramp has ended and the
+# window is only a bound, and a retry lengthens it by its factor but keeps
+# the step rule: each run stops once the ramp has ended and the
 # output is within a 1,000th of V_DD of its final rail, so input charge is
 # the charge of the switching event. Each point prints its time points as
 # rows_N, because a run that stops prints no row count of its own.
@@ -94,7 +95,7 @@ proc ::pulsemargin::fit::point_lines {edge corner thresholds point index factor 
     set tau [window_tau $edge $corner $load]
     set stop [expr {$start + $full + $factor * $window_multiple * $tau}]
     if {$fixed_step eq ""} {
-        set largest [expr {$factor * max(min($full / $ramp_steps, $ramp_limit * $tau), $tau / $tau_steps)}]
+        set largest [expr {max(min($full / $ramp_steps, $ramp_limit * $tau), $tau / $tau_steps)}]
     } else {
         set largest $fixed_step
     }
@@ -271,6 +272,9 @@ proc ::pulsemargin::fit::measure {jobs} {
     }
 
     # Retry missing points alone
+    # A retry keeps the step rule, so a point that never settles can run
+    # past the time-point limit. Such a point is named with the others.
+    set overruns {}
     foreach factor {4 16} {
         if {![llength $missing]} {
             break
@@ -280,7 +284,10 @@ proc ::pulsemargin::fit::measure {jobs} {
             lassign $item job_index point_index
             lassign [lindex $jobs $job_index] edge corner points
             set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
-            lappend batch [dict create name "retry $factor" \
+            lassign [lindex $points $point_index] slew load
+            lappend batch [dict create \
+                name [format "%s %s slew %.4g ns load %.4g pF, retry %d" [pulsemargin::arcs::label $edge] \
+                    [dict get $corner name] [expr {$slew * 1e9}] [expr {$load * 1e12}] $factor] \
                 deck [deck $edge $corner $thresholds [list [lindex $points $point_index]] $factor]]
         }
         pulsemargin::say "fit: [llength $missing] points again with a $factor times longer window"
@@ -290,7 +297,10 @@ proc ::pulsemargin::fit::measure {jobs} {
             if {[dict get $result status] ne "ok"} {
                 error "[dict get $result name]: ngspice failed in [dict get $result dir][log_error [dict get $result log]]"
             }
-            check_rows $result 1
+            if {[catch {check_rows $result 1} message]} {
+                lappend overruns $message
+                continue
+            }
             lassign $item job_index point_index
             lassign [lindex $jobs $job_index] edge corner points
             set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
@@ -305,8 +315,8 @@ proc ::pulsemargin::fit::measure {jobs} {
         set missing $still
     }
 
-    if {[llength $missing]} {
-        set names {}
+    if {[llength $missing] || [llength $overruns]} {
+        set names $overruns
         foreach item $missing {
             lassign $item job_index point_index
             lassign [lindex $jobs $job_index] edge corner points

@@ -193,34 +193,71 @@ proc ::pulsemargin::heldout::missed_cells {records} {
 # tables still miss the interpolation budget. Every cell that misses must
 # be listed, by itself or by its whole corner, every listed cell or corner
 # must still miss, and every row of this kind must name a flavour, cell
-# and corner that this run evaluated. Interpolation holds
-# {ratio label slew load figure} per {flavour name corner}.
+# and corner that this run evaluated. A row with glob characters lists
+# every cell or corner that it matches, so it must match a miss and no
+# cell that passes. Interpolation holds {ratio label slew load figure}
+# per {flavour name corner}.
 proc ::pulsemargin::heldout::verdict {records pending {interpolation {}} {leakage {}}} {
     set cells [worst $records {flavour name corner}]
     set problems {}
     set misses {}
     set corner_cells [dict create]
+
+    # Rows of this kind, exact and wildcard
+    set exact {}
+    set wildcards {}
+    foreach key [dict keys $pending] {
+        if {[regexp {^[^:]+:liberty:.*/present$} $key]} {
+            if {[regexp {[*?\[]} $key]} {
+                lappend wildcards $key
+            } else {
+                lappend exact $key
+            }
+        }
+    }
+    set wildcard_misses [dict create]
+    set wildcard_passes [dict create]
     dict for {group record} $cells {
         lassign $group flavour name corner
         set key [pending_key $flavour $name $corner]
         set whole [corner_key $flavour $corner]
-        set why {}
+        set reasons {}
         if {[dict get $record worst] > 1.0} {
-            set why [describe $record]
-        } elseif {[dict exists $interpolation $group] && [lindex [dict get $interpolation $group] 0] > 1.0} {
-            set why [describe_interpolation [dict get $interpolation $group]]
-        } elseif {[dict exists $leakage $group] && [dict get $leakage $group verdict] ne "pass"} {
-            set why [describe_leakage [dict get $leakage $group]]
+            lappend reasons [describe $record]
         }
-        set missed [expr {$why ne ""}]
+        if {[dict exists $interpolation $group] && [lindex [dict get $interpolation $group] 0] > 1.0} {
+            lappend reasons [describe_interpolation [dict get $interpolation $group]]
+        }
+        if {[dict exists $leakage $group] && [dict get $leakage $group verdict] ne "pass"} {
+            lappend reasons [describe_leakage [dict get $leakage $group]]
+        }
+        set why [join $reasons "; "]
+        set missed [expr {[llength $reasons] > 0}]
         dict lappend corner_cells [list $flavour $corner] $missed
+        set matching {}
+        foreach pattern $wildcards {
+            if {[string match $pattern $key] || [string match $pattern $whole]} {
+                lappend matching $pattern
+                dict lappend [expr {$missed ? "wildcard_misses" : "wildcard_passes"}] $pattern $key
+            }
+        }
         if {$missed} {
             lappend misses $group
-            if {![dict exists $pending $key] && ![dict exists $pending $whole]} {
+            if {![dict exists $pending $key] && ![dict exists $pending $whole] && ![llength $matching]} {
                 lappend problems "miss not on signoff/pending: $key $why"
             }
         } elseif {[dict exists $pending $key]} {
             lappend problems "listed miss passes: $key worst [format %.2f [dict get $record worst]] of the bound"
+        }
+    }
+
+    # A wildcard row must match a miss and no cell that passes
+    foreach pattern $wildcards {
+        if {![dict exists $wildcard_misses $pattern]} {
+            lappend problems "listed row judges nothing that this run evaluated and missed: $pattern"
+        }
+        if {[dict exists $wildcard_passes $pattern]} {
+            lappend problems "listed row covers a cell that passes: $pattern matches [lindex [dict get $wildcard_passes $pattern] 0]"
         }
     }
 
@@ -233,9 +270,10 @@ proc ::pulsemargin::heldout::verdict {records pending {interpolation {}} {leakag
         }
     }
 
-    # Every row of this kind must judge something
-    foreach key [dict keys $pending] {
-        if {![regexp {^([^:*]+):liberty:(?:([^/*]+)/)?([^/*]+)/present$} $key -> flavour name corner]} {
+    # Every exact row of this kind must judge something
+    foreach key $exact {
+        if {![regexp {^([^:]+):liberty:(?:([^/]+)/)?([^/]+)/present$} $key -> flavour name corner]} {
+            lappend problems "listed row is not of the form FLAVOUR:liberty:CELL/CORNER/present: $key"
             continue
         }
         if {$name ne ""} {
@@ -253,6 +291,9 @@ proc ::pulsemargin::heldout::verdict {records pending {interpolation {}} {leakag
 
 # Text of a leakage miss
 proc ::pulsemargin::heldout::describe_leakage {figures} {
+    if {[dict exists $figures reason]} {
+        return "leakage at [dict get $figures state]: the model gives none ([dict get $figures reason])"
+    }
     return [format "leakage at %s %.4g W against ngspice %.4g W (%+.1f%%), outside %g%%" \
         [dict get $figures state] [dict get $figures model] [dict get $figures measured] \
         [expr {100.0 * [dict get $figures error]}] [expr {100.0 * $pulsemargin::leakage::limit}]]

@@ -5,6 +5,8 @@ namespace eval ::pulsemargin::ngspice {
     array set sections {}
     variable core_count ""
     variable start_count 0
+    variable run_count 0
+    variable cached_count 0
     variable pool
     array set pool {}
     variable pool_event 0
@@ -270,6 +272,13 @@ proc ::pulsemargin::ngspice::finish_run {key} {
     return $failed
 }
 
+# Runs started and taken from the cache so far, {started cached}
+proc ::pulsemargin::ngspice::counts {} {
+    variable run_count
+    variable cached_count
+    return [list $run_count $cached_count]
+}
+
 proc ::pulsemargin::ngspice::run_decks {jobs} {
     variable pool
     variable pool_event
@@ -312,6 +321,8 @@ proc ::pulsemargin::ngspice::run_decks {jobs} {
     }
     set run_count [llength $waiting]
     pulsemargin::say "ngspice: [llength $jobs] runs, $cached_count cached, $run_count started"
+    incr [namespace current]::run_count $run_count
+    incr [namespace current]::cached_count $cached_count
 
     # Run at most the limit at once
     set limit [job_limit]

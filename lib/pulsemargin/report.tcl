@@ -1,6 +1,25 @@
 # Run report
 
-namespace eval ::pulsemargin::report {}
+namespace eval ::pulsemargin::report {
+    # Card keys in the card table
+    variable card_shown {channels n vt beta theta sigma_dibl}
+
+    # Card keys that name the card or follow from its temperature
+    variable card_names {device polarity w l temp form ut}
+
+    # Raised-source keys, which the next table shows
+    variable card_raised {gamma kappa body_potential raised_correction}
+
+    # Other card terms that the card table leaves out, as keys and their text
+    variable card_terms {
+        {lambda} {channel-length modulation (lambda)}
+        {dibl2} {the quadratic DIBL that both channels share (dibl2)}
+        {drain_factor} {the drain factor of the reverse current (drain_factor)}
+        {junction conductance gidl gidl_field} {the drain leakage (junction, conductance, gidl and gidl_field)}
+        {correction} {the gate correction spline (correction)}
+        {drain_correction} {the drain correction spline (drain_correction)}
+    }
+}
 
 proc ::pulsemargin::report::row {cells} {
     return "| [join $cells { | }] |"
@@ -8,26 +27,111 @@ proc ::pulsemargin::report::row {cells} {
 
 # Card table at 25 C
 proc ::pulsemargin::report::cards_section {} {
-    set lines [list "## Extracted cards at tt, 25 C" "" \
-        "The default card (ekv2) holds a main channel with theta and an edge channel, and sigma_dibl applies to both." ""]
-    lappend lines [row {Device {Main n} {Main V_T (V)} {Main beta (A/V^2)} theta {Edge n} {Edge V_T (V)} {Edge beta (A/V^2)} sigma_dibl}]
-    lappend lines [row {--- --- --- --- --- --- --- --- ---}]
+    variable card_shown
+    variable card_names
+    variable card_raised
+    variable card_terms
     set cards [pulsemargin::read_dict [pulsemargin::build_dir models tt cards.dict]]
+
+    # Read every row before the heading, which names the keys left out
+    set rows {}
+    set keys_found {}
     dict for {device temps} $cards {
+        if {![dict exists $temps 25 ekv2]} {
+            error "report: $device has no ekv2 card at 25 C"
+        }
         set card [dict get $temps 25 ekv2]
+        set where "the ekv2 card of $device at 25 C"
+        if {![dict exists $card channels] || [llength [dict get $card channels]] != 2} {
+            error "report: $where does not hold a main and an edge channel"
+        }
         lassign [dict get $card channels] main edge
+
+        # The main channel reads the card's sigma_dibl unless it has its own, as
+        # the device model does. The edge channel must have its own, because a
+        # card without it would show the main figure under the edge heading.
+        set main_dibl [expr {[dict exists $main sigma_dibl] ? [card_field $main sigma_dibl "$where, main channel"]
+                             : [card_field $card sigma_dibl $where]}]
+        set edge_dibl [card_field $edge sigma_dibl "$where, edge channel"]
+
         set cells [list $device]
-        foreach channel [list $main $edge] {
-            lappend cells [format %.3f [dict get $channel n]] [format %.3f [dict get $channel vt]] \
-                [format %.3e [dict get $channel beta]]
-            if {$channel eq $main} {
-                lappend cells [format %.3f [expr {[dict exists $main theta] ? [dict get $main theta] : 0}]]
+        foreach channel [list $main $edge] name {main edge} dibl [list $main_dibl $edge_dibl] {
+            set label "$where, $name channel"
+            lappend cells [format %.3f [card_field $channel n $label]] [format %.3f [card_field $channel vt $label]] \
+                [format %.3e [card_field $channel beta $label]] [format %.3f [card_field $channel theta $label]] \
+                [format %.4f $dibl]
+            lappend keys_found {*}[dict keys $channel]
+        }
+        lappend rows [row $cells]
+        lappend keys_found {*}[dict keys $card]
+    }
+
+    # Name the card's terms that this table does not show
+    set keys_found [lsort -unique $keys_found]
+    set phrases {}
+    set known [concat $card_shown $card_names $card_raised]
+    foreach {keys phrase} $card_terms {
+        foreach key $keys {
+            if {$key in $keys_found} {
+                lappend phrases $phrase
+                break
             }
         }
-        lappend cells [format %.4f [dict get $card sigma_dibl]]
-        lappend lines [row $cells]
+        lappend known {*}$keys
     }
-    return $lines
+    set unknown {}
+    foreach key $keys_found {
+        if {$key ni $known} {
+            lappend unknown $key
+        }
+    }
+    if {[llength $unknown]} {
+        lappend phrases "the keys [join_words $unknown], which this report does not describe"
+    }
+    set sentence "The default card (ekv2) holds a main channel and an edge channel, and each has its own n, V_T, beta, theta and linear DIBL (sigma_dibl)."
+    set raised {}
+    foreach key $card_raised {
+        if {$key in $keys_found} {
+            lappend raised $key
+        }
+    }
+    set raised_names {gamma gamma kappa kappa body_potential phi raised_correction {the four raised-source splines}}
+    set raised [join_words [lmap key $raised {dict get $raised_names $key}]]
+    if {$raised ne "" && [llength $phrases]} {
+        append sentence " Besides the raised-source terms ($raised), which the next table shows, the table leaves out [join_words $phrases]."
+    } elseif {$raised ne ""} {
+        append sentence " The table leaves out the raised-source terms ($raised), which the next table shows."
+    } elseif {[llength $phrases]} {
+        append sentence " The table leaves out [join_words $phrases]."
+    } else {
+        append sentence " The table shows every term of these cards."
+    }
+
+    set lines [list "## Extracted cards at tt, 25 C" "" $sentence ""]
+    lappend lines [row {Device {Main n} {Main V_T (V)} {Main beta (A/V^2)} {Main theta (1/V)} {Main sigma_dibl}
+        {Edge n} {Edge V_T (V)} {Edge beta (A/V^2)} {Edge theta (1/V)} {Edge sigma_dibl}}]
+    lappend lines [row [lrepeat 11 ---]]
+    return [concat $lines $rows]
+}
+
+# Numeric field of a card or channel, or an error naming it
+proc ::pulsemargin::report::card_field {values key where} {
+    if {![dict exists $values $key]} {
+        error "report: $where has no $key"
+    }
+    set value [dict get $values $key]
+    if {![pulsemargin::is_number $value]} {
+        error "report: $where has $key \"$value\", which is not a number"
+    }
+    return $value
+}
+
+# Words joined as "a, b and c"
+proc ::pulsemargin::report::join_words {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
 # Raised-source terms of the ekv2 cards at 25 C
@@ -97,10 +201,7 @@ proc ::pulsemargin::report::percent {value} {
 
 # Worst held-out error per arc edge and corner
 proc ::pulsemargin::report::heldout_section {plan records} {
-    set training {}
-    foreach corner [pulsemargin::run::training_corners $plan] {
-        lappend training [dict get $corner name]
-    }
+    set training [training_keys $plan]
     set lines [list "## Held-out accuracy" "" \
         "Each row is the worst of the points of the corner's grid (every cell centre and the four corners), against a direct transient. A ratio above 1 misses 5% or 2 ps, whichever is larger. A training corner checks the written tables there, and its rows are not held-out figures. At every predicted corner the opposing network of each arc is scaled so that the model switches where an ngspice DC sweep of that arc at that corner does, at the output's 20%, 50% and 80% levels, so a written corner costs DC sweeps but no transient." ""]
     lappend lines [row {Corner {Arc edge} {Worst figure} {Error} {Ratio} Verdict}]
@@ -110,29 +211,60 @@ proc ::pulsemargin::report::heldout_section {plan records} {
         set record [dict get $worst $group]
         lassign [pulsemargin::heldout::worst_figure $record] kind measured predicted
         set corner_text [dict get $record corner]
-        if {[lsearch -exact $training [dict get $record corner]] >= 0} {
+        if {[corner_key [dict get $record corner]] in $training} {
             append corner_text " (training corner)"
         }
         lappend lines [row [list $corner_text [dict get $record label] $kind \
             [format "%+.1f%%" [expr {100.0 * ($predicted - $measured) / abs($measured)}]] \
-            [format %.2f [dict get $record worst]] \
+            [ratio_text [dict get $record worst]] \
             [expr {[dict get $record worst] > 1.0 ? "miss" : "pass"}]]]
     }
     return $lines
 }
 
+# Process, supply and temperature of a plan's training corners
+proc ::pulsemargin::report::training_keys {plan} {
+    return [lmap corner [pulsemargin::run::training_corners $plan] {corner_key [dict get $corner name]}]
+}
+
+# Compare corners by value, so that tt_125C_1v8 and tt_125C_1v80 are one corner
+proc ::pulsemargin::report::corner_key {name} {
+    set corner [pulsemargin::arcs::corner $name]
+    return [list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
+}
+
 # Gate points that miss, per flavour and corner
 proc ::pulsemargin::report::points_section {plan records} {
+    set training [training_keys $plan]
     set lines [list "## Gate points" "" \
-        "Each row counts the gate's points in one flavour at one corner and those above 5% or 2 ps. A slow miss has one of the two largest input transitions that the gate tried on its cell." ""]
+        "Each row counts the gate's points in one flavour at one corner and those above 5% or 2 ps. A slow miss has one of the two largest input transitions that the gate tried on its cell. A training corner is marked, because the correction was fitted on transients there and its points are not held-out figures. The second table adds up the held-out corners alone." ""]
     lappend lines [row {Flavour Corner Points Misses Share {Slow misses} {Other misses}}]
     lappend lines [row {--- --- --- --- --- --- ---}]
     set counts [pulsemargin::heldout::point_counts $records]
+    set heldout [dict create]
     foreach key [lsort [dict keys $counts]] {
         lassign $key flavour corner
         lassign [dict get $counts $key] points misses slow
-        lappend lines [row [list $flavour $corner $points $misses \
+        set corner_text $corner
+        if {![dict exists $heldout $flavour]} {
+            dict set heldout $flavour {0 0 0}
+        }
+        if {[corner_key $corner] in $training} {
+            append corner_text " (training corner)"
+        } else {
+            lassign [dict get $heldout $flavour] corner_count point_total miss_total
+            dict set heldout $flavour [list [incr corner_count] [incr point_total $points] [incr miss_total $misses]]
+        }
+        lappend lines [row [list $flavour $corner_text $points $misses \
             [format "%.1f%%" [expr {100.0 * $misses / $points}]] $slow [expr {$misses - $slow}]]]
+    }
+
+    # Held-out corners apart
+    lappend lines "" [row {Flavour {Held-out corners} Points Misses Share}] [row {--- --- --- --- ---}]
+    dict for {flavour totals} $heldout {
+        lassign $totals corner_count points misses
+        set share [expr {$points ? [format "%.1f%%" [expr {100.0 * $misses / $points}]] : "no points"}]
+        lappend lines [row [list $flavour $corner_count $points $misses $share]]
     }
     return $lines
 }
@@ -140,9 +272,9 @@ proc ::pulsemargin::report::points_section {plan records} {
 # Leakage of every state per cell against DC runs, the worst state shown
 proc ::pulsemargin::report::leakage_section {leakage} {
     set lines [list "## Leakage" "" \
-        "Each row compares the model's leakage with an ngspice operating point at gmin 1e-15 in every input state of the cell, and shows the state with the largest error. The bound is [format %g [expr {100.0 * $pulsemargin::leakage::limit}]]%." ""]
+        "Each row compares the model's leakage with an ngspice operating point at gmin 1e-15 in every input state of every cell at every written corner, whether or not the cell passed the gate, and shows the state with the largest error. The bound is [format %g [expr {100.0 * $pulsemargin::leakage::limit}]]%." ""]
     if {![dict size $leakage]} {
-        lappend lines "No cell passed the gate at a written corner, so no leakage was compared."
+        lappend lines "The plan writes no corner, so no leakage was compared."
         return $lines
     }
     lappend lines [row {Flavour Cell Corner State {Model (W)} {ngspice (W)} Error Verdict}]
@@ -151,10 +283,18 @@ proc ::pulsemargin::report::leakage_section {leakage} {
         lassign $key flavour name corner
         set figures [dict get $leakage $key]
         lappend lines [row [list $flavour $name $corner [dict get $figures state] \
-            [format %.4g [dict get $figures model]] [format %.4g [dict get $figures measured]] \
-            [format "%+.1f%%" [expr {100.0 * [dict get $figures error]}]] [dict get $figures verdict]]]
+            [leakage_text [dict get $figures model]] [leakage_text [dict get $figures measured]] \
+            [expr {[dict exists $figures reason] ? "no model value" : [format "%+.1f%%" [expr {100.0 * [dict get $figures error]}]]}] \
+            [dict get $figures verdict]]]
     }
     return $lines
+}
+
+proc ::pulsemargin::report::leakage_text {value} {
+    if {$value eq "none"} {
+        return none
+    }
+    return [format %.4g $value]
 }
 
 # Transients used and what direct characterisation would take
@@ -265,9 +405,29 @@ proc ::pulsemargin::report::grids_section {grids written} {
         lappend lines [row [list $flavour $cell $corner \
             "$slew_count ($kit_slews + $added + [expr {$slew_count - $kit_slews - $added}])" \
             "$load_count ([dict get $grid kit_loads] + [expr {$load_count - [dict get $grid kit_loads]}])" \
-            [format %.2f [dict get $grid worst]] $written_flag]]
+            [ratio_text [dict get $grid worst]] $written_flag]]
     }
     return $lines
+}
+
+# Ratio to a budget of 1, on the same side of 1 as its value
+# Two decimals are printed where they are enough, and more near 1, so that
+# 1.004 reads 1.004 and not 1.00, and 0.999 reads 0.999.
+proc ::pulsemargin::report::ratio_text {value} {
+    if {$value eq "Inf"} {
+        return "no prediction"
+    }
+    if {![pulsemargin::is_number $value]} {
+        error "report: ratio \"$value\" is not a number"
+    }
+    set side [expr {$value > 1.0 ? 1 : $value < 1.0 ? -1 : 0}]
+    for {set digits 2} {$digits < 17} {incr digits} {
+        set text [format %.${digits}f $value]
+        if {($text > 1.0 ? 1 : $text < 1.0 ? -1 : 0) == $side} {
+            break
+        }
+    }
+    return $text
 }
 
 # Kit median error from the sign-off reports

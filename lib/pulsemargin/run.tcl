@@ -10,6 +10,8 @@ namespace eval ::pulsemargin::run {
     variable predictions [dict create]
     variable workers [dict create]
     variable worker_failures {}
+    variable card_fits 0
+    variable memo_counts {computed 0 reused 0}
 }
 
 # Load a corner plan
@@ -29,7 +31,23 @@ proc ::pulsemargin::run::load_plan {name} {
             error "plan $name names no cells of $flavour"
         }
     }
+    check_heldout $plan
     return $plan
+}
+
+# Refuse a held-out corner that the plan also trains on
+proc ::pulsemargin::run::check_heldout {plan} {
+    set training {}
+    foreach corner [training_corners $plan] {
+        lappend training [list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
+    }
+    foreach name [dict get $plan heldout corners] {
+        set corner [pulsemargin::arcs::corner $name]
+        set key [list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
+        if {$key in $training} {
+            error "plan [dict get $plan name] holds out $name, which is also one of its training corners"
+        }
+    }
 }
 
 # Cells of one flavour in a plan
@@ -105,6 +123,8 @@ proc ::pulsemargin::run::extract_stage {plan} {
 # Card fits shared among the Tcl workers
 proc ::pulsemargin::run::fit_cards {plan corners temps devices} {
     variable default_form
+    variable card_fits
+    incr card_fits [expr {[llength $corners] * [llength $temps] * [llength $devices]}]
     pulsemargin::write_dict [pulsemargin::build_dir predict cards.jobs.dict] \
         [dict create corners $corners temps $temps devices $devices]
     set entries [dict create]
@@ -226,6 +246,8 @@ proc ::pulsemargin::run::gate_job {plan form part count} {
     }
     pulsemargin::write_dict [pulsemargin::build_dir predict $form.gate.$part.dict] \
         [dict create corrections $corrections gate $gate]
+    variable memo_counts
+    pulsemargin::write_dict [counts_path $form gate $part] $memo_counts
 }
 
 # Correction of one arc edge and its predictions at the gate's points
@@ -280,13 +302,29 @@ proc ::pulsemargin::run::remembered {kind label inputs script} {
     }
     set key [pulsemargin::ngspice::sha256_hex [join [list $kind $source_text {*}$inputs] \n]]
     set path [pulsemargin::build_dir memo $kind $key.dict]
+    variable memo_counts
     if {[file exists $path]} {
         pulsemargin::say "$kind: $label taken from an earlier run with the same code and inputs"
+        dict incr memo_counts reused
         return [dict get [pulsemargin::read_dict $path] value]
     }
     set value [uplevel 1 $script]
     pulsemargin::write_dict $path [dict create value $value]
+    dict incr memo_counts computed
     return $value
+}
+
+# Counts file of one worker's share
+proc ::pulsemargin::run::counts_path {form stage part} {
+    return [pulsemargin::build_dir predict $form.$stage.$part.counts.dict]
+}
+
+# Work text of a stage from the ngspice counts before it
+proc ::pulsemargin::run::ngspice_work {before} {
+    lassign [pulsemargin::ngspice::counts] started cached
+    lassign $before started_before cached_before
+    return "[expr {$started - $started_before}] ngspice runs started,\
+        [expr {$cached - $cached_before}] taken from the cache"
 }
 
 # Refined tables of a share of the cells that passed the gate
@@ -311,6 +349,8 @@ proc ::pulsemargin::run::tables_job {plan form part count} {
         dict set cell_results $item $result
     }
     pulsemargin::write_dict [pulsemargin::build_dir predict $form.tables.$part.dict] $cell_results
+    variable memo_counts
+    pulsemargin::write_dict [counts_path $form tables $part] $memo_counts
 }
 
 proc ::pulsemargin::run::checked_corners {plan} {
@@ -403,7 +443,7 @@ proc ::pulsemargin::run::slew_index {plan samples flavour corner} {
         set kit_slews [lmap value [dict get $grid index_1] {expr {$value * 1e-9}}]
         set load [expr {[lindex [dict get $grid index_2] end] * 1e-12}]
         foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
-            set ratio [transition_ratio $edge [dict get $samples [edge_key $edge]] $plan]
+            set ratio [transition_ratio $edge [dict get $samples [edge_key $edge]] $plan $corner]
             set tau [pulsemargin::fit::window_tau $edge $corner $load]
             set largest [expr {max($largest, $ratio * $tau)}]
         }
@@ -412,17 +452,64 @@ proc ::pulsemargin::run::slew_index {plan samples flavour corner} {
 }
 
 # Largest output transition over window tau at the fastest training input
-proc ::pulsemargin::run::transition_ratio {edge samples plan} {
+# The ratio rises with load on some edges and falls on others, so every
+# training load is taken at its own fastest input. The training corners
+# taken are those at the supplies and temperatures next to the corner on
+# either side, because the ratio of a 0.6 V corner overstates a 1.8 V one
+# by up to three times.
+proc ::pulsemargin::run::transition_ratio {edge samples plan corner} {
+    set supplies [bracket [dict get $plan training supplies] [dict get $corner vdd]]
+    set temps [bracket [dict get $plan training temperatures] [dict get $corner temp]]
     set ratio 0.0
-    foreach corner [training_corners $plan] corner_samples $samples {
+    foreach training [training_corners $plan] corner_samples $samples {
         if {![llength $corner_samples]} {
-            error "[pulsemargin::arcs::label $edge] [dict get $corner name]: no training samples"
+            error "[pulsemargin::arcs::label $edge] [dict get $training name]: no training samples"
         }
-        set fastest [lindex [lsort -real -index 0 $corner_samples] 0]
-        lassign $fastest slew load delay transition
-        set ratio [expr {max($ratio, $transition / [pulsemargin::fit::window_tau $edge $corner $load])}]
+        if {![near [dict get $training vdd] $supplies] || ![near [dict get $training temp] $temps]} {
+            continue
+        }
+
+        # Fastest sample of each load
+        set fastest [dict create]
+        foreach sample [lsort -real -index 0 $corner_samples] {
+            if {![dict exists $fastest [lindex $sample 1]]} {
+                dict set fastest [lindex $sample 1] $sample
+            }
+        }
+
+        dict for {load sample} $fastest {
+            lassign $sample slew load delay transition
+            set ratio [expr {max($ratio, $transition / [pulsemargin::fit::window_tau $edge $training $load])}]
+        }
     }
     return $ratio
+}
+
+proc ::pulsemargin::run::near {value values} {
+    foreach candidate $values {
+        if {abs($candidate - $value) < 1e-9} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Values next to a value on either side, or the nearest end
+proc ::pulsemargin::run::bracket {values value} {
+    set values [lsort -real -unique $values]
+    set below [lindex $values 0]
+    set above [lindex $values end]
+    foreach candidate $values {
+        if {$candidate <= $value + 1e-9} {
+            set below $candidate
+        }
+    }
+    foreach candidate [lreverse $values] {
+        if {$candidate >= $value - 1e-9} {
+            set above $candidate
+        }
+    }
+    return [lsort -real -unique [list $below $above]]
 }
 
 proc ::pulsemargin::run::extend_slews {slews largest ratio} {
@@ -552,12 +639,16 @@ proc ::pulsemargin::run::grid_misses {edges value_command slews loads} {
         }
     }
 
-    # A centre miss that neither axis explains refines both
+    # A centre miss that neither line explains refines both
+    # Judge against the line misses alone, so that an earlier centre of the
+    # same row or column does not hide a larger one.
+    set line_slew_miss $slew_miss
+    set line_load_miss $load_miss
     foreach centre $centres {
         lassign $centre i j miss
-        if {$miss > 1.0 && [lindex $slew_miss $i] <= 1.0 && [lindex $load_miss $j] <= 1.0} {
-            lset slew_miss $i $miss
-            lset load_miss $j $miss
+        if {$miss > 1.0 && [lindex $line_slew_miss $i] <= 1.0 && [lindex $line_load_miss $j] <= 1.0} {
+            lset slew_miss $i [expr {max([lindex $slew_miss $i], $miss)}]
+            lset load_miss $j [expr {max([lindex $load_miss $j], $miss)}]
         }
     }
     return [list $slew_miss $load_miss $worst]
@@ -762,7 +853,12 @@ proc ::pulsemargin::run::leakage_stage {form items} {
         }
         set cards [pulsemargin::stack::cards_at [dict get $corner process] $form [dict get $corner temp] $keys]
         foreach state [pulsemargin::leakage::check_states [pulsemargin::switch::leakage_states $netlist]] {
-            lappend models [pulsemargin::leakage::model_power $state $cards [dict get $corner vdd]]
+
+            # Keep a model that cannot solve the state as a miss with its reason
+            if {[catch {pulsemargin::leakage::model_power $state $cards [dict get $corner vdd]} model]} {
+                set model [list none $model]
+            }
+            lappend models $model
             lappend jobs [list $flavour $cell $corner $state]
             lappend owners $item
         }
@@ -775,7 +871,12 @@ proc ::pulsemargin::run::leakage_stage {form items} {
     set by_item [dict create]
     foreach item $owners job $jobs model $models measured [pulsemargin::leakage::measure $jobs] {
         set state [lindex $job 3]
-        set figures [pulsemargin::leakage::judge $model $measured [pulsemargin::leakage::label {*}$job]]
+        if {[lindex $model 0] eq "none"} {
+            set figures [dict create ratio Inf error Inf verdict fail reason [lindex $model 1]]
+            set model none
+        } else {
+            set figures [pulsemargin::leakage::judge $model $measured [pulsemargin::leakage::label {*}$job]]
+        }
         dict set figures model $model
         dict set figures measured $measured
         dict set figures state [pulsemargin::switch::vector_text [dict get $state vector]]
@@ -833,19 +934,17 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
 
     kit_stage $plan
     stage_time kit $started
+    variable card_fits 0
+    set runs [pulsemargin::ngspice::counts]
     extract_stage $plan
-    stage_time extraction $started [format "card fits: %d, process corners: %d" \
-        [expr {[llength [dict get $plan extraction corners]] * [llength [extraction_temperatures $plan]]
-               * [llength $pulsemargin::extract::default_devices]}] [llength [dict get $plan extraction corners]]]
-    set sessions $pulsemargin::ngspice::start_count
+    stage_time extraction $started "$card_fits card fits, [ngspice_work $runs]"
+    set runs [pulsemargin::ngspice::counts]
     measure_stage $plan
     slew_stage $plan
-    stage_time training $started "[training_count $plan] transients,\
-        [expr {$pulsemargin::ngspice::start_count - $sessions}] ngspice sessions started"
-    set sessions $pulsemargin::ngspice::start_count
+    stage_time training $started "[training_count $plan] transients, [ngspice_work $runs]"
+    set runs [pulsemargin::ngspice::counts]
     set sweeps [transfer_stage $plan]
-    stage_time transfer $started "$sweeps DC sweeps,\
-        [expr {$pulsemargin::ngspice::start_count - $sessions}] ngspice sessions started"
+    stage_time transfer $started "$sweeps DC sweeps, [ngspice_work $runs]"
 
     # Fit every arc edge and predict at the gate's points
     set gate_parts [run_workers $plan $form gate]
@@ -857,7 +956,9 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
         set gate [dict merge $gate [dict get $result gate]]
     }
     pulsemargin::write_dict [pulsemargin::build_dir predict $form.corrections.dict] $corrections
-    stage_time fit $started "[llength [all_edges $plan]] arc edges in [worker_count] Tcl workers"
+    variable worker_counts
+    stage_time fit $started "[llength [all_edges $plan]] arc edges, [dict get $worker_counts computed] fitted,\
+        [dict get $worker_counts reused] taken from an earlier run, in [worker_count] Tcl workers"
 
     # Held-out gate on every checked corner
     set jobs {}
@@ -869,12 +970,11 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
         lappend jobs [list $edge [pulsemargin::arcs::corner $corner_name] $points $values]
     }
     pulsemargin::say "heldout: [llength $jobs] arc edges, every cell centre and the corners of each grid"
-    set sessions $pulsemargin::ngspice::start_count
+    set runs [pulsemargin::ngspice::counts]
     set records [pulsemargin::heldout::compare $jobs]
     pulsemargin::write_dict [pulsemargin::build_dir report heldout.$form.dict] $records
     set gate_misses [dict keys [pulsemargin::heldout::missed_cells $records]]
-    stage_time heldout $started "[llength $records] transients,\
-        [expr {$pulsemargin::ngspice::start_count - $sessions}] ngspice sessions started"
+    stage_time heldout $started "[llength $records] transients, [ngspice_work $runs]"
 
     # Refined tables of the cells that passed
     set wanted {}
@@ -899,18 +999,26 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
         dict set interpolation [list $flavour [pulsemargin::kit::cell_name $flavour $cell] $corner_name] \
             [lindex $result 3]
     }
-    stage_time tables $started "[llength $wanted] tables refined in [worker_count] Tcl workers"
+    stage_time tables $started "[llength $wanted] tables, [dict get $worker_counts computed] refined,\
+        [dict get $worker_counts reused] taken from an earlier run, in [worker_count] Tcl workers"
 
-    # Leakage of the cells that passed
-    set sessions $pulsemargin::ngspice::start_count
-    set leakage [leakage_stage $form $wanted]
+    # Leakage of every cell at every written corner, whatever the gate says
+    set runs [pulsemargin::ngspice::counts]
+    set leakage_items {}
+    foreach flavour [dict get $plan flavours] {
+        foreach corner_name [dict get $plan liberty corners] {
+            foreach cell [plan_cells $plan $flavour] {
+                lappend leakage_items [list $flavour $cell $corner_name]
+            }
+        }
+    }
+    set leakage [leakage_stage $form $leakage_items]
     pulsemargin::write_dict [pulsemargin::build_dir report leakage.$form.dict] $leakage
     set states 0
     dict for {group figures} $leakage {
         incr states [dict get $figures states]
     }
-    stage_time leakage $started "$states DC runs for [llength $wanted] cells,\
-        [expr {$pulsemargin::ngspice::start_count - $sessions}] ngspice sessions started"
+    stage_time leakage $started "$states operating points of [llength $leakage_items] cells, [ngspice_work $runs]"
 
     # Verdict over the gate, the refinement and leakage
     set pending [pulsemargin::heldout::read_pending [file join [pulsemargin::root] signoff pending]]
@@ -923,6 +1031,7 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
     }
 
     # Liberty for the cells that passed
+    prune_libraries $plan
     set written {}
     foreach corner_name [dict get $plan liberty corners] {
         set corner [pulsemargin::arcs::corner $corner_name]
@@ -965,6 +1074,35 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
     finish_gate $verdict
 }
 
+# Remove Liberty of cells, corners and flavours that the plan does not hold
+# Sign-off reads every file of a corner folder, so a library left by an
+# earlier plan would be judged as this run's.
+proc ::pulsemargin::run::prune_libraries {plan} {
+    set base [pulsemargin::build_dir lib]
+    foreach flavour_dir [lsort [glob -nocomplain -directory $base *]] {
+        set flavour [file tail $flavour_dir]
+        if {$flavour ni [dict get $plan flavours]} {
+            file delete -force $flavour_dir
+            pulsemargin::say "liberty: removed $flavour_dir, the plan has no $flavour cells"
+            continue
+        }
+        set names [lmap cell [plan_cells $plan $flavour] {format %s.lib [pulsemargin::kit::cell_name $flavour $cell]}]
+        foreach corner_dir [lsort [glob -nocomplain -directory $flavour_dir *]] {
+            if {[file tail $corner_dir] ni [dict get $plan liberty corners]} {
+                file delete -force $corner_dir
+                pulsemargin::say "liberty: removed $corner_dir, the plan writes no [file tail $corner_dir]"
+                continue
+            }
+            foreach path [lsort [glob -nocomplain -directory $corner_dir *]] {
+                if {[file tail $path] ni $names} {
+                    file delete -force $path
+                    pulsemargin::say "liberty: removed $path, the plan does not hold that cell"
+                }
+            }
+        }
+    }
+}
+
 proc ::pulsemargin::run::finish_gate {verdict} {
     if {[llength [dict get $verdict problems]]} {
         error "held-out gate failed: [llength [dict get $verdict problems]] problems"
@@ -973,18 +1111,29 @@ proc ::pulsemargin::run::finish_gate {verdict} {
 }
 
 # Workers of one stage, and the files they wrote
+# The workers' counts of computed and reused results are summed into
+# worker_counts.
 proc ::pulsemargin::run::run_workers {plan form stage} {
     variable worker_failures {}
+    variable worker_counts {computed 0 reused 0}
     set count [worker_count]
     set paths {}
     for {set part 0} {$part < $count} {incr part} {
         set path [pulsemargin::build_dir predict $form.$stage.$part.dict]
-        file delete $path
+        file delete $path [counts_path $form $stage $part]
         lappend paths $path
     }
     spawn_workers $plan $form $stage
     if {[llength $worker_failures]} {
         error "$stage workers failed:\n[join $worker_failures \n]"
+    }
+    for {set part 0} {$part < $count} {incr part} {
+        set path [counts_path $form $stage $part]
+        if {[file exists $path]} {
+            dict for {name value} [pulsemargin::read_dict $path] {
+                dict incr worker_counts $name $value
+            }
+        }
     }
     return $paths
 }

@@ -1,0 +1,160 @@
+# Stage driver tests
+
+package require tcltest
+namespace import tcltest::*
+package require pulsemargin
+
+namespace eval driver_test {
+    namespace import ::tcltest::*
+
+    # Run stages in a scratch build folder
+    set saved_build [expr {[info exists ::env(PULSE_MARGIN_BUILD)] ? $::env(PULSE_MARGIN_BUILD) : ""}]
+    set scratch [file join [::pulsemargin::root] build test-driver.[pid]]
+    set ::env(PULSE_MARGIN_BUILD) $scratch
+
+    variable stubbed {}
+    variable leakage_items {}
+
+    # Replace a procedure until restore
+    proc stub {name arguments body} {
+        variable stubbed
+        rename $name $name.saved
+        proc $name $arguments $body
+        lappend stubbed $name
+    }
+
+    proc restore {} {
+        variable stubbed
+        foreach name $stubbed {
+            rename $name {}
+            rename $name.saved $name
+        }
+        set stubbed {}
+    }
+
+    proc record {name corner ratio} {
+        return [dict create flavour hd name $name cell x label "$name A->Y fall" corner $corner \
+            slew 1e-10 load 1e-14 delay 1e-10 predicted_delay 1e-10 delay_ratio $ratio \
+            transition 1e-10 predicted_transition 1e-10 transition_ratio 0.1]
+    }
+
+    proc leak {ratio} {
+        set verdict [expr {abs($ratio - 1.0) <= 0.25 ? "pass" : "fail"}]
+        return [dict create ratio $ratio error [expr {$ratio - 1.0}] verdict $verdict \
+            model [expr {$ratio * 1e-10}] measured 1e-10 state A=0 states 1]
+    }
+
+    # Every stage but the verdict replaced by canned results
+    # inv_4 passes the gate and misses the interpolation budget; nand3_1
+    # misses the gate and leaks twice as much as its DC run.
+    proc canned_stages {} {
+        stub ::pulsemargin::run::extract_stage {plan} {}
+        stub ::pulsemargin::run::measure_stage {plan} {}
+        stub ::pulsemargin::run::slew_stage {plan} {}
+        stub ::pulsemargin::run::transfer_stage {plan} {return 0}
+        stub ::pulsemargin::run::run_workers {plan form stage} {
+            variable worker_counts {computed 1 reused 0}
+            set path [pulsemargin::build_dir predict $form.$stage.0.dict]
+            if {$stage eq "gate"} {
+                pulsemargin::write_dict $path [dict create corrections {} gate {}]
+            } else {
+                pulsemargin::write_dict $path [dict create {hd inv_4 tt_085C_0v70} \
+                    [list {1e-10 2e-10} {1e-14 2e-14} {} {1.8 {inv_4 A->Y rise} 2e-10 1e-14 transition}]]
+            }
+            return [list $path]
+        }
+        stub ::pulsemargin::heldout::compare {jobs} {
+            return [list [::driver_test::record sky130_fd_sc_hd__inv_4 tt_085C_0v70 0.5] \
+                [::driver_test::record sky130_fd_sc_hd__nand3_1 tt_085C_0v70 1.5]]
+        }
+        stub ::pulsemargin::run::leakage_stage {form items} {
+            set ::driver_test::leakage_items $items
+            return [dict create {hd sky130_fd_sc_hd__inv_4 tt_085C_0v70} [::driver_test::leak 1.0] \
+                {hd sky130_fd_sc_hd__nand3_1 tt_085C_0v70} [::driver_test::leak 2.0]]
+        }
+        stub ::pulsemargin::heldout::read_pending {path} {return {}}
+    }
+
+    set plan [dict create name trial flavours hd cells {hd {inv_4 nand3_1}} extraction {corners tt} \
+        training {supplies {0.9 1.8} temperatures 25} heldout {corners tt_085C_0v70} \
+        liberty {corners tt_085C_0v70}]
+
+    puts "driver: verdict of the main job"
+
+    test main_job_judges_interpolation_and_leakage {an unlisted interpolation miss and a leakage miss behind a gate miss} -setup {
+        canned_stages
+    } -body {
+        set code [catch {::pulsemargin::run::main_job $plan ekv2 0} message]
+        list $code $message $leakage_items
+    } -cleanup {
+        restore
+    } -match glob -output {*FAIL miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_085C_0v70/present inv_4 A->Y rise transition: interpolation 1.80 of the 1% or 0.4 ps budget*
+*FAIL miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__nand3_1/tt_085C_0v70/present * (+0.0%, 1.50 of the bound)*; leakage at A=0 2e-10 W against ngspice 1e-10 W (+100.0%), outside 25%
+} -result {1 {held-out gate failed: 2 problems} {{hd inv_4 tt_085C_0v70} {hd nand3_1 tt_085C_0v70}}}
+
+    test main_job_names_the_work_it_did {stage times of the canned run} -setup {
+        canned_stages
+    } -body {
+        catch {::pulsemargin::run::main_job $plan ekv2 0}
+        set stages [dict get [pulsemargin::read_dict [pulsemargin::build_dir report stages.dict]] stages]
+        lmap stage $stages {
+            lassign $stage name elapsed work
+            if {$work eq ""} continue
+            list $name $work
+        }
+    } -cleanup {
+        restore
+    } -match glob -result {{extraction {0 card fits, 0 ngspice runs started, 0 taken from the cache}} {training {* transients, 0 ngspice runs started, 0 taken from the cache}} {transfer {0 DC sweeps, 0 ngspice runs started, 0 taken from the cache}} {fit {* arc edges, 1 fitted, 0 taken from an earlier run, in * Tcl workers}} {heldout {2 transients, 0 ngspice runs started, 0 taken from the cache}} {tables {1 tables, 1 refined, 0 taken from an earlier run, in * Tcl workers}} {leakage {2 operating points of 2 cells, 0 ngspice runs started, 0 taken from the cache}}}
+
+    puts "driver: leakage that the model cannot give"
+
+    test leakage_without_a_model_value_is_a_miss {a card that finds no operating point, inv_4 at tt_025C_1v80} -setup {
+        stub ::pulsemargin::stack::cards_at {process form temp keys} {return {}}
+        stub ::pulsemargin::leakage::model_power {state cards vdd} {error "chain march found no operating points"}
+    } -body {
+        set leakage [::pulsemargin::run::leakage_stage ekv2 {{hd inv_4 tt_025C_1v80}}]
+        set figures [dict get $leakage {hd sky130_fd_sc_hd__inv_4 tt_025C_1v80}]
+        list [dict get $figures verdict] [dict get $figures states] [::pulsemargin::heldout::describe_leakage $figures]
+    } -cleanup {
+        restore
+    } -match glob -output * -result {fail 2 {leakage at A=*: the model gives none (chain march found no operating points)}}
+
+    puts "driver: counts of work done"
+
+    test remembered_results_are_counted {one computed, one reused} -body {
+        set saved $::pulsemargin::run::memo_counts
+        set ::pulsemargin::run::memo_counts {computed 0 reused 0}
+        ::pulsemargin::run::remembered trial a [list [pid] [clock microseconds]] {list 1}
+        ::pulsemargin::run::remembered trial a [list [pid] [clock microseconds]] {list 1}
+        set key [list [pid] counted]
+        ::pulsemargin::run::remembered trial b $key {list 1}
+        ::pulsemargin::run::remembered trial b $key {list 1}
+        set counts $::pulsemargin::run::memo_counts
+        set ::pulsemargin::run::memo_counts $saved
+        set counts
+    } -match glob -output {trial: b taken from an earlier run with the same code and inputs
+} -result {computed 3 reused 1}
+
+    test ngspice_runs_are_counted_as_started_and_cached {one deck twice} -body {
+        set deck "count test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+        set before [::pulsemargin::ngspice::counts]
+        ::pulsemargin::ngspice::run_decks [list [dict create name first deck $deck]]
+        set middle [::pulsemargin::ngspice::counts]
+        ::pulsemargin::ngspice::run_decks [list [dict create name second deck $deck]]
+        set after [::pulsemargin::ngspice::counts]
+        list [::tcl::mathop::- [lindex $middle 0] [lindex $before 0]] \
+            [::tcl::mathop::- [lindex $middle 1] [lindex $before 1]] \
+            [::tcl::mathop::- [lindex $after 0] [lindex $middle 0]] \
+            [::tcl::mathop::- [lindex $after 1] [lindex $middle 1]]
+    } -match glob -output * -result {1 0 0 1}
+
+    if {$saved_build eq ""} {
+        unset -nocomplain ::env(PULSE_MARGIN_BUILD)
+    } else {
+        set ::env(PULSE_MARGIN_BUILD) $saved_build
+    }
+    file delete -force $scratch
+}
+
+cleanupTests
+namespace delete driver_test
