@@ -473,7 +473,7 @@ These faults were found while moving the transients to ngspice's own step contro
 Found in the third and fourth review repairs
 --------------------------------------------
 
-These faults were found by reading the code at commits beb7e3e and e1c9621 and reproducing each case. Each has a tcltest case that failed before its fix, except where the row says otherwise. The figures after the fixes come from a run of the CI plan on 6 cores with the code of this change on 69a7f19, and the figures before from the 2-core CI run of 4f9517f.
+These faults were found by reading the code at commits beb7e3e and e1c9621 and reproducing each case. Each has a tcltest case that failed before its fix, except where the row says otherwise. The figures after the fixes come from the 2-core CI run of 76d46c5, and the figures before from the 2-core CI run of 4f9517f. Trials that were dropped ran on 6 cores with the code of 76d46c5 changed only where the row says.
 
 .. list-table::
    :header-rows: 1
@@ -487,7 +487,7 @@ These faults were found by reading the code at commits beb7e3e and e1c9621 and r
    * - DR57
      - The input transition axis stopped short of the slowest output transition that it is meant to cover. The ratio of output transition to window time was read at the lightest load, where it is smallest (0.085 at 0.5 fF against 0.333 at 146.5 fF for hd nand3_1 A->Y fall at tt_125C_1v80), so every hd corner of the CI run of 4f9517f ended index_1 below the slowest output transition that the gate measured at its fastest input. At tt_025C_1v80 it ended at 1.5 ns against 1.56 ns (hd nand3_1 C->Y rise at 146.5 fF), at tt_125C_0v70 at 41.98 ns against 86.27 ns, and at tt_n40C_0v80 at 2,702 ns against 4,306 ns.
      - high
-     - The ratio is the largest over the fastest input of every training load. With the largest over every training corner as well, index_1 reached 7.9 ns at 1.8 V, because the ratio at 0.6 V is up to three times that at 1.8 V, and hd inv_4 then missed the interpolation budget at tt_025C_1v80 by 4.71. The ratio is therefore taken over the training corners at the supplies and temperatures next to the corner on either side. index_1 now ends at 3.45 ns (hd) and 1.5 ns (hdll) at tt_025C_1v80 against 1.56 ns and 1.46 ns measured, and at 96.55 ns to 6,214 ns at the 0.7 V and 0.8 V corners against 86.27 ns to 4,306 ns. Over the eight flavour corners the axis ends 1.03 to 2.58 times above the slowest transition measured. The gate then sees slower inputs. Its misses went from 4, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points to 8, 1, 0 and 0 hd and 1, 4, 5 and 1 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80, on 2,336 and 2,288 points against 2,144 and 2,096. hd nand3_1 misses in fall delay at 1.8 V up to 3.89 of the bound at 2,475 ps, hdll inv_4 in rise delay at tt_125C_0v70 by 3.49 at 222 ns, and hdll nand3_1 in transition at 510.7 ns and 159.3 ns, so hd inv_4 at tt_025C_1v80 (interpolation 3.01 up to 3.45 ns) and hdll nand3_1 at tt_085C_0v70 and tt_125C_0v70 are no longer written. hd nand3_1 at tt_085C_0v70 and tt_125C_0v70 and hdll inv_4 at tt_025C_1v80 are written.
+     - The ratio is the largest over the fastest input of every training load. With the largest over every training corner as well, in a trial, index_1 reached 7.9 ns at 1.8 V, because the ratio at 0.6 V is up to three times that at 1.8 V, and hd inv_4 then missed the interpolation budget at tt_025C_1v80 by 4.71. The ratio is therefore taken over the training corners at the supplies and temperatures next to the corner on either side. index_1 now ends at 3.45 ns (hd) and 1.5 ns (hdll) at tt_025C_1v80 against 1.56 ns and 1.46 ns measured, and at 96.55 ns to 6,214 ns at the 0.7 V and 0.8 V corners against 86.27 ns to 4,306 ns. Over the eight flavour corners the axis ends 1.03 to 2.58 times above the slowest transition measured. The gate then sees slower inputs. Its misses went from 4, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points to 8, 1, 0 and 0 hd and 1, 4, 5 and 1 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80, on 2,336 and 2,288 points against 2,144 and 2,096. hd nand3_1 misses in fall delay at 1.8 V up to 3.89 of the bound at 2,475 ps, hdll inv_4 in rise delay at tt_125C_0v70 by 3.49 at 222 ns, and hdll nand3_1 in transition at 510.7 ns and 159.3 ns, so hd inv_4 at tt_025C_1v80 (interpolation 3.01 up to 3.45 ns) and hdll nand3_1 at tt_085C_0v70 and tt_125C_0v70 are no longer written. hd nand3_1 at tt_085C_0v70 and tt_125C_0v70 and hdll inv_4 at tt_025C_1v80 are written.
      - ``transition_ratio_rises_with_load``, ``transition_ratio_falls_with_load``, ``transition_ratio_takes_the_supplies_next_to_the_corner`` and ``bracket_of_values_in_any_order`` in ``tests/refine.test``, the grid table of ``doc/results/ci.md`` and the rows of ``signoff/pending``
    * - DR58
      - The refinement ranked an interval by the first unexplained cell-centre miss of its row, because that miss raised the row's figure above 1 and later centres of the row were then skipped. A bump that vanishes on every grid line of {1, 3, 5} by {1, 3, 5} gave slew interval misses of 1.96 and 23.08 while the worst centre miss, 42.86, lay in the first interval.
@@ -539,3 +539,8 @@ These faults were found by reading the code at commits beb7e3e and e1c9621 and r
      - medium
      - The counts are compared on the same records in both orders, the main job runs with its stages replaced by canned results, so dropping the interpolation or the leakage argument of its verdict call fails, and the step-control test takes its cells and its coldest corner from the plan and expects 32 entries.
      - ``point_counts_do_not_depend_on_order`` in ``tests/heldout.test``, ``main_job_judges_interpolation_and_leakage`` in ``tests/driver.test``, ``list_holds_the_lightest_load_at_the_coldest_corner`` in ``tests/steps.test``
+   * - DR68
+     - The weak-inversion card grew as exp((V_GS - V_T) / (n U_T)) above threshold, to about 1e17 times the on-current at 1.8 V, so the stack march found no operating point and no arc could be integrated. The wi_default fault was then caught by missing predictions only.
+     - medium
+     - Above threshold the exponential continues as 1 + (V_GS - V_T) / (n U_T), which keeps the current and its slope continuous at threshold. A current held flat at its threshold value was tried first, and the switching-point match of DR56 then found no slope to match. In a run of the CI plan with the weak-inversion card on 6 cores, with the code of this row on 76d46c5, hd and hdll inv_4 and the rise edges of nand3_1 are fitted and miss the gate above threshold (hd inv_4 A->Y rise transition +19.3% at tt_025C_1v80, 3.85 of the bound). The six fall edges of nand3_1 still get no correction, because at the slowest training ramp the output rings about a stiff equilibrium near its starting rail and the integration takes more than its 20,000 steps. A step rule sized by the output's own movement integrated them, but it moved the ekv2 figures (hdll nand3_1 C->Y fall transition at tt_085C_0v70 to 2.73 of the bound), so it was not kept.
+     - ``wi_matches_hand_value_below_threshold`` and ``wi_grows_linearly_above_threshold`` in ``tests/device.test``, and the wi_default fault of ``signoff/hd.toml``

@@ -31,9 +31,18 @@ namespace eval device_test {
         near [::pulsemargin::device::current [card ekv [list $main]] 0.6 0.0 0.6] 9.446923e-7
     } -result 1
 
-    test wi_matches_hand_value {exponential limit} -body {
-        near [::pulsemargin::device::current [card wi [list {n 1.3 vt 0.45 beta 1e-4}]] 0.6 0.0 0.6] 1.531061e-5
+    # 2 n beta U_T^2 = 1.716282e-7 A, times exp(-0.15 / (1.3 U_T)) = 0.0112098 at vg 0.3
+    test wi_matches_hand_value_below_threshold {exponential limit at vg 0.3} -body {
+        near [::pulsemargin::device::current [card wi [list {n 1.3 vt 0.45 beta 1e-4}]] 0.3 0.0 0.6] 1.923911e-9
     } -result 1
+
+    # Above threshold the exponential continues as 1 + x, x = (vg - vt) / (n U_T):
+    # 5.490971 at vg 0.6 and 41.41873 at vg 1.8
+    test wi_grows_linearly_above_threshold {vg 0.6 and 1.8} -body {
+        set card [card wi [list {n 1.3 vt 0.45 beta 1e-4}]]
+        list [near [::pulsemargin::device::current $card 0.6 0.0 0.6] 9.424056e-7] \
+            [near [::pulsemargin::device::current $card 1.8 0.0 0.6] 7.108625e-6]
+    } -result {1 1}
 
     # The two-channel card takes the overdrive through a softplus: 2 * 1.3 * 0.0256926 * 2.346123
     # = 0.1567227 V, so beta_eff = 1e-4 / (1 + 2 * 0.1567227) and I = 9.446923e-7 / 1.3134454 = 7.192475e-7 A.

@@ -134,9 +134,13 @@ proc ::pulsemargin::device::compiled_current {compiled vg vs vd} {
         set n [expr {$n * (1.0 - $kappa * $vs)}]
         set pinch [expr {$vg - $vs - $vt - $lift}]
 
-        # Weak-inversion limit
+        # Weak-inversion limit, continued linearly above threshold
+        # The exponential would reach 1e17 times the on-current at 1.8 V, which
+        # no stack march or integration can follow, and a current held flat
+        # above threshold gives the switching point no slope to match.
         if {$form eq "wi"} {
-            set total [expr {$total + 2.0 * $n * $beta * $ut * $ut * exp($pinch / ($n * $ut))
+            set x [expr {$pinch / ($n * $ut)}]
+            set total [expr {$total + 2.0 * $n * $beta * $ut * $ut * ($x <= 0.0 ? exp($x) : 1.0 + $x)
                              * (1.0 - exp(-$vds / $ut))}]
             continue
         }

@@ -1,17 +1,17 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit 4f9517f, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit 76d46c5, plan ci, model ekv2). The tables below come from that run.
 
 ## Extracted cards at tt, 25 C
 
-The default card (ekv2) holds a main channel with theta and an edge channel, and sigma_dibl applies to both.
+The default card (ekv2) holds a main channel and an edge channel, and each has its own n, V_T, beta, theta and linear DIBL (sigma_dibl). Besides the raised-source terms (gamma, kappa, phi and the four raised-source splines), which the next table shows, the table leaves out channel-length modulation (lambda), the quadratic DIBL that both channels share (dibl2), the drain factor of the reverse current (drain_factor), the drain leakage (junction, conductance, gidl and gidl_field), the gate correction spline (correction) and the drain correction spline (drain_correction).
 
-| Device | Main n | Main V_T (V) | Main beta (A/V^2) | theta | Edge n | Edge V_T (V) | Edge beta (A/V^2) | sigma_dibl |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| nfet_01v8 | 1.000 | 0.790 | 1.322e-04 | 0.621 | 1.504 | 0.694 | 4.980e-04 | 0.1014 |
-| pfet_01v8_hvt | 1.047 | 0.803 | 1.642e-04 | 0.000 | 1.399 | 0.667 | 2.864e-05 | 0.0732 |
-| nfet_01v8_lod | 1.110 | 0.793 | 2.796e-04 | 0.248 | 1.482 | 0.700 | 2.688e-04 | 0.0804 |
-| pfet_01v8_hvt_l018 | 1.000 | 0.720 | 1.283e-04 | 0.046 | 1.327 | 0.631 | 5.558e-05 | 0.0479 |
+| Device | Main n | Main V_T (V) | Main beta (A/V^2) | Main theta (1/V) | Main sigma_dibl | Edge n | Edge V_T (V) | Edge beta (A/V^2) | Edge theta (1/V) | Edge sigma_dibl |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| nfet_01v8 | 1.000 | 0.790 | 1.322e-04 | 0.621 | 0.1014 | 1.504 | 0.694 | 4.980e-04 | 0.000 | 0.0580 |
+| pfet_01v8_hvt | 1.047 | 0.803 | 1.642e-04 | 0.000 | 0.0732 | 1.399 | 0.667 | 2.864e-05 | 0.000 | 0.0591 |
+| nfet_01v8_lod | 1.110 | 0.793 | 2.796e-04 | 0.248 | 0.0804 | 1.482 | 0.700 | 2.688e-04 | 0.000 | 0.0568 |
+| pfet_01v8_hvt_l018 | 1.000 | 0.720 | 1.283e-04 | 0.046 | 0.0479 | 1.327 | 0.631 | 5.558e-05 | 0.000 | 0.0355 |
 
 ## Raised-source terms at tt, 25 C
 
@@ -55,11 +55,11 @@ Each row is the worst of the points of the corner's grid (every cell centre and 
 | --- | --- | --- | --- | --- | --- |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -4.5% | 0.89 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.0% | 0.59 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -61.5% | 2.14 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -12.7% | 2.54 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.4% | 0.54 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +11.8% | 1.59 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +125.3% | 3.89 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.8% | 0.35 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -13.5% | 1.97 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -19.9% | 1.42 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.8% | 0.91 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -15.8% | 0.74 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +7.4% | 0.50 | pass |
@@ -69,39 +69,39 @@ Each row is the worst of the points of the corner's grid (every cell centre and 
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +4.8% | 0.89 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -4.0% | 0.80 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | delay | +2.2% | 0.45 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -6.2% | 1.25 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -2.0% | 0.41 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -4.4% | 0.88 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +1.5% | 0.30 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +2.7% | 0.55 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | delay | +0.9% | 0.18 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -5.9% | 1.19 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.8% | 0.35 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -3.4% | 0.69 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -1.7% | 0.33 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -3.6% | 0.71 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -0.9% | 0.18 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.5% | 0.50 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +2.3% | 0.46 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.9% | 1.18 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.4% | 1.08 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.1% | 1.03 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | -3.6% | 0.71 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -2.3% | 0.46 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -3.0% | 0.61 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -3.0% | 0.59 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | -5.6% | 1.11 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -3.6% | 0.72 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -4.2% | 0.84 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -2.7% | 0.53 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.9% | 0.77 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | +4.9% | 0.99 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.0% | 0.20 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -2.7% | 0.54 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -2.0% | 0.39 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +1.7% | 0.33 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +4.9% | 0.98 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -0.6% | 0.12 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +0.6% | 0.13 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +1.7% | 0.34 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +1.4% | 0.28 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -4.1% | 0.83 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.3% | 1.06 | miss |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | -1.9% | 0.37 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +2.0% | 0.40 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +2.2% | 0.44 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -2.0% | 0.41 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | +4.5% | 0.91 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | delay | -17.4% | 3.49 | miss |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.2% | 0.65 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | delay | -4.0% | 0.80 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +5.3% | 1.06 | miss |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -3.1% | 0.62 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -3.6% | 0.71 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | +1.6% | 0.32 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -1.3% | 0.26 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | delay | -2.1% | 0.42 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.1% | 0.63 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.7% | 0.95 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +2.1% | 0.43 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | delay | -2.0% | 0.39 | pass |
@@ -120,35 +120,46 @@ Each row is the worst of the points of the corner's grid (every cell centre and 
 
 ## Gate points
 
-Each row counts the gate's points in one flavour at one corner and those above 5% or 2 ps. A slow miss has one of the two largest input transitions that the gate tried on its cell.
+Each row counts the gate's points in one flavour at one corner and those above 5% or 2 ps. A slow miss has one of the two largest input transitions that the gate tried on its cell. A training corner is marked, because the correction was fitted on transients there and its points are not held-out figures. The second table adds up the held-out corners alone.
 
 | Flavour | Corner | Points | Misses | Share | Slow misses | Other misses |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | tt_025C_1v80 | 320 | 4 | 1.2% | 4 | 0 |
-| hd | tt_085C_0v70 | 560 | 2 | 0.4% | 2 | 0 |
-| hd | tt_125C_0v70 | 512 | 0 | 0.0% | 0 | 0 |
-| hd | tt_n40C_0v80 | 752 | 0 | 0.0% | 0 | 0 |
+| hd | tt_025C_1v80 | 368 | 8 | 2.2% | 7 | 1 |
+| hd | tt_085C_0v70 | 608 | 1 | 0.2% | 0 | 1 |
+| hd | tt_125C_0v70 | 560 | 0 | 0.0% | 0 | 0 |
+| hd | tt_n40C_0v80 | 800 | 0 | 0.0% | 0 | 0 |
 | hdll | tt_025C_1v80 | 320 | 1 | 0.3% | 1 | 0 |
-| hdll | tt_085C_0v70 | 560 | 3 | 0.5% | 2 | 1 |
-| hdll | tt_125C_0v70 | 560 | 1 | 0.2% | 0 | 1 |
-| hdll | tt_n40C_0v80 | 656 | 1 | 0.2% | 1 | 0 |
+| hdll | tt_085C_0v70 | 656 | 4 | 0.6% | 2 | 2 |
+| hdll | tt_125C_0v70 | 608 | 5 | 0.8% | 4 | 1 |
+| hdll | tt_n40C_0v80 | 704 | 1 | 0.1% | 0 | 1 |
+
+| Flavour | Held-out corners | Points | Misses | Share |
+| --- | --- | --- | --- | --- |
+| hd | 4 | 2336 | 9 | 0.4% |
+| hdll | 4 | 2288 | 11 | 0.5% |
 
 ## Leakage
 
-Each row compares the model's leakage with an ngspice operating point at gmin 1e-15 in every input state of the cell, and shows the state with the largest error. The bound is 25%.
+Each row compares the model's leakage with an ngspice operating point at gmin 1e-15 in every input state of every cell at every written corner, whether or not the cell passed the gate, and shows the state with the largest error. The bound is 25%.
 
 | Flavour | Cell | Corner | State | Model (W) | ngspice (W) | Error | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | hd | sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | A=1 | 1.087e-11 | 1.091e-11 | -0.4% | pass |
+| hd | sky130_fd_sc_hd__inv_4 | tt_085C_0v70 | A=1 | 1.822e-12 | 1.812e-12 | +0.5% | pass |
 | hd | sky130_fd_sc_hd__inv_4 | tt_125C_0v70 | A=1 | 3.593e-11 | 3.634e-11 | -1.1% | pass |
 | hd | sky130_fd_sc_hd__inv_4 | tt_n40C_0v80 | A=0 | 3.463e-14 | 3.484e-14 | -0.6% | pass |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_025C_1v80 | A=1 B=0 C=0 | 2.936e-14 | 1.009e-13 | -70.9% | fail |
 | hd | sky130_fd_sc_hd__nand3_1 | tt_085C_0v70 | A=0 B=0 C=1 | 2.738e-13 | 2.559e-13 | +7.0% | pass |
 | hd | sky130_fd_sc_hd__nand3_1 | tt_125C_0v70 | A=0 B=0 C=0 | 1.091e-12 | 9.851e-13 | +10.7% | pass |
 | hd | sky130_fd_sc_hd__nand3_1 | tt_n40C_0v80 | A=1 B=1 C=0 | 8.333e-15 | 4.221e-14 | -80.3% | fail |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | A=0 | 4.02e-13 | 4.033e-13 | -0.3% | pass |
+| hdll | sky130_fd_sc_hdll__inv_4 | tt_085C_0v70 | A=1 | 3.478e-12 | 3.503e-12 | -0.7% | pass |
+| hdll | sky130_fd_sc_hdll__inv_4 | tt_125C_0v70 | A=0 | 1.219e-11 | 1.227e-11 | -0.7% | pass |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_n40C_0v80 | A=0 | 3.444e-14 | 3.467e-14 | -0.7% | pass |
+| hdll | sky130_fd_sc_hdll__nand3_1 | tt_025C_1v80 | A=1 B=0 C=0 | 2.44e-14 | 8.631e-14 | -71.7% | fail |
 | hdll | sky130_fd_sc_hdll__nand3_1 | tt_085C_0v70 | A=1 B=0 C=0 | 1.102e-13 | 1.299e-13 | -15.1% | pass |
 | hdll | sky130_fd_sc_hdll__nand3_1 | tt_125C_0v70 | A=1 B=0 C=0 | 7.568e-13 | 8.026e-13 | -5.7% | pass |
+| hdll | sky130_fd_sc_hdll__nand3_1 | tt_n40C_0v80 | A=1 B=1 C=0 | 8.294e-15 | 4.21e-14 | -80.3% | fail |
 
 ## Against the kit's tables
 
@@ -156,8 +167,7 @@ The median error of delays and slews against the kit's tables comes from the sig
 
 | Flavour | Corner | Median error |
 | --- | --- | --- |
-| hd | tt_025C_1v80 | 4.7% (plain netlist) |
-| hdll | tt_025C_1v80 | 14.1% (plain netlist) |
+| hdll | tt_025C_1v80 | 13.4% (plain netlist) |
 
 ## Table grids
 
@@ -165,16 +175,14 @@ index_1 holds the kit's input transitions, the points added above them to cover 
 
 | Flavour | Cell | Corner | index_1 (kit + added + inserted) | index_2 (kit + inserted) | Worst interpolation | Written |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | inv_4 | tt_025C_1v80 | 25 (7 + 0 + 18) | 26 (7 + 19) | 0.98 | yes |
-| hd | inv_4 | tt_125C_0v70 | 31 (7 + 4 + 20) | 27 (7 + 20) | 1.00 | no |
-| hd | inv_4 | tt_n40C_0v80 | 36 (7 + 9 + 20) | 27 (7 + 20) | 1.52 | no |
-| hd | nand3_1 | tt_085C_0v70 | 27 (7 + 5 + 15) | 20 (7 + 13) | 0.89 | yes |
-| hd | nand3_1 | tt_125C_0v70 | 26 (7 + 4 + 15) | 22 (7 + 15) | 0.97 | yes |
-| hd | nand3_1 | tt_n40C_0v80 | 36 (7 + 9 + 20) | 27 (7 + 20) | 1.08 | no |
-| hdll | inv_4 | tt_025C_1v80 | 21 (7 + 0 + 14) | 22 (7 + 15) | 0.92 | yes |
-| hdll | inv_4 | tt_n40C_0v80 | 34 (7 + 7 + 20) | 27 (7 + 20) | 1.30 | no |
-| hdll | nand3_1 | tt_085C_0v70 | 27 (7 + 5 + 15) | 22 (7 + 15) | 0.94 | yes |
-| hdll | nand3_1 | tt_125C_0v70 | 29 (7 + 5 + 17) | 24 (7 + 17) | 0.98 | yes |
+| hd | inv_4 | tt_025C_1v80 | 28 (7 + 1 + 20) | 27 (7 + 20) | 3.01 | no |
+| hd | inv_4 | tt_125C_0v70 | 32 (7 + 5 + 20) | 27 (7 + 20) | 1.63 | no |
+| hd | inv_4 | tt_n40C_0v80 | 37 (7 + 10 + 20) | 27 (7 + 20) | 2.20 | no |
+| hd | nand3_1 | tt_085C_0v70 | 32 (7 + 6 + 19) | 24 (7 + 17) | 0.89 | yes |
+| hd | nand3_1 | tt_125C_0v70 | 30 (7 + 5 + 18) | 24 (7 + 17) | 0.997 | yes |
+| hd | nand3_1 | tt_n40C_0v80 | 37 (7 + 10 + 20) | 27 (7 + 20) | 1.11 | no |
+| hdll | inv_4 | tt_025C_1v80 | 21 (7 + 0 + 14) | 21 (7 + 14) | 0.96 | yes |
+| hdll | inv_4 | tt_n40C_0v80 | 35 (7 + 8 + 20) | 27 (7 + 20) | 1.70 | no |
 
 ## Transients
 
@@ -182,15 +190,15 @@ Direct characterisation would need one transient per entry of every delay table 
 
 | Training transients | Transients for the written tables by direct characterisation |
 | --- | --- |
-| 11520 | 16636 |
+| 11520 | 9810 |
 
 ## Written Liberty
 
-6 files were written under build/lib.
+3 files were written under build/lib.
 
 ## Step control
 
-Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 4f9517f, plan ci, 7 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
+Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 76d46c5, plan ci, 9 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
 
 | Figure | Worst ratio | Point | Time points, rule | Time points, reference |
 | --- | --- | --- | --- | --- |
@@ -206,17 +214,17 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 | Stage | Work | Seconds |
 | --- | --- | --- |
 | run: kit |  | 1 |
-| run: extraction | card fits: 20, process corners: 1 | 141 |
-| run: training | 11520 transients, 48 ngspice sessions started | 88 |
-| run: transfer | 176 DC sweeps, 20 ngspice sessions started | 31 |
-| run: fit | 16 arc edges in 2 Tcl workers | 115 |
-| run: heldout | 4240 transients, 64 ngspice sessions started | 32 |
-| run: tables | 10 tables refined in 2 Tcl workers | 153 |
-| run: leakage | 50 DC runs for 10 cells, 50 ngspice sessions started | 4 |
+| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 138 |
+| run: training | 11520 transients, 48 ngspice runs started, 0 taken from the cache | 83 |
+| run: transfer | 176 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 29 |
+| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 111 |
+| run: heldout | 4624 transients, 64 ngspice runs started, 0 taken from the cache | 35 |
+| run: tables | 8 tables, 8 refined, 0 taken from an earlier run, in 2 Tcl workers | 138 |
+| run: leakage | 80 operating points of 16 cells, 80 ngspice runs started, 0 taken from the cache | 8 |
 | run: liberty |  | 1 |
 | run: report |  | 0 |
-| make test |  | 105 |
-| make run |  | 566 |
+| make test |  | 108 |
+| make run |  | 544 |
 | make refit |  | 1 |
-| make signoff |  | 177 |
-| make test, run, refit and signoff |  | 849 |
+| make signoff |  | 168 |
+| make test, run, refit and signoff |  | 821 |
