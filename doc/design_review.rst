@@ -544,3 +544,8 @@ These faults were found by reading the code at commits beb7e3e and e1c9621 and r
      - medium
      - Above threshold the exponential continues as 1 + (V_GS - V_T) / (n U_T), which keeps the current and its slope continuous at threshold. A current held flat at its threshold value was tried first, and the switching-point match of DR56 then found no slope to match. In a run of the CI plan with the weak-inversion card on 6 cores, with the code of this row on 76d46c5, hd and hdll inv_4 and the rise edges of nand3_1 are fitted and miss the gate above threshold (hd inv_4 A->Y rise transition +19.3% at tt_025C_1v80, 3.85 of the bound). The six fall edges of nand3_1 still get no correction, because at the slowest training ramp the output rings about a stiff equilibrium near its starting rail and the integration takes more than its 20,000 steps. A step rule sized by the output's own movement integrated them, but it moved the ekv2 figures (hdll nand3_1 C->Y fall transition at tt_085C_0v70 to 2.73 of the bound), so it was not kept.
      - ``wi_matches_hand_value_below_threshold`` and ``wi_grows_linearly_above_threshold`` in ``tests/device.test``, and the wi_default fault of ``signoff/hd.toml``
+   * - DR69
+     - With the longer index_1 of DR57, five tables missed the interpolation budget after 20 inserted points an axis: hd inv_4 at tt_025C_1v80 (3.01), tt_125C_0v70 (1.63) and tt_n40C_0v80 (2.20), hdll inv_4 at tt_n40C_0v80 (1.70) and hd nand3_1 at tt_n40C_0v80 (1.11), in the 2-core CI run of 76d46c5. Four of them had used up the limit on a smooth model. hd inv_4 at tt_025C_1v80 did not meet the budget at any limit, because steps of 1% of V_DD put its delay up to 0.69 ps and its transition 1.33 ps off a converged integration at slow inputs (2860 ps at 12.44 fF), against a budget of 0.49 ps there, and that error jumps from one input transition to the next.
+     - high
+     - Each axis takes at most 32 inserted points, and a step of the integration moves the output by at most 0.5% of V_DD. At 0.5% the same points are within 0.08 ps and 0.16 ps of the converged run. Single tables refined with the code of 670d57c showed the two parts apart: with 32 points and 1% steps the four smooth tables met the budget (0.93 to 0.995 with 30 to 40 points an axis) and hd inv_4 at tt_025C_1v80 stayed at 3.01, and in a run of the CI plan with 0.3% steps and 20 points it came to 1.22. In a run of the CI plan on 6 cores with both changes on 670d57c, every table met the budget, the gate's misses were the same 20 points, and seven files were written in place of three: hd inv_4 at tt_025C_1v80, tt_125C_0v70 and tt_n40C_0v80, hd nand3_1 at tt_085C_0v70 and tt_125C_0v70, and hdll inv_4 at tt_025C_1v80 and tt_n40C_0v80. Signoff's median error against the kit's tables at tt_025C_1v80 is 4.6% for hd and 13.3% for hdll in that run, and its direct runs of the seven files passed. The fit took 62 s against 45 s and the refinement 109 s against 61 s on 6 cores.
+     - ``default_step_holds_slow_inputs_of_inv_4`` in ``tests/delay.test``, on the corner model in ``tests/cases/delay``, and the grid table of ``doc/results/ci.md``

@@ -301,7 +301,23 @@ namespace eval delay_test {
         set same [::pulsemargin::predict::integrate $model 6e-9 1e-15 $::pulsemargin::predict::step_fraction]
         set coarse [::pulsemargin::predict::integrate $model 6e-9 1e-15 0.04]
         list [expr {$default eq $same}] [expr {$default ne $coarse}] $::pulsemargin::predict::step_fraction
-    } -result {1 1 0.01}
+    } -result {1 1 0.005}
+
+    # At 0.01 of V_DD a step put this model 0.69 ps off at 2860 ps, where
+    # the interpolation budget is 0.49 ps, and the table could not be refined
+    # to the budget.
+    test default_step_holds_slow_inputs_of_inv_4 {hd inv_4 A->Y fall at tt_025C_1v80, 12.44 fF, against a 0.0003 step} -body {
+        set model [::pulsemargin::read_dict [file join [::pulsemargin::root] tests cases delay inv_4_fall_025C.dict]]
+        set worst 0.0
+        foreach slew {2743.7e-12 2801.5e-12 2860.4e-12 2920.6e-12 2982.1e-12} {
+            set default [::pulsemargin::predict::integrate $model $slew 12.44e-15]
+            set fine [::pulsemargin::predict::integrate $model $slew 12.44e-15 0.0003]
+            foreach value $default reference $fine {
+                set worst [expr {max($worst, abs($value - $reference))}]
+            }
+        }
+        expr {$worst < 0.2e-12}
+    } -result 1
 
     test integration_that_stalls_fails {an opposing current that wins below 0.4 V} -body {
         set model [constant_model]

@@ -5,7 +5,7 @@ namespace eval ::pulsemargin::predict {
     array set prepared_columns {}
     variable current_scale 1e-15
     variable step_limit 20000
-    variable step_fraction 0.01
+    variable step_fraction 0.005
     variable ramp_steps 20
 }
 

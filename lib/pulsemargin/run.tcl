@@ -6,7 +6,7 @@ namespace eval ::pulsemargin::run {
     variable extension_ratio 2.3
     variable refine_pct 1.0
     variable refine_ps 0.4
-    variable insert_limit 20
+    variable insert_limit 32
     variable predictions [dict create]
     variable workers [dict create]
     variable worker_failures {}

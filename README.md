@@ -14,7 +14,7 @@ Every transient, of training and of the gate, leaves the time step to ngspice be
 
 Every cell is checked against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). Every cell is also checked for leakage at every written corner, whatever the gate says: in every input state, the model's value must lie within 25% of an ngspice operating point at gmin 1e-15, or the cell is left out. The grid is the kit's, with input transitions added above the kit's range until they cover the slowest output transition of any cell of the flavour at that corner. That transition is estimated from the training transients and the extraction currents, never from a model card, so the gate runs the same decks whatever the model. The estimate takes the largest ratio of output transition to the window's time scale at the fastest input of every training load, over the training corners at the supplies and temperatures next to the corner (design review row DR57). A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
 
-The tables of a cell that passes are then refined. In each round the worst interval of each axis gets a midpoint, while linear interpolation along a grid line, or bilinear interpolation at the centre of a table cell, misses the model by more than 1% or 0.4 ps, whichever is larger. Each axis takes at most 20 inserted points. A table that still misses at that limit is a miss like a gate miss, so its cell is left out and must stand in `signoff/pending` with its worst interpolation error.
+The tables of a cell that passes are then refined. In each round the worst interval of each axis gets a midpoint, while linear interpolation along a grid line, or bilinear interpolation at the centre of a table cell, misses the model by more than 1% or 0.4 ps, whichever is larger. Each axis takes at most 32 inserted points, and the output node is integrated in steps that move it by at most 0.5% of V_DD, so that the model's own step error stays well inside that budget (design review row DR69). A table that still misses at that limit is a miss like a gate miss, so its cell is left out and must stand in `signoff/pending` with its worst interpolation error.
 
 The CI plan is a fixed sample meant to fit 60 minutes on 2 cores: inv_4 and nand3_1 of both flavours. It writes the kit's corner tt_025C_1v80 and the held-out corners tt_n40C_0v80, tt_085C_0v70 and tt_125C_0v70, so that the gate sees both temperature extremes at a held-out supply. It extracts cards at tt only, because it writes only tt corners, at -40, 25, 50, 85 and 125 C. The supply floors, which are not built yet, will use ngspice DC runs at sf and fs and no cards.
 
