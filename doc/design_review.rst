@@ -378,7 +378,7 @@ The fourth review read the revised plan with ngspice and OpenSTA runs of its own
    * - R4-4
      - At 120 CPU seconds an arc edge, the Tcl fit of the 22 arc edges that the path check adds would take 22 minutes on 2 cores, more than the CI time that is left. The budget counted 24 cells where the specification names 12 cell and flavour pairs.
      - high
-     - Held. The stack's drive tables start their march at the last point below the lowest output (DR45) and take about a sixth of their earlier time (DR51), the drive table lookup takes half its time (DR47), the capacitance search ranks its pairs with longer steps (DR52) and training runs one session per arc edge and temperature (DR53), all with equal figures, and crossings after the input ramp come from the settling integral (DR50). In the 2-core CI run of 4f9517f the fit took about 14 CPU seconds an arc edge with the gate's predictions. The budget of the specification's CI items, in ``doc/results/budget.md``, sums to about 45 minutes on 2 cores against the 55 kept for them, with the depth chains at a rate measured here, one hd chain a transient.
+     - Held. The stack's drive tables start their march at the last point below the lowest output (DR45) and take about a sixth of their earlier time (DR51), the drive table lookup takes half its time (DR47), the capacitance search ranks its pairs with longer steps (DR52) and training runs one session per arc edge and temperature (DR53), all with equal figures, and crossings after the input ramp come from the settling integral (DR50). In the 2-core CI run of f62f61c the fit took about 18 CPU seconds an arc edge with the gate's predictions, after the finer integration steps of DR69. The budget of the specification's CI items, in ``doc/results/budget.md``, sums to about 51 minutes on 2 cores against the 55 kept for them, with the depth chains at a rate measured here, one hd chain a transient.
      - The run time table of ``doc/results/ci.md``, and the profile, the budget and the depth chains' runs of ``doc/results/budget.md``
 
 Found in the simulation cost work
@@ -547,5 +547,5 @@ These faults were found by reading the code at commits beb7e3e and e1c9621 and r
    * - DR69
      - With the longer index_1 of DR57, five tables missed the interpolation budget after 20 inserted points an axis: hd inv_4 at tt_025C_1v80 (3.01), tt_125C_0v70 (1.63) and tt_n40C_0v80 (2.20), hdll inv_4 at tt_n40C_0v80 (1.70) and hd nand3_1 at tt_n40C_0v80 (1.11), in the 2-core CI run of 76d46c5. Four of them had used up the limit on a smooth model. hd inv_4 at tt_025C_1v80 did not meet the budget at any limit, because steps of 1% of V_DD put its delay up to 0.69 ps and its transition 1.33 ps off a converged integration at slow inputs (2860 ps at 12.44 fF), against a budget of 0.49 ps there, and that error jumps from one input transition to the next.
      - high
-     - Each axis takes at most 32 inserted points, and a step of the integration moves the output by at most 0.5% of V_DD. At 0.5% the same points are within 0.08 ps and 0.16 ps of the converged run. Single tables refined with the code of 670d57c showed the two parts apart: with 32 points and 1% steps the four smooth tables met the budget (0.93 to 0.995 with 30 to 40 points an axis) and hd inv_4 at tt_025C_1v80 stayed at 3.01, and in a run of the CI plan with 0.3% steps and 20 points it came to 1.22. In a run of the CI plan on 6 cores with both changes on 670d57c, every table met the budget, the gate's misses were the same 20 points, and seven files were written in place of three: hd inv_4 at tt_025C_1v80, tt_125C_0v70 and tt_n40C_0v80, hd nand3_1 at tt_085C_0v70 and tt_125C_0v70, and hdll inv_4 at tt_025C_1v80 and tt_n40C_0v80. Signoff's median error against the kit's tables at tt_025C_1v80 is 4.6% for hd and 13.3% for hdll in that run, and its direct runs of the seven files passed. The fit took 62 s against 45 s and the refinement 109 s against 61 s on 6 cores.
+     - Each axis takes at most 32 inserted points, and a step of the integration moves the output by at most 0.5% of V_DD. At 0.5% the same points are within 0.08 ps and 0.16 ps of the converged run. Single tables refined with the code of 670d57c showed the two parts apart: with 32 points and 1% steps the four smooth tables met the budget (0.93 to 0.995 with 30 to 40 points an axis) and hd inv_4 at tt_025C_1v80 stayed at 3.01, and in a run of the CI plan with 0.3% steps and 20 points it came to 1.22. In a run of the CI plan on 6 cores with both changes on 670d57c, every table met the budget, the gate's misses were the same 20 points, and seven files were written in place of three: hd inv_4 at tt_025C_1v80, tt_125C_0v70 and tt_n40C_0v80, hd nand3_1 at tt_085C_0v70 and tt_125C_0v70, and hdll inv_4 at tt_025C_1v80 and tt_n40C_0v80. Signoff's median error against the kit's tables at tt_025C_1v80 is 4.6% for hd and 13.3% for hdll in that run, and its direct runs of the seven files passed. The fit took 62 s against 45 s and the refinement 109 s against 61 s on 6 cores, and in the 2-core CI run of f62f61c against that of 76d46c5 the fit took 147 s against 111 s, the refinement 209 s against 138 s and ``make check`` 1,040 s against 832 s, with all seven files and the same figures.
      - ``default_step_holds_slow_inputs_of_inv_4`` in ``tests/delay.test``, on the corner model in ``tests/cases/delay``, and the grid table of ``doc/results/ci.md``

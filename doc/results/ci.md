@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit 76d46c5, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit f62f61c, plan ci, model ekv2). The tables below come from that run.
 
 ## Extracted cards at tt, 25 C
 
@@ -30,19 +30,19 @@ Each entry gives the worst and the rms relative current error over the on region
 
 | Device | Form | -40 C | 25 C | 50 C | 85 C | 125 C |
 | --- | --- | --- | --- | --- | --- | --- |
-| nfet_01v8 | wi | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% |
+| nfet_01v8 | wi | 753.3% / 165.5% | 568.7% / 128.2% | 530.0% / 124.1% | 461.0% / 113.5% | 401.9% / 103.7% |
 | nfet_01v8 | ekv | 194.3% / 41.2% | 115.4% / 27.9% | 101.2% / 24.9% | 79.5% / 20.1% | 60.3% / 16.4% |
 | nfet_01v8 | ekv2 | 3.2% / 1.0% | 3.0% / 0.9% | 3.2% / 1.0% | 2.9% / 0.9% | 2.9% / 0.9% |
 | nfet_01v8 | ekv2, raised source | 3.1% / 0.8% | 1.7% / 0.7% | 2.2% / 0.8% | 2.0% / 0.7% | 1.6% / 0.7% |
-| pfet_01v8_hvt | wi | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% |
+| pfet_01v8_hvt | wi | over 1000% / 219.8% | 580.7% / 142.3% | 487.6% / 124.9% | 398.9% / 103.5% | 309.7% / 88.4% |
 | pfet_01v8_hvt | ekv | 725.7% / 199.3% | 403.0% / 108.2% | 276.9% / 78.7% | 159.8% / 49.1% | 80.5% / 26.1% |
 | pfet_01v8_hvt | ekv2 | 3.3% / 1.3% | 3.9% / 1.4% | 3.8% / 1.4% | 3.5% / 1.3% | 2.6% / 0.9% |
 | pfet_01v8_hvt | ekv2, raised source | 5.2% / 1.1% | 4.1% / 1.2% | 3.4% / 1.1% | 3.1% / 1.1% | 2.7% / 0.8% |
-| nfet_01v8_lod | wi | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% |
+| nfet_01v8_lod | wi | 991.9% / 200.9% | 585.5% / 134.6% | 552.2% / 131.9% | 484.9% / 121.8% | 421.0% / 110.8% |
 | nfet_01v8_lod | ekv | 194.8% / 42.1% | 118.2% / 29.2% | 106.2% / 26.8% | 86.0% / 22.2% | 65.7% / 17.9% |
 | nfet_01v8_lod | ekv2 | 3.4% / 1.0% | 3.0% / 0.9% | 3.2% / 1.0% | 3.0% / 0.9% | 2.8% / 0.9% |
 | nfet_01v8_lod | ekv2, raised source | 2.6% / 0.8% | 1.8% / 0.7% | 2.1% / 0.8% | 2.0% / 0.7% | 1.9% / 0.7% |
-| pfet_01v8_hvt_l018 | wi | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% | over 1000% / over 1000% |
+| pfet_01v8_hvt_l018 | wi | 753.2% / 178.1% | 421.5% / 116.9% | 361.0% / 102.4% | 270.2% / 92.4% | 221.4% / 83.6% |
 | pfet_01v8_hvt_l018 | ekv | 400.5% / 138.4% | 342.7% / 100.0% | 229.9% / 71.8% | 127.8% / 42.0% | 58.8% / 21.8% |
 | pfet_01v8_hvt_l018 | ekv2 | 2.4% / 0.6% | 2.9% / 1.0% | 2.5% / 0.9% | 2.7% / 0.8% | 2.0% / 0.4% |
 | pfet_01v8_hvt_l018 | ekv2, raised source | 2.7% / 0.7% | 3.1% / 0.8% | 2.1% / 0.7% | 2.2% / 0.7% | 1.6% / 0.5% |
@@ -53,49 +53,49 @@ Each row is the worst of the points of the corner's grid (every cell centre and 
 
 | Corner | Arc edge | Worst figure | Error | Ratio | Verdict |
 | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -4.5% | 0.89 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.0% | 0.59 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -12.7% | 2.54 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -4.4% | 0.89 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +2.8% | 0.55 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -12.1% | 2.42 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.4% | 0.54 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +125.3% | 3.89 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.8% | 0.35 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -19.9% | 1.42 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.8% | 0.91 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -15.8% | 0.74 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +119.2% | 3.70 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.7% | 0.34 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -7.1% | 1.41 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.9% | 0.91 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -15.9% | 0.74 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +7.4% | 0.50 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +2.8% | 0.56 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +3.0% | 0.60 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +3.0% | 0.59 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -7.6% | 1.52 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +4.8% | 0.89 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -4.0% | 0.80 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -4.0% | 0.81 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | delay | +2.2% | 0.45 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -5.9% | 1.19 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.8% | 0.35 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.7% | 0.35 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -3.4% | 0.69 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -1.7% | 0.33 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -3.6% | 0.71 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -0.9% | 0.18 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -1.6% | 0.33 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -3.5% | 0.71 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | delay | +0.9% | 0.19 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.5% | 0.50 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +2.3% | 0.46 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.4% | 1.08 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.1% | 1.03 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | -3.6% | 0.71 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.2% | 1.03 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | -3.5% | 0.70 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -3.0% | 0.59 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | -5.6% | 1.11 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | -5.5% | 1.11 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -3.6% | 0.72 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -4.2% | 0.84 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -2.7% | 0.53 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | +4.9% | 0.99 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | +5.0% | 0.99 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.0% | 0.20 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -2.0% | 0.39 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -1.9% | 0.39 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +1.7% | 0.33 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +4.9% | 0.98 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +0.6% | 0.13 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +0.6% | 0.12 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +1.7% | 0.34 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -2.0% | 0.41 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | +4.5% | 0.91 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | delay | -17.4% | 3.49 | miss |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.2% | 0.65 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | +4.4% | 0.89 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | delay | -15.8% | 3.16 | miss |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.2% | 0.64 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | delay | -4.0% | 0.80 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +5.3% | 1.06 | miss |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -3.1% | 0.62 | pass |
@@ -104,13 +104,13 @@ Each row is the worst of the points of the corner's grid (every cell centre and 
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.1% | 0.63 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.7% | 0.95 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +2.1% | 0.43 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | delay | -2.0% | 0.39 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | delay | -1.9% | 0.38 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.3% | 0.86 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -2.9% | 0.58 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.1% | 0.43 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | delay | -1.3% | 0.25 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | +1.2% | 0.24 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +2.2% | 0.43 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | +1.1% | 0.22 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +2.2% | 0.44 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.6% | 0.72 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +2.6% | 0.53 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +3.7% | 0.74 | pass |
@@ -167,7 +167,8 @@ The median error of delays and slews against the kit's tables comes from the sig
 
 | Flavour | Corner | Median error |
 | --- | --- | --- |
-| hdll | tt_025C_1v80 | 13.4% (plain netlist) |
+| hd | tt_025C_1v80 | 4.6% (plain netlist) |
+| hdll | tt_025C_1v80 | 13.3% (plain netlist) |
 
 ## Table grids
 
@@ -175,14 +176,14 @@ index_1 holds the kit's input transitions, the points added above them to cover 
 
 | Flavour | Cell | Corner | index_1 (kit + added + inserted) | index_2 (kit + inserted) | Worst interpolation | Written |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | inv_4 | tt_025C_1v80 | 28 (7 + 1 + 20) | 27 (7 + 20) | 3.01 | no |
-| hd | inv_4 | tt_125C_0v70 | 32 (7 + 5 + 20) | 27 (7 + 20) | 1.63 | no |
-| hd | inv_4 | tt_n40C_0v80 | 37 (7 + 10 + 20) | 27 (7 + 20) | 2.20 | no |
-| hd | nand3_1 | tt_085C_0v70 | 32 (7 + 6 + 19) | 24 (7 + 17) | 0.89 | yes |
+| hd | inv_4 | tt_025C_1v80 | 30 (7 + 1 + 22) | 29 (7 + 22) | 0.96 | yes |
+| hd | inv_4 | tt_125C_0v70 | 35 (7 + 5 + 23) | 30 (7 + 23) | 0.93 | yes |
+| hd | inv_4 | tt_n40C_0v80 | 40 (7 + 10 + 23) | 30 (7 + 23) | 0.99 | yes |
+| hd | nand3_1 | tt_085C_0v70 | 32 (7 + 6 + 19) | 24 (7 + 17) | 0.90 | yes |
 | hd | nand3_1 | tt_125C_0v70 | 30 (7 + 5 + 18) | 24 (7 + 17) | 0.997 | yes |
-| hd | nand3_1 | tt_n40C_0v80 | 37 (7 + 10 + 20) | 27 (7 + 20) | 1.11 | no |
-| hdll | inv_4 | tt_025C_1v80 | 21 (7 + 0 + 14) | 21 (7 + 14) | 0.96 | yes |
-| hdll | inv_4 | tt_n40C_0v80 | 35 (7 + 8 + 20) | 27 (7 + 20) | 1.70 | no |
+| hd | nand3_1 | tt_n40C_0v80 | 38 (7 + 10 + 21) | 28 (7 + 21) | 0.99 | no |
+| hdll | inv_4 | tt_025C_1v80 | 20 (7 + 0 + 13) | 20 (7 + 13) | 0.93 | yes |
+| hdll | inv_4 | tt_n40C_0v80 | 38 (7 + 8 + 23) | 30 (7 + 23) | 0.96 | yes |
 
 ## Transients
 
@@ -190,15 +191,15 @@ Direct characterisation would need one transient per entry of every delay table 
 
 | Training transients | Transients for the written tables by direct characterisation |
 | --- | --- |
-| 11520 | 9810 |
+| 11520 | 18248 |
 
 ## Written Liberty
 
-3 files were written under build/lib.
+7 files were written under build/lib.
 
 ## Step control
 
-Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 76d46c5, plan ci, 9 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
+Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit f62f61c, plan ci, 9 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
 
 | Figure | Worst ratio | Point | Time points, rule | Time points, reference |
 | --- | --- | --- | --- | --- |
@@ -214,17 +215,17 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 | Stage | Work | Seconds |
 | --- | --- | --- |
 | run: kit |  | 1 |
-| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 138 |
-| run: training | 11520 transients, 48 ngspice runs started, 0 taken from the cache | 83 |
-| run: transfer | 176 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 29 |
-| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 111 |
-| run: heldout | 4624 transients, 64 ngspice runs started, 0 taken from the cache | 35 |
-| run: tables | 8 tables, 8 refined, 0 taken from an earlier run, in 2 Tcl workers | 138 |
+| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 146 |
+| run: training | 11520 transients, 48 ngspice runs started, 0 taken from the cache | 91 |
+| run: transfer | 176 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 34 |
+| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 147 |
+| run: heldout | 4624 transients, 64 ngspice runs started, 0 taken from the cache | 34 |
+| run: tables | 8 tables, 8 refined, 0 taken from an earlier run, in 2 Tcl workers | 209 |
 | run: leakage | 80 operating points of 16 cells, 80 ngspice runs started, 0 taken from the cache | 8 |
-| run: liberty |  | 1 |
+| run: liberty |  | 0 |
 | run: report |  | 0 |
-| make test |  | 108 |
-| make run |  | 544 |
+| make test |  | 116 |
+| make run |  | 670 |
 | make refit |  | 1 |
-| make signoff |  | 168 |
-| make test, run, refit and signoff |  | 821 |
+| make signoff |  | 240 |
+| make test, run, refit and signoff |  | 1027 |
