@@ -348,7 +348,7 @@ These faults were found while building the five-supply training set, the cards a
    * - DR42
      - With DR41, hd nand3_1 passed the gate, the interpolation budget and the leakage check of its all-low state at tt_n40C_0v80, and signoff then failed its arcs item on another state: at A=1, B=0, C=1 the Liberty gave 0.008346 pW where ngspice gives 0.0255 pW at gmin 1e-15. The card carries one junction term per device, from drain to source, while each diffusion at the supply leaks to the bulk. The ratio of about 3 fits the three such diffusions of that state, which was reasoned from the netlist and not measured.
      - high
-     - The leakage check compares every input state of a cell with its own DC run and keeps the state with the largest error, so a cell that misses in any state is left out and listed with that state. The junction floor of stacks is not modelled yet, and the cells that it leaves out stand in ``signoff/pending``.
+     - The leakage check compares every input state of a cell with its own DC run and keeps the state with the largest error, so a cell that misses in any state is left out and listed with that state. The junction floor of stacks was not modelled then, and DR70 adds it.
      - ``worst_state_*`` and ``inv_4_states_are_both_inputs`` in ``tests/leakage.test``, and the leakage table of ``doc/results/ci.md``
    * - DR43
      - After DR40 the raised-source rows were 17.6% to 81.5% off at worst (rms 5.7% to 19.3%). With the DR40 card at V_S = 0.8 V and V_GS = 0.7 V, nfet_01v8 at -40 C was 13% low at V_DS = 0.05 V and 40% low at 1 V. A scipy study on the extracted rows fitted a lift, a slope factor, a spline shift, a current factor and a DIBL step to each source on its own, and still left that card 12% off at V_S = 0.8 V. The stack solver also marches the upper devices of a nand3_1 stack to sources near V_DD less their threshold, about 1 V at 1.8 V, past the rows (reasoned from the code, not measured). A probe extracted sources of 1.0 V and 1.2 V, and a card fitted on 0.2, 0.4 and 0.8 V only was up to 11.7% off at 1.0 V and 44.7% off at 1.2 V.
@@ -549,3 +549,8 @@ These faults were found by reading the code at commits beb7e3e and e1c9621 and r
      - high
      - Each axis takes at most 32 inserted points, and a step of the integration moves the output by at most 0.5% of V_DD. At 0.5% the same points are within 0.08 ps and 0.16 ps of the converged run. Single tables refined with the code of 670d57c showed the two parts apart: with 32 points and 1% steps the four smooth tables met the budget (0.93 to 0.995 with 30 to 40 points an axis) and hd inv_4 at tt_025C_1v80 stayed at 3.01, and in a run of the CI plan with 0.3% steps and 20 points it came to 1.22. In a run of the CI plan on 6 cores with both changes on 670d57c, every table met the budget, the gate's misses were the same 20 points, and seven files were written in place of three: hd inv_4 at tt_025C_1v80, tt_125C_0v70 and tt_n40C_0v80, hd nand3_1 at tt_085C_0v70 and tt_125C_0v70, and hdll inv_4 at tt_025C_1v80 and tt_n40C_0v80. Signoff's median error against the kit's tables at tt_025C_1v80 is 4.6% for hd and 13.3% for hdll in that run, and its direct runs of the seven files passed. The fit took 62 s against 45 s and the refinement 109 s against 61 s on 6 cores, and in the 2-core CI run of f62f61c against that of 76d46c5 the fit took 147 s against 111 s, the refinement 209 s against 138 s and ``make check`` 1,040 s against 832 s, with all seven files and the same figures.
      - ``default_step_holds_slow_inputs_of_inv_4`` in ``tests/delay.test``, on the corner model in ``tests/cases/delay``, and the grid table of ``doc/results/ci.md``
+   * - DR70
+     - hd and hdll nand3_1 missed the leakage bound at tt_025C_1v80 (-70.9% and -71.7% at A=1 B=0 C=0) and at tt_n40C_0v80 (-80.3% at A=1 B=1 C=0). Device currents printed by ngspice for hd nand3_1 at A=1 B=1 C=0 and tt_n40C_0v80 put 4.4e-17 A in the off device's channel and about 1.05e-14 A in each of the five junctions of the stack's diffusions above the bulk, drain and source alike, 5.27e-14 A in all. The card carries one junction term, at its drain and in V_DS, so inside a stack it leaked nearly nothing. The junction term could not simply be moved to every diffusion, because at 85 C and 125 C the card's drain leakage terms also carry channel current: with gate and source at the bulk, nfet_01v8 at 85 C and 0.8 V gave 1.59e-12 A on the card against 1.08e-14 A into the bulk, and counting the card's terms at every diffusion put the model 55% to 110% above ngspice.
+     - high
+     - One ngspice session per process corner sweeps each device's drain with gate and source at the bulk and reads the bulk current through a 0 V source, and S (1 - exp(-V / U_T)) + G V + K V exp(-F / V) is fitted to it at every extracted temperature, within 3.1% to 6.4% of it. In a stack, every device leaks that current to the bulk at its drain and at its source, and its channel carries the card's current less the junction current at V_DS, but never less than the card's channels alone. Where an inner node's junctions need more current at the march's first step than the off devices above carry, the march goes below that step. Drive tables keep the card as it was. In a run of the CI plan on 6 cores with the code of this row on 0f96144, every cell passed the leakage bound at every written corner, the worst being hd nand3_1 A=0 B=0 C=1 at tt_025C_1v80 (+22.4%), hd nand3_1 was written at tt_n40C_0v80 (-1.3% at A=1 B=0 C=1), and eight files were written.
+     - ``tests/junction.test`` (the fit, the deck and its log, and stacks with junctions), ``stack_leaks_at_every_diffusion`` and ``cold_stack_marches_below_its_first_step`` in ``tests/leakage.test`` against ngspice, on the cards in ``tests/cases/leakage``, and the leakage table of ``doc/results/ci.md``

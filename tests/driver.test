@@ -110,7 +110,7 @@ namespace eval driver_test {
 
     test leakage_without_a_model_value_is_a_miss {a card that finds no operating point, inv_4 at tt_025C_1v80} -setup {
         stub ::pulsemargin::stack::cards_at {process form temp keys} {return {}}
-        stub ::pulsemargin::leakage::model_power {state cards vdd} {error "chain march found no operating points"}
+        stub ::pulsemargin::leakage::model_power {state cards vdd {junctions {}}} {error "chain march found no operating points"}
     } -body {
         set leakage [::pulsemargin::run::leakage_stage ekv2 {{hd inv_4 tt_025C_1v80}}]
         set figures [dict get $leakage {hd sky130_fd_sc_hd__inv_4 tt_025C_1v80}]

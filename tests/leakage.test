@@ -329,6 +329,41 @@ namespace eval leakage_test {
         dict get $result verdict
     } -result pass
 
+    puts "leakage: hd nand3_1 stack against ngspice (runs ngspice)"
+
+    # Before the junctions of inner nodes were counted the model gave -70.9%
+    # here in the CI run of f62f61c, because ngspice leaks to the bulk at
+    # every diffusion of the stack and the card only at its drain.
+    test stack_leaks_at_every_diffusion {hd nand3_1 A=1 B=0 C=0 at tt_025C_1v80, with and without junctions} -body {
+        set keys {}
+        foreach device [dict get [::pulsemargin::kit::netlist hd nand3_1] devices] {
+            lappend keys [::pulsemargin::stack::device_key $device]
+        }
+        set cards [::pulsemargin::stack::cards_at tt ekv2 25 $keys]
+        set junctions [::pulsemargin::junction::at tt 25 $keys]
+        set state [state_of hd nand3_1 100]
+        set measured [lindex [::pulsemargin::leakage::measure [list [list hd nand3_1 $room $state]]] 0]
+        set with [::pulsemargin::leakage::judge [::pulsemargin::leakage::model_power $state $cards 1.8 $junctions] $measured]
+        set without [::pulsemargin::leakage::judge [::pulsemargin::leakage::model_power $state $cards 1.8] $measured]
+        puts [format "leakage: hd nand3_1 A=1 B=0 C=0 with junctions %+.1f%%, without %+.1f%%" \
+            [expr {100 * [dict get $with error]}] [expr {100 * [dict get $without error]}]]
+        list [dict get $with verdict] [dict get $without verdict]
+    } -result {pass fail}
+
+    # With the bottom device on, the inner nodes' junctions need more current
+    # at the march's first step than the off devices above pass, so the
+    # solver marches below it
+    test cold_stack_marches_below_its_first_step {hd nand3_1 A=0 B=0 C=1 at tt_n40C_1v80, cards of f62f61c} -body {
+        set cards [::pulsemargin::read_dict [file join [::pulsemargin::root] tests cases leakage hd_nand3_1_n40C.dict]]
+        set junctions [::pulsemargin::junction::at tt -40 [dict keys $cards]]
+        set state [state_of hd nand3_1 001]
+        set corner [::pulsemargin::arcs::corner tt_n40C_1v80]
+        set measured [lindex [::pulsemargin::leakage::measure [list [list hd nand3_1 $corner $state]]] 0]
+        set result [::pulsemargin::leakage::judge [::pulsemargin::leakage::model_power $state $cards 1.8 $junctions] $measured]
+        puts [format "leakage: hd nand3_1 A=0 B=0 C=1 at tt_n40C_1v80 %+.1f%%" [expr {100 * [dict get $result error]}]]
+        dict get $result verdict
+    } -result pass
+
     # Restore the build folder
     if {$saved_build eq ""} {
         unset -nocomplain ::env(PULSE_MARGIN_BUILD)

@@ -134,10 +134,10 @@ proc ::pulsemargin::leakage::measure {jobs} {
 }
 
 # Model leakage power of one state
-proc ::pulsemargin::leakage::model_power {state cards vdd} {
+proc ::pulsemargin::leakage::model_power {state cards vdd {junctions {}}} {
     set current 0.0
     foreach path [dict get $state off_paths] {
-        set current [expr {$current + [pulsemargin::stack::leakage_current [dict get $path chains] $cards $vdd]}]
+        set current [expr {$current + [pulsemargin::stack::leakage_current [dict get $path chains] $cards $vdd $junctions]}]
     }
     return [expr {$current * $vdd}]
 }

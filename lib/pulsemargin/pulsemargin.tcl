@@ -89,7 +89,7 @@ proc pulsemargin::format_number {value} {
 
 # Stage files, in order
 foreach pulsemargin_stage {
-    ngspice.tcl kit.tcl device.tcl extract.tcl switch.tcl stack.tcl
+    ngspice.tcl kit.tcl device.tcl extract.tcl switch.tcl stack.tcl junction.tcl
     arcs.tcl fit.tcl steps.tcl predict.tcl transfer.tcl heldout.tcl leakage.tcl liberty.tcl report.tcl run.tcl
 } {
     uplevel #0 [list source [file join $pulsemargin::library_dir $pulsemargin_stage]]

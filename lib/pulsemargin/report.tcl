@@ -272,7 +272,7 @@ proc ::pulsemargin::report::points_section {plan records} {
 # Leakage of every state per cell against DC runs, the worst state shown
 proc ::pulsemargin::report::leakage_section {leakage} {
     set lines [list "## Leakage" "" \
-        "Each row compares the model's leakage with an ngspice operating point at gmin 1e-15 in every input state of every cell at every written corner, whether or not the cell passed the gate, and shows the state with the largest error. The bound is [format %g [expr {100.0 * $pulsemargin::leakage::limit}]]%." ""]
+        "Each row compares the model's leakage with an ngspice operating point at gmin 1e-15 in every input state of every cell at every written corner, whether or not the cell passed the gate, and shows the state with the largest error. In a stack the model adds the junction current that an ngspice DC run measured into the bulk at every diffusion above it. The bound is [format %g [expr {100.0 * $pulsemargin::leakage::limit}]]%." ""]
     if {![dict size $leakage]} {
         lappend lines "The plan writes no corner, so no leakage was compared."
         return $lines

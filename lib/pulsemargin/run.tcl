@@ -785,10 +785,11 @@ proc ::pulsemargin::run::cell_library {plan corrections flavour cell corner slew
         lappend keys [pulsemargin::stack::device_key $device]
     }
     set cards [pulsemargin::stack::cards_at [dict get $corner process] $form $temp $keys]
+    set junctions [pulsemargin::junction::at [dict get $corner process] $temp $keys]
     set leakage {}
     foreach state [pulsemargin::switch::leakage_states [pulsemargin::kit::netlist $flavour $cell]] {
         lappend leakage [dict create when [dict get $state when] \
-            value_w [pulsemargin::leakage::model_power $state $cards $vdd]]
+            value_w [pulsemargin::leakage::model_power $state $cards $vdd $junctions]]
     }
 
     # Timing groups
@@ -852,10 +853,11 @@ proc ::pulsemargin::run::leakage_stage {form items} {
             lappend keys [pulsemargin::stack::device_key $device]
         }
         set cards [pulsemargin::stack::cards_at [dict get $corner process] $form [dict get $corner temp] $keys]
+        set junctions [pulsemargin::junction::at [dict get $corner process] [dict get $corner temp] $keys]
         foreach state [pulsemargin::leakage::check_states [pulsemargin::switch::leakage_states $netlist]] {
 
             # Keep a model that cannot solve the state as a miss with its reason
-            if {[catch {pulsemargin::leakage::model_power $state $cards [dict get $corner vdd]} model]} {
+            if {[catch {pulsemargin::leakage::model_power $state $cards [dict get $corner vdd] $junctions} model]} {
                 set model [list none $model]
             }
             lappend models $model

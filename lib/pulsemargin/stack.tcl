@@ -86,9 +86,14 @@ proc ::pulsemargin::stack::network_keys {network} {
 }
 
 # Prepare a network for fast evaluation
-# Each level becomes a list of {card scale switching} with the width
-# scaled from the card's own device.
-proc ::pulsemargin::stack::prepare {network cards} {
+# Each level becomes a list of {card scale switching junction channel}
+# with the width scaled from the card's own device. Junctions, where given,
+# hold each card key's {ut saturation conductance tunnel field} from
+# junction::at. The device then leaks to the bulk at its drain and at its
+# source, as ngspice places a junction at each diffusion, and its channel
+# carries the card's current less the junction current at V_DS, but never
+# less than the card's channels alone (channel holds that card).
+proc ::pulsemargin::stack::prepare {network cards {junctions {}}} {
     set levels {}
     foreach level $network {
         set prepared {}
@@ -103,7 +108,14 @@ proc ::pulsemargin::stack::prepare {network cards} {
             if {[dict exists $device on] && ![dict get $device on]} {
                 set switching off
             }
-            lappend prepared [list [pulsemargin::device::compile $card] $scale $switching]
+            set compiled [pulsemargin::device::compile $card]
+            set junction {}
+            set channel {}
+            if {[dict size $junctions]} {
+                set junction [dict get $junctions [device_key $device]]
+                set channel [pulsemargin::device::compile [dict remove $card junction conductance gidl gidl_field]]
+            }
+            lappend prepared [list $compiled $scale $switching $junction $channel]
         }
         lappend levels $prepared
     }
@@ -116,14 +128,34 @@ proc ::pulsemargin::stack::prepare {network cards} {
 proc ::pulsemargin::stack::level_current {level drive supply vs vd} {
     set total 0.0
     foreach entry $level {
-        lassign $entry card scale switching
+        lassign $entry card scale switching junction channel
         switch -- $switching {
             1 {set gate $drive}
             off {set gate 0.0}
             default {set gate $supply}
         }
-        set total [expr {$total + $scale
-                         * [pulsemargin::device::compiled_current $card $gate $vs $vd]}]
+        set value [pulsemargin::device::compiled_current $card $gate $vs $vd]
+        if {[llength $junction]} {
+            lassign $junction ut saturation conductance tunnel field
+            set value [expr {max($value - [pulsemargin::junction::current \
+                [list $saturation $conductance $tunnel] $ut $field [expr {$vd - $vs}]],
+                [pulsemargin::device::compiled_current $channel $gate $vs $vd])}]
+        }
+        set total [expr {$total + $scale * $value}]
+    }
+    return $total
+}
+
+# Junction current of a level's diffusions on one node, to the bulk
+proc ::pulsemargin::stack::bulk_leakage {level voltage} {
+    set total 0.0
+    foreach entry $level {
+        lassign $entry card scale switching junction
+        if {[llength $junction]} {
+            lassign $junction ut saturation conductance tunnel field
+            set total [expr {$total + $scale * [pulsemargin::junction::current \
+                [list $saturation $conductance $tunnel] $ut $field $voltage]}]
+        }
     }
     return $total
 }
@@ -226,7 +258,7 @@ proc ::pulsemargin::stack::chain_currents {levels drive supply outputs {hint_nam
         set level [lindex $levels 0]
         set result {}
         foreach output $outputs {
-            lappend result [level_current $level $drive $supply 0.0 $output]
+            lappend result [expr {[level_current $level $drive $supply 0.0 $output] + [bulk_leakage $level $output]}]
         }
         return $result
     }
@@ -252,6 +284,31 @@ proc ::pulsemargin::stack::chain_currents {levels drive supply outputs {hint_nam
         set good $node
         if {[lindex $point 0] > $highest} {
             break
+        }
+    }
+
+    # March below the first step where junctions lift the top past every output
+    # An inner node's junction can need more current than an off device above
+    # it carries, so the top rises past the output while the bottom node is
+    # still below the march's first step.
+    set lowest [lindex [lsort -real $outputs] 0]
+    if {[llength [lindex $levels 0 0 3]] && (![llength $pairs] || [lindex $pairs 0] > $lowest)} {
+        for {set index [expr {$hint - 1}]} {$index >= -4 * $march_points} {incr index -1} {
+            set node [march_node $supply $index]
+            set point [march_point $levels $drive $supply $node $top]
+            if {$point eq ""} {
+                if {[llength $pairs]} {
+                    break
+                }
+                continue
+            }
+            if {$good eq ""} {
+                set good $node
+            }
+            set pairs [linsert $pairs 0 {*}$point]
+            if {[lindex $point 0] < $lowest} {
+                break
+            }
         }
     }
 
@@ -372,12 +429,22 @@ proc ::pulsemargin::stack::march_point {levels drive supply node top} {
         return {}
     }
     set source $node
+    set below [lindex $levels 0]
     foreach level [lrange $levels 1 end] {
+
+        # Add the junctions on this node, of the level below and of this one
+        if {[llength [lindex $below 0 3]]} {
+            set current [expr {$current + [bulk_leakage $below $source] + [bulk_leakage $level $source]}]
+        }
         set drain [solve_drain $level $drive $supply $source $current $top]
         if {$drain eq ""} {
             return {}
         }
         set source $drain
+        set below $level
+    }
+    if {[llength [lindex $below 0 3]]} {
+        set current [expr {$current + [bulk_leakage $below $source]}]
     }
     return [list $source $current]
 }
@@ -448,10 +515,10 @@ proc ::pulsemargin::stack::on_current {pull cards supply} {
 }
 
 # Leakage of off chains across the full supply
-proc ::pulsemargin::stack::leakage_current {chains cards supply} {
+proc ::pulsemargin::stack::leakage_current {chains cards supply {junctions {}}} {
     set total 0.0
     foreach chain $chains {
-        set levels [prepare $chain $cards]
+        set levels [prepare $chain $cards $junctions]
         set total [expr {$total + [lindex [chain_currents $levels 0.0 $supply \
             [list $supply]] 0]}]
     }
