@@ -431,7 +431,7 @@ These faults were found while moving the transients to ngspice's own step contro
    * - DR50
      - After the input ramp the output was still integrated in steps of at most 1% of V_DD, which were 44% of all steps on the 1,080 points of DR49 with six table lookups each. The refinement of hd nand3_1 at tt_085C_0v70 took 115 s on one core, 81 s of it in 13,038 integrations and 21 s in the residual interpolation, which rebuilt the slopes of every training column on each call.
      - medium
-     - Once the input has settled the output obeys C du/dt = -J(u), so each crossing after the ramp is C times the integral of du / J from the output's value at the ramp's end. Each model holds that integral over every output cell, by five-point Gauss-Legendre quadrature halved until two levels agree to a part in 1e9, and a crossing adds the partial cells at both ends. A cell where J is not positive stalls the output and fails the point by name, as does an integral that does not settle in 20 halvings. The residual interpolation prepares each training column's slopes once, with equal results. On the 1,080 points the mean error fell from 0.0040 to 0.0039 of the bound with the same worst points, the gate's figures of the 8-core run were unchanged at the printed precision, and the refinement of hd nand3_1 at tt_085C_0v70 took 78 s on one core (57 s in integrations, 9 s in the residual interpolation) with the same grid.
+     - Once the input has settled the output obeys C du/dt = -J(u), so each crossing after the ramp is C times the integral of du / J from the output's value at the ramp's end. Each model holds that integral over every output cell, by five-point Gauss-Legendre quadrature halved until two levels agree to a part in 1e9, and a crossing adds the partial cells at both ends. A cell where J is not positive stalls the output and fails the point by name, as does an integral that does not settle in 20 halvings. The residual interpolation prepares each training column's slopes once, with equal results. On the 1,080 points the mean error fell from 0.0040 to 0.0039 of the bound with the same worst points, the gate's figures of the 8-core run were unchanged at the printed precision, and the refinement of hd nand3_1 at tt_085C_0v70 took 78 s on one core (57 s in integrations, 9 s in the residual interpolation) with the same grid, with the code of ffb518c.
      - ``settling_integral_in_one_cell`` and ``settling_integral_across_cells`` (against the closed form of the integral of du / sinh), ``settling_integral_stalls_where_the_opposing_current_wins``, ``settling_integral_near_a_stall_is_undecided``, ``integration_by_hand_after_the_ramp``, ``integration_by_hand_during_the_ramp`` and ``integration_that_stalls_fails`` in ``tests/delay.test``
 
    * - DR51
@@ -443,7 +443,7 @@ These faults were found while moving the transients to ngspice's own step contro
    * - DR52
      - After DR51 the capacitance search was about two thirds of the fit of an arc edge: 17.8 s of 28.0 s for hd nand3_1 C->Y rise on one core, in 24 pairs of 90 integrations, each with steps of at most 1% of V_DD, which only rank the pairs on a coarse grid.
      - medium
-     - The search ranks pairs with steps of at most 4% of V_DD, and the chosen pair is then scored with the integration's own steps, so that the fit's score is that of the chosen pair as before. On the CI plan the search chose the same pair for all 10 arc edges with steps of 2% and of 4%, and the corrections of every arc edge hashed the same as with 1%. The 10 fits took 152 s in place of 247 s, run three at a time on one core each.
+     - The search ranks pairs with steps of at most 4% of V_DD, and the chosen pair is then scored with the integration's own steps, so that the fit's score is that of the chosen pair as before. On the CI plan the search chose the same pair for all 10 arc edges with steps of 2% and of 4%, and the corrections of every arc edge hashed the same as with 1%. The 10 fits took 152 s in place of 247 s, run three at a time on one core each, with the code of 3b3ec62 against that of 2928ca3.
      - ``integration_step_given_by_the_caller`` in ``tests/delay.test``, and the run time table of ``doc/results/ci.md``
 
    * - DR53

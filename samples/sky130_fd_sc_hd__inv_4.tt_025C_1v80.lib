@@ -1,5 +1,5 @@
 library ("pulse_margin_hd__tt_025C_1v80") {
-    /* Written by pulse-margin (commit f62f61c, plan ci) from its own ngspice runs and the ekv2 model. */
+    /* Written by pulse-margin (commit b902555, plan ci) from its own ngspice runs and the ekv2 model. */
     /* Delay and transition tables are predicted, not simulated at this corner. */
     technology ("cmos");
     delay_model : "table_lookup";
@@ -40,14 +40,14 @@ library ("pulse_margin_hd__tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__inv_4") {
         area : 6.256;
-        cell_leakage_power : 0.005885131;
+        cell_leakage_power : 0.006077161;
         leakage_power () {
             when : "!A";
             value : 0.0009005806;
         }
         leakage_power () {
             when : "A";
-            value : 0.01086968;
+            value : 0.01125374;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";

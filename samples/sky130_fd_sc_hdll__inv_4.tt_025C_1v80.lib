@@ -1,5 +1,5 @@
 library ("pulse_margin_hdll__tt_025C_1v80") {
-    /* Written by pulse-margin (commit f62f61c, plan ci) from its own ngspice runs and the ekv2 model. */
+    /* Written by pulse-margin (commit b902555, plan ci) from its own ngspice runs and the ekv2 model. */
     /* Delay and transition tables are predicted, not simulated at this corner. */
     technology ("cmos");
     delay_model : "table_lookup";
@@ -40,14 +40,14 @@ library ("pulse_margin_hdll__tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hdll__inv_4") {
         area : 7.5072;
-        cell_leakage_power : 0.001462977;
+        cell_leakage_power : 0.00148359;
         leakage_power () {
             when : "!A";
             value : 0.0004019861;
         }
         leakage_power () {
             when : "A";
-            value : 0.002523967;
+            value : 0.002565193;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";

@@ -40,7 +40,7 @@ These profiles wrap the named procedures of one arc edge or one table in a singl
 | | | residual interpolation | 8.7 | 11% |
 | | | the rest | 12.5 | 16% |
 
-An integration of the output node now takes about 7 ms on these arcs. A drive table of hd nand3_1 C->Y rise takes about a sixth of its time at c725849, with equal entries (design review row DR51), and after the input ramp each crossing comes from the settling integral (DR50). Since these profiles the capacitance search ranks its pairs with steps four times longer and scores only the chosen pair with the integration's own steps (DR52), which took the 10 fits of the CI plan from 247 s to 152 s with equal corrections. A capacitance search on the middle training temperature only would have cut the fit of hd nand3_1 C->Y rise from 51 s to 34 s, but in a run of the CI plan it raised the gate's misses from 7 to 9: hd nand3_1 A->Y fall missed at the two slowest inputs at tt_025C_1v80 and C->Y rise at 87.8 ps at tt_125C_1v80, while its miss at tt_n40C_0v80 cleared. It was not kept.
+An integration of the output node now takes about 7 ms on these arcs. A drive table of hd nand3_1 C->Y rise takes about a sixth of its time at c725849, with equal entries (design review row DR51), and after the input ramp each crossing comes from the settling integral (DR50). Since these profiles the capacitance search ranks its pairs with steps four times longer and scores only the chosen pair with the integration's own steps (DR52), which took the 10 fits of the CI plan from 247 s to 152 s with equal corrections (the code of 3b3ec62 against that of 2928ca3). A capacitance search on the middle training temperature only, an uncommitted trial on 26f4a94, would have cut the fit of hd nand3_1 C->Y rise from 51 s to 34 s, but in a run of the CI plan it raised the gate's misses from 7 to 9: hd nand3_1 A->Y fall missed at the two slowest inputs at tt_025C_1v80 and C->Y rise at 87.8 ps at tt_125C_1v80, while its miss at tt_n40C_0v80 cleared. It was not kept.
 
 ## Items
 
@@ -55,7 +55,7 @@ An integration of the output node now takes about 7 ms on these arcs. A drive ta
 | ss corners (the sample at one ss corner) | 1,100 | 550 | 7 | 20 card fits (292 CPU s), 16 arc edges gated and refined at one corner (260 CPU s), and about 2 minutes of signoff |
 | sum | | | about 51 | |
 
-The sum is about 4 minutes under the 55 kept for these items. The path check's cells are gated and written only at the corner that the timed paths map, one a flavour, and the full plan covers them at every corner. The fit now takes about 18 CPU seconds an arc edge, and the per-arc-edge work of the sample (training, DC sweeps, the fit, the gate and refinement at four corners) about 64 CPU seconds. The integration steps of 0.5% of V_DD and the 32 inserted points of DR69 took the fit from 111 s to 147 s and the refinement from 138 s to 209 s between 76d46c5 and f62f61c.
+The sum is about 4 minutes under the 55 kept for these items. The path check's cells are gated and written only at the corner that the timed paths map, one a flavour, and the full plan covers them at every corner. The fit now takes about 18 CPU seconds an arc edge, and the per-arc-edge work of the sample (training, DC sweeps, the fit, the gate and refinement at four corners) about 64 CPU seconds. The integration steps of 0.5% of V_DD and the 32 inserted points of DR69 took the fit from 111 s to 147 s and the refinement from 138 s to 209 s between 76d46c5 and f62f61c. The junction runs of DR70 added 4 ngspice runs and about a second to the leakage stage, and `make check` took 1,048 s in the 2-core CI run of b902555.
 
 ## Depth chains
 

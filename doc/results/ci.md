@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit f62f61c, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit b902555, plan ci, model ekv2). The tables below come from that run.
 
 ## Extracted cards at tt, 25 C
 
@@ -140,26 +140,26 @@ Each row counts the gate's points in one flavour at one corner and those above 5
 
 ## Leakage
 
-Each row compares the model's leakage with an ngspice operating point at gmin 1e-15 in every input state of every cell at every written corner, whether or not the cell passed the gate, and shows the state with the largest error. The bound is 25%.
+Each row compares the model's leakage with an ngspice operating point at gmin 1e-15 in every input state of every cell at every written corner, whether or not the cell passed the gate, and shows the state with the largest error. In a stack the model adds the junction current that an ngspice DC run measured into the bulk at every diffusion above it. The bound is 25%.
 
 | Flavour | Cell | Corner | State | Model (W) | ngspice (W) | Error | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| hd | sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | A=1 | 1.087e-11 | 1.091e-11 | -0.4% | pass |
+| hd | sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | A=1 | 1.125e-11 | 1.091e-11 | +3.1% | pass |
 | hd | sky130_fd_sc_hd__inv_4 | tt_085C_0v70 | A=1 | 1.822e-12 | 1.812e-12 | +0.5% | pass |
 | hd | sky130_fd_sc_hd__inv_4 | tt_125C_0v70 | A=1 | 3.593e-11 | 3.634e-11 | -1.1% | pass |
-| hd | sky130_fd_sc_hd__inv_4 | tt_n40C_0v80 | A=0 | 3.463e-14 | 3.484e-14 | -0.6% | pass |
-| hd | sky130_fd_sc_hd__nand3_1 | tt_025C_1v80 | A=1 B=0 C=0 | 2.936e-14 | 1.009e-13 | -70.9% | fail |
-| hd | sky130_fd_sc_hd__nand3_1 | tt_085C_0v70 | A=0 B=0 C=1 | 2.738e-13 | 2.559e-13 | +7.0% | pass |
-| hd | sky130_fd_sc_hd__nand3_1 | tt_125C_0v70 | A=0 B=0 C=0 | 1.091e-12 | 9.851e-13 | +10.7% | pass |
-| hd | sky130_fd_sc_hd__nand3_1 | tt_n40C_0v80 | A=1 B=1 C=0 | 8.333e-15 | 4.221e-14 | -80.3% | fail |
-| hdll | sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | A=0 | 4.02e-13 | 4.033e-13 | -0.3% | pass |
-| hdll | sky130_fd_sc_hdll__inv_4 | tt_085C_0v70 | A=1 | 3.478e-12 | 3.503e-12 | -0.7% | pass |
+| hd | sky130_fd_sc_hd__inv_4 | tt_n40C_0v80 | A=1 | 3.502e-14 | 3.458e-14 | +1.3% | pass |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_025C_1v80 | A=0 B=0 C=1 | 7.599e-14 | 6.209e-14 | +22.4% | pass |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_085C_0v70 | A=0 B=0 C=0 | 1.794e-13 | 1.546e-13 | +16.0% | pass |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_125C_0v70 | A=0 B=0 C=0 | 1.107e-12 | 9.851e-13 | +12.3% | pass |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_n40C_0v80 | A=1 B=0 C=1 | 2.515e-14 | 2.547e-14 | -1.3% | pass |
+| hdll | sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | A=1 | 2.565e-12 | 2.529e-12 | +1.4% | pass |
+| hdll | sky130_fd_sc_hdll__inv_4 | tt_085C_0v70 | A=0 | 1.774e-12 | 1.779e-12 | -0.3% | pass |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_125C_0v70 | A=0 | 1.219e-11 | 1.227e-11 | -0.7% | pass |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_n40C_0v80 | A=0 | 3.444e-14 | 3.467e-14 | -0.7% | pass |
-| hdll | sky130_fd_sc_hdll__nand3_1 | tt_025C_1v80 | A=1 B=0 C=0 | 2.44e-14 | 8.631e-14 | -71.7% | fail |
-| hdll | sky130_fd_sc_hdll__nand3_1 | tt_085C_0v70 | A=1 B=0 C=0 | 1.102e-13 | 1.299e-13 | -15.1% | pass |
-| hdll | sky130_fd_sc_hdll__nand3_1 | tt_125C_0v70 | A=1 B=0 C=0 | 7.568e-13 | 8.026e-13 | -5.7% | pass |
-| hdll | sky130_fd_sc_hdll__nand3_1 | tt_n40C_0v80 | A=1 B=1 C=0 | 8.294e-15 | 4.21e-14 | -80.3% | fail |
+| hdll | sky130_fd_sc_hdll__nand3_1 | tt_025C_1v80 | A=0 B=0 C=1 | 5.441e-14 | 4.785e-14 | +13.7% | pass |
+| hdll | sky130_fd_sc_hdll__nand3_1 | tt_085C_0v70 | A=0 B=0 C=0 | 8.723e-14 | 7.859e-14 | +11.0% | pass |
+| hdll | sky130_fd_sc_hdll__nand3_1 | tt_125C_0v70 | A=0 B=0 C=0 | 5.143e-13 | 4.809e-13 | +6.9% | pass |
+| hdll | sky130_fd_sc_hdll__nand3_1 | tt_n40C_0v80 | A=0 B=0 C=0 | 8.167e-15 | 8.671e-15 | -5.8% | pass |
 
 ## Against the kit's tables
 
@@ -181,7 +181,7 @@ index_1 holds the kit's input transitions, the points added above them to cover 
 | hd | inv_4 | tt_n40C_0v80 | 40 (7 + 10 + 23) | 30 (7 + 23) | 0.99 | yes |
 | hd | nand3_1 | tt_085C_0v70 | 32 (7 + 6 + 19) | 24 (7 + 17) | 0.90 | yes |
 | hd | nand3_1 | tt_125C_0v70 | 30 (7 + 5 + 18) | 24 (7 + 17) | 0.997 | yes |
-| hd | nand3_1 | tt_n40C_0v80 | 38 (7 + 10 + 21) | 28 (7 + 21) | 0.99 | no |
+| hd | nand3_1 | tt_n40C_0v80 | 38 (7 + 10 + 21) | 28 (7 + 21) | 0.99 | yes |
 | hdll | inv_4 | tt_025C_1v80 | 20 (7 + 0 + 13) | 20 (7 + 13) | 0.93 | yes |
 | hdll | inv_4 | tt_n40C_0v80 | 38 (7 + 8 + 23) | 30 (7 + 23) | 0.96 | yes |
 
@@ -191,15 +191,15 @@ Direct characterisation would need one transient per entry of every delay table 
 
 | Training transients | Transients for the written tables by direct characterisation |
 | --- | --- |
-| 11520 | 18248 |
+| 11520 | 24632 |
 
 ## Written Liberty
 
-7 files were written under build/lib.
+8 files were written under build/lib.
 
 ## Step control
 
-Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit f62f61c, plan ci, 9 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
+Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit b902555, plan ci, 10 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
 
 | Figure | Worst ratio | Point | Time points, rule | Time points, reference |
 | --- | --- | --- | --- | --- |
@@ -214,18 +214,18 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 
 | Stage | Work | Seconds |
 | --- | --- | --- |
-| run: kit |  | 1 |
-| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 146 |
-| run: training | 11520 transients, 48 ngspice runs started, 0 taken from the cache | 91 |
-| run: transfer | 176 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 34 |
-| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 147 |
-| run: heldout | 4624 transients, 64 ngspice runs started, 0 taken from the cache | 34 |
-| run: tables | 8 tables, 8 refined, 0 taken from an earlier run, in 2 Tcl workers | 209 |
-| run: leakage | 80 operating points of 16 cells, 80 ngspice runs started, 0 taken from the cache | 8 |
-| run: liberty |  | 0 |
+| run: kit |  | 0 |
+| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 141 |
+| run: training | 11520 transients, 48 ngspice runs started, 0 taken from the cache | 85 |
+| run: transfer | 176 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 30 |
+| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 143 |
+| run: heldout | 4624 transients, 64 ngspice runs started, 0 taken from the cache | 37 |
+| run: tables | 8 tables, 8 refined, 0 taken from an earlier run, in 2 Tcl workers | 226 |
+| run: leakage | 80 operating points of 16 cells, 84 ngspice runs started, 0 taken from the cache | 9 |
+| run: liberty |  | 1 |
 | run: report |  | 0 |
-| make test |  | 116 |
-| make run |  | 670 |
+| make test |  | 103 |
+| make run |  | 672 |
 | make refit |  | 1 |
-| make signoff |  | 240 |
-| make test, run, refit and signoff |  | 1027 |
+| make signoff |  | 261 |
+| make test, run, refit and signoff |  | 1037 |
