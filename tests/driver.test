@@ -119,6 +119,20 @@ namespace eval driver_test {
         restore
     } -match glob -output * -result {fail 2 {leakage at A=*: the model gives none (chain march found no operating points)}}
 
+    test junctions_of_two_temperatures_in_one_run {inv_4 at tt_025C_1v80 and tt_n40C_0v80} -setup {
+        file delete [::pulsemargin::build_dir models tt junctions.dict]
+        stub ::pulsemargin::stack::cards_at {process form temp keys} {return {}}
+        stub ::pulsemargin::leakage::model_power {state cards vdd {junctions {}}} {return 1e-12}
+        stub ::pulsemargin::leakage::measure {jobs} {lrepeat [llength $jobs] 1e-12}
+    } -body {
+        set before [::pulsemargin::ngspice::counts]
+        ::pulsemargin::run::leakage_stage ekv2 {{hd inv_4 tt_025C_1v80} {hd inv_4 tt_n40C_0v80}}
+        set after [::pulsemargin::ngspice::counts]
+        expr {[lindex $after 0] + [lindex $after 1] - [lindex $before 0] - [lindex $before 1]}
+    } -cleanup {
+        restore
+    } -match glob -output * -result 1
+
     puts "driver: counts of work done"
 
     test remembered_results_are_counted {one computed, one reused} -body {

@@ -844,6 +844,17 @@ proc ::pulsemargin::run::leakage_stage {form items} {
     set jobs {}
     set models {}
     set owners {}
+
+    # Measure the junctions of every temperature in one session a process
+    set temps [dict create]
+    foreach item $items {
+        set corner [pulsemargin::arcs::corner [lindex $item 2]]
+        dict lappend temps [dict get $corner process] [dict get $corner temp]
+    }
+    dict for {process values} $temps {
+        pulsemargin::junction::table $process [lsort -unique -real $values]
+    }
+
     foreach item $items {
         lassign $item flavour cell corner_name
         set corner [pulsemargin::arcs::corner $corner_name]
