@@ -547,7 +547,7 @@ These faults were found by reading the code at commits beb7e3e and e1c9621 and r
    * - DR69
      - With the longer index_1 of DR57, five tables missed the interpolation budget after 20 inserted points an axis: hd inv_4 at tt_025C_1v80 (3.01), tt_125C_0v70 (1.63) and tt_n40C_0v80 (2.20), hdll inv_4 at tt_n40C_0v80 (1.70) and hd nand3_1 at tt_n40C_0v80 (1.11), in the 2-core CI run of 76d46c5. Four of them had used up the limit on a smooth model. hd inv_4 at tt_025C_1v80 did not meet the budget at any limit, because steps of 1% of V_DD put its delay up to 0.69 ps and its transition 1.33 ps off a converged integration at slow inputs (2860 ps at 12.44 fF), against a budget of 0.49 ps there, and that error jumps from one input transition to the next.
      - high
-     - Each axis takes at most 32 inserted points, and a step of the integration moves the output by at most 0.5% of V_DD. At 0.5% the same points are within 0.08 ps and 0.16 ps of the converged run. Single tables refined with the code of 670d57c showed the two parts apart: with 32 points and 1% steps the four smooth tables met the budget (0.93 to 0.995 with 30 to 40 points an axis) and hd inv_4 at tt_025C_1v80 stayed at 3.01, and in a run of the CI plan with 0.3% steps and 20 points it came to 1.22. In a run of the CI plan on 6 cores with both changes on 670d57c, every table met the budget, the gate's misses were the same 20 points, and seven files were written in place of three: hd inv_4 at tt_025C_1v80, tt_125C_0v70 and tt_n40C_0v80, hd nand3_1 at tt_085C_0v70 and tt_125C_0v70, and hdll inv_4 at tt_025C_1v80 and tt_n40C_0v80. Signoff's median error against the kit's tables at tt_025C_1v80 is 4.6% for hd and 13.3% for hdll in that run, and its direct runs of the seven files passed. The fit took 62 s against 45 s and the refinement 109 s against 61 s on 6 cores, and in the 2-core CI run of f62f61c against that of 76d46c5 the fit took 147 s against 111 s, the refinement 209 s against 138 s and ``make check`` 1,040 s against 832 s, with all seven files and the same figures.
+     - Each axis takes at most 32 inserted points, and a step of the integration moves the output by at most 0.5% of V_DD. At 0.5% the same points are within 0.08 ps and 0.16 ps of the converged run. Single tables refined with the code of 670d57c showed the two parts apart: with 32 points and 1% steps the four smooth tables met the budget (0.93 to 0.995 with 30 to 40 points an axis) and hd inv_4 at tt_025C_1v80 stayed at 3.01, and in a run of the CI plan with 0.3% steps and 20 points it came to 1.22. In a run of the CI plan on 6 cores with both changes on 670d57c, every table met the budget, the gate's misses were the same 20 points, and seven files were written in place of three: hd inv_4 at tt_025C_1v80, tt_125C_0v70 and tt_n40C_0v80, hd nand3_1 at tt_085C_0v70 and tt_125C_0v70, and hdll inv_4 at tt_025C_1v80 and tt_n40C_0v80. Signoff's median error against the kit's tables at tt_025C_1v80 is 4.6% for hd and 13.3% for hdll in that run, and its direct runs of the seven files passed. The fit took 62 s against 45 s and the refinement 109 s against 61 s on 6 cores, and in the 2-core CI run of f62f61c against that of 76d46c5 the fit took 147 s against 111 s, the refinement 209 s against 138 s and ``make check`` 1,040 s against 832 s, with all seven files and the same figures. With the weak-inversion card the finer steps took the rise edges of both inv_4 past the integration's 20,000 steps as well, so 8 of the 16 arc edges get no correction with that card, in a run of the CI plan on 6 cores with the code of 45d078c (``project:weak_inversion_form``).
      - ``default_step_holds_slow_inputs_of_inv_4`` in ``tests/delay.test``, on the corner model in ``tests/cases/delay``, and the grid table of ``doc/results/ci.md``
    * - DR70
      - hd and hdll nand3_1 missed the leakage bound at tt_025C_1v80 (-70.9% and -71.7% at A=1 B=0 C=0) and at tt_n40C_0v80 (-80.3% at A=1 B=1 C=0). Device currents printed by ngspice for hd nand3_1 at A=1 B=1 C=0 and tt_n40C_0v80 put 4.4e-17 A in the off device's channel and about 1.05e-14 A in each of the five junctions of the stack's diffusions above the bulk, drain and source alike, 5.27e-14 A in all. The card carries one junction term, at its drain and in V_DS, so inside a stack it leaked nearly nothing. The junction term could not simply be moved to every diffusion, because at 85 C and 125 C the card's drain leakage terms also carry channel current: with gate and source at the bulk, nfet_01v8 at 85 C and 0.8 V gave 1.59e-12 A on the card against 1.08e-14 A into the bulk, and counting the card's terms at every diffusion put the model 55% to 110% above ngspice.
