@@ -487,8 +487,8 @@ These faults were found by reading the code at commits beb7e3e and e1c9621 and r
    * - DR57
      - The input transition axis stopped short of the slowest output transition that it is meant to cover. The ratio of output transition to window time was read at the lightest load, where it is smallest (0.085 at 0.5 fF against 0.333 at 146.5 fF for hd nand3_1 A->Y fall at tt_125C_1v80), so every hd corner of the CI run of 4f9517f ended index_1 below the slowest output transition that the gate measured at its fastest input. At tt_025C_1v80 it ended at 1.5 ns against 1.56 ns (hd nand3_1 C->Y rise at 146.5 fF), at tt_125C_0v70 at 41.98 ns against 86.27 ns, and at tt_n40C_0v80 at 2,702 ns against 4,306 ns.
      - high
-     - The ratio is the largest over the fastest input of every training load. With the largest over every training corner as well, in a trial, index_1 reached 7.9 ns at 1.8 V, because the ratio at 0.6 V is up to three times that at 1.8 V, and hd inv_4 then missed the interpolation budget at tt_025C_1v80 by 4.71. The ratio is therefore taken over the training corners at the supplies and temperatures next to the corner on either side. index_1 now ends at 3.45 ns (hd) and 1.5 ns (hdll) at tt_025C_1v80 against 1.56 ns and 1.46 ns measured, and at 96.55 ns to 6,214 ns at the 0.7 V and 0.8 V corners against 86.27 ns to 4,306 ns. Over the eight flavour corners the axis ends 1.03 to 2.58 times above the slowest transition measured. The gate then sees slower inputs. Its misses went from 4, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points to 8, 1, 0 and 0 hd and 1, 4, 5 and 1 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80, on 2,336 and 2,288 points against 2,144 and 2,096. hd nand3_1 misses in fall delay at 1.8 V up to 3.89 of the bound at 2,475 ps, hdll inv_4 in rise delay at tt_125C_0v70 by 3.49 at 222 ns, and hdll nand3_1 in transition at 510.7 ns and 159.3 ns, so hd inv_4 at tt_025C_1v80 (interpolation 3.01 up to 3.45 ns) and hdll nand3_1 at tt_085C_0v70 and tt_125C_0v70 are no longer written. hd nand3_1 at tt_085C_0v70 and tt_125C_0v70 and hdll inv_4 at tt_025C_1v80 are written.
-     - ``transition_ratio_rises_with_load``, ``transition_ratio_falls_with_load``, ``transition_ratio_takes_the_supplies_next_to_the_corner`` and ``bracket_of_values_in_any_order`` in ``tests/refine.test``, the grid table of ``doc/results/ci.md`` and the rows of ``signoff/pending``
+     - The ratio is the largest over the fastest input of every training load. With the largest over every training corner as well, in a trial, index_1 reached 7.9 ns at 1.8 V, because the ratio at 0.6 V is up to three times that at 1.8 V, and hd inv_4 then missed the interpolation budget at tt_025C_1v80 by 4.71. The ratio is therefore taken over the training corners of the interval of supplies and temperatures that holds the corner, the ones that the residual blends there. At a corner on a training supply that interval also takes the supply below it. index_1 now ends at 3.45 ns (hd) and 1.5 ns (hdll) at tt_025C_1v80 against 1.56 ns and 1.46 ns measured, and at 96.55 ns to 6,214 ns at the 0.7 V and 0.8 V corners against 86.27 ns to 4,306 ns. Over the eight flavour corners the axis ends 1.03 to 2.58 times above the slowest transition measured. The gate then sees slower inputs. Its misses went from 4, 2, 0 and 0 hd and 1, 3, 1 and 1 hdll points to 8, 1, 0 and 0 hd and 1, 4, 5 and 1 hdll points at tt_025C_1v80, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80, on 2,336 and 2,288 points against 2,144 and 2,096. hd nand3_1 misses in fall delay at 1.8 V up to 3.89 of the bound at 2,475 ps, hdll inv_4 in rise delay at tt_125C_0v70 by 3.49 at 222 ns, and hdll nand3_1 in transition at 510.7 ns and 159.3 ns, so hd inv_4 at tt_025C_1v80 (interpolation 3.01 up to 3.45 ns) and hdll nand3_1 at tt_085C_0v70 and tt_125C_0v70 are no longer written. hd nand3_1 at tt_085C_0v70 and tt_125C_0v70 and hdll inv_4 at tt_025C_1v80 are written.
+     - ``transition_ratio_rises_with_load``, ``transition_ratio_falls_with_load``, ``transition_ratio_takes_the_interval_of_the_corner`` in ``tests/refine.test``, the grid table of ``doc/results/ci.md`` and the rows of ``signoff/pending``
    * - DR58
      - The refinement ranked an interval by the first unexplained cell-centre miss of its row, because that miss raised the row's figure above 1 and later centres of the row were then skipped. A bump that vanishes on every grid line of {1, 3, 5} by {1, 3, 5} gave slew interval misses of 1.96 and 23.08 while the worst centre miss, 42.86, lay in the first interval.
      - medium

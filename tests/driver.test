@@ -120,7 +120,7 @@ namespace eval driver_test {
     } -match glob -output * -result {fail 2 {leakage at A=*: the model gives none (chain march found no operating points)}}
 
     test junctions_of_two_temperatures_in_one_run {inv_4 at tt_025C_1v80 and tt_n40C_0v80} -setup {
-        file delete [::pulsemargin::build_dir models tt junctions.dict]
+        set ::pulsemargin::junction::tables [dict create]
         stub ::pulsemargin::stack::cards_at {process form temp keys} {return {}}
         stub ::pulsemargin::leakage::model_power {state cards vdd {junctions {}}} {return 1e-12}
         stub ::pulsemargin::leakage::measure {jobs} {lrepeat [llength $jobs] 1e-12}

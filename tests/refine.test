@@ -298,7 +298,7 @@ namespace eval refine_test {
             [::pulsemargin::arcs::corner tt_025C_1v00]}
     } -result 0.4
 
-    test transition_ratio_takes_the_supplies_next_to_the_corner {0.9 at 0.6 V, 0.5 at 1.1 V, 0.3 at 1.8 V} -body {
+    test transition_ratio_takes_the_interval_of_the_corner {0.9 at 0.6 V, 0.5 at 1.1 V, 0.3 at 1.8 V} -body {
         set plan [dict create training {supplies {0.6 1.1 1.8} temperatures {-40 125}}]
         set samples {}
         foreach ratio {0.9 0.9 0.5 0.5 0.3 0.3} {
@@ -309,11 +309,7 @@ namespace eval refine_test {
                 ::pulsemargin::run::transition_ratio [edge a] $samples $plan [::pulsemargin::arcs::corner $name]
             }
         }
-    } -result {0.3 0.9 0.5 0.5 0.9 0.3}
-
-    test bracket_of_values_in_any_order {1.1, 1.8, 0.6 around 1.35, 0.6, 0.5 and 2.0} -body {
-        lmap value {1.35 0.6 0.5 2.0} {::pulsemargin::run::bracket {1.1 1.8 0.6} $value}
-    } -result {{1.1 1.8} 0.6 0.6 1.8}
+    } -result {0.3 0.9 0.9 0.5 0.9 0.3}
 
     test transition_ratio_without_samples_fails {a training corner with no samples} -body {
         set plan [dict create training {supplies 1.8 temperatures 25}]

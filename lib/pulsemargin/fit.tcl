@@ -422,11 +422,7 @@ proc ::pulsemargin::fit::fit_edge {edge corners samples form transfer} {
             [pulsemargin::arcs::keys $edge]]
         set model [pulsemargin::predict::edge_model [dict get $edge pull] [dict get $edge oppose] \
             $cards [dict get $corner vdd] $thresholds [dict get $edge sense] [dict get $edge edge] 0.0 0.0]
-        set label "[pulsemargin::arcs::label $edge] [dict get $corner name]"
-        if {![dict exists $transfer [dict get $corner name]]} {
-            error "$label: no DC transfer curve at this corner"
-        }
-        lappend models [pulsemargin::transfer::match $model [dict get $transfer [dict get $corner name]] $label]
+        lappend models [pulsemargin::transfer::match_at $model $transfer $edge $corner]
     }
 
     # Search the capacitances on a subset, one at a time, twice over

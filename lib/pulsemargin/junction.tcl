@@ -8,6 +8,7 @@ namespace eval ::pulsemargin::junction {
     variable field_high 80.0
     variable field_count 120
     variable limit 0.10
+    variable tables [dict create]
 }
 
 # Deck of every extracted device at every temperature
@@ -61,7 +62,6 @@ proc ::pulsemargin::junction::measure_name {device temp_index drain_index} {
 
 # Bulk currents {device {temp {{vd current} ...}}} from one ngspice run
 proc ::pulsemargin::junction::measure {process temps} {
-    variable drains
     set name "junction $process"
     set result [lindex [pulsemargin::ngspice::run_decks [list [dict create name $name deck [deck $process $temps]]]] 0]
     if {[dict get $result status] ne "ok"} {
@@ -188,11 +188,12 @@ proc ::pulsemargin::junction::current {values ut field voltage} {
 }
 
 # Fitted junctions of a process at the given temperatures
-# Kept in build/models/PROCESS/junctions.dict, and measured again for any
-# temperature that the file lacks.
+# The fits are kept for this process only, and a temperature not fitted yet
+# is measured. A fit is never kept on disk, so that a changed fit cannot
+# read an old one, and the ngspice cache keeps a rerun cheap.
 proc ::pulsemargin::junction::table {process temps} {
-    set path [pulsemargin::build_dir models $process junctions.dict]
-    set table [expr {[file exists $path] ? [pulsemargin::read_dict $path] : [dict create]}]
+    variable tables
+    set table [expr {[dict exists $tables $process] ? [dict get $tables $process] : [dict create]}]
     set missing {}
     foreach temp $temps {
         if {![dict exists $table [lindex $pulsemargin::extract::default_devices 0] $temp]} {
@@ -207,8 +208,7 @@ proc ::pulsemargin::junction::table {process temps} {
                 dict set table $device $temp [fit $points $ut "$device $process [format %g $temp]C"]
             }
         }
-        file mkdir [file dirname $path]
-        pulsemargin::write_dict $path $table
+        dict set tables $process $table
     }
     return $table
 }

@@ -570,9 +570,6 @@ proc ::pulsemargin::predict::corner_model {edge correction corner} {
     set model [edge_model [dict get $edge pull] [dict get $edge oppose] $cards [dict get $corner vdd] \
         $thresholds [dict get $edge sense] [dict get $edge edge] \
         [dict get $correction cpar] [dict get $correction cmiller]]
-    set label "[pulsemargin::arcs::label $edge] [dict get $corner name]"
-    if {![dict exists $correction transfer [dict get $corner name]]} {
-        error "$label: no DC transfer curve at this corner"
-    }
-    return [pulsemargin::transfer::match $model [dict get $correction transfer [dict get $corner name]] $label]
+    set transfer [expr {[dict exists $correction transfer] ? [dict get $correction transfer] : {}}]
+    return [pulsemargin::transfer::match_at $model $transfer $edge $corner]
 }

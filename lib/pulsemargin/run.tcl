@@ -454,12 +454,12 @@ proc ::pulsemargin::run::slew_index {plan samples flavour corner} {
 # Largest output transition over window tau at the fastest training input
 # The ratio rises with load on some edges and falls on others, so every
 # training load is taken at its own fastest input. The training corners
-# taken are those at the supplies and temperatures next to the corner on
-# either side, because the ratio of a 0.6 V corner overstates a 1.8 V one
-# by up to three times.
+# taken are those of the interval of supplies and temperatures that holds
+# the corner, as the residual blends them, because the ratio of a 0.6 V
+# corner overstates a 1.8 V one by up to three times.
 proc ::pulsemargin::run::transition_ratio {edge samples plan corner} {
-    set supplies [bracket [dict get $plan training supplies] [dict get $corner vdd]]
-    set temps [bracket [dict get $plan training temperatures] [dict get $corner temp]]
+    set supplies [pulsemargin::predict::bracket [lsort -real -unique [dict get $plan training supplies]] [dict get $corner vdd]]
+    set temps [pulsemargin::predict::bracket [lsort -real -unique [dict get $plan training temperatures]] [dict get $corner temp]]
     set ratio 0.0
     foreach training [training_corners $plan] corner_samples $samples {
         if {![llength $corner_samples]} {
@@ -492,24 +492,6 @@ proc ::pulsemargin::run::near {value values} {
         }
     }
     return 0
-}
-
-# Values next to a value on either side, or the nearest end
-proc ::pulsemargin::run::bracket {values value} {
-    set values [lsort -real -unique $values]
-    set below [lindex $values 0]
-    set above [lindex $values end]
-    foreach candidate $values {
-        if {$candidate <= $value + 1e-9} {
-            set below $candidate
-        }
-    }
-    foreach candidate [lreverse $values] {
-        if {$candidate >= $value - 1e-9} {
-            set above $candidate
-        }
-    }
-    return [lsort -real -unique [list $below $above]]
 }
 
 proc ::pulsemargin::run::extend_slews {slews largest ratio} {

@@ -221,6 +221,14 @@ proc ::pulsemargin::transfer::piecewise {points u} {
         }
     }
 }
+# Match a model to an arc's DC levels at one corner, from levels by corner name
+proc ::pulsemargin::transfer::match_at {model transfer edge corner} {
+    set label "[pulsemargin::arcs::label $edge] [dict get $corner name]"
+    if {![dict exists $transfer [dict get $corner name]]} {
+        error "$label: no DC transfer curve at this corner"
+    }
+    return [match $model [dict get $transfer [dict get $corner name]] $label]
+}
 
 # Scale the opposing network so that the model switches where ngspice does
 # At each of the edge's output levels the opposing current is scaled by

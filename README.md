@@ -12,7 +12,7 @@ A switch-level evaluation of the netlist gives each cell's function and its arcs
 
 Every transient, of training and of the gate, leaves the time step to ngspice below a largest step: a 250th of the input ramp, but at most 5 and at least a 100th of the window's time scale, which comes from currents measured in the extraction sweeps. The window is only a bound: a run stops once the input ramp has ended and the output is within a 1,000th of V_DD of its final rail, so input charge is the charge of the switching event. The decks set `chgtol=1e-18` and `trtol=0.5`, because ngspice's default charge tolerance of 1e-14 C is larger than the charge of a cell node at low supply. `bin/pulse-margin steps` checks that rule against converged fixed-step runs (a step halved until a halving moves no figure by more than 0.05% or 0.02 ps) on a list of points that spans the training grid, and holds delay and transition to a tenth of the gate's bound (0.5% or 0.2 ps) and input charge to 1%.
 
-Every cell is checked against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). Every cell is also checked for leakage at every written corner, whatever the gate says: in every input state, the model's value must lie within 25% of an ngspice operating point at gmin 1e-15, or the cell is left out. The grid is the kit's, with input transitions added above the kit's range until they cover the slowest output transition of any cell of the flavour at that corner. That transition is estimated from the training transients and the extraction currents, never from a model card, so the gate runs the same decks whatever the model. The estimate takes the largest ratio of output transition to the window's time scale at the fastest input of every training load, over the training corners at the supplies and temperatures next to the corner (design review row DR57). A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
+Every cell is checked against direct transients at the centre of every cell of its grid and at the grid's four corners (the `heldout` gate). Every cell is also checked for leakage at every written corner, whatever the gate says: in every input state, the model's value must lie within 25% of an ngspice operating point at gmin 1e-15, or the cell is left out. The grid is the kit's, with input transitions added above the kit's range until they cover the slowest output transition of any cell of the flavour at that corner. That transition is estimated from the training transients and the extraction currents, never from a model card, so the gate runs the same decks whatever the model. The estimate takes the largest ratio of output transition to the window's time scale at the fastest input of every training load, over the training corners of the interval of supplies and temperatures that holds the corner, which are the corners that the residual blends there (design review row DR57). A cell that misses 5% or 2 ps, whichever is larger, is left out of the library and must stand in `signoff/pending` with its error.
 
 The tables of a cell that passes are then refined. In each round the worst interval of each axis gets a midpoint, while linear interpolation along a grid line, or bilinear interpolation at the centre of a table cell, misses the model by more than 1% or 0.4 ps, whichever is larger. Each axis takes at most 32 inserted points, and the output node is integrated in steps that move it by at most 0.5% of V_DD, so that the model's own step error stays well inside that budget (design review row DR69). A table that still misses at that limit is a miss like a gate miss, so its cell is left out and must stand in `signoff/pending` with its worst interpolation error.
 
