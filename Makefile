@@ -16,7 +16,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 stage_begin = mkdir -p $(TIMES) && date +%s > $(TIMES)/$@.start && echo "== $@"
 stage_end = elapsed=$$(( $$(date +%s) - $$(cat $(TIMES)/$@.start) )) && echo $$elapsed > $(TIMES)/$@.seconds && echo "== $@ took $$elapsed s"
 
-.PHONY: pyenv test run refit signoff report check clean distclean
+.PHONY: pyenv test run forms refit signoff report check clean distclean
 
 pyenv:
 	@echo "pyenv: looking for numpy and scipy in build/pyenv"
@@ -38,6 +38,12 @@ run:
 	@$(stage_begin)
 	@echo "run: PULSE_MARGIN_JOBS=$${PULSE_MARGIN_JOBS:-unset, one job per core}"
 	tclsh bin/pulse-margin run --plan ci
+	@$(stage_end)
+
+# The weak-inversion form at the gate's points, for the report
+forms: run
+	@$(stage_begin)
+	tclsh bin/pulse-margin forms --plan ci --model wi
 	@$(stage_end)
 
 refit: run pyenv
@@ -68,9 +74,9 @@ report:
 	tclsh bin/pulse-margin report --plan ci
 	@$(stage_end)
 
-check: test run refit signoff report
+check: test run forms refit signoff report
 	@echo "== check: stage times"
-	@for stage in test run refit signoff report; do \
+	@for stage in test run forms refit signoff report; do \
 	    echo "$$stage: $$(cat $(TIMES)/$$stage.seconds) s"; \
 	done
 

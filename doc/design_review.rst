@@ -554,3 +554,18 @@ These faults were found by reading the code at commits beb7e3e and e1c9621 and r
      - high
      - One ngspice session per process corner sweeps each device's drain with gate and source at the bulk and reads the bulk current through a 0 V source, and S (1 - exp(-V / U_T)) + G V + K V exp(-F / V) is fitted to it at every extracted temperature, within 3.1% to 6.4% of it. In a stack, every device leaks that current to the bulk at its drain and at its source, and its channel carries the card's current less the junction current at V_DS, but never less than the card's channels alone. Where an inner node's junctions need more current at the march's first step than the off devices above carry, the march goes below that step. Drive tables keep the card as it was. In a run of the CI plan on 6 cores with the code of this row on 0f96144, every cell passed the leakage bound at every written corner, the worst being hd nand3_1 A=0 B=0 C=1 at tt_025C_1v80 (+22.4%), hd nand3_1 was written at tt_n40C_0v80 (-1.3% at A=1 B=0 C=1), and eight files were written.
      - ``tests/junction.test`` (the fit, the deck and its log, and stacks with junctions), ``stack_leaks_at_every_diffusion`` and ``cold_stack_marches_below_its_first_step`` in ``tests/leakage.test`` against ngspice, on the cards in ``tests/cases/leakage``, and the leakage table of ``doc/results/ci.md``
+   * - DR71
+     - With the weak-inversion card the steps of the output node rang about a stiff equilibrium 50 mV from the starting rail at slow inputs: hd nand3_1 A->Y fall at tt_050C_1v80, 564 ns and 0.5 fF, passed its 20,000 steps, so 8 of the 16 arc edges got no correction with that card. The step was explicit where the output's conductance, taken over 28 mV either side, made it look slow, and the linear implicit step held its conductance from the start of the step. At 100 ns that linear step passed over the point where the output leaves the equilibrium, and the transition came out 7% off a run with a tenth of the step. The ekv2 card rang in the same way at slow inputs, at up to 0.8 s a point.
+     - high
+     - A linear implicit step must hold at its own end to a tenth of the step's movement, or the implicit Euler step is solved in full by bisection, since the current rises with the output's distance from its rail and the residual has one root. A step that passes the node's equilibrium is solved in the same way where it is long against the time constant of the current across the step. A first rule solved every step that passed the equilibrium, and it moved the transition of hd nand3_1 B->Y fall at tt_n40C_0v80 by 0.31% between input transitions 0.2 ns apart, where the output turns after the Miller charge has lifted it past its rail, which took that table past the interpolation budget (1.25). The weak-inversion fixture now follows a step of a fifth of the default within 0.03%, and the turn within 0.006%. In a run of the CI plan on 6 cores with this row alone on 08088b2, the ekv2 fit took 60 s, 21 of 4,624 gate points missed against 20 before, and three capacitance pairs moved with the lower rms before the residual, with hdll inv_4 A->Y rise at tt_125C_0v70 going from 3.16 to 8.80 of the bound (DR72).
+     - ``weak_inversion_card_integrates_slow_inputs``, ``turn_past_the_rail_follows_the_fine_step`` and the ``implicit_step_*`` cases in ``tests/delay.test``, on the models in ``tests/cases/delay``
+   * - DR72
+     - With training transients at x = slew / tau of 350 and 2000, the delay residual of hdll inv_4 A->Y rise at 0.5 fF was taken as 0.00458 of tau + slew at x = 1000 and 0.75 V, 125 C, where a transient there gives 0.00770, so the residual's rise between those x values was lost. At tt_125C_0v70 the point at 222 ns missed by 8.80 of the bound.
+     - medium
+     - Training also runs at x = 150 and 800, 14,400 transients in place of 11,520. With DR71 on 08088b2, in a run of the CI plan on 6 cores, that point comes to 2.43, 19 of 4,624 gate points miss, every table meets the interpolation budget, and nine files are written: hd inv_4 at tt_025C_1v80, tt_125C_0v70 and tt_n40C_0v80, hd nand3_1 at tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80, hdll inv_4 at tt_025C_1v80 and tt_n40C_0v80, and hdll nand3_1 at tt_085C_0v70. Two other changes were tried on that arc and corner alone and not kept. Each corner's output capacitance from an ngspice AC run at the DC 50% point (2.28 fF at 0.7 V against 1.98 fF fitted) took the figure from 8.80 to 7.62, and scaling the fitted capacitance by it to 8.37. Interpolation between 0.6 V and 0.75 V still misses there, because at x = 1000 the residual is 0.00211 at 0.6 V, 0.00747 at 0.7 V and 0.00770 at 0.75 V.
+     - the held-out gate and ``signoff/pending``
+   * - DR73
+     - The report showed no figure of the weak-inversion card, so it could not show that the card misses the held-out points above threshold.
+     - medium
+     - ``bin/pulse-margin forms --model wi`` runs the fit and the gate's transients with the weak-inversion card and keeps its records, with no verdict, and ``make check`` runs it after ``run``. The report's model-forms table gives each held-out corner's worst ratio for both cards, and marks a corner above threshold where V_DD is above every device's V_T from the paper's gm/ID extraction at that temperature. In a run of the CI plan on 6 cores with the code of DR71 to DR73 on 08088b2, every corner is above threshold, and the weak-inversion card misses at 3,793 of the 4,624 points with a worst of 5.45 at tt_025C_1v80 and 14.23 at tt_085C_0v70, against 19 points and 3.74 for ekv2.
+     - ``forms_*`` in ``tests/report.test``, ``compare_mode_keeps_records_and_stops`` and ``forms_of_the_default_model_fail`` in ``tests/driver.test``, and the wi_default fault of ``signoff/hd.toml``

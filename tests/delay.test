@@ -319,6 +319,79 @@ namespace eval delay_test {
         expr {$worst < 0.2e-12}
     } -result 1
 
+    # With the weak-inversion card the pull-down leaves a stiff equilibrium
+    # 50 mV from its starting rail at slow inputs. The steps rang about it
+    # and took more than the step limit at 564 ns, and a linear implicit
+    # step at 100 ns passed over the point where the output leaves it,
+    # which put the transition 7% off.
+    test weak_inversion_card_integrates_slow_inputs {hd nand3_1 A->Y fall at tt_050C_1v80 with the wi card, against a 0.0002 step} -body {
+        set model [::pulsemargin::read_dict [file join [::pulsemargin::root] tests cases delay nand3_1_fall_wi_050C.dict]]
+        set worst 0.0
+        foreach slew {564.4e-9 100e-9} {
+            set default [::pulsemargin::predict::integrate $model $slew 0.5e-15]
+            set fine [::pulsemargin::predict::integrate $model $slew 0.5e-15 0.0002]
+            foreach value $default reference $fine {
+                set worst [expr {max($worst, abs($value / $reference - 1.0))}]
+            }
+        }
+        expr {$worst < 1e-3}
+    } -result 1
+
+    # The Miller charge lifts this output past its starting rail before it
+    # turns. Solving the step in full where it turned put the trajectory up
+    # to 10.8 ps off at 14.16 ns, and the transition 0.31% off, while the
+    # next input transition was 0.01% off, so the table could not be refined
+    # to the interpolation budget.
+    test turn_past_the_rail_follows_the_fine_step {hd nand3_1 B->Y fall at tt_n40C_0v80, 0.62 fF, 9.4 to 14.2 ns, against a 0.0005 step} -body {
+        set model [::pulsemargin::read_dict [file join [::pulsemargin::root] tests cases delay nand3_1_fall_n40C.dict]]
+        set worst 0.0
+        for {set i 0} {$i <= 20} {incr i} {
+            set slew [expr {11.8e-9 * (0.8 + 0.02 * $i)}]
+            set default [::pulsemargin::predict::integrate $model $slew 0.6232e-15]
+            set fine [::pulsemargin::predict::integrate $model $slew 0.6232e-15 0.0005]
+            foreach value $default reference $fine {
+                set worst [expr {max($worst, abs($value / $reference - 1.0))}]
+            }
+        }
+        expr {$worst < 5e-4}
+    } -result 1
+
+    puts "delay: implicit step"
+
+    # A constant 1 uA into 1 fF over 0.1 ns moves the output 0.1 V
+    test implicit_step_by_hand_between_start_and_end {root between u and the overshoot} -body {
+        set input [::pulsemargin::predict::input_rows [dict get [constant_model] pull] \
+            [dict get [constant_model] oppose] 4.0 [expr {4.0 - 1e-9}] 0.5]
+        set v [::pulsemargin::predict::implicit_step $input 4.0 [expr {4.0 - 1e-9}] 0.8 0.5 1e-10 1e-15 0.0]
+        expr {abs($v - 0.7) < 1e-8}
+    } -result 1
+
+    test implicit_step_by_hand_before_the_start {overshoot on the other side, so the search widens below u} -body {
+        set input [::pulsemargin::predict::input_rows [dict get [constant_model] pull] \
+            [dict get [constant_model] oppose] 4.0 [expr {4.0 - 1e-9}] 0.5]
+        set v [::pulsemargin::predict::implicit_step $input 4.0 [expr {4.0 - 1e-9}] 0.8 0.9 1e-10 1e-15 0.0]
+        expr {abs($v - 0.7) < 1e-8}
+    } -result 1
+
+    test implicit_step_by_hand_past_the_end {a drive of 3 uA against 1 uA, so the search widens above the end} -body {
+        set input [::pulsemargin::predict::input_rows [dict get [constant_model] pull] \
+            [dict get [constant_model] oppose] 4.0 [expr {4.0 - 1e-9}] 0.5]
+        set v [::pulsemargin::predict::implicit_step $input 4.0 [expr {4.0 - 1e-9}] 0.8 0.85 1e-10 1e-15 3e-6]
+        expr {abs($v - 1.0) < 1e-8}
+    } -result 1
+
+    test implicit_step_without_span_fails {end equal to the start} -body {
+        set input [::pulsemargin::predict::input_rows [dict get [constant_model] pull] \
+            [dict get [constant_model] oppose] 4.0 [expr {4.0 - 1e-9}] 0.5]
+        ::pulsemargin::predict::implicit_step $input 4.0 [expr {4.0 - 1e-9}] 0.8 0.8 1e-10 1e-15 0.0
+    } -returnCodes error -result {implicit step has no span (u 0.8, end 0.8)}
+
+    test implicit_step_of_garbled_end_fails {end not a number} -body {
+        set input [::pulsemargin::predict::input_rows [dict get [constant_model] pull] \
+            [dict get [constant_model] oppose] 4.0 [expr {4.0 - 1e-9}] 0.5]
+        ::pulsemargin::predict::implicit_step $input 4.0 [expr {4.0 - 1e-9}] 0.8 0.8x 1e-10 1e-15 0.0
+    } -returnCodes error -match glob -result {*0.8x*}
+
     test integration_that_stalls_fails {an opposing current that wins below 0.4 V} -body {
         set model [constant_model]
         dict set model oppose [lrepeat 5 {30.0 30.0 0.0 0.0 0.0}]

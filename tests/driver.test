@@ -84,7 +84,7 @@ namespace eval driver_test {
     test main_job_judges_interpolation_and_leakage {an unlisted interpolation miss and a leakage miss behind a gate miss} -setup {
         canned_stages
     } -body {
-        set code [catch {::pulsemargin::run::main_job $plan ekv2 0} message]
+        set code [catch {::pulsemargin::run::main_job $plan ekv2 gate} message]
         list $code $message $leakage_items
     } -cleanup {
         restore
@@ -95,8 +95,8 @@ namespace eval driver_test {
     test main_job_names_the_work_it_did {stage times of the canned run} -setup {
         canned_stages
     } -body {
-        catch {::pulsemargin::run::main_job $plan ekv2 0}
-        set stages [dict get [pulsemargin::read_dict [pulsemargin::build_dir report stages.dict]] stages]
+        catch {::pulsemargin::run::main_job $plan ekv2 gate}
+        set stages [dict get [pulsemargin::read_dict [pulsemargin::build_dir report stages.ekv2.dict]] stages]
         lmap stage $stages {
             lassign $stage name elapsed work
             if {$work eq ""} continue
@@ -105,6 +105,28 @@ namespace eval driver_test {
     } -cleanup {
         restore
     } -match glob -result {{extraction {0 card fits, 0 ngspice runs started, 0 taken from the cache}} {training {* transients, 0 ngspice runs started, 0 taken from the cache}} {transfer {0 DC sweeps, 0 ngspice runs started, 0 taken from the cache}} {fit {* arc edges, 1 fitted, 0 taken from an earlier run, in * Tcl workers}} {heldout {2 transients, 0 ngspice runs started, 0 taken from the cache}} {tables {1 tables, 1 refined, 0 taken from an earlier run, in * Tcl workers}} {leakage {2 operating points of 2 cells, 0 ngspice runs started, 0 taken from the cache}}}
+
+    puts "driver: another model form for the report"
+
+    test compare_mode_keeps_records_and_stops {wi records in form.wi.dict, no verdict, no tables} -setup {
+        canned_stages
+        set ::driver_test::leakage_items {}
+    } -body {
+        ::pulsemargin::run::main_job $plan wi compare
+        set data [pulsemargin::read_dict [pulsemargin::build_dir report form.wi.dict]]
+        set stages [dict get [pulsemargin::read_dict [pulsemargin::build_dir report stages.wi.dict]] stages]
+        list [dict get $data form] [llength [dict get $data records]] [lindex $stages end 0] $leakage_items
+    } -cleanup {
+        restore
+    } -result {wi 2 heldout {}}
+
+    test unknown_mode_fails {a mode that is not write, gate or compare} -body {
+        ::pulsemargin::run::main_job $plan ekv2 verdict
+    } -returnCodes error -result {unknown run mode verdict: expected write, gate or compare}
+
+    test forms_of_the_default_model_fail {forms without --model} -body {
+        ::pulsemargin::run::main {forms --plan ci}
+    } -returnCodes error -result {forms compares another model with the default ekv2: give --model}
 
     puts "driver: leakage that the model cannot give"
 

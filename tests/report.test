@@ -243,6 +243,81 @@ namespace eval report_test {
         ::pulsemargin::report::grids_section [dict create {hd inv_4 tt_125C_0v70} $broken] {}
     } -returnCodes error -result {key "worst" not known in dictionary}
 
+    puts "report: model forms"
+
+    # ekv cards whose largest V_T is nfet_01v8's at 25 C and pfet_01v8_hvt's at 125 C
+    proc form_cards {} {
+        set cards [dict create]
+        foreach {device temp vt} {nfet_01v8 25 0.699 nfet_01v8 125 0.61 pfet_01v8_hvt 25 0.65 pfet_01v8_hvt 125 0.70} {
+            dict set cards $device $temp ekv [dict create form ekv channels [list [dict create n 1.3 vt $vt beta 1e-4 theta 0.2]]]
+        }
+        write_cards $cards
+    }
+
+    # Records of one form: 0.70 V is just above 0.699 V at 25 C and equal to 0.70 V at 125 C
+    proc form_records {at_25 at_125} {
+        return [list [record hd tt_025C_0v70 1e-11 0.5] [record hdll tt_025C_0v70 1e-11 $at_25] \
+            [record hd tt_125C_0v70 1e-11 $at_125] [record hd tt_125C_1v80 1e-11 9.0]]
+    }
+
+    proc write_form {name form records} {
+        ::pulsemargin::write_dict [::pulsemargin::build_dir report form.$form.dict] \
+            [dict create name $name form $form records $records]
+    }
+
+    proc forms_rows {lines} {
+        return [lsearch -all -inline -glob $lines {| [tEP]*}]
+    }
+
+    test forms_worst_above_threshold {0.70 V above 0.699 V at 25 C, not above 0.70 V at 125 C} -setup {
+        form_cards
+        write_form "commit x, plan report_test" wi [form_records 4.0 2.0]
+    } -body {
+        forms_rows [::pulsemargin::report::forms_section $plan ekv2 "commit x, plan report_test" [form_records 1.5 3.0]]
+    } -cleanup {
+        file delete [::pulsemargin::build_dir report form.wi.dict]
+    } -result {{| tt_025C_0v70 | 0.699 | yes | 1.50 | 4.00 |} {| tt_125C_0v70 | 0.700 | no | 3.00 | 2.00 |} {| Every corner above threshold |  |  | 1.50 | 4.00 |} {| Points that miss there |  |  | 1 of 2 | 1 of 2 |}}
+
+    test forms_worst_in_the_other_order {the larger ratio in the default form} -setup {
+        form_cards
+        write_form "commit x, plan report_test" wi [form_records 1.2 2.0]
+    } -body {
+        lindex [forms_rows [::pulsemargin::report::forms_section $plan ekv2 "commit x, plan report_test" \
+            [form_records 1.5 3.0]]] end-1
+    } -cleanup {
+        file delete [::pulsemargin::build_dir report form.wi.dict]
+    } -result {| Every corner above threshold |  |  | 1.50 | 1.20 |}
+
+    test forms_of_an_older_run_are_left_out {a wi run of another commit} -setup {
+        form_cards
+        write_form "commit y, plan report_test" wi [form_records 4.0 2.0]
+    } -body {
+        set lines [::pulsemargin::report::forms_section $plan ekv2 "commit x, plan report_test" [form_records 1.5 3.0]]
+        list [string match "*Left out as older runs: wi (commit y, plan report_test).*" [lindex $lines 2]] \
+            [lindex [forms_rows $lines] end-1]
+    } -cleanup {
+        file delete [::pulsemargin::build_dir report form.wi.dict]
+    } -result {1 {| Every corner above threshold |  |  | 1.50 |}}
+
+    test forms_garbled_file_fails {a form file without its records} -setup {
+        form_cards
+        ::pulsemargin::write_dict [::pulsemargin::build_dir report form.wi.dict] \
+            [dict create name "commit x, plan report_test" form wi]
+    } -body {
+        ::pulsemargin::report::forms_section $plan ekv2 "commit x, plan report_test" [form_records 1.5 3.0]
+    } -cleanup {
+        file delete [::pulsemargin::build_dir report form.wi.dict]
+    } -returnCodes error -match glob -result {report: */form.wi.dict has no records}
+
+    test forms_without_card_fail {no ekv card of pfet_01v8_hvt at 125 C} -setup {
+        form_cards
+        set cards [::pulsemargin::read_dict [::pulsemargin::build_dir models tt cards.dict]]
+        dict unset cards pfet_01v8_hvt 125
+        write_cards $cards
+    } -body {
+        ::pulsemargin::report::forms_section $plan ekv2 "commit x, plan report_test" [form_records 1.5 3.0]
+    } -returnCodes error -result {report: the ekv card of pfet_01v8_hvt at 125 C is missing}
+
     # Restore the build folder
     if {$saved_build eq ""} {
         unset -nocomplain ::env(PULSE_MARGIN_BUILD)

@@ -7,6 +7,7 @@ namespace eval ::pulsemargin::predict {
     variable step_limit 20000
     variable step_fraction 0.005
     variable ramp_steps 20
+    variable consistency 0.1
 }
 
 # Thresholds of a kit header as fractions
@@ -224,12 +225,14 @@ proc ::pulsemargin::predict::settle_span {model settled scale top low high} {
 # progress p runs from 0 to V_DD over the ramp. Steps end at the ramp's
 # end, and crossings after it come from the settling integral. A step
 # moves the output by at most a fraction of V_DD, step_fraction unless the
-# caller gives another.
+# caller gives another. An implicit step must hold at its end to a tenth of
+# that fraction, or it is solved in full.
 proc ::pulsemargin::predict::integrate {model slew load {fraction {}}} {
     variable current_scale
     variable step_limit
     variable step_fraction
     variable ramp_steps
+    variable consistency
     if {$fraction eq ""} {
         set fraction $step_fraction
     }
@@ -305,8 +308,10 @@ proc ::pulsemargin::predict::integrate {model slew load {fraction {}}} {
         set conductance [expr {([output_lookup $in0 $scale $top [expr {$u + $delta}]]
                                 - [output_lookup $in0 $scale $top [expr {$u - $delta}]]) / (2.0 * $delta)}]
         lassign [input_at $pull $oppose $scale $top $settled $full $rate [expr {$time + $h}]] in1 dp1
-        if {$conductance > 0 && $h > 1.5 * $total / $conductance} {
-            set k1 [expr {(-[output_lookup $in1 $scale $top $u] + $cmiller * $dp1) / $total}]
+        set drive [expr {$cmiller * $dp1}]
+        set implicit [expr {$conductance > 0 && $h > 1.5 * $total / $conductance}]
+        if {$implicit} {
+            set k1 [expr {(-[output_lookup $in1 $scale $top $u] + $drive) / $total}]
             set k4 $k1
             set next [expr {$u + $h * $k1 / (1.0 + $h * $conductance / $total)}]
         } else {
@@ -317,9 +322,25 @@ proc ::pulsemargin::predict::integrate {model slew load {fraction {}}} {
                            + $cmiller * $dp_half) / $total}]
             set k3 [expr {(-[output_lookup $in_half $scale $top [expr {$u + $half * $k2}]]
                            + $cmiller * $dp_half) / $total}]
-            set k4 [expr {(-[output_lookup $in1 $scale $top [expr {$u + $h * $k3}]]
-                           + $cmiller * $dp1) / $total}]
+            set k4 [expr {(-[output_lookup $in1 $scale $top [expr {$u + $h * $k3}]] + $drive) / $total}]
             set next [expr {$u + $h / 6.0 * ($k1 + 2.0 * $k2 + 2.0 * $k3 + $k4)}]
+        }
+
+        # Solve the implicit Euler step in full where the linear step does
+        # not hold at its own end, or where a step passed the node's
+        # equilibrium while long against the time constant of the current
+        # across the step, which turns into ringing about it
+        set k_end [expr {(-[output_lookup $in1 $scale $top $next] + $drive) / $total}]
+        set solve [expr {$implicit && abs($next - $u - $h * $k_end) > $consistency * $fraction * $supply}]
+        if {!$solve && $k_end * $k1 < 0.0 && $next != $u} {
+            set across [expr {([output_lookup $in1 $scale $top $next] - [output_lookup $in1 $scale $top $u])
+                              / ($next - $u)}]
+            set solve [expr {$h * $across > 1.5 * $total}]
+        }
+        if {$solve} {
+            set next [implicit_step $in1 $scale $top $u $next $h $total $drive]
+            set k1 [expr {($next - $u) / $h}]
+            set k4 $k1
         }
 
         # Take the step again, shorter, where the output moved too far in it
@@ -353,6 +374,51 @@ proc ::pulsemargin::predict::integrate {model slew load {fraction {}}} {
     set transition [expr {abs([dict get $crossings $second] - [dict get $crossings $first])
                           / [dict get $thresholds derate]}]
     return [list $delay $transition]
+}
+
+# Implicit Euler step of the output node
+# Solves v = u - h (J(v) - drive) / C by bisection. J rises with the
+# output distance, so the residual rises with v and has one root. The
+# search starts between u and the overshooting step's end, and widens
+# past u where the root lies beyond it.
+proc ::pulsemargin::predict::implicit_step {input scale top u far h total drive} {
+    set residual [list {v} {
+        upvar 1 input input scale scale top top u u h h total total drive drive
+        expr {$v - $u + $h * ([output_lookup $input $scale $top $v] - $drive) / $total}
+    } [namespace current]]
+    set low [expr {min($u, $far)}]
+    set high [expr {max($u, $far)}]
+    set width [expr {$high - $low}]
+    if {!($width > 0.0)} {
+        error "implicit step has no span (u $u, end $far)"
+    }
+    for {set widen 0} {[apply $residual $low] > 0.0} {incr widen} {
+        if {$widen >= 40} {
+            error "implicit step found no root below [format %.6g $low] V"
+        }
+        set low [expr {$low - $width}]
+        set width [expr {2.0 * $width}]
+    }
+    for {set widen 0} {[apply $residual $high] < 0.0} {incr widen} {
+        if {$widen >= 40} {
+            error "implicit step found no root above [format %.6g $high] V"
+        }
+        set high [expr {$high + $width}]
+        set width [expr {2.0 * $width}]
+    }
+    set tolerance [expr {1e-9 * $top / $scale}]
+    for {set i 0} {$high - $low > $tolerance} {incr i} {
+        if {$i >= 100} {
+            error "implicit step undecided between [format %.9g $low] V and [format %.9g $high] V"
+        }
+        set v [expr {0.5 * ($low + $high)}]
+        if {[apply $residual $v] > 0.0} {
+            set high $v
+        } else {
+            set low $v
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
 }
 
 # Interpolation weights over the training corners

@@ -222,6 +222,121 @@ proc ::pulsemargin::report::heldout_section {plan records} {
     return $lines
 }
 
+# Worst held-out ratio of each model form
+# A held-out corner is above threshold when its V_DD is above the V_T of
+# every device, as the paper's gm/ID extraction (the ekv card) gives it at
+# the corner's temperature. Another form's records are shown only when they
+# come from a run of the same commit and plan.
+proc ::pulsemargin::report::forms_section {plan form name records} {
+    set training [training_keys $plan]
+    set lines [list "## Model forms" ""]
+    set forms [list $form]
+    set form_records [dict create $form $records]
+    set left {}
+    foreach path [lsort [glob -nocomplain -directory [pulsemargin::build_dir report] form.*.dict]] {
+        set data [pulsemargin::read_dict $path]
+        foreach key {name form records} {
+            if {![dict exists $data $key]} {
+                error "report: $path has no $key"
+            }
+        }
+        if {[dict get $data form] eq $form} {
+            continue
+        }
+        if {[dict get $data name] ne $name} {
+            lappend left "[dict get $data form] ([dict get $data name])"
+            continue
+        }
+        lappend forms [dict get $data form]
+        dict set form_records [dict get $data form] [dict get $data records]
+    }
+    set text "Each entry is the worst ratio to the gate's bound over every held-out point of both flavours at the corner. A corner is above threshold when V_DD is above the V_T of every device, as the paper's gm/ID extraction gives it at that temperature."
+    if {[llength $forms] == 1} {
+        append text " No other model form was run with this commit and plan (`bin/pulse-margin forms --model wi`)."
+    }
+    if {[llength $left]} {
+        append text " Left out as older runs: [join_words $left]."
+    }
+    lappend lines $text ""
+
+    set cards [pulsemargin::read_dict [pulsemargin::build_dir models tt cards.dict]]
+    set worst [dict create]
+    set above [dict create]
+    foreach item $forms {
+        dict set worst $item [pulsemargin::heldout::worst [dict get $form_records $item] corner]
+        dict set above $item 0.0
+    }
+    lappend lines [row [concat Corner {{Largest V_T (V)}} {{Above threshold}} $forms]]
+    lappend lines [row [lrepeat [expr {[llength $forms] + 3}] ---]]
+    set found 0
+    foreach corner_name [lsort [dict keys [dict get $worst $form]]] {
+        if {[corner_key $corner_name] in $training} {
+            continue
+        }
+        set corner [pulsemargin::arcs::corner $corner_name]
+        set largest [largest_threshold $cards [dict get $corner temp]]
+        set is_above [expr {[dict get $corner vdd] > $largest}]
+        set cells [list $corner_name [format %.3f $largest] [expr {$is_above ? "yes" : "no"}]]
+        foreach item $forms {
+            if {![dict exists $worst $item $corner_name]} {
+                error "report: model $item has no records at $corner_name"
+            }
+            set value [dict get $worst $item $corner_name worst]
+            lappend cells [ratio_text $value]
+            if {$is_above} {
+                dict set above $item [expr {max([dict get $above $item], $value)}]
+                set found 1
+            }
+        }
+        lappend lines [row $cells]
+    }
+    if {$found} {
+        lappend lines [row [concat {{Every corner above threshold}} {{}} {{}} \
+            [lmap item $forms {ratio_text [dict get $above $item]}]]]
+        lappend lines [row [concat {{Points that miss there}} {{}} {{}} \
+            [lmap item $forms {above_misses $plan $cards [dict get $form_records $item]}]]]
+    }
+    return $lines
+}
+
+# Held-out points above threshold that miss, and all of them, as text
+proc ::pulsemargin::report::above_misses {plan cards records} {
+    set training [training_keys $plan]
+    set points 0
+    set misses 0
+    foreach record $records {
+        set corner [pulsemargin::arcs::corner [dict get $record corner]]
+        if {[corner_key [dict get $record corner]] in $training
+            || [dict get $corner vdd] <= [largest_threshold $cards [dict get $corner temp]]} {
+            continue
+        }
+        incr points
+        if {max(abs([dict get $record delay_ratio]), abs([dict get $record transition_ratio])) > 1.0} {
+            incr misses
+        }
+    }
+    return "$misses of $points"
+}
+
+# Largest V_T of the paper's extraction over every device at one temperature
+proc ::pulsemargin::report::largest_threshold {cards temp} {
+    set largest {}
+    dict for {device temps} $cards {
+        set where "the ekv card of $device at $temp C"
+        if {![dict exists $temps $temp ekv channels]} {
+            error "report: $where is missing"
+        }
+        set value [card_field [lindex [dict get $temps $temp ekv channels] 0] vt $where]
+        if {$largest eq "" || $value > $largest} {
+            set largest $value
+        }
+    }
+    if {$largest eq ""} {
+        error "report: no cards"
+    }
+    return $largest
+}
+
 # Process, supply and temperature of a plan's training corners
 proc ::pulsemargin::report::training_keys {plan} {
     return [lmap corner [pulsemargin::run::training_corners $plan] {corner_key [dict get $corner name]}]
@@ -319,8 +434,8 @@ proc ::pulsemargin::report::count_section {plan written grids} {
 }
 
 # Stage times of this run and of make check
-proc ::pulsemargin::report::times_section {} {
-    set path [pulsemargin::build_dir report stages.dict]
+proc ::pulsemargin::report::times_section {form} {
+    set path [pulsemargin::build_dir report stages.$form.dict]
     set lines [list "## Run time" ""]
     if {![file exists $path]} {
         return [concat $lines [list "No stage times were recorded: $path is missing."]]
@@ -335,7 +450,7 @@ proc ::pulsemargin::report::times_section {} {
         set previous $elapsed
     }
     set total 0
-    foreach target {test run refit signoff} {
+    foreach target {test run forms refit signoff} {
         set file [pulsemargin::build_dir times $target.seconds]
         if {[file exists $file]} {
             set seconds [string trim [pulsemargin::read_file $file]]
@@ -345,7 +460,7 @@ proc ::pulsemargin::report::times_section {} {
             lappend lines [row [list "make $target" {} "not run"]]
         }
     }
-    lappend lines [row [list "make test, run, refit and signoff" {} $total]]
+    lappend lines [row [list "make test, run, forms, refit and signoff" {} $total]]
     return $lines
 }
 
@@ -476,13 +591,14 @@ proc ::pulsemargin::report::write {} {
     lappend lines {*}[errors_section] ""
     lappend lines {*}[heldout_section $plan [dict get $data records]] ""
     lappend lines {*}[points_section $plan [dict get $data records]] ""
+    lappend lines {*}[forms_section $plan [dict get $data form] [dict get $data name] [dict get $data records]] ""
     lappend lines {*}[leakage_section [dict get $data leakage]] ""
     lappend lines {*}[kit_section] ""
     lappend lines {*}[grids_section [dict get $data grids] [dict get $data written]] ""
     lappend lines {*}[count_section $plan [dict get $data written] [dict get $data grids]] ""
     lappend lines "## Written Liberty" "" "[llength [dict get $data written]] files were written under build/lib." ""
     lappend lines {*}[steps_section] ""
-    lappend lines {*}[times_section] ""
+    lappend lines {*}[times_section [dict get $data form]] ""
     set path [pulsemargin::build_dir report [dict get $plan name].md]
     pulsemargin::write_file $path [join $lines \n]
     pulsemargin::say "report: $path"

@@ -3,6 +3,7 @@
 namespace eval ::pulsemargin::run {
     variable forms {wi ekv ekv2}
     variable default_form ekv2
+    variable stage_form $default_form
     variable extension_ratio 2.3
     variable refine_pct 1.0
     variable refine_ps 0.4
@@ -920,9 +921,16 @@ proc ::pulsemargin::run::steps_stage {plan} {
 }
 
 # The main job
-# With write 0 it stops before Liberty and the report, so that the gate
-# and the refinement can be run alone.
-proc ::pulsemargin::run::main_job {plan form {write 1}} {
+# Mode write runs every stage. Mode gate stops before Liberty and the
+# report, so that the gate and the refinement can be run alone. Mode
+# compare stops after the gate's transients and keeps the form's records
+# for the report, with no verdict, so that a form kept for comparison is
+# shown next to the default one.
+proc ::pulsemargin::run::main_job {plan form {mode write}} {
+    if {$mode ni {write gate compare}} {
+        error "unknown run mode $mode: expected write, gate or compare"
+    }
+    variable stage_form $form
     set started [clock seconds]
     set name [run_name $plan]
     pulsemargin::say "run: $name, model $form, [worker_count] workers"
@@ -970,6 +978,12 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
     pulsemargin::write_dict [pulsemargin::build_dir report heldout.$form.dict] $records
     set gate_misses [dict keys [pulsemargin::heldout::missed_cells $records]]
     stage_time heldout $started "[llength $records] transients, [ngspice_work $runs]"
+    if {$mode eq "compare"} {
+        set path [pulsemargin::build_dir report form.$form.dict]
+        pulsemargin::write_dict $path [dict create name $name form $form records $records]
+        pulsemargin::say "forms: [llength $records] gate records of model $form in $path"
+        return
+    }
 
     # Refined tables of the cells that passed
     set wanted {}
@@ -1019,7 +1033,7 @@ proc ::pulsemargin::run::main_job {plan form {write 1}} {
     set pending [pulsemargin::heldout::read_pending [file join [pulsemargin::root] signoff pending]]
     set verdict [pulsemargin::heldout::verdict $records $pending $interpolation $leakage]
     set missed [dict get $verdict misses]
-    if {!$write} {
+    if {$mode eq "gate"} {
         print_gate $verdict
         finish_gate $verdict
         return
@@ -1136,8 +1150,9 @@ proc ::pulsemargin::run::run_workers {plan form stage} {
 # Stage end times, kept for the report
 proc ::pulsemargin::run::stage_time {stage started {work {}}} {
     set elapsed [expr {[clock seconds] - $started}]
+    variable stage_form
     pulsemargin::say [format "run: %s done at %d s" $stage $elapsed]
-    set path [pulsemargin::build_dir report stages.dict]
+    set path [pulsemargin::build_dir report stages.$stage_form.dict]
     if {$stage eq "kit" || ![file exists $path]} {
         set stages {}
     } else {
@@ -1177,7 +1192,7 @@ proc ::pulsemargin::run::usage {} {
     variable forms
     variable default_form
     return [join [list \
-        "usage: pulse-margin run|heldout|extract|fit|steps|report ?--plan PLAN? ?--model FORM?" \
+        "usage: pulse-margin run|heldout|forms|extract|fit|steps|report ?--plan PLAN? ?--model FORM?" \
         "  --plan   corner plan, one of: [join [plan_names] {, }] (default ci)" \
         "  --model  current model, one of: [join $forms {, }] (default $default_form)"] \n]
 }
@@ -1217,7 +1232,7 @@ proc ::pulsemargin::run::main {arguments} {
     if {[lsearch -exact [plan_names] $plan_name] < 0} {
         error "unknown plan \"$plan_name\": expected one of [join [plan_names] {, }]"
     }
-    if {$command ni {run heldout extract fit steps worker report}} {
+    if {$command ni {run heldout forms extract fit steps worker report}} {
         error "unknown command $command\n[usage]"
     }
     set plan [load_plan $plan_name]
@@ -1226,7 +1241,13 @@ proc ::pulsemargin::run::main {arguments} {
     }
     switch -- $command {
         run {main_job $plan $form}
-        heldout {main_job $plan $form 0}
+        heldout {main_job $plan $form gate}
+        forms {
+            if {$form eq $default_form} {
+                error "forms compares another model with the default $default_form: give --model"
+            }
+            main_job $plan $form compare
+        }
         extract {kit_stage $plan; extract_stage $plan}
         fit {kit_stage $plan; extract_stage $plan; measure_stage $plan}
         steps {kit_stage $plan; extract_stage $plan; steps_stage $plan}

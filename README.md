@@ -8,7 +8,7 @@ Each device is extracted as the cells instantiate it, including the sa, sb and s
 
 The default card (ekv2) is the sum of two channels of the paper's expression, a main and an edge channel, fitted on the whole grid. It adds mobility reduction, DIBL (linear per channel and a shared quadratic term), a drain factor on the reverse current and channel-length modulation, a smooth correction of ln I (two cubic B-splines in V_GS with knots every 0.1 V, the second scaled by 1 - exp(-V_DS / 0.2 V), each coefficient held small by a ridge in the fit), and a junction, conductance and GIDL term for the drain current at V_G = 0. A raised source lifts each channel's threshold by gamma (sqrt(phi + V_S) - sqrt(phi)) and scales its slope factor by 1 - kappa V_S, and the splines move with the main channel's lift. A second correction of ln I, made of four splines on the same knots (V_S, V_S (1 - exp(-V_DS / 0.2 V)), V_S V_DS and V_S^2 times a spline each), follows what the lift leaves. These raised-source terms are fitted last, on the raised-source rows, with the rest of the card held, so the card where the source is at the bulk does not change. The fit rejects a card whose current falls as V_G or V_D rises. Leakage is the card's current at V_GS = 0 and V_DS = V_DD, with stacks solved for their internal nodes. An ngspice DC run per process corner measures each device's current to the bulk with the drain swept and gate and source at the bulk, and in a stack that junction current leaks from every diffusion above the bulk, drain and source alike, as ngspice models it (design review row DR70).
 
-A switch-level evaluation of the netlist gives each cell's function and its arcs, with the network that pulls the output and the network that lets go of it. The stack's internal nodes are solved with the cards, and the output node's equation C dV/dt = I(V_in, V_out) is integrated through a straight input ramp. The pulling and the opposing network's currents are tabulated apart and their difference is taken after interpolation, so that I is continuous, and once the ramp has ended each threshold crossing follows from the integral of C dV / I. For a step input this is the paper's T_d = C_L V_DD / I_on. At every corner that is trained or predicted, an ngspice DC sweep of each arc's input gives the input voltage at 20%, 50% and 80% of the output, and the opposing network's current is scaled so that the model switches at those points, so a written corner costs DC sweeps and no transient (design review row DR56). Each arc's correction is a parasitic and a Miller capacitance and a residual, all fitted on transients at 0.6, 0.75, 0.9, 1.1, 1.35 and 1.8 V and at -40, 50 and 125 C, 8 input transitions by 5 loads at each. The correction is never fitted on a transient at the held-out supplies (0.7, 0.8, 1.2 and 1.44 V) or temperatures (0, 25 and 85 C). The gate's results at the CI plan's held-out corners did guide the choice of the card's terms and of the training grid (design review rows DR39 to DR41, DR43, whose choice of terms was made on the card's errors with the gate's results in view, and DR46), so those corners are no longer untouched by the design. The residual is kept per training corner in units of tau plus the input transition and interpolated in 1/V_DD and T.
+A switch-level evaluation of the netlist gives each cell's function and its arcs, with the network that pulls the output and the network that lets go of it. The stack's internal nodes are solved with the cards, and the output node's equation C dV/dt = I(V_in, V_out) is integrated through a straight input ramp. The pulling and the opposing network's currents are tabulated apart and their difference is taken after interpolation, so that I is continuous, and once the ramp has ended each threshold crossing follows from the integral of C dV / I. For a step input this is the paper's T_d = C_L V_DD / I_on. At every corner that is trained or predicted, an ngspice DC sweep of each arc's input gives the input voltage at 20%, 50% and 80% of the output, and the opposing network's current is scaled so that the model switches at those points, so a written corner costs DC sweeps and no transient (design review row DR56). Each arc's correction is a parasitic and a Miller capacitance and a residual, all fitted on transients at 0.6, 0.75, 0.9, 1.1, 1.35 and 1.8 V and at -40, 50 and 125 C, 10 input transitions by 5 loads at each (design review row DR72). The integration takes an implicit Euler step, solved in full, wherever the node's current is stiff against the step, so that slow inputs take no more than a few hundred steps with either card (DR71). The correction is never fitted on a transient at the held-out supplies (0.7, 0.8, 1.2 and 1.44 V) or temperatures (0, 25 and 85 C). The gate's results at the CI plan's held-out corners did guide the choice of the card's terms and of the training grid (design review rows DR39 to DR41, DR43, whose choice of terms was made on the card's errors with the gate's results in view, and DR46), so those corners are no longer untouched by the design. The residual is kept per training corner in units of tau plus the input transition and interpolated in 1/V_DD and T.
 
 Every transient, of training and of the gate, leaves the time step to ngspice below a largest step: a 250th of the input ramp, but at most 5 and at least a 100th of the window's time scale, which comes from currents measured in the extraction sweeps. The window is only a bound: a run stops once the input ramp has ended and the output is within a 1,000th of V_DD of its final rail, so input charge is the charge of the switching event. The decks set `chgtol=1e-18` and `trtol=0.5`, because ngspice's default charge tolerance of 1e-14 C is larger than the charge of a cell node at low supply. `bin/pulse-margin steps` checks that rule against converged fixed-step runs (a step halved until a halving moves no figure by more than 0.05% or 0.02 ps) on a list of points that spans the training grid, and holds delay and transition to a tenth of the gate's bound (0.5% or 0.2 ps) and input charge to 1%.
 
@@ -26,13 +26,13 @@ You run the main job with
 
     bin/pulse-margin run
 
-It runs extraction, the arc fit, the `heldout` gate against direct transients, the grid refinement, the Liberty writer and the report on the `ci` plan, which is the default and today the only plan under `plans/`. Add `--model wi`, `--model ekv` or `--model ekv2` to choose the current model (weak inversion only, one EKV channel, or the default two-channel card). `bin/pulse-margin heldout` runs the same stages up to the gate's verdict and writes no Liberty. `bin/pulse-margin steps` runs the step-control list and writes `build/report/steps.dict`, which the report's step-control table reads. ngspice runs in parallel, one thread per run, and the card fits, the arc fit and the table refinement run in as many Tcl worker processes. Both use the number of cores, or `PULSE_MARGIN_JOBS` if you set it. The kit is found under `$PDK_ROOT`, which must name the folder that holds `sky130A` and `sky130_fd_sc_hdll`. The command prints its usage, with the plans that exist, when an option is unknown or has no value.
+It runs extraction, the arc fit, the `heldout` gate against direct transients, the grid refinement, the Liberty writer and the report on the `ci` plan, which is the default and today the only plan under `plans/`. Add `--model wi`, `--model ekv` or `--model ekv2` to choose the current model (weak inversion only, one EKV channel, or the default two-channel card). `bin/pulse-margin heldout` runs the same stages up to the gate's verdict and writes no Liberty. `bin/pulse-margin forms --model wi` runs the fit and the gate's transients with another card and keeps its records for the report's model-forms table, with no verdict. `bin/pulse-margin steps` runs the step-control list and writes `build/report/steps.dict`, which the report's step-control table reads. ngspice runs in parallel, one thread per run, and the card fits, the arc fit and the table refinement run in as many Tcl worker processes. Both use the number of cores, or `PULSE_MARGIN_JOBS` if you set it. The kit is found under `$PDK_ROOT`, which must name the folder that holds `sky130A` and `sky130_fd_sc_hdll`. The command prints its usage, with the plans that exist, when an option is unknown or has no value.
 
 You run everything that CI runs with
 
     make check
 
-It runs the tcltest suite (each test file in a tclsh of its own, as many at once as there are cores, with each file's output printed whole in file order) and the Python checks, the CI plan, the independent scipy refit of the model cards and both sign-off runs, in that order, then writes the report again with the sign-off figures, and prints the time each stage took. On a fresh machine it first creates `build/pyenv` and installs numpy and scipy into it. `.ci/run` does the same after it has printed `signoff/pending` and installed any missing Debian packages. Separate targets exist for each stage (`make test`, `make run`, `make refit`, `make signoff`, `make report`). `make clean` removes the build outputs but keeps the ngspice cache in `build/runs` and the venv, and `make distclean` removes all of `build/`.
+It runs the tcltest suite (each test file in a tclsh of its own, as many at once as there are cores, with each file's output printed whole in file order) and the Python checks, the CI plan, the weak-inversion card at the gate's points (`make forms`), the independent scipy refit of the model cards and both sign-off runs, in that order, then writes the report again with the sign-off figures, and prints the time each stage took. On a fresh machine it first creates `build/pyenv` and installs numpy and scipy into it. `.ci/run` does the same after it has printed `signoff/pending` and installed any missing Debian packages. Separate targets exist for each stage (`make test`, `make run`, `make forms`, `make refit`, `make signoff`, `make report`). `make clean` removes the build outputs but keeps the ngspice cache in `build/runs` and the venv, and `make distclean` removes all of `build/`.
 
 ## Requirements
 
