@@ -569,3 +569,13 @@ These faults were found by reading the code at commits beb7e3e and e1c9621 and r
      - medium
      - ``bin/pulse-margin forms --model wi`` runs the fit and the gate's transients with the weak-inversion card and keeps its records, with no verdict, and ``make check`` runs it after ``run``. The report's model-forms table gives each held-out corner's worst ratio for both cards, and marks a corner above threshold where V_DD is above every device's V_T from the paper's gm/ID extraction at that temperature. In a run of the CI plan on 6 cores with the code of DR71 to DR73 on 08088b2, every corner is above threshold, and the weak-inversion card misses at 3,793 of the 4,624 points with a worst of 5.45 at tt_025C_1v80 and 14.23 at tt_085C_0v70, against 19 points and 3.74 for ekv2.
      - ``forms_*`` in ``tests/report.test``, ``compare_mode_keeps_records_and_stops`` and ``forms_of_the_default_model_fail`` in ``tests/driver.test``, and the wi_default fault of ``signoff/hd.toml``
+   * - DR74
+     - Nothing compared the stack solver's internal nodes with a second simulation, so a wrong device order in a chain would have shown only through the fitted correction, which can absorb it at the training corners.
+     - medium
+     - ``stack::operating_point`` bisects a chain's first node until its top meets a held output and returns every node, and ``stack::op_deck`` holds an arc's input, side inputs and output in an ngspice operating point with the bulks on sources of their own. For hd nand3_1 B->Y fall at tt_025C_1v80 with B and Y at 0.9 V, the model's nodes are 21.43 mV and 755.43 mV against ngspice's 21.71 mV and 756.45 mV, and its current is 0.87% above ngspice's 15.26 uA. With B moved to the top of the stack the upper node comes to 38.3 mV and the current to -10.5%, and with B at the bottom the lower node to 656 mV and the current to +21.0%, so a check of 5 mV and 5% passes the netlist's order and fails both others.
+     - ``stack_nodes_match_an_operating_point`` in ``tests/leakage.test`` (runs ngspice), and the ``operating_point_*``, ``op_deck_*``, ``parse_op_*`` and ``chain_nodes_*`` cases in ``tests/stack.test``
+   * - DR75
+     - The CI plan's held-out corners no longer showed the misses of stacked networks between training supplies that a review found at corners kept out of the project.
+     - medium
+     - The CI plan holds out and writes tt_025C_1v20, a supply between the training supplies 1.1 and 1.35 V at a temperature that is not trained. In a run of the CI plan on 6 cores with this row on 343278c, hd nand3_1 passes there (worst 0.73 of the bound, A->Y rise transition) and is written, hd inv_4 misses at one slow input (A->Y fall transition 1.18 at 7935 ps and 0.5 fF), hdll inv_4 at the same point (1.01), and hdll nand3_1 misses at 20 of 312 points, 17 of them in fall delay at inputs of 38 ps and less (up to 1.12), and in transition up to 1.39 at 466.5 ps. Each stands in ``signoff/pending``.
+     - the held-out gate, ``signoff/hd.toml`` and ``signoff/hdll.toml``

@@ -1,14 +1,15 @@
 # CI plan
 
 # A fixed sample that fits CI on 2 cores: inv_4 and nand3_1 of both
-# flavours. It writes the kit's own corner and three held-out corners, two
-# of them at the temperature extremes with held-out supplies. Cards are
-# extracted at the temperature of every corner below.
+# flavours. It writes the kit's own corner and four held-out corners, two
+# of them at the temperature extremes with held-out supplies and one at a
+# supply between training supplies. Cards are extracted at the temperature
+# of every corner below.
 dict create \
     name ci \
     flavours {hd hdll} \
     cells {hd {inv_4 nand3_1} hdll {inv_4 nand3_1}} \
     extraction {corners {tt}} \
     training {supplies {0.6 0.75 0.9 1.1 1.35 1.8} temperatures {-40 50 125}} \
-    heldout {corners {tt_n40C_0v80 tt_085C_0v70 tt_125C_0v70}} \
-    liberty {corners {tt_025C_1v80 tt_n40C_0v80 tt_085C_0v70 tt_125C_0v70}}
+    heldout {corners {tt_n40C_0v80 tt_085C_0v70 tt_125C_0v70 tt_025C_1v20}} \
+    liberty {corners {tt_025C_1v80 tt_n40C_0v80 tt_085C_0v70 tt_125C_0v70 tt_025C_1v20}}

@@ -364,6 +364,37 @@ namespace eval leakage_test {
         dict get $result verdict
     } -result pass
 
+    puts "leakage: hd nand3_1 stack nodes against ngspice (runs ngspice)"
+
+    # Nodes from the rail up: a_109_47# under C, a_193_47# under A. With the
+    # switching device B moved to the top or the bottom of the stack, the
+    # model's nodes move by 0.6 V or more, far past the 5 mV held here.
+    test stack_nodes_match_an_operating_point {hd nand3_1 B->Y fall at tt_025C_1v80, B and Y at 0.9 V} -body {
+        foreach edge [lindex [::pulsemargin::arcs::edges hd nand3_1] 1] {
+            if {[string match "*B->Y fall*" [::pulsemargin::arcs::label $edge]]} {
+                break
+            }
+        }
+        set cards [::pulsemargin::stack::cards_at tt ekv2 25 [::pulsemargin::arcs::keys $edge]]
+        set levels [::pulsemargin::stack::prepare [dict get $edge pull] $cards]
+        lassign [::pulsemargin::stack::measure_op $edge $room 0.9 0.9] measured current
+        set verdicts {}
+        foreach order {{0 1 2} {0 2 1} {1 0 2}} {
+            set chain [lmap index $order {lindex $levels $index}]
+            lassign [::pulsemargin::stack::operating_point $chain 0.9 1.8 0.9] nodes model
+            set worst 0.0
+            foreach node [lrange $nodes 0 end-1] value $measured {
+                set worst [expr {max($worst, abs($node - $value))}]
+            }
+            set error [expr {$model / $current - 1.0}]
+            puts [format "leakage: hd nand3_1 order %s nodes %s V against ngspice %s V, current %+.2f%%" \
+                [join $order] [join [lmap node [lrange $nodes 0 end-1] {format %.5f $node}]] \
+                [join [lmap value $measured {format %.5f $value}]] [expr {100 * $error}]]
+            lappend verdicts [expr {$worst <= 0.005 && abs($error) <= 0.05 ? "pass" : "miss"}]
+        }
+        set verdicts
+    } -result {pass miss miss}
+
     # Restore the build folder
     if {$saved_build eq ""} {
         unset -nocomplain ::env(PULSE_MARGIN_BUILD)

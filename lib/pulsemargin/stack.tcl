@@ -424,11 +424,23 @@ proc ::pulsemargin::stack::march_node {supply index} {
 
 # One marched point: top node voltage and current
 proc ::pulsemargin::stack::march_point {levels drive supply node top} {
+    set chain [march_chain $levels $drive $supply $node $top]
+    if {$chain eq ""} {
+        return {}
+    }
+    lassign $chain nodes current
+    return [list [lindex $nodes end] $current]
+}
+
+# One marched chain: every node from the first up to the top, and the current
+# Empty where an upper level cannot carry the first level's current.
+proc ::pulsemargin::stack::march_chain {levels drive supply node top} {
     set current [level_current [lindex $levels 0] $drive $supply 0.0 $node]
     if {$current <= 0} {
         return {}
     }
     set source $node
+    set nodes [list $node]
     set below [lindex $levels 0]
     foreach level [lrange $levels 1 end] {
 
@@ -440,13 +452,135 @@ proc ::pulsemargin::stack::march_point {levels drive supply node top} {
         if {$drain eq ""} {
             return {}
         }
+        lappend nodes $drain
         set source $drain
         set below $level
     }
     if {[llength [lindex $below 0 3]]} {
         set current [expr {$current + [bulk_leakage $below $source]}]
     }
-    return [list $source $current]
+    return [list $nodes $current]
+}
+
+# Node voltages and current of a chain with its top held at one voltage
+# Bisects the first internal node in the log of its voltage, since the top
+# node rises with it, until the top meets the output within a part in 1e6
+# of V_DD. Returns {nodes current}, the nodes from the rail up and the
+# output last, so that a second simulation can check each node.
+proc ::pulsemargin::stack::operating_point {levels drive supply output} {
+    if {!($output > 0.0 && $output <= $supply)} {
+        error "operating point needs an output above 0 V and at most V_DD, not $output"
+    }
+    if {[llength $levels] == 1} {
+        set level [lindex $levels 0]
+        return [list [list $output] \
+            [expr {[level_current $level $drive $supply 0.0 $output] + [bulk_leakage $level $output]}]]
+    }
+    set top [expr {2.0 * $supply}]
+    set low [expr {1e-14 * $supply}]
+    set high $output
+    for {set step 0} {1} {incr step} {
+        if {$step >= 200} {
+            error "operating point undecided at [format %.6g $output] V after $step halvings"
+        }
+        set node [expr {sqrt($low * $high)}]
+        set chain [march_chain $levels $drive $supply $node $top]
+        if {$chain eq "" || [lindex $chain 0 end] > $output} {
+            set high $node
+        } else {
+            set low $node
+            if {$output - [lindex $chain 0 end] <= 1e-6 * $supply} {
+                return $chain
+            }
+        }
+        if {$high - $low <= 1e-14 * $high} {
+            error "operating point found no first node that lifts the top to [format %.6g $output] V"
+        }
+    }
+}
+
+# Internal nodes of an arc edge's pulling network, from the rail up
+proc ::pulsemargin::stack::chain_nodes {network} {
+    set nodes {}
+    foreach level [lrange $network 0 end-1] above [lrange $network 1 end] {
+        set here [lsort -unique [concat {*}[lmap device $level {list [dict get $device drain] [dict get $device source]}]]]
+        set next [lsort -unique [concat {*}[lmap device $above {list [dict get $device drain] [dict get $device source]}]]]
+        set shared {}
+        foreach node $here {
+            if {$node in $next} {
+                lappend shared $node
+            }
+        }
+        if {[llength $shared] != 1} {
+            error "levels of the network share [llength $shared] nodes, not one"
+        }
+        lappend nodes [lindex $shared 0]
+    }
+    return $nodes
+}
+
+# ngspice operating point of an arc edge's pulling network
+# The arc's input is held at vin, its side inputs at their rails and the
+# output at vout, and the bulks have sources of their own, so that the
+# pulling rail's source carries the network's channel current alone.
+proc ::pulsemargin::stack::op_deck {edge corner vin vout} {
+    set vdd [dict get $corner vdd]
+    set sources [list [format "vin %s 0 %.9g" [string tolower [dict get $edge input]] $vin] \
+        [format "vout %s 0 %.9g" [string tolower [dict get $edge output]] $vout]]
+    dict for {pin value} [dict get $edge side] {
+        lappend sources [format "vside_%s %s 0 %s" [string tolower $pin] [string tolower $pin] [expr {$value ? $vdd : 0}]]
+    }
+    set prints {}
+    set index 0
+    foreach node [chain_nodes [dict get $edge pull]] {
+        lappend prints [format "let node_%d = v(xdut.%s)" $index [string tolower $node]]
+        incr index
+    }
+    set rail [expr {[dict get $edge edge] eq "fall" ? "i(vgnd)" : "-i(vpwr)"}]
+    lappend prints "let chain_current = $rail" \
+        "print [join [lmap i [lsearch -all [lrepeat $index x] x] {format node_%d $i}]] chain_current"
+    set connections [lmap port [dict get $edge ports] {string tolower $port}]
+    return [pulsemargin::ngspice::render stack_op.sp [list \
+        {{{title}}} "[pulsemargin::arcs::label $edge] [dict get $corner name]" \
+        {{{models}}} [pulsemargin::ngspice::section_lines [dict get $corner process]] \
+        {{{temp}}} [dict get $corner temp] \
+        {{{subckt}}} [pulsemargin::kit::subckt_text [dict get $edge flavour] [dict get $edge cell]] \
+        {{{vdd}}} $vdd \
+        {{{sources}}} [join $sources \n] \
+        {{{connections}}} [join $connections] \
+        {{{cell}}} [dict get $edge name] \
+        {{{prints}}} [join $prints \n]]]
+}
+
+# Internal node voltages and channel current of an ngspice operating point
+# Returns {nodes current}, the nodes from the rail up, in the frame of the
+# network's rail, so that they compare with operating_point.
+proc ::pulsemargin::stack::measure_op {edge corner vin vout} {
+    set label "[pulsemargin::arcs::label $edge] [dict get $corner name]"
+    set result [lindex [pulsemargin::ngspice::run_decks [list [dict create name "stack $label" \
+        deck [op_deck $edge $corner $vin $vout]]]] 0]
+    if {[dict get $result status] ne "ok"} {
+        error "stack $label: ngspice failed in [dict get $result dir][pulsemargin::fit::log_error [dict get $result log]]"
+    }
+    return [parse_op [dict get $result log] [llength [dict get $edge pull]] [dict get $edge edge] \
+        [dict get $corner vdd] $label]
+}
+
+# Nodes and current of an operating point's log
+proc ::pulsemargin::stack::parse_op {log levels edge vdd label} {
+    set measures [pulsemargin::ngspice::parse_measures $log]
+    set nodes {}
+    for {set index 0} {$index < $levels - 1} {incr index} {
+        if {![dict exists $measures node_$index]} {
+            error "stack $label: the log has no node_$index"
+        }
+        set value [dict get $measures node_$index]
+        lappend nodes [expr {$edge eq "fall" ? $value : $vdd - $value}]
+    }
+    if {![dict exists $measures chain_current]} {
+        error "stack $label: the log has no chain_current"
+    }
+    return [list $nodes [dict get $measures chain_current]]
 }
 
 # Interpolate a rising current against voltage

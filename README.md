@@ -16,7 +16,7 @@ Every cell is checked against direct transients at the centre of every cell of i
 
 The tables of a cell that passes are then refined. In each round the worst interval of each axis gets a midpoint, while linear interpolation along a grid line, or bilinear interpolation at the centre of a table cell, misses the model by more than 1% or 0.4 ps, whichever is larger. Each axis takes at most 32 inserted points, and the output node is integrated in steps that move it by at most 0.5% of V_DD, so that the model's own step error stays well inside that budget (design review row DR69). A table that still misses at that limit is a miss like a gate miss, so its cell is left out and must stand in `signoff/pending` with its worst interpolation error.
 
-The CI plan is a fixed sample meant to fit 60 minutes on 2 cores: inv_4 and nand3_1 of both flavours. It writes the kit's corner tt_025C_1v80 and the held-out corners tt_n40C_0v80, tt_085C_0v70 and tt_125C_0v70, so that the gate sees both temperature extremes at a held-out supply. It extracts cards at tt only, because it writes only tt corners, at -40, 25, 50, 85 and 125 C. The supply floors, which are not built yet, will use ngspice DC runs at sf and fs and no cards.
+The CI plan is a fixed sample meant to fit 60 minutes on 2 cores: inv_4 and nand3_1 of both flavours. It writes the kit's corner tt_025C_1v80 and the held-out corners tt_n40C_0v80, tt_085C_0v70, tt_125C_0v70 and tt_025C_1v20, so that the gate sees both temperature extremes at a held-out supply and a supply between training supplies at a held-out temperature. It extracts cards at tt only, because it writes only tt corners, at -40, 25, 50, 85 and 125 C. The supply floors, which are not built yet, will use ngspice DC runs at sf and fs and no cards.
 
 In the CI run of commit b902555, from a clean clone with an empty HOME and pinned to 2 cores, eight files are written: hd inv_4 at tt_025C_1v80, tt_125C_0v70 and tt_n40C_0v80, hd nand3_1 at tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80, and hdll inv_4 at tt_025C_1v80 and tt_n40C_0v80. signoff's direct runs of the eight passed, and its median error against the kit's tables at the kit's corner tt_025C_1v80 is 4.6% for hd and 13.3% for hdll. The input transition axis reaches the slowest output transition that the gate measured at every corner (design review row DR57), so the gate tries slower inputs than it did before commit 76d46c5, and 20 of its 4,624 points miss, 14 of them at the two slowest inputs of their cell. hd nand3_1 misses in fall delay at 1.8 V from 1,075 ps of input, by up to 3.70 of the bound, and hdll inv_4 in rise delay at tt_125C_0v70 by 3.16 at 222 ns. Both inv_4 miss in transition at slow inputs at tt_085C_0v70, and hdll nand3_1 misses at every corner, in delay at the slowest input at tt_025C_1v80 (1.52) and in transition at slow inputs elsewhere. Every table that is written meets the interpolation budget (DR69). Leakage is checked in every cell at every written corner, and with the junctions of every diffusion of a stack (DR70) every cell is within the bound, the worst being hd nand3_1 at tt_025C_1v80 (+22.4%). Every cell or corner that misses stands in `signoff/pending`. Where the source is at the bulk, the ekv2 cards are 2.0% to 3.9% off at worst over the on region. With the source raised by 0.2 V to 1.0 V they are 1.6% to 5.2% off, and the 5.2% of pfet_01v8_hvt at -40 C is pending. On the step-control list of 67 points, the transients were within 0.59 of a tenth of the gate's bound of converged fixed-step runs, with about 11 times fewer time points than those runs. `doc/results/ci.md` gives the figures, the table grids and the stage times of that run. `make check` took 1,048 s there, against 1,040 s in the CI run of f62f61c, 849 s in that of 4f9517f, 1,122 s in that of 6b49747, 2,019 s in that of c73ad99 and 3,926 s in that of 337cf64 (design review rows DR48 to DR57, DR69 and DR70). `doc/results/budget.md` profiles the Tcl stages and estimates every item of the specification's CI, which together come to about 51 minutes against the 55 kept for them, with the depth chains at a rate measured here.
 
