@@ -579,3 +579,8 @@ These faults were found by reading the code at commits beb7e3e and e1c9621 and r
      - medium
      - The CI plan holds out and writes tt_025C_1v20, a supply between the training supplies 1.1 and 1.35 V at a temperature that is not trained. In a run of the CI plan on 6 cores with this row on 343278c, hd nand3_1 passes there (worst 0.73 of the bound, A->Y rise transition) and is written, hd inv_4 misses at one slow input (A->Y fall transition 1.18 at 7935 ps and 0.5 fF), hdll inv_4 at the same point (1.01), and hdll nand3_1 misses at 20 of 312 points, 17 of them in fall delay at inputs of 38 ps and less (up to 1.12), and in transition up to 1.39 at 466.5 ps. Each stands in ``signoff/pending``.
      - the held-out gate, ``signoff/hd.toml`` and ``signoff/hdll.toml``
+   * - DR76
+     - With the source raised, the ekv2 card of pfet_01v8_hvt at -40 C was 5.2% off at V_S 0.8 V, V_DS 0.1 V and V_GS 0.5 V, where ngspice gives 26 fA. Below that gate voltage ngspice's current settles at about 11 fA, the drain's junction to the bulk, which sees V_DB = 0.9 V there, while the card took its junction and conductance terms at V_DS and came 10% under that floor.
+     - medium
+     - The card's junction and conductance terms take the drain's voltage to the bulk, and GIDL keeps V_DS. Where the source is at the bulk nothing changes. In a stack, the channel current less the measured junction current (DR70) takes that junction at the same voltage. In a run of the CI plan on 6 cores with this row on c06dd55, every card's worst error on the raised-source rows is at most 4.5% (pfet_01v8_hvt at -40 C), the other cards' figures moved by at most 0.1 point, and the gate's misses, the written files and the leakage table's worst state were those of DR75, with hd nand3_1 B->Y fall at tt_025C_1v80 at 1.272 ps in place of 1.277 ps.
+     - ``channel_shares_leave_out_drain_leakage`` and ``inline_ekv2_current_matches_device_model_raised`` in ``tests/extract.test``, and the fit-error table of ``doc/results/ci.md``

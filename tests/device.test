@@ -269,6 +269,19 @@ namespace eval device_test {
                          - [::pulsemargin::device::current $plain 0.0 0.0 1.8]}]
         near $added [expr {1e-14 + 1.8e-15 + 1.8e-9 * exp(-10.0)}] 1e-4
     } -result 1
+
+    # At V_S 0.8 V and V_D 0.9 V the drain's junction sees 0.9 V to the bulk.
+    # Taken at V_DS 0.1 V, the conductance term was 1e-16 A in place of
+    # 9e-16 A and GIDL the same.
+    test drain_junction_sees_the_bulk_and_gidl_the_source {vs 0.8 V, vd 0.9 V, vg 0} -body {
+        set leaky [dict merge [card ekv2 {{n 1.3 vt 0.9 beta 1e-4 theta 0.0}}] \
+            {junction 1e-14 conductance 1e-15 gidl 1e-9 gidl_field 1.0}]
+        set plain [card ekv2 {{n 1.3 vt 0.9 beta 1e-4 theta 0.0}}]
+        set added [expr {[::pulsemargin::device::current $leaky 0.0 0.8 0.9]
+                         - [::pulsemargin::device::current $plain 0.0 0.8 0.9]}]
+        set ut [::pulsemargin::device::thermal_voltage 25]
+        near $added [expr {1e-14 * (1.0 - exp(-0.9 / $ut)) + 0.9e-15 + 0.1e-9 * exp(-10.0)}] 1e-6
+    } -result 1
 }
 
 cleanupTests

@@ -452,7 +452,7 @@ namespace eval extract_test {
             [llength [lmap pair $pairs {expr {[lindex $pair 0] + [lindex $pair 1] > 1.8 + 1e-9 ? $pair : [continue]}}]]
     } -result {19 1 1 0 0}
 
-    test channel_shares_leave_out_drain_leakage {junction 1e-9 A against a channel of about 1e-6 A, then none} -body {
+    test channel_shares_leave_out_drain_leakage {junction 1e-9 A at the drain's 0.5 V to the bulk against a channel of about 1e-6 A, then none} -body {
         set card [::pulsemargin::extract::raised_card [known_raised_card] $raised_params]
         set points {{1.0 0.5 1e-6 5.0 0.2}}
         set channel [::pulsemargin::device::current [dict remove $card junction conductance gidl gidl_field] 1.0 0.2 0.5]
@@ -461,7 +461,7 @@ namespace eval extract_test {
         dict set card gidl 0.0
         set share [lindex [::pulsemargin::extract::channel_shares $card $points] 0]
         set bare [lindex [::pulsemargin::extract::channel_shares [dict remove $card junction conductance gidl gidl_field] $points] 0]
-        list [expr {abs($share - $channel / ($channel + 1e-9 * (1.0 - exp(-0.3 / [dict get $card ut])))) < 1e-12}] [expr {$bare == 1.0}] [expr {$share < 1.0}]
+        list [expr {abs($share - $channel / ($channel + 1e-9 * (1.0 - exp(-0.5 / [dict get $card ut])))) < 1e-12}] [expr {$bare == 1.0}] [expr {$share < 1.0}]
     } -result {1 1 1}
 
     test raised_fit_points_every_fifty_millivolts {weights 5 on region and 1 below, V_GS from 0.35 V} -body {

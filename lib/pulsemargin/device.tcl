@@ -210,9 +210,11 @@ proc ::pulsemargin::device::compiled_current {compiled vg vs vd} {
     }
 
     # Drain leakage that the channels do not carry
+    # The drain's junction sees the drain's voltage to the bulk, which is
+    # V_DS only where the source is at the bulk, and GIDL sees V_DS (DR76).
     if {[llength $leakage] && $vds > 0.0} {
         lassign $leakage junction conductance gidl field
-        set total [expr {$total + $junction * (1.0 - exp(-$vds / $ut)) + $conductance * $vds
+        set total [expr {$total + $junction * (1.0 - exp(-$vd / $ut)) + $conductance * $vd
                          + $gidl * $vds * exp(-$field / $vds)}]
     }
     return $total

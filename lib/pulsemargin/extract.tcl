@@ -838,7 +838,7 @@ proc ::pulsemargin::extract::ekv2_residuals {base points params {factors {}}} {
         }
         set total [expr {$total * (1.0 + $lambda * $vds) * $factor}]
         if {$full && $vds > 0.0} {
-            set total [expr {$total + $junction * (1.0 - exp(-$vds / $ut)) + $conductance * $vds
+            set total [expr {$total + $junction * (1.0 - exp(-$vd / $ut)) + $conductance * $vd
                              + $gidl * $vds * exp(-$field / $vds)}]
         }
         if {!($total > 0.0) || $total == Inf} {

@@ -91,7 +91,8 @@ proc ::pulsemargin::stack::network_keys {network} {
 # hold each card key's {ut saturation conductance tunnel field} from
 # junction::at. The device then leaks to the bulk at its drain and at its
 # source, as ngspice places a junction at each diffusion, and its channel
-# carries the card's current less the junction current at V_DS, but never
+# carries the card's current less the junction current at the drain's
+# voltage to the bulk, where the card has its own junction term, but never
 # less than the card's channels alone (channel holds that card).
 proc ::pulsemargin::stack::prepare {network cards {junctions {}}} {
     set levels {}
@@ -138,7 +139,7 @@ proc ::pulsemargin::stack::level_current {level drive supply vs vd} {
         if {[llength $junction]} {
             lassign $junction ut saturation conductance tunnel field
             set value [expr {max($value - [pulsemargin::junction::current \
-                [list $saturation $conductance $tunnel] $ut $field [expr {$vd - $vs}]],
+                [list $saturation $conductance $tunnel] $ut $field $vd],
                 [pulsemargin::device::compiled_current $channel $gate $vs $vd])}]
         }
         set total [expr {$total + $scale * $value}]
@@ -464,8 +465,10 @@ proc ::pulsemargin::stack::march_chain {levels drive supply node top} {
 
 # Node voltages and current of a chain with its top held at one voltage
 # Bisects the first internal node in the log of its voltage, since the top
-# node rises with it, until the top meets the output within a part in 1e6
-# of V_DD. Returns {nodes current}, the nodes from the rail up and the
+# node rises with it, until the top meets the output within a part in 1e4
+# of V_DD. The drain solve's own steps are about a part in 1e6 of the node,
+# and the top of a saturated stack moves by many of them for the smallest
+# step of the first node. Returns {nodes current}, the nodes from the rail up and the
 # output last, so that a second simulation can check each node.
 proc ::pulsemargin::stack::operating_point {levels drive supply output} {
     if {!($output > 0.0 && $output <= $supply)} {
@@ -489,7 +492,7 @@ proc ::pulsemargin::stack::operating_point {levels drive supply output} {
             set high $node
         } else {
             set low $node
-            if {$output - [lindex $chain 0 end] <= 1e-6 * $supply} {
+            if {$output - [lindex $chain 0 end] <= 1e-4 * $supply} {
                 return $chain
             }
         }

@@ -6,7 +6,7 @@ pulse-margin writes NLDM Liberty for sky130_fd_sc_hd and sky130_fd_sc_hdll cells
 
 Each device is extracted as the cells instantiate it, including the sa, sb and sd that the hdll netlists give every transistor. One ngspice session per process corner sweeps the gate with the drain tied to it, at V_D = 1.8 V, at eleven fixed drain voltages, and with the source raised to 0.2, 0.4, 0.8 and 1.0 V above the bulk at up to five drain steps each, the drain at most 1.8 V, at the temperature of every corner that the plan trains, gates or writes. A card is never interpolated in temperature, so a corner at a temperature that was not extracted is an error. The slope factor n comes from the gm/ID plateau, and V_T and beta from the weak and moderate inversion range, as the paper does. `check/refit.py` repeats that extraction with scipy and compares.
 
-The default card (ekv2) is the sum of two channels of the paper's expression, a main and an edge channel, fitted on the whole grid. It adds mobility reduction, DIBL (linear per channel and a shared quadratic term), a drain factor on the reverse current and channel-length modulation, a smooth correction of ln I (two cubic B-splines in V_GS with knots every 0.1 V, the second scaled by 1 - exp(-V_DS / 0.2 V), each coefficient held small by a ridge in the fit), and a junction, conductance and GIDL term for the drain current at V_G = 0. A raised source lifts each channel's threshold by gamma (sqrt(phi + V_S) - sqrt(phi)) and scales its slope factor by 1 - kappa V_S, and the splines move with the main channel's lift. A second correction of ln I, made of four splines on the same knots (V_S, V_S (1 - exp(-V_DS / 0.2 V)), V_S V_DS and V_S^2 times a spline each), follows what the lift leaves. These raised-source terms are fitted last, on the raised-source rows, with the rest of the card held, so the card where the source is at the bulk does not change. The fit rejects a card whose current falls as V_G or V_D rises. Leakage is the card's current at V_GS = 0 and V_DS = V_DD, with stacks solved for their internal nodes. An ngspice DC run per process corner measures each device's current to the bulk with the drain swept and gate and source at the bulk, and in a stack that junction current leaks from every diffusion above the bulk, drain and source alike, as ngspice models it (design review row DR70).
+The default card (ekv2) is the sum of two channels of the paper's expression, a main and an edge channel, fitted on the whole grid. It adds mobility reduction, DIBL (linear per channel and a shared quadratic term), a drain factor on the reverse current and channel-length modulation, a smooth correction of ln I (two cubic B-splines in V_GS with knots every 0.1 V, the second scaled by 1 - exp(-V_DS / 0.2 V), each coefficient held small by a ridge in the fit), and a junction, conductance and GIDL term for the drain current at V_G = 0, the junction and conductance at the drain's voltage to the bulk and GIDL at V_DS (design review row DR76). A raised source lifts each channel's threshold by gamma (sqrt(phi + V_S) - sqrt(phi)) and scales its slope factor by 1 - kappa V_S, and the splines move with the main channel's lift. A second correction of ln I, made of four splines on the same knots (V_S, V_S (1 - exp(-V_DS / 0.2 V)), V_S V_DS and V_S^2 times a spline each), follows what the lift leaves. These raised-source terms are fitted last, on the raised-source rows, with the rest of the card held, so the card where the source is at the bulk does not change. The fit rejects a card whose current falls as V_G or V_D rises. Leakage is the card's current at V_GS = 0 and V_DS = V_DD, with stacks solved for their internal nodes. An ngspice DC run per process corner measures each device's current to the bulk with the drain swept and gate and source at the bulk, and in a stack that junction current leaks from every diffusion above the bulk, drain and source alike, as ngspice models it (design review row DR70).
 
 A switch-level evaluation of the netlist gives each cell's function and its arcs, with the network that pulls the output and the network that lets go of it. The stack's internal nodes are solved with the cards, and the output node's equation C dV/dt = I(V_in, V_out) is integrated through a straight input ramp. The pulling and the opposing network's currents are tabulated apart and their difference is taken after interpolation, so that I is continuous, and once the ramp has ended each threshold crossing follows from the integral of C dV / I. For a step input this is the paper's T_d = C_L V_DD / I_on. At every corner that is trained or predicted, an ngspice DC sweep of each arc's input gives the input voltage at 20%, 50% and 80% of the output, and the opposing network's current is scaled so that the model switches at those points, so a written corner costs DC sweeps and no transient (design review row DR56). Each arc's correction is a parasitic and a Miller capacitance and a residual, all fitted on transients at 0.6, 0.75, 0.9, 1.1, 1.35 and 1.8 V and at -40, 50 and 125 C, 10 input transitions by 5 loads at each (design review row DR72). The integration takes an implicit Euler step, solved in full, wherever the node's current is stiff against the step, so that slow inputs take no more than a few hundred steps with either card (DR71). The correction is never fitted on a transient at the held-out supplies (0.7, 0.8, 1.2 and 1.44 V) or temperatures (0, 25 and 85 C). The gate's results at the CI plan's held-out corners did guide the choice of the card's terms and of the training grid (design review rows DR39 to DR41, DR43, whose choice of terms was made on the card's errors with the gate's results in view, and DR46), so those corners are no longer untouched by the design. The residual is kept per training corner in units of tau plus the input transition and interpolated in 1/V_DD and T.
 
