@@ -584,3 +584,8 @@ These faults were found by reading the code at commits beb7e3e and e1c9621 and r
      - medium
      - The card's junction and conductance terms take the drain's voltage to the bulk, and GIDL keeps V_DS. Where the source is at the bulk nothing changes. In a stack, the channel current less the measured junction current (DR70) takes that junction at the same voltage. In a run of the CI plan on 6 cores with this row on c06dd55, every card's worst error on the raised-source rows is at most 4.5% (pfet_01v8_hvt at -40 C), the other cards' figures moved by at most 0.1 point, and the gate's misses, the written files and the leakage table's worst state were those of DR75, with hd nand3_1 B->Y fall at tt_025C_1v80 at 1.272 ps in place of 1.277 ps.
      - ``channel_shares_leave_out_drain_leakage`` and ``inline_ekv2_current_matches_device_model_raised`` in ``tests/extract.test``, and the fit-error table of ``doc/results/ci.md``
+   * - DR77
+     - A run that exited 0 with no measures, or with ``nan``, entered the cache, and a later run with a working ngspice took the empty entry again, so the stage failed the same way until the folder was deleted by hand. A cached log was read with no check, so one edited value moved a training delay and the fit went on.
+     - high
+     - A run enters the cache only with every output its deck declares: each measure, each plain vector it prints and a non-empty file for each ``wrdata``. Anything else is kept apart as KEY.incomplete with the names it lacks and ngspice's first lines, and runs again next time. Training and the gate, which retry a point that never crosses, take an incomplete run's measures, and every other stage stops on it. Each entry keeps the SHA-256 of its files in ``result.sha256``, and an entry whose files no longer match, or that has none, runs again. The other cases of the cache integrity issue (nested includes in the key, stale temporary folders, per-plan outputs and the checks of a plan before work) are not built yet.
+     - ``declared-outputs-of-a-deck``, ``quiet-run-is-kept-apart-and-run-again``, ``nan-measure-is-incomplete``, ``missing-wrdata-file-is-incomplete``, ``edited-cache-entry-runs-again``, ``entry-without-checksums-runs-again`` and ``intact-entry-is-read-from-the-cache`` in ``tests/ngspice.test``, with a fake ngspice on PATH, and ``clean_exit_without_value_fails`` in ``tests/leakage.test``

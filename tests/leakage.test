@@ -243,7 +243,8 @@ namespace eval leakage_test {
         ::pulsemargin::leakage::measure [list [list hd inv_4 $room $high]]
     } -cleanup {
         set ::env(PATH) $saved_path
-    } -returnCodes error -result {sky130_fd_sc_hd__inv_4 tt_025C_1v80 A=1: no leakage_vpwr in the ngspice log}
+    } -returnCodes error -match glob \
+        -result {sky130_fd_sc_hd__inv_4 tt_025C_1v80 A=1: ngspice failed in *.incomplete: no leakage_vpwr in its output; ngspice printed: leakage_vgnd = 1e-12}
 
     test negative_supply_current_fails {an ngspice that prints VPWR absorbing current} -setup {
         set ::env(PULSE_MARGIN_BUILD) [file join $scratch fake-negative]

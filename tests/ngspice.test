@@ -211,8 +211,8 @@ test job-limit-zero-fails {} -body {
 test job-limit-one-runs {} -body {
     set env(PULSE_MARGIN_JOBS) 1
     set results [pulsemargin::ngspice::run_decks [list \
-        [dict create name a deck [edge_deck 2.1e-9 1]] \
-        [dict create name b deck [edge_deck 2.2e-9 1]]]]
+        [dict create name a deck [edge_deck 2.1e-9 2]] \
+        [dict create name b deck [edge_deck 2.2e-9 2]]]]
     lmap result $results {dict get $result status}
 } -cleanup {
     set env(PULSE_MARGIN_JOBS) 3
@@ -250,6 +250,96 @@ test wrdata-short-row-fails {} -body {
 test wrdata-missing-file-fails {} -body {
     error_of {pulsemargin::ngspice::read_wrdata [case_template no_such_waveform.txt]}
 } -match glob -result {cannot read *no_such_waveform.txt}
+
+################################################################
+
+puts "cache integrity (fake ngspice on PATH)"
+
+# Put a fake ngspice first on PATH, with the given shell body
+proc fake_ngspice {body} {
+    set bin [file join $::test_build fake-bin]
+    file mkdir $bin
+    pulsemargin::write_file [file join $bin ngspice] "#!/bin/sh\n$body\n"
+    file attributes [file join $bin ngspice] -permissions 0755
+    set ::env(PATH) $bin:$::saved_path
+}
+set saved_path $env(PATH)
+
+test declared-outputs-of-a-deck {measures, plain printed vectors and wrdata globs} -body {
+    pulsemargin::ngspice::declared_outputs [join {
+        "* title: meas tran not_a_measure when v(a)=1"
+        "meas tran T_Edge when v(a)=0.5 rise=1"
+        ".measure dc vin_0_1 when v(y)=0.9 cross=1"
+        "print rows_0 real(i(vout)) leakage_vpwr"
+        "  wrdata sweep_{$temp_c}.dat i(vd)"
+        "wrdata grid.dat i(vd)"
+    } \n]
+} -result {{leakage_vpwr rows_0 t_edge vin_0_1} {grid.dat sweep_*.dat}}
+
+test quiet-run-is-kept-apart-and-run-again {exit 0 with no output, then the real ngspice} -body {
+    set deck [edge_deck 2.6e-9 2]
+    fake_ngspice "exit 0"
+    set quiet [pulsemargin::ngspice::run_deck "edge 2.6" $deck]
+    set env(PATH) $saved_path
+    set starts $pulsemargin::ngspice::start_count
+    set real [pulsemargin::ngspice::run_deck "edge 2.6" $deck]
+    set key [dict get $quiet key]
+    list [dict get $quiet status] [dict get $quiet reason] \
+        [file isdirectory [pulsemargin::build_dir runs $key.incomplete]] \
+        [dict get $real status] [dict get $real cached] [expr {$pulsemargin::ngspice::start_count - $starts}] \
+        [format %.4g [dict get $real measures t_edge]]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {incomplete {no t_edge in its output; ngspice printed: nothing} 1 ok 0 1 2.65e-09}
+
+test nan-measure-is-incomplete {a measure printed as nan} -body {
+    fake_ngspice "echo 'Circuit: fake'\necho 't_edge = nan'\nexit 0"
+    set result [pulsemargin::ngspice::run_deck "edge 2.7" [edge_deck 2.7e-9 2]]
+    list [dict get $result status] [dict get $result reason] \
+        [file exists [pulsemargin::build_dir runs [dict get $result key]]]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {incomplete {no t_edge in its output; ngspice printed: Circuit: fake | t_edge = nan} 0}
+
+test missing-wrdata-file-is-incomplete {a deck that writes a file, run by an ngspice that writes none} -body {
+    fake_ngspice "echo 'x = 1'\nexit 0"
+    set deck "* wrdata check\n.control\nlet x = 1\nprint x\nwrdata out_{\$n}.dat x\n.endc\n.end\n"
+    set result [pulsemargin::ngspice::run_deck "wrdata" $deck]
+    list [dict get $result status] [dict get $result reason]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {incomplete {no out_*.dat in its output; ngspice printed: x = 1}}
+
+test edited-cache-entry-runs-again {one value of a cached log changed} -body {
+    set deck [edge_deck 2.8e-9 2]
+    set first [pulsemargin::ngspice::run_deck "edge 2.8" $deck]
+    set log_path [file join [dict get $first dir] ngspice.log]
+    set text [pulsemargin::read_file $log_path]
+    regsub {t_edge\s*=\s*2\.8} $text {t_edge = 9.8} text
+    pulsemargin::write_file $log_path $text
+    set starts $pulsemargin::ngspice::start_count
+    set second [pulsemargin::ngspice::run_deck "edge 2.8" $deck]
+    list [dict get $first cached] [dict get $second cached] [expr {$pulsemargin::ngspice::start_count - $starts}] \
+        [format %.4g [dict get $second measures t_edge]] \
+        [pulsemargin::ngspice::entry_intact [pulsemargin::build_dir runs [dict get $second key]]]
+} -result {0 0 1 2.85e-09 1}
+
+test entry-without-checksums-runs-again {result.sha256 removed} -body {
+    set deck [edge_deck 2.9e-9 2]
+    set first [pulsemargin::ngspice::run_deck "edge 2.9" $deck]
+    file delete [file join [dict get $first dir] result.sha256]
+    set starts $pulsemargin::ngspice::start_count
+    set second [pulsemargin::ngspice::run_deck "edge 2.9" $deck]
+    list [dict get $second cached] [expr {$pulsemargin::ngspice::start_count - $starts}]
+} -result {0 1}
+
+test intact-entry-is-read-from-the-cache {same deck twice} -body {
+    set deck [edge_deck 2.4e-9 2]
+    pulsemargin::ngspice::run_deck "edge 2.4" $deck
+    set starts $pulsemargin::ngspice::start_count
+    set second [pulsemargin::ngspice::run_deck "edge 2.4" $deck]
+    list [dict get $second cached] [expr {$pulsemargin::ngspice::start_count - $starts}]
+} -result {1 0}
 
 # Restore the environment
 file delete -force $test_build

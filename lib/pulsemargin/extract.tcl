@@ -218,7 +218,7 @@ proc ::pulsemargin::extract::simulate {corners temps} {
     set raised {}
     foreach corner $corners result $results {
         if {[dict get $result status] ne "ok"} {
-            error "extraction deck $corner failed, see [dict get $result dir]/ngspice.log"
+            error "extraction deck $corner failed in [dict get $result dir][pulsemargin::ngspice::problem $result]"
         }
         foreach temp $temps {
             set path [file join [dict get $result dir] sweep_$temp.dat]

@@ -244,8 +244,8 @@ proc ::pulsemargin::fit::measure {jobs} {
     set samples [lrepeat [llength $jobs] {}]
     set missing {}
     foreach members [dict values $sessions] result $results {
-        if {[dict get $result status] ne "ok"} {
-            error "[dict get $result name]: ngspice failed in [dict get $result dir][log_error [dict get $result log]]"
+        if {[dict get $result status] ni {ok incomplete}} {
+            error "[dict get $result name]: ngspice failed in [dict get $result dir][pulsemargin::ngspice::problem $result]"
         }
         set count 0
         foreach member $members {
@@ -294,8 +294,8 @@ proc ::pulsemargin::fit::measure {jobs} {
         set results [pulsemargin::ngspice::run_decks $batch]
         set still {}
         foreach item $missing result $results {
-            if {[dict get $result status] ne "ok"} {
-                error "[dict get $result name]: ngspice failed in [dict get $result dir][log_error [dict get $result log]]"
+            if {[dict get $result status] ni {ok incomplete}} {
+                error "[dict get $result name]: ngspice failed in [dict get $result dir][pulsemargin::ngspice::problem $result]"
             }
             if {[catch {check_rows $result 1} message]} {
                 lappend overruns $message
@@ -361,16 +361,6 @@ proc ::pulsemargin::fit::check_rows {result count} {
             error "[dict get $result name]: a transient took $rows_count time points, over the limit of $step_limit, in [dict get $result dir]"
         }
     }
-}
-
-# First error line of an ngspice log
-proc ::pulsemargin::fit::log_error {log} {
-    foreach line [split $log \n] {
-        if {[regexp -nocase {error} $line]} {
-            return ": [string trim $line]"
-        }
-    }
-    return ""
 }
 
 # Training points of an arc edge at one corner

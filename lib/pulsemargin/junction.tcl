@@ -65,7 +65,7 @@ proc ::pulsemargin::junction::measure {process temps} {
     set name "junction $process"
     set result [lindex [pulsemargin::ngspice::run_decks [list [dict create name $name deck [deck $process $temps]]]] 0]
     if {[dict get $result status] ne "ok"} {
-        error "$name: ngspice failed in [dict get $result dir][pulsemargin::fit::log_error [dict get $result log]]"
+        error "$name: ngspice failed in [dict get $result dir][pulsemargin::ngspice::problem $result]"
     }
     return [parse [dict get $result log] $name $temps]
 }
@@ -80,7 +80,7 @@ proc ::pulsemargin::junction::parse {log name temps} {
             foreach drain $drains drain_index [range [llength $drains]] {
                 set key [measure_name $device $temp_index $drain_index]
                 if {![dict exists $measures $key]} {
-                    error "$name: no $key in the ngspice log[pulsemargin::fit::log_error $log]"
+                    error "$name: no $key in the ngspice log[pulsemargin::ngspice::error_line $log]"
                 }
                 set value [dict get $measures $key]
                 if {!($value > 0.0) || $value == Inf} {

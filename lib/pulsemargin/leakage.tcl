@@ -85,7 +85,7 @@ proc ::pulsemargin::leakage::parse {log name} {
     set currents {}
     foreach {key field} {leakage_vpwr vpwr_a leakage_vgnd vgnd_a} {
         if {![dict exists $measures $key]} {
-            error "$name: no $key in the ngspice log[pulsemargin::fit::log_error $log]"
+            error "$name: no $key in the ngspice log[pulsemargin::ngspice::error_line $log]"
         }
         set value [dict get $measures $key]
         if {![pulsemargin::is_number $value] || abs($value) == Inf} {
@@ -118,7 +118,7 @@ proc ::pulsemargin::leakage::measure {jobs} {
     foreach job $jobs name $names result $results {
         lassign $job flavour cell corner state
         if {[dict get $result status] ne "ok"} {
-            error "$name: ngspice failed in [dict get $result dir][pulsemargin::fit::log_error [dict get $result log]]"
+            error "$name: ngspice failed in [dict get $result dir][pulsemargin::ngspice::problem $result]"
         }
         set currents [parse [dict get $result log] $name]
         set current [dict get $currents vpwr_a]

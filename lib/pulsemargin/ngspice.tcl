@@ -256,20 +256,165 @@ proc ::pulsemargin::ngspice::finish_run {key} {
     set temporary $pool($key,temporary)
     set final [pulsemargin::build_dir runs $key]
 
+    # A run that exits 0 enters the cache only with every output its deck
+    # declares, and with a checksum of every file it leaves
     if {$pool($key,status) eq "ok"} {
-        # Keep an entry that a parallel process wrote first
-        if {[file exists $final]} {
-            file delete -force $temporary
-        } else {
-            file rename $temporary $final
+        set log [pulsemargin::read_file [file join $temporary ngspice.log]]
+        set missing [missing_outputs $temporary [pulsemargin::read_file [file join $temporary deck.sp]] $log]
+        if {![llength $missing]} {
+            write_manifest $temporary
+
+            # Keep an entry that a parallel process wrote first
+            if {[file exists $final]} {
+                file delete -force $temporary
+            } else {
+                file rename $temporary $final
+            }
+            return $final
         }
-        return $final
+        set pool($key,status) incomplete
+        set pool($key,reason) "no [join $missing {, }] in its output; ngspice printed: [first_lines $log]"
     }
 
-    set failed $final.failed
+    set failed $final.$pool($key,status)
     file delete -force $failed
     file rename $temporary $failed
     return $failed
+}
+
+# Outputs that a deck declares: {names files}
+# Names are those of its measures and of the plain vectors it prints. A
+# wrdata file name with a control variable, such as sweep_{$temp_c}.dat,
+# becomes a glob that at least one file must match.
+proc ::pulsemargin::ngspice::declared_outputs {deck} {
+    set names {}
+    set files {}
+    foreach line [split $deck \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.?meas(?:ure)?\s+\S+\s+([A-Za-z_][A-Za-z0-9_]*)} $line -> name]} {
+            lappend names [string tolower $name]
+        } elseif {[regexp -nocase {^print\s+(.*)$} $line -> rest]} {
+            foreach word [regexp -all -inline {\S+} $rest] {
+                if {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $word]} {
+                    lappend names [string tolower $word]
+                }
+            }
+        } elseif {[regexp -nocase {^wrdata\s+(\S+)} $line -> file]} {
+            lappend files [regsub -all {\{\$[^\}]*\}} $file *]
+        }
+    }
+    return [list [lsort -unique $names] [lsort -unique $files]]
+}
+
+# Declared outputs that a finished run lacks, or holds as no finite number
+proc ::pulsemargin::ngspice::missing_outputs {directory deck log} {
+    lassign [declared_outputs $deck] names files
+    set measures [parse_measures $log]
+    set missing {}
+    foreach name $names {
+        if {![dict exists $measures $name]} {
+            lappend missing $name
+            continue
+        }
+        set value [dict get $measures $name]
+        if {!($value == $value && abs($value) != Inf)} {
+            lappend missing $name
+        }
+    }
+    foreach pattern $files {
+        set found 0
+        foreach path [glob -nocomplain -directory $directory -types f -- $pattern] {
+            if {[file size $path] > 0} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            lappend missing $pattern
+        }
+    }
+    return $missing
+}
+
+# First lines of a log, joined, for a message
+proc ::pulsemargin::ngspice::first_lines {log {count 3}} {
+    set lines {}
+    foreach line [split $log \n] {
+        set line [string trim $line]
+        if {$line ne ""} {
+            lappend lines $line
+        }
+        if {[llength $lines] >= $count} {
+            break
+        }
+    }
+    if {![llength $lines]} {
+        return "nothing"
+    }
+    return [join $lines " | "]
+}
+
+# What went wrong with a run, for a message: ": reason" or empty
+proc ::pulsemargin::ngspice::problem {result} {
+    switch -- [dict get $result status] {
+        ok {return ""}
+        incomplete {return ": [dict get $result reason]"}
+    }
+    set line [error_line [dict get $result log]]
+    if {$line ne ""} {
+        return $line
+    }
+    return ": [dict get $result reason]"
+}
+
+# First line of a log that names an error, as ": line", or empty
+proc ::pulsemargin::ngspice::error_line {log} {
+    foreach line [split $log \n] {
+        if {[regexp -nocase {error} $line]} {
+            return ": [string trim $line]"
+        }
+    }
+    return ""
+}
+
+# Checksums of every file of a run folder, kept in result.sha256
+proc ::pulsemargin::ngspice::write_manifest {directory} {
+    pulsemargin::write_file [file join $directory result.sha256] [folder_digests $directory]
+}
+
+proc ::pulsemargin::ngspice::folder_digests {directory} {
+    set names {}
+    foreach path [concat [glob -nocomplain -directory $directory -types f *] \
+                         [glob -nocomplain -directory $directory -types {f hidden} *]] {
+        set name [file tail $path]
+        if {$name ne "result.sha256"} {
+            lappend names $name
+        }
+    }
+    set names [lsort -unique $names]
+    if {![llength $names]} {
+        error "$directory holds no files"
+    }
+    set output [exec sha256sum -- {*}[lmap name $names {file join $directory $name}]]
+    set lines {}
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^([0-9a-f]{64})\s+\*?(.*)$} $line -> digest path]} {
+            error "sha256sum gave \"$line\""
+        }
+        lappend lines "$digest  [file tail $path]"
+    }
+    return [join $lines \n]\n
+}
+
+# Whether a cache entry still holds what was written into it
+proc ::pulsemargin::ngspice::entry_intact {directory} {
+    set manifest [file join $directory result.sha256]
+    if {![file isfile $manifest]} {
+        return 0
+    }
+    if {[catch {folder_digests $directory} digests]} {
+        return 0
+    }
+    return [expr {$digests eq [pulsemargin::read_file $manifest]}]
 }
 
 # Runs started and taken from the cache so far, {started cached}
@@ -303,9 +448,13 @@ proc ::pulsemargin::ngspice::run_decks {jobs} {
             continue
         }
         if {[file isdirectory [file join $runs_dir $key]]} {
-            set pool($key,state) cached
-            incr cached_count
-            continue
+            if {[entry_intact [file join $runs_dir $key]]} {
+                set pool($key,state) cached
+                incr cached_count
+                continue
+            }
+            pulsemargin::say "ngspice: [dict get $job name]: the cache entry $key does not match its checksums, so it runs again"
+            file delete -force [file join $runs_dir $key]
         }
 
         # Prepare the run folder
@@ -353,7 +502,7 @@ proc ::pulsemargin::ngspice::run_decks {jobs} {
     }
     if {$run_count > 0} {
         set seconds [expr {([clock milliseconds] - $started_at) / 1000.0}]
-        pulsemargin::say [format "ngspice: %d runs done in %.1f s, %d failed" \
+        pulsemargin::say [format "ngspice: %d runs done in %.1f s, %d failed or incomplete" \
             $run_count $seconds $failed_count]
     }
 
@@ -364,10 +513,12 @@ proc ::pulsemargin::ngspice::run_decks {jobs} {
             set directory [file join $runs_dir $key]
             set status ok
             set cached 1
+            set reason ""
         } else {
             set directory $pool($key,dir)
             set status $pool($key,status)
             set cached 0
+            set reason [expr {[info exists pool($key,reason)] ? $pool($key,reason) : ""}]
         }
         set log_path [file join $directory ngspice.log]
         if {![file readable $log_path]} {
@@ -375,7 +526,7 @@ proc ::pulsemargin::ngspice::run_decks {jobs} {
         }
         set log [pulsemargin::read_file $log_path]
         lappend results [dict create name [dict get $job name] key $key \
-            dir $directory status $status cached $cached \
+            dir $directory status $status reason $reason cached $cached \
             measures [parse_measures $log] log $log]
     }
     array unset pool

@@ -563,7 +563,7 @@ proc ::pulsemargin::stack::measure_op {edge corner vin vout} {
     set result [lindex [pulsemargin::ngspice::run_decks [list [dict create name "stack $label" \
         deck [op_deck $edge $corner $vin $vout]]]] 0]
     if {[dict get $result status] ne "ok"} {
-        error "stack $label: ngspice failed in [dict get $result dir][pulsemargin::fit::log_error [dict get $result log]]"
+        error "stack $label: ngspice failed in [dict get $result dir][pulsemargin::ngspice::problem $result]"
     }
     return [parse_op [dict get $result log] [llength [dict get $edge pull]] [dict get $edge edge] \
         [dict get $corner vdd] $label]

@@ -77,7 +77,7 @@ proc ::pulsemargin::steps::describe {entry} {
 # Delay, transition and input charge of one run
 proc ::pulsemargin::steps::figures {result edge corner point} {
     if {[dict get $result status] ne "ok"} {
-        error "[dict get $result name]: ngspice failed in [dict get $result dir]"
+        error "[dict get $result name]: ngspice failed in [dict get $result dir][pulsemargin::ngspice::problem $result]"
     }
     set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header [dict get $edge flavour]]]
     set sample [pulsemargin::fit::sample [dict get $result measures] 0 $point $thresholds [dict get $corner vdd]]

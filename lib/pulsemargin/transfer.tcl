@@ -128,7 +128,7 @@ proc ::pulsemargin::transfer::measure {edges corners} {
     foreach plan $plans result $results {
         lassign $plan flavour cell arc_edges ordered
         if {[dict get $result status] ne "ok"} {
-            error "[dict get $result name]: ngspice failed in [dict get $result dir][pulsemargin::fit::log_error [dict get $result log]]"
+            error "[dict get $result name]: ngspice failed in [dict get $result dir][pulsemargin::ngspice::problem $result]"
         }
         set fractions [fractions [pulsemargin::predict::thresholds [pulsemargin::kit::header $flavour]]]
         set index 0
