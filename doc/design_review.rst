@@ -589,3 +589,8 @@ These faults were found by reading the code at commits beb7e3e and e1c9621 and r
      - high
      - A run enters the cache only with every output its deck declares: each measure, each plain vector it prints and a non-empty file for each ``wrdata``. Anything else is kept apart as KEY.incomplete with the names it lacks and ngspice's first lines, and runs again next time. Training and the gate, which retry a point that never crosses, take an incomplete run's measures, and every other stage stops on it. Each entry keeps the SHA-256 of its files in ``result.sha256``, and an entry whose files no longer match, or that has none, runs again. The other cases of the cache integrity issue (nested includes in the key, stale temporary folders, per-plan outputs and the checks of a plan before work) are not built yet.
      - ``declared-outputs-of-a-deck``, ``quiet-run-is-kept-apart-and-run-again``, ``nan-measure-is-incomplete``, ``missing-wrdata-file-is-incomplete``, ``edited-cache-entry-runs-again``, ``entry-without-checksums-runs-again`` and ``intact-entry-is-read-from-the-cache`` in ``tests/ngspice.test``, with a fake ngspice on PATH, and ``clean_exit_without_value_fails`` in ``tests/leakage.test``
+   * - DR78
+     - After DR76, hdll nand3_1 at tt_n40C_0v80 had no leakage figure in the state A=1 B=0 C=0 (chain march ended at 0.112 V, below 0.8 V) in the 2-core CI run of 968dc67. In the off middle device, what the card adds to its channels beyond the measured junction of DR70 is the difference of two fits of the same junction, about 4e-17 A against 1e-14 A each, and it fell from 4.11e-17 A at 0.11 V of drain to 3.99e-17 A at 0.4 V. The level's current then fell with its drain, and no first node lifted the stack's top past 0.112 V. The cards of c06dd55 had the same dip and passed by the march's chance.
+     - medium
+     - That difference is held at its largest below the drain voltage, from a table on 10 mV steps with the source at the bulk made when a stack is prepared, so each level's current rises with its drain, and where the difference rises it is taken as it is. Taking the junction 10% larger, the junction fit's limit, also solved the state, but a single off device then leaked 0.1 of its junction less than its card. In a run of the CI plan on 6 cores with this row on 968dc67, every cell passes the leakage bound at every written corner, hdll nand3_1 A=1 B=0 C=0 at tt_n40C_0v80 is at -1.2%, the worst is hd nand3_1 A=0 B=0 C=1 at tt_025C_1v80 at +23.7% against +22.4% in the CI run of 968dc67, because the held difference is larger where it dips at 25 C too, and the gate's 41 misses are those of DR75.
+     - ``cold_hdll_stack_reaches_its_output`` in ``tests/leakage.test`` against ngspice, on the cards in ``tests/cases/leakage``, ``single_device_leaks_as_its_card`` in ``tests/junction.test``, and the leakage table of ``doc/results/ci.md``

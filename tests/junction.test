@@ -103,6 +103,21 @@ namespace eval junction_test {
         list [near $bulk $plain 1e-9] [near $plain [::pulsemargin::device::current [dict replace $card w 1.0] 0.0 0.0 1.8] 1e-9]
     } -result {1 1}
 
+    # With a junction conductance above the card's, what the card adds
+    # beyond its channels and the junction falls past 0.1 V, and the level
+    # is held at its largest so that it still rises with the drain (DR78)
+    test held_difference_keeps_a_level_rising {junction conductance 4e-15 S against the card's 1e-15 S, channel off at V_T 1 V} -body {
+        set falling [dict create nfet_01v8 [list $ut 1e-14 4e-15 0.0 20.0]]
+        set cold [dict create nfet_01v8 [dict replace $card channels {{n 1.3 vt 1.0 beta 1e-4 theta 0.0}}]]
+        set entry [lindex [::pulsemargin::stack::prepare [list [list [dict replace $device on 0]]] $cold $falling] 0 0]
+        lassign $entry compiled scale switching junction channel
+        set excess [lmap vd {0.1 1.8} {::pulsemargin::stack::junction_excess $compiled $channel $junction 0.0 0.0 $vd}]
+        set currents [lmap vd {0.05 0.1 0.2 0.8 1.8} {
+            ::pulsemargin::stack::level_current [list $entry] 0.0 1.8 0.0 $vd
+        }]
+        list [expr {[lindex $excess 0] > [lindex $excess 1]}] [expr {[lsort -real $currents] eq $currents}]
+    } -result {1 1}
+
     test stack_of_an_on_device_under_an_off_one {the inner node leaks through two junctions} -body {
         set network [list [list [dict replace $device on 1]] [list [dict replace $device name X1 on 0]]]
         set plain [::pulsemargin::stack::leakage_current [list $network] $cards 1.8]

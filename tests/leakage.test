@@ -365,6 +365,22 @@ namespace eval leakage_test {
         dict get $result verdict
     } -result pass
 
+    # In the middle device of this stack, the card's drain leakage less the
+    # measured junction is the difference of two fits of the same junction,
+    # about 4e-17 A, and it fell from 0.11 V to 0.4 V of drain, so the march
+    # found no first node that lifted the top to 0.8 V and the cell had no
+    # leakage figure. A difference within the junction fit's limit is left out.
+    test cold_hdll_stack_reaches_its_output {hdll nand3_1 A=1 B=0 C=0 at tt_n40C_0v80, cards in tests/cases/leakage} -body {
+        set cards [::pulsemargin::read_dict [file join [::pulsemargin::root] tests cases leakage hdll_nand3_1_n40C.dict]]
+        set junctions [::pulsemargin::junction::at tt -40 [dict keys $cards]]
+        set state [state_of hdll nand3_1 100]
+        set corner [::pulsemargin::arcs::corner tt_n40C_0v80]
+        set measured [lindex [::pulsemargin::leakage::measure [list [list hdll nand3_1 $corner $state]]] 0]
+        set result [::pulsemargin::leakage::judge [::pulsemargin::leakage::model_power $state $cards 0.8 $junctions] $measured]
+        puts [format "leakage: hdll nand3_1 A=1 B=0 C=0 at tt_n40C_0v80 %+.1f%%" [expr {100 * [dict get $result error]}]]
+        dict get $result verdict
+    } -result pass
+
     puts "leakage: hd nand3_1 stack nodes against ngspice (runs ngspice)"
 
     # Nodes from the rail up: a_109_47# under C, a_193_47# under A. With the

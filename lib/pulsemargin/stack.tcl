@@ -3,6 +3,8 @@
 namespace eval ::pulsemargin::stack {
     variable grid_points 32
     variable march_points 100
+    variable envelope_step 0.01
+    variable envelope_top 4.0
     variable searched
     array set searched {}
 }
@@ -93,7 +95,12 @@ proc ::pulsemargin::stack::network_keys {network} {
 # source, as ngspice places a junction at each diffusion, and its channel
 # carries the card's current less the junction current at the drain's
 # voltage to the bulk, where the card has its own junction term, but never
-# less than the card's channels alone (channel holds that card).
+# less than the card's channels alone (channel holds that card). What the
+# card adds to its channels beyond the junction is held at its largest
+# below the drain voltage, on steps of envelope_step with the source at
+# the bulk, because that difference of two fits of one junction can dip
+# with the drain where it is small, and a stack needs each level's current
+# to rise with its drain (DR78). Where it rises, it is taken as it is.
 proc ::pulsemargin::stack::prepare {network cards {junctions {}}} {
     set levels {}
     foreach level $network {
@@ -112,35 +119,62 @@ proc ::pulsemargin::stack::prepare {network cards {junctions {}}} {
             set compiled [pulsemargin::device::compile $card]
             set junction {}
             set channel {}
+            set envelope {}
             if {[dict size $junctions]} {
                 set junction [dict get $junctions [device_key $device]]
                 set channel [pulsemargin::device::compile [dict remove $card junction conductance gidl gidl_field]]
+                set envelope [excess_envelope $compiled $channel $junction]
             }
-            lappend prepared [list $compiled $scale $switching $junction $channel]
+            lappend prepared [list $compiled $scale $switching $junction $channel $envelope]
         }
         lappend levels $prepared
     }
     return $levels
 }
 
+# Running largest of what a card adds beyond its channels and its junction
+# On drain steps of envelope_step from 0 to envelope_top, source and gate
+# at the bulk, never below zero.
+proc ::pulsemargin::stack::excess_envelope {compiled channel junction} {
+    variable envelope_step
+    variable envelope_top
+    set largest 0.0
+    set result {}
+    for {set k 0} {$k * $envelope_step <= $envelope_top + 1e-12} {incr k} {
+        set vd [expr {$k * $envelope_step}]
+        set largest [expr {max($largest, [junction_excess $compiled $channel $junction 0.0 0.0 $vd])}]
+        lappend result $largest
+    }
+    return $result
+}
+
+# What a card adds beyond its channels and the measured junction
+proc ::pulsemargin::stack::junction_excess {compiled channel junction gate vs vd} {
+    lassign $junction ut saturation conductance tunnel field
+    return [expr {[pulsemargin::device::compiled_current $compiled $gate $vs $vd]
+                  - [pulsemargin::device::compiled_current $channel $gate $vs $vd]
+                  - [pulsemargin::junction::current [list $saturation $conductance $tunnel] $ut $field $vd]}]
+}
+
 # Current of one level
 # Gate magnitudes: a switching device sees drive, an on device the supply,
 # an off device zero, all in the device's own frame with the bulk at 0.
 proc ::pulsemargin::stack::level_current {level drive supply vs vd} {
+    variable envelope_step
     set total 0.0
     foreach entry $level {
-        lassign $entry card scale switching junction channel
+        lassign $entry card scale switching junction channel envelope
         switch -- $switching {
             1 {set gate $drive}
             off {set gate 0.0}
             default {set gate $supply}
         }
-        set value [pulsemargin::device::compiled_current $card $gate $vs $vd]
         if {[llength $junction]} {
-            lassign $junction ut saturation conductance tunnel field
-            set value [expr {max($value - [pulsemargin::junction::current \
-                [list $saturation $conductance $tunnel] $ut $field $vd],
-                [pulsemargin::device::compiled_current $channel $gate $vs $vd])}]
+            set held [lindex $envelope [expr {min(int($vd / $envelope_step), [llength $envelope] - 1)}]]
+            set value [expr {[pulsemargin::device::compiled_current $channel $gate $vs $vd]
+                             + max([junction_excess $card $channel $junction $gate $vs $vd], $held)}]
+        } else {
+            set value [pulsemargin::device::compiled_current $card $gate $vs $vd]
         }
         set total [expr {$total + $scale * $value}]
     }
