@@ -18,7 +18,7 @@ The tables of a cell that passes are then refined. In each round the worst inter
 
 The CI plan is a fixed sample meant to fit 60 minutes on 2 cores: inv_4 and nand3_1 of both flavours. It writes the kit's corner tt_025C_1v80 and the held-out corners tt_n40C_0v80, tt_085C_0v70, tt_125C_0v70 and tt_025C_1v20, so that the gate sees both temperature extremes at a held-out supply and a supply between training supplies at a held-out temperature. It extracts cards at tt only, because it writes only tt corners, at -40, 25, 50, 85 and 125 C. The supply floors, which are not built yet, will use ngspice DC runs at sf and fs and no cards.
 
-In the CI run of commit b902555, from a clean clone with an empty HOME and pinned to 2 cores, eight files are written: hd inv_4 at tt_025C_1v80, tt_125C_0v70 and tt_n40C_0v80, hd nand3_1 at tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80, and hdll inv_4 at tt_025C_1v80 and tt_n40C_0v80. signoff's direct runs of the eight passed, and its median error against the kit's tables at the kit's corner tt_025C_1v80 is 4.6% for hd and 13.3% for hdll. The input transition axis reaches the slowest output transition that the gate measured at every corner (design review row DR57), so the gate tries slower inputs than it did before commit 76d46c5, and 20 of its 4,624 points miss, 14 of them at the two slowest inputs of their cell. hd nand3_1 misses in fall delay at 1.8 V from 1,075 ps of input, by up to 3.70 of the bound, and hdll inv_4 in rise delay at tt_125C_0v70 by 3.16 at 222 ns. Both inv_4 miss in transition at slow inputs at tt_085C_0v70, and hdll nand3_1 misses at every corner, in delay at the slowest input at tt_025C_1v80 (1.52) and in transition at slow inputs elsewhere. Every table that is written meets the interpolation budget (DR69). Leakage is checked in every cell at every written corner, and with the junctions of every diffusion of a stack (DR70) every cell is within the bound, the worst being hd nand3_1 at tt_025C_1v80 (+22.4%). Every cell or corner that misses stands in `signoff/pending`. Where the source is at the bulk, the ekv2 cards are 2.0% to 3.9% off at worst over the on region. With the source raised by 0.2 V to 1.0 V they are 1.6% to 5.2% off, and the 5.2% of pfet_01v8_hvt at -40 C is pending. On the step-control list of 67 points, the transients were within 0.59 of a tenth of the gate's bound of converged fixed-step runs, with about 11 times fewer time points than those runs. `doc/results/ci.md` gives the figures, the table grids and the stage times of that run. `make check` took 1,048 s there, against 1,040 s in the CI run of f62f61c, 849 s in that of 4f9517f, 1,122 s in that of 6b49747, 2,019 s in that of c73ad99 and 3,926 s in that of 337cf64 (design review rows DR48 to DR57, DR69 and DR70). `doc/results/budget.md` profiles the Tcl stages and estimates every item of the specification's CI, which together come to about 51 minutes against the 55 kept for them, with the depth chains at a rate measured here.
+In the CI run of commit 3216b27, from a clean clone with an empty HOME and pinned to 2 cores, ten files are written: hd inv_4 at tt_025C_1v80, tt_125C_0v70 and tt_n40C_0v80, hd nand3_1 at tt_025C_1v20, tt_085C_0v70, tt_125C_0v70 and tt_n40C_0v80, hdll inv_4 at tt_025C_1v80 and tt_n40C_0v80, and hdll nand3_1 at tt_085C_0v70. signoff's direct runs of the ten passed, and its median error against the kit's tables at the kit's corner tt_025C_1v80 is 4.6% for hd and 13.2% for hdll. 41 of the gate's 5,456 points miss. hd nand3_1 misses in fall delay at 1.8 V from 1,075 ps of input, by up to 3.74 of the bound, and hdll inv_4 in rise delay at tt_125C_0v70 by 2.43 at 222 ns. Both inv_4 miss in transition at tt_085C_0v70 at inputs of 69 ns and more, and at one slow input at tt_025C_1v20. hdll nand3_1 misses in delay at the slowest input at tt_025C_1v80 (1.77), in transition at slow inputs at tt_125C_0v70 and tt_n40C_0v80, and at tt_025C_1v20 at 20 points, 17 of them fall delays at inputs of 38 ps and less (up to 1.12) and the worst a transition (1.39). hd nand3_1 passes at tt_025C_1v20, the corner between training supplies (DR75). Every table that is written meets the interpolation budget (DR69). Leakage is checked in every cell at every written corner, and every cell is within the bound, the worst being hd nand3_1 at tt_025C_1v80 (+23.7%). Every cell or corner that misses stands in `signoff/pending`. Where the source is at the bulk, the ekv2 cards are 2.0% to 3.9% off at worst over the on region, and with the source raised by 0.2 V to 1.0 V 1.6% to 4.5% off (DR76). The weak-inversion card, run at the gate's points by `make forms`, misses at 4,377 of the 5,456 points, by up to 14.23 of the bound, where ekv2 misses at 41 by up to 3.74 (DR71 and DR73). On the step-control list of 67 points, the transients were within 0.59 of a tenth of the gate's bound of converged fixed-step runs, with about 12 times fewer time points than those runs. `doc/results/ci.md` gives the figures, the table grids and the stage times of that run. `make check` took 1,544 s there, against 1,048 s in the CI run of b902555, 1,040 s in that of f62f61c, 849 s in that of 4f9517f, 1,122 s in that of 6b49747, 2,019 s in that of c73ad99 and 3,926 s in that of 337cf64 (design review rows DR48 to DR57, DR69 to DR73 and DR75). `doc/results/budget.md` profiles the Tcl stages and estimates every item of the specification's CI, which together now come to about 60 minutes against the 55 kept for them, so the sample's runs must get cheaper before the next item is built.
 
 ## Running it
 

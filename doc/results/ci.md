@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit b902555, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit 3216b27, plan ci, model ekv2). The tables below come from that run.
 
 ## Extracted cards at tt, 25 C
 
@@ -19,10 +19,10 @@ A raised source lifts each channel's threshold by gamma (sqrt(phi + V_S) - sqrt(
 
 | Device | Main gamma (V^0.5) | Main kappa (1/V) | Edge gamma (V^0.5) | Edge kappa (1/V) | phi (V) | Largest spline coefficient |
 | --- | --- | --- | --- | --- | --- | --- |
-| nfet_01v8 | 0.251 | 0.450 | 0.276 | 0.122 | 0.424 | 0.994 |
+| nfet_01v8 | 0.251 | 0.450 | 0.275 | 0.123 | 0.422 | 0.996 |
 | pfet_01v8_hvt | 0.251 | -0.125 | 0.308 | 0.098 | 0.511 | 0.476 |
-| nfet_01v8_lod | 0.241 | 0.275 | 0.286 | 0.108 | 0.418 | 0.990 |
-| pfet_01v8_hvt_l018 | 0.367 | -0.010 | 0.387 | 0.062 | 0.549 | 0.536 |
+| nfet_01v8_lod | 0.242 | 0.275 | 0.286 | 0.109 | 0.418 | 0.991 |
+| pfet_01v8_hvt_l018 | 0.367 | -0.011 | 0.386 | 0.062 | 0.549 | 0.536 |
 
 ## Fit error of each form at tt
 
@@ -37,15 +37,15 @@ Each entry gives the worst and the rms relative current error over the on region
 | pfet_01v8_hvt | wi | over 1000% / 219.8% | 580.7% / 142.3% | 487.6% / 124.9% | 398.9% / 103.5% | 309.7% / 88.4% |
 | pfet_01v8_hvt | ekv | 725.7% / 199.3% | 403.0% / 108.2% | 276.9% / 78.7% | 159.8% / 49.1% | 80.5% / 26.1% |
 | pfet_01v8_hvt | ekv2 | 3.3% / 1.3% | 3.9% / 1.4% | 3.8% / 1.4% | 3.5% / 1.3% | 2.6% / 0.9% |
-| pfet_01v8_hvt | ekv2, raised source | 5.2% / 1.1% | 4.1% / 1.2% | 3.4% / 1.1% | 3.1% / 1.1% | 2.7% / 0.8% |
+| pfet_01v8_hvt | ekv2, raised source | 4.5% / 1.1% | 4.1% / 1.2% | 3.4% / 1.1% | 3.1% / 1.1% | 2.7% / 0.8% |
 | nfet_01v8_lod | wi | 991.9% / 200.9% | 585.5% / 134.6% | 552.2% / 131.9% | 484.9% / 121.8% | 421.0% / 110.8% |
 | nfet_01v8_lod | ekv | 194.8% / 42.1% | 118.2% / 29.2% | 106.2% / 26.8% | 86.0% / 22.2% | 65.7% / 17.9% |
 | nfet_01v8_lod | ekv2 | 3.4% / 1.0% | 3.0% / 0.9% | 3.2% / 1.0% | 3.0% / 0.9% | 2.8% / 0.9% |
-| nfet_01v8_lod | ekv2, raised source | 2.6% / 0.8% | 1.8% / 0.7% | 2.1% / 0.8% | 2.0% / 0.7% | 1.9% / 0.7% |
+| nfet_01v8_lod | ekv2, raised source | 2.5% / 0.8% | 1.8% / 0.7% | 2.1% / 0.8% | 2.0% / 0.7% | 1.9% / 0.7% |
 | pfet_01v8_hvt_l018 | wi | 753.2% / 178.1% | 421.5% / 116.9% | 361.0% / 102.4% | 270.2% / 92.4% | 221.4% / 83.6% |
 | pfet_01v8_hvt_l018 | ekv | 400.5% / 138.4% | 342.7% / 100.0% | 229.9% / 71.8% | 127.8% / 42.0% | 58.8% / 21.8% |
 | pfet_01v8_hvt_l018 | ekv2 | 2.4% / 0.6% | 2.9% / 1.0% | 2.5% / 0.9% | 2.7% / 0.8% | 2.0% / 0.4% |
-| pfet_01v8_hvt_l018 | ekv2, raised source | 2.7% / 0.7% | 3.1% / 0.8% | 2.1% / 0.7% | 2.2% / 0.7% | 1.6% / 0.5% |
+| pfet_01v8_hvt_l018 | ekv2, raised source | 3.0% / 0.7% | 3.1% / 0.8% | 2.1% / 0.7% | 2.2% / 0.7% | 1.6% / 0.5% |
 
 ## Held-out accuracy
 
@@ -53,67 +53,83 @@ Each row is the worst of the points of the corner's grid (every cell centre and 
 
 | Corner | Arc edge | Worst figure | Error | Ratio | Verdict |
 | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -4.4% | 0.89 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -5.9% | 1.18 | miss |
+| tt_025C_1v20 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.4% | 0.88 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +3.5% | 0.71 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.7% | 0.73 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +3.6% | 0.72 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -1.7% | 0.34 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +3.6% | 0.72 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -1.8% | 0.36 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.1% | 1.01 | miss |
+| tt_025C_1v20 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +4.0% | 0.80 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | +5.2% | 1.03 | miss |
+| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -3.3% | 0.66 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +5.9% | 1.19 | miss |
+| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +1.4% | 0.27 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | +6.9% | 1.39 | miss |
+| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | +1.6% | 0.33 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -4.5% | 0.89 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +2.8% | 0.55 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -12.1% | 2.42 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -12.2% | 2.43 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.4% | 0.54 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +119.2% | 3.70 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +120.5% | 3.74 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.7% | 0.34 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -7.1% | 1.41 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.9% | 0.91 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -15.9% | 0.74 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -15.4% | 0.72 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +7.4% | 0.50 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +2.8% | 0.56 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +3.0% | 0.59 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -7.6% | 1.52 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -8.8% | 1.77 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +4.8% | 0.89 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -4.0% | 0.81 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | delay | +2.2% | 0.45 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -5.9% | 1.19 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -6.2% | 1.23 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.7% | 0.35 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -3.4% | 0.69 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -1.6% | 0.33 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -1.6% | 0.31 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -3.5% | 0.71 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | delay | +0.9% | 0.19 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.5% | 0.50 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +2.3% | 0.46 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.4% | 1.08 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.5% | 1.09 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.2% | 1.03 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | -3.5% | 0.70 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -3.0% | 0.59 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | -5.5% | 1.11 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -2.8% | 0.57 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +4.6% | 0.91 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -3.6% | 0.72 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -4.2% | 0.84 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -2.7% | 0.53 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | +5.0% | 0.99 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.0% | 0.20 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.6% | 0.71 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | delay | -1.1% | 0.21 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -1.9% | 0.39 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +1.7% | 0.33 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +4.9% | 0.98 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +0.6% | 0.12 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +1.7% | 0.34 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -2.0% | 0.41 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | +4.4% | 0.89 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | delay | -15.8% | 3.16 | miss |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -1.5% | 0.31 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -3.9% | 0.77 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | delay | -12.1% | 2.43 | miss |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.2% | 0.64 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | delay | -4.0% | 0.80 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +5.3% | 1.06 | miss |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | delay | -3.4% | 0.68 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +5.6% | 1.13 | miss |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -3.1% | 0.62 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -3.6% | 0.71 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | delay | -2.1% | 0.42 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | +1.6% | 0.32 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.1% | 0.63 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.7% | 0.95 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +2.1% | 0.43 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | delay | -1.9% | 0.38 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.3% | 0.86 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.4% | 0.87 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -2.9% | 0.58 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.1% | 0.43 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.2% | 0.43 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | delay | -1.3% | 0.25 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | +1.1% | 0.22 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +2.2% | 0.44 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.6% | 0.72 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +2.6% | 0.53 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +3.7% | 0.74 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | +3.6% | 0.72 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -1.1% | 0.21 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | delay | +3.4% | 0.67 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -5.8% | 1.16 | miss |
@@ -124,19 +140,35 @@ Each row counts the gate's points in one flavour at one corner and those above 5
 
 | Flavour | Corner | Points | Misses | Share | Slow misses | Other misses |
 | --- | --- | --- | --- | --- | --- | --- |
+| hd | tt_025C_1v20 | 416 | 1 | 0.2% | 1 | 0 |
 | hd | tt_025C_1v80 | 368 | 8 | 2.2% | 7 | 1 |
 | hd | tt_085C_0v70 | 608 | 1 | 0.2% | 0 | 1 |
 | hd | tt_125C_0v70 | 560 | 0 | 0.0% | 0 | 0 |
 | hd | tt_n40C_0v80 | 800 | 0 | 0.0% | 0 | 0 |
-| hdll | tt_025C_1v80 | 320 | 1 | 0.3% | 1 | 0 |
-| hdll | tt_085C_0v70 | 656 | 4 | 0.6% | 2 | 2 |
-| hdll | tt_125C_0v70 | 608 | 5 | 0.8% | 4 | 1 |
+| hdll | tt_025C_1v20 | 416 | 21 | 5.0% | 1 | 20 |
+| hdll | tt_025C_1v80 | 320 | 2 | 0.6% | 2 | 0 |
+| hdll | tt_085C_0v70 | 656 | 4 | 0.6% | 1 | 3 |
+| hdll | tt_125C_0v70 | 608 | 3 | 0.5% | 2 | 1 |
 | hdll | tt_n40C_0v80 | 704 | 1 | 0.1% | 0 | 1 |
 
 | Flavour | Held-out corners | Points | Misses | Share |
 | --- | --- | --- | --- | --- |
-| hd | 4 | 2336 | 9 | 0.4% |
-| hdll | 4 | 2288 | 11 | 0.5% |
+| hd | 5 | 2752 | 10 | 0.4% |
+| hdll | 5 | 2704 | 31 | 1.1% |
+
+## Model forms
+
+Each entry is the worst ratio to the gate's bound over every held-out point of both flavours at the corner. A corner is above threshold when V_DD is above the V_T of every device, as the paper's gm/ID extraction gives it at that temperature.
+
+| Corner | Largest V_T (V) | Above threshold | ekv2 | wi |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v20 | 0.703 | yes | 1.39 | 8.26 |
+| tt_025C_1v80 | 0.703 | yes | 3.74 | 5.45 |
+| tt_085C_0v70 | 0.675 | yes | 1.23 | 14.23 |
+| tt_125C_0v70 | 0.668 | yes | 2.43 | 8.18 |
+| tt_n40C_0v80 | 0.733 | yes | 1.16 | 12.24 |
+| Every corner above threshold |  |  | 3.74 | 14.23 |
+| Points that miss there |  |  | 41 of 5456 | 4377 of 5456 |
 
 ## Leakage
 
@@ -144,22 +176,26 @@ Each row compares the model's leakage with an ngspice operating point at gmin 1e
 
 | Flavour | Cell | Corner | State | Model (W) | ngspice (W) | Error | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| hd | sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | A=1 | 1.125e-11 | 1.091e-11 | +3.1% | pass |
-| hd | sky130_fd_sc_hd__inv_4 | tt_085C_0v70 | A=1 | 1.822e-12 | 1.812e-12 | +0.5% | pass |
+| hd | sky130_fd_sc_hd__inv_4 | tt_025C_1v20 | A=0 | 3.941e-13 | 3.545e-13 | +11.2% | pass |
+| hd | sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | A=1 | 1.127e-11 | 1.091e-11 | +3.3% | pass |
+| hd | sky130_fd_sc_hd__inv_4 | tt_085C_0v70 | A=1 | 1.824e-12 | 1.812e-12 | +0.7% | pass |
 | hd | sky130_fd_sc_hd__inv_4 | tt_125C_0v70 | A=1 | 3.593e-11 | 3.634e-11 | -1.1% | pass |
-| hd | sky130_fd_sc_hd__inv_4 | tt_n40C_0v80 | A=1 | 3.502e-14 | 3.458e-14 | +1.3% | pass |
-| hd | sky130_fd_sc_hd__nand3_1 | tt_025C_1v80 | A=0 B=0 C=1 | 7.599e-14 | 6.209e-14 | +22.4% | pass |
-| hd | sky130_fd_sc_hd__nand3_1 | tt_085C_0v70 | A=0 B=0 C=0 | 1.794e-13 | 1.546e-13 | +16.0% | pass |
-| hd | sky130_fd_sc_hd__nand3_1 | tt_125C_0v70 | A=0 B=0 C=0 | 1.107e-12 | 9.851e-13 | +12.3% | pass |
-| hd | sky130_fd_sc_hd__nand3_1 | tt_n40C_0v80 | A=1 B=0 C=1 | 2.515e-14 | 2.547e-14 | -1.3% | pass |
-| hdll | sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | A=1 | 2.565e-12 | 2.529e-12 | +1.4% | pass |
+| hd | sky130_fd_sc_hd__inv_4 | tt_n40C_0v80 | A=1 | 3.52e-14 | 3.458e-14 | +1.8% | pass |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_025C_1v20 | A=0 B=0 C=1 | 4.29e-14 | 3.632e-14 | +18.1% | pass |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_025C_1v80 | A=0 B=0 C=1 | 7.682e-14 | 6.209e-14 | +23.7% | pass |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_085C_0v70 | A=0 B=0 C=0 | 1.881e-13 | 1.546e-13 | +21.7% | pass |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_125C_0v70 | A=0 B=0 C=0 | 1.143e-12 | 9.851e-13 | +16.1% | pass |
+| hd | sky130_fd_sc_hd__nand3_1 | tt_n40C_0v80 | A=1 B=1 C=1 | 2.64e-14 | 2.594e-14 | +1.8% | pass |
+| hdll | sky130_fd_sc_hdll__inv_4 | tt_025C_1v20 | A=1 | 1.033e-13 | 9.666e-14 | +6.8% | pass |
+| hdll | sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | A=1 | 2.571e-12 | 2.529e-12 | +1.7% | pass |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_085C_0v70 | A=0 | 1.774e-12 | 1.779e-12 | -0.3% | pass |
 | hdll | sky130_fd_sc_hdll__inv_4 | tt_125C_0v70 | A=0 | 1.219e-11 | 1.227e-11 | -0.7% | pass |
-| hdll | sky130_fd_sc_hdll__inv_4 | tt_n40C_0v80 | A=0 | 3.444e-14 | 3.467e-14 | -0.7% | pass |
-| hdll | sky130_fd_sc_hdll__nand3_1 | tt_025C_1v80 | A=0 B=0 C=1 | 5.441e-14 | 4.785e-14 | +13.7% | pass |
-| hdll | sky130_fd_sc_hdll__nand3_1 | tt_085C_0v70 | A=0 B=0 C=0 | 8.723e-14 | 7.859e-14 | +11.0% | pass |
-| hdll | sky130_fd_sc_hdll__nand3_1 | tt_125C_0v70 | A=0 B=0 C=0 | 5.143e-13 | 4.809e-13 | +6.9% | pass |
-| hdll | sky130_fd_sc_hdll__nand3_1 | tt_n40C_0v80 | A=0 B=0 C=0 | 8.167e-15 | 8.671e-15 | -5.8% | pass |
+| hdll | sky130_fd_sc_hdll__inv_4 | tt_n40C_0v80 | A=1 | 3.498e-14 | 3.461e-14 | +1.1% | pass |
+| hdll | sky130_fd_sc_hdll__nand3_1 | tt_025C_1v20 | A=0 B=0 C=1 | 2.907e-14 | 2.699e-14 | +7.7% | pass |
+| hdll | sky130_fd_sc_hdll__nand3_1 | tt_025C_1v80 | A=0 B=0 C=1 | 5.501e-14 | 4.785e-14 | +15.0% | pass |
+| hdll | sky130_fd_sc_hdll__nand3_1 | tt_085C_0v70 | A=0 B=0 C=0 | 8.974e-14 | 7.859e-14 | +14.2% | pass |
+| hdll | sky130_fd_sc_hdll__nand3_1 | tt_125C_0v70 | A=0 B=0 C=0 | 5.269e-13 | 4.809e-13 | +9.6% | pass |
+| hdll | sky130_fd_sc_hdll__nand3_1 | tt_n40C_0v80 | A=1 B=1 C=0 | 4.151e-14 | 4.21e-14 | -1.4% | pass |
 
 ## Against the kit's tables
 
@@ -168,7 +204,7 @@ The median error of delays and slews against the kit's tables comes from the sig
 | Flavour | Corner | Median error |
 | --- | --- | --- |
 | hd | tt_025C_1v80 | 4.6% (plain netlist) |
-| hdll | tt_025C_1v80 | 13.3% (plain netlist) |
+| hdll | tt_025C_1v80 | 13.2% (plain netlist) |
 
 ## Table grids
 
@@ -176,14 +212,16 @@ index_1 holds the kit's input transitions, the points added above them to cover 
 
 | Flavour | Cell | Corner | index_1 (kit + added + inserted) | index_2 (kit + inserted) | Worst interpolation | Written |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | inv_4 | tt_025C_1v80 | 30 (7 + 1 + 22) | 29 (7 + 22) | 0.96 | yes |
+| hd | inv_4 | tt_025C_1v80 | 28 (7 + 1 + 20) | 28 (7 + 21) | 0.99 | yes |
 | hd | inv_4 | tt_125C_0v70 | 35 (7 + 5 + 23) | 30 (7 + 23) | 0.93 | yes |
 | hd | inv_4 | tt_n40C_0v80 | 40 (7 + 10 + 23) | 30 (7 + 23) | 0.99 | yes |
+| hd | nand3_1 | tt_025C_1v20 | 25 (7 + 2 + 16) | 23 (7 + 16) | 0.97 | yes |
 | hd | nand3_1 | tt_085C_0v70 | 32 (7 + 6 + 19) | 24 (7 + 17) | 0.90 | yes |
 | hd | nand3_1 | tt_125C_0v70 | 30 (7 + 5 + 18) | 24 (7 + 17) | 0.997 | yes |
 | hd | nand3_1 | tt_n40C_0v80 | 38 (7 + 10 + 21) | 28 (7 + 21) | 0.99 | yes |
-| hdll | inv_4 | tt_025C_1v80 | 20 (7 + 0 + 13) | 20 (7 + 13) | 0.93 | yes |
+| hdll | inv_4 | tt_025C_1v80 | 20 (7 + 0 + 13) | 19 (7 + 12) | 0.93 | yes |
 | hdll | inv_4 | tt_n40C_0v80 | 38 (7 + 8 + 23) | 30 (7 + 23) | 0.96 | yes |
+| hdll | nand3_1 | tt_085C_0v70 | 34 (7 + 7 + 20) | 27 (7 + 20) | 0.99 | yes |
 
 ## Transients
 
@@ -191,22 +229,22 @@ Direct characterisation would need one transient per entry of every delay table 
 
 | Training transients | Transients for the written tables by direct characterisation |
 | --- | --- |
-| 11520 | 24632 |
+| 14400 | 33378 |
 
 ## Written Liberty
 
-8 files were written under build/lib.
+10 files were written under build/lib.
 
 ## Step control
 
-Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit b902555, plan ci, 10 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
+Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 3216b27, plan ci, 27 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
 
 | Figure | Worst ratio | Point | Time points, rule | Time points, reference |
 | --- | --- | --- | --- | --- |
 | delay | -0.44 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 113 | 3831 |
 | transition | +0.59 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C tt_125C_0v75, input 2000 tau, load 17.05 fF | 581 | 11496 |
 | input charge | -0.10 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 113 | 3831 |
-| all points |  |  | 25806 | 291657 |
+| all points |  |  | 26088 | 314985 |
 
 ## Run time
 
@@ -214,18 +252,19 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 
 | Stage | Work | Seconds |
 | --- | --- | --- |
-| run: kit |  | 0 |
-| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 141 |
-| run: training | 11520 transients, 48 ngspice runs started, 0 taken from the cache | 85 |
-| run: transfer | 176 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 30 |
-| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 143 |
-| run: heldout | 4624 transients, 64 ngspice runs started, 0 taken from the cache | 37 |
-| run: tables | 8 tables, 8 refined, 0 taken from an earlier run, in 2 Tcl workers | 226 |
-| run: leakage | 80 operating points of 16 cells, 84 ngspice runs started, 0 taken from the cache | 9 |
-| run: liberty |  | 1 |
-| run: report |  | 0 |
-| make test |  | 103 |
-| make run |  | 672 |
-| make refit |  | 1 |
-| make signoff |  | 261 |
-| make test, run, refit and signoff |  | 1037 |
+| run: kit |  | 1 |
+| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 173 |
+| run: training | 14400 transients, 48 ngspice runs started, 0 taken from the cache | 122 |
+| run: transfer | 184 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 38 |
+| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 174 |
+| run: heldout | 5456 transients, 64 ngspice runs started, 0 taken from the cache | 46 |
+| run: tables | 10 tables, 10 refined, 0 taken from an earlier run, in 2 Tcl workers | 335 |
+| run: leakage | 100 operating points of 20 cells, 101 ngspice runs started, 0 taken from the cache | 17 |
+| run: liberty |  | 4 |
+| run: report |  | 1 |
+| make test |  | 124 |
+| make run |  | 911 |
+| make forms |  | 145 |
+| make refit |  | 0 |
+| make signoff |  | 347 |
+| make test, run, forms, refit and signoff |  | 1527 |
