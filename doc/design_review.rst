@@ -572,7 +572,7 @@ These faults were found by reading the code at commits beb7e3e and e1c9621 and r
    * - DR74
      - Nothing compared the stack solver's internal nodes with a second simulation, so a wrong device order in a chain would have shown only through the fitted correction, which can absorb it at the training corners.
      - medium
-     - ``stack::operating_point`` bisects a chain's first node until its top meets a held output and returns every node, and ``stack::op_deck`` holds an arc's input, side inputs and output in an ngspice operating point with the bulks on sources of their own. For hd nand3_1 B->Y fall at tt_025C_1v80 with B and Y at 0.9 V, the model's nodes are 21.43 mV and 755.43 mV against ngspice's 21.71 mV and 756.45 mV, and its current is 0.87% above ngspice's 15.26 uA. With B moved to the top of the stack the upper node comes to 38.3 mV and the current to -10.5%, and with B at the bottom the lower node to 656 mV and the current to +21.0%, so a check of 5 mV and 5% passes the netlist's order and fails both others.
+     - ``stack::operating_point`` bisects a chain's first node until its top meets a held output and returns every node, and ``stack::op_deck`` holds an arc's input, side inputs and output in an ngspice operating point with the bulks on sources of their own. For hd nand3_1 B->Y fall at tt_025C_1v80 with B and Y at 0.9 V, in the test's run with the code of c06dd55, the model's nodes are 21.43 mV and 755.43 mV against ngspice's 21.71 mV and 756.45 mV, and its current is 0.87% above ngspice's 15.26 uA (755.44 mV with the cards of DR76). With B moved to the top of the stack the upper node comes to 38.3 mV and the current to -10.5%, and with B at the bottom the lower node to 656 mV and the current to +21.0%, so a check of 5 mV and 5% passes the netlist's order and fails both others.
      - ``stack_nodes_match_an_operating_point`` in ``tests/leakage.test`` (runs ngspice), and the ``operating_point_*``, ``op_deck_*``, ``parse_op_*`` and ``chain_nodes_*`` cases in ``tests/stack.test``
    * - DR75
      - The CI plan's held-out corners no longer showed the misses of stacked networks between training supplies that a review found at corners kept out of the project.
