@@ -111,7 +111,10 @@ namespace eval junction_test {
         set cold [dict create nfet_01v8 [dict replace $card channels {{n 1.3 vt 1.0 beta 1e-4 theta 0.0}}]]
         set entry [lindex [::pulsemargin::stack::prepare [list [list [dict replace $device on 0]]] $cold $falling] 0 0]
         lassign $entry compiled scale switching junction channel
-        set excess [lmap vd {0.1 1.8} {::pulsemargin::stack::junction_excess $compiled $channel $junction 0.0 0.0 $vd}]
+        set excess [lmap vd {0.1 1.8} {
+            ::pulsemargin::stack::junction_excess [::pulsemargin::device::compiled_current $compiled 0.0 0.0 $vd] \
+                [::pulsemargin::device::compiled_current $channel 0.0 0.0 $vd] $junction $vd
+        }]
         set currents [lmap vd {0.05 0.1 0.2 0.8 1.8} {
             ::pulsemargin::stack::level_current [list $entry] 0.0 1.8 0.0 $vd
         }]

@@ -268,7 +268,7 @@ proc ::pulsemargin::report::forms_section {plan form name records} {
     }
     lappend lines [row [concat Corner {{Largest V_T (V)}} {{Above threshold}} $forms]]
     lappend lines [row [lrepeat [expr {[llength $forms] + 3}] ---]]
-    set found 0
+    set above_corners {}
     foreach corner_name [lsort [dict keys [dict get $worst $form]]] {
         if {[corner_key $corner_name] in $training} {
             continue
@@ -285,29 +285,28 @@ proc ::pulsemargin::report::forms_section {plan form name records} {
             lappend cells [ratio_text $value]
             if {$is_above} {
                 dict set above $item [expr {max([dict get $above $item], $value)}]
-                set found 1
             }
+        }
+        if {$is_above} {
+            lappend above_corners $corner_name
         }
         lappend lines [row $cells]
     }
-    if {$found} {
+    if {[llength $above_corners]} {
         lappend lines [row [concat {{Every corner above threshold}} {{}} {{}} \
             [lmap item $forms {ratio_text [dict get $above $item]}]]]
         lappend lines [row [concat {{Points that miss there}} {{}} {{}} \
-            [lmap item $forms {above_misses $plan $cards [dict get $form_records $item]}]]]
+            [lmap item $forms {above_misses $above_corners [dict get $form_records $item]}]]]
     }
     return $lines
 }
 
-# Held-out points above threshold that miss, and all of them, as text
-proc ::pulsemargin::report::above_misses {plan cards records} {
-    set training [training_keys $plan]
+# Points at the given corners that miss, and all of them, as text
+proc ::pulsemargin::report::above_misses {corners records} {
     set points 0
     set misses 0
     foreach record $records {
-        set corner [pulsemargin::arcs::corner [dict get $record corner]]
-        if {[corner_key [dict get $record corner]] in $training
-            || [dict get $corner vdd] <= [largest_threshold $cards [dict get $corner temp]]} {
+        if {[dict get $record corner] ni $corners} {
             continue
         }
         incr points

@@ -142,17 +142,18 @@ proc ::pulsemargin::stack::excess_envelope {compiled channel junction} {
     set result {}
     for {set k 0} {$k * $envelope_step <= $envelope_top + 1e-12} {incr k} {
         set vd [expr {$k * $envelope_step}]
-        set largest [expr {max($largest, [junction_excess $compiled $channel $junction 0.0 0.0 $vd])}]
+        set excess [junction_excess [pulsemargin::device::compiled_current $compiled 0.0 0.0 $vd] \
+            [pulsemargin::device::compiled_current $channel 0.0 0.0 $vd] $junction $vd]
+        set largest [expr {max($largest, $excess)}]
         lappend result $largest
     }
     return $result
 }
 
-# What a card adds beyond its channels and the measured junction
-proc ::pulsemargin::stack::junction_excess {compiled channel junction gate vs vd} {
+# What a card's current adds beyond its channels' and the measured junction
+proc ::pulsemargin::stack::junction_excess {card_current channel_current junction vd} {
     lassign $junction ut saturation conductance tunnel field
-    return [expr {[pulsemargin::device::compiled_current $compiled $gate $vs $vd]
-                  - [pulsemargin::device::compiled_current $channel $gate $vs $vd]
+    return [expr {$card_current - $channel_current
                   - [pulsemargin::junction::current [list $saturation $conductance $tunnel] $ut $field $vd]}]
 }
 
@@ -171,8 +172,10 @@ proc ::pulsemargin::stack::level_current {level drive supply vs vd} {
         }
         if {[llength $junction]} {
             set held [lindex $envelope [expr {min(int($vd / $envelope_step), [llength $envelope] - 1)}]]
-            set value [expr {[pulsemargin::device::compiled_current $channel $gate $vs $vd]
-                             + max([junction_excess $card $channel $junction $gate $vs $vd], $held)}]
+            set alone [pulsemargin::device::compiled_current $channel $gate $vs $vd]
+            set excess [junction_excess [pulsemargin::device::compiled_current $card $gate $vs $vd] \
+                $alone $junction $vd]
+            set value [expr {$alone + max($excess, $held)}]
         } else {
             set value [pulsemargin::device::compiled_current $card $gate $vs $vd]
         }
@@ -568,14 +571,14 @@ proc ::pulsemargin::stack::op_deck {edge corner vin vout} {
         lappend sources [format "vside_%s %s 0 %s" [string tolower $pin] [string tolower $pin] [expr {$value ? $vdd : 0}]]
     }
     set prints {}
-    set index 0
+    set names {}
     foreach node [chain_nodes [dict get $edge pull]] {
-        lappend prints [format "let node_%d = v(xdut.%s)" $index [string tolower $node]]
-        incr index
+        set name node_[llength $names]
+        lappend prints "let $name = v(xdut.[string tolower $node])"
+        lappend names $name
     }
     set rail [expr {[dict get $edge edge] eq "fall" ? "i(vgnd)" : "-i(vpwr)"}]
-    lappend prints "let chain_current = $rail" \
-        "print [join [lmap i [lsearch -all [lrepeat $index x] x] {format node_%d $i}]] chain_current"
+    lappend prints "let chain_current = $rail" "print [join $names] chain_current"
     set connections [lmap port [dict get $edge ports] {string tolower $port}]
     return [pulsemargin::ngspice::render stack_op.sp [list \
         {{{title}}} "[pulsemargin::arcs::label $edge] [dict get $corner name]" \
