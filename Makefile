@@ -48,7 +48,7 @@ forms: run
 
 refit: run pyenv
 	@$(stage_begin)
-	$(PYTHON) check/refit.py build/models
+	$(PYTHON) check/refit.py build/plans/ci/models
 	@$(stage_end)
 
 # Run both configurations before failing, so that one log shows both verdicts

@@ -103,10 +103,13 @@ proc test_runner::tally {path} {
     }
 }
 
+# Parallel files
+# The runner reads PULSE_MARGIN_JOBS by the product's rule without loading
+# the product, so that a runner copied alone still runs.
 proc test_runner::job_limit {} {
     if {[info exists ::env(PULSE_MARGIN_JOBS)]} {
         set limit $::env(PULSE_MARGIN_JOBS)
-        if {![string is integer -strict $limit] || $limit < 1} {
+        if {![regexp {^[1-9][0-9]*$} $limit]} {
             error "PULSE_MARGIN_JOBS = \"$limit\" is not a positive whole number"
         }
         return $limit

@@ -81,14 +81,14 @@ namespace eval command_test {
     test unknown_plan_names_the_plans {plan nokit does not exist} -body {
         lassign [run_command {} run --plan nokit] status lines
         list $status [lindex $lines 0]
-    } -result [list 1 "pulse-margin: unknown plan \"nokit\": expected one of [join [::pulsemargin::run::plan_names] {, }]"]
+    } -result [list 1 "pulse-margin: unknown plan \"nokit\": expected one of [join [::pulsemargin::run::plan_names] {, }], or the path of a plan file"]
 
     test usage_lists_existing_plans_only {every plan under plans/ and nothing else} -body {
         set names [lmap path [lsort [glob -directory [file join [::pulsemargin::root] plans] *.tcl]] {
             file rootname [file tail $path]
         }]
         set text [::pulsemargin::run::usage]
-        regexp {one of: ([^(]*) \(default ci\)} $text -> listed
+        regexp {one of: ([^(]*) \(default ci\), or a plan file} $text -> listed
         expr {[string map {{, } { }} [string trim $listed]] eq $names}
     } -result 1
 

@@ -52,9 +52,9 @@ namespace eval driver_test {
         stub ::pulsemargin::run::measure_stage {plan} {}
         stub ::pulsemargin::run::slew_stage {plan} {}
         stub ::pulsemargin::run::transfer_stage {plan} {return 0}
-        stub ::pulsemargin::run::run_workers {plan form stage} {
+        stub ::pulsemargin::run::run_workers {plan form stage jobs} {
             variable worker_counts {computed 1 reused 0}
-            set path [pulsemargin::build_dir predict $form.$stage.0.dict]
+            set path [pulsemargin::plan_dir predict $form.$stage.0.dict]
             if {$stage eq "gate"} {
                 pulsemargin::write_dict $path [dict create corrections {} gate {}]
             } else {
@@ -96,7 +96,7 @@ namespace eval driver_test {
         canned_stages
     } -body {
         catch {::pulsemargin::run::main_job $plan ekv2 gate}
-        set stages [dict get [pulsemargin::read_dict [pulsemargin::build_dir report stages.ekv2.dict]] stages]
+        set stages [dict get [pulsemargin::read_dict [pulsemargin::plan_dir report stages.ekv2.dict]] stages]
         lmap stage $stages {
             lassign $stage name elapsed work
             if {$work eq ""} continue
@@ -113,8 +113,8 @@ namespace eval driver_test {
         set ::driver_test::leakage_items {}
     } -body {
         ::pulsemargin::run::main_job $plan wi compare
-        set data [pulsemargin::read_dict [pulsemargin::build_dir report form.wi.dict]]
-        set stages [dict get [pulsemargin::read_dict [pulsemargin::build_dir report stages.wi.dict]] stages]
+        set data [pulsemargin::read_dict [pulsemargin::plan_dir report form.wi.dict]]
+        set stages [dict get [pulsemargin::read_dict [pulsemargin::plan_dir report stages.wi.dict]] stages]
         list [dict get $data form] [llength [dict get $data records]] [lindex $stages end 0] $leakage_items
     } -cleanup {
         restore

@@ -224,20 +224,52 @@ namespace eval fit_test {
     test extraction_removes_sweeps_it_did_not_run {a stale 0 C sweep beside the 25 C cards} -setup {
         set stale [file join [file dirname [::pulsemargin::extract::sweep_path tt nfet_01v8 25]] nfet_01v8_000C.csv]
         ::pulsemargin::write_file $stale "vg,id_diode,id_sat\n"
-        file delete [::pulsemargin::build_dir models tt fit.key]
+        file delete [::pulsemargin::plan_dir models tt fit.key]
     } -body {
         ::pulsemargin::extract::run {tt} {25}
         list [file exists $stale] [file exists [::pulsemargin::extract::sweep_path tt nfet_01v8 25]]
     } -output {*fitting 4 cards*} -match glob -result {0 1}
 
     test fitter_that_leaves_out_a_card_fails {a fitter that returns no cards} -setup {
-        file delete [::pulsemargin::build_dir models tt fit.key]
+        file delete [::pulsemargin::plan_dir models tt fit.key]
         set ::pulsemargin::extract::fitter [list apply {{corners temps devices} {dict create}}]
     } -body {
         ::pulsemargin::extract::run {tt} {25}
     } -cleanup {
         set ::pulsemargin::extract::fitter {}
     } -returnCodes error -result {extract tt: no card fitted for nfet_01v8 at 25 C}
+
+    test edited_cards_fail_to_read_and_are_fitted_again {one value of cards.dict changed} -setup {
+        set cards_path [::pulsemargin::plan_dir models tt cards.dict]
+        set saved_text [::pulsemargin::read_file $cards_path]
+        set saved_cards [::pulsemargin::read_dict $cards_path]
+        ::pulsemargin::write_file [::pulsemargin::plan_dir models tt fit.key] \
+            [::pulsemargin::extract::fit_key tt {25} $::pulsemargin::extract::default_devices]\n
+        set ::fit_test_calls 0
+        set ::pulsemargin::extract::fitter [list apply {{cards corners temps devices} {
+            incr ::fit_test_calls
+            set entries [dict create]
+            foreach corner $corners {
+                dict for {device by_temp} $cards {
+                    dict for {temp entry} $by_temp {
+                        dict set entries $corner [list $device $temp] $entry
+                    }
+                }
+            }
+            return $entries
+        }} $saved_cards]
+    } -body {
+        set channel [open $cards_path a]
+        puts $channel " "
+        close $channel
+        set read_error [catch {::pulsemargin::extract::cards tt nfet_01v8 ekv2} message]
+        ::pulsemargin::extract::run {tt} {25}
+        list $read_error [string match {*does not match its checksum*} $message] $::fit_test_calls \
+            [::pulsemargin::intact $cards_path] \
+            [expr {[::pulsemargin::read_dict $cards_path] eq $saved_cards}]
+    } -cleanup {
+        set ::pulsemargin::extract::fitter {}
+    } -output {*cards.dict does not match its checksum, so its cards are fitted again*} -match glob -result {1 1 1 1 1}
 
     test card_items_follow_devices_then_temperatures {two devices by two temperatures} -body {
         ::pulsemargin::extract::card_items {nfet_01v8 pfet_01v8_hvt} {-40 25}
@@ -256,7 +288,7 @@ namespace eval fit_test {
     }
 
     test training_decks_of_ekv2_and_wi_cards_are_identical {ekv2 cards, then wi cards under the ekv2 name} -setup {
-        set cards_path [::pulsemargin::build_dir models tt cards.dict]
+        set cards_path [::pulsemargin::plan_dir models tt cards.dict]
         set saved_cards [::pulsemargin::read_file $cards_path]
     } -body {
         set first [training_decks $edge $corner]
@@ -274,7 +306,7 @@ namespace eval fit_test {
     } -result [list [expr {[llength $::pulsemargin::fit::x_values] * [llength $::pulsemargin::fit::load_indices]}] 1]
 
     test training_decks_need_no_cards {the cards file removed} -setup {
-        set cards_path [::pulsemargin::build_dir models tt cards.dict]
+        set cards_path [::pulsemargin::plan_dir models tt cards.dict]
         set saved_cards [::pulsemargin::read_file $cards_path]
     } -body {
         set first [training_decks $edge $corner]

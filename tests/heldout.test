@@ -150,6 +150,41 @@ namespace eval heldout_test {
         dict get [::pulsemargin::heldout::verdict $records $rows] problems
     } -result {}
 
+    puts "heldout: verdict with the plan's scope"
+
+    # A plan of hd inv_4 at tt_n40C_0v80 and tt_025C_1v20
+    set inv_scope {{hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} {hd sky130_fd_sc_hd__inv_4 tt_025C_1v20}}
+
+    test rows_outside_the_plan_are_left_unjudged {rows of another cell, flavour and corner} -body {
+        set rows [dict create hd:liberty:sky130_fd_sc_hd__nand3_1/tt_n40C_0v80/present "misses" \
+            hdll:liberty:tt_025C_1v20/present "misses" \
+            hd:liberty:sky130_fd_sc_hd__inv_4/tt_085C_0v70/present "misses" \
+            hd:liberty:*/tt_125C_0v70/present "misses"]
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5] [record sky130_fd_sc_hd__inv_4 tt_025C_1v20 0.5 0.5]]
+        set verdict [::pulsemargin::heldout::verdict $records $rows {} {} $inv_scope]
+        list [dict get $verdict problems] [llength [dict get $verdict unjudged]]
+    } -result {{} 4}
+
+    test row_inside_the_plan_is_still_judged {a listed inv_4 corner that passes, and one that was not evaluated} -body {
+        set rows [dict create hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present "misses" \
+            hd:liberty:sky130_fd_sc_hd__inv_4/tt_025C_1v20/present "misses"]
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5]]
+        set verdict [::pulsemargin::heldout::verdict $records $rows {} {} $inv_scope]
+        list [dict get $verdict problems] [dict get $verdict unjudged]
+    } -result {{{listed miss passes: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present worst 0.50 of the bound} {listed row judges nothing that this run evaluated: hd:liberty:sky130_fd_sc_hd__inv_4/tt_025C_1v20/present}} {}}
+
+    test wildcard_row_inside_the_plan_is_still_judged {a wildcard row that matches a passing cell of the plan} -body {
+        set rows [dict create hd:liberty:*/tt_n40C_0v80/present "misses"]
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5]]
+        dict get [::pulsemargin::heldout::verdict $records $rows {} {} $inv_scope] problems
+    } -result {{listed row judges nothing that this run evaluated and missed: hd:liberty:*/tt_n40C_0v80/present} {listed row covers a cell that passes: hd:liberty:*/tt_n40C_0v80/present matches hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present}}
+
+    test garbled_row_is_judged_by_every_plan {a corner folder too many, outside the plan} -body {
+        set rows [dict create hd:liberty:sky130_fd_sc_hd__nand3_1/extra/tt_100C_1v80/present "misses"]
+        set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5]]
+        dict get [::pulsemargin::heldout::verdict $records $rows {} {} $inv_scope] problems
+    } -result {{listed row is not of the form FLAVOUR:liberty:CELL/CORNER/present: hd:liberty:sky130_fd_sc_hd__nand3_1/extra/tt_100C_1v80/present}}
+
     puts "heldout: verdict with interpolation"
 
     test interpolation_miss_of_a_listed_cell_holds {nand3_1 passes the gate, its tables miss the budget} -body {

@@ -143,6 +143,18 @@ test kit-cdl-conversion-drops-layout-keys {} -body {
         [pulsemargin::kit::convert_cdl [fixture hdll_cells.cdl]]
 } -result 0
 
+test kit-cdl-conversion-maps-lines-to-cdl {comments dropped, continuations joined} -body {
+    set text [pulsemargin::kit::convert_cdl [fixture hdll_cells.cdl] fixture 1 lines]
+    list [llength [split [string trimright $text] \n]] $lines
+} -result {12 {1 3 5 7 8 10 12 14 16 18 20 22}}
+
+test kit-cdl-conversion-maps-lines-from-first-line {inv_4 block starting at line 6085} -body {
+    set text [fixture hdll_cells.cdl]
+    set block [string range $text 0 [string first .ENDS $text]+30]
+    pulsemargin::kit::convert_cdl $block fixture 6085 lines
+    set lines
+} -result {6085 6087 6089 6091}
+
 test kit-cdl-short-device-line-fails {} -body {
     pulsemargin::kit::convert_cdl [case_text garbled.cdl] garbled.cdl
 } -returnCodes error -result {garbled.cdl line 5: device needs name, four nodes and a model: MMIN1 Y A}
@@ -273,6 +285,112 @@ test kit-write-netlist-holds-converted-subckt {} -setup {
 } -cleanup {
     remove_scratch kit_netlist
 } -result {sky130_fd_sc_hdll__inv_4.spice 1 1 0}
+
+puts "kit: garbled netlist lines in a scratch kit"
+
+# Drop the parsed kit files so that the next read sees the scratch kit
+proc clear_kit_cache {} {
+    set ::pulsemargin::kit::cache [dict create]
+    set ::pulsemargin::kit::parsed [dict create]
+}
+
+# Write both netlist excerpts with nand3_1 ahead of inv_4, garbled by a string map
+proc scratch_netlists {root {hd_garble {}} {hdll_garble {}}} {
+    foreach {name relative garble} [list \
+            hd_cells.spice {sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice} $hd_garble \
+            hdll_cells.cdl {sky130_fd_sc_hdll cdl sky130_fd_sc_hdll.cdl} $hdll_garble] {
+        set text [fixture $name]
+        regexp -indices -nocase {\n\.subckt \S+__nand3_1 } $text match
+        set split [expr {[lindex $match 0] + 1}]
+        set text [string range $text $split end][string range $text 0 $split-1]
+
+        # Check that each garbled piece is found exactly once
+        foreach {piece replacement} $garble {
+            set first [string first $piece $text]
+            if {$first < 0 || $first != [string last $piece $text]} {
+                error "$name: '$piece' is not found exactly once"
+            }
+        }
+        pulsemargin::write_file [file join $root {*}$relative] [string map $garble $text]
+    }
+    clear_kit_cache
+}
+
+test kit-scratch-netlists-parse-when-intact {inv_4 after nand3_1 in both kits} -setup {
+    set root [scratch_directory kit_netlist_root]
+    scratch_netlists $root
+} -body {
+    with_pdk_root $root {
+        list [llength [dict get [pulsemargin::kit::netlist hd inv_4] devices]] \
+            [llength [dict get [pulsemargin::kit::netlist hdll inv_4] devices]] \
+            [llength [dict get [pulsemargin::kit::netlist hdll nand3_1] devices]]
+    }
+} -cleanup {
+    remove_scratch kit_netlist_root
+    clear_kit_cache
+} -result {8 2 6}
+
+test kit-hd-device-without-model-fails-at-file-line {X2 of inv_4 at line 12} -setup {
+    set root [scratch_directory kit_netlist_root]
+    scratch_netlists $root {{X2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt } {X2 VPWR A Y VPB }}
+} -body {
+    with_pdk_root $root {pulsemargin::kit::netlist hd inv_4}
+} -cleanup {
+    remove_scratch kit_netlist_root
+    clear_kit_cache
+} -returnCodes error -result {cell sky130_fd_sc_hd__inv_4 in sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice line 12: device needs name, four nodes and a model: X2 VPWR A Y VPB w=1e+06u l=150000u}
+
+test kit-hd-garbled-width-fails-at-file-line {X2 of inv_4 at line 12} -setup {
+    set root [scratch_directory kit_netlist_root]
+    scratch_netlists $root {{X2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u} {X2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=abc}}
+} -body {
+    with_pdk_root $root {pulsemargin::kit::netlist hd inv_4}
+} -cleanup {
+    remove_scratch kit_netlist_root
+    clear_kit_cache
+} -returnCodes error -result {cell sky130_fd_sc_hd__inv_4 in sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice line 12: w: 'abc' is not a SPICE number}
+
+test kit-hdll-device-without-model-fails-at-cdl-line {MMIN1 of inv_4 at line 20} -setup {
+    set root [scratch_directory kit_netlist_root]
+    scratch_netlists $root {} {{MMIN1 Y A VGND VNB nfet_01v8 } {MMIN1 Y A VGND VNB }}
+} -body {
+    with_pdk_root $root {pulsemargin::kit::netlist hdll inv_4}
+} -cleanup {
+    remove_scratch kit_netlist_root
+    clear_kit_cache
+} -returnCodes error -result {cell sky130_fd_sc_hdll__inv_4 in sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl line 20: device needs name, four nodes and a model: MMIN1 Y A VGND VNB m=4 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14}
+
+test kit-hdll-garbled-width-fails-at-cdl-line {MMIN1 of inv_4 at line 20} -setup {
+    set root [scratch_directory kit_netlist_root]
+    scratch_netlists $root {} {{nfet_01v8 m=4 w=0.65} {nfet_01v8 m=4 w=abc}}
+} -body {
+    with_pdk_root $root {pulsemargin::kit::netlist hdll inv_4}
+} -cleanup {
+    remove_scratch kit_netlist_root
+    clear_kit_cache
+} -returnCodes error -result {cell sky130_fd_sc_hdll__inv_4 in sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl line 20: w: 'abc' is not a SPICE number}
+
+test kit-hdll-garbled-continuation-fails-at-device-start {MMIP1 of inv_4 starts at line 18} -setup {
+    set root [scratch_directory kit_netlist_root]
+    scratch_netlists $root {} [list "pfet_01v8_hvt m=4 w=1.0 l=0.18 mult=1 sa=0.265\n+ sb=0.265" \
+        "pfet_01v8_hvt m=4 w=1.0 l=0.18 mult=1 sa=0.265\n+ sb=abc"]
+} -body {
+    with_pdk_root $root {pulsemargin::kit::netlist hdll inv_4}
+} -cleanup {
+    remove_scratch kit_netlist_root
+    clear_kit_cache
+} -returnCodes error -result {cell sky130_fd_sc_hdll__inv_4 in sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl line 18: sb: 'abc' is not a SPICE number}
+
+test kit-hdll-continuation-without-value-fails-at-device-start {MMIN1 of inv_4 starts at line 20} -setup {
+    set root [scratch_directory kit_netlist_root]
+    scratch_netlists $root {} [list "nfet_01v8 m=4 w=0.65 l=0.15 mult=1 sa=0.265\n+ sb=0.265" \
+        "nfet_01v8 m=4 w=0.65 l=0.15 mult=1 sa=0.265\n+ sb"]
+} -body {
+    with_pdk_root $root {pulsemargin::kit::subckt_text hdll inv_4}
+} -cleanup {
+    remove_scratch kit_netlist_root
+    clear_kit_cache
+} -returnCodes error -result {cell sky130_fd_sc_hdll__inv_4 in sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl line 20: parameter 'sb' has no value: MMIN1 Y A VGND VNB nfet_01v8 m=4 w=0.65 l=0.15 mult=1 sa=0.265 sb sd=0.28 topography=normal area=0.063 perim=1.14}
 
 puts "kit: Liberty header"
 

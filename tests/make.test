@@ -37,7 +37,7 @@ test make-check-runs-stages-in-order {make check runs tests, the CI plan, the re
         {tclsh tests/all.tcl}
         {-m unittest discover -s check}
         {bin/pulse-margin run --plan ci}
-        {check/refit.py build/models}
+        {check/refit.py build/plans/ci/models}
         {signoff run signoff/}
     } {
         lappend positions [string first $command $text]

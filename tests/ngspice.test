@@ -158,6 +158,7 @@ test cache-key-follows-loaded-file {} -body {
         [list {{{path}}} $model]]
     set before [pulsemargin::ngspice::cache_key $deck]
     pulsemargin::write_file $model "* empty model file, longer\n"
+    pulsemargin::ngspice::forget_digests
     set after [pulsemargin::ngspice::cache_key $deck]
     expr {$before ne $after}
 } -result 1
@@ -208,6 +209,33 @@ test job-limit-zero-fails {} -body {
     set env(PULSE_MARGIN_JOBS) 3
 } -result {PULSE_MARGIN_JOBS = "0" is not a positive whole number}
 
+test job-limit-refuses-all-but-decimal-counts {zero, a word, hex, spaces, a leading zero, a sign, empty} -body {
+    lmap value {0 abc 0x2 { 2} {2 } 010 -1 +2 {}} {
+        set env(PULSE_MARGIN_JOBS) $value
+        error_of {pulsemargin::ngspice::job_limit}
+    }
+} -cleanup {
+    set env(PULSE_MARGIN_JOBS) 3
+} -result [list \
+    {PULSE_MARGIN_JOBS = "0" is not a positive whole number} \
+    {PULSE_MARGIN_JOBS = "abc" is not a positive whole number} \
+    {PULSE_MARGIN_JOBS = "0x2" is not a positive whole number} \
+    {PULSE_MARGIN_JOBS = " 2" is not a positive whole number} \
+    {PULSE_MARGIN_JOBS = "2 " is not a positive whole number} \
+    {PULSE_MARGIN_JOBS = "010" is not a positive whole number} \
+    {PULSE_MARGIN_JOBS = "-1" is not a positive whole number} \
+    {PULSE_MARGIN_JOBS = "+2" is not a positive whole number} \
+    {PULSE_MARGIN_JOBS = "" is not a positive whole number}]
+
+test job-limit-reads-decimal-counts {} -body {
+    lmap value {1 10 12} {
+        set env(PULSE_MARGIN_JOBS) $value
+        pulsemargin::ngspice::job_limit
+    }
+} -cleanup {
+    set env(PULSE_MARGIN_JOBS) 3
+} -result {1 10 12}
+
 test job-limit-one-runs {} -body {
     set env(PULSE_MARGIN_JOBS) 1
     set results [pulsemargin::ngspice::run_decks [list \
@@ -221,6 +249,130 @@ test job-limit-one-runs {} -body {
 test job-without-deck-fails {} -body {
     error_of {pulsemargin::ngspice::run_decks {{name lonely}}}
 } -match glob -result {ngspice job "name lonely" has no deck}
+
+################################################################
+
+puts "cache key by content"
+
+set key_dir [file join $test_build key-files]
+
+# Rewrite a file with text of the same size, keeping its modification time
+proc rewrite_in_place {path text} {
+    if {[string length $text] != [file size $path]} {
+        error "$path: new text is [string length $text] bytes, the file [file size $path]"
+    }
+    set mtime [file mtime $path]
+    pulsemargin::write_file $path $text
+    file mtime $path $mtime
+}
+
+# Key of a deck as a fresh process would see it
+proc fresh_key {deck} {
+    pulsemargin::ngspice::forget_digests
+    return [pulsemargin::ngspice::cache_key $deck]
+}
+
+# Deck that includes one file
+proc include_deck {path} {
+    return "* include check\n.include \"$path\"\nV1 a 0 1\nR1 a 0 1k\n.end\n"
+}
+
+test cache-key-follows-same-size-edit {loaded file rewritten with its size and time} -body {
+    set model [file join $key_dir plain.spice]
+    pulsemargin::write_file $model "* plain\n.param x=1\n"
+    set deck [include_deck $model]
+    set before [fresh_key $deck]
+    rewrite_in_place $model "* plain\n.param x=2\n"
+    expr {$before ne [fresh_key $deck]}
+} -result 1
+
+test cache-key-follows-nested-include {B, included by A on a relative path, rewritten with its size and time} -body {
+    set outer [file join $key_dir nested a.spice]
+    set inner [file join $key_dir nested models b.spice]
+    pulsemargin::write_file $outer "* a\n.include \"models/b.spice\"\n"
+    pulsemargin::write_file $inner "* b\n.param y=1\n"
+    set deck [include_deck $outer]
+    set before [fresh_key $deck]
+    rewrite_in_place $inner "* b\n.param y=2\n"
+    list [expr {$before ne [fresh_key $deck]}] \
+        [lmap path [pulsemargin::ngspice::loaded_files $deck] {file tail $path}]
+} -result {1 {a.spice b.spice}}
+
+test cache-key-ignores-unloaded-file {a file beside the loaded ones} -body {
+    set outer [file join $key_dir unloaded a.spice]
+    set other [file join $key_dir unloaded other.spice]
+    pulsemargin::write_file $outer "* a\n.inc b.spice\n"
+    pulsemargin::write_file [file join $key_dir unloaded b.spice] "* b\n"
+    pulsemargin::write_file $other "* other\n.param z=1\n"
+    set deck [include_deck $outer]
+    set before [fresh_key $deck]
+    pulsemargin::write_file $other "* other, longer\n.param z=2\n"
+    expr {$before eq [fresh_key $deck]}
+} -result 1
+
+test cache-key-follows-only-the-loaded-section {.lib FILE one, with section two beside it} -body {
+    set library [file join $key_dir sections library.spice]
+    pulsemargin::write_file $library [join {
+        "* two sections"
+        ".lib one"
+        ".include 'one.spice'"
+        ".endl one"
+        ".lib two"
+        ".include two.spice"
+        ".endl two"
+    } \n]\n
+    pulsemargin::write_file [file join $key_dir sections one.spice] "* one\n.param v=1\n"
+    pulsemargin::write_file [file join $key_dir sections two.spice] "* two\n.param v=1\n"
+    set deck "* section check\n.lib \"$library\" one\n.end\n"
+    set before [fresh_key $deck]
+    rewrite_in_place [file join $key_dir sections two.spice] "* two\n.param v=2\n"
+    set after_two [fresh_key $deck]
+    rewrite_in_place [file join $key_dir sections one.spice] "* one\n.param v=2\n"
+    set after_one [fresh_key $deck]
+    list [expr {$before eq $after_two}] [expr {$after_two ne $after_one}] \
+        [lmap path [pulsemargin::ngspice::loaded_files $deck] {file tail $path}]
+} -result {1 1 {library.spice one.spice}}
+
+test cache-key-include-cycle-ends {A includes B, which includes A} -body {
+    set outer [file join $key_dir cycle a.spice]
+    pulsemargin::write_file $outer "* a\n.include b.spice\n"
+    pulsemargin::write_file [file join $key_dir cycle b.spice] "* b\n.include \"a.spice\"\n"
+    set deck [include_deck $outer]
+    list [regexp {^[0-9a-f]{64}$} [fresh_key $deck]] \
+        [lmap path [pulsemargin::ngspice::loaded_files $deck] {file tail $path}]
+} -result {1 {a.spice b.spice}}
+
+test cache-key-of-missing-nested-file {the key is made, and changes once the file is there} -body {
+    set outer [file join $key_dir missing a.spice]
+    set absent [file join $key_dir missing absent.spice]
+    file delete $absent
+    pulsemargin::write_file $outer "* a\n.include absent.spice\n"
+    set deck [include_deck $outer]
+    set before [fresh_key $deck]
+    pulsemargin::write_file $absent "* now here\n"
+    list [regexp {^[0-9a-f]{64}$} $before] [expr {$before ne [fresh_key $deck]}]
+} -result {1 1}
+
+test cache-key-of-tt-section-reaches-nested-kit-files {timed on a first and a second key} -body {
+    set deck "* tt section\n[pulsemargin::ngspice::section_lines tt]\n.end\n"
+    pulsemargin::ngspice::forget_digests
+    set started [clock microseconds]
+    set first [pulsemargin::ngspice::cache_key $deck]
+    set middle [clock microseconds]
+    set second [pulsemargin::ngspice::cache_key $deck]
+    set ended [clock microseconds]
+    set files [pulsemargin::ngspice::loaded_files $deck]
+    set bytes 0
+    foreach path $files {
+        incr bytes [file size $path]
+    }
+    puts [format "  tt section key: %d files, %.1f MB, first %.0f ms, second %.1f ms" \
+        [llength $files] [expr {$bytes / 1e6}] [expr {($middle - $started) / 1e3}] [expr {($ended - $middle) / 1e3}]]
+    set kit [file normalize [file join [pulsemargin::pdk_root] sky130A]]
+    list [expr {$first eq $second}] \
+        [expr {[file join $kit libs.tech combined corners tt legacy.spice] in $files}] \
+        [expr {[lsearch -glob $files $kit/libs.ref/sky130_fd_pr/spice/*] >= 0}]
+} -result {1 1 1}
 
 ################################################################
 
@@ -274,7 +426,46 @@ test declared-outputs-of-a-deck {measures, plain printed vectors and wrdata glob
         "  wrdata sweep_{$temp_c}.dat i(vd)"
         "wrdata grid.dat i(vd)"
     } \n]
-} -result {{leakage_vpwr rows_0 t_edge vin_0_1} {grid.dat sweep_*.dat}}
+} -result {{leakage_vpwr rows_0 t_edge vin_0_1} grid.dat {{sweep_*.dat temp_c}}}
+
+test declared-outputs-expand-foreach {one loop of three temperatures} -body {
+    pulsemargin::ngspice::declared_outputs [join {
+        "* looped wrdata"
+        ".control"
+        "foreach temp_c -40 27 125"
+        "  op"
+        "  wrdata sweep_{$temp_c}.dat v(a)"
+        "end"
+        ".endc"
+    } \n]
+} -result {{} {sweep_-40.dat sweep_125.dat sweep_27.dat} {}}
+
+test declared-outputs-expand-nested-foreach {two variables, an if block inside, a file after the inner loop} -body {
+    pulsemargin::ngspice::declared_outputs [join {
+        "* nested wrdata"
+        ".control"
+        "foreach temp_c 27 125"
+        "  foreach drain_v 0.1 1.8"
+        "    if $drain_v > 1"
+        "      echo high"
+        "    end"
+        "    wrdata grid_{$temp_c}_{$drain_v}.dat v(a)"
+        "  end"
+        "  wrdata sweep_{$temp_c}.dat v(a)"
+        "end"
+        "wrdata last_{$drain_v}.dat v(a)"
+        ".endc"
+    } \n]
+} -result {{} {grid_125_0.1.dat grid_125_1.8.dat grid_27_0.1.dat grid_27_1.8.dat sweep_125.dat sweep_27.dat} {{last_*.dat drain_v}}}
+
+test declared-outputs-of-extract-deck {every wrdata file of two temperatures named} -body {
+    set temps {-40 27}
+    lassign [pulsemargin::ngspice::declared_outputs [pulsemargin::extract::deck tt $temps]] names files globs
+    set expected [expr {[llength $temps] * (1 + [llength $pulsemargin::extract::grid_drains] \
+        + [llength [pulsemargin::extract::raised_biases]])}]
+    list [expr {[llength $files] == $expected}] [llength $globs] \
+        [expr {"sweep_-40.dat" in $files}] [expr {"grid_27_1.44.dat" in $files}]
+} -result {1 0 1 1}
 
 test quiet-run-is-kept-apart-and-run-again {exit 0 with no output, then the real ngspice} -body {
     set deck [edge_deck 2.6e-9 2]
@@ -308,7 +499,68 @@ test missing-wrdata-file-is-incomplete {a deck that writes a file, run by an ngs
     list [dict get $result status] [dict get $result reason]
 } -cleanup {
     set env(PATH) $saved_path
-} -result {incomplete {no out_*.dat in its output; ngspice printed: x = 1}}
+} -result {incomplete {no out_*.dat (no foreach sets n) in its output; ngspice printed: x = 1}}
+
+test eleven-missing-files-name-ten {a loop of eleven files, none written} -body {
+    fake_ngspice "exit 0"
+    set deck "* eleven files\nV1 a 0 1\nR1 a 0 1k\n.control\nforeach index 10 11 12 13 14 15 16 17 18 19 20\nop\nwrdata out_{\$index}.dat v(a)\nend\n.endc\n.end\n"
+    dict get [pulsemargin::ngspice::run_deck "eleven" $deck] reason
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {no out_10.dat, out_11.dat, out_12.dat, out_13.dat, out_14.dat, out_15.dat, out_16.dat, out_17.dat, out_18.dat, out_19.dat, and 1 more in its output; ngspice printed: nothing}
+
+# Deck of a wrdata file a temperature, told apart by its source value
+proc looped_deck {value} {
+    return "* looped wrdata\nV1 a 0 $value\nR1 a 0 1k\n.control\nforeach temp_c -40 27 125\n  op\n  wrdata sweep_{\$temp_c}.dat v(a)\nend\n.endc\n.end\n"
+}
+
+test one-of-three-looped-files-is-incomplete {the fake stops after the first temperature, with exit 0} -body {
+    fake_ngspice "echo '0 1' > sweep_-40.dat\necho 'Error: stopped after the first temperature'\nexit 0"
+    set result [pulsemargin::ngspice::run_deck "looped" [looped_deck 1]]
+    list [dict get $result status] [dict get $result reason] \
+        [file exists [pulsemargin::build_dir runs [dict get $result key]]]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {incomplete {no sweep_125.dat, sweep_27.dat in its output; ngspice printed: Error: stopped after the first temperature} 0}
+
+test empty-looped-file-is-incomplete {three files written, one of them empty} -body {
+    fake_ngspice "echo '0 1' > sweep_-40.dat\n: > sweep_27.dat\necho '0 1' > sweep_125.dat\nexit 0"
+    set result [pulsemargin::ngspice::run_deck "looped" [looped_deck 2]]
+    list [dict get $result status] [dict get $result reason]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {incomplete {no sweep_27.dat in its output; ngspice printed: nothing}}
+
+test all-three-looped-files-are-ok {} -body {
+    fake_ngspice "for temp in -40 27 125; do echo '0 1' > sweep_\$temp.dat; done\nexit 0"
+    set result [pulsemargin::ngspice::run_deck "looped" [looped_deck 3]]
+    list [dict get $result status] [file isdirectory [pulsemargin::build_dir runs [dict get $result key]]]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {ok 1}
+
+test nested-looped-file-missing-is-incomplete {two variables, one grid file of four left out} -body {
+    fake_ngspice "for name in grid_27_0.1 grid_27_1.8 grid_125_0.1 sweep_27 sweep_125; do echo '0 1' > \$name.dat; done\nexit 0"
+    set deck [join {
+        "* nested wrdata"
+        "V1 a 0 1"
+        "R1 a 0 1k"
+        ".control"
+        "foreach temp_c 27 125"
+        "  foreach drain_v 0.1 1.8"
+        "    op"
+        "    wrdata grid_{$temp_c}_{$drain_v}.dat v(a)"
+        "  end"
+        "  wrdata sweep_{$temp_c}.dat v(a)"
+        "end"
+        ".endc"
+        ".end"
+    } \n]\n
+    set result [pulsemargin::ngspice::run_deck "nested" $deck]
+    list [dict get $result status] [dict get $result reason]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {incomplete {no grid_125_1.8.dat in its output; ngspice printed: nothing}}
 
 test edited-cache-entry-runs-again {one value of a cached log changed} -body {
     set deck [edge_deck 2.8e-9 2]
@@ -340,6 +592,134 @@ test intact-entry-is-read-from-the-cache {same deck twice} -body {
     set second [pulsemargin::ngspice::run_deck "edge 2.4" $deck]
     list [dict get $second cached] [expr {$pulsemargin::ngspice::start_count - $starts}]
 } -result {1 0}
+
+################################################################
+
+puts "interrupted runs (fake ngspice on PATH)"
+
+set child_pid ""
+
+# Start the child run script with decks of the given label and count
+proc start_child {label deck_count} {
+    set script [case_template interrupted_run.tcl]
+    set library [file join [pulsemargin::root] lib]
+    return [open [list | [info nameofexecutable] $script $library $label $deck_count 2>@1] r]
+}
+
+# Whether a process runs, a zombie counting as ended
+proc process_alive {pid} {
+    if {[catch {pulsemargin::read_file /proc/$pid/stat} stat]} {
+        return 0
+    }
+    return [expr {![regexp {\)\s+Z\s} $stat]}]
+}
+
+# Lines of a file once it holds the count, polled at most the given times
+proc wait_for_lines {path count polls} {
+    set lines {}
+    for {set poll 0} {$poll < $polls} {incr poll} {
+        if {[file isfile $path]} {
+            set lines [split [string trim [pulsemargin::read_file $path]] \n]
+            if {[llength $lines] >= $count} {
+                break
+            }
+        }
+        after 100
+    }
+    return $lines
+}
+
+# Processes still alive after at most the given polls
+proc wait_for_end {pids polls} {
+    for {set poll 0} {$poll < $polls} {incr poll} {
+        set alive [lmap pid $pids {expr {[process_alive $pid] ? $pid : [continue]}}]
+        if {![llength $alive]} {
+            break
+        }
+        after 100
+    }
+    return $alive
+}
+
+test wrapped-ngspice-sees-run-folder {arguments, folder, .spiceinit and stderr in the log} -body {
+    fake_ngspice "echo \"arguments \$*\"\necho \"folder \$(pwd)\"\nhead -n 1 .spiceinit\necho 'x = 1' >&2\nif read line; then echo 'stdin open'; fi"
+    set deck "* wrapped check\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = 1\nprint x\n.endc\n.end\n"
+    set result [pulsemargin::ngspice::run_deck "wrapped" $deck]
+    set lines [split [string trim [dict get $result log]] \n]
+    list [dict get $result status] [lindex $lines 0] \
+        [string match "folder [pulsemargin::build_dir runs]/[dict get $result key].tmp.[pid]" [lindex $lines 1]] \
+        [lrange $lines 2 end]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {ok {arguments -b deck.sp} 1 {{set num_threads=1} {x = 1}}}
+
+test wrapped-ngspice-exit-status-decides {a fake that prints its measure and exits 3} -body {
+    fake_ngspice "echo 't_edge = 1e-9'\nexit 3"
+    set result [pulsemargin::ngspice::run_deck "edge 3.0" [edge_deck 3.0e-9 2]]
+    list [dict get $result status] [dict get $result reason] \
+        [file exists [pulsemargin::build_dir runs [dict get $result key]]]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {failed {child process exited abnormally} 0}
+
+test wrapped-run-without-ngspice-fails {PATH holds sha256sum alone} -body {
+    set bin [file join $test_build no-ngspice-bin]
+    file mkdir $bin
+    file link -symbolic [file join $bin sha256sum] [lindex [auto_execok sha256sum] 0]
+    set env(PATH) $bin
+    set result [pulsemargin::ngspice::run_deck "edge 3.2" [edge_deck 3.2e-9 3]]
+    list [dict get $result status] [pulsemargin::ngspice::problem $result]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {failed {: Error: no ngspice on PATH}}
+
+test wrapped-run-ends-with-ngspice {a child run of two quick fakes ends, polled for at most 10 s} -body {
+    fake_ngspice "exit 0"
+    set child [start_child quick 2]
+    fconfigure $child -blocking 0
+    set output ""
+    for {set poll 0} {$poll < 100 && ![eof $child]} {incr poll} {
+        append output [read $child]
+        after 100
+    }
+    set ended [eof $child]
+    if {!$ended} {
+        exec kill -KILL [pid $child]
+    }
+    fconfigure $child -blocking 1
+    catch {close $child}
+    list $ended [lindex [split [string trim $output] \n] end]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {1 {statuses ok ok}}
+
+test killed-child-leaves-no-ngspice {the child tclsh killed with SIGKILL while two fakes sleep} -body {
+    set pid_file [file join $test_build fake-ngspice.pids]
+    file delete $pid_file
+    fake_ngspice "echo \$\$ >> '$pid_file'\nexec sleep 30"
+    set child [start_child killed 2]
+    set child_pid [pid $child]
+    set fakes [wait_for_lines $pid_file 2 100]
+    set started [lmap fake $fakes {process_alive $fake}]
+    exec kill -KILL $child_pid
+    catch {close $child}
+    set alive [wait_for_end $fakes 50]
+    list $started $alive \
+        [llength [glob -nocomplain -directory [pulsemargin::build_dir runs] -types d *.tmp.$child_pid]]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {{1 1} {} 2}
+
+test stale-run-folders-are-removed {folders of the killed child go, one named with this pid stays} -body {
+    set kept [pulsemargin::build_dir runs kept.tmp.[pid]]
+    file mkdir $kept
+    set pulsemargin::ngspice::stale_checked 0
+    set result [pulsemargin::ngspice::run_deck "edge 2.5" [edge_deck 2.5e-9 2]]
+    list [dict get $result status] [file isdirectory $kept] \
+        [llength [glob -nocomplain -directory [pulsemargin::build_dir runs] -types d *.tmp.$child_pid]]
+} -cleanup {
+    file delete -force $kept
+} -match glob -output "*ngspice: removed 2 run folders of ended processes ($child_pid)*" -result {ok 1 0}
 
 # Restore the environment
 file delete -force $test_build

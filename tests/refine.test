@@ -225,6 +225,51 @@ namespace eval refine_test {
         list $message $evaluations
     } -result {{no fit} 1}
 
+    # Memo file of the last call with these inputs
+    proc memo_path {kind inputs} {
+        set key [::pulsemargin::ngspice::sha256_hex [join [list $kind $::pulsemargin::run::source_text {*}$inputs] \n]]
+        return [::pulsemargin::build_dir memo $kind $key.dict]
+    }
+
+    test edited_memo_entry_is_computed_again {8.925604e-12 changed to 8.925604e-10} -body {
+        set evaluations 0
+        ::pulsemargin::run::remembered tables a {edited} {incr evaluations; list 8.925604e-12}
+        set path [memo_path tables {edited}]
+        ::pulsemargin::write_file $path [string map {e-12 e-10} [::pulsemargin::read_file $path]]
+        set again [::pulsemargin::run::remembered tables a {edited} {incr evaluations; list 8.925604e-12}]
+        list $again $evaluations [::pulsemargin::intact $path]
+    } -output {*does not match its checksum, so it is computed again*} -match glob -result {8.925604e-12 2 1}
+
+    test memo_entry_without_checksum_is_computed_again {the .sha256 file removed} -body {
+        set evaluations 0
+        ::pulsemargin::run::remembered tables a {bare} {incr evaluations; list 1}
+        file delete [memo_path tables {bare}].sha256
+        ::pulsemargin::run::remembered tables a {bare} {incr evaluations; list 1}
+        set evaluations
+    } -output {*does not match its checksum*} -match glob -result 2
+
+    test checked_dict_that_was_edited_fails {one value of a cards file changed} -body {
+        set path [::pulsemargin::build_dir checked cards.dict]
+        ::pulsemargin::write_dict $path {nfet_01v8 {25 {vt 0.42}}}
+        ::pulsemargin::write_checksum $path
+        set first [::pulsemargin::read_checked_dict $path]
+        after 1100
+        ::pulsemargin::write_dict $path {nfet_01v8 {25 {vt 0.52}}}
+        list [string trim $first] [catch {::pulsemargin::read_checked_dict $path} message] $message
+    } -match glob -result {{nfet_01v8 {25 {vt 0.42}}} 1 {*cards.dict does not match its checksum in cards.dict.sha256, so it was changed after it was written}}
+
+    test checked_dict_without_checksum_fails {} -body {
+        set path [::pulsemargin::build_dir checked bare.dict]
+        ::pulsemargin::write_dict $path {a 1}
+        catch {::pulsemargin::read_checked_dict $path} message
+        set message
+    } -match glob -result {*bare.dict does not match its checksum in bare.dict.sha256*}
+
+    test checked_dict_that_is_missing_fails {} -body {
+        catch {::pulsemargin::read_checked_dict [::pulsemargin::build_dir checked nokit.dict]} message
+        set message
+    } -match glob -result {cannot read *nokit.dict}
+
     file delete -force $::env(PULSE_MARGIN_BUILD)
     if {$saved_build eq ""} {
         unset ::env(PULSE_MARGIN_BUILD)
@@ -348,14 +393,14 @@ namespace eval refine_test {
             hd/tt_025C_1v80/sky130_fd_sc_hd__inv_4.lib hd/tt_025C_1v80/sky130_fd_sc_hd__nand3_1.lib
             hd/tt_100C_1v80/sky130_fd_sc_hd__inv_4.lib hdll/tt_025C_1v80/sky130_fd_sc_hdll__inv_4.lib
         } {
-            set full [::pulsemargin::build_dir lib $path]
+            set full [::pulsemargin::plan_dir lib $path]
             file mkdir [file dirname $full]
             ::pulsemargin::write_file $full "library (x) {}"
         }
     } -body {
         set plan [dict create flavours hd cells {hd inv_4} liberty {corners {tt_025C_1v80 tt_n40C_0v80}}]
         ::pulsemargin::run::prune_libraries $plan
-        set base [::pulsemargin::build_dir lib]
+        set base [::pulsemargin::plan_dir lib]
         lsort [lmap path [glob -nocomplain -directory $base */* */*/*] {
             string range $path [string length $base/] end
         }]

@@ -23,7 +23,8 @@ namespace eval report_test {
         body_potential 0.424367 raised_correction {0.2 {0 0} {0 0} {0 0} {0 0}}]
 
     proc write_cards {cards} {
-        ::pulsemargin::write_dict [::pulsemargin::build_dir models tt cards.dict] $cards
+        ::pulsemargin::write_dict [::pulsemargin::plan_dir models tt cards.dict] $cards
+        ::pulsemargin::write_checksum [::pulsemargin::plan_dir models tt cards.dict]
     }
 
     proc cards_with {card} {
@@ -145,10 +146,32 @@ namespace eval report_test {
         cards_with $single
     } -returnCodes error -result {report: the ekv2 card of nfet_01v8 at 25 C does not hold a main and an edge channel}
 
-    test cards_without_25C_fail {no ekv2 card at 25 C} -body {
+    test cards_without_25C_take_the_nearest {cards at 50 C alone, as a plan without 25 C extracts them} -body {
         write_cards [dict create nfet_01v8 [dict create 50 [dict create ekv2 $card]]]
+        list [lindex [::pulsemargin::report::cards_section] 0] [lindex [::pulsemargin::report::raised_section] 0]
+    } -result {{## Extracted cards at tt, 50 C} {## Raised-source terms at tt, 50 C}}
+
+    test shown_temperature_is_the_nearest_to_25C {unequal distances in both orders, and a tie} -body {
+        set shown {}
+        foreach temps {{10 30} {30 10} {-40 50} {50 -40} {0 50} {50 0} {25 125}} {
+            set by_temp {}
+            foreach temp $temps {
+                dict set by_temp $temp {}
+            }
+            lappend shown [::pulsemargin::report::shown_temperature [dict create nfet_01v8 $by_temp]]
+        }
+        set shown
+    } -result {30 30 50 50 0 0 25}
+
+    test device_without_the_shown_temperature_fails {pfet_01v8_hvt lacks the 25 C card that nfet_01v8 has} -body {
+        write_cards [dict create nfet_01v8 [dict create 25 [dict create ekv2 $card]] \
+            pfet_01v8_hvt [dict create 50 [dict create ekv2 $card]]]
         ::pulsemargin::report::cards_section
-    } -returnCodes error -result {report: nfet_01v8 has no ekv2 card at 25 C}
+    } -returnCodes error -result {report: pfet_01v8_hvt has no ekv2 card at 25 C}
+
+    test empty_cards_file_fails {} -body {
+        ::pulsemargin::report::shown_temperature {}
+    } -returnCodes error -result {report: the cards file holds no device}
 
     puts "report: gate points"
 
@@ -261,7 +284,7 @@ namespace eval report_test {
     }
 
     proc write_form {name form records} {
-        ::pulsemargin::write_dict [::pulsemargin::build_dir report form.$form.dict] \
+        ::pulsemargin::write_dict [::pulsemargin::plan_dir report form.$form.dict] \
             [dict create name $name form $form records $records]
     }
 
@@ -275,7 +298,7 @@ namespace eval report_test {
     } -body {
         forms_rows [::pulsemargin::report::forms_section $plan ekv2 "commit x, plan report_test" [form_records 1.5 3.0]]
     } -cleanup {
-        file delete [::pulsemargin::build_dir report form.wi.dict]
+        file delete [::pulsemargin::plan_dir report form.wi.dict]
     } -result {{| tt_025C_0v70 | 0.699 | yes | 1.50 | 4.00 |} {| tt_125C_0v70 | 0.700 | no | 3.00 | 2.00 |} {| Every corner above threshold |  |  | 1.50 | 4.00 |} {| Points that miss there |  |  | 1 of 2 | 1 of 2 |}}
 
     test forms_worst_in_the_other_order {the larger ratio in the default form} -setup {
@@ -285,7 +308,7 @@ namespace eval report_test {
         lindex [forms_rows [::pulsemargin::report::forms_section $plan ekv2 "commit x, plan report_test" \
             [form_records 1.5 3.0]]] end-1
     } -cleanup {
-        file delete [::pulsemargin::build_dir report form.wi.dict]
+        file delete [::pulsemargin::plan_dir report form.wi.dict]
     } -result {| Every corner above threshold |  |  | 1.50 | 1.20 |}
 
     test forms_of_an_older_run_are_left_out {a wi run of another commit} -setup {
@@ -296,22 +319,22 @@ namespace eval report_test {
         list [string match "*Left out as older runs: wi (commit y, plan report_test).*" [lindex $lines 2]] \
             [lindex [forms_rows $lines] end-1]
     } -cleanup {
-        file delete [::pulsemargin::build_dir report form.wi.dict]
+        file delete [::pulsemargin::plan_dir report form.wi.dict]
     } -result {1 {| Every corner above threshold |  |  | 1.50 |}}
 
     test forms_garbled_file_fails {a form file without its records} -setup {
         form_cards
-        ::pulsemargin::write_dict [::pulsemargin::build_dir report form.wi.dict] \
+        ::pulsemargin::write_dict [::pulsemargin::plan_dir report form.wi.dict] \
             [dict create name "commit x, plan report_test" form wi]
     } -body {
         ::pulsemargin::report::forms_section $plan ekv2 "commit x, plan report_test" [form_records 1.5 3.0]
     } -cleanup {
-        file delete [::pulsemargin::build_dir report form.wi.dict]
+        file delete [::pulsemargin::plan_dir report form.wi.dict]
     } -returnCodes error -match glob -result {report: */form.wi.dict has no records}
 
     test forms_without_card_fail {no ekv card of pfet_01v8_hvt at 125 C} -setup {
         form_cards
-        set cards [::pulsemargin::read_dict [::pulsemargin::build_dir models tt cards.dict]]
+        set cards [::pulsemargin::read_dict [::pulsemargin::plan_dir models tt cards.dict]]
         dict unset cards pfet_01v8_hvt 125
         write_cards $cards
     } -body {

@@ -270,7 +270,7 @@ proc ::pulsemargin::extract::check_raised {rows device corner temp} {
 
 # Raised-source CSV files
 proc ::pulsemargin::extract::raised_path {corner device temp} {
-    return [pulsemargin::build_dir models $corner grids ${device}_[temp_label $temp]_raised.csv]
+    return [pulsemargin::plan_dir models $corner grids ${device}_[temp_label $temp]_raised.csv]
 }
 
 proc ::pulsemargin::extract::raised_text {rows} {
@@ -401,7 +401,7 @@ proc ::pulsemargin::extract::check_sweep {sweep device corner temp} {
 
 # Sweep CSV files
 proc ::pulsemargin::extract::sweep_path {corner device temp} {
-    return [pulsemargin::build_dir models $corner sweeps ${device}_[temp_label $temp].csv]
+    return [pulsemargin::plan_dir models $corner sweeps ${device}_[temp_label $temp].csv]
 }
 
 proc ::pulsemargin::extract::sweep_text {sweep} {
@@ -452,7 +452,7 @@ proc ::pulsemargin::extract::sweep {corner device temp} {
 
 # Grid CSV files, kept apart from the sweeps that check/refit.py reads
 proc ::pulsemargin::extract::grid_path {corner device temp} {
-    return [pulsemargin::build_dir models $corner grids ${device}_[temp_label $temp].csv]
+    return [pulsemargin::plan_dir models $corner grids ${device}_[temp_label $temp].csv]
 }
 
 proc ::pulsemargin::extract::grid_text {grid} {
@@ -1605,12 +1605,15 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
     set fitted {}
     foreach corner $corners {
         set key [fit_key $corner $temps $devices]
-        set key_path [pulsemargin::build_dir models $corner fit.key]
-        set cards_path [pulsemargin::build_dir models $corner cards.dict]
+        set key_path [pulsemargin::plan_dir models $corner fit.key]
+        set cards_path [pulsemargin::plan_dir models $corner cards.dict]
         if {[file exists $key_path] && [file exists $cards_path]
             && [string trim [pulsemargin::read_file $key_path]] eq $key} {
-            pulsemargin::say "extract $corner: cards of this deck and code already fitted"
-            continue
+            if {[pulsemargin::intact $cards_path]} {
+                pulsemargin::say "extract $corner: cards of this deck and code already fitted"
+                continue
+            }
+            pulsemargin::say "extract $corner: $cards_path does not match its checksum, so its cards are fitted again"
         }
         lappend fitted $corner
         pulsemargin::say "extract $corner: fitting [expr {[llength $devices] * [llength $temps]}] cards"
@@ -1656,10 +1659,11 @@ proc ::pulsemargin::extract::run {corners temps {devices {}}} {
             }
         }
         set cards [dict get $results $corner]
-        pulsemargin::write_dict [pulsemargin::build_dir models $corner cards.dict] $cards
-        pulsemargin::write_file [pulsemargin::build_dir models $corner cards.json] [cards_json $cards]\n
-        pulsemargin::write_file [pulsemargin::build_dir models $corner fit.key] \
+        pulsemargin::write_dict [pulsemargin::plan_dir models $corner cards.dict] $cards
+        pulsemargin::write_file [pulsemargin::plan_dir models $corner cards.json] [cards_json $cards]\n
+        pulsemargin::write_file [pulsemargin::plan_dir models $corner fit.key] \
             [fit_key $corner $temps $devices]\n
+        pulsemargin::write_checksum [pulsemargin::plan_dir models $corner cards.dict]
 
         # Report the 25 C main channel, or the first temperature without it
         foreach device $devices {
@@ -1719,11 +1723,11 @@ proc ::pulsemargin::extract::fit_key {corner temps devices} {
 }
 
 proc ::pulsemargin::extract::cards {corner device form} {
-    set path [pulsemargin::build_dir models $corner cards.dict]
+    set path [pulsemargin::plan_dir models $corner cards.dict]
     if {![file exists $path]} {
         error "$device $corner: no cards, run the extraction first ($path missing)"
     }
-    set all [pulsemargin::read_dict $path]
+    set all [pulsemargin::read_checked_dict $path]
     if {![dict exists $all $device]} {
         error "$device $corner: device not in $path"
     }

@@ -196,8 +196,10 @@ proc ::pulsemargin::heldout::missed_cells {records} {
 # and corner that this run evaluated. A row with glob characters lists
 # every cell or corner that it matches, so it must match a miss and no
 # cell that passes. Interpolation holds {ratio label slew load figure}
-# per {flavour name corner}.
-proc ::pulsemargin::heldout::verdict {records pending {interpolation {}} {leakage {}}} {
+# per {flavour name corner}. SCOPE, where given, holds every {flavour name
+# corner} of the plan, and a row about no cell or corner in it is left
+# unjudged, because another plan's run judges it.
+proc ::pulsemargin::heldout::verdict {records pending {interpolation {}} {leakage {}} {scope -}} {
     set cells [worst $records {flavour name corner}]
     set problems {}
     set misses {}
@@ -206,8 +208,13 @@ proc ::pulsemargin::heldout::verdict {records pending {interpolation {}} {leakag
     # Rows of this kind, exact and wildcard
     set exact {}
     set wildcards {}
+    set unjudged {}
     foreach key [dict keys $pending] {
         if {[regexp {^[^:]+:liberty:.*/present$} $key]} {
+            if {$scope ne "-" && ![in_scope $key $scope]} {
+                lappend unjudged $key
+                continue
+            }
             if {[regexp {[*?\[]} $key]} {
                 lappend wildcards $key
             } else {
@@ -286,7 +293,23 @@ proc ::pulsemargin::heldout::verdict {records pending {interpolation {}} {leakag
         }
     }
     return [dict create misses $misses problems $problems cells $cells interpolation $interpolation \
-        leakage $leakage]
+        leakage $leakage unjudged $unjudged]
+}
+
+# Whether a row names a cell or corner of the scope
+# A garbled row counts as in scope, so that the verdict names it.
+proc ::pulsemargin::heldout::in_scope {key scope} {
+    foreach item $scope {
+        lassign $item flavour name corner
+        if {[string match $key [pending_key $flavour $name $corner]]
+            || [string match $key [corner_key $flavour $corner]]} {
+            return 1
+        }
+    }
+    if {![regexp {^([^:]+):liberty:(?:([^/]+)/)?([^/]+)/present$} $key]} {
+        return 1
+    }
+    return 0
 }
 
 # Text of a leakage miss

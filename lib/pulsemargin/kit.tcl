@@ -78,6 +78,16 @@ proc ::pulsemargin::kit::paths {flavour} {
     }
 }
 
+# Name a kit file from PDK_ROOT
+proc ::pulsemargin::kit::relative_path {path} {
+    set root [file split [pulsemargin::pdk_root]]
+    set parts [file split $path]
+    if {[lrange $parts 0 [llength $root]-1] ne $root} {
+        return $path
+    }
+    return [file join {*}[lrange $parts [llength $root] end]]
+}
+
 # Read kit files once
 proc ::pulsemargin::kit::kit_file {path} {
     variable cache
@@ -174,9 +184,10 @@ proc ::pulsemargin::kit::find_block {text full_cell source} {
 }
 
 # Convert CDL to ngspice form
-proc ::pulsemargin::kit::convert_cdl {text {source cdl} {first_line 1}} {
+proc ::pulsemargin::kit::convert_cdl {text {source cdl} {first_line 1} {line_map_var ""}} {
     variable cdl_keys
     set output {}
+    set line_map {}
     set inside ""
     foreach entry [logical_lines $text $first_line] {
         lassign $entry number line
@@ -196,6 +207,7 @@ proc ::pulsemargin::kit::convert_cdl {text {source cdl} {first_line 1}} {
             }
             set inside [lindex $fields 1]
             lappend output [join [concat .subckt [lrange $fields 1 end]] " "]
+            lappend line_map $number
             continue
         }
         if {$keyword eq ".ends"} {
@@ -204,6 +216,7 @@ proc ::pulsemargin::kit::convert_cdl {text {source cdl} {first_line 1}} {
             }
             set inside ""
             lappend output [join [concat .ends [lrange $fields 1 end]] " "]
+            lappend line_map $number
             continue
         }
         if {![string match m* $keyword]} {
@@ -212,7 +225,7 @@ proc ::pulsemargin::kit::convert_cdl {text {source cdl} {first_line 1}} {
         if {$inside eq ""} {
             error "$where: device outside a subcircuit: $line"
         }
-        if {[llength $fields] < 6} {
+        if {[llength $fields] < 6 || [string match *=* [lindex $fields 5]]} {
             error "$where: device needs name, four nodes and a model: $line"
         }
 
@@ -232,9 +245,16 @@ proc ::pulsemargin::kit::convert_cdl {text {source cdl} {first_line 1}} {
         }
         lappend output [join [concat X[lindex $fields 0] [lrange $fields 1 4] \
             sky130_fd_pr__$model $kept] " "]
+        lappend line_map $number
     }
     if {$inside ne ""} {
         error "$source: subcircuit $inside has no .ENDS"
+    }
+
+    # Give each converted line the CDL line it came from
+    if {$line_map_var ne ""} {
+        upvar 1 $line_map_var lines
+        set lines $line_map
     }
     return [join $output \n]\n
 }
@@ -251,21 +271,42 @@ proc ::pulsemargin::kit::subckt_text {flavour cell} {
     set full_cell [cell_name $flavour $cell]
     lassign [find_block [kit_file $path] $full_cell $path] block first_line
     if {[dict get $paths netlist_kind] eq "cdl"} {
-        set block [convert_cdl $block [file tail $path] $first_line]
+        set block [convert_cdl $block [netlist_source $flavour $cell] $first_line lines]
     } else {
         set block [string trimright $block]\n
+        set lines {}
+        set count [llength [split $block \n]]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend lines [expr {$first_line + $index}]
+        }
     }
     dict set cache subckt $path $cell $block
+    dict set cache lines $path $cell $lines
     return $block
 }
 
+# Map subcircuit lines to kit file lines
+proc ::pulsemargin::kit::subckt_lines {flavour cell} {
+    variable cache
+    subckt_text $flavour $cell
+    return [dict get $cache lines [dict get [paths $flavour] netlist] $cell]
+}
+
+# Name a cell and its kit netlist in messages
+proc ::pulsemargin::kit::netlist_source {flavour cell} {
+    return "cell [cell_name $flavour $cell] in [relative_path [dict get [paths $flavour] netlist]]"
+}
+
 # Parse ngspice device lines
-proc ::pulsemargin::kit::parse_spice_devices {text {source netlist}} {
+proc ::pulsemargin::kit::parse_spice_devices {text {source netlist} {line_map {}}} {
     set name ""
     set ports {}
     set devices {}
     foreach entry [logical_lines $text] {
         lassign $entry number line
+        if {[llength $line_map] > 0} {
+            set number [lindex $line_map $number-1]
+        }
         set where "$source line $number"
         if {$line eq "" || [string match {\**} $line]} {
             continue
@@ -351,10 +392,11 @@ proc ::pulsemargin::kit::parse_spice_devices {text {source netlist}} {
 proc ::pulsemargin::kit::netlist {flavour cell} {
     variable parsed
     set flavour [short_name $flavour]
-    set source "[cell_name $flavour $cell] ([file tail [dict get [paths $flavour] netlist]])"
+    set source [netlist_source $flavour $cell]
     set key [list $source [subckt_text $flavour $cell]]
     if {![info exists parsed] || ![dict exists $parsed $key]} {
-        dict set parsed $key [parse_spice_devices [lindex $key 1] $source]
+        dict set parsed $key [parse_spice_devices [lindex $key 1] $source \
+            [subckt_lines $flavour $cell]]
     }
     return [dict get $parsed $key]
 }
@@ -365,9 +407,7 @@ proc ::pulsemargin::kit::write_netlist {flavour cell directory} {
     set text [subckt_text $flavour $cell]
     set paths [paths $flavour]
 
-    # Name the kit file relative to PDK_ROOT
-    set pdk [file split [pulsemargin::pdk_root]]
-    set relative [file join {*}[lrange [file split [dict get $paths netlist]] [llength $pdk] end]]
+    set relative [relative_path [dict get $paths netlist]]
     if {[dict get $paths netlist_kind] eq "cdl"} {
         set title "* $full_cell converted from \$PDK_ROOT/$relative by pulse-margin"
     } else {

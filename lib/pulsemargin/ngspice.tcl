@@ -10,6 +10,11 @@ namespace eval ::pulsemargin::ngspice {
     variable pool
     array set pool {}
     variable pool_event 0
+    variable file_digests
+    array set file_digests {}
+    variable file_load_lines
+    array set file_load_lines {}
+    variable stale_checked 0
 }
 
 ################################################################
@@ -123,29 +128,133 @@ proc ::pulsemargin::ngspice::spiceinit_text {} {
 ################################################################
 
 # Cache key
-proc ::pulsemargin::ngspice::loaded_paths {deck} {
-    set paths {}
-    foreach line [split $deck \n] {
-        if {[regexp -nocase {^\s*\.(?:include|inc|lib)\s+("[^"]*"|'[^']*'|\S+)} $line -> target]} {
-            set target [string trim $target "\"'"]
-            if {$target ni $paths} {
-                lappend paths $target
-            }
-        }
-    }
-    return $paths
-}
-
+# The deck, its .spiceinit and the content of every file it loads
 proc ::pulsemargin::ngspice::cache_key {deck} {
+    variable file_digests
     set text $deck\n[spiceinit_text]
-    foreach path [loaded_paths $deck] {
-        if {[file isfile $path]} {
-            append text "$path [file size $path] [file mtime $path]\n"
-        } else {
-            append text "$path missing\n"
-        }
+    set files [loaded_files $deck]
+    hash_files $files
+    foreach path $files {
+        append text "$path $file_digests($path)\n"
     }
     return [sha256_hex $text]
+}
+
+# Files a deck loads, in the order ngspice reads them
+proc ::pulsemargin::ngspice::loaded_files {deck} {
+    set queue {}
+    foreach {within load} [load_lines $deck [pwd]] {
+        lappend queue $load
+    }
+
+    # Follow nested loads, each file and section once
+    set files {}
+    set seen [dict create]
+    while {[llength $queue]} {
+        set queue [lassign $queue load]
+        if {[dict exists $seen $load]} {
+            continue
+        }
+        dict set seen $load 1
+        lassign $load path section
+        if {![dict exists $seen $path]} {
+            dict set seen $path 1
+            lappend files $path
+        }
+        set queue [concat [file_loads $path $section] $queue]
+    }
+    return $files
+}
+
+# Loads of one file, {path section} each
+# A section is followed only for a .lib load. An .include takes every
+# load of the file, which can be more than ngspice reads but never less.
+proc ::pulsemargin::ngspice::file_loads {path section} {
+    variable file_load_lines
+    if {![info exists file_load_lines($path)]} {
+        set file_load_lines($path) {}
+        if {[file isfile $path] && [file readable $path]} {
+            set channel [open $path r]
+            fconfigure $channel -translation binary
+            set text [read $channel]
+            close $channel
+            set file_load_lines($path) [load_lines $text [file dirname $path]]
+        }
+    }
+    set loads {}
+    foreach {within load} $file_load_lines($path) {
+        if {$section eq "" || $within eq $section} {
+            lappend loads $load
+        }
+    }
+    return $loads
+}
+
+# Load lines of a text: {section {path section}} each
+# The first section is the one that holds the line, or empty. A relative
+# path is taken from the folder of the file that holds it, as ngspice does.
+proc ::pulsemargin::ngspice::load_lines {text base} {
+    set word {("[^"]*"|'[^']*'|[^\s"']\S*)}
+    set loads {}
+    set within ""
+    foreach line [regexp -all -inline -line -nocase {^[ \t]*\.(?:include|inc|lib|endl)\M.*$} $text] {
+        set line [string trim $line]
+        if {[regexp -nocase "^\\.inc(?:lude)?\\s+$word" $line -> target]} {
+            lappend loads $within [list [load_path $base $target] ""]
+        } elseif {[regexp -nocase "^\\.lib\\s+$word\\s+(\\S+)" $line -> target section]} {
+            lappend loads $within [list [load_path $base $target] [string tolower $section]]
+        } elseif {[regexp -nocase {^\.lib\s+(\S+)} $line -> name]} {
+            set within [string tolower $name]
+        } elseif {[regexp -nocase {^\.endl\M} $line]} {
+            set within ""
+        }
+    }
+    return $loads
+}
+
+proc ::pulsemargin::ngspice::load_path {base target} {
+    return [file normalize [file join $base [string trim $target "\"'"]]]
+}
+
+# Digests of files, each taken once a process
+# A file that is missing or unreadable enters as missing, and its run fails.
+proc ::pulsemargin::ngspice::hash_files {paths} {
+    variable file_digests
+    set unknown {}
+    foreach path $paths {
+        if {[info exists file_digests($path)]} {
+            continue
+        }
+        if {[file isfile $path] && [file readable $path]} {
+            lappend unknown $path
+        } else {
+            set file_digests($path) missing
+        }
+    }
+
+    # Hash up to 200 files an exec, to stay well under the command line limit
+    for {set first 0} {$first < [llength $unknown]} {incr first 200} {
+        set chunk [lrange $unknown $first [expr {$first + 199}]]
+        set lines [split [string trim [exec sha256sum -- {*}$chunk]] \n]
+        if {[llength $lines] != [llength $chunk]} {
+            error "sha256sum gave [llength $lines] digests for [llength $chunk] files"
+        }
+        foreach path $chunk line $lines {
+            if {![regexp {^([0-9a-f]{64})\s} $line -> digest]} {
+                error "sha256sum gave \"$line\""
+            }
+            set file_digests($path) $digest
+        }
+    }
+}
+
+# Forget the digests taken so far
+# A file edited while a process runs is seen only by the next process.
+proc ::pulsemargin::ngspice::forget_digests {} {
+    variable file_digests
+    variable file_load_lines
+    array unset file_digests
+    array unset file_load_lines
 }
 
 # SHA-256 of the UTF-8 text, from coreutils
@@ -169,7 +278,10 @@ proc ::pulsemargin::ngspice::job_limit {} {
     variable core_count
     if {[info exists ::env(PULSE_MARGIN_JOBS)]} {
         set limit $::env(PULSE_MARGIN_JOBS)
-        if {![string is integer -strict $limit] || $limit < 1} {
+
+        # Take plain decimal digits only, because Tcl reads 0x2 as hex,
+        # 010 as octal and lets spaces through
+        if {![regexp {^[1-9][0-9]*$} $limit]} {
             error "PULSE_MARGIN_JOBS = \"$limit\" is not a positive whole number"
         }
         return $limit
@@ -212,7 +324,7 @@ proc ::pulsemargin::ngspice::start_run {key} {
     set here [pwd]
     cd $directory
     try {
-        set channel [open [list | ngspice -b deck.sp < /dev/null 2>@1] r]
+        set channel [open [list | /bin/sh -c [launcher_script] 2>@1] r+]
     } on error message {
         error "$pool($key,name): cannot start ngspice: $message"
     } finally {
@@ -226,6 +338,27 @@ proc ::pulsemargin::ngspice::start_run {key} {
     set pool($key,channel) $channel
     set pool($key,log) $log
     fileevent $channel readable [list [namespace current]::collect $key]
+}
+
+# Shell that runs ngspice and stops it once tclsh is gone
+# Its stdin is a pipe that tclsh holds open, and a watcher kills ngspice
+# when that pipe reaches end of file, which happens however tclsh ends.
+# The watcher reads the pipe on fd 3, because sh gives a background job
+# /dev/null as stdin, and it writes to /dev/null, so that it never holds
+# open the output that tclsh reads to its end.
+proc ::pulsemargin::ngspice::launcher_script {} {
+    return [join {
+        "command -v ngspice >/dev/null || { echo 'Error: no ngspice on PATH'; exit 127; }"
+        "exec 3<&0"
+        "ngspice -b deck.sp </dev/null 3<&- &"
+        "run=$!"
+        "{ read line <&3; kill $run; } >/dev/null 2>&1 &"
+        "watcher=$!"
+        "wait $run"
+        "status=$?"
+        "kill $watcher 2>/dev/null"
+        "exit $status"
+    } \n]
 }
 
 proc ::pulsemargin::ngspice::collect {key} {
@@ -273,7 +406,13 @@ proc ::pulsemargin::ngspice::finish_run {key} {
             return $final
         }
         set pool($key,status) incomplete
-        set pool($key,reason) "no [join $missing {, }] in its output; ngspice printed: [first_lines $log]"
+
+        # Name ten missing outputs at most, because a deck can loop over hundreds
+        set named [lrange $missing 0 9]
+        if {[llength $missing] > 10} {
+            lappend named "and [expr {[llength $missing] - 10}] more"
+        }
+        set pool($key,reason) "no [join $named {, }] in its output; ngspice printed: [first_lines $log]"
     }
 
     set failed $final.$pool($key,status)
@@ -282,33 +421,85 @@ proc ::pulsemargin::ngspice::finish_run {key} {
     return $failed
 }
 
-# Outputs that a deck declares: {names files}
+# Outputs that a deck declares: {names files globs}
 # Names are those of its measures and of the plain vectors it prints. A
 # wrdata file name with a control variable, such as sweep_{$temp_c}.dat,
-# becomes a glob that at least one file must match.
+# is named once for every value of the foreach loops around it. Where no
+# loop around it sets the variable, it is kept as a glob {pattern
+# variables} that at least one file must match.
 proc ::pulsemargin::ngspice::declared_outputs {deck} {
     set names {}
     set files {}
+    set globs {}
+    set blocks {}
     foreach line [split $deck \n] {
         set line [string trim $line]
+        set words [regexp -all -inline {\S+} $line]
+        set command [string tolower [lindex $words 0]]
         if {[regexp -nocase {^\.?meas(?:ure)?\s+\S+\s+([A-Za-z_][A-Za-z0-9_]*)} $line -> name]} {
             lappend names [string tolower $name]
-        } elseif {[regexp -nocase {^print\s+(.*)$} $line -> rest]} {
-            foreach word [regexp -all -inline {\S+} $rest] {
+        } elseif {$command eq "print"} {
+            foreach word [lrange $words 1 end] {
                 if {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $word]} {
                     lappend names [string tolower $word]
                 }
             }
-        } elseif {[regexp -nocase {^wrdata\s+(\S+)} $line -> file]} {
-            lappend files [regsub -all {\{\$[^\}]*\}} $file *]
+        } elseif {$command eq "wrdata" && [llength $words] > 1} {
+            lassign [loop_names [lindex $words 1] $blocks] expanded unset
+            if {[llength $unset]} {
+                foreach name $expanded {
+                    lappend globs [list [regsub -all {\{\$[^\}]*\}} $name *] $unset]
+                }
+            } else {
+                lappend files {*}$expanded
+            }
+        }
+
+        # Track control blocks, because ngspice closes every one with end
+        switch -- $command {
+            foreach {
+                lappend blocks [lrange $words 1 end]
+            }
+            while - repeat - dowhile - if {
+                lappend blocks {}
+            }
+            end {
+                set blocks [lrange $blocks 0 end-1]
+            }
         }
     }
-    return [list [lsort -unique $names] [lsort -unique $files]]
+    return [list [lsort -unique $names] [lsort -unique $files] [lsort -unique $globs]]
+}
+
+# Names a wrdata file takes in the given loops: {names variables_left_unset}
+proc ::pulsemargin::ngspice::loop_names {name blocks} {
+    set names [list $name]
+    set unset {}
+    foreach variable [lsort -unique [regexp -all -inline {\{\$[^\}]*\}} $name]] {
+        set variable [string range $variable 2 end-1]
+
+        # Take the innermost loop of the variable, unless a value is itself a variable
+        set values {}
+        foreach block [lreverse $blocks] {
+            if {[lindex $block 0] eq $variable} {
+                set values [lrange $block 1 end]
+                break
+            }
+        }
+        if {![llength $values] || [string first \$ $values] >= 0} {
+            lappend unset $variable
+            continue
+        }
+        set names [concat {*}[lmap named $names {
+            lmap value $values {string map [list "{\$$variable}" $value] $named}
+        }]]
+    }
+    return [list $names $unset]
 }
 
 # Declared outputs that a finished run lacks, or holds as no finite number
 proc ::pulsemargin::ngspice::missing_outputs {directory deck log} {
-    lassign [declared_outputs $deck] names files
+    lassign [declared_outputs $deck] names files globs
     set measures [parse_measures $log]
     set missing {}
     foreach name $names {
@@ -321,7 +512,16 @@ proc ::pulsemargin::ngspice::missing_outputs {directory deck log} {
             lappend missing $name
         }
     }
-    foreach pattern $files {
+
+    # Every named file, and one file for each glob, must hold data
+    foreach name $files {
+        set path [file join $directory $name]
+        if {![file isfile $path] || [file size $path] == 0} {
+            lappend missing $name
+        }
+    }
+    foreach glob $globs {
+        lassign $glob pattern unset
         set found 0
         foreach path [glob -nocomplain -directory $directory -types f -- $pattern] {
             if {[file size $path] > 0} {
@@ -329,7 +529,7 @@ proc ::pulsemargin::ngspice::missing_outputs {directory deck log} {
             }
         }
         if {!$found} {
-            lappend missing $pattern
+            lappend missing "$pattern (no foreach sets [join $unset {, }])"
         }
     }
     return $missing
@@ -417,6 +617,32 @@ proc ::pulsemargin::ngspice::entry_intact {directory} {
     return [expr {$digests eq [pulsemargin::read_file $manifest]}]
 }
 
+# Remove run folders of ended processes
+# A run stopped by a signal leaves its KEY.tmp.PID folders behind. A
+# folder whose PID still runs belongs to a parallel process and is kept.
+# Without /proc no PID can be checked, so nothing is removed.
+proc ::pulsemargin::ngspice::remove_stale_folders {runs_dir} {
+    if {![file isdirectory /proc/self]} {
+        return
+    }
+    set removed 0
+    set owners {}
+    foreach path [lsort [glob -nocomplain -directory $runs_dir -types d *.tmp.*]] {
+        if {![regexp {\.tmp\.([0-9]+)$} $path -> owner] || [file exists /proc/$owner]} {
+            continue
+        }
+        file delete -force $path
+        incr removed
+        if {$owner ni $owners} {
+            lappend owners $owner
+        }
+    }
+    if {$removed > 0} {
+        set folders [expr {$removed == 1 ? "folder" : "folders"}]
+        pulsemargin::say "ngspice: removed $removed run $folders of ended processes ([join $owners {, }])"
+    }
+}
+
 # Runs started and taken from the cache so far, {started cached}
 proc ::pulsemargin::ngspice::counts {} {
     variable run_count
@@ -430,6 +656,13 @@ proc ::pulsemargin::ngspice::run_decks {jobs} {
     set started_at [clock milliseconds]
     set runs_dir [pulsemargin::build_dir runs]
     file mkdir $runs_dir
+
+    # Clear what ended processes left, once a process
+    variable stale_checked
+    if {!$stale_checked} {
+        remove_stale_folders $runs_dir
+        set stale_checked 1
+    }
 
     # Key every job
     set keys {}

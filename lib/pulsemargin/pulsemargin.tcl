@@ -6,6 +6,7 @@ package provide pulsemargin 0.1
 namespace eval pulsemargin {
     variable library_dir [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $library_dir]]
+    variable plan_name ci
 }
 
 # Project root and build folder
@@ -22,6 +23,23 @@ proc pulsemargin::build_dir {args} {
         set base [file join $root build]
     }
     return [file join $base {*}$args]
+}
+
+# Folder of the plan in use
+# Cards, samples, predictions, reports and Liberty depend on the plan, so
+# each plan keeps them under build/plans/NAME. The ngspice cache and the
+# memo are keyed by content and shared.
+proc pulsemargin::use_plan {name} {
+    variable plan_name
+    if {![regexp {^[A-Za-z0-9_-]+$} $name]} {
+        error "plan name \"$name\" must be letters, digits, _ or -"
+    }
+    set plan_name $name
+}
+
+proc pulsemargin::plan_dir {args} {
+    variable plan_name
+    return [build_dir plans $plan_name {*}$args]
 }
 
 # Kit root
@@ -76,6 +94,40 @@ proc pulsemargin::read_dict {path} {
 
 proc pulsemargin::write_dict {path value} {
     write_file $path $value\n
+}
+
+# Checksum beside a result file
+proc pulsemargin::write_checksum {path} {
+    write_file $path.sha256 "[ngspice::sha256_hex [read_file $path]]\n"
+}
+
+# Whether a result file still holds what its checksum says
+# A file already found intact is checked again only when its size or
+# time changes, because stages read the cards many times a process.
+proc pulsemargin::intact {path} {
+    variable intact_files
+    if {![file isfile $path] || ![file isfile $path.sha256]} {
+        return 0
+    }
+    set stamp [list [file size $path] [file mtime $path] [file size $path.sha256] [file mtime $path.sha256]]
+    if {[info exists intact_files($path)] && $intact_files($path) eq $stamp} {
+        return 1
+    }
+    set ok [expr {[string trim [read_file $path.sha256]] eq [ngspice::sha256_hex [read_file $path]]}]
+    if {$ok} {
+        set intact_files($path) $stamp
+    }
+    return $ok
+}
+
+proc pulsemargin::read_checked_dict {path} {
+    if {![file isfile $path]} {
+        error "cannot read $path"
+    }
+    if {![intact $path]} {
+        error "$path does not match its checksum in [file tail $path].sha256, so it was changed after it was written"
+    }
+    return [read_dict $path]
 }
 
 # Numbers

@@ -25,23 +25,43 @@ proc ::pulsemargin::report::row {cells} {
     return "| [join $cells { | }] |"
 }
 
-# Card table at 25 C
+# Temperature of the card tables
+# 25 C where the plan extracted it, else the extracted temperature nearest to it.
+proc ::pulsemargin::report::shown_temperature {cards} {
+    set temps {}
+    dict for {device by_temp} $cards {
+        lappend temps {*}[dict keys $by_temp]
+    }
+    if {![llength $temps]} {
+        error "report: the cards file holds no device"
+    }
+    set shown [lindex $temps 0]
+    foreach temp [lsort -real -unique $temps] {
+        if {abs($temp - 25) < abs($shown - 25) || (abs($temp - 25) == abs($shown - 25) && $temp < $shown)} {
+            set shown $temp
+        }
+    }
+    return $shown
+}
+
+# Card table at one temperature
 proc ::pulsemargin::report::cards_section {} {
     variable card_shown
     variable card_names
     variable card_raised
     variable card_terms
-    set cards [pulsemargin::read_dict [pulsemargin::build_dir models tt cards.dict]]
+    set cards [pulsemargin::read_checked_dict [pulsemargin::plan_dir models tt cards.dict]]
+    set shown [shown_temperature $cards]
 
     # Read every row before the heading, which names the keys left out
     set rows {}
     set keys_found {}
     dict for {device temps} $cards {
-        if {![dict exists $temps 25 ekv2]} {
-            error "report: $device has no ekv2 card at 25 C"
+        if {![dict exists $temps $shown ekv2]} {
+            error "report: $device has no ekv2 card at $shown C"
         }
-        set card [dict get $temps 25 ekv2]
-        set where "the ekv2 card of $device at 25 C"
+        set card [dict get $temps $shown ekv2]
+        set where "the ekv2 card of $device at $shown C"
         if {![dict exists $card channels] || [llength [dict get $card channels]] != 2} {
             error "report: $where does not hold a main and an edge channel"
         }
@@ -107,7 +127,7 @@ proc ::pulsemargin::report::cards_section {} {
         append sentence " The table shows every term of these cards."
     }
 
-    set lines [list "## Extracted cards at tt, 25 C" "" $sentence ""]
+    set lines [list "## Extracted cards at tt, $shown C" "" $sentence ""]
     lappend lines [row {Device {Main n} {Main V_T (V)} {Main beta (A/V^2)} {Main theta (1/V)} {Main sigma_dibl}
         {Edge n} {Edge V_T (V)} {Edge beta (A/V^2)} {Edge theta (1/V)} {Edge sigma_dibl}}]
     lappend lines [row [lrepeat 11 ---]]
@@ -134,15 +154,37 @@ proc ::pulsemargin::report::join_words {words} {
     return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
-# Raised-source terms of the ekv2 cards at 25 C
+# Temperatures outside the models' range
+proc ::pulsemargin::report::temperature_section {plan} {
+    set lines [list "## Temperature range" "" \
+        "pulse-margin models cells from -40 C to 125 C. Any temperature outside that range extrapolates the models, and no gate of this project has measured their error there."]
+    set outside {}
+    foreach {what temp} [pulsemargin::run::plan_temperatures $plan] {
+        if {$temp < -40 || $temp > 125} {
+            lappend outside "$what ($temp C)"
+        }
+    }
+    if {[llength $outside]} {
+        lappend lines "" "This plan extrapolates at [join_words $outside]."
+    } else {
+        lappend lines "" "Every temperature of this plan lies inside that range."
+    }
+    return $lines
+}
+
+# Raised-source terms of the ekv2 cards
 proc ::pulsemargin::report::raised_section {} {
-    set lines [list "## Raised-source terms at tt, 25 C" "" \
+    set cards [pulsemargin::read_checked_dict [pulsemargin::plan_dir models tt cards.dict]]
+    set shown [shown_temperature $cards]
+    set lines [list "## Raised-source terms at tt, $shown C" "" \
         "A raised source lifts each channel's threshold by gamma (sqrt(phi + V_S) - sqrt(phi)) and scales its n by 1 - kappa V_S. The last column is the largest coefficient of the four raised-source splines." ""]
     lappend lines [row {Device {Main gamma (V^0.5)} {Main kappa (1/V)} {Edge gamma (V^0.5)} {Edge kappa (1/V)} {phi (V)} {Largest spline coefficient}}]
     lappend lines [row {--- --- --- --- --- --- ---}]
-    set cards [pulsemargin::read_dict [pulsemargin::build_dir models tt cards.dict]]
     dict for {device temps} $cards {
-        set card [dict get $temps 25 ekv2]
+        if {![dict exists $temps $shown ekv2]} {
+            error "report: $device has no ekv2 card at $shown C"
+        }
+        set card [dict get $temps $shown ekv2]
         set cells [list $device]
         foreach channel [dict get $card channels] {
             lappend cells [format %.3f [dict get $channel gamma]] [format %.3f [dict get $channel kappa]]
@@ -167,7 +209,7 @@ proc ::pulsemargin::report::errors_section {} {
     set sources [join [lmap source $pulsemargin::extract::raised_sources {format %g $source}] ", "]
     set lines [list "## Fit error of each form at tt" "" \
         "Each entry gives the worst and the rms relative current error over the on region (V_G of at least 0.5 V and of at least V_D / 2), as the extraction records it. The rows marked raised source hold the same figures for the ekv2 card on the rows with the source at $sources V, with V_G and V_D taken from the source." ""]
-    set cards [pulsemargin::read_dict [pulsemargin::build_dir models tt cards.dict]]
+    set cards [pulsemargin::read_checked_dict [pulsemargin::plan_dir models tt cards.dict]]
     set first [lindex [dict values $cards] 0]
     set temps [lsort -real [dict keys $first]]
     set heading {Device Form}
@@ -233,7 +275,7 @@ proc ::pulsemargin::report::forms_section {plan form name records} {
     set forms [list $form]
     set form_records [dict create $form $records]
     set left {}
-    foreach path [lsort [glob -nocomplain -directory [pulsemargin::build_dir report] form.*.dict]] {
+    foreach path [lsort [glob -nocomplain -directory [pulsemargin::plan_dir report] form.*.dict]] {
         set data [pulsemargin::read_dict $path]
         foreach key {name form records} {
             if {![dict exists $data $key]} {
@@ -259,7 +301,7 @@ proc ::pulsemargin::report::forms_section {plan form name records} {
     }
     lappend lines $text ""
 
-    set cards [pulsemargin::read_dict [pulsemargin::build_dir models tt cards.dict]]
+    set cards [pulsemargin::read_checked_dict [pulsemargin::plan_dir models tt cards.dict]]
     set worst [dict create]
     set above [dict create]
     foreach item $forms {
@@ -434,7 +476,7 @@ proc ::pulsemargin::report::count_section {plan written grids} {
 
 # Stage times of this run and of make check
 proc ::pulsemargin::report::times_section {form} {
-    set path [pulsemargin::build_dir report stages.$form.dict]
+    set path [pulsemargin::plan_dir report stages.$form.dict]
     set lines [list "## Run time" ""]
     if {![file exists $path]} {
         return [concat $lines [list "No stage times were recorded: $path is missing."]]
@@ -465,7 +507,7 @@ proc ::pulsemargin::report::times_section {form} {
 
 # Step control against converged references
 proc ::pulsemargin::report::steps_section {} {
-    set path [pulsemargin::build_dir report steps.dict]
+    set path [pulsemargin::plan_dir report steps.dict]
     set lines [list "## Step control" ""]
     if {![file exists $path]} {
         return [concat $lines [list "The step-control list was not run in this build (bin/pulse-margin steps writes $path)."]]
@@ -573,18 +615,19 @@ proc ::pulsemargin::report::kit_section {} {
 
 # Run data for the report
 proc ::pulsemargin::report::save {plan form name records written grids leakage} {
-    set path [pulsemargin::build_dir report run.dict]
+    set path [pulsemargin::plan_dir report run.dict]
     pulsemargin::write_dict $path [dict create plan $plan form $form name $name \
         records $records written $written grids $grids leakage $leakage]
     return $path
 }
 
-# Write build/report/PLAN.md from the saved run
+# Write the plan report from the saved run
 proc ::pulsemargin::report::write {} {
-    set data [pulsemargin::read_dict [pulsemargin::build_dir report run.dict]]
+    set data [pulsemargin::read_dict [pulsemargin::plan_dir report run.dict]]
     set plan [dict get $data plan]
     set lines [list "# Results of the [dict get $plan name] plan" "" \
         "This file is written by bin/pulse-margin ([dict get $data name], model [dict get $data form]). The tables below come from that run." ""]
+    lappend lines {*}[temperature_section $plan] ""
     lappend lines {*}[cards_section] ""
     lappend lines {*}[raised_section] ""
     lappend lines {*}[errors_section] ""
@@ -595,10 +638,10 @@ proc ::pulsemargin::report::write {} {
     lappend lines {*}[kit_section] ""
     lappend lines {*}[grids_section [dict get $data grids] [dict get $data written]] ""
     lappend lines {*}[count_section $plan [dict get $data written] [dict get $data grids]] ""
-    lappend lines "## Written Liberty" "" "[llength [dict get $data written]] files were written under build/lib." ""
+    lappend lines "## Written Liberty" "" "[llength [dict get $data written]] files were written under build/plans/[dict get $plan name]/lib." ""
     lappend lines {*}[steps_section] ""
     lappend lines {*}[times_section [dict get $data form]] ""
-    set path [pulsemargin::build_dir report [dict get $plan name].md]
+    set path [pulsemargin::plan_dir report [dict get $plan name].md]
     pulsemargin::write_file $path [join $lines \n]
     pulsemargin::say "report: $path"
     return $path

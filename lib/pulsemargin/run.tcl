@@ -11,29 +11,247 @@ namespace eval ::pulsemargin::run {
     variable predictions [dict create]
     variable workers [dict create]
     variable worker_failures {}
+    variable workers_started 0
     variable card_fits 0
     variable memo_counts {computed 0 reused 0}
 }
 
 # Load a corner plan
+# PLAN is a name under plans/ or the path of a plan file. The plan is
+# checked whole before any stage runs, so that a bad plan costs no ngspice run.
 proc ::pulsemargin::run::load_plan {name} {
-    set path [file join [pulsemargin::root] plans $name.tcl]
-    if {![file exists $path]} {
-        error "unknown plan $name: no [file join plans $name.tcl]"
+    if {[string match *.tcl $name]} {
+        set path [file normalize $name]
+    } else {
+        set path [file join [pulsemargin::root] plans $name.tcl]
     }
-    set plan [namespace eval ::pulsemargin::run::planspace [list source $path]]
-    foreach key {name flavours cells extraction training liberty heldout} {
+    set shown [plan_label $path]
+    if {![file isfile $path]} {
+        error "unknown plan $name: no $shown"
+    }
+    namespace delete [namespace eval planspace {namespace current}]
+    if {[catch {namespace eval planspace [list source $path]} plan options]} {
+        set line ""
+        regexp {\(file "[^"]*" line (\d+)\)} [dict get $options -errorinfo] -> line
+        set where [expr {$line eq "" ? $shown : "$shown line $line"}]
+        error "plan $where: $plan"
+    }
+    if {[catch {dict size $plan}]} {
+        error "plan $shown: the file must end in a dict, and its last command gave \"[string range $plan 0 60]\""
+    }
+    if {[catch {check_plan $plan $path} message]} {
+        error "plan $shown: $message"
+    }
+    dict set plan file $path
+    return $plan
+}
+
+# Plan file as shown in messages
+proc ::pulsemargin::run::plan_label {path} {
+    set root [file normalize [pulsemargin::root]]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# Plan keys and their values
+proc ::pulsemargin::run::check_plan {plan path} {
+    set known {name flavours cells extraction training liberty heldout}
+    foreach key [dict keys $plan] {
+        if {$key ni $known} {
+            error "unknown key $key: expected [join $known {, }]"
+        }
+    }
+    foreach key $known {
         if {![dict exists $plan $key]} {
-            error "plan $name has no $key"
+            error "no $key"
         }
     }
-    foreach flavour [dict get $plan flavours] {
-        if {![dict exists [dict get $plan cells] $flavour] || ![llength [dict get $plan cells $flavour]]} {
-            error "plan $name names no cells of $flavour"
+
+    # Name and flavours
+    set name [dict get $plan name]
+    if {$name ne [file rootname [file tail $path]]} {
+        error "name \"$name\" must be the file's own name, [file rootname [file tail $path]], because it names the plan's build folder"
+    }
+    pulsemargin::use_plan $name
+    set flavours [dict get $plan flavours]
+    unique_list flavours $flavours
+    foreach flavour $flavours {
+        if {$flavour ni [pulsemargin::kit::flavours]} {
+            error "flavours: unknown flavour \"$flavour\", expected [join [pulsemargin::kit::flavours] { or }]"
         }
+    }
+
+    # Cells of every flavour
+    set cells [dict get $plan cells]
+    if {[catch {dict size $cells}]} {
+        error "cells: \"$cells\" is not a dict of flavours and cell lists"
+    }
+    foreach flavour [dict keys $cells] {
+        if {$flavour ni $flavours} {
+            error "cells: $flavour is not one of the plan's flavours"
+        }
+    }
+    foreach flavour $flavours {
+        if {![dict exists $cells $flavour]} {
+            error "cells: no cells of $flavour"
+        }
+        unique_list "cells of $flavour" [dict get $cells $flavour]
+        foreach cell [dict get $cells $flavour] {
+            if {![regexp {^[a-z][a-z0-9]*_[0-9]+$} $cell]} {
+                error "cells of $flavour: \"$cell\" is not a cell name such as inv_4"
+            }
+        }
+    }
+
+    # Extraction
+    set extraction [dict get $plan extraction]
+    if {[catch {dict size $extraction}]} {
+        error "extraction: \"$extraction\" is not a dict"
+    }
+    foreach key [dict keys $extraction] {
+        if {$key ni {corners temperatures}} {
+            error "extraction: unknown key $key, expected corners or temperatures"
+        }
+    }
+    if {![dict exists $extraction corners]} {
+        error "extraction: no corners"
+    }
+    unique_list "extraction corners" [dict get $extraction corners]
+    foreach process [dict get $extraction corners] {
+        if {$process ni {tt ss ff sf fs}} {
+            error "extraction corners: unknown process corner \"$process\", expected tt, ss, ff, sf or fs"
+        }
+    }
+    if {[dict exists $extraction temperatures]} {
+        foreach temp [dict get $extraction temperatures] {
+            check_temperature "extraction temperatures" $temp
+        }
+    }
+
+    # Training supplies and temperatures
+    foreach key {supplies temperatures} {
+        if {![dict exists $plan training $key]} {
+            error "training: no $key"
+        }
+        unique_list "training $key" [dict get $plan training $key]
+    }
+    set seen {}
+    foreach vdd [dict get $plan training supplies] {
+        check_supply "training supplies" $vdd
+        foreach other $seen {
+            if {abs($other - $vdd) < 1e-9} {
+                error "training supplies: $vdd is given twice"
+            }
+        }
+        lappend seen $vdd
+    }
+    set seen {}
+    foreach temp [dict get $plan training temperatures] {
+        check_temperature "training temperatures" $temp
+        if {[lsearch -exact -integer $seen $temp] >= 0} {
+            error "training temperatures: $temp is given twice"
+        }
+        lappend seen $temp
+    }
+
+    # Held-out and written corners
+    foreach key {heldout liberty} {
+        if {![dict exists $plan $key corners]} {
+            error "$key: no corners"
+        }
+        unique_list "$key corners" [dict get $plan $key corners]
+        foreach corner_name [dict get $plan $key corners] {
+            check_corner "$key corners" $corner_name [dict get $extraction corners]
+        }
+    }
+    if {![llength [dict get $plan liberty corners]]} {
+        error "liberty corners: the list is empty"
     }
     check_heldout $plan
-    return $plan
+}
+
+# A list that is neither empty nor repeats itself
+proc ::pulsemargin::run::unique_list {what values} {
+    if {[catch {llength $values}]} {
+        error "$what: \"$values\" is not a list"
+    }
+    if {![llength $values]} {
+        error "$what: the list is empty"
+    }
+    set seen {}
+    foreach value $values {
+        if {$value in $seen} {
+            error "$what: $value is given twice"
+        }
+        lappend seen $value
+    }
+}
+
+# A supply that corner names carry and the sweeps cover
+proc ::pulsemargin::run::check_supply {what vdd} {
+    set top $pulsemargin::extract::vdd
+    if {![pulsemargin::is_number $vdd]} {
+        error "$what: \"$vdd\" is not a number"
+    }
+    if {$vdd <= 0 || $vdd > $top + 1e-9} {
+        error "$what: $vdd V lies outside the devices' sweeps, which end at $top V"
+    }
+    if {abs($vdd * 100 - round($vdd * 100)) > 1e-6} {
+        error "$what: $vdd V is not a whole number of 10 mV, which is the step that corner names carry"
+    }
+}
+
+# A temperature that corner names carry
+proc ::pulsemargin::run::check_temperature {what temp} {
+    if {![regexp {^-?(0|[1-9][0-9]*)$} $temp]} {
+        error "$what: \"$temp\" is not a whole number of degrees C, which is the step that corner names carry"
+    }
+    if {$temp < -273} {
+        error "$what: $temp C is below absolute zero"
+    }
+}
+
+# A corner name in its one written form
+proc ::pulsemargin::run::check_corner {what name processes} {
+    if {[catch {pulsemargin::arcs::corner $name} corner]} {
+        error "$what: $corner"
+    }
+    set canonical [pulsemargin::arcs::corner_name [dict get $corner process] [dict get $corner temp] [dict get $corner vdd]]
+    if {$canonical ne $name} {
+        error "$what: $name must be written $canonical, so that one corner has one name and one folder"
+    }
+    if {[dict get $corner process] ni $processes} {
+        error "$what: $name is at process [dict get $corner process], which the plan's extraction leaves out"
+    }
+    check_supply "$what: $name" [dict get $corner vdd]
+}
+
+# Say which corners lie outside the models' temperature range
+proc ::pulsemargin::run::warn_extrapolation {plan} {
+    foreach {what temp} [plan_temperatures $plan] {
+        if {$temp < -40 || $temp > 125} {
+            pulsemargin::warn "plan [dict get $plan name]: $what at $temp C lies outside -40 C to 125 C, so the models are extrapolated there"
+        }
+    }
+}
+
+# Every temperature that a plan names, as {what temp} pairs
+proc ::pulsemargin::run::plan_temperatures {plan} {
+    set pairs {}
+    if {[dict exists $plan extraction temperatures]} {
+        foreach temp [dict get $plan extraction temperatures] {
+            lappend pairs "extraction temperature" $temp
+        }
+    }
+    foreach temp [dict get $plan training temperatures] {
+        lappend pairs "training temperature" $temp
+    }
+    foreach name [checked_corners $plan] {
+        lappend pairs "corner $name" [dict get [pulsemargin::arcs::corner $name] temp]
+    }
+    return $pairs
 }
 
 # Refuse a held-out corner that the plan also trains on
@@ -126,10 +344,11 @@ proc ::pulsemargin::run::fit_cards {plan corners temps devices} {
     variable default_form
     variable card_fits
     incr card_fits [expr {[llength $corners] * [llength $temps] * [llength $devices]}]
-    pulsemargin::write_dict [pulsemargin::build_dir predict cards.jobs.dict] \
+    pulsemargin::write_dict [pulsemargin::plan_dir predict cards.jobs.dict] \
         [dict create corners $corners temps $temps devices $devices]
     set entries [dict create]
-    foreach path [run_workers $plan $default_form cards] {
+    set jobs [expr {[llength $corners] * [llength $temps] * [llength $devices]}]
+    foreach path [run_workers $plan $default_form cards $jobs] {
         if {![file exists $path]} {
             error "card fits: a worker wrote no $path"
         }
@@ -144,7 +363,7 @@ proc ::pulsemargin::run::fit_cards {plan corners temps devices} {
 
 # One worker's share of the card fits
 proc ::pulsemargin::run::cards_job {form part count} {
-    set jobs [pulsemargin::read_dict [pulsemargin::build_dir predict cards.jobs.dict]]
+    set jobs [pulsemargin::read_dict [pulsemargin::plan_dir predict cards.jobs.dict]]
     set temps [dict get $jobs temps]
     set result [dict create]
     foreach corner [dict get $jobs corners] {
@@ -152,7 +371,7 @@ proc ::pulsemargin::run::cards_job {form part count} {
         set items [share [pulsemargin::extract::card_items [dict get $jobs devices] $temps] $part $count]
         dict set result $corner [pulsemargin::extract::fit_items $corner $items $sweeps $grids $raised]
     }
-    pulsemargin::write_dict [pulsemargin::build_dir predict $form.cards.$part.dict] $result
+    pulsemargin::write_dict [pulsemargin::plan_dir predict $form.cards.$part.dict] $result
 }
 
 # Training transients of every arc edge
@@ -174,7 +393,7 @@ proc ::pulsemargin::run::measure_stage {plan} {
         dict set by_edge [edge_key $edge] [lrange $samples $index [expr {$index + [llength $corners] - 1}]]
         incr index [llength $corners]
     }
-    pulsemargin::write_dict [pulsemargin::build_dir fit samples.dict] $by_edge
+    pulsemargin::write_dict [pulsemargin::plan_dir fit samples.dict] $by_edge
     return $by_edge
 }
 
@@ -188,7 +407,7 @@ proc ::pulsemargin::run::transfer_stage {plan} {
         }
     }
     set data [pulsemargin::transfer::measure [all_edges $plan] $corners]
-    pulsemargin::write_dict [pulsemargin::build_dir fit transfer.dict] $data
+    pulsemargin::write_dict [pulsemargin::plan_dir fit transfer.dict] $data
     set sweeps 0
     dict for {arc by_corner} $data {
         incr sweeps [dict size $by_corner]
@@ -211,7 +430,7 @@ proc ::pulsemargin::run::share {items part count} {
 
 # Gate points of every checked corner, from measured data only
 proc ::pulsemargin::run::slew_stage {plan} {
-    set samples [pulsemargin::read_dict [pulsemargin::build_dir fit samples.dict]]
+    set samples [pulsemargin::read_dict [pulsemargin::plan_dir fit samples.dict]]
     set slews [dict create]
     foreach flavour [dict get $plan flavours] {
         foreach corner_name [checked_corners $plan] {
@@ -219,7 +438,7 @@ proc ::pulsemargin::run::slew_stage {plan} {
                 [slew_index $plan $samples $flavour [pulsemargin::arcs::corner $corner_name]]
         }
     }
-    pulsemargin::write_dict [pulsemargin::build_dir predict slews.dict] $slews
+    pulsemargin::write_dict [pulsemargin::plan_dir predict slews.dict] $slews
     return $slews
 }
 
@@ -227,9 +446,9 @@ proc ::pulsemargin::run::slew_stage {plan} {
 # Runs in a worker process, one per core, and writes the corrections and
 # the gate's predictions of its own edges.
 proc ::pulsemargin::run::gate_job {plan form part count} {
-    set samples [pulsemargin::read_dict [pulsemargin::build_dir fit samples.dict]]
-    set transfer [pulsemargin::read_dict [pulsemargin::build_dir fit transfer.dict]]
-    set slews [pulsemargin::read_dict [pulsemargin::build_dir predict slews.dict]]
+    set samples [pulsemargin::read_dict [pulsemargin::plan_dir fit samples.dict]]
+    set transfer [pulsemargin::read_dict [pulsemargin::plan_dir fit transfer.dict]]
+    set slews [pulsemargin::read_dict [pulsemargin::plan_dir predict slews.dict]]
     set corners [training_corners $plan]
     set corrections [dict create]
     set gate [dict create]
@@ -245,7 +464,7 @@ proc ::pulsemargin::run::gate_job {plan form part count} {
         dict set corrections $key [dict get $result correction]
         set gate [dict merge $gate [dict get $result gate]]
     }
-    pulsemargin::write_dict [pulsemargin::build_dir predict $form.gate.$part.dict] \
+    pulsemargin::write_dict [pulsemargin::plan_dir predict $form.gate.$part.dict] \
         [dict create corrections $corrections gate $gate]
     variable memo_counts
     pulsemargin::write_dict [counts_path $form gate $part] $memo_counts
@@ -284,7 +503,9 @@ proc ::pulsemargin::run::cards_text {plan} {
         lappend processes [dict get [pulsemargin::arcs::corner $corner_name] process]
     }
     foreach process [lsort -unique $processes] {
-        append text [pulsemargin::read_file [pulsemargin::build_dir models $process cards.dict]]
+        set path [pulsemargin::plan_dir models $process cards.dict]
+        pulsemargin::read_checked_dict $path
+        append text [pulsemargin::read_file $path]
     }
     return $text
 }
@@ -305,19 +526,23 @@ proc ::pulsemargin::run::remembered {kind label inputs script} {
     set path [pulsemargin::build_dir memo $kind $key.dict]
     variable memo_counts
     if {[file exists $path]} {
-        pulsemargin::say "$kind: $label taken from an earlier run with the same code and inputs"
-        dict incr memo_counts reused
-        return [dict get [pulsemargin::read_dict $path] value]
+        if {[pulsemargin::intact $path]} {
+            pulsemargin::say "$kind: $label taken from an earlier run with the same code and inputs"
+            dict incr memo_counts reused
+            return [dict get [pulsemargin::read_dict $path] value]
+        }
+        pulsemargin::say "$kind: $label: $path does not match its checksum, so it is computed again"
     }
     set value [uplevel 1 $script]
     pulsemargin::write_dict $path [dict create value $value]
+    pulsemargin::write_checksum $path
     dict incr memo_counts computed
     return $value
 }
 
 # Counts file of one worker's share
 proc ::pulsemargin::run::counts_path {form stage part} {
-    return [pulsemargin::build_dir predict $form.$stage.$part.counts.dict]
+    return [pulsemargin::plan_dir predict $form.$stage.$part.counts.dict]
 }
 
 # Work text of a stage from the ngspice counts before it
@@ -330,9 +555,9 @@ proc ::pulsemargin::run::ngspice_work {before} {
 
 # Refined tables of a share of the cells that passed the gate
 proc ::pulsemargin::run::tables_job {plan form part count} {
-    set corrections [pulsemargin::read_dict [pulsemargin::build_dir predict $form.corrections.dict]]
-    set slews [pulsemargin::read_dict [pulsemargin::build_dir predict slews.dict]]
-    set wanted [dict get [pulsemargin::read_dict [pulsemargin::build_dir predict write.dict]] items]
+    set corrections [pulsemargin::read_dict [pulsemargin::plan_dir predict $form.corrections.dict]]
+    set slews [pulsemargin::read_dict [pulsemargin::plan_dir predict slews.dict]]
+    set wanted [dict get [pulsemargin::read_dict [pulsemargin::plan_dir predict write.dict]] items]
     set cell_results [dict create]
     foreach item [share $wanted $part $count] {
         lassign $item flavour cell corner_name
@@ -349,7 +574,7 @@ proc ::pulsemargin::run::tables_job {plan form part count} {
         }
         dict set cell_results $item $result
     }
-    pulsemargin::write_dict [pulsemargin::build_dir predict $form.tables.$part.dict] $cell_results
+    pulsemargin::write_dict [pulsemargin::plan_dir predict $form.tables.$part.dict] $cell_results
     variable memo_counts
     pulsemargin::write_dict [counts_path $form tables $part] $memo_counts
 }
@@ -364,13 +589,12 @@ proc ::pulsemargin::run::worker_count {} {
 }
 
 # Run one worker per core and wait for all
-proc ::pulsemargin::run::spawn_workers {plan form stage} {
+proc ::pulsemargin::run::spawn_workers {plan form stage count} {
     variable workers
     set script [file join [pulsemargin::root] bin pulse-margin]
     set workers [dict create]
-    set count [worker_count]
     for {set part 0} {$part < $count} {incr part} {
-        set channel [open [list |[info nameofexecutable] $script worker --plan [dict get $plan name] \
+        set channel [open [list |[info nameofexecutable] $script worker --plan [dict get $plan file] \
             --model $form --part $part/$count --stage $stage 2>@1] r]
         fconfigure $channel -blocking 0 -buffering line
         dict set workers $channel "worker $part"
@@ -797,6 +1021,19 @@ proc ::pulsemargin::run::cell_library {plan corrections flavour cell corner slew
     }
     dict set library_header default_max_transition [pulsemargin::liberty::number [expr {[lindex $slews end] * 1e9}]]
 
+    set comments [library_comments $plan $corner $form $run_name]
+    return [dict create name pulse_margin_${flavour}__[dict get $corner name] comments $comments \
+        header $library_header \
+        corner [dict create name [dict get $corner name] process 1 voltage $vdd temperature $temp] \
+        cell [dict create name [pulsemargin::kit::cell_name $flavour $cell] \
+            area [pulsemargin::kit::area $flavour $cell] leakage $leakage \
+            pg_pins {{name VGND pg_type primary_ground} {name VNB pg_type pwell}
+                     {name VPB pg_type nwell} {name VPWR pg_type primary_power}} \
+            pins $pins timing $timing]]
+}
+
+# Header comments of a written library
+proc ::pulsemargin::run::library_comments {plan corner form run_name} {
     set comments [list "Written by pulse-margin ($run_name) from its own ngspice runs and the $form model."]
     set training {}
     foreach training_corner [training_corners $plan] {
@@ -807,17 +1044,11 @@ proc ::pulsemargin::run::cell_library {plan corrections flavour cell corner slew
     } else {
         lappend comments "Delay and transition tables are predicted, not simulated at this corner."
     }
+    set temp [dict get $corner temp]
     if {$temp < -40 || $temp > 125} {
         lappend comments "The temperature lies outside -40 C to 125 C, so the models are extrapolated here."
     }
-    return [dict create name pulse_margin_${flavour}__[dict get $corner name] comments $comments \
-        header $library_header \
-        corner [dict create name [dict get $corner name] process 1 voltage $vdd temperature $temp] \
-        cell [dict create name [pulsemargin::kit::cell_name $flavour $cell] \
-            area [pulsemargin::kit::area $flavour $cell] leakage $leakage \
-            pg_pins {{name VGND pg_type primary_ground} {name VNB pg_type pwell}
-                     {name VPB pg_type nwell} {name VPWR pg_type primary_power}} \
-            pins $pins timing $timing]]
+    return $comments
 }
 
 # Leakage of one state per cell against a DC run
@@ -910,7 +1141,7 @@ proc ::pulsemargin::run::steps_stage {plan} {
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     dict set outcome name [run_name $plan]
     dict set outcome seconds $seconds
-    set path [pulsemargin::build_dir report steps.dict]
+    set path [pulsemargin::plan_dir report steps.dict]
     pulsemargin::write_dict $path $outcome
     set worst [pulsemargin::steps::worst [lmap record [dict get $outcome records] {dict get $record ratios}]]
     pulsemargin::say [format "steps: worst in tenths of the gate's bound, delay %+.2f, transition %+.2f, charge %+.2f; %s" \
@@ -950,7 +1181,7 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
     stage_time transfer $started "$sweeps DC sweeps, [ngspice_work $runs]"
 
     # Fit every arc edge and predict at the gate's points
-    set gate_parts [run_workers $plan $form gate]
+    set gate_parts [run_workers $plan $form gate [llength [all_edges $plan]]]
     set corrections [dict create]
     set gate [dict create]
     foreach path $gate_parts {
@@ -958,10 +1189,11 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
         set corrections [dict merge $corrections [dict get $result corrections]]
         set gate [dict merge $gate [dict get $result gate]]
     }
-    pulsemargin::write_dict [pulsemargin::build_dir predict $form.corrections.dict] $corrections
+    pulsemargin::write_dict [pulsemargin::plan_dir predict $form.corrections.dict] $corrections
     variable worker_counts
+    variable workers_started
     stage_time fit $started "[llength [all_edges $plan]] arc edges, [dict get $worker_counts computed] fitted,\
-        [dict get $worker_counts reused] taken from an earlier run, in [worker_count] Tcl workers"
+        [dict get $worker_counts reused] taken from an earlier run, in $workers_started Tcl workers"
 
     # Held-out gate on every checked corner
     set jobs {}
@@ -975,11 +1207,11 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
     pulsemargin::say "heldout: [llength $jobs] arc edges, every cell centre and the corners of each grid"
     set runs [pulsemargin::ngspice::counts]
     set records [pulsemargin::heldout::compare $jobs]
-    pulsemargin::write_dict [pulsemargin::build_dir report heldout.$form.dict] $records
+    pulsemargin::write_dict [pulsemargin::plan_dir report heldout.$form.dict] $records
     set gate_misses [dict keys [pulsemargin::heldout::missed_cells $records]]
     stage_time heldout $started "[llength $records] transients, [ngspice_work $runs]"
     if {$mode eq "compare"} {
-        set path [pulsemargin::build_dir report form.$form.dict]
+        set path [pulsemargin::plan_dir report form.$form.dict]
         pulsemargin::write_dict $path [dict create name $name form $form records $records]
         pulsemargin::say "forms: [llength $records] gate records of model $form in $path"
         return
@@ -997,9 +1229,9 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
             }
         }
     }
-    pulsemargin::write_dict [pulsemargin::build_dir predict write.dict] [dict create items $wanted]
+    pulsemargin::write_dict [pulsemargin::plan_dir predict write.dict] [dict create items $wanted]
     set cell_results [dict create]
-    foreach path [run_workers $plan $form tables] {
+    foreach path [run_workers $plan $form tables [llength $wanted]] {
         set cell_results [dict merge $cell_results [pulsemargin::read_dict $path]]
     }
     set interpolation [dict create]
@@ -1009,7 +1241,7 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
             [lindex $result 3]
     }
     stage_time tables $started "[llength $wanted] tables, [dict get $worker_counts computed] refined,\
-        [dict get $worker_counts reused] taken from an earlier run, in [worker_count] Tcl workers"
+        [dict get $worker_counts reused] taken from an earlier run, in $workers_started Tcl workers"
 
     # Leakage of every cell at every written corner, whatever the gate says
     set runs [pulsemargin::ngspice::counts]
@@ -1022,7 +1254,7 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
         }
     }
     set leakage [leakage_stage $form $leakage_items]
-    pulsemargin::write_dict [pulsemargin::build_dir report leakage.$form.dict] $leakage
+    pulsemargin::write_dict [pulsemargin::plan_dir report leakage.$form.dict] $leakage
     set states 0
     dict for {group figures} $leakage {
         incr states [dict get $figures states]
@@ -1031,7 +1263,18 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
 
     # Verdict over the gate, the refinement and leakage
     set pending [pulsemargin::heldout::read_pending [file join [pulsemargin::root] signoff pending]]
-    set verdict [pulsemargin::heldout::verdict $records $pending $interpolation $leakage]
+    set scope {}
+    foreach flavour [dict get $plan flavours] {
+        foreach corner_name [checked_corners $plan] {
+            foreach cell [plan_cells $plan $flavour] {
+                lappend scope [list $flavour [pulsemargin::kit::cell_name $flavour $cell] $corner_name]
+            }
+        }
+    }
+    set verdict [pulsemargin::heldout::verdict $records $pending $interpolation $leakage $scope]
+    if {[llength [dict get $verdict unjudged]]} {
+        pulsemargin::say "held-out gate: [llength [dict get $verdict unjudged]] rows of signoff/pending name cells or corners outside plan [dict get $plan name], and this run does not judge them"
+    }
     set missed [dict get $verdict misses]
     if {$mode eq "gate"} {
         print_gate $verdict
@@ -1039,44 +1282,51 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
         return
     }
 
-    # Liberty for the cells that passed
-    prune_libraries $plan
-    set written {}
-    foreach corner_name [dict get $plan liberty corners] {
-        set corner [pulsemargin::arcs::corner $corner_name]
-        foreach flavour [dict get $plan flavours] {
-            foreach cell [plan_cells $plan $flavour] {
-                set full [pulsemargin::kit::cell_name $flavour $cell]
-                set path [pulsemargin::build_dir lib $flavour $corner_name $full.lib]
-                file delete $path
-                if {[list $flavour $full $corner_name] in $missed} {
-                    pulsemargin::say "liberty: $full $corner_name left out, it misses the gate's bound, the interpolation budget or the leakage bound"
-                    continue
+    # Liberty and the report, with the gate's verdict printed even when they fail
+    try {
+        # Liberty for the cells that passed
+        prune_libraries $plan
+        set written {}
+        foreach corner_name [dict get $plan liberty corners] {
+            set corner [pulsemargin::arcs::corner $corner_name]
+            foreach flavour [dict get $plan flavours] {
+                foreach cell [plan_cells $plan $flavour] {
+                    set full [pulsemargin::kit::cell_name $flavour $cell]
+                    set path [pulsemargin::plan_dir lib $flavour $corner_name $full.lib]
+                    file delete $path
+                    if {[list $flavour $full $corner_name] in $missed} {
+                        pulsemargin::say "liberty: $full $corner_name left out, it misses the gate's bound, the interpolation budget or the leakage bound"
+                        continue
+                    }
+                    set result [dict get $cell_results [list $flavour $cell $corner_name]]
+                    lassign $result slews loads cell_tables
+                    set library [cell_library $plan $corrections $flavour $cell $corner $slews $cell_tables $form $name]
+                    pulsemargin::liberty::write $path $library
+                    lappend written $path
+                    pulsemargin::say "liberty: $path"
                 }
-                set result [dict get $cell_results [list $flavour $cell $corner_name]]
-                lassign $result slews loads cell_tables
-                set library [cell_library $plan $corrections $flavour $cell $corner $slews $cell_tables $form $name]
-                pulsemargin::liberty::write $path $library
-                lappend written $path
-                pulsemargin::say "liberty: $path"
             }
         }
-    }
-    stage_time liberty $started
+        stage_time liberty $started
 
-    set slew_indices [pulsemargin::read_dict [pulsemargin::build_dir predict slews.dict]]
-    set grids [dict create]
-    dict for {key result} $cell_results {
-        lassign $key flavour cell corner_name
-        lassign $result slews loads cell_tables worst
-        set kit_grid [pulsemargin::kit::grid $flavour $cell]
-        dict set grids $key [dict create slews $slews loads $loads worst [lindex $worst 0] \
-            kit_slews [llength [dict get $kit_grid index_1]] kit_loads [llength [dict get $kit_grid index_2]] \
-            extended [llength [dict get $slew_indices $flavour $corner_name]]]
+        set slew_indices [pulsemargin::read_dict [pulsemargin::plan_dir predict slews.dict]]
+        set grids [dict create]
+        dict for {key result} $cell_results {
+            lassign $key flavour cell corner_name
+            lassign $result slews loads cell_tables worst
+            set kit_grid [pulsemargin::kit::grid $flavour $cell]
+            dict set grids $key [dict create slews $slews loads $loads worst [lindex $worst 0] \
+                kit_slews [llength [dict get $kit_grid index_1]] kit_loads [llength [dict get $kit_grid index_2]] \
+                extended [llength [dict get $slew_indices $flavour $corner_name]]]
+        }
+        pulsemargin::report::save $plan $form $name $records $written $grids $leakage
+        pulsemargin::report::write
+        stage_time report $started
+    } on error {message options} {
+        print_gate $verdict
+        pulsemargin::say "run: the gate's verdict above stands, but Liberty or the report failed after it"
+        return -options $options $message
     }
-    pulsemargin::report::save $plan $form $name $records $written $grids $leakage
-    pulsemargin::report::write
-    stage_time report $started
 
     # Gate verdict last, so every report is on disk
     print_gate $verdict
@@ -1087,7 +1337,7 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
 # Sign-off reads every file of a corner folder, so a library left by an
 # earlier plan would be judged as this run's.
 proc ::pulsemargin::run::prune_libraries {plan} {
-    set base [pulsemargin::build_dir lib]
+    set base [pulsemargin::plan_dir lib]
     foreach flavour_dir [lsort [glob -nocomplain -directory $base *]] {
         set flavour [file tail $flavour_dir]
         if {$flavour ni [dict get $plan flavours]} {
@@ -1120,19 +1370,21 @@ proc ::pulsemargin::run::finish_gate {verdict} {
 }
 
 # Workers of one stage, and the files they wrote
-# The workers' counts of computed and reused results are summed into
-# worker_counts.
-proc ::pulsemargin::run::run_workers {plan form stage} {
+# A stage of JOBS items starts at most one worker an item. The workers'
+# counts of computed and reused results are summed into worker_counts.
+proc ::pulsemargin::run::run_workers {plan form stage jobs} {
     variable worker_failures {}
     variable worker_counts {computed 0 reused 0}
-    set count [worker_count]
+    variable workers_started
+    set count [expr {min([worker_count], $jobs)}]
+    set workers_started $count
     set paths {}
     for {set part 0} {$part < $count} {incr part} {
-        set path [pulsemargin::build_dir predict $form.$stage.$part.dict]
+        set path [pulsemargin::plan_dir predict $form.$stage.$part.dict]
         file delete $path [counts_path $form $stage $part]
         lappend paths $path
     }
-    spawn_workers $plan $form $stage
+    spawn_workers $plan $form $stage $count
     if {[llength $worker_failures]} {
         error "$stage workers failed:\n[join $worker_failures \n]"
     }
@@ -1152,7 +1404,7 @@ proc ::pulsemargin::run::stage_time {stage started {work {}}} {
     set elapsed [expr {[clock seconds] - $started}]
     variable stage_form
     pulsemargin::say [format "run: %s done at %d s" $stage $elapsed]
-    set path [pulsemargin::build_dir report stages.$stage_form.dict]
+    set path [pulsemargin::plan_dir report stages.$stage_form.dict]
     if {$stage eq "kit" || ![file exists $path]} {
         set stages {}
     } else {
@@ -1193,7 +1445,7 @@ proc ::pulsemargin::run::usage {} {
     variable default_form
     return [join [list \
         "usage: pulse-margin run|heldout|forms|extract|fit|steps|report ?--plan PLAN? ?--model FORM?" \
-        "  --plan   corner plan, one of: [join [plan_names] {, }] (default ci)" \
+        "  --plan   corner plan, one of: [join [plan_names] {, }] (default ci), or a plan file PATH.tcl" \
         "  --model  current model, one of: [join $forms {, }] (default $default_form)"] \n]
 }
 
@@ -1229,13 +1481,17 @@ proc ::pulsemargin::run::main {arguments} {
     if {[lsearch -exact $forms $form] < 0} {
         error "unknown model $form: expected one of [join $forms {, }]"
     }
-    if {[lsearch -exact [plan_names] $plan_name] < 0} {
-        error "unknown plan \"$plan_name\": expected one of [join [plan_names] {, }]"
+    if {![string match *.tcl $plan_name] && [lsearch -exact [plan_names] $plan_name] < 0} {
+        error "unknown plan \"$plan_name\": expected one of [join [plan_names] {, }], or the path of a plan file"
     }
     if {$command ni {run heldout forms extract fit steps worker report}} {
         error "unknown command $command\n[usage]"
     }
+    pulsemargin::ngspice::job_limit
     set plan [load_plan $plan_name]
+    if {$command ne "worker"} {
+        warn_extrapolation $plan
+    }
     if {$command ne "report"} {
         pulsemargin::kit::check_root
     }

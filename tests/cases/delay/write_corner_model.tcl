@@ -9,7 +9,7 @@ lappend auto_path [file join [file dirname [info script]] .. .. .. lib]
 package require pulsemargin
 lassign $argv build flavour cell pattern corner_name file
 set ::env(PULSE_MARGIN_BUILD) [file normalize $build]
-set corrections [pulsemargin::read_dict [pulsemargin::build_dir predict ekv2.corrections.dict]]
+set corrections [pulsemargin::read_dict [pulsemargin::plan_dir predict ekv2.corrections.dict]]
 set found {}
 foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
     if {[string match $pattern [pulsemargin::arcs::label $edge]]} {

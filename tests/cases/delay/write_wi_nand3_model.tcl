@@ -10,7 +10,7 @@ set ::env(PULSE_MARGIN_BUILD) [file normalize [lindex $argv 0]]
 set edge [lindex [lindex [pulsemargin::arcs::edges hd nand3_1] 1] 1]
 set corner [pulsemargin::arcs::corner tt_050C_1v80]
 set thresholds [pulsemargin::predict::thresholds [pulsemargin::kit::header hd]]
-set transfer [pulsemargin::read_dict [pulsemargin::build_dir fit transfer.dict]]
+set transfer [pulsemargin::read_dict [pulsemargin::plan_dir fit transfer.dict]]
 set cards [pulsemargin::stack::cards_at tt wi 50 [pulsemargin::arcs::keys $edge]]
 set model [pulsemargin::predict::edge_model [dict get $edge pull] [dict get $edge oppose] $cards 1.8 \
     $thresholds [dict get $edge sense] [dict get $edge edge] 0.0 0.0]

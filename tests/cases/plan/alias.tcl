@@ -1,0 +1,9 @@
+# Plan test case: a written corner named with one decimal
+dict create \
+    name alias \
+    flavours {hd} \
+    cells {hd {inv_4}} \
+    extraction {corners {tt}} \
+    training {supplies {0.6 1.8} temperatures {-40 50 125}} \
+    heldout {corners {tt_025C_1v20}} \
+    liberty {corners {tt_025C_1v8 tt_025C_1v20}}

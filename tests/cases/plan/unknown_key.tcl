@@ -1,0 +1,9 @@
+# Plan test case: a misspelt key
+dict create \
+    name unknown_key \
+    flavours {hd} \
+    cells {hd {inv_4}} \
+    extraction {corners {tt}} \
+    training {supplies {0.6 1.8} temperatures {-40 50 125}} \
+    heldout {corners {tt_025C_1v20}} \
+    libery {corners {tt_025C_1v80 tt_025C_1v20}}

@@ -2,7 +2,7 @@
 
 The refit repeats the paper's extraction in Python (numpy and scipy) from the sweeps that the extraction writes, and compares the result with the `paper` card of every device, corner and temperature. It shares no code with the Tcl product. Run it after an extraction:
 
-    python check/refit.py build/models
+    python check/refit.py build/plans/ci/models
 
 It prints one line per comparison and a last line `refit: N compared, M outside`, and exits with status 1 if any card is outside the limits, or if a file is missing or garbled.
 
