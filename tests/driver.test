@@ -106,6 +106,42 @@ namespace eval driver_test {
         restore
     } -match glob -result {{extraction {0 card fits, 0 ngspice runs started, 0 taken from the cache}} {training {* transients, 0 ngspice runs started, 0 taken from the cache}} {transfer {0 DC sweeps, 0 ngspice runs started, 0 taken from the cache}} {fit {* arc edges, 1 fitted, 0 taken from an earlier run, in * Tcl workers}} {heldout {2 transients, 0 ngspice runs started, 0 taken from the cache}} {tables {1 tables, 1 refined, 0 taken from an earlier run, in * Tcl workers}} {leakage {2 operating points of 2 cells, 0 ngspice runs started, 0 taken from the cache}}}
 
+    test verdict_is_printed_when_the_report_fails {the report stops after the gate} -setup {
+        canned_stages
+        stub ::pulsemargin::report::write {} {error "report: nfet_01v8 has no ekv2 card at 25 C"}
+        pulsemargin::use_plan trial
+        pulsemargin::write_dict [pulsemargin::plan_dir predict slews.dict] {hd {tt_085C_0v70 {1e-10 2e-10}}}
+    } -body {
+        catch {::pulsemargin::run::main_job $plan ekv2} message
+        set message
+    } -cleanup {
+        restore
+    } -match glob -output {*held-out gate: worst error per cell and corner*FAIL miss not on signoff/pending*run: the gate's verdict above stands, but Liberty or the report failed after it*} \
+        -result {report: nfet_01v8 has no ekv2 card at 25 C}
+
+    puts "driver: worker counts"
+
+    test stage_starts_no_more_workers_than_items {2 items under 16 jobs, 40 under 3, none under 3} -setup {
+        set saved_jobs [expr {[info exists ::env(PULSE_MARGIN_JOBS)] ? $::env(PULSE_MARGIN_JOBS) : ""}]
+        set started {}
+        stub ::pulsemargin::run::spawn_workers {plan form stage count} {
+            lappend ::driver_test::started $count
+        }
+    } -body {
+        foreach {jobs items} {16 2 3 40 3 0} {
+            set ::env(PULSE_MARGIN_JOBS) $jobs
+            ::pulsemargin::run::run_workers $plan ekv2 gate $items
+        }
+        set started
+    } -cleanup {
+        restore
+        if {$saved_jobs eq ""} {
+            unset -nocomplain ::env(PULSE_MARGIN_JOBS)
+        } else {
+            set ::env(PULSE_MARGIN_JOBS) $saved_jobs
+        }
+    } -result {2 3 0}
+
     puts "driver: another model form for the report"
 
     test compare_mode_keeps_records_and_stops {wi records in form.wi.dict, no verdict, no tables} -setup {

@@ -11,6 +11,7 @@ namespace eval plan_test {
     set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] plan-test.[pid]]
     file delete -force $scratch
     file mkdir $scratch
+    file mkdir [file join $scratch empty_kit]
 
     # Fake ngspice that leaves a mark for every start
     set fake_bin [file join $scratch fake-bin]
@@ -263,6 +264,39 @@ namespace eval plan_test {
         lassign [run_command {} extract --plan [case hot]] status lines starts
         list $status [lrange $lines 0 1]
     } -result {1 {{warning: plan hot: corner tt_150C_0v80 at 150 C lies outside -40 C to 125 C, so the models are extrapolated there} {warning: plan hot: corner tt_n55C_1v20 at -55 C lies outside -40 C to 125 C, so the models are extrapolated there}}}
+
+    puts "plan: the build folder"
+
+    test run_held_by_a_live_process_is_refused {a lock naming a running sleep} -body {
+        set sleeper [exec sleep 30 &]
+        ::pulsemargin::write_file [file join $scratch build lock] $sleeper\n
+        lassign [run_command {} run --plan [case small]] status lines starts
+        list $status [llength $lines] [string match "pulse-margin: the build folder * is in use by process $sleeper (sleep 30): wait for it to end*" [lindex $lines 0]] $starts
+    } -cleanup {
+        exec kill $sleeper
+        file delete [file join $scratch build lock]
+    } -result {1 1 1 0}
+
+    test lock_of_an_ended_process_is_taken_over {a lock naming a process that has ended, and released after the run} -body {
+        set ended [exec sleep 0 &]
+        for {set poll 0} {$poll < 50 && [file exists /proc/$ended]} {incr poll} {
+            after 100
+        }
+        ::pulsemargin::write_file [file join $scratch build lock] $ended\n
+        lassign [run_command [list PDK_ROOT [file join $scratch empty_kit]] run --plan [case small]] status lines starts
+        list $status [string match {*holds no sky130A*} [lindex $lines end]] [file exists [file join $scratch build lock]]
+    } -result {1 1 0}
+
+    test failed_run_leaves_no_old_liberty_or_report {PDK_ROOT at an empty folder after an earlier run} -setup {
+        set plan_build [file join $scratch build plans small]
+        ::pulsemargin::write_file [file join $plan_build lib hd tt_025C_1v80 sky130_fd_sc_hd__inv_4.lib] "library (old) {}\n"
+        ::pulsemargin::write_file [file join $plan_build report small.md] "# Results of the small plan\n"
+        ::pulsemargin::write_file [file join $plan_build report steps.dict] "records {}\n"
+    } -body {
+        lassign [run_command [list PDK_ROOT [file join $scratch empty_kit]] run --plan [case small]] status lines starts
+        list $status [file exists [file join $plan_build lib]] [file exists [file join $plan_build report small.md]] \
+            [file exists [file join $plan_build report steps.dict]] $starts
+    } -result {1 0 0 1 0}
 
     file delete -force $scratch
 }

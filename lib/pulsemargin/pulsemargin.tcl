@@ -42,6 +42,38 @@ proc pulsemargin::plan_dir {args} {
     return [build_dir plans $plan_name {*}$args]
 }
 
+# Lock on the build folder
+# A run holds build/lock for its length, because two runs would remove each
+# other's Liberty and read each other's samples. A lock whose process has
+# ended is taken over.
+proc pulsemargin::lock_build {} {
+    set path [build_dir lock]
+    file mkdir [file dirname $path]
+    for {set attempt 0} {$attempt < 3} {incr attempt} {
+        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            return $path
+        }
+        set holder ""
+        catch {set holder [string trim [read_file $path]]}
+        if {[regexp {^[0-9]+$} $holder] && $holder != [pid] && [file exists /proc/$holder]} {
+            set command ""
+            catch {set command [string trim [string map {\0 " "} [read_file /proc/$holder/cmdline]]]}
+            error "the build folder [build_dir] is in use by process $holder ($command): wait for it to end, or set PULSE_MARGIN_BUILD to another folder"
+        }
+        file delete $path
+    }
+    error "cannot take the lock $path"
+}
+
+proc pulsemargin::unlock_build {} {
+    set path [build_dir lock]
+    if {[file exists $path] && ![catch {read_file $path} holder] && [string trim $holder] eq [pid]} {
+        file delete $path
+    }
+}
+
 # Kit root
 proc pulsemargin::pdk_root {} {
     if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {

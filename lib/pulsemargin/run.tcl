@@ -1162,6 +1162,7 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
         error "unknown run mode $mode: expected write, gate or compare"
     }
     variable stage_form $form
+    pulsemargin::use_plan [dict get $plan name]
     set started [clock seconds]
     set name [run_name $plan]
     pulsemargin::say "run: $name, model $form, [worker_count] workers"
@@ -1492,9 +1493,49 @@ proc ::pulsemargin::run::main {arguments} {
     if {$command ne "worker"} {
         warn_extrapolation $plan
     }
-    if {$command ne "report"} {
-        pulsemargin::kit::check_root
+    # Hold the build folder, except in workers, which run under their parent's lock
+    if {$command ne "worker"} {
+        pulsemargin::lock_build
     }
+    try {
+        if {$command eq "run"} {
+            clear_outputs
+        }
+        if {$command ne "report"} {
+            pulsemargin::kit::check_root
+        }
+        run_command $command $plan $form $stage $values
+    } finally {
+        if {$command ne "worker"} {
+            pulsemargin::unlock_build
+        }
+    }
+}
+
+# Remove the plan's Liberty and report before a run
+# A run that stops early must leave no file that reads as its own, and
+# files of an earlier run would. The step-control records stay, because
+# the steps command writes them and they name their own run.
+proc ::pulsemargin::run::clear_outputs {} {
+    set removed {}
+    set library [pulsemargin::plan_dir lib]
+    if {[file exists $library]} {
+        file delete -force $library
+        lappend removed $library
+    }
+    foreach path [glob -nocomplain -directory [pulsemargin::plan_dir report] *] {
+        if {[file tail $path] ne "steps.dict"} {
+            file delete -force $path
+            lappend removed $path
+        }
+    }
+    if {[llength $removed]} {
+        pulsemargin::say "run: removed [llength $removed] Liberty and report paths of the last run under [pulsemargin::plan_dir]"
+    }
+}
+
+proc ::pulsemargin::run::run_command {command plan form stage values} {
+    variable default_form
     switch -- $command {
         run {main_job $plan $form}
         heldout {main_job $plan $form gate}
