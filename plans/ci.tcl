@@ -4,9 +4,11 @@
 # flavours. It writes the kit's own corner and four held-out corners, two
 # of them at the temperature extremes with held-out supplies and one at a
 # supply between training supplies. Cards are extracted at the temperature
-# of every corner below.
+# of every corner below. Its misses are listed in signoff/pending, the list
+# that sign-off reads.
 dict create \
     name ci \
+    pending signoff/pending \
     flavours {hd hdll} \
     cells {hd {inv_4 nand3_1} hdll {inv_4 nand3_1}} \
     extraction {corners {tt}} \

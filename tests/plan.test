@@ -94,7 +94,7 @@ namespace eval plan_test {
 
     test unknown_key_is_refused {libery for liberty} -body {
         error_of {::pulsemargin::run::load_plan [case unknown_key]}
-    } -result {plan tests/cases/plan/unknown_key.tcl: unknown key libery: expected name, flavours, cells, extraction, training, liberty, heldout}
+    } -result {plan tests/cases/plan/unknown_key.tcl: unknown key libery: expected name, flavours, cells, extraction, training, liberty, heldout or pending}
 
     test plan_named_after_another_file_is_refused {name ci in misnamed.tcl} -body {
         error_of {::pulsemargin::run::load_plan [case misnamed]}
@@ -175,6 +175,13 @@ namespace eval plan_test {
     test cells_of_a_flavour_outside_the_plan_are_refused {} -body {
         check [small_with cells {hd inv_4 hdll inv_4}]
     } -result {cells: hdll is not one of the plan's flavours}
+
+    test pending_list_must_be_a_project_file {nokit_pending is no file, an absolute path is refused, signoff/pending is taken} -body {
+        list [check [small_with pending nokit_pending]] \
+            [check [small_with pending [file join [::pulsemargin::root] signoff pending]]] \
+            [check [small_with pending signoff/pending]]
+    } -result [list {pending: "nokit_pending" is no file of the project} \
+        "pending: \"[file join [::pulsemargin::root] signoff pending]\" is no file of the project" {no error}]
 
     test empty_liberty_corners_are_refused {} -body {
         check [small_with {liberty corners} {}]

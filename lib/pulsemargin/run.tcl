@@ -59,8 +59,8 @@ proc ::pulsemargin::run::plan_label {path} {
 proc ::pulsemargin::run::check_plan {plan path} {
     set known {name flavours cells extraction training liberty heldout}
     foreach key [dict keys $plan] {
-        if {$key ni $known} {
-            error "unknown key $key: expected [join $known {, }]"
+        if {$key ni $known && $key ne "pending"} {
+            error "unknown key $key: expected [join $known {, }] or pending"
         }
     }
     foreach key $known {
@@ -168,6 +168,13 @@ proc ::pulsemargin::run::check_plan {plan path} {
     }
     if {![llength [dict get $plan liberty corners]]} {
         error "liberty corners: the list is empty"
+    }
+    # List of misses, a file of the project
+    if {[dict exists $plan pending]} {
+        set list_path [dict get $plan pending]
+        if {[file pathtype $list_path] ne "relative" || ![file isfile [file join [pulsemargin::root] $list_path]]} {
+            error "pending: \"$list_path\" is no file of the project"
+        }
     }
     check_heldout $plan
 }
@@ -1263,7 +1270,13 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
     stage_time leakage $started "$states operating points of [llength $leakage_items] cells, [ngspice_work $runs]"
 
     # Verdict over the gate, the refinement and leakage
-    set pending [pulsemargin::heldout::read_pending [file join [pulsemargin::root] signoff pending]]
+    # Rows of the plan's own list of misses, if it names one
+    if {[dict exists $plan pending]} {
+        set pending [pulsemargin::heldout::read_pending [file join [pulsemargin::root] [dict get $plan pending]]]
+    } else {
+        set pending {}
+        pulsemargin::say "held-out gate: plan [dict get $plan name] names no list of misses, so a cell that misses fails the run"
+    }
     set scope {}
     foreach flavour [dict get $plan flavours] {
         foreach corner_name [checked_corners $plan] {

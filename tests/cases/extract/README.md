@@ -1,6 +1,6 @@
 # Extraction test cases
 
-The files below hold nfet_01v8 at 25 C from the project's own extractions at process corner tt, with deck decks/extract.sp and ngspice 45. They were copied unchanged from build/models/tt. The sweep and the grid come from `extract::run {tt ss ff sf fs} {-40 0 25 85 125}`, and the raised-source rows from the CI plan's extraction (`extract::run {tt} {-40 25 50 85 125}`) after the deck gained them.
+The files below hold nfet_01v8 at 25 C from the project's own extractions at process corner tt, with deck decks/extract.sp and ngspice 45. They were copied unchanged from build/models/tt, where the extraction kept its files before each plan had a folder of its own under build/plans. The sweep and the grid come from `extract::run {tt ss ff sf fs} {-40 0 25 85 125}`, and the raised-source rows from the CI plan's extraction (`extract::run {tt} {-40 25 50 85 125}`) after the deck gained them.
 
 | File | Copied from | Contents |
 |---|---|---|
