@@ -183,9 +183,9 @@ namespace eval plan_test {
     } -result [list {pending: "nokit_pending" is no file of the project} \
         "pending: \"[file join [::pulsemargin::root] signoff pending]\" is no file of the project" {no error}]
 
-    test empty_liberty_corners_are_refused {} -body {
-        check [small_with {liberty corners} {}]
-    } -result {liberty corners: the list is empty}
+    test empty_liberty_corners_are_refused {written corners empty, held-out corners empty} -body {
+        list [check [small_with {liberty corners} {}]] [check [small_with {heldout corners} {}]]
+    } -result {{liberty corners: the list is empty} {no error}}
 
     puts "plan: temperatures outside -40 C to 125 C"
 

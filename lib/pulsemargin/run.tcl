@@ -161,14 +161,12 @@ proc ::pulsemargin::run::check_plan {plan path} {
         if {![dict exists $plan $key corners]} {
             error "$key: no corners"
         }
-        unique_list "$key corners" [dict get $plan $key corners]
+        unique_list "$key corners" [dict get $plan $key corners] [expr {$key eq "heldout"}]
         foreach corner_name [dict get $plan $key corners] {
             check_corner "$key corners" $corner_name [dict get $extraction corners]
         }
     }
-    if {![llength [dict get $plan liberty corners]]} {
-        error "liberty corners: the list is empty"
-    }
+
     # List of misses, a file of the project
     if {[dict exists $plan pending]} {
         set list_path [dict get $plan pending]
@@ -179,12 +177,12 @@ proc ::pulsemargin::run::check_plan {plan path} {
     check_heldout $plan
 }
 
-# A list that is neither empty nor repeats itself
-proc ::pulsemargin::run::unique_list {what values} {
+# A list that does not repeat itself, and is not empty unless allowed
+proc ::pulsemargin::run::unique_list {what values {empty_allowed 0}} {
     if {[catch {llength $values}]} {
         error "$what: \"$values\" is not a list"
     }
-    if {![llength $values]} {
+    if {![llength $values] && !$empty_allowed} {
         error "$what: the list is empty"
     }
     set seen {}
