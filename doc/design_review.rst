@@ -619,7 +619,7 @@ These faults were found by trying each case on commit 1af3f4f or 62e66c6.
      - Two plans in one checkout overwrote each other's samples, predictions, report and Liberty.
      - medium
      - Each plan keeps them under ``build/plans/NAME``, and the content-keyed cache, the memo and the kit stage are shared.
-     - ``small_plan_loads`` in ``tests/plan.test``, and the CI run
+     - ``small_plan_loads`` in ``tests/plan.test``, and the 2-core CI run of 1bb35c6, which wrote the CI plan's ten files under ``build/plans/ci``
    * - DR83
      - Plans were checked piecemeal or not at all, so a bad plan or ``PULSE_MARGIN_JOBS`` value crashed late, was found only after the fit, was trained at a rounded value, wrote a corner twice or passed without a word, and a Tcl error gave no file or line.
      - medium
@@ -634,7 +634,7 @@ These faults were found by trying each case on commit 1af3f4f or 62e66c6.
      - A plan with no corner at 25 C stopped in the report after writing Liberty, with the gate's verdict unprinted, and a plan other than ci failed on rows of ``signoff/pending`` about cells it does not hold.
      - low
      - The card tables take the extracted temperature nearest 25 C, the verdict is printed when Liberty or the report fails, and rows outside the plan are counted and left unjudged. A plan names the list of misses it answers to (``pending``), the CI plan ``signoff/pending``, because a CI row such as hd inv_4 at tt_025C_1v20 failed a one-cell plan whose own training made that cell pass. A plan that names no list fails its run on any miss.
-     - ``cards_without_25C_take_the_nearest`` and ``shown_temperature_is_the_nearest_to_25C`` in ``tests/report.test``, ``rows_outside_the_plan_are_left_unjudged`` in ``tests/heldout.test``, ``verdict_is_printed_when_the_report_fails`` in ``tests/driver.test``, ``pending_list_must_be_a_project_file`` in ``tests/plan.test``, and a run of ``tests/cases/plan/small.tcl``
+     - ``cards_without_25C_take_the_nearest`` and ``shown_temperature_is_the_nearest_to_25C`` in ``tests/report.test``, ``rows_outside_the_plan_are_left_unjudged`` in ``tests/heldout.test``, ``verdict_is_printed_when_the_report_fails`` in ``tests/driver.test``, ``pending_list_must_be_a_project_file`` in ``tests/plan.test``, and a run of ``tests/cases/plan/small.tcl`` with the code of 1bb35c6, which wrote hd inv_4 at both its corners (worst 0.98 of the bound at tt_025C_1v20) and exited 0
    * - DR86
      - A garbled netlist line was reported as a line of the subcircuit and by the file's base name.
      - low

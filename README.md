@@ -30,9 +30,9 @@ It runs the tests (`make test`), the CI plan (`make run`), the weak-inversion ca
 
 ## Results of the CI plan
 
-The CI plan is a fixed sample meant to fit 60 minutes on 2 cores: inv_4 and nand3_1 of both flavours at the kit's corner tt_025C_1v80 and the held-out corners tt_n40C_0v80, tt_085C_0v70, tt_125C_0v70 and tt_025C_1v20. These figures come from its 2-core CI run of commit 3216b27, from a clean clone with an empty HOME.
+The CI plan is a fixed sample meant to fit 60 minutes on 2 cores: inv_4 and nand3_1 of both flavours at the kit's corner tt_025C_1v80 and the held-out corners tt_n40C_0v80, tt_085C_0v70, tt_125C_0v70 and tt_025C_1v20. These figures come from its 2-core CI run of commit 1bb35c6, from a clean clone with an empty HOME. Every figure of this table but the time equals that of the earlier CI run of 3216b27.
 
-| Figure | CI run of 3216b27 |
+| Figure | CI run of 1bb35c6 |
 |---|---|
 | Liberty files written | 10 |
 | signoff's direct runs of the written files | all pass |
@@ -40,9 +40,9 @@ The CI plan is a fixed sample meant to fit 60 minutes on 2 cores: inv_4 and nand
 | signoff's median error against the kit's tables at tt_025C_1v80 | 4.6% (hd), 13.2% (hdll) |
 | Worst leakage error, against a bound of 25% | +23.7% (hd nand3_1 at tt_025C_1v80) |
 | Gate points that the weak-inversion card misses | 4,377 of 5,456 |
-| `make check` | 1,544 s |
+| `make check` | 1,226 s (1,544 s at 3216b27) |
 
-The rest of that run's figures, with the table grids and the stage times, are in *Results of the ci plan* (`doc/results/ci.md`). *CI budget* (`doc/results/budget.md`) puts the specification's CI items at about 60 minutes against the 55 kept for them, so the sample must get cheaper before the next item is built.
+The rest of that run's figures, with the table grids and the stage times, are in *Results of the ci plan* (`doc/results/ci.md`). *CI budget* (`doc/results/budget.md`) puts the specification's CI items at about 55 to 60 minutes against the 55 kept for them, so the sample must get cheaper before the next item is built.
 
 ## Requirements
 

@@ -1,6 +1,12 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit 3216b27, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit 1bb35c6, plan ci, model ekv2). The tables below come from that run.
+
+## Temperature range
+
+pulse-margin models cells from -40 C to 125 C. Any temperature outside that range extrapolates the models, and no gate of this project has measured their error there.
+
+Every temperature of this plan lies inside that range.
 
 ## Extracted cards at tt, 25 C
 
@@ -233,11 +239,11 @@ Direct characterisation would need one transient per entry of every delay table 
 
 ## Written Liberty
 
-10 files were written under build/lib.
+10 files were written under build/plans/ci/lib.
 
 ## Step control
 
-Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 3216b27, plan ci, 27 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
+Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 1bb35c6, plan ci, 28 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
 
 | Figure | Worst ratio | Point | Time points, rule | Time points, reference |
 | --- | --- | --- | --- | --- |
@@ -253,18 +259,18 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 | Stage | Work | Seconds |
 | --- | --- | --- |
 | run: kit |  | 1 |
-| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 173 |
-| run: training | 14400 transients, 48 ngspice runs started, 0 taken from the cache | 122 |
-| run: transfer | 184 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 38 |
-| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 174 |
-| run: heldout | 5456 transients, 64 ngspice runs started, 0 taken from the cache | 46 |
-| run: tables | 10 tables, 10 refined, 0 taken from an earlier run, in 2 Tcl workers | 335 |
-| run: leakage | 100 operating points of 20 cells, 101 ngspice runs started, 0 taken from the cache | 17 |
-| run: liberty |  | 4 |
-| run: report |  | 1 |
-| make test |  | 124 |
-| make run |  | 911 |
-| make forms |  | 145 |
-| make refit |  | 0 |
-| make signoff |  | 347 |
-| make test, run, forms, refit and signoff |  | 1527 |
+| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 144 |
+| run: training | 14400 transients, 48 ngspice runs started, 0 taken from the cache | 111 |
+| run: transfer | 184 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 30 |
+| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 117 |
+| run: heldout | 5456 transients, 64 ngspice runs started, 0 taken from the cache | 50 |
+| run: tables | 10 tables, 10 refined, 0 taken from an earlier run, in 2 Tcl workers | 274 |
+| run: leakage | 100 operating points of 20 cells, 101 ngspice runs started, 0 taken from the cache | 15 |
+| run: liberty |  | 3 |
+| run: report |  | 0 |
+| make test |  | 105 |
+| make run |  | 745 |
+| make forms |  | 108 |
+| make refit |  | 1 |
+| make signoff |  | 253 |
+| make test, run, forms, refit and signoff |  | 1212 |
