@@ -178,8 +178,8 @@ These faults were found while building the first cells. The last column names th
    * - DR22
      - The gate at three points off the grid passed hd inv_4 at tt_085C_0v70, and ``signoff`` then found its rise transition short between grid points. A missed slew cannot be pending, so the run failed.
      - high
-     - The gate runs at the centre of every cell of the unrefined grid and at its four corners, so a cell is written only where the model holds all over its grid.
-     - ``points_off_the_grid_and_at_its_corners`` in ``tests/heldout.test``, and the gate in every CI run
+     - The gate runs at the centre of every cell of the unrefined grid and along its edges (DR88), so a cell is written only where the model holds all over its grid.
+     - ``points_off_the_grid_and_along_its_edges`` in ``tests/heldout.test``, and the gate in every CI run
    * - DR23
      - With training loads at every other kit index, the residual was interpolated across a factor of ten in load, and hdll inv_4 rise missed between the kit's loads even at a training corner.
      - medium
@@ -645,3 +645,23 @@ These faults were found by trying each case on commit 1af3f4f or 62e66c6.
      - medium
      - A run holds ``build/lock`` for its length and refuses a second run with the holder's process named, taking over a lock whose process has ended. A run removes its plan's Liberty and report before it starts, keeping only the step-control records, which name their own run.
      - ``run_held_by_a_live_process_is_refused``, ``lock_of_an_ended_process_is_taken_over`` and ``failed_run_leaves_no_old_liberty_or_report`` in ``tests/plan.test``
+
+Found in the written-table check
+--------------------------------
+
+This fault was found by comparing written tables with ngspice between their entries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR88
+     - The gate checked cell centres and grid corners, so tables missing ngspice at the lightest load by 1.34 of the bound were written.
+     - high
+     - It adds edge points, probes and points between written entries, and judges written values.
+     - ``tests/heldout.test``, ``tests/refine.test``

@@ -63,7 +63,12 @@ namespace eval driver_test {
             }
             return [list $path]
         }
+        set ::driver_test::compare_calls 0
         stub ::pulsemargin::heldout::compare {jobs} {
+            # The gate's own points, then none between written entries
+            if {[incr ::driver_test::compare_calls] > 1} {
+                return {}
+            }
             return [list [::driver_test::record sky130_fd_sc_hd__inv_4 tt_085C_0v70 0.5] \
                 [::driver_test::record sky130_fd_sc_hd__nand3_1 tt_085C_0v70 1.5]]
         }
@@ -104,7 +109,7 @@ namespace eval driver_test {
         }
     } -cleanup {
         restore
-    } -match glob -result {{extraction {0 card fits, 0 ngspice runs started, 0 taken from the cache}} {training {* transients, 0 ngspice runs started, 0 taken from the cache}} {transfer {0 DC sweeps, 0 ngspice runs started, 0 taken from the cache}} {fit {* arc edges, 1 fitted, 0 taken from an earlier run, in * Tcl workers}} {heldout {2 transients, 0 ngspice runs started, 0 taken from the cache}} {tables {1 tables, 1 refined, 0 taken from an earlier run, in * Tcl workers}} {leakage {2 operating points of 2 cells, 0 ngspice runs started, 0 taken from the cache}}}
+    } -match glob -result {{extraction {0 card fits, 0 ngspice runs started, 0 taken from the cache}} {training {* transients, 0 ngspice runs started, 0 taken from the cache}} {transfer {0 DC sweeps, 0 ngspice runs started, 0 taken from the cache}} {fit {* arc edges, 1 fitted, 0 taken from an earlier run, in * Tcl workers}} {heldout {2 transients, 0 ngspice runs started, 0 taken from the cache}} {tables {1 tables, 1 refined, 0 taken from an earlier run, in * Tcl workers}} {written {0 transients between written entries, 0 ngspice runs started, 0 taken from the cache}} {leakage {2 operating points of 2 cells, 0 ngspice runs started, 0 taken from the cache}}}
 
     test verdict_is_printed_when_the_report_fails {the report stops after the gate} -setup {
         canned_stages

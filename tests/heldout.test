@@ -311,10 +311,101 @@ namespace eval heldout_test {
 
     puts "heldout: points"
 
-    test points_off_the_grid_and_at_its_corners {every cell centre and the four corners} -body {
+    test points_off_the_grid_and_along_its_edges {every cell centre, then every entry and midpoint of the four edges} -body {
         set points [::pulsemargin::heldout::points {1.0 4.0 9.0} {1.0 100.0 400.0}]
         lmap point $points {lmap value $point {format %.1f $value}}
-    } -result {{2.5 50.5} {2.5 250.0} {6.5 50.5} {6.5 250.0} {1.0 1.0} {1.0 400.0} {9.0 1.0} {9.0 400.0}}
+    } -result [list {2.5 50.5} {2.5 250.0} {6.5 50.5} {6.5 250.0} \
+        {1.0 1.0} {2.5 1.0} {4.0 1.0} {6.5 1.0} {9.0 1.0} \
+        {1.0 400.0} {2.5 400.0} {4.0 400.0} {6.5 400.0} {9.0 400.0} \
+        {1.0 50.5} {1.0 100.0} {1.0 250.0} {9.0 50.5} {9.0 100.0} {9.0 250.0}]
+
+    puts "heldout: written tables"
+
+    # Rows of input transition 1, 2 and 4 over loads 10, 20 and 40
+    set table {index_1 {1.0 2.0 4.0} index_2 {10.0 20.0 40.0} values {{1 3 8} {2 7 11} {5 9 20}}}
+
+    test table_value_off_the_grid_in_both_axes {half way into the first cell} -body {
+        ::pulsemargin::heldout::table_value $table 1.5 15.0
+    } -result 3.25
+
+    test table_value_in_the_last_interval {both axes in their last interval} -body {
+        ::pulsemargin::heldout::table_value $table 3.0 30.0
+    } -result 11.75
+
+    test table_value_between_rows_at_a_middle_load {first slew interval, last load interval} -body {
+        ::pulsemargin::heldout::table_value $table 1.5 30.0
+    } -result 7.25
+
+    test table_value_at_the_last_entry {the corner itself} -body {
+        ::pulsemargin::heldout::table_value $table 4.0 40.0
+    } -result 20.0
+
+    test table_value_beyond_the_grid_extends_the_last_interval {slew 5 and load 50} -body {
+        ::pulsemargin::heldout::table_value $table 5.0 50.0
+    } -result 31.75
+
+    test table_with_a_short_row_fails {two values against three loads} -body {
+        ::pulsemargin::heldout::table_value [dict replace $table values {{1 3} {2 7 11} {5 9 20}}] 1.5 15.0
+    } -returnCodes error -result {table row of 2 values against 3 loads}
+
+    test table_with_a_missing_row_fails {two rows against three input transitions} -body {
+        ::pulsemargin::heldout::table_value [dict replace $table values {{1 3 8} {2 7 11}}] 1.5 15.0
+    } -returnCodes error -result {table of 3 input transitions has 2 rows}
+
+    test table_whose_index_does_not_rise_fails {index_1 1 2 2} -body {
+        ::pulsemargin::heldout::table_value [dict replace $table index_1 {1.0 2.0 2.0}] 3.0 15.0
+    } -returnCodes error -result {index is not increasing: 1.0 2.0 2.0}
+
+    proc written_record {delay transition} {
+        return [dict create flavour hd cell inv_4 name sky130_fd_sc_hd__inv_4 label "sky130_fd_sc_hd__inv_4 A->Y fall" \
+            arc 0 edge fall corner tt_025C_1v80 slew 1.5 load 15.0 \
+            delay $delay predicted_delay $delay delay_ratio 0.0 \
+            transition $transition predicted_transition $transition transition_ratio 0.0]
+    }
+
+    # Tables of hd inv_4 A->Y fall, the transition twice the delay
+    set tables [dict create {hd inv_4 tt_025C_1v80} [dict create {0 fall} [dict create \
+        cell_fall $table fall_transition [dict replace $table values {{2 6 16} {4 14 22} {10 18 40}}]]]]
+
+    test written_values_are_read_from_the_tables {3.25 and 6.5 against 3.0 and 6.5} -body {
+        set record [lindex [::pulsemargin::heldout::add_written [list [written_record 3.0 6.5]] $tables] 0]
+        list [dict get $record written_delay] [dict get $record written_transition] \
+            [format %.3f [dict get $record written_delay_ratio]] [dict get $record written_transition_ratio]
+    } -result {3.25 6.5 1.667 0.0}
+
+    test record_of_a_cell_not_written_gains_nothing {another corner} -body {
+        set record [dict replace [written_record 3.0 6.5] corner tt_n40C_0v80]
+        dict exists [lindex [::pulsemargin::heldout::add_written [list $record] $tables] 0] written_delay
+    } -result 0
+
+    test written_cell_without_the_arc_fails {arc 1 is not in the tables} -body {
+        ::pulsemargin::heldout::add_written [list [dict replace [written_record 3.0 6.5] arc 1]] $tables
+    } -returnCodes error -result {no written tables of sky130_fd_sc_hd__inv_4 A->Y fall at tt_025C_1v80}
+
+    test written_miss_is_the_worst_in_one_order {model 0.5, written 1.2} -body {
+        set record [dict replace [written_record 3.0 6.5] delay_ratio 0.5 \
+            written_delay 3.2 written_delay_ratio 0.1 written_transition 7.0 written_transition_ratio -1.2]
+        list [::pulsemargin::heldout::record_worst $record] [lindex [::pulsemargin::heldout::worst_figure $record] 0]
+    } -result {1.2 {written transition}}
+
+    test model_miss_is_the_worst_in_the_other_order {model -1.2, written 0.5} -body {
+        set record [dict replace [written_record 3.0 6.5] delay_ratio -1.2 \
+            written_delay 3.2 written_delay_ratio 0.5 written_transition 7.0 written_transition_ratio 0.1]
+        list [::pulsemargin::heldout::record_worst $record] [::pulsemargin::heldout::worst_figure $record]
+    } -result {1.2 {delay 3.0 3.0}}
+
+    test written_miss_is_described_as_written {1.2 of the bound} -body {
+        set record [dict replace [written_record 3.0e-12 6.5e-12] \
+            written_delay 3.0e-12 written_delay_ratio 0.0 written_transition 7.7e-12 written_transition_ratio 0.6]
+        set record [dict get [::pulsemargin::heldout::worst [list $record] name] sky130_fd_sc_hd__inv_4]
+        ::pulsemargin::heldout::describe $record
+    } -result {sky130_fd_sc_hd__inv_4 A->Y fall written transition 7.7 ps against ngspice 6.5 ps (+18.5%, 0.60 of the bound) at slew 1.5e+12 ps load 1.5e+16 fF}
+
+    test written_miss_fails_the_cell {only the written ratio misses} -body {
+        set record [dict replace [written_record 3.0 6.5] written_delay 3.2 written_delay_ratio 1.01 \
+            written_transition 6.5 written_transition_ratio 0.0]
+        dict keys [::pulsemargin::heldout::missed_cells [list $record]]
+    } -result {{hd sky130_fd_sc_hd__inv_4 tt_025C_1v80}}
 }
 
 cleanupTests

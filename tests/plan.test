@@ -42,6 +42,10 @@ namespace eval plan_test {
         return $plan
     }
 
+    proc figures {points} {
+        return [lmap point $points {lmap value $point {format %.4g $value}}]
+    }
+
     proc check {plan} {
         return [error_of {::pulsemargin::run::check_plan $plan [case small]}]
     }
@@ -94,7 +98,7 @@ namespace eval plan_test {
 
     test unknown_key_is_refused {libery for liberty} -body {
         error_of {::pulsemargin::run::load_plan [case unknown_key]}
-    } -result {plan tests/cases/plan/unknown_key.tcl: unknown key libery: expected name, flavours, cells, extraction, training, liberty, heldout or pending}
+    } -result {plan tests/cases/plan/unknown_key.tcl: unknown key libery: expected name, flavours, cells, extraction, training, liberty, heldout, pending or probes}
 
     test plan_named_after_another_file_is_refused {name ci in misnamed.tcl} -body {
         error_of {::pulsemargin::run::load_plan [case misnamed]}
@@ -186,6 +190,53 @@ namespace eval plan_test {
     test empty_liberty_corners_are_refused {written corners empty, held-out corners empty} -body {
         list [check [small_with {liberty corners} {}]] [check [small_with {heldout corners} {}]]
     } -result {{liberty corners: the list is empty} {no error}}
+
+    puts "plan: probes"
+
+    test probe_of_the_plan_is_taken {hd inv_4 A fall at tt_025C_1v20} -body {
+        check [small_with probes {{hd inv_4 tt_025C_1v20 A fall 0.5 1.0}}]
+    } -result {no error}
+
+    test probes_that_name_no_cell_or_corner_of_the_plan_are_refused {six fields, nand3_1, hdll, tt_n40C_0v80 and edge up} -body {
+        list [check [small_with probes {{hd inv_4 tt_025C_1v20 A fall 0.5}}]] \
+            [check [small_with probes {{hd nand3_1 tt_025C_1v20 A fall 0.5 1.0}}]] \
+            [check [small_with probes {{hdll inv_4 tt_025C_1v20 A fall 0.5 1.0}}]] \
+            [check [small_with probes {{hd inv_4 tt_n40C_0v80 A fall 0.5 1.0}}]] \
+            [check [small_with probes {{hd inv_4 tt_025C_1v20 A up 0.5 1.0}}]]
+    } -result [list \
+        {probes: {hd inv_4 tt_025C_1v20 A fall 0.5}: a probe is {flavour cell corner input edge slew_ns load_ff}} \
+        {probes: {hd nand3_1 tt_025C_1v20 A fall 0.5 1.0}: hd nand3_1 is not a cell of the plan} \
+        {probes: {hdll inv_4 tt_025C_1v20 A fall 0.5 1.0}: hdll inv_4 is not a cell of the plan} \
+        {probes: {hd inv_4 tt_n40C_0v80 A fall 0.5 1.0}: tt_n40C_0v80 is neither written nor held out by the plan} \
+        {probes: {hd inv_4 tt_025C_1v20 A up 0.5 1.0}: the output edge must be rise or fall}]
+
+    test probe_values_must_be_positive_finite_numbers {0, -1, Inf and abc} -body {
+        list [check [small_with probes {{hd inv_4 tt_025C_1v20 A fall 0 1.0}}]] \
+            [check [small_with probes {{hd inv_4 tt_025C_1v20 A fall 0.5 -1}}]] \
+            [check [small_with probes {{hd inv_4 tt_025C_1v20 A fall Inf 1.0}}]] \
+            [check [small_with probes {{hd inv_4 tt_025C_1v20 A fall 0.5 abc}}]]
+    } -result [list \
+        {probes: {hd inv_4 tt_025C_1v20 A fall 0 1.0}: input transition "0" is not a positive finite number} \
+        {probes: {hd inv_4 tt_025C_1v20 A fall 0.5 -1}: load "-1" is not a positive finite number} \
+        {probes: {hd inv_4 tt_025C_1v20 A fall Inf 1.0}: input transition "Inf" is not a positive finite number} \
+        {probes: {hd inv_4 tt_025C_1v20 A fall 0.5 abc}: load "abc" is not a positive finite number}]
+
+    test repeated_probe_is_refused {} -body {
+        check [small_with probes {{hd inv_4 tt_025C_1v20 A fall 0.5 1.0} {hd inv_4 tt_025C_1v20 A fall 0.5 1.0}}]
+    } -result {probes: {hd inv_4 tt_025C_1v20 A fall 0.5 1.0}: given twice}
+
+    test probe_on_a_pin_that_the_cell_lacks_is_refused {inv_4 has no input B} -body {
+        error_of {::pulsemargin::run::check_probe_edges [small_with probes {{hd inv_4 tt_025C_1v20 B fall 0.5 1.0}}]}
+    } -result {probes: {hd inv_4 tt_025C_1v20 B fall 0.5 1.0}: sky130_fd_sc_hd__inv_4 has no arc from B with an output fall}
+
+    test probes_reach_their_own_arc_edge_and_corner {A fall at tt_025C_1v20 only, in seconds and farads} -body {
+        set plan [small_with probes {{hd inv_4 tt_025C_1v20 A fall 0.5 1.0} {hd inv_4 tt_025C_1v80 A rise 0.2 3.0}}]
+        set edges [lindex [::pulsemargin::arcs::edges hd inv_4] 1]
+        lmap edge $edges {
+            list [dict get $edge edge] [figures [::pulsemargin::run::probe_points $plan $edge tt_025C_1v20]] \
+                [figures [::pulsemargin::run::probe_points $plan $edge tt_025C_1v80]]
+        }
+    } -result {{rise {} {{2e-10 3e-15}}} {fall {{5e-10 1e-15}} {}}}
 
     puts "plan: temperatures outside -40 C to 125 C"
 

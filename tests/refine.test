@@ -176,6 +176,35 @@ namespace eval refine_test {
         list [figures $slew_miss] [figures $load_miss] [format %.4g [lindex $worst 0]]
     } -result {{23.08 42.86} {1.961 42.86} 42.86}
 
+    puts "refine: gate points between written entries"
+
+    # Cubic in the slew below 80 ps, most curved at the slow end of the first interval
+    proc cubic {edge slew load} {
+        return [list [expr {10e-12 * ($slew / 1e-10) ** 3}] 50e-12]
+    }
+
+    # The same mirrored, most curved at the fast end
+    proc mirrored {edge slew load} {
+        return [list [expr {10e-12 * ((1e-10 - $slew) / 1e-10) ** 3}] 50e-12]
+    }
+
+    test unrefined_grid_adds_no_points {every edge midpoint and centre is the gate's own} -body {
+        ::pulsemargin::run::written_points [edge a] [namespace current]::cubic \
+            {0 1e-10 2e-10} {1e-15 1e-13} {0 1e-10 2e-10} {1e-15 1e-13}
+    } -result {{} {}}
+
+    test written_points_take_the_worst_centre_in_one_order {cubic, the slower half of the first interval} -body {
+        lassign [::pulsemargin::run::written_points [edge a] [namespace current]::cubic \
+            {0 5e-11 1e-10 2e-10} {1e-15 1e-13} {0 1e-10 2e-10} {1e-15 1e-13}] points values
+        list [lmap point $points {figures $point}] [expr {[lindex $values 0] eq [cubic a 2.5e-11 1e-15]}]
+    } -result {{{2.5e-11 1e-15} {7.5e-11 1e-15} {2.5e-11 1e-13} {7.5e-11 1e-13} {7.5e-11 5.05e-14}} 1}
+
+    test written_points_take_the_worst_centre_in_the_other_order {mirrored, the faster half} -body {
+        lassign [::pulsemargin::run::written_points [edge a] [namespace current]::mirrored \
+            {0 5e-11 1e-10 2e-10} {1e-15 1e-13} {0 1e-10 2e-10} {1e-15 1e-13}] points values
+        lmap point $points {figures $point}
+    } -result {{2.5e-11 1e-15} {7.5e-11 1e-15} {2.5e-11 1e-13} {7.5e-11 1e-13} {2.5e-11 5.05e-14}}
+
     puts "refine: worker shares"
 
     test shares_cover_every_item_once {seven items over three workers} -body {

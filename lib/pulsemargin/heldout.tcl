@@ -23,10 +23,11 @@ proc ::pulsemargin::heldout::ratio {predicted measured} {
     return [expr {($predicted - $measured) / $allowed}]
 }
 
-# Points off the grid and at its corners
-# The centre of every cell of the grid, half way in both axes, and the
-# four corners of the grid itself, where the model is furthest from its
-# training points.
+# Points off the grid and along its edges
+# The centre of every cell of the grid, half way in both axes, where the
+# model is furthest from its training points, then every entry and every
+# midpoint along the grid's four edges, where it is furthest from the
+# middle of the grid.
 proc ::pulsemargin::heldout::points {slews loads} {
     set result {}
     foreach s0 [lrange $slews 0 end-1] s1 [lrange $slews 1 end] {
@@ -34,12 +35,67 @@ proc ::pulsemargin::heldout::points {slews loads} {
             lappend result [list [expr {0.5 * ($s0 + $s1)}] [expr {0.5 * ($c0 + $c1)}]]
         }
     }
+    foreach load [list [lindex $loads 0] [lindex $loads end]] {
+        foreach slew [line_points $slews] {
+            lappend result [list $slew $load]
+        }
+    }
     foreach slew [list [lindex $slews 0] [lindex $slews end]] {
-        foreach load [list [lindex $loads 0] [lindex $loads end]] {
+        foreach load [lrange [line_points $loads] 1 end-1] {
             lappend result [list $slew $load]
         }
     }
     return $result
+}
+
+# Entries of an axis with the midpoint of every interval between them
+proc ::pulsemargin::heldout::line_points {values} {
+    set result [list [lindex $values 0]]
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        lappend result [expr {0.5 * ($low + $high)}] $high
+    }
+    return $result
+}
+
+# Value of a written table as a timing tool reads it
+# Bilinear between entries, and linear along the outer interval beyond
+# the last entry of an axis.
+proc ::pulsemargin::heldout::table_value {table slew load} {
+    set slews [dict get $table index_1]
+    set loads [dict get $table index_2]
+    set values [dict get $table values]
+    if {[llength $values] != [llength $slews]} {
+        error "table of [llength $slews] input transitions has [llength $values] rows"
+    }
+    lassign [interval $slews $slew] i u
+    lassign [interval $loads $load] j v
+    set low_row [lindex $values $i]
+    set high_row [lindex $values $i+1]
+    foreach row [list $low_row $high_row] {
+        if {[llength $row] != [llength $loads]} {
+            error "table row of [llength $row] values against [llength $loads] loads"
+        }
+    }
+    set low [expr {(1.0 - $v) * [lindex $low_row $j] + $v * [lindex $low_row $j+1]}]
+    set high [expr {(1.0 - $v) * [lindex $high_row $j] + $v * [lindex $high_row $j+1]}]
+    return [expr {(1.0 - $u) * $low + $u * $high}]
+}
+
+# Interval of an increasing axis that holds a value, and its fraction
+proc ::pulsemargin::heldout::interval {values value} {
+    if {[llength $values] < 2} {
+        error "an index needs two entries: $values"
+    }
+    set index 0
+    while {$index < [llength $values] - 2 && $value > [lindex $values $index+1]} {
+        incr index
+    }
+    set low [lindex $values $index]
+    set high [lindex $values $index+1]
+    if {!($high > $low)} {
+        error "index is not increasing: $values"
+    }
+    return [list $index [expr {($value - $low) / ($high - $low)}]]
 }
 
 # Compare predictions with direct transients
@@ -67,7 +123,7 @@ proc ::pulsemargin::heldout::compare {jobs} {
             lappend records [dict create \
                 flavour [dict get $edge flavour] cell [dict get $edge cell] \
                 name [dict get $edge name] label [pulsemargin::arcs::label $edge] \
-                corner [dict get $corner name] slew $slew load $load \
+                arc [dict get $edge arc] edge [dict get $edge edge] corner [dict get $corner name] slew $slew load $load \
                 delay $delay predicted_delay $predicted_delay \
                 delay_ratio [ratio $predicted_delay $delay] \
                 transition $transition predicted_transition $predicted_transition \
@@ -77,9 +133,57 @@ proc ::pulsemargin::heldout::compare {jobs} {
     return $records
 }
 
+# Written values at the gate's points
+# Tables holds the written tables of each {flavour cell corner} by
+# {arc edge}, each a dict of cell_EDGE and EDGE_transition. A record of a
+# cell written at its corner gains the written delay and transition, read
+# as a timing tool reads them, and their ratios to the bound.
+proc ::pulsemargin::heldout::add_written {records tables} {
+    set result {}
+    foreach record $records {
+        set key [list [dict get $record flavour] [dict get $record cell] [dict get $record corner]]
+        if {[dict exists $tables $key]} {
+            set edge [dict get $record edge]
+            set arc_key [list [dict get $record arc] $edge]
+            if {![dict exists $tables $key $arc_key]} {
+                error "no written tables of [dict get $record label] at [dict get $record corner]"
+            }
+            set figures [dict get $tables $key $arc_key]
+            foreach figure {delay transition} name [list cell_$edge ${edge}_transition] {
+                set value [table_value [dict get $figures $name] [dict get $record slew] [dict get $record load]]
+                dict set record written_$figure $value
+                dict set record written_${figure}_ratio [ratio $value [dict get $record $figure]]
+            }
+        }
+        lappend result $record
+    }
+    return $result
+}
+
+# Ratios of a record
+# The model's delay and transition, and the written table's where the
+# cell's tables are written at that corner.
+proc ::pulsemargin::heldout::ratios {record} {
+    set result [dict create delay [dict get $record delay_ratio] transition [dict get $record transition_ratio]]
+    if {[dict exists $record written_delay_ratio]} {
+        dict set result "written delay" [dict get $record written_delay_ratio]
+        dict set result "written transition" [dict get $record written_transition_ratio]
+    }
+    return $result
+}
+
+# Largest absolute ratio of a record
+proc ::pulsemargin::heldout::record_worst {record} {
+    set value 0.0
+    foreach ratio [dict values [ratios $record]] {
+        set value [expr {max($value, abs($ratio))}]
+    }
+    return $value
+}
+
 # Worst record of each group
 # Groups by the given keys and keeps the record with the largest absolute
-# ratio of delay or transition.
+# ratio of delay or transition, of the model or the written table.
 proc ::pulsemargin::heldout::worst {records keys} {
     set result [dict create]
     foreach record $records {
@@ -87,7 +191,7 @@ proc ::pulsemargin::heldout::worst {records keys} {
         foreach key $keys {
             lappend group [dict get $record $key]
         }
-        set value [expr {max(abs([dict get $record delay_ratio]), abs([dict get $record transition_ratio]))}]
+        set value [record_worst $record]
         dict set record worst $value
         if {![dict exists $result $group] || $value > [dict get $result $group worst]} {
             dict set result $group $record
@@ -113,8 +217,7 @@ proc ::pulsemargin::heldout::point_counts {records} {
         }
         lassign [dict get $counts $key] points misses slow
         incr points
-        set value [expr {max(abs([dict get $record delay_ratio]), abs([dict get $record transition_ratio]))}]
-        if {!($value <= 1.0)} {
+        if {!([record_worst $record] <= 1.0)} {
             incr misses
             set distinct [lsort -real -unique [dict get $slews [list [dict get $record name] [dict get $record corner]]]]
             if {[dict get $record slew] >= [lindex $distinct end-1]} {
@@ -127,11 +230,21 @@ proc ::pulsemargin::heldout::point_counts {records} {
 }
 
 # Worst figure of a record: kind, measured and predicted
+# Kind is delay or transition, of the model or of the written table.
 proc ::pulsemargin::heldout::worst_figure {record} {
-    if {abs([dict get $record delay_ratio]) >= abs([dict get $record transition_ratio])} {
-        return [list delay [dict get $record delay] [dict get $record predicted_delay]]
+    set chosen delay
+    set largest -1.0
+    dict for {kind ratio} [ratios $record] {
+        if {abs($ratio) > $largest} {
+            set chosen $kind
+            set largest [expr {abs($ratio)}]
+        }
     }
-    return [list transition [dict get $record transition] [dict get $record predicted_transition]]
+    set figure [lindex $chosen end]
+    if {[string match "written *" $chosen]} {
+        return [list $chosen [dict get $record $figure] [dict get $record written_$figure]]
+    }
+    return [list $chosen [dict get $record $figure] [dict get $record predicted_$figure]]
 }
 
 # Text of a record's worst figure

@@ -245,7 +245,7 @@ proc ::pulsemargin::report::percent {value} {
 proc ::pulsemargin::report::heldout_section {plan records} {
     set training [training_keys $plan]
     set lines [list "## Held-out accuracy" "" \
-        "Each row is the worst of the points of the corner's grid (every cell centre and the four corners), against a direct transient. A ratio above 1 misses 5% or 2 ps, whichever is larger. A training corner checks the written tables there, and its rows are not held-out figures. At every predicted corner the opposing network of each arc is scaled so that the model switches where an ngspice DC sweep of that arc at that corner does, at the output's 20%, 50% and 80% levels, so a written corner costs DC sweeps but no transient." ""]
+        "Each row is the worst of the gate's points at the corner against a direct transient: the centre of every cell of the unrefined grid, every entry and midpoint along its edges, the plan's probes and, for a written table, points between its written entries. Where the table is written, its value read bilinearly is judged as well as the model (a written figure). A ratio above 1 misses 5% or 2 ps, whichever is larger. A training corner checks the written tables there, and its rows are not held-out figures. At every predicted corner the opposing network of each arc is scaled so that the model switches where an ngspice DC sweep of that arc at that corner does, at the output's 20%, 50% and 80% levels, so a written corner costs DC sweeps but no transient." ""]
     lappend lines [row {Corner {Arc edge} {Worst figure} {Error} {Ratio} Verdict}]
     lappend lines [row {--- --- --- --- --- ---}]
     set worst [pulsemargin::heldout::worst $records {corner label}]
@@ -352,7 +352,7 @@ proc ::pulsemargin::report::above_misses {corners records} {
             continue
         }
         incr points
-        if {max(abs([dict get $record delay_ratio]), abs([dict get $record transition_ratio])) > 1.0} {
+        if {[pulsemargin::heldout::record_worst $record] > 1.0} {
             incr misses
         }
     }

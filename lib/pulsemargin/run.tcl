@@ -59,8 +59,8 @@ proc ::pulsemargin::run::plan_label {path} {
 proc ::pulsemargin::run::check_plan {plan path} {
     set known {name flavours cells extraction training liberty heldout}
     foreach key [dict keys $plan] {
-        if {$key ni $known && $key ne "pending"} {
-            error "unknown key $key: expected [join $known {, }] or pending"
+        if {$key ni $known && $key ni {pending probes}} {
+            error "unknown key $key: expected [join $known {, }], pending or probes"
         }
     }
     foreach key $known {
@@ -175,6 +175,59 @@ proc ::pulsemargin::run::check_plan {plan path} {
         }
     }
     check_heldout $plan
+    check_probes $plan
+}
+
+# Probes: {flavour cell corner input edge slew_ns load_ff}
+proc ::pulsemargin::run::check_probes {plan} {
+    if {![dict exists $plan probes]} {
+        return
+    }
+    set seen {}
+    foreach probe [dict get $plan probes] {
+        set where "probes: {$probe}"
+        if {[catch {llength $probe} count] || $count != 7} {
+            error "$where: a probe is {flavour cell corner input edge slew_ns load_ff}"
+        }
+        lassign $probe flavour cell corner_name input edge slew load
+        if {$flavour ni [dict get $plan flavours] || $cell ni [dict get $plan cells $flavour]} {
+            error "$where: $flavour $cell is not a cell of the plan"
+        }
+        if {$corner_name ni [checked_corners $plan]} {
+            error "$where: $corner_name is neither written nor held out by the plan"
+        }
+        if {$edge ni {rise fall}} {
+            error "$where: the output edge must be rise or fall"
+        }
+        foreach value [list $slew $load] what {"input transition" load} {
+            if {![pulsemargin::is_number $value] || !($value > 0 && $value < Inf)} {
+                error "$where: $what \"$value\" is not a positive finite number"
+            }
+        }
+        if {$probe in $seen} {
+            error "$where: given twice"
+        }
+        lappend seen $probe
+    }
+}
+
+# Every probe names an arc edge of its cell
+proc ::pulsemargin::run::check_probe_edges {plan} {
+    if {![dict exists $plan probes]} {
+        return
+    }
+    foreach probe [dict get $plan probes] {
+        lassign $probe flavour cell corner_name input edge
+        set found 0
+        foreach candidate [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
+            if {[dict get $candidate input] eq $input && [dict get $candidate edge] eq $edge} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            error "probes: {$probe}: [pulsemargin::kit::cell_name $flavour $cell] has no arc from $input with an output $edge"
+        }
+    }
 }
 
 # A list that does not repeat itself, and is not empty unless allowed
@@ -462,7 +515,7 @@ proc ::pulsemargin::run::gate_job {plan form part count} {
         set flavour [dict get $edge flavour]
         set levels [dict get $transfer [list $flavour [dict get $edge cell] [dict get $edge arc]]]
         set inputs [list $form $edge [lmap corner $corners {dict get $corner name}] [dict get $samples $key] \
-            [dict get $slews $flavour] [cards_text $plan] $levels]
+            [dict get $slews $flavour] [cards_text $plan] $levels [edge_probes $plan $edge]]
         set result [remembered gate [pulsemargin::arcs::label $edge] $inputs {
             gate_edge $plan $form $edge $corners [dict get $samples $key] [dict get $slews $flavour] $levels
         }]
@@ -490,7 +543,8 @@ proc ::pulsemargin::run::gate_edge {plan form edge corners samples slews levels}
     set gate [dict create]
     foreach corner_name [checked_corners $plan] {
         set corner [pulsemargin::arcs::corner $corner_name]
-        set points [pulsemargin::heldout::points [dict get $slews $corner_name] $loads]
+        set points [concat [pulsemargin::heldout::points [dict get $slews $corner_name] $loads] \
+            [probe_points $plan $edge $corner_name]]
         set values {}
         foreach point $points {
             lappend values [predicted $edge $correction $corner {*}$point]
@@ -498,6 +552,34 @@ proc ::pulsemargin::run::gate_edge {plan form edge corners samples slews levels}
         dict set gate [list $key $corner_name] [list $points $values]
     }
     return [dict create correction $correction gate $gate]
+}
+
+# Probes of a plan on one arc edge, at every corner
+proc ::pulsemargin::run::edge_probes {plan edge} {
+    if {![dict exists $plan probes]} {
+        return {}
+    }
+    set result {}
+    foreach probe [dict get $plan probes] {
+        lassign $probe flavour cell corner_name input edge_name
+        if {$flavour eq [dict get $edge flavour] && $cell eq [dict get $edge cell]
+            && $input eq [dict get $edge input] && $edge_name eq [dict get $edge edge]} {
+            lappend result $probe
+        }
+    }
+    return $result
+}
+
+# Probe points of an arc edge at one corner, in seconds and farads
+proc ::pulsemargin::run::probe_points {plan edge corner_name} {
+    set result {}
+    foreach probe [edge_probes $plan $edge] {
+        lassign $probe flavour cell name input edge_name slew load
+        if {$name eq $corner_name} {
+            lappend result [list [expr {$slew * 1e-9}] [expr {$load * 1e-15}]]
+        }
+    }
+    return $result
 }
 
 # Text of every card file that a plan's corners read
@@ -911,13 +993,16 @@ proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews
         lappend loads [expr {$value * 1e-12}]
     }
     set edges [lindex [pulsemargin::arcs::edges $flavour $cell] 1]
-    lassign [refine $edges [list [namespace current]::edge_value $corrections $corner] $slews $loads] \
-        slews loads worst
+    set value_command [list [namespace current]::edge_value $corrections $corner]
+    set gate_slews $slews
+    set gate_loads $loads
+    lassign [refine $edges $value_command $slews $loads] slews loads worst
     if {[lindex $worst 0] > 1.0} {
-        return [list $slews $loads {} $worst]
+        return [list $slews $loads {} $worst {}]
     }
 
     set tables [dict create]
+    set written [dict create]
     foreach edge $edges {
         set correction [dict get $corrections [edge_key $edge]]
         set delays {}
@@ -941,8 +1026,79 @@ proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews
         dict set tables [list [dict get $edge arc] $edge_name] [dict create \
             cell_$edge_name [dict create index_1 $slews index_2 $loads values $delays] \
             ${edge_name}_transition [dict create index_1 $slews index_2 $loads values $transitions]]
+        dict set written [list [dict get $edge arc] $edge_name] \
+            [written_points $edge $value_command $slews $loads $gate_slews $gate_loads]
     }
-    return [list $slews $loads $tables $worst]
+    return [list $slews $loads $tables $worst $written]
+}
+
+# Gate points between written entries
+# The midpoint of every written interval along the grid's four edges, and
+# in each cell of the unrefined grid the centre of the written cell where
+# bilinear interpolation is furthest from the model. Points of the
+# unrefined grid's own gate are left out. Returns {points values}, with
+# the model's {delay transition} at each point.
+proc ::pulsemargin::run::written_points {edge value_command slews loads gate_slews gate_loads} {
+    set points {}
+    foreach load [list [lindex $loads 0] [lindex $loads end]] {
+        foreach low [lrange $slews 0 end-1] high [lrange $slews 1 end] {
+            lappend points [list [expr {0.5 * ($low + $high)}] $load]
+        }
+    }
+    foreach slew [list [lindex $slews 0] [lindex $slews end]] {
+        foreach low [lrange $loads 0 end-1] high [lrange $loads 1 end] {
+            lappend points [list $slew [expr {0.5 * ($low + $high)}]]
+        }
+    }
+
+    # Worst interpolation of each unrefined cell
+    set worst [dict create]
+    for {set i 0} {$i + 1 < [llength $slews]} {incr i} {
+        set s0 [lindex $slews $i]
+        set s1 [lindex $slews $i+1]
+        set slew [expr {0.5 * ($s0 + $s1)}]
+        set gate_i [lindex [pulsemargin::heldout::interval $gate_slews $slew] 0]
+        for {set j 0} {$j + 1 < [llength $loads]} {incr j} {
+            set c0 [lindex $loads $j]
+            set c1 [lindex $loads $j+1]
+            set load [expr {0.5 * ($c0 + $c1)}]
+            set corners [list [{*}$value_command $edge $s0 $c0] [{*}$value_command $edge $s0 $c1] \
+                [{*}$value_command $edge $s1 $c0] [{*}$value_command $edge $s1 $c1]]
+            set miss [point_miss $value_command $edge $corners $slew $load]
+            set cell [list $gate_i [lindex [pulsemargin::heldout::interval $gate_loads $load] 0]]
+            if {![dict exists $worst $cell] || [lindex $miss 0] > [lindex [dict get $worst $cell] 0]} {
+                dict set worst $cell $miss
+            }
+        }
+    }
+    foreach miss [dict values $worst] {
+        lappend points [lrange $miss 2 3]
+    }
+
+    # Leave out the unrefined gate's points
+    set gate_points [pulsemargin::heldout::points $gate_slews $gate_loads]
+    set result {}
+    set values {}
+    foreach point $points {
+        if {[same_point $point $gate_points] || [same_point $point $result]} {
+            continue
+        }
+        lappend result $point
+        lappend values [{*}$value_command $edge {*}$point]
+    }
+    return [list $result $values]
+}
+
+# Whether a point is one of a list, to a part in 1e9 of each value
+proc ::pulsemargin::run::same_point {point points} {
+    lassign $point slew load
+    foreach other $points {
+        lassign $other other_slew other_load
+        if {abs($slew - $other_slew) <= 1e-9 * abs($slew) && abs($load - $other_load) <= 1e-9 * abs($load)} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Blend a per-training-corner figure to a corner
@@ -1173,6 +1329,7 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
     pulsemargin::say "run: $name, model $form, [worker_count] workers"
 
     kit_stage $plan
+    check_probe_edges $plan
     stage_time kit $started
     variable card_fits 0
     set runs [pulsemargin::ngspice::counts]
@@ -1210,7 +1367,7 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
         set edge [lindex [lindex [pulsemargin::arcs::edges $flavour $cell] 1] [expr {2 * $arc + ($edge_name eq "fall")}]]
         lappend jobs [list $edge [pulsemargin::arcs::corner $corner_name] $points $values]
     }
-    pulsemargin::say "heldout: [llength $jobs] arc edges, every cell centre and the corners of each grid"
+    pulsemargin::say "heldout: [llength $jobs] arc edges, every cell centre and every entry and midpoint along the edges of each grid"
     set runs [pulsemargin::ngspice::counts]
     set records [pulsemargin::heldout::compare $jobs]
     pulsemargin::write_dict [pulsemargin::plan_dir report heldout.$form.dict] $records
@@ -1248,6 +1405,30 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
     }
     stage_time tables $started "[llength $wanted] tables, [dict get $worker_counts computed] refined,\
         [dict get $worker_counts reused] taken from an earlier run, in $workers_started Tcl workers"
+
+    # Gate on the written tables, between their entries as well
+    set written_tables [dict create]
+    set jobs {}
+    dict for {key result} $cell_results {
+        lassign $key flavour cell corner_name
+        lassign $result slews loads cell_tables worst written
+        if {![dict size $cell_tables]} {
+            continue
+        }
+        dict set written_tables $key $cell_tables
+        set corner [pulsemargin::arcs::corner $corner_name]
+        foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
+            lassign [dict get $written [list [dict get $edge arc] [dict get $edge edge]]] points values
+            if {[llength $points]} {
+                lappend jobs [list $edge $corner $points $values]
+            }
+        }
+    }
+    set runs [pulsemargin::ngspice::counts]
+    set written_records [pulsemargin::heldout::compare $jobs]
+    set records [pulsemargin::heldout::add_written [concat $records $written_records] $written_tables]
+    pulsemargin::write_dict [pulsemargin::plan_dir report heldout.$form.dict] $records
+    stage_time written $started "[llength $written_records] transients between written entries, [ngspice_work $runs]"
 
     # Leakage of every cell at every written corner, whatever the gate says
     set runs [pulsemargin::ngspice::counts]

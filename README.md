@@ -14,7 +14,7 @@ ngspice and the Tcl workers run as many jobs as there are cores, or `PULSE_MARGI
 
 ## Plans
 
-A plan is a Tcl file ending in a dict with the keys `name`, `flavours`, `cells`, `extraction`, `training`, `heldout` and `liberty`, and optionally `pending`, as in `plans/ci.tcl`. `--plan` takes a name under `plans/` (`ci`, the default and today the only one) or the path of a plan file (`PATH.tcl`), whose `name` must be the file's own name. The whole plan is checked when it is read, before any ngspice run, and the message names the plan file (with the line of a Tcl error). It is refused for an unknown key, a repeated list entry, an empty list (the held-out corners excepted), a corner name that does not parse or is not in its one written form (`tt_025C_1v8` for `tt_025C_1v80`), a supply off the 10 mV step or above 1.8 V, a temperature that is not a whole degree, or a held-out corner that it also trains on. A temperature outside -40 C to 125 C is printed as a warning when the plan is read and is stated in the report and in each Liberty file, because the models are extrapolated there.
+A plan is a Tcl file ending in a dict with the keys `name`, `flavours`, `cells`, `extraction`, `training`, `heldout` and `liberty`, and optionally `pending` and `probes`, as in `plans/ci.tcl`. A probe is a point that the held-out gate judges besides its own, given as `{flavour cell corner input edge slew_ns load_ff}` (for example `{hd nand3_1 tt_125C_0v70 B fall 6.81375 0.5}`, the output edge, the input transition in ns and the load in fF). `--plan` takes a name under `plans/` (`ci`, the default and today the only one) or the path of a plan file (`PATH.tcl`), whose `name` must be the file's own name. The whole plan is checked when it is read, before any ngspice run, and the message names the plan file (with the line of a Tcl error). It is refused for an unknown key, a repeated list entry, an empty list (the held-out corners excepted), a corner name that does not parse or is not in its one written form (`tt_025C_1v8` for `tt_025C_1v80`), a supply off the 10 mV step or above 1.8 V, a temperature that is not a whole degree, or a held-out corner that it also trains on. A temperature outside -40 C to 125 C is printed as a warning when the plan is read and is stated in the report and in each Liberty file, because the models are extrapolated there.
 
 `pending` names the list of misses that the plan answers to. The CI plan names `signoff/pending`, which sign-off reads. A plan that names no list writes every cell that passes and fails the run on any miss, so `tests/cases/plan/small.tcl` (hd inv_4, trained at 0.6 and 1.8 V) runs through with exit 0 where its cell passes. A run removes its plan's Liberty and report before it starts, so that a run that stops early leaves none that reads as its own.
 

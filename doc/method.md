@@ -76,7 +76,9 @@ Every transient, of training and of the gate, leaves the time step to ngspice be
 
 ## The held-out gate
 
-Every cell is checked against direct ngspice transients at every corner that the plan holds out or writes. The CI plan writes the kit's corner tt_025C_1v80 and holds out tt_n40C_0v80, tt_085C_0v70, tt_125C_0v70 and tt_025C_1v20, so that the gate sees both temperature extremes at a held-out supply, and a supply between training supplies at a held-out temperature. Because it writes only tt corners, it extracts cards at tt only, at -40, 25, 50, 85 and 125 C. The points are the centre of every cell of the cell's unrefined grid and the grid's four corners, so that a cell is written only where the model holds all over its grid. A point misses when the model is off by more than 5% or 2 ps, whichever is larger, in delay or transition, and the report gives each miss as a ratio to that bound.
+Every cell is checked against direct ngspice transients at every corner that the plan holds out or writes. The CI plan writes the kit's corner tt_025C_1v80 and holds out tt_n40C_0v80, tt_085C_0v70, tt_125C_0v70 and tt_025C_1v20, so that the gate sees both temperature extremes at a held-out supply, and a supply between training supplies at a held-out temperature. Because it writes only tt corners, it extracts cards at tt only, at -40, 25, 50, 85 and 125 C. The points are the centre of every cell of the cell's unrefined grid and every entry and midpoint along the grid's four edges, where the model is furthest from its training points and where its error is largest (the lightest load at slow inputs). A plan may add probes, points of its own named by cell, corner, input pin, output edge, input transition and load, and the CI plan's probes are points where tables written by earlier runs missed ngspice. A point misses when the model is off by more than 5% or 2 ps, whichever is larger, in delay or transition, and the report gives each miss as a ratio to that bound.
+
+Once a cell's tables are refined, the gate judges what the library holds. Every gate point of a written table is read from it bilinearly, as a timing tool reads it, and the table gains points between its written entries: the midpoint of every written interval along the four edges, and, in each cell of the unrefined grid, the centre of the written cell where interpolation is furthest from the model. A written value is held to the same bound, so the interpolation error adds to the model's. A cell is left out at a corner where any of these points misses, in the model or in the written table.
 
 The grid is the kit's, with input transitions added above the kit's range until they cover the slowest output transition of any cell of the flavour at that corner, because a slower cell of the library can drive any of them. That transition is estimated from measured data alone, as the largest ratio of output transition to window time scale at the fastest input of every training load, times that time scale at the corner's largest load. The ratio is taken over the training corners of the interval of supplies and temperatures that holds the corner, which are the corners that the residual blends there, and at a corner on a training supply that interval also takes the supply below it. The gate therefore runs the same decks whatever the model.
 
