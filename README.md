@@ -1,6 +1,6 @@
 # pulse-margin
 
-pulse-margin writes NLDM Liberty for sky130_fd_sc_hd and sky130_fd_sc_hdll cells at reduced supply, from -40 C to 125 C, without simulating every table at every corner. It fits a current model to a few ngspice runs per device and a small correction to each timing arc, and computes the delay, transition and leakage tables of any supply and temperature from them. A cell that misses a check against direct ngspice runs is left out of the library. The first cells are inv_4 and nand3_1. The model and its checks are described in *pulse-margin method* (`doc/method.md`), and the findings that shaped them in the *Design review* (`doc/design_review.rst`).
+pulse-margin writes NLDM Liberty for sky130_fd_sc_hd and sky130_fd_sc_hdll cells at reduced supply, from -40 C to 125 C, without simulating every table at every corner. It fits a current model to a few ngspice runs per device and a small correction to each timing arc, and computes the delay, transition and leakage tables of any supply and temperature from them. The tables describe the kit's schematic netlists (the hd SPICE netlist, and the hdll CDL with the sa, sb and sd that it gives every transistor), which carry none of the layout's wiring or junction capacitance, so they are faster than the laid-out cells, most at light loads. A cell that misses a check against direct ngspice runs is left out of the library. The first cells are inv_4 and nand3_1. The model and its checks are described in *pulse-margin method* (`doc/method.md`), and the findings that shaped them in the *Design review* (`doc/design_review.rst`).
 
 ## Running it
 

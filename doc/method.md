@@ -22,7 +22,7 @@ Two other forms can be chosen with `--model`, and a third is kept for checks. Th
 
 ## Extraction
 
-Each device is extracted as the cells instantiate it, with the sa, sb and sd that the hdll netlists give every transistor and the hd netlists do not. The hd cards are therefore nfet_01v8 and pfet_01v8_hvt, and the hdll cards nfet_01v8_lod and pfet_01v8_hvt_l018 (L 0.18 um).
+Each device is extracted as the cells instantiate it, with the sa, sb and sd that the hdll netlists give every transistor and the hd netlists do not. The netlists are the kit's schematic ones, so the tables carry none of the layout's wiring or junction capacitance and are faster than the laid-out cells, most at light loads. The hd cards are therefore nfet_01v8 and pfet_01v8_hvt, and the hdll cards nfet_01v8_lod and pfet_01v8_hvt_l018 (L 0.18 um).
 
 One ngspice session per process corner runs these sweeps of every device:
 
