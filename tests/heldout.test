@@ -401,6 +401,14 @@ namespace eval heldout_test {
         ::pulsemargin::heldout::describe $record
     } -result {sky130_fd_sc_hd__inv_4 A->Y fall written transition 7.7 ps against ngspice 6.5 ps (+18.5%, 0.60 of the bound) at slew 1.5e+12 ps load 1.5e+16 fF}
 
+    test model_only_leaves_out_points_between_entries_and_written_values {} -body {
+        set records [list [dict replace [written_record 3.0 6.5] between 1] \
+            [dict replace [written_record 3.0 6.5] written_delay 3.2 written_delay_ratio 1.5 \
+                written_transition 6.5 written_transition_ratio 0.0]]
+        set kept [::pulsemargin::heldout::model_only $records]
+        list [llength $kept] [::pulsemargin::heldout::record_worst [lindex $kept 0]]
+    } -result {1 0.0}
+
     test written_miss_fails_the_cell {only the written ratio misses} -body {
         set record [dict replace [written_record 3.0 6.5] written_delay 3.2 written_delay_ratio 1.01 \
             written_transition 6.5 written_transition_ratio 0.0]

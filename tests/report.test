@@ -311,6 +311,19 @@ namespace eval report_test {
         file delete [::pulsemargin::plan_dir report form.wi.dict]
     } -result {| Every corner above threshold |  |  | 1.50 | 1.20 |}
 
+    test forms_compare_the_model_at_the_gate_own_points {a point between written entries at 9.0 and a written value at 7.0 are left out} -setup {
+        form_cards
+        write_form "commit x, plan report_test" wi [form_records 4.0 2.0]
+    } -body {
+        set records [form_records 1.5 3.0]
+        lappend records [dict replace [record hdll tt_025C_0v70 1e-11 9.0] between 1] \
+            [dict replace [record hdll tt_025C_0v70 1e-11 0.2] written_delay 1e-10 written_delay_ratio 7.0 \
+                written_transition 1e-10 written_transition_ratio 0.0]
+        lrange [forms_rows [::pulsemargin::report::forms_section $plan ekv2 "commit x, plan report_test" $records]] end-1 end
+    } -cleanup {
+        file delete [::pulsemargin::plan_dir report form.wi.dict]
+    } -result {{| Every corner above threshold |  |  | 1.50 | 4.00 |} {| Points that miss there |  |  | 1 of 3 | 1 of 2 |}}
+
     test forms_of_an_older_run_are_left_out {a wi run of another commit} -setup {
         form_cards
         write_form "commit y, plan report_test" wi [form_records 4.0 2.0]

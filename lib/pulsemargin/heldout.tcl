@@ -160,6 +160,21 @@ proc ::pulsemargin::heldout::add_written {records tables} {
     return $result
 }
 
+# Records of the gate's own points, with the model's figures alone
+# Leaves out the points between written entries and the written values,
+# which a form that writes no tables does not have.
+proc ::pulsemargin::heldout::model_only {records} {
+    set result {}
+    foreach record $records {
+        if {[dict exists $record between]} {
+            continue
+        }
+        lappend result [dict remove $record written_delay written_transition \
+            written_delay_ratio written_transition_ratio]
+    }
+    return $result
+}
+
 # Ratios of a record
 # The model's delay and transition, and the written table's where the
 # cell's tables are written at that corner.

@@ -273,7 +273,7 @@ proc ::pulsemargin::report::forms_section {plan form name records} {
     set training [training_keys $plan]
     set lines [list "## Model forms" ""]
     set forms [list $form]
-    set form_records [dict create $form $records]
+    set form_records [dict create $form [pulsemargin::heldout::model_only $records]]
     set left {}
     foreach path [lsort [glob -nocomplain -directory [pulsemargin::plan_dir report] form.*.dict]] {
         set data [pulsemargin::read_dict $path]
@@ -290,9 +290,9 @@ proc ::pulsemargin::report::forms_section {plan form name records} {
             continue
         }
         lappend forms [dict get $data form]
-        dict set form_records [dict get $data form] [dict get $data records]
+        dict set form_records [dict get $data form] [pulsemargin::heldout::model_only [dict get $data records]]
     }
-    set text "Each entry is the worst ratio to the gate's bound over every held-out point of both flavours at the corner. A corner is above threshold when V_DD is above the V_T of every device, as the paper's gm/ID extraction gives it at that temperature."
+    set text "Each entry is the worst ratio of the model to the gate's bound over the gate's own held-out points of both flavours at the corner, without the points between written entries and the written values, which only the default form has. A corner is above threshold when V_DD is above the V_T of every device, as the paper's gm/ID extraction gives it at that temperature."
     if {[llength $forms] == 1} {
         append text " No other model form was run with this commit and plan (`bin/pulse-margin forms --model wi`)."
     }

@@ -1425,7 +1425,7 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
         }
     }
     set runs [pulsemargin::ngspice::counts]
-    set written_records [pulsemargin::heldout::compare $jobs]
+    set written_records [lmap record [pulsemargin::heldout::compare $jobs] {dict set record between 1}]
     set records [pulsemargin::heldout::add_written [concat $records $written_records] $written_tables]
     pulsemargin::write_dict [pulsemargin::plan_dir report heldout.$form.dict] $records
     stage_time written $started "[llength $written_records] transients between written entries, [ngspice_work $runs]"
