@@ -1,5 +1,5 @@
 library ("pulse_margin_hdll__tt_025C_1v80") {
-    /* Written by pulse-margin (commit 3216b27, plan ci) from its own ngspice runs and the ekv2 model. */
+    /* Written by pulse-margin (commit 83e855f, plan ci) from its own ngspice runs and the ekv2 model. */
     /* Delay and transition tables are predicted, not simulated at this corner. */
     technology ("cmos");
     delay_model : "table_lookup";

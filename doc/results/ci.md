@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit 1bb35c6, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit 83e855f, plan ci, model ekv2). The tables below come from that run.
 
 ## Temperature range
 
@@ -55,90 +55,90 @@ Each entry gives the worst and the rms relative current error over the on region
 
 ## Held-out accuracy
 
-Each row is the worst of the points of the corner's grid (every cell centre and the four corners), against a direct transient. A ratio above 1 misses 5% or 2 ps, whichever is larger. A training corner checks the written tables there, and its rows are not held-out figures. At every predicted corner the opposing network of each arc is scaled so that the model switches where an ngspice DC sweep of that arc at that corner does, at the output's 20%, 50% and 80% levels, so a written corner costs DC sweeps but no transient.
+Each row is the worst of the gate's points at the corner against a direct transient: the centre of every cell of the unrefined grid, every entry and midpoint along its edges, the plan's probes and, for a written table, points between its written entries. Where the table is written, its value read bilinearly is judged as well as the model (a written figure). A ratio above 1 misses 5% or 2 ps, whichever is larger. A training corner checks the written tables there, and its rows are not held-out figures. At every predicted corner the opposing network of each arc is scaled so that the model switches where an ngspice DC sweep of that arc at that corner does, at the output's 20%, 50% and 80% levels, so a written corner costs DC sweeps but no transient.
 
 | Corner | Arc edge | Worst figure | Error | Ratio | Verdict |
 | --- | --- | --- | --- | --- | --- |
 | tt_025C_1v20 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -5.9% | 1.18 | miss |
-| tt_025C_1v20 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.4% | 0.88 | pass |
-| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +3.5% | 0.71 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.6% | 0.92 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | written transition | +3.6% | 0.71 | pass |
 | tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.7% | 0.73 | pass |
 | tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +3.6% | 0.72 | pass |
 | tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -1.7% | 0.34 | pass |
-| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +3.6% | 0.72 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +4.7% | 0.94 | pass |
 | tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -1.8% | 0.36 | pass |
 | tt_025C_1v20 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.1% | 1.01 | miss |
-| tt_025C_1v20 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +4.0% | 0.80 | pass |
-| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | +5.2% | 1.03 | miss |
+| tt_025C_1v20 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +6.1% | 1.11 | miss |
+| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | +5.3% | 1.07 | miss |
 | tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -3.3% | 0.66 | pass |
-| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +5.9% | 1.19 | miss |
-| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +1.4% | 0.27 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +10.0% | 2.00 | miss |
+| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +2.5% | 0.50 | pass |
 | tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | +6.9% | 1.39 | miss |
-| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | +1.6% | 0.33 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -4.5% | 0.89 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +2.8% | 0.55 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -12.2% | 2.43 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.4% | 0.54 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +120.5% | 3.74 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.7% | 0.34 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -7.1% | 1.41 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +4.9% | 0.91 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | -15.4% | 0.72 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +7.4% | 0.50 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +2.8% | 0.56 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -2.1% | 0.42 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -9.3% | 1.03 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.1% | 0.61 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -82.4% | 2.91 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.8% | 0.54 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +30.4% | 6.08 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.8% | 0.37 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -13.5% | 1.96 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +6.9% | 1.18 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | written delay | -13.7% | 0.86 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | written transition | +10.1% | 0.61 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.3% | 0.66 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +3.0% | 0.59 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -8.8% | 1.77 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +4.8% | 0.89 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -4.0% | 0.81 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | delay | +2.2% | 0.45 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -6.2% | 1.23 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.7% | 0.35 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -3.4% | 0.69 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -1.6% | 0.31 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -3.5% | 0.71 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | delay | +0.9% | 0.19 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +6.2% | 1.04 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -6.1% | 1.17 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | delay | +2.6% | 0.53 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -7.2% | 1.43 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -2.0% | 0.41 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -4.4% | 0.88 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | written transition | +2.3% | 0.46 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | written transition | -4.3% | 0.85 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | delay | +1.0% | 0.19 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.5% | 0.50 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +2.3% | 0.46 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.5% | 1.09 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +3.0% | 0.59 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.9% | 1.19 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.2% | 1.03 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | -3.5% | 0.70 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -2.8% | 0.57 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +4.6% | 0.91 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -3.6% | 0.72 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -4.2% | 0.84 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -2.7% | 0.53 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.6% | 0.71 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | delay | -1.1% | 0.21 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -1.9% | 0.39 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | -3.7% | 0.74 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -3.2% | 0.63 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +4.6% | 0.92 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -4.0% | 0.80 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -6.2% | 1.25 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -3.6% | 0.71 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | written transition | +4.5% | 0.91 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.9% | 0.39 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -2.7% | 0.54 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +1.7% | 0.33 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +4.9% | 0.98 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +0.6% | 0.12 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +1.7% | 0.34 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -1.5% | 0.31 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -3.9% | 0.77 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +6.6% | 1.32 | miss |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -0.9% | 0.18 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +4.4% | 0.89 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +1.8% | 0.36 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -4.3% | 0.86 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | delay | -12.1% | 2.43 | miss |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.2% | 0.64 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | delay | -3.4% | 0.68 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +5.6% | 1.13 | miss |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -3.1% | 0.62 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +5.8% | 1.16 | miss |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -3.3% | 0.67 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -3.6% | 0.71 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | +1.6% | 0.32 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | +3.7% | 0.74 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.1% | 0.63 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.7% | 0.95 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +2.1% | 0.43 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | delay | -1.9% | 0.38 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -4.4% | 0.87 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -2.9% | 0.58 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -5.1% | 1.03 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +2.2% | 0.44 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +2.8% | 0.56 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -5.1% | 1.02 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -3.3% | 0.65 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.2% | 0.43 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | delay | -1.3% | 0.25 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | delay | +1.1% | 0.22 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +2.2% | 0.44 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.6% | 0.72 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +2.6% | 0.53 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -1.5% | 0.30 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | written transition | +1.2% | 0.25 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +3.8% | 0.76 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +4.0% | 0.80 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +4.1% | 0.81 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | +3.6% | 0.72 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -1.1% | 0.21 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -2.0% | 0.39 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | delay | +3.4% | 0.67 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -5.8% | 1.16 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -6.9% | 1.37 | miss |
 
 ## Gate points
 
@@ -146,35 +146,35 @@ Each row counts the gate's points in one flavour at one corner and those above 5
 
 | Flavour | Corner | Points | Misses | Share | Slow misses | Other misses |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | tt_025C_1v20 | 416 | 1 | 0.2% | 1 | 0 |
-| hd | tt_025C_1v80 | 368 | 8 | 2.2% | 7 | 1 |
-| hd | tt_085C_0v70 | 608 | 1 | 0.2% | 0 | 1 |
-| hd | tt_125C_0v70 | 560 | 0 | 0.0% | 0 | 0 |
-| hd | tt_n40C_0v80 | 800 | 0 | 0.0% | 0 | 0 |
-| hdll | tt_025C_1v20 | 416 | 21 | 5.0% | 1 | 20 |
-| hdll | tt_025C_1v80 | 320 | 2 | 0.6% | 2 | 0 |
-| hdll | tt_085C_0v70 | 656 | 4 | 0.6% | 1 | 3 |
-| hdll | tt_125C_0v70 | 608 | 3 | 0.5% | 2 | 1 |
-| hdll | tt_n40C_0v80 | 704 | 1 | 0.1% | 0 | 1 |
+| hd | tt_025C_1v20 | 1648 | 3 | 0.2% | 3 | 0 |
+| hd | tt_025C_1v80 | 754 | 28 | 3.7% | 19 | 9 |
+| hd | tt_085C_0v70 | 2148 | 6 | 0.3% | 1 | 5 |
+| hd | tt_125C_0v70 | 1439 | 5 | 0.3% | 0 | 5 |
+| hd | tt_n40C_0v80 | 1916 | 2 | 0.1% | 0 | 2 |
+| hdll | tt_025C_1v20 | 832 | 59 | 7.1% | 1 | 58 |
+| hdll | tt_025C_1v80 | 882 | 7 | 0.8% | 5 | 2 |
+| hdll | tt_085C_0v70 | 1234 | 10 | 0.8% | 1 | 9 |
+| hdll | tt_125C_0v70 | 1152 | 8 | 0.7% | 7 | 1 |
+| hdll | tt_n40C_0v80 | 1720 | 2 | 0.1% | 0 | 2 |
 
 | Flavour | Held-out corners | Points | Misses | Share |
 | --- | --- | --- | --- | --- |
-| hd | 5 | 2752 | 10 | 0.4% |
-| hdll | 5 | 2704 | 31 | 1.1% |
+| hd | 5 | 7905 | 44 | 0.6% |
+| hdll | 5 | 5820 | 86 | 1.5% |
 
 ## Model forms
 
-Each entry is the worst ratio to the gate's bound over every held-out point of both flavours at the corner. A corner is above threshold when V_DD is above the V_T of every device, as the paper's gm/ID extraction gives it at that temperature.
+Each entry is the worst ratio of the model to the gate's bound over the gate's own held-out points of both flavours at the corner, without the points between written entries and the written values, which only the default form has. A corner is above threshold when V_DD is above the V_T of every device, as the paper's gm/ID extraction gives it at that temperature.
 
 | Corner | Largest V_T (V) | Above threshold | ekv2 | wi |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v20 | 0.703 | yes | 1.39 | 8.26 |
-| tt_025C_1v80 | 0.703 | yes | 3.74 | 5.45 |
-| tt_085C_0v70 | 0.675 | yes | 1.23 | 14.23 |
+| tt_025C_1v20 | 0.703 | yes | 2.00 | 8.49 |
+| tt_025C_1v80 | 0.703 | yes | 6.08 | 6.43 |
+| tt_085C_0v70 | 0.675 | yes | 1.43 | 14.23 |
 | tt_125C_0v70 | 0.668 | yes | 2.43 | 8.18 |
-| tt_n40C_0v80 | 0.733 | yes | 1.16 | 12.24 |
-| Every corner above threshold |  |  | 3.74 | 14.23 |
-| Points that miss there |  |  | 41 of 5456 | 4377 of 5456 |
+| tt_n40C_0v80 | 0.733 | yes | 1.37 | 13.68 |
+| Every corner above threshold |  |  | 6.08 | 14.23 |
+| Points that miss there |  |  | 129 of 10487 | 8164 of 10487 |
 
 ## Leakage
 
@@ -209,7 +209,6 @@ The median error of delays and slews against the kit's tables comes from the sig
 
 | Flavour | Corner | Median error |
 | --- | --- | --- |
-| hd | tt_025C_1v80 | 4.6% (plain netlist) |
 | hdll | tt_025C_1v80 | 13.2% (plain netlist) |
 
 ## Table grids
@@ -218,16 +217,12 @@ index_1 holds the kit's input transitions, the points added above them to cover 
 
 | Flavour | Cell | Corner | index_1 (kit + added + inserted) | index_2 (kit + inserted) | Worst interpolation | Written |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | inv_4 | tt_025C_1v80 | 28 (7 + 1 + 20) | 28 (7 + 21) | 0.99 | yes |
 | hd | inv_4 | tt_125C_0v70 | 35 (7 + 5 + 23) | 30 (7 + 23) | 0.93 | yes |
-| hd | inv_4 | tt_n40C_0v80 | 40 (7 + 10 + 23) | 30 (7 + 23) | 0.99 | yes |
+| hd | inv_4 | tt_n40C_0v80 | 40 (7 + 10 + 23) | 30 (7 + 23) | 0.99 | no |
 | hd | nand3_1 | tt_025C_1v20 | 25 (7 + 2 + 16) | 23 (7 + 16) | 0.97 | yes |
 | hd | nand3_1 | tt_085C_0v70 | 32 (7 + 6 + 19) | 24 (7 + 17) | 0.90 | yes |
-| hd | nand3_1 | tt_125C_0v70 | 30 (7 + 5 + 18) | 24 (7 + 17) | 0.997 | yes |
-| hd | nand3_1 | tt_n40C_0v80 | 38 (7 + 10 + 21) | 28 (7 + 21) | 0.99 | yes |
 | hdll | inv_4 | tt_025C_1v80 | 20 (7 + 0 + 13) | 19 (7 + 12) | 0.93 | yes |
 | hdll | inv_4 | tt_n40C_0v80 | 38 (7 + 8 + 23) | 30 (7 + 23) | 0.96 | yes |
-| hdll | nand3_1 | tt_085C_0v70 | 34 (7 + 7 + 20) | 27 (7 + 20) | 0.99 | yes |
 
 ## Transients
 
@@ -235,15 +230,15 @@ Direct characterisation would need one transient per entry of every delay table 
 
 | Training transients | Transients for the written tables by direct characterisation |
 | --- | --- |
-| 14400 | 33378 |
+| 14400 | 13198 |
 
 ## Written Liberty
 
-10 files were written under build/plans/ci/lib.
+5 files were written under build/plans/ci/lib.
 
 ## Step control
 
-Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 1bb35c6, plan ci, 28 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
+Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 83e855f, plan ci, 28 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
 
 | Figure | Worst ratio | Point | Time points, rule | Time points, reference |
 | --- | --- | --- | --- | --- |
@@ -259,18 +254,19 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 | Stage | Work | Seconds |
 | --- | --- | --- |
 | run: kit |  | 1 |
-| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 144 |
-| run: training | 14400 transients, 48 ngspice runs started, 0 taken from the cache | 111 |
-| run: transfer | 184 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 30 |
-| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 117 |
-| run: heldout | 5456 transients, 64 ngspice runs started, 0 taken from the cache | 50 |
-| run: tables | 10 tables, 10 refined, 0 taken from an earlier run, in 2 Tcl workers | 274 |
-| run: leakage | 100 operating points of 20 cells, 101 ngspice runs started, 0 taken from the cache | 15 |
-| run: liberty |  | 3 |
-| run: report |  | 0 |
-| make test |  | 105 |
-| make run |  | 745 |
-| make forms |  | 108 |
-| make refit |  | 1 |
-| make signoff |  | 253 |
-| make test, run, forms, refit and signoff |  | 1212 |
+| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 141 |
+| run: training | 14400 transients, 48 ngspice runs started, 0 taken from the cache | 122 |
+| run: transfer | 184 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 33 |
+| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 148 |
+| run: heldout | 10487 transients, 64 ngspice runs started, 0 taken from the cache | 81 |
+| run: tables | 6 tables, 6 refined, 0 taken from an earlier run, in 2 Tcl workers | 148 |
+| run: written | 3238 transients between written entries, 20 ngspice runs started, 0 taken from the cache | 28 |
+| run: leakage | 100 operating points of 20 cells, 101 ngspice runs started, 0 taken from the cache | 17 |
+| run: liberty |  | 1 |
+| run: report |  | 1 |
+| make test |  | 125 |
+| make run |  | 721 |
+| make forms |  | 134 |
+| make refit |  | 0 |
+| make signoff |  | 275 |
+| make test, run, forms, refit and signoff |  | 1255 |
