@@ -661,7 +661,7 @@ This fault was found by comparing written tables with ngspice between their entr
      - Fix
      - Covered by
    * - DR88
-     - The gate checked cell centres and grid corners, so tables missing ngspice at the lightest load by 1.34 of the bound were written.
+     - The gate checked cell centres and grid corners, so tables missing ngspice at the lightest load were written.
      - high
      - It adds edge points, probes and points between written entries, and judges written values.
      - ``tests/heldout.test``, ``tests/refine.test``
