@@ -47,7 +47,10 @@ namespace eval driver_test {
     # Every stage but the verdict replaced by canned results
     # inv_4 passes the gate and misses the interpolation budget; nand3_1
     # misses the gate and leaks twice as much as its DC run.
-    proc canned_stages {} {
+    # A tables result and the records between written entries can be given.
+    proc canned_stages {{tables_result {}} {between_records {}}} {
+        variable canned_tables $tables_result
+        variable canned_between $between_records
         stub ::pulsemargin::run::extract_stage {plan} {}
         stub ::pulsemargin::run::measure_stage {plan} {}
         stub ::pulsemargin::run::slew_stage {plan} {}
@@ -57,6 +60,8 @@ namespace eval driver_test {
             set path [pulsemargin::plan_dir predict $form.$stage.0.dict]
             if {$stage eq "gate"} {
                 pulsemargin::write_dict $path [dict create corrections {} gate {}]
+            } elseif {[llength $::driver_test::canned_tables]} {
+                pulsemargin::write_dict $path [dict create {hd inv_4 tt_085C_0v70} $::driver_test::canned_tables]
             } else {
                 pulsemargin::write_dict $path [dict create {hd inv_4 tt_085C_0v70} \
                     [list {1e-10 2e-10} {1e-14 2e-14} {} {1.8 {inv_4 A->Y rise} 2e-10 1e-14 transition}]]
@@ -67,7 +72,7 @@ namespace eval driver_test {
         stub ::pulsemargin::heldout::compare {jobs} {
             # The gate's own points, then none between written entries
             if {[incr ::driver_test::compare_calls] > 1} {
-                return {}
+                return $::driver_test::canned_between
             }
             return [list [::driver_test::record sky130_fd_sc_hd__inv_4 tt_085C_0v70 0.5] \
                 [::driver_test::record sky130_fd_sc_hd__nand3_1 tt_085C_0v70 1.5]]
@@ -123,6 +128,45 @@ namespace eval driver_test {
         restore
     } -match glob -output {*held-out gate: worst error per cell and corner*FAIL miss not on signoff/pending*run: the gate's verdict above stands, but Liberty or the report failed after it*} \
         -result {report: nfet_01v8 has no ekv2 card at 25 C}
+
+    puts "driver: written tables between their entries"
+
+    # inv_4 written at tt_085C_0v70 with a 2 by 2 table whose centre reads 250 ps
+    proc written_result {} {
+        set table {index_1 {1e-10 2e-10} index_2 {1e-14 2e-14} values {{1e-10 2e-10} {3e-10 4e-10}}}
+        set tables [dict create {0 rise} [dict create cell_rise $table rise_transition $table] \
+            {0 fall} [dict create cell_fall $table fall_transition $table]]
+        set written [dict create {0 rise} {{{1.5e-10 1.5e-14}} {{2.5e-10 2.5e-10}}} {0 fall} {{} {}}]
+        return [list {1e-10 2e-10} {1e-14 2e-14} $tables {0.5 {inv_4 A->Y rise} 2e-10 1e-14 delay} $written]
+    }
+
+    # ngspice's delay at the centre, where the model agrees with it
+    proc centre_record {delay} {
+        return [dict create flavour hd cell inv_4 name sky130_fd_sc_hd__inv_4 \
+            label "sky130_fd_sc_hd__inv_4 A->Y rise" arc 0 edge rise corner tt_085C_0v70 \
+            slew 1.5e-10 load 1.5e-14 delay $delay predicted_delay $delay delay_ratio 0.0 \
+            transition 2.5e-10 predicted_transition 2.5e-10 transition_ratio 0.0]
+    }
+
+    test written_value_just_past_the_bound_keeps_the_cell_out {250 ps written against 236 ps} -setup {
+        canned_stages [written_result] [list [centre_record 2.36e-10]]
+    } -body {
+        catch {::pulsemargin::run::main_job $plan ekv2 gate} message
+        set message
+    } -cleanup {
+        restore
+    } -match glob -output {*FAIL miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_085C_0v70/present sky130_fd_sc_hd__inv_4 A->Y rise written delay 250 ps against ngspice 236 ps (+5.9%, 1.19 of the bound)*} \
+        -result {held-out gate failed: 2 problems}
+
+    test written_value_just_inside_the_bound_passes {250 ps written against 238.5 ps} -setup {
+        canned_stages [written_result] [list [centre_record 2.385e-10]]
+    } -body {
+        catch {::pulsemargin::run::main_job $plan ekv2 gate} message
+        set message
+    } -cleanup {
+        restore
+    } -match glob -output {*pass tt_085C_0v70 sky130_fd_sc_hd__inv_4 A->Y rise written delay 250 ps against ngspice 238.5 ps (+4.8%, 0.96 of the bound)*} \
+        -result {held-out gate failed: 1 problems}
 
     puts "driver: worker counts"
 
