@@ -168,6 +168,43 @@ namespace eval driver_test {
     } -match glob -output {*pass tt_085C_0v70 sky130_fd_sc_hd__inv_4 A->Y rise written delay 250 ps against ngspice 238.5 ps (+4.8%, 0.96 of the bound)*} \
         -result {held-out gate failed: 1 problems}
 
+    puts "driver: tables at the kit's corner"
+
+    set kit_plan [dict create flavours {hd hdll} liberty {corners {tt_025C_1v80 tt_085C_0v70}}]
+
+    test kit_corner_without_an_hd_table_fails {hdll written there, hd only elsewhere} -body {
+        ::pulsemargin::run::kit_corner_problems $kit_plan {{hdll tt_025C_1v80} {hd tt_085C_0v70}}
+    } -result {{hd writes no cell at the kit's corner tt_025C_1v80, so no hd table is compared with the kit's}}
+
+    test kit_corner_without_an_hdll_table_fails {hd written there} -body {
+        ::pulsemargin::run::kit_corner_problems $kit_plan {{hd tt_025C_1v80}}
+    } -result {{hdll writes no cell at the kit's corner tt_025C_1v80, so no hdll table is compared with the kit's}}
+
+    test kit_corner_with_both_tables_passes {} -body {
+        ::pulsemargin::run::kit_corner_problems $kit_plan {{hd tt_025C_1v80} {hdll tt_025C_1v80}}
+    } -result {}
+
+    test kit_corner_outside_the_plan_is_not_judged {a plan that writes tt_085C_0v70 alone} -body {
+        ::pulsemargin::run::kit_corner_problems [dict create flavours {hd hdll} liberty {corners tt_085C_0v70}] {}
+    } -result {}
+
+    test main_job_fails_without_a_table_at_the_kit_corner {both misses listed, nothing written} -setup {
+        canned_stages
+        proc ::pulsemargin::heldout::read_pending {path} {
+            return [dict create hd:liberty:tt_085C_0v70/present {left out whole}]
+        }
+        stub ::pulsemargin::kit::corner {flavour} {return tt_085C_0v70}
+        stub ::pulsemargin::report::write {} {}
+        pulsemargin::use_plan trial
+        pulsemargin::write_dict [pulsemargin::plan_dir predict slews.dict] {hd {tt_085C_0v70 {1e-10 2e-10}}}
+    } -body {
+        catch {::pulsemargin::run::main_job [dict replace $plan pending listed] ekv2} message
+        set message
+    } -cleanup {
+        restore
+    } -match glob -output {*FAIL hd writes no cell at the kit's corner tt_085C_0v70*held-out gate: pass, 2 listed misses left out*} \
+        -result {kit corner check failed: hd writes no cell at the kit's corner tt_085C_0v70, so no hd table is compared with the kit's}
+
     puts "driver: worker counts"
 
     test stage_starts_no_more_workers_than_items {2 items under 16 jobs, 40 under 3, none under 3} -setup {

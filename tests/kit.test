@@ -441,6 +441,32 @@ test kit-header-missing-file-fails {} -setup {
     remove_scratch kit_empty_root
 } -returnCodes error -match glob -result {kit Liberty *sky130_fd_sc_hd__tt_025C_1v80.lib is missing or unreadable}
 
+puts "kit: the kit's own corner"
+
+test kit-corner-of-both-kits {the corner of each kit's Liberty} -body {
+    list [pulsemargin::kit::corner hd] [pulsemargin::kit::corner hdll]
+} -result {tt_025C_1v80 tt_025C_1v80}
+
+test kit-corner-from-a-gzipped-name {} -body {
+    pulsemargin::kit::liberty_corner sky130_fd_sc_hdll__tt_025C_1v80.lib.gz {nom_voltage 1.8 nom_temperature 25}
+} -result tt_025C_1v80
+
+test kit-corner-name-without-a-corner-fails {} -body {
+    pulsemargin::kit::liberty_corner nokit.lib {nom_voltage 1.8 nom_temperature 25}
+} -returnCodes error -result {kit Liberty nokit.lib names no corner}
+
+test kit-corner-garbled-corner-fails {} -body {
+    pulsemargin::kit::liberty_corner sky130_fd_sc_hd__tt_warm.lib {nom_voltage 1.8 nom_temperature 25}
+} -returnCodes error -result {corner tt_warm is not of the form tt_025C_1v80}
+
+test kit-corner-against-another-voltage-fails {a header at 1.79 V} -body {
+    pulsemargin::kit::liberty_corner sky130_fd_sc_hd__tt_025C_1v80.lib {nom_voltage 1.79 nom_temperature 25}
+} -returnCodes error -result {kit Liberty sky130_fd_sc_hd__tt_025C_1v80.lib: nom_voltage 1.79 does not match corner tt_025C_1v80}
+
+test kit-corner-without-a-temperature-fails {} -body {
+    pulsemargin::kit::liberty_corner sky130_fd_sc_hd__tt_025C_1v80.lib {nom_voltage 1.8}
+} -returnCodes error -result {kit Liberty sky130_fd_sc_hd__tt_025C_1v80.lib: header has no nom_temperature}
+
 puts "kit: index grids"
 
 test kit-inv-4-grid-in-both-kits {} -body {

@@ -97,4 +97,34 @@ test ci-run-prints-pending-before-anything-else {.ci/run opens the log with the 
     expr {$pending > 0 && $pending < $install && $install < $check}
 } -result 1
 
+
+# Corners of a sign-off configuration, each {name lib-line}
+proc toml_corners {path} {
+    set corners {}
+    set text [pulsemargin::read_file $path]
+    foreach block [split [string map {{[[corner]]} \x01} $text] \x01] {
+        if {![regexp -line {^name = "([^"]+)"} $block -> name]} {
+            continue
+        }
+        set lib ""
+        regexp -line {^lib = (.*)$} $block -> lib
+        lappend corners $name $lib
+    }
+    return $corners
+}
+
+puts "make: sign-off at the kit's corner"
+
+test signoff-reads-every-flavour-at-the-kit-corner {each flavour's configuration names the CI plan's Liberty at the kit's corner} -body {
+    set plan [pulsemargin::run::load_plan ci]
+    set result {}
+    foreach flavour [dict get $plan flavours] {
+        set corner [pulsemargin::kit::corner $flavour]
+        set corners [toml_corners [file join [pulsemargin::root] signoff $flavour.toml]]
+        set lib [expr {[dict exists $corners $corner] ? [dict get $corners $corner] : ""}]
+        lappend result $flavour [string match "*build/plans/ci/lib/$flavour/$corner/\\*.lib*" $lib]
+    }
+    set result
+} -result {hd 1 hdll 1}
+
 cleanupTests

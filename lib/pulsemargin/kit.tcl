@@ -501,6 +501,30 @@ proc ::pulsemargin::kit::header {flavour} {
     return [dict get $cache header $path]
 }
 
+# Corner of the kit's own Liberty
+# The name comes from the file and must agree with its nom_voltage and
+# nom_temperature.
+proc ::pulsemargin::kit::corner {flavour} {
+    set path [dict get [paths $flavour] liberty]
+    return [liberty_corner [file tail $path] [header $flavour]]
+}
+
+proc ::pulsemargin::kit::liberty_corner {name header} {
+    if {![regexp {^sky130_fd_sc_\w+?__(\w+)\.lib(\.gz)?$} $name -> corner_name]} {
+        error "kit Liberty $name names no corner"
+    }
+    set corner [pulsemargin::arcs::corner $corner_name]
+    foreach {key field} {nom_voltage vdd nom_temperature temp} {
+        if {![dict exists $header $key]} {
+            error "kit Liberty $name: header has no $key"
+        }
+        if {abs([dict get $header $key] - [dict get $corner $field]) > 1e-6} {
+            error "kit Liberty $name: $key [dict get $header $key] does not match corner $corner_name"
+        }
+    }
+    return $corner_name
+}
+
 # Read Liberty cell grids and areas
 proc ::pulsemargin::kit::index_values {group kind cell source} {
     if {![regexp "${kind}\\s*\\(\\s*\"(\[^\"\]*)\"\\s*\\)" $group -> values]} {

@@ -1480,6 +1480,7 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
         # Liberty for the cells that passed
         prune_libraries $plan
         set written {}
+        set written_corners {}
         foreach corner_name [dict get $plan liberty corners] {
             set corner [pulsemargin::arcs::corner $corner_name]
             foreach flavour [dict get $plan flavours] {
@@ -1496,11 +1497,13 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
                     set library [cell_library $plan $corrections $flavour $cell $corner $slews $cell_tables $form $name]
                     pulsemargin::liberty::write $path $library
                     lappend written $path
+                    lappend written_corners [list $flavour $corner_name]
                     pulsemargin::say "liberty: $path"
                 }
             }
         }
         stage_time liberty $started
+        set kit_problems [kit_corner_problems $plan $written_corners]
 
         set slew_indices [pulsemargin::read_dict [pulsemargin::plan_dir predict slews.dict]]
         set grids [dict create]
@@ -1523,7 +1526,13 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
 
     # Gate verdict last, so every report is on disk
     print_gate $verdict
+    foreach problem $kit_problems {
+        pulsemargin::say "  FAIL $problem"
+    }
     finish_gate $verdict
+    if {[llength $kit_problems]} {
+        error "kit corner check failed: [join $kit_problems {; }]"
+    }
 }
 
 # Remove Liberty of cells, corners and flavours that the plan does not hold
@@ -1553,6 +1562,24 @@ proc ::pulsemargin::run::prune_libraries {plan} {
             }
         }
     }
+}
+
+# Flavours with no table at the kit's corner
+# A plan that writes the kit's corner must write a cell of every flavour
+# there, because sign-off measures the median against the kit's tables
+# only on a written file. This is never a listed miss.
+proc ::pulsemargin::run::kit_corner_problems {plan written} {
+    set problems {}
+    foreach flavour [dict get $plan flavours] {
+        set corner_name [pulsemargin::kit::corner $flavour]
+        if {$corner_name ni [dict get $plan liberty corners]} {
+            continue
+        }
+        if {[list $flavour $corner_name] ni $written} {
+            lappend problems "$flavour writes no cell at the kit's corner $corner_name, so no $flavour table is compared with the kit's"
+        }
+    }
+    return $problems
 }
 
 proc ::pulsemargin::run::finish_gate {verdict} {
