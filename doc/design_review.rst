@@ -649,7 +649,7 @@ These faults were found by trying each case on commit 1af3f4f or 62e66c6.
 Found in the written-table check
 --------------------------------
 
-This fault was found by comparing written tables with ngspice between their entries.
+These faults were found by comparing written tables with ngspice between their entries.
 
 .. list-table::
    :header-rows: 1
@@ -665,3 +665,8 @@ This fault was found by comparing written tables with ngspice between their entr
      - high
      - It adds edge points, probes and points between written entries, and judges written values.
      - ``tests/heldout.test``, ``tests/refine.test``
+   * - DR89
+     - No hd cell was written at tt_025C_1v80, so signoff compared no hd table with the kit's.
+     - medium
+     - Runs fail without a cell of each flavour there. Training adds inputs of 25 window time scales.
+     - ``kit_corner_*`` in ``tests/driver.test``, ``tests/make.test``

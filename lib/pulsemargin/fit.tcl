@@ -1,7 +1,7 @@
 # Per-arc correction from training transients
 
 namespace eval ::pulsemargin::fit {
-    variable x_values {0.005 0.04 0.3 2 10 60 150 350 800 2000}
+    variable x_values {0.005 0.04 0.3 2 10 25 60 150 350 800 2000}
     variable load_indices {0 1 2 4 6}
     variable window_multiple 15.0
     variable ramp_steps 250

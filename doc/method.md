@@ -57,11 +57,11 @@ The residual is kept per training corner in units of tau plus the input transiti
 
 ## Training
 
-Each arc's correction is fitted on ngspice transients at the training corners. The CI plan trains at 0.6, 0.75, 0.9, 1.1, 1.35 and 1.8 V by -40, 50 and 125 C, and at each corner runs 10 input transitions by 5 loads:
+Each arc's correction is fitted on ngspice transients at the training corners. The CI plan trains at 0.6, 0.75, 0.9, 1.1, 1.35 and 1.8 V by -40, 50 and 125 C, and at each corner runs 11 input transitions by 5 loads:
 
 | Axis | Values |
 |---|---|
-| input transition | 0.005, 0.04, 0.3, 2, 10, 60, 150, 350, 800 and 2000 window time scales |
+| input transition | 0.005, 0.04, 0.3, 2, 10, 25, 60, 150, 350, 800 and 2000 window time scales |
 | load | the kit's loads of indices 0, 1, 2, 4 and 6 |
 
 The window time scale of an arc at a corner is the load plus a guessed capacitance, times V_DD, over the current that ngspice measured in the extraction sweeps at the corner's own temperature, scaled by width and stack depth. It is never taken from a card, so the training decks are the same whatever model is fitted, and a fault run takes them from the cache. The correction is never fitted on a transient at the held-out supplies (0.7, 0.8, 1.2 and 1.44 V) or temperatures (0, 25 and 85 C). Note that the gate's results at the CI plan's held-out corners guided the choice of the card's terms and of the training grid, as the design review records, so those corners are no longer untouched by the design.
@@ -83,6 +83,8 @@ Once a cell's tables are refined, the gate judges what the library holds. Every 
 The grid is the kit's, with input transitions added above the kit's range until they cover the slowest output transition of any cell of the flavour at that corner, because a slower cell of the library can drive any of them. That transition is estimated from measured data alone, as the largest ratio of output transition to window time scale at the fastest input of every training load, times that time scale at the corner's largest load. The ratio is taken over the training corners of the interval of supplies and temperatures that holds the corner, which are the corners that the residual blends there, and at a corner on a training supply that interval also takes the supply below it. The gate therefore runs the same decks whatever the model.
 
 A cell that misses is left out of the library and must stand in the plan's list of misses (`signoff/pending` for the CI plan), by a row FLAVOUR:liberty:CELL/CORNER/present or, for a corner left out whole, FLAVOUR:liberty:CORNER/present. A plan that names no list fails its run on any miss. The verdict fails when a miss is not listed, when a listed cell passes, or when a row names a cell or corner of the plan that the run did not evaluate. A row with glob characters must match a cell that the run evaluated and that missed, and no cell that passes. A liberty row of any other form is refused. Rows about cells or corners outside the plan are counted and left unjudged, because another plan's run judges them. The verdict names every miss of a cell, from the gate, the interpolation budget and leakage, and it is printed even when the Liberty writer or the report fails.
+
+A plan that writes the kit's own corner (tt_025C_1v80, read from the name of the kit's Liberty and checked against its nom_voltage and nom_temperature) must write at least one cell of every flavour there, because sign-off measures the median error against the kit's tables only on a written file. A flavour with no cell there fails the run whatever the list of misses holds.
 
 ## Refinement
 
