@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit 83e855f, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit 3e2bbb0, plan ci, model ekv2). The tables below come from that run.
 
 ## Temperature range
 
@@ -60,85 +60,85 @@ Each row is the worst of the gate's points at the corner against a direct transi
 | Corner | Arc edge | Worst figure | Error | Ratio | Verdict |
 | --- | --- | --- | --- | --- | --- |
 | tt_025C_1v20 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -5.9% | 1.18 | miss |
-| tt_025C_1v20 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.6% | 0.92 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.2% | 0.84 | pass |
 | tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | written transition | +3.6% | 0.71 | pass |
-| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.7% | 0.73 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.5% | 0.70 | pass |
 | tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +3.6% | 0.72 | pass |
-| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -1.7% | 0.34 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -1.5% | 0.30 | pass |
 | tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +4.7% | 0.94 | pass |
-| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -1.8% | 0.36 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +1.8% | 0.35 | pass |
 | tt_025C_1v20 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.1% | 1.01 | miss |
 | tt_025C_1v20 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +6.1% | 1.11 | miss |
 | tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | +5.3% | 1.07 | miss |
-| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -3.3% | 0.66 | pass |
+| tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -2.3% | 0.46 | pass |
 | tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +10.0% | 2.00 | miss |
 | tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +2.5% | 0.50 | pass |
 | tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | +6.9% | 1.39 | miss |
 | tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -2.1% | 0.42 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | delay | -9.3% | 1.03 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.1% | 0.61 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -82.4% | 2.91 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | written delay | -5.5% | 0.995 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.4% | 0.68 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -81.6% | 2.88 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.8% | 0.54 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +30.4% | 6.08 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | delay | +28.6% | 5.71 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.8% | 0.37 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -13.5% | 1.96 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -12.3% | 1.79 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +6.9% | 1.18 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | written delay | -13.7% | 0.86 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | written delay | -27.8% | 0.82 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | written transition | +10.1% | 0.61 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.3% | 0.66 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +3.0% | 0.59 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -8.8% | 1.77 | miss |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +2.9% | 0.59 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -8.1% | 1.62 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +6.2% | 1.04 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -6.1% | 1.17 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | delay | +2.6% | 0.53 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -7.2% | 1.43 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -2.0% | 0.41 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -4.4% | 0.88 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -7.3% | 1.46 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +1.3% | 0.25 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -4.3% | 0.87 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | written transition | +2.3% | 0.46 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | written transition | -4.3% | 0.85 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | written transition | -3.9% | 0.79 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | delay | +1.0% | 0.19 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.5% | 0.50 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +3.0% | 0.59 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.9% | 1.19 | miss |
+| tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -5.9% | 1.18 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | -5.2% | 1.03 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | -3.7% | 0.74 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | -3.2% | 0.63 | pass |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +4.6% | 0.92 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | -3.6% | 0.72 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +2.3% | 0.47 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +4.2% | 0.84 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -4.0% | 0.80 | pass |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -6.2% | 1.25 | miss |
-| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -3.6% | 0.71 | pass |
+| tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -3.5% | 0.71 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | written transition | +4.5% | 0.91 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.9% | 0.39 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -2.7% | 0.54 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -2.5% | 0.49 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +1.7% | 0.33 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +6.6% | 1.32 | miss |
-| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -0.9% | 0.18 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +0.9% | 0.18 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +4.4% | 0.89 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +1.8% | 0.36 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | -4.3% | 0.86 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y fall | transition | +3.6% | 0.71 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__inv_4 A->Y rise | delay | -12.1% | 2.43 | miss |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.2% | 0.64 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | delay | -3.4% | 0.68 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +5.8% | 1.16 | miss |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | delay | +2.2% | 0.43 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | delay | -3.3% | 0.66 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | +5.9% | 1.18 | miss |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -3.3% | 0.67 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -3.6% | 0.71 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | +3.7% | 0.74 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.1% | 0.63 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -5.1% | 1.03 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -5.1% | 1.01 | miss |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +2.2% | 0.44 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +2.8% | 0.56 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -5.1% | 1.02 | miss |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -3.3% | 0.65 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | -2.2% | 0.43 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -3.2% | 0.64 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +1.5% | 0.31 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -1.5% | 0.30 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | written transition | +1.2% | 0.25 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +3.8% | 0.76 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +4.0% | 0.80 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +4.1% | 0.81 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | +3.6% | 0.72 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | -3.7% | 0.74 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | -2.0% | 0.39 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | delay | +3.4% | 0.67 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -6.9% | 1.37 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -6.6% | 1.32 | miss |
 
 ## Gate points
 
@@ -147,20 +147,20 @@ Each row counts the gate's points in one flavour at one corner and those above 5
 | Flavour | Corner | Points | Misses | Share | Slow misses | Other misses |
 | --- | --- | --- | --- | --- | --- | --- |
 | hd | tt_025C_1v20 | 1648 | 3 | 0.2% | 3 | 0 |
-| hd | tt_025C_1v80 | 754 | 28 | 3.7% | 19 | 9 |
-| hd | tt_085C_0v70 | 2148 | 6 | 0.3% | 1 | 5 |
+| hd | tt_025C_1v80 | 1044 | 26 | 2.5% | 19 | 7 |
+| hd | tt_085C_0v70 | 2148 | 5 | 0.2% | 1 | 4 |
 | hd | tt_125C_0v70 | 1439 | 5 | 0.3% | 0 | 5 |
 | hd | tt_n40C_0v80 | 1916 | 2 | 0.1% | 0 | 2 |
 | hdll | tt_025C_1v20 | 832 | 59 | 7.1% | 1 | 58 |
-| hdll | tt_025C_1v80 | 882 | 7 | 0.8% | 5 | 2 |
-| hdll | tt_085C_0v70 | 1234 | 10 | 0.8% | 1 | 9 |
+| hdll | tt_025C_1v80 | 886 | 7 | 0.8% | 5 | 2 |
+| hdll | tt_085C_0v70 | 1234 | 9 | 0.7% | 1 | 8 |
 | hdll | tt_125C_0v70 | 1152 | 8 | 0.7% | 7 | 1 |
 | hdll | tt_n40C_0v80 | 1720 | 2 | 0.1% | 0 | 2 |
 
 | Flavour | Held-out corners | Points | Misses | Share |
 | --- | --- | --- | --- | --- |
-| hd | 5 | 7905 | 44 | 0.6% |
-| hdll | 5 | 5820 | 86 | 1.5% |
+| hd | 5 | 8195 | 41 | 0.5% |
+| hdll | 5 | 5824 | 85 | 1.5% |
 
 ## Model forms
 
@@ -168,13 +168,13 @@ Each entry is the worst ratio of the model to the gate's bound over the gate's o
 
 | Corner | Largest V_T (V) | Above threshold | ekv2 | wi |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v20 | 0.703 | yes | 2.00 | 8.49 |
-| tt_025C_1v80 | 0.703 | yes | 6.08 | 6.43 |
-| tt_085C_0v70 | 0.675 | yes | 1.43 | 14.23 |
-| tt_125C_0v70 | 0.668 | yes | 2.43 | 8.18 |
-| tt_n40C_0v80 | 0.733 | yes | 1.37 | 13.68 |
-| Every corner above threshold |  |  | 6.08 | 14.23 |
-| Points that miss there |  |  | 129 of 10487 | 8164 of 10487 |
+| tt_025C_1v20 | 0.703 | yes | 2.00 | 8.36 |
+| tt_025C_1v80 | 0.703 | yes | 5.71 | 6.28 |
+| tt_085C_0v70 | 0.675 | yes | 1.46 | 14.26 |
+| tt_125C_0v70 | 0.668 | yes | 2.43 | 8.25 |
+| tt_n40C_0v80 | 0.733 | yes | 1.32 | 13.58 |
+| Every corner above threshold |  |  | 5.71 | 14.26 |
+| Points that miss there |  |  | 125 of 10487 | 8034 of 10487 |
 
 ## Leakage
 
@@ -209,7 +209,8 @@ The median error of delays and slews against the kit's tables comes from the sig
 
 | Flavour | Corner | Median error |
 | --- | --- | --- |
-| hdll | tt_025C_1v80 | 13.2% (plain netlist) |
+| hd | tt_025C_1v80 | 4.6% (plain netlist) |
+| hdll | tt_025C_1v80 | 13.3% (plain netlist) |
 
 ## Table grids
 
@@ -217,11 +218,12 @@ index_1 holds the kit's input transitions, the points added above them to cover 
 
 | Flavour | Cell | Corner | index_1 (kit + added + inserted) | index_2 (kit + inserted) | Worst interpolation | Written |
 | --- | --- | --- | --- | --- | --- | --- |
+| hd | inv_4 | tt_025C_1v80 | 28 (7 + 1 + 20) | 28 (7 + 21) | 0.97 | yes |
 | hd | inv_4 | tt_125C_0v70 | 35 (7 + 5 + 23) | 30 (7 + 23) | 0.93 | yes |
 | hd | inv_4 | tt_n40C_0v80 | 40 (7 + 10 + 23) | 30 (7 + 23) | 0.99 | no |
 | hd | nand3_1 | tt_025C_1v20 | 25 (7 + 2 + 16) | 23 (7 + 16) | 0.97 | yes |
 | hd | nand3_1 | tt_085C_0v70 | 32 (7 + 6 + 19) | 24 (7 + 17) | 0.90 | yes |
-| hdll | inv_4 | tt_025C_1v80 | 20 (7 + 0 + 13) | 19 (7 + 12) | 0.93 | yes |
+| hdll | inv_4 | tt_025C_1v80 | 20 (7 + 0 + 13) | 20 (7 + 13) | 0.94 | yes |
 | hdll | inv_4 | tt_n40C_0v80 | 38 (7 + 8 + 23) | 30 (7 + 23) | 0.96 | yes |
 
 ## Transients
@@ -230,22 +232,22 @@ Direct characterisation would need one transient per entry of every delay table 
 
 | Training transients | Transients for the written tables by direct characterisation |
 | --- | --- |
-| 14400 | 13198 |
+| 15840 | 14806 |
 
 ## Written Liberty
 
-5 files were written under build/plans/ci/lib.
+6 files were written under build/plans/ci/lib.
 
 ## Step control
 
-Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 83e855f, plan ci, 28 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
+Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 3e2bbb0, plan ci, 48 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
 
 | Figure | Worst ratio | Point | Time points, rule | Time points, reference |
 | --- | --- | --- | --- | --- |
 | delay | -0.44 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 113 | 3831 |
-| transition | +0.59 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C tt_125C_0v75, input 2000 tau, load 17.05 fF | 581 | 11496 |
+| transition | +0.60 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C tt_n40C_1v10, input 800 tau, load 22.06 fF | 372 | 7824 |
 | input charge | -0.10 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C tt_n40C_0v60, input 0.005 tau, load 0.5 fF | 113 | 3831 |
-| all points |  |  | 26088 | 314985 |
+| all points |  |  | 25780 | 291931 |
 
 ## Run time
 
@@ -254,19 +256,19 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 | Stage | Work | Seconds |
 | --- | --- | --- |
 | run: kit |  | 1 |
-| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 141 |
-| run: training | 14400 transients, 48 ngspice runs started, 0 taken from the cache | 122 |
-| run: transfer | 184 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 33 |
-| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 148 |
-| run: heldout | 10487 transients, 64 ngspice runs started, 0 taken from the cache | 81 |
-| run: tables | 6 tables, 6 refined, 0 taken from an earlier run, in 2 Tcl workers | 148 |
-| run: written | 3238 transients between written entries, 20 ngspice runs started, 0 taken from the cache | 28 |
-| run: leakage | 100 operating points of 20 cells, 101 ngspice runs started, 0 taken from the cache | 17 |
-| run: liberty |  | 1 |
+| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 272 |
+| run: training | 15840 transients, 48 ngspice runs started, 0 taken from the cache | 194 |
+| run: transfer | 184 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 44 |
+| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 262 |
+| run: heldout | 10487 transients, 64 ngspice runs started, 0 taken from the cache | 124 |
+| run: tables | 7 tables, 7 refined, 0 taken from an earlier run, in 2 Tcl workers | 397 |
+| run: written | 3532 transients between written entries, 22 ngspice runs started, 0 taken from the cache | 38 |
+| run: leakage | 100 operating points of 20 cells, 101 ngspice runs started, 0 taken from the cache | 24 |
+| run: liberty |  | 3 |
 | run: report |  | 1 |
-| make test |  | 125 |
-| make run |  | 721 |
-| make forms |  | 134 |
-| make refit |  | 0 |
-| make signoff |  | 275 |
-| make test, run, forms, refit and signoff |  | 1255 |
+| make test |  | 199 |
+| make run |  | 1360 |
+| make forms |  | 234 |
+| make refit |  | 1 |
+| make signoff |  | 520 |
+| make test, run, forms, refit and signoff |  | 2314 |
