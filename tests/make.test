@@ -97,12 +97,15 @@ test ci-run-prints-pending-before-anything-else {.ci/run opens the log with the 
     expr {$pending > 0 && $pending < $install && $install < $check}
 } -result 1
 
-
 # Corners of a sign-off configuration, each {name lib-line}
 proc toml_corners {path} {
     set corners {}
     set text [pulsemargin::read_file $path]
-    foreach block [split [string map {{[[corner]]} \x01} $text] \x01] {
+    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
+        set end [string first "\n\[" $block]
+        if {$end >= 0} {
+            set block [string range $block 0 $end]
+        }
         if {![regexp -line {^name = "([^"]+)"} $block -> name]} {
             continue
         }
