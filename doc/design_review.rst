@@ -670,3 +670,8 @@ These faults were found by comparing written tables with ngspice between their e
      - medium
      - Runs fail without a cell of each flavour there. Training adds inputs of 25 window time scales.
      - ``kit_corner_*`` in ``tests/driver.test``, ``tests/make.test``
+   * - DR90
+     - Written hd inv_4 at tt_025C_1v80 missed by 1.002 of the bound between entries, where the model alone was at 0.85.
+     - low
+     - Interpolation keeps half the room that the model's worst gate error around it leaves.
+     - CI plan probe, ``tests/refine.test``

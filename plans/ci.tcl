@@ -25,4 +25,5 @@ dict create \
         {hdll nand3_1 tt_085C_0v70 C fall 18.2505 0.5}
         {hd inv_4 tt_025C_1v80 A fall 0.963 0.898}
         {hd inv_4 tt_025C_1v80 A fall 0.7569 0.5}
+        {hd inv_4 tt_025C_1v80 A fall 1.04 1.0}
     }

@@ -55,6 +55,7 @@ namespace eval driver_test {
         stub ::pulsemargin::run::measure_stage {plan} {}
         stub ::pulsemargin::run::slew_stage {plan} {}
         stub ::pulsemargin::run::transfer_stage {plan} {return 0}
+        stub ::pulsemargin::run::cell_errors {records wanted} {return {}}
         stub ::pulsemargin::run::run_workers {plan form stage jobs} {
             variable worker_counts {computed 1 reused 0}
             set path [pulsemargin::plan_dir predict $form.$stage.0.dict]
@@ -64,7 +65,7 @@ namespace eval driver_test {
                 pulsemargin::write_dict $path [dict create {hd inv_4 tt_085C_0v70} $::driver_test::canned_tables]
             } else {
                 pulsemargin::write_dict $path [dict create {hd inv_4 tt_085C_0v70} \
-                    [list {1e-10 2e-10} {1e-14 2e-14} {} {1.8 {inv_4 A->Y rise} 2e-10 1e-14 transition}]]
+                    [list {1e-10 2e-10} {1e-14 2e-14} {} {1.8 {inv_4 A->Y rise} 2e-10 1e-14 transition 1.0}]]
             }
             return [list $path]
         }
@@ -98,7 +99,7 @@ namespace eval driver_test {
         list $code $message $leakage_items
     } -cleanup {
         restore
-    } -match glob -output {*FAIL miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_085C_0v70/present inv_4 A->Y rise transition: interpolation 1.80 of the 1% or 0.4 ps budget*
+    } -match glob -output {*FAIL miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_085C_0v70/present inv_4 A->Y rise transition: interpolation 1.80 of its 1% or 0.4 ps budget*
 *FAIL miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__nand3_1/tt_085C_0v70/present * (+0.0%, 1.50 of the bound)*; leakage at A=0 2e-10 W against ngspice 1e-10 W (+100.0%), outside 25%
 } -result {1 {held-out gate failed: 2 problems} {{hd inv_4 tt_085C_0v70} {hd nand3_1 tt_085C_0v70}}}
 
@@ -137,7 +138,7 @@ namespace eval driver_test {
         set tables [dict create {0 rise} [dict create cell_rise $table rise_transition $table] \
             {0 fall} [dict create cell_fall $table fall_transition $table]]
         set written [dict create {0 rise} {{{1.5e-10 1.5e-14}} {{2.5e-10 2.5e-10}}} {0 fall} {{} {}}]
-        return [list {1e-10 2e-10} {1e-14 2e-14} $tables {0.5 {inv_4 A->Y rise} 2e-10 1e-14 delay} $written]
+        return [list {1e-10 2e-10} {1e-14 2e-14} $tables {0.5 {inv_4 A->Y rise} 2e-10 1e-14 delay 1.0} $written]
     }
 
     # ngspice's delay at the centre, where the model agrees with it

@@ -190,7 +190,7 @@ namespace eval heldout_test {
     test interpolation_miss_of_a_listed_cell_holds {nand3_1 passes the gate, its tables miss the budget} -body {
         set records [list [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 0.5 0.5]]
         set interpolation [dict create {hd sky130_fd_sc_hd__nand3_1 tt_n40C_0v80} \
-            {1.01 {nand3_1 A->Y fall} 1e-10 1e-14 delay}]
+            {1.01 {nand3_1 A->Y fall} 1e-10 1e-14 delay 1.0}]
         set verdict [::pulsemargin::heldout::verdict $records $pending $interpolation]
         list [dict get $verdict misses] [dict get $verdict problems]
     } -result {{{hd sky130_fd_sc_hd__nand3_1 tt_n40C_0v80}} {}}
@@ -199,15 +199,15 @@ namespace eval heldout_test {
         set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5] \
             [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 1.5 0.5]]
         set interpolation [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} \
-            {1.8 {inv_4 A->Y rise} 2e-10 1e-14 transition}]
+            {1.8 {inv_4 A->Y rise} 2e-10 1e-14 transition 1.0}]
         dict get [::pulsemargin::heldout::verdict $records $pending $interpolation] problems
-    } -result {{miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present inv_4 A->Y rise transition: interpolation 1.80 of the 1% or 0.4 ps budget at slew 200 ps load 10 fF}}
+    } -result {{miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present inv_4 A->Y rise transition: interpolation 1.80 of its 1% or 0.4 ps budget at slew 200 ps load 10 fF}}
 
     test interpolation_within_budget_is_no_miss {0.99 of the budget} -body {
         set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5] \
             [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 1.5 0.5]]
         set interpolation [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} \
-            {0.99 {inv_4 A->Y rise} 2e-10 1e-14 transition}]
+            {0.99 {inv_4 A->Y rise} 2e-10 1e-14 transition 1.0}]
         set verdict [::pulsemargin::heldout::verdict $records $pending $interpolation]
         list [dict get $verdict misses] [dict get $verdict problems]
     } -result {{{hd sky130_fd_sc_hd__nand3_1 tt_n40C_0v80}} {}}
@@ -216,9 +216,21 @@ namespace eval heldout_test {
         set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 0.5 0.5] \
             [record sky130_fd_sc_hd__nand3_1 tt_n40C_0v80 1.5 0.5]]
         set interpolation [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} \
-            {Inf {inv_4 A->Y rise} 2e-10 1e-14 delay}]
+            {Inf {inv_4 A->Y rise} 2e-10 1e-14 delay 1.0}]
         lindex [dict get [::pulsemargin::heldout::verdict $records $pending $interpolation] problems] 0
     } -result {miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present inv_4 A->Y rise delay: the model gives no prediction near slew 200 ps load 10 fF}
+
+    test interpolation_with_less_room_names_its_share {0.18 of the budget left} -body {
+        ::pulsemargin::heldout::describe_interpolation {1.27 {inv_4 A->Y rise} 4.746e-7 2.734e-15 transition 0.175}
+    } -result {inv_4 A->Y rise transition: interpolation 1.27 of its budget, 0.17 of 1% or 0.4 ps where the model's own error leaves less room, at slew 4.746e+05 ps load 2.734 fF}
+
+    test interpolation_with_no_room_is_not_a_missing_prediction {a share of 0} -body {
+        ::pulsemargin::heldout::describe_interpolation {Inf {inv_4 A->Y rise} 2e-10 1e-14 delay 0.0}
+    } -result {inv_4 A->Y rise delay: the model's own error leaves interpolation no budget near slew 200 ps load 10 fF}
+
+    test garbled_interpolation_miss_fails {no share} -body {
+        ::pulsemargin::heldout::describe_interpolation {1.27 {inv_4 A->Y rise} 2e-10 1e-14 delay}
+    } -returnCodes error -result {interpolation miss {1.27 {inv_4 A->Y rise} 2e-10 1e-14 delay} is not {ratio label slew load figure share}}
 
     puts "heldout: point counts"
 
@@ -285,7 +297,7 @@ namespace eval heldout_test {
     test every_miss_of_a_cell_is_named {a gate, an interpolation and a leakage miss on one cell} -body {
         set records [list [record sky130_fd_sc_hd__inv_4 tt_n40C_0v80 1.5 0.5]]
         set interpolation [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} \
-            {1.8 {inv_4 A->Y rise} 2e-10 1e-14 transition}]
+            {1.8 {inv_4 A->Y rise} 2e-10 1e-14 transition 1.0}]
         set leakage [dict create {hd sky130_fd_sc_hd__inv_4 tt_n40C_0v80} [leak 2.0]]
         lindex [dict get [::pulsemargin::heldout::verdict $records {} $interpolation $leakage] problems] 0
     } -match glob -result {miss not on signoff/pending: hd:liberty:sky130_fd_sc_hd__inv_4/tt_n40C_0v80/present sky130_fd_sc_hd__inv_4 A->Y fall delay * (+0.0%, 1.50 of the bound)*; inv_4 A->Y rise transition: interpolation 1.80 *; leakage at A=0 2e-10 W against ngspice 1e-10 W (+100.0%), outside 25%}

@@ -78,6 +78,113 @@ namespace eval refine_test {
         list [::pulsemargin::run::interpolation_ratio 1e-10 {}] [::pulsemargin::run::interpolation_ratio {} 1e-10]
     } -result {Inf Inf}
 
+    test ratio_with_half_the_budget_left {99.49 and 99.51 ps where the grid gives 100 ps} -body {
+        list [expr {[::pulsemargin::run::interpolation_ratio 100e-12 99.49e-12 0.5] > 1.0}] \
+            [expr {[::pulsemargin::run::interpolation_ratio 100e-12 99.51e-12 0.5] <= 1.0}]
+    } -result {1 1}
+
+    test ratio_with_no_budget_left_is_infinite {a share of 0} -body {
+        ::pulsemargin::run::interpolation_ratio 100e-12 100e-12 0.0
+    } -result Inf
+
+    puts "refine: the model's room"
+
+    test whole_budget_up_to_six_tenths {0.6 and 0.61 of the bound} -body {
+        list [::pulsemargin::run::room_share 0.6] [figures [::pulsemargin::run::room_share 0.61]]
+    } -result {1.0 0.975}
+
+    test half_the_room_above_six_tenths {0.85 of the bound leaves 0.075, half a fifth of 0.375} -body {
+        figures [::pulsemargin::run::room_share 0.85]
+    } -result 0.375
+
+    test no_room_at_or_past_the_bound {1.0, 1.2 and an infinite error} -body {
+        list [::pulsemargin::run::room_share 1.0] [::pulsemargin::run::room_share 1.2] [::pulsemargin::run::room_share Inf]
+    } -result {0.0 0.0 0.0}
+
+    test garbled_error_fails {not a number} -body {
+        ::pulsemargin::run::room_share 0.8x
+    } -returnCodes error -result {model error 0.8x is not a number}
+
+    test centre_axis_holds_the_ends_and_midpoints {three entries} -body {
+        figures [::pulsemargin::run::centre_axis {1.0 3.0 7.0}]
+    } -result {1 2 5 7}
+
+    # Gate record of one point, with its delay and transition ratios
+    proc gate {slew load delay {transition 0.0}} {
+        return [dict create slew $slew load $load delay_ratio $delay transition_ratio $transition]
+    }
+
+    # Gate records of the grid {1 3 5} by {1 3 5}, each a ratio of its own
+    proc gate_grid {} {
+        set records {}
+        foreach point [::pulsemargin::heldout::points {1.0 3.0 5.0} {1.0 3.0 5.0}] {
+            lassign $point s c
+            lappend records [gate $s $c [expr {0.01 * $s + 0.001 * $c}] [expr {-0.02 * $c}]]
+        }
+        return $records
+    }
+
+    test worst_of_each_cell_of_the_gate_points {cells of {1 2 4 5} by {1 2 4 5}} -body {
+        set worst [::pulsemargin::run::model_worst [gate_grid] {1.0 3.0 5.0} {1.0 3.0 5.0}]
+        list [lmap row [dict get $worst delay] {figures $row}] [lmap row [dict get $worst transition] {figures $row}]
+    } -result {{{0.022 0.024 0.025} {0.042 0.044 0.045} {0.052 0.054 0.055}} {{0.04 0.08 0.1} {0.04 0.08 0.1} {0.04 0.08 0.1}}}
+
+    test worst_of_a_cell_in_one_order {0.3 then -0.7 inside the first cell} -body {
+        set records [concat [gate_grid] [list [gate 1.5 1.5 0.3] [gate 1.6 1.6 -0.7]]]
+        lindex [dict get [::pulsemargin::run::model_worst $records {1.0 3.0 5.0} {1.0 3.0 5.0}] delay] 0 0
+    } -result 0.7
+
+    test worst_of_a_cell_in_the_other_order {-0.7 then 0.3} -body {
+        set records [concat [gate_grid] [list [gate 1.6 1.6 -0.7] [gate 1.5 1.5 0.3]]]
+        lindex [dict get [::pulsemargin::run::model_worst $records {1.0 3.0 5.0} {1.0 3.0 5.0}] delay] 0 0
+    } -result 0.7
+
+    test point_on_a_shared_line_counts_for_both_cells {0.9 at slew 2, load 3} -body {
+        set records [concat [gate_grid] [list [gate 2.0 3.0 0.9]]]
+        set rows [dict get [::pulsemargin::run::model_worst $records {1.0 3.0 5.0} {1.0 3.0 5.0}] delay]
+        list [lindex $rows 0 1] [lindex $rows 1 1] [figures [lindex $rows 2 1]]
+    } -result {0.9 0.9 0.054}
+
+    test infinite_error_is_kept {a point the model could not predict} -body {
+        set records [concat [gate_grid] [list [gate 4.5 4.5 Inf]]]
+        lindex [dict get [::pulsemargin::run::model_worst $records {1.0 3.0 5.0} {1.0 3.0 5.0}] delay] 2 2
+    } -result Inf
+
+    test cell_without_a_gate_point_fails {every point above slew 3 left out} -body {
+        set records [lmap record [gate_grid] {
+            if {[dict get $record slew] > 3.0} continue
+            set record
+        }]
+        ::pulsemargin::run::model_worst $records {1.0 3.0 5.0} {1.0 3.0 5.0}
+    } -returnCodes error -result {no gate point of delay in the cell at slew 4.0 load 1.0}
+
+    test garbled_gate_ratio_fails {a ratio that is not a number} -body {
+        ::pulsemargin::run::model_worst [concat [gate_grid] [list [gate 1.5 1.5 0.3x]]] {1.0 3.0 5.0} {1.0 3.0 5.0}
+    } -returnCodes error -result {gate record at slew 1.5 load 1.5: delay ratio 0.3x}
+
+    # Rooms of one edge whose cells all differ
+    proc errors {} {
+        return [dict create {0 fall} [dict create slews {1.0 2.0 4.0 5.0} loads {1.0 2.0 4.0 5.0} \
+            delay {{0.1 0.7 0.65} {0.8 0.9 0.95} {0.62 0.85 1.0}} \
+            transition {{0.0 0.0 0.0} {0.0 0.0 0.0} {0.0 0.0 0.8}}]]
+    }
+
+    test share_off_the_grid_in_both_axes {slew 3, load 1.5, then slew 1.5, load 3} -body {
+        set edge [dict create arc 0 edge fall]
+        figures [list [::pulsemargin::run::model_share [errors] $edge delay 3.0 1.5] \
+            [::pulsemargin::run::model_share [errors] $edge delay 1.5 3.0]]
+    } -result {0.5 0.75}
+
+    test share_in_the_last_interval {slew and load 4.5} -body {
+        set edge [dict create arc 0 edge fall]
+        figures [list [::pulsemargin::run::model_share [errors] $edge delay 4.5 4.5] \
+            [::pulsemargin::run::model_share [errors] $edge transition 4.5 4.5]]
+    } -result {0 0.5}
+
+    test share_of_an_edge_without_gate_errors_fails {the rise edge} -body {
+        ::pulsemargin::run::model_share [errors] [dict create arc 0 edge rise name x input A output Y when {}] delay 3.0 3.0
+    } -returnCodes error -result {x A->Y rise: no gate errors to size its interpolation budget}
+
     puts "refine: inserted points"
 
     test worst_interval_first_in_one_order {room for one, the second interval misses more} -body {
@@ -116,6 +223,19 @@ namespace eval refine_test {
     } -cleanup {
         set ::pulsemargin::run::insert_limit $saved
     } -result {{1 2 3} {1 2 3}}
+
+    # A quarter of the budget where the model leaves little room
+    proc quarter {edge figure slew load} {
+        return 0.25
+    }
+
+    test less_room_takes_more_points {square in the slew, a quarter of the budget} -body {
+        lassign [::pulsemargin::run::refine [list [edge a]] [namespace current]::square \
+            {0 1e-10 2e-10} {1e-15 1e-13}] whole
+        lassign [::pulsemargin::run::refine [list [edge a]] [namespace current]::square \
+            {0 1e-10 2e-10} {1e-15 1e-13} [namespace current]::quarter] slews loads worst
+        list [expr {[llength $slews] > [llength $whole]}] [expr {[lindex $worst 0] <= 1.0}] [lindex $worst 5]
+    } -result {1 1 0.25}
 
     test table_at_the_limit_is_a_miss_with_its_figure {two inserted points cannot hold a square} -setup {
         set saved $::pulsemargin::run::insert_limit
@@ -204,6 +324,17 @@ namespace eval refine_test {
             {0 5e-11 1e-10 2e-10} {1e-15 1e-13} {0 1e-10 2e-10} {1e-15 1e-13}] points values
         lmap point $points {figures $point}
     } -result {{2.5e-11 1e-15} {7.5e-11 1e-15} {2.5e-11 1e-13} {7.5e-11 1e-13} {2.5e-11 5.05e-14}}
+
+    # A tenth of the budget below 50 ps
+    proc fast_tenth {edge figure slew load} {
+        return [expr {$slew < 5e-11 ? 0.1 : 1.0}]
+    }
+
+    test written_points_take_the_centre_with_the_least_room {cubic, the faster half has a tenth} -body {
+        lassign [::pulsemargin::run::written_points [edge a] [namespace current]::cubic \
+            {0 5e-11 1e-10 2e-10} {1e-15 1e-13} {0 1e-10 2e-10} {1e-15 1e-13} [namespace current]::fast_tenth] points
+        figures [lindex $points end]
+    } -result {2.5e-11 5.05e-14}
 
     puts "refine: worker shares"
 

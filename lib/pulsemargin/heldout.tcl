@@ -452,11 +452,23 @@ proc ::pulsemargin::heldout::describe_leakage {figures} {
 
 # Text of an interpolation miss {ratio label slew load figure}
 proc ::pulsemargin::heldout::describe_interpolation {worst} {
-    lassign $worst ratio label slew load figure
-    if {$ratio == Inf} {
+    if {[llength $worst] != 6} {
+        error "interpolation miss {$worst} is not {ratio label slew load figure share}"
+    }
+    lassign $worst ratio label slew load figure share
+    if {$ratio == Inf && $share > 0.0} {
         return [format "%s %s: the model gives no prediction near slew %.4g ps load %.4g fF" \
             $label $figure [expr {$slew * 1e12}] [expr {$load * 1e15}]]
     }
-    return [format "%s %s: interpolation %.2f of the 1%% or 0.4 ps budget at slew %.4g ps load %.4g fF" \
-        $label $figure $ratio [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+    if {!($share > 0.0)} {
+        return [format "%s %s: the model's own error leaves interpolation no budget near slew %.4g ps load %.4g fF" \
+            $label $figure [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+    }
+    if {$share < 1.0} {
+        set budget [format "budget, %.2f of 1%% or 0.4 ps where the model's own error leaves less room," $share]
+    } else {
+        set budget "1% or 0.4 ps budget"
+    }
+    return [format "%s %s: interpolation %.2f of its %s at slew %.4g ps load %.4g fF" \
+        $label $figure $ratio $budget [expr {$slew * 1e12}] [expr {$load * 1e15}]]
 }

@@ -542,7 +542,7 @@ proc ::pulsemargin::report::steps_section {} {
 # Index sizes of every refined table
 proc ::pulsemargin::report::grids_section {grids written} {
     set lines [list "## Table grids" "" \
-        "index_1 holds the kit's input transitions, the points added above them to cover the slowest output transition, and the points inserted by refinement. index_2 holds the kit's loads and the inserted points. The last column is the worst interpolation error at a midpoint or cell centre, in units of the 1% or 0.4 ps budget. A cell above 1 is left out of the library." ""]
+        "index_1 holds the kit's input transitions, the points added above them to cover the slowest output transition, and the points inserted by refinement. index_2 holds the kit's loads and the inserted points. The last column is the worst interpolation error at a midpoint or cell centre, in units of its budget: 1% or 0.4 ps, or less where the model's own error leaves less room. A cell above 1 is left out of the library." ""]
     lappend lines [row {Flavour Cell Corner {index_1 (kit + added + inserted)} {index_2 (kit + inserted)} {Worst interpolation} Written}]
     lappend lines [row {--- --- --- --- --- --- ---}]
     foreach key [lsort [dict keys $grids]] {

@@ -644,17 +644,19 @@ proc ::pulsemargin::run::ngspice_work {before} {
 proc ::pulsemargin::run::tables_job {plan form part count} {
     set corrections [pulsemargin::read_dict [pulsemargin::plan_dir predict $form.corrections.dict]]
     set slews [pulsemargin::read_dict [pulsemargin::plan_dir predict slews.dict]]
-    set wanted [dict get [pulsemargin::read_dict [pulsemargin::plan_dir predict write.dict]] items]
+    set write [pulsemargin::read_dict [pulsemargin::plan_dir predict write.dict]]
+    set wanted [dict get $write items]
     set cell_results [dict create]
     foreach item [share $wanted $part $count] {
         lassign $item flavour cell corner_name
         set corner [pulsemargin::arcs::corner $corner_name]
         pulsemargin::say "predict: $flavour $cell $corner_name"
         set edge_keys [lmap edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {edge_key $edge}]
+        set errors [dict get $write errors $item]
         set inputs [list $item [dict get $slews $flavour $corner_name] [cards_text $plan] \
-            [lmap key $edge_keys {dict get $corrections $key}]]
+            [lmap key $edge_keys {dict get $corrections $key}] $errors]
         set result [remembered tables "$flavour $cell $corner_name" $inputs {
-            cell_tables $plan $corrections $flavour $cell $corner [dict get $slews $flavour $corner_name]
+            cell_tables $plan $corrections $flavour $cell $corner [dict get $slews $flavour $corner_name] $errors
         }]
         if {[lindex $result 3 0] > 1.0} {
             pulsemargin::say "predict: $flavour $cell $corner_name: [pulsemargin::heldout::describe_interpolation [lindex $result 3]]"
@@ -815,14 +817,119 @@ proc ::pulsemargin::run::extend_slews {slews largest ratio} {
 
 # Interpolation error in units of its budget
 # The budget is 1% or 0.4 ps, whichever is larger, a fifth of each part of
-# the gate's bound. A missing value is an infinite miss.
-proc ::pulsemargin::run::interpolation_ratio {interpolated model} {
+# the gate's bound, times the share that the model's error leaves. A
+# missing value, or no share left, is an infinite miss.
+proc ::pulsemargin::run::interpolation_ratio {interpolated model {share 1.0}} {
     variable refine_pct
     variable refine_ps
-    if {![pulsemargin::is_number $interpolated] || ![pulsemargin::is_number $model]} {
+    if {![pulsemargin::is_number $interpolated] || ![pulsemargin::is_number $model] || !($share > 0.0)} {
         return Inf
     }
-    return [expr {abs($interpolated - $model) / max($refine_pct / 100.0 * abs($model), $refine_ps * 1e-12)}]
+    return [expr {abs($interpolated - $model) / ($share * max($refine_pct / 100.0 * abs($model), $refine_ps * 1e-12))}]
+}
+
+# Share of the interpolation budget that the model's error leaves
+# worst is the model's worst error around a point, in units of the gate's
+# bound. Interpolation keeps its whole budget up to 0.6 of the bound.
+# Above that it keeps half of what the model leaves, and the other half
+# covers how the model's error moves between the gate's points.
+proc ::pulsemargin::run::room_share {worst} {
+    variable refine_pct
+    if {![pulsemargin::is_number $worst] && $worst ne "Inf"} {
+        error "model error $worst is not a number"
+    }
+    set budget [expr {$refine_pct / $pulsemargin::heldout::bound_pct}]
+    return [expr {max(0.0, min(1.0, (1.0 - $worst) / (2.0 * $budget)))}]
+}
+
+# Gate axis of cell centres and outer entries
+# The entries that the gate judges along the middle of a table: the first
+# and last entry of the axis and the midpoint of every interval.
+proc ::pulsemargin::run::centre_axis {values} {
+    set result [list [lindex $values 0]]
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        lappend result [expr {0.5 * ($low + $high)}]
+    }
+    lappend result [lindex $values end]
+    return $result
+}
+
+# Model's worst error in each cell of the gate's own points
+# The gate judges every cell centre and every entry and midpoint along the
+# grid's edges, so the centre axes of slews and loads hold a gate point
+# at every crossing. Each cell of those axes takes the largest error
+# ratio, delay or transition apart, of the gate points on or inside it,
+# probes among them. Records are the gate's records of one arc edge at
+# one corner. Returns {delay rows transition rows}, a row per interval
+# of slews. A cell with no gate point fails.
+proc ::pulsemargin::run::model_worst {records slews loads} {
+    set centre_slews [centre_axis $slews]
+    set centre_loads [centre_axis $loads]
+    set rows [expr {[llength $centre_slews] - 1}]
+    set columns [expr {[llength $centre_loads] - 1}]
+    set result [dict create]
+    foreach figure {delay transition} {
+        set cells [lrepeat $rows [lrepeat $columns {}]]
+        foreach record $records {
+            set ratio [dict get $record ${figure}_ratio]
+            if {![pulsemargin::is_number $ratio] && $ratio ni {Inf -Inf}} {
+                error "gate record at slew [dict get $record slew] load [dict get $record load]: $figure ratio $ratio"
+            }
+            set s [dict get $record slew]
+            set c [dict get $record load]
+            for {set i 0} {$i < $rows} {incr i} {
+                if {![within $s [lindex $centre_slews $i] [lindex $centre_slews $i+1]]} {
+                    continue
+                }
+                for {set j 0} {$j < $columns} {incr j} {
+                    if {![within $c [lindex $centre_loads $j] [lindex $centre_loads $j+1]]} {
+                        continue
+                    }
+                    set old [lindex $cells $i $j]
+                    if {$old eq {} || abs($ratio) > $old} {
+                        lset cells $i $j [expr {abs($ratio)}]
+                    }
+                }
+            }
+        }
+        foreach row $cells i [lrange $centre_slews 0 end-1] {
+            foreach value $row j [lrange $centre_loads 0 end-1] {
+                if {$value eq {}} {
+                    error "no gate point of $figure in the cell at slew $i load $j"
+                }
+            }
+        }
+        dict set result $figure $cells
+    }
+    return $result
+}
+
+# Whether a value lies in a closed interval, to a part in 1e9
+proc ::pulsemargin::run::within {value low high} {
+    set slack [expr {1e-9 * max(abs($low), abs($high))}]
+    return [expr {$value >= $low - $slack && $value <= $high + $slack}]
+}
+
+# Model's worst error by cell of the gate's points, for one edge
+# Returns {slews loads delay transition}: the centre axes and the rows of
+# model_worst.
+proc ::pulsemargin::run::edge_errors {records slews loads} {
+    return [dict merge [dict create slews [centre_axis $slews] loads [centre_axis $loads]] \
+        [model_worst $records $slews $loads]]
+}
+
+# Share of the budget at a point of one arc edge
+# errors holds the edge_errors of every arc edge of the table, by
+# {arc edge}. An edge with none fails.
+proc ::pulsemargin::run::model_share {errors edge figure slew load} {
+    set key [list [dict get $edge arc] [dict get $edge edge]]
+    if {![dict exists $errors $key]} {
+        error "[pulsemargin::arcs::label $edge]: no gate errors to size its interpolation budget"
+    }
+    set edge_errors [dict get $errors $key]
+    set i [lindex [pulsemargin::heldout::interval [dict get $edge_errors slews] $slew] 0]
+    set j [lindex [pulsemargin::heldout::interval [dict get $edge_errors loads] $load] 0]
+    return [room_share [lindex [dict get $edge_errors $figure] $i $j]]
 }
 
 # Midpoints in the worst intervals that miss, while room is left
@@ -850,21 +957,24 @@ proc ::pulsemargin::run::insert_points {values misses room} {
 # Refine a cell's grid where interpolation misses the model
 # In each round the worst interval of each axis gets a midpoint, where
 # linear interpolation along a grid line misses the model at its middle.
+# share_command, if given, gets an edge, a figure, a slew and a load, and
+# returns the share of the budget that the model's own error leaves there.
 # Where bilinear interpolation misses at the centre of a table cell and
 # neither of its intervals misses along a line, both intervals count as
 # missing. One point a round puts the points where the misses are largest.
 # On hd inv_4 at tt_125C_1v80 it met the budget with 14 and 18 points, where
 # a midpoint in every missing interval still missed with 13 and 20. Each
 # axis takes at most insert_limit points. Returns the grid and the worst
-# miss {ratio label slew load figure} left at a midpoint or cell centre.
+# miss {ratio label slew load figure share} left at a midpoint or cell
+# centre.
 # value_command gets an edge, a slew and a load, and returns
 # {delay transition}, or nothing where the model cannot predict.
-proc ::pulsemargin::run::refine {edges value_command slews loads} {
+proc ::pulsemargin::run::refine {edges value_command slews loads {share_command {}}} {
     variable insert_limit
     set slew_room $insert_limit
     set load_room $insert_limit
     while {1} {
-        lassign [grid_misses $edges $value_command $slews $loads] slew_miss load_miss worst
+        lassign [grid_misses $edges $value_command $slews $loads $share_command] slew_miss load_miss worst
         if {[lindex $worst 0] == Inf} {
             break
         }
@@ -882,10 +992,10 @@ proc ::pulsemargin::run::refine {edges value_command slews loads} {
 }
 
 # Misses of every interval of both axes, and the worst single one
-proc ::pulsemargin::run::grid_misses {edges value_command slews loads} {
+proc ::pulsemargin::run::grid_misses {edges value_command slews loads {share_command {}}} {
     set slew_miss [lrepeat [expr {[llength $slews] - 1}] 0.0]
     set load_miss [lrepeat [expr {[llength $loads] - 1}] 0.0]
-    set worst [list 0.0 {} {} {} {}]
+    set worst [list 0.0 {} {} {} {} 1.0]
     set centres {}
     foreach edge $edges {
         set value [dict create]
@@ -903,7 +1013,7 @@ proc ::pulsemargin::run::grid_misses {edges value_command slews loads} {
                 # Along the load axis
                 if {$j + 1 < [llength $loads]} {
                     set c1 [lindex $loads $j+1]
-                    set miss [point_miss $value_command $edge [list $here [dict get $value [list $s $c1]]] \
+                    set miss [point_miss $value_command $share_command $edge [list $here [dict get $value [list $s $c1]]] \
                         $s [expr {0.5 * ($c + $c1)}]]
                     lset load_miss $j [expr {max([lindex $load_miss $j], [lindex $miss 0])}]
                     set worst [worse $worst $miss]
@@ -912,7 +1022,7 @@ proc ::pulsemargin::run::grid_misses {edges value_command slews loads} {
                 # Along the slew axis
                 if {$i + 1 < [llength $slews]} {
                     set s1 [lindex $slews $i+1]
-                    set miss [point_miss $value_command $edge [list $here [dict get $value [list $s1 $c]]] \
+                    set miss [point_miss $value_command $share_command $edge [list $here [dict get $value [list $s1 $c]]] \
                         [expr {0.5 * ($s + $s1)}] $c]
                     lset slew_miss $i [expr {max([lindex $slew_miss $i], [lindex $miss 0])}]
                     set worst [worse $worst $miss]
@@ -924,7 +1034,7 @@ proc ::pulsemargin::run::grid_misses {edges value_command slews loads} {
                     set c1 [lindex $loads $j+1]
                     set corners [list $here [dict get $value [list $s $c1]] \
                         [dict get $value [list $s1 $c]] [dict get $value [list $s1 $c1]]]
-                    set miss [point_miss $value_command $edge $corners \
+                    set miss [point_miss $value_command $share_command $edge $corners \
                         [expr {0.5 * ($s + $s1)}] [expr {0.5 * ($c + $c1)}]]
                     lappend centres [list $i $j [lindex $miss 0]]
                     set worst [worse $worst $miss]
@@ -949,12 +1059,13 @@ proc ::pulsemargin::run::grid_misses {edges value_command slews loads} {
 }
 
 # Miss of the mean of grid values against the model at one point
-# Returns {ratio label slew load figure}, where figure names the worse of
-# delay and transition.
-proc ::pulsemargin::run::point_miss {value_command edge values slew load} {
+# Returns {ratio label slew load figure share}, where figure names the
+# worse of delay and transition, and share is the part of the budget that
+# the model's error leaves there.
+proc ::pulsemargin::run::point_miss {value_command share_command edge values slew load} {
     set model [{*}$value_command $edge $slew $load]
     set label [pulsemargin::arcs::label $edge]
-    set result [list 0.0 $label $slew $load delay]
+    set result [list 0.0 $label $slew $load delay 1.0]
     foreach k {0 1} figure {delay transition} {
         set sum 0.0
         set complete [expr {[llength $model] == 2}]
@@ -966,11 +1077,15 @@ proc ::pulsemargin::run::point_miss {value_command edge values slew load} {
             set sum [expr {$sum + [lindex $value $k]}]
         }
         if {!$complete} {
-            return [list Inf $label $slew $load $figure]
+            return [list Inf $label $slew $load $figure 1.0]
         }
-        set ratio [interpolation_ratio [expr {$sum / [llength $values]}] [lindex $model $k]]
+        set share 1.0
+        if {[llength $share_command]} {
+            set share [{*}$share_command $edge $figure $slew $load]
+        }
+        set ratio [interpolation_ratio [expr {$sum / [llength $values]}] [lindex $model $k] $share]
         if {$ratio > [lindex $result 0]} {
-            set result [list $ratio $label $slew $load $figure]
+            set result [list $ratio $label $slew $load $figure $share]
         }
     }
     return $result
@@ -986,7 +1101,8 @@ proc ::pulsemargin::run::edge_value {corrections corner edge slew load} {
 }
 
 # Tables of one cell at one corner
-proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews} {
+# errors holds the edge_errors of every arc edge of the cell at the corner.
+proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews errors} {
     set grid [pulsemargin::kit::grid $flavour $cell]
     set loads {}
     foreach value [dict get $grid index_2] {
@@ -994,9 +1110,10 @@ proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews
     }
     set edges [lindex [pulsemargin::arcs::edges $flavour $cell] 1]
     set value_command [list [namespace current]::edge_value $corrections $corner]
+    set share_command [list [namespace current]::model_share $errors]
     set gate_slews $slews
     set gate_loads $loads
-    lassign [refine $edges $value_command $slews $loads] slews loads worst
+    lassign [refine $edges $value_command $slews $loads $share_command] slews loads worst
     if {[lindex $worst 0] > 1.0} {
         return [list $slews $loads {} $worst {}]
     }
@@ -1027,9 +1144,37 @@ proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews
             cell_$edge_name [dict create index_1 $slews index_2 $loads values $delays] \
             ${edge_name}_transition [dict create index_1 $slews index_2 $loads values $transitions]]
         dict set written [list [dict get $edge arc] $edge_name] \
-            [written_points $edge $value_command $slews $loads $gate_slews $gate_loads]
+            [written_points $edge $value_command $slews $loads $gate_slews $gate_loads $share_command]
     }
     return [list $slews $loads $tables $worst $written]
+}
+
+# Model's worst errors of the cells to write
+# Returns, by {flavour cell corner} of wanted, the edge_errors of each arc
+# edge from the gate's records, by {arc edge}.
+proc ::pulsemargin::run::cell_errors {records wanted} {
+    set slews [pulsemargin::read_dict [pulsemargin::plan_dir predict slews.dict]]
+    set grouped [dict create]
+    foreach record $records {
+        dict lappend grouped [list [dict get $record flavour] [dict get $record cell] [dict get $record corner] \
+            [dict get $record arc] [dict get $record edge]] $record
+    }
+    set result [dict create]
+    foreach item $wanted {
+        lassign $item flavour cell corner_name
+        set loads [lmap value [dict get [pulsemargin::kit::grid $flavour $cell] index_2] {expr {$value * 1e-12}}]
+        set errors [dict create]
+        foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
+            set key [list [dict get $edge arc] [dict get $edge edge]]
+            if {![dict exists $grouped [list {*}$item {*}$key]]} {
+                error "[pulsemargin::arcs::label $edge] at $corner_name: no gate records"
+            }
+            dict set errors $key [edge_errors [dict get $grouped [list {*}$item {*}$key]] \
+                [dict get $slews $flavour $corner_name] $loads]
+        }
+        dict set result $item $errors
+    }
+    return $result
 }
 
 # Gate points between written entries
@@ -1038,7 +1183,7 @@ proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews
 # bilinear interpolation is furthest from the model. Points of the
 # unrefined grid's own gate are left out. Returns {points values}, with
 # the model's {delay transition} at each point.
-proc ::pulsemargin::run::written_points {edge value_command slews loads gate_slews gate_loads} {
+proc ::pulsemargin::run::written_points {edge value_command slews loads gate_slews gate_loads {share_command {}}} {
     set points {}
     foreach load [list [lindex $loads 0] [lindex $loads end]] {
         foreach low [lrange $slews 0 end-1] high [lrange $slews 1 end] {
@@ -1064,7 +1209,7 @@ proc ::pulsemargin::run::written_points {edge value_command slews loads gate_sle
             set load [expr {0.5 * ($c0 + $c1)}]
             set corners [list [{*}$value_command $edge $s0 $c0] [{*}$value_command $edge $s0 $c1] \
                 [{*}$value_command $edge $s1 $c0] [{*}$value_command $edge $s1 $c1]]
-            set miss [point_miss $value_command $edge $corners $slew $load]
+            set miss [point_miss $value_command $share_command $edge $corners $slew $load]
             set cell [list $gate_i [lindex [pulsemargin::heldout::interval $gate_loads $load] 0]]
             if {![dict exists $worst $cell] || [lindex $miss 0] > [lindex [dict get $worst $cell] 0]} {
                 dict set worst $cell $miss
@@ -1392,7 +1537,8 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
             }
         }
     }
-    pulsemargin::write_dict [pulsemargin::plan_dir predict write.dict] [dict create items $wanted]
+    set errors [cell_errors $records $wanted]
+    pulsemargin::write_dict [pulsemargin::plan_dir predict write.dict] [dict create items $wanted errors $errors]
     set cell_results [dict create]
     foreach path [run_workers $plan $form tables [llength $wanted]] {
         set cell_results [dict merge $cell_results [pulsemargin::read_dict $path]]

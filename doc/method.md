@@ -78,7 +78,7 @@ Every transient, of training and of the gate, leaves the time step to ngspice be
 
 Every cell is checked against direct ngspice transients at every corner that the plan holds out or writes. The CI plan writes the kit's corner tt_025C_1v80 and holds out tt_n40C_0v80, tt_085C_0v70, tt_125C_0v70 and tt_025C_1v20, so that the gate sees both temperature extremes at a held-out supply, and a supply between training supplies at a held-out temperature. Because it writes only tt corners, it extracts cards at tt only, at -40, 25, 50, 85 and 125 C. The points are the centre of every cell of the cell's unrefined grid and every entry and midpoint along the grid's four edges, where the model is furthest from its training points and where its error is largest (the lightest load at slow inputs). A plan may add probes, points of its own named by cell, corner, input pin, output edge, input transition and load, and the CI plan's probes are points where tables written by earlier runs missed ngspice. A point misses when the model is off by more than 5% or 2 ps, whichever is larger, in delay or transition, and the report gives each miss as a ratio to that bound.
 
-Once a cell's tables are refined, the gate judges what the library holds. Every gate point of a written table is read from it bilinearly, as a timing tool reads it, and the table gains points between its written entries: the midpoint of every written interval along the four edges, and, in each cell of the unrefined grid, the centre of the written cell where interpolation is furthest from the model. A written value is held to the same bound, so the interpolation error adds to the model's. A cell is left out at a corner where any of these points misses, in the model or in the written table.
+Once a cell's tables are refined, the gate judges what the library holds. Every gate point of a written table is read from it bilinearly, as a timing tool reads it, and the table gains points between its written entries: the midpoint of every written interval along the four edges, and, in each cell of the unrefined grid, the centre of the written cell where interpolation takes the most of its budget. A written value is held to the same bound, so the interpolation error adds to the model's. A cell is left out at a corner where any of these points misses, in the model or in the written table.
 
 The grid is the kit's, with input transitions added above the kit's range until they cover the slowest output transition of any cell of the flavour at that corner, because a slower cell of the library can drive any of them. That transition is estimated from measured data alone, as the largest ratio of output transition to window time scale at the fastest input of every training load, times that time scale at the corner's largest load. The ratio is taken over the training corners of the interval of supplies and temperatures that holds the corner, which are the corners that the residual blends there, and at a corner on a training supply that interval also takes the supply below it. The gate therefore runs the same decks whatever the model.
 
@@ -88,7 +88,7 @@ A plan that writes the kit's own corner (tt_025C_1v80, read from the name of the
 
 ## Refinement
 
-The tables of a cell that passes the gate are refined against the model. Linear interpolation along a grid line, and bilinear interpolation at the centre of a table cell, must stay within 1% or 0.4 ps, whichever is larger, of the model. In each round the worst interval of each axis gets a midpoint. A centre miss that neither of its intervals explains along a grid line refines both axes, and each interval keeps the largest such miss, judged against the line misses taken before the centres are read. Each axis takes at most 32 inserted points, not counting the points added above the kit's input transitions. A point with no prediction is an infinite miss and stops the refinement of its table. A table that still misses at the limit is a miss like a gate miss, so its cell is left out and must stand in `signoff/pending` with its worst interpolation error.
+The tables of a cell that passes the gate are refined against the model. Linear interpolation along a grid line, and bilinear interpolation at the centre of a table cell, must stay within 1% or 0.4 ps, whichever is larger, of the model, a fifth of the gate's bound. A written value's error is the interpolation's plus the model's, so the budget shrinks where the model leaves less room. The gate's own points (every cell centre and every entry and midpoint along the edges) lie on a grid of their own, and each cell of that grid takes the model's worst error at the gate points on or inside it, probes among them. Where that error is above 0.6 of the bound, interpolation keeps half of what is left, and the other half covers how the model's error moves between the gate's points: at 0.85 of the bound, the budget is 0.375 of 1% or 0.4 ps. In each round the worst interval of each axis gets a midpoint. A centre miss that neither of its intervals explains along a grid line refines both axes, and each interval keeps the largest such miss, judged against the line misses taken before the centres are read. Each axis takes at most 32 inserted points, not counting the points added above the kit's input transitions. A point with no prediction is an infinite miss and stops the refinement of its table. A table that still misses at the limit is a miss like a gate miss, so its cell is left out and must stand in `signoff/pending` with its worst interpolation error.
 
 ## Leakage
 
