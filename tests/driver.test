@@ -53,9 +53,11 @@ namespace eval driver_test {
         variable canned_between $between_records
         stub ::pulsemargin::run::extract_stage {plan} {}
         stub ::pulsemargin::run::measure_stage {plan} {}
-        stub ::pulsemargin::run::slew_stage {plan} {}
+        stub ::pulsemargin::run::slew_stage {plan} {
+            pulsemargin::write_dict [pulsemargin::plan_dir predict slews.dict] {hd {tt_085C_0v70 {1e-10 2e-10}}}
+        }
         stub ::pulsemargin::run::transfer_stage {plan} {return 0}
-        stub ::pulsemargin::run::cell_errors {records wanted} {return {}}
+        stub ::pulsemargin::run::cell_errors {records wanted slews} {return {}}
         stub ::pulsemargin::run::run_workers {plan form stage jobs} {
             variable worker_counts {computed 1 reused 0}
             set path [pulsemargin::plan_dir predict $form.$stage.0.dict]

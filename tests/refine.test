@@ -199,6 +199,33 @@ namespace eval refine_test {
         figures [::pulsemargin::run::insert_points {1 2 4} {1.0 1.0001} 5]
     } -result {1 2 3 4}
 
+    # Gate records of hd inv_4 at one corner on a grid of 3 by 3
+    proc inv_records {edges} {
+        set loads {0.5e-15 1.61275e-15 5.20193e-15 16.7788e-15 54.1202e-15 174.565e-15 563.059e-15}
+        set records {}
+        foreach edge $edges {
+            foreach point [::pulsemargin::heldout::points {1e-10 2e-10 4e-10} $loads] {
+                lassign $point s c
+                lappend records [dict create flavour hd cell inv_4 corner tt_025C_1v80 arc 0 edge $edge \
+                    slew $s load $c delay_ratio 0.7 transition_ratio -0.9]
+            }
+        }
+        return $records
+    }
+
+    test errors_of_a_cell_to_write {both edges of hd inv_4} -body {
+        set errors [::pulsemargin::run::cell_errors [inv_records {rise fall}] {{hd inv_4 tt_025C_1v80}} \
+            {hd {tt_025C_1v80 {1e-10 2e-10 4e-10}}}]
+        set fall [dict get $errors {hd inv_4 tt_025C_1v80} {0 fall}]
+        list [lsort [dict keys [dict get $errors {hd inv_4 tt_025C_1v80}]]] [llength [dict get $fall slews]] \
+            [llength [dict get $fall loads]] [lindex [dict get $fall transition] 2 6]
+    } -result {{{0 fall} {0 rise}} 4 8 0.9}
+
+    test cell_without_gate_records_of_an_edge_fails {the fall edge left out} -body {
+        ::pulsemargin::run::cell_errors [inv_records rise] {{hd inv_4 tt_025C_1v80}} \
+            {hd {tt_025C_1v80 {1e-10 2e-10 4e-10}}}
+    } -returnCodes error -result {sky130_fd_sc_hd__inv_4 A->Y fall at tt_025C_1v80: no gate records}
+
     puts "refine: grids"
 
     test bilinear_table_needs_no_point {corners all differ, interpolation exact} -body {

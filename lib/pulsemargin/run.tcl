@@ -1151,9 +1151,9 @@ proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews
 
 # Model's worst errors of the cells to write
 # Returns, by {flavour cell corner} of wanted, the edge_errors of each arc
-# edge from the gate's records, by {arc edge}.
-proc ::pulsemargin::run::cell_errors {records wanted} {
-    set slews [pulsemargin::read_dict [pulsemargin::plan_dir predict slews.dict]]
+# edge from the gate's records, by {arc edge}. slews holds the gate's
+# input transitions by flavour and corner.
+proc ::pulsemargin::run::cell_errors {records wanted slews} {
     set grouped [dict create]
     foreach record $records {
         dict lappend grouped [list [dict get $record flavour] [dict get $record cell] [dict get $record corner] \
@@ -1537,7 +1537,7 @@ proc ::pulsemargin::run::main_job {plan form {mode write}} {
             }
         }
     }
-    set errors [cell_errors $records $wanted]
+    set errors [cell_errors $records $wanted [pulsemargin::read_dict [pulsemargin::plan_dir predict slews.dict]]]
     pulsemargin::write_dict [pulsemargin::plan_dir predict write.dict] [dict create items $wanted errors $errors]
     set cell_results [dict create]
     foreach path [run_workers $plan $form tables [llength $wanted]] {
