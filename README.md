@@ -16,7 +16,7 @@ ngspice and the Tcl workers run as many jobs as there are cores, or `PULSE_MARGI
 
 A plan is a Tcl file ending in a dict with the keys `name`, `flavours`, `cells`, `extraction`, `training`, `heldout` and `liberty`, and optionally `pending` and `probes`, as in `plans/ci.tcl`. A probe is a point that the held-out gate judges besides its own, given as `{flavour cell corner input edge slew_ns load_ff}` (for example `{hd nand3_1 tt_125C_0v70 B fall 6.81375 0.5}`, the output edge, the input transition in ns and the load in fF). `--plan` takes a name under `plans/` (`ci`, the default and today the only one) or the path of a plan file (`PATH.tcl`), whose `name` must be the file's own name. The whole plan is checked when it is read, before any ngspice run, and the message names the plan file (with the line of a Tcl error). It is refused for an unknown key, a repeated list entry, an empty list (the held-out corners excepted), a corner name that does not parse or is not in its one written form (`tt_025C_1v8` for `tt_025C_1v80`), a supply off the 10 mV step or above 1.8 V, a temperature that is not a whole degree, or a held-out corner that it also trains on. A temperature outside -40 C to 125 C is printed as a warning when the plan is read and is stated in the report and in each Liberty file, because the models are extrapolated there.
 
-`pending` names the list of misses that the plan answers to. The CI plan names `signoff/pending`, which sign-off reads. A plan that names no list writes every cell that passes and fails the run on any miss. `tests/cases/plan/small.tcl` (hd inv_4, trained at 0.6 and 1.8 V) is such a plan. With the code of 3e2bbb0 it writes hd inv_4 at tt_025C_1v80 and fails, because its rise transition at tt_025C_1v20, read from the written table between entries, is 1.13 of the bound at 242 ps and 2.06 fF. A run removes its plan's Liberty and report before it starts, so that a run that stops early leaves none that reads as its own.
+`pending` names the list of misses that the plan answers to. The CI plan names `signoff/pending`, which sign-off reads. A plan that names no list writes every cell that passes and fails the run on any miss. `tests/cases/plan/small.tcl` (hd inv_4, trained at 0.6 and 1.8 V) is such a plan. With the code of 7af69d0 it writes hd inv_4 at tt_025C_1v80 and fails at tt_025C_1v20, where the model comes to 0.98 of the bound near 232 ps and 1.84 fF, which leaves interpolation 0.05 of its budget, and the rise transition table misses that by 2.11. A run removes its plan's Liberty and report before it starts, so that a run that stops early leaves none that reads as its own.
 
 ## Checks and sign-off
 
@@ -30,19 +30,19 @@ It runs the tests (`make test`), the CI plan (`make run`), the weak-inversion ca
 
 ## Results of the CI plan
 
-The CI plan is a fixed sample meant to fit 60 minutes on 2 cores: inv_4 and nand3_1 of both flavours at the kit's corner tt_025C_1v80 and the held-out corners tt_n40C_0v80, tt_085C_0v70, tt_125C_0v70 and tt_025C_1v20. These figures come from its 2-core CI run of commit 3e2bbb0, from a clean clone with an empty HOME. The gate judges every entry and midpoint along each grid's edges, the plan's probes and the written tables between their entries. hd inv_4 and hdll inv_4 are written at the kit's corner, so signoff compares both flavours with the kit's tables there.
+The CI plan is a fixed sample meant to fit 60 minutes on 2 cores: inv_4 and nand3_1 of both flavours at the kit's corner tt_025C_1v80 and the held-out corners tt_n40C_0v80, tt_085C_0v70, tt_125C_0v70 and tt_025C_1v20. These figures come from its 2-core CI run of commit 7af69d0, from a clean clone with an empty HOME. The gate judges every entry and midpoint along each grid's edges, the plan's probes and the written tables between their entries. hd inv_4 and hdll inv_4 are written at the kit's corner, so signoff compares both flavours with the kit's tables there.
 
-| Figure | CI run of 3e2bbb0 |
+| Figure | CI run of 7af69d0 |
 |---|---|
-| Liberty files written | 6 (5 at 83e855f) |
+| Liberty files written | 6 (6 at 3e2bbb0) |
 | signoff's direct runs of the written files | all pass |
-| Gate points that miss 5% or 2 ps | 126 of 14,019 points, 3,532 of them between written entries (130 of 13,725 at 83e855f) |
-| signoff's median error against the kit's tables at tt_025C_1v80 | 4.6% (hd), 13.3% (hdll) |
+| Gate points that miss 5% or 2 ps | 125 of 13,676 points, 3,188 of them between written entries (126 of 14,019 at 3e2bbb0) |
+| signoff's median error against the kit's tables at tt_025C_1v80 | 4.8% (hd), 13.9% (hdll) |
 | Worst leakage error, against a bound of 25% | +23.7% (hd nand3_1 at tt_025C_1v80) |
-| Gate points that the weak-inversion card misses | 8,034 of 10,487 |
-| `make check` | 2,333 s (1,269 s at 83e855f, on a host that ran the unchanged card fits 1.9 times slower) |
+| Gate points that the weak-inversion card misses | 8,034 of 10,488 |
+| `make check` | 1,418 s (2,333 s at 3e2bbb0, on a host that ran the unchanged card fits 1.9 times slower) |
 
-The rest of that run's figures, with the table grids and the stage times, are in *Results of the ci plan* (`doc/results/ci.md`). *CI budget* (`doc/results/budget.md`) puts the specification's CI items well over the 55 minutes kept for them, so the sample must get cheaper before the next item is built.
+The rest of that run's figures, with the table grids and the stage times, are in *Results of the ci plan* (`doc/results/ci.md`). *CI budget* (`doc/results/budget.md`) puts the specification's CI items at about 58 minutes, over the 55 kept for them, so the sample must get cheaper before the next item is built.
 
 ## Requirements
 

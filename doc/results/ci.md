@@ -1,6 +1,6 @@
 # Results of the ci plan
 
-This file is written by bin/pulse-margin (commit 3e2bbb0, plan ci, model ekv2). The tables below come from that run.
+This file is written by bin/pulse-margin (commit 7af69d0, plan ci, model ekv2). The tables below come from that run.
 
 ## Temperature range
 
@@ -75,7 +75,7 @@ Each row is the worst of the gate's points at the corner against a direct transi
 | tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 B->Y rise when A&C | transition | +2.5% | 0.50 | pass |
 | tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | +6.9% | 1.39 | miss |
 | tt_025C_1v20 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -2.1% | 0.42 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | written delay | -5.5% | 0.995 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y fall | written delay | -5.3% | 0.89 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | +3.4% | 0.68 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | delay | -81.6% | 2.88 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | -3.8% | 0.54 | pass |
@@ -83,8 +83,8 @@ Each row is the worst of the gate's points at the corner against a direct transi
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | +1.8% | 0.37 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | delay | -12.3% | 1.79 | miss |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | +6.9% | 1.18 | miss |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | written delay | -27.8% | 0.82 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | written transition | +10.1% | 0.61 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | written delay | -53.4% | 0.74 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | written transition | +10.3% | 0.60 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +3.3% | 0.66 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +2.9% | 0.59 | pass |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | delay | -8.1% | 1.62 | miss |
@@ -108,7 +108,7 @@ Each row is the worst of the gate's points at the corner against a direct transi
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -6.2% | 1.25 | miss |
 | tt_085C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | -3.5% | 0.71 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y fall | written transition | +4.5% | 0.91 | pass |
-| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -1.9% | 0.39 | pass |
+| tt_125C_0v70 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -2.0% | 0.41 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | -2.5% | 0.49 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +1.7% | 0.33 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | +6.6% | 1.32 | miss |
@@ -124,15 +124,15 @@ Each row is the worst of the gate's points at the corner against a direct transi
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y fall when A&B | transition | -3.6% | 0.71 | pass |
 | tt_125C_0v70 | sky130_fd_sc_hdll__nand3_1 C->Y rise when A&B | transition | +3.7% | 0.74 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y fall | transition | -3.1% | 0.63 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -5.1% | 1.01 | miss |
+| tt_n40C_0v80 | sky130_fd_sc_hd__inv_4 A->Y rise | transition | -4.7% | 0.93 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y fall when B&C | transition | +2.2% | 0.44 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 A->Y rise when B&C | transition | +2.8% | 0.56 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y fall when A&C | transition | -5.1% | 1.02 | miss |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 B->Y rise when A&C | transition | -3.2% | 0.64 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y fall when A&B | transition | +1.5% | 0.31 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hd__nand3_1 C->Y rise when A&B | transition | -1.5% | 0.30 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | written transition | +1.2% | 0.25 | pass |
-| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | transition | +3.8% | 0.76 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y fall | written transition | +1.3% | 0.26 | pass |
+| tt_n40C_0v80 | sky130_fd_sc_hdll__inv_4 A->Y rise | written transition | +4.0% | 0.80 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y fall when B&C | transition | +4.0% | 0.80 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 A->Y rise when B&C | transition | +4.1% | 0.81 | pass |
 | tt_n40C_0v80 | sky130_fd_sc_hdll__nand3_1 B->Y fall when A&C | transition | -3.7% | 0.74 | pass |
@@ -146,21 +146,21 @@ Each row counts the gate's points in one flavour at one corner and those above 5
 
 | Flavour | Corner | Points | Misses | Share | Slow misses | Other misses |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | tt_025C_1v20 | 1648 | 3 | 0.2% | 3 | 0 |
-| hd | tt_025C_1v80 | 1044 | 26 | 2.5% | 19 | 7 |
-| hd | tt_085C_0v70 | 2148 | 5 | 0.2% | 1 | 4 |
-| hd | tt_125C_0v70 | 1439 | 5 | 0.3% | 0 | 5 |
-| hd | tt_n40C_0v80 | 1916 | 2 | 0.1% | 0 | 2 |
+| hd | tt_025C_1v20 | 1696 | 3 | 0.2% | 3 | 0 |
+| hd | tt_025C_1v80 | 1071 | 26 | 2.4% | 19 | 7 |
+| hd | tt_085C_0v70 | 2136 | 5 | 0.2% | 1 | 4 |
+| hd | tt_125C_0v70 | 1467 | 5 | 0.3% | 0 | 5 |
+| hd | tt_n40C_0v80 | 1472 | 1 | 0.1% | 0 | 1 |
 | hdll | tt_025C_1v20 | 832 | 59 | 7.1% | 1 | 58 |
-| hdll | tt_025C_1v80 | 886 | 7 | 0.8% | 5 | 2 |
+| hdll | tt_025C_1v80 | 896 | 7 | 0.8% | 5 | 2 |
 | hdll | tt_085C_0v70 | 1234 | 9 | 0.7% | 1 | 8 |
 | hdll | tt_125C_0v70 | 1152 | 8 | 0.7% | 7 | 1 |
 | hdll | tt_n40C_0v80 | 1720 | 2 | 0.1% | 0 | 2 |
 
 | Flavour | Held-out corners | Points | Misses | Share |
 | --- | --- | --- | --- | --- |
-| hd | 5 | 8195 | 41 | 0.5% |
-| hdll | 5 | 5824 | 85 | 1.5% |
+| hd | 5 | 7842 | 40 | 0.5% |
+| hdll | 5 | 5834 | 85 | 1.5% |
 
 ## Model forms
 
@@ -174,7 +174,7 @@ Each entry is the worst ratio of the model to the gate's bound over the gate's o
 | tt_125C_0v70 | 0.668 | yes | 2.43 | 8.25 |
 | tt_n40C_0v80 | 0.733 | yes | 1.32 | 13.58 |
 | Every corner above threshold |  |  | 5.71 | 14.26 |
-| Points that miss there |  |  | 125 of 10487 | 8034 of 10487 |
+| Points that miss there |  |  | 125 of 10488 | 8034 of 10488 |
 
 ## Leakage
 
@@ -209,21 +209,21 @@ The median error of delays and slews against the kit's tables comes from the sig
 
 | Flavour | Corner | Median error |
 | --- | --- | --- |
-| hd | tt_025C_1v80 | 4.6% (plain netlist) |
-| hdll | tt_025C_1v80 | 13.3% (plain netlist) |
+| hd | tt_025C_1v80 | 4.8% (plain netlist) |
+| hdll | tt_025C_1v80 | 13.9% (plain netlist) |
 
 ## Table grids
 
-index_1 holds the kit's input transitions, the points added above them to cover the slowest output transition, and the points inserted by refinement. index_2 holds the kit's loads and the inserted points. The last column is the worst interpolation error at a midpoint or cell centre, in units of the 1% or 0.4 ps budget. A cell above 1 is left out of the library.
+index_1 holds the kit's input transitions, the points added above them to cover the slowest output transition, and the points inserted by refinement. index_2 holds the kit's loads and the inserted points. The last column is the worst interpolation error at a midpoint or cell centre, in units of its budget: 1% or 0.4 ps, or less where the model's own error leaves less room. A cell above 1 is left out of the library.
 
 | Flavour | Cell | Corner | index_1 (kit + added + inserted) | index_2 (kit + inserted) | Worst interpolation | Written |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | inv_4 | tt_025C_1v80 | 28 (7 + 1 + 20) | 28 (7 + 21) | 0.97 | yes |
-| hd | inv_4 | tt_125C_0v70 | 35 (7 + 5 + 23) | 30 (7 + 23) | 0.93 | yes |
-| hd | inv_4 | tt_n40C_0v80 | 40 (7 + 10 + 23) | 30 (7 + 23) | 0.99 | no |
-| hd | nand3_1 | tt_025C_1v20 | 25 (7 + 2 + 16) | 23 (7 + 16) | 0.97 | yes |
-| hd | nand3_1 | tt_085C_0v70 | 32 (7 + 6 + 19) | 24 (7 + 17) | 0.90 | yes |
-| hdll | inv_4 | tt_025C_1v80 | 20 (7 + 0 + 13) | 20 (7 + 13) | 0.94 | yes |
+| hd | inv_4 | tt_025C_1v80 | 30 (7 + 1 + 22) | 31 (7 + 24) | 0.96 | yes |
+| hd | inv_4 | tt_125C_0v70 | 38 (7 + 5 + 26) | 33 (7 + 26) | 0.93 | yes |
+| hd | inv_4 | tt_n40C_0v80 | 49 (7 + 10 + 32) | 36 (7 + 29) | 1.27 | no |
+| hd | nand3_1 | tt_025C_1v20 | 27 (7 + 2 + 18) | 25 (7 + 18) | 0.94 | yes |
+| hd | nand3_1 | tt_085C_0v70 | 31 (7 + 6 + 18) | 24 (7 + 17) | 0.90 | yes |
+| hdll | inv_4 | tt_025C_1v80 | 20 (7 + 0 + 13) | 21 (7 + 14) | 0.94 | yes |
 | hdll | inv_4 | tt_n40C_0v80 | 38 (7 + 8 + 23) | 30 (7 + 23) | 0.96 | yes |
 
 ## Transients
@@ -232,7 +232,7 @@ Direct characterisation would need one transient per entry of every delay table 
 
 | Training transients | Transients for the written tables by direct characterisation |
 | --- | --- |
-| 15840 | 14806 |
+| 15840 | 16002 |
 
 ## Written Liberty
 
@@ -240,7 +240,7 @@ Direct characterisation would need one transient per entry of every delay table 
 
 ## Step control
 
-Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 3e2bbb0, plan ci, 48 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
+Each transient's largest step is a 250th of the input ramp, at most 5 window time scales and at least a 100th of one, each run stops once the ramp has ended and the output is within 0.1% of V_DD of its final rail, and the deck sets ".option method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-18 trtol=0.5". 67 points of the training grid were run with that rule and with a fixed step halved until a halving moved no figure by more than 0.05% or 0.02 ps (commit 7af69d0, plan ci, 16 s). Ratios are in units of a tenth of the gate's bound: 0.5% or 0.2 ps for delay and transition, 1.0% for input charge.
 
 | Figure | Worst ratio | Point | Time points, rule | Time points, reference |
 | --- | --- | --- | --- | --- |
@@ -255,20 +255,20 @@ The run used 2 cores. Stages of bin/pulse-margin come first, then the make targe
 
 | Stage | Work | Seconds |
 | --- | --- | --- |
-| run: kit |  | 1 |
-| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 272 |
-| run: training | 15840 transients, 48 ngspice runs started, 0 taken from the cache | 194 |
-| run: transfer | 184 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 44 |
-| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 262 |
-| run: heldout | 10487 transients, 64 ngspice runs started, 0 taken from the cache | 124 |
-| run: tables | 7 tables, 7 refined, 0 taken from an earlier run, in 2 Tcl workers | 397 |
-| run: written | 3532 transients between written entries, 22 ngspice runs started, 0 taken from the cache | 38 |
-| run: leakage | 100 operating points of 20 cells, 101 ngspice runs started, 0 taken from the cache | 24 |
-| run: liberty |  | 3 |
-| run: report |  | 1 |
-| make test |  | 199 |
-| make run |  | 1360 |
-| make forms |  | 234 |
+| run: kit |  | 0 |
+| run: extraction | 20 card fits, 1 ngspice runs started, 0 taken from the cache | 144 |
+| run: training | 15840 transients, 48 ngspice runs started, 0 taken from the cache | 123 |
+| run: transfer | 184 DC sweeps, 20 ngspice runs started, 0 taken from the cache | 32 |
+| run: fit | 16 arc edges, 16 fitted, 0 taken from an earlier run, in 2 Tcl workers | 147 |
+| run: heldout | 10488 transients, 64 ngspice runs started, 0 taken from the cache | 81 |
+| run: tables | 7 tables, 7 refined, 0 taken from an earlier run, in 2 Tcl workers | 223 |
+| run: written | 3188 transients between written entries, 20 ngspice runs started, 0 taken from the cache | 28 |
+| run: leakage | 100 operating points of 20 cells, 101 ngspice runs started, 0 taken from the cache | 21 |
+| run: liberty |  | 2 |
+| run: report |  | 2 |
+| make test |  | 108 |
+| make run |  | 803 |
+| make forms |  | 154 |
 | make refit |  | 1 |
-| make signoff |  | 520 |
-| make test, run, forms, refit and signoff |  | 2314 |
+| make signoff |  | 335 |
+| make test, run, forms, refit and signoff |  | 1401 |
