@@ -1180,9 +1180,9 @@ proc ::pulsemargin::run::cell_errors {records wanted slews} {
 # Gate points between written entries
 # The midpoint of every written interval along the grid's four edges, and
 # in each cell of the unrefined grid the centre of the written cell where
-# bilinear interpolation is furthest from the model. Points of the
-# unrefined grid's own gate are left out. Returns {points values}, with
-# the model's {delay transition} at each point.
+# bilinear interpolation takes the most of its budget, as share_command
+# sizes it. Points of the unrefined grid's own gate are left out. Returns
+# {points values}, with the model's {delay transition} at each point.
 proc ::pulsemargin::run::written_points {edge value_command slews loads gate_slews gate_loads {share_command {}}} {
     set points {}
     foreach load [list [lindex $loads 0] [lindex $loads end]] {
