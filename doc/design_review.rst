@@ -671,7 +671,7 @@ These faults were found by comparing written tables with ngspice between their e
      - Runs fail without a cell of each flavour there. Training adds inputs of 25 window time scales.
      - ``kit_corner_*`` in ``tests/driver.test``, ``tests/make.test``
    * - DR90
-     - Written hd inv_4 at tt_025C_1v80 missed by 1.002 of the bound between entries, where the model alone was at 0.85.
+     - Written hd inv_4 at tt_025C_1v80 missed by 1.01 of the bound between entries, where the model alone was at 0.85 (CI plan, code of 4e74a3b).
      - low
      - Interpolation keeps half the room that the model's worst gate error around it leaves.
      - CI plan probe, ``tests/refine.test``

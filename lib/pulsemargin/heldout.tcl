@@ -450,7 +450,7 @@ proc ::pulsemargin::heldout::describe_leakage {figures} {
         [expr {100.0 * [dict get $figures error]}] [expr {100.0 * $pulsemargin::leakage::limit}]]
 }
 
-# Text of an interpolation miss {ratio label slew load figure}
+# Text of an interpolation miss {ratio label slew load figure share}
 proc ::pulsemargin::heldout::describe_interpolation {worst} {
     if {[llength $worst] != 6} {
         error "interpolation miss {$worst} is not {ratio label slew load figure share}"

@@ -537,9 +537,7 @@ proc ::pulsemargin::run::gate_edge {plan form edge corners samples slews levels}
     }
 
     # Kit grid, extended, at every checked corner
-    set loads [lmap value [dict get [pulsemargin::kit::grid [dict get $edge flavour] [dict get $edge cell]] index_2] {
-        expr {$value * 1e-12}
-    }]
+    set loads [kit_loads [dict get $edge flavour] [dict get $edge cell]]
     set gate [dict create]
     foreach corner_name [checked_corners $plan] {
         set corner [pulsemargin::arcs::corner $corner_name]
@@ -552,6 +550,11 @@ proc ::pulsemargin::run::gate_edge {plan form edge corners samples slews levels}
         dict set gate [list $key $corner_name] [list $points $values]
     }
     return [dict create correction $correction gate $gate]
+}
+
+# Kit's loads of a cell, in farads
+proc ::pulsemargin::run::kit_loads {flavour cell} {
+    return [lmap value [dict get [pulsemargin::kit::grid $flavour $cell] index_2] {expr {$value * 1e-12}}]
 }
 
 # Probes of a plan on one arc edge, at every corner
@@ -1103,11 +1106,7 @@ proc ::pulsemargin::run::edge_value {corrections corner edge slew load} {
 # Tables of one cell at one corner
 # errors holds the edge_errors of every arc edge of the cell at the corner.
 proc ::pulsemargin::run::cell_tables {plan corrections flavour cell corner slews errors} {
-    set grid [pulsemargin::kit::grid $flavour $cell]
-    set loads {}
-    foreach value [dict get $grid index_2] {
-        lappend loads [expr {$value * 1e-12}]
-    }
+    set loads [kit_loads $flavour $cell]
     set edges [lindex [pulsemargin::arcs::edges $flavour $cell] 1]
     set value_command [list [namespace current]::edge_value $corrections $corner]
     set share_command [list [namespace current]::model_share $errors]
@@ -1162,7 +1161,7 @@ proc ::pulsemargin::run::cell_errors {records wanted slews} {
     set result [dict create]
     foreach item $wanted {
         lassign $item flavour cell corner_name
-        set loads [lmap value [dict get [pulsemargin::kit::grid $flavour $cell] index_2] {expr {$value * 1e-12}}]
+        set loads [kit_loads $flavour $cell]
         set errors [dict create]
         foreach edge [lindex [pulsemargin::arcs::edges $flavour $cell] 1] {
             set key [list [dict get $edge arc] [dict get $edge edge]]

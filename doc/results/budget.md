@@ -24,7 +24,7 @@ The gate of DR88 runs at every entry and midpoint along each grid's edges as wel
 
 Training at 25 window time scales as well (DR89) added 1,440 training transients, and hd inv_4 at tt_025C_1v80 passed the gate and added a table and its points between written entries, so the run of 3e2bbb0 refined 7 tables and ran 3,532 transients between written entries.
 
-Where the model's own error leaves interpolation less room (DR90), the tables take more points: the run of 7af69d0 refined the same 7 tables to 0 to 3 more entries an axis, 16,002 written delay entries against 14,806, and hd inv_4 at tt_n40C_0v80 reached the limit of 32 inserted input transitions and has no points between written entries now, so that run ran 3,188 of them. The CI plan's new probe adds one gate transient.
+Where the model's own error leaves interpolation less room (DR90), the tables take more points: in the run of 7af69d0 the six written tables changed by -1 to +3 entries an axis, 16,002 written delay entries against 14,806, and hd inv_4 at tt_n40C_0v80 grew by 9 and 6 entries to the limit of 32 inserted input transitions and has no points between written entries now, so that run ran 3,188 of them. The CI plan's new probe adds one gate transient.
 
 In the run of 7af69d0 the refinement took about 446 CPU s (223 s on 2 workers) for the 16,002 entries of the written delay tables, while the gate's transients took 0.015 CPU s each (81 s on 2 cores for 10,488), so simulating every written entry directly would have cost about 247 CPU s, a ratio of 1.8. In the run of 3e2bbb0 the refinement took about 794 CPU s (397 s on 2 workers) for the 14,806 entries of the written delay tables, while the gate's transients took 0.024 CPU s each (124 s on 2 cores for 10,487), so simulating every written entry directly would have cost about 350 CPU s, a ratio of 2.3. Part of the rise from 1.45 is the host, on which the Tcl stages slowed more than the ngspice stages. In the run of 83e855f the refinement took about 296 CPU s (148 s on 2 workers) for the 13,198 entries of the written delay tables, while the gate's transients took 0.015 CPU s each, so simulating every written entry directly would have cost about 204 CPU s. Predicting the tables therefore cost about 1.45 times as much as simulating them, before training, the arc fit and the card fits are counted. The same figures of 1bb35c6 give 548 CPU s against about 612 CPU s for 33,378 entries, a ratio of 0.90. The model does not yet cost far less than the simulation it replaces.
 
